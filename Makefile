@@ -1,0 +1,35 @@
+# -----------------------------------------------------------------------------
+# Makefile    Virtual environment, library build and checks
+# -----------------------------------------------------------------------------
+
+PYTHON ?= python3
+VENV   ?= .venv
+PY      = $(VENV)/bin/python
+# the working tree's package comes first, also in signoff's fault copies
+RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
+
+.PHONY: lib ci-lib test check
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+lib: $(VENV)/.done
+	$(RUN) lib
+	signoff run signoff/adcurra.toml
+
+ci-lib: $(VENV)/.done
+	$(RUN) lib --config config/ci.toml
+
+test: $(VENV)/.done
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
+
+check: $(VENV)/.done
+	@status=0; \
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q || status=1; \
+	$(RUN) lib --config config/ci.toml || status=1; \
+	signoff run signoff/adcurra_ci.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,50 @@
+# -----------------------------------------------------------------------------
+# config.py    Build configuration files
+# -----------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass
+from importlib import resources
+
+KEYS = {"name", "kit", "corners", "lib_dir", "cells"}
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Config:
+    name:    str
+    kit:     str
+    corners: list
+    lib_dir: str
+    cells:   list
+    source:  str
+
+
+def load(path=None):
+    if path is None:
+        text = resources.files("adcurra").joinpath("release.toml").read_text()
+        source = "embedded release.toml"
+    else:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise ConfigError(f"cannot read {path}: {error.strerror}") from None
+        source = path
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{source}: {error}") from None
+
+    unknown = set(data) - KEYS
+    missing = KEYS - set(data)
+    if unknown:
+        raise ConfigError(f"{source}: unknown keys {', '.join(sorted(unknown))}")
+    if missing:
+        raise ConfigError(f"{source}: missing keys {', '.join(sorted(missing))}")
+    if not data["cells"] or len(set(data["cells"])) != len(data["cells"]):
+        raise ConfigError(f"{source}: cells must be a list without repeats")
+    return Config(source=source, **data)

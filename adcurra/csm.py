@@ -1,0 +1,275 @@
+# -----------------------------------------------------------------------------
+# csm.py    Current and charge tables of one timing arc
+# -----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .logic import vectors
+from .ngspice import Run, render
+from .tables import Table2D, TableSet
+
+# sweep span and grids, in shares of VDD
+SPAN          = (-0.2, 1.2)
+GRID_POINTS   = 99
+HOLD_POINTS   = 41
+
+# charge runs
+SLOW_RAMP     = 1.0e-9
+FAST_RAMP     = 0.25e-9
+MODEL_OPTIONS = "reltol=1e-6"
+RELTOL        = 1e-6
+ABSTOL        = 1e-12
+SIGNAL_RATIO  = 100.0
+
+AC_FREQUENCY  = 1e8
+CHARGES       = ("Cin", "Cm", "Cout", "Cmi")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    """What every deck of one cell needs."""
+    cell:    object      # kit.CellView
+    models:  str
+    osdi:    str
+    netlist: str         # as the deck names it
+    vdd:     float
+    temp:    float
+
+
+def grid(vdd):
+    return np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, GRID_POINTS)
+
+
+def holds(vdd):
+    return np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, HOLD_POINTS)
+
+
+def node(pin):
+    return f"n_{pin}".lower()
+
+
+def ports(setup, arc, nodes):
+    """Instance line ports in subcircuit order; side inputs sit at their rails."""
+    cell = setup.cell
+    side = dict(arc.side) if arc is not None else {}
+    words = []
+    for port in cell.ports:
+        if port == cell.ground:
+            words.append("0")
+        elif port == cell.supply:
+            words.append("vdd")
+        elif port in nodes:
+            words.append(nodes[port])
+        elif port in side:
+            words.append("vdd" if side[port] else "0")
+        else:
+            raise ModelError(f"{cell.name}: port {port} has no connection")
+    return " ".join(words)
+
+
+def _common(setup, options=MODEL_OPTIONS):
+    return dict(cell=setup.cell.name, models=setup.models, osdi=setup.osdi, netlist=setup.netlist,
+                vdd=f"{setup.vdd:.6g}", temp=f"{setup.temp:.6g}", options=options, sides="")
+
+
+def _volts(value):
+    return f"{value:.9g}"
+
+
+# logic
+def logic_run(setup):
+    cell = setup.cell
+    sources = "\n".join(f"V{pin} {node(pin)} 0 0" for pin in cell.inputs)
+    nodes = {pin: node(pin) for pin in cell.inputs + cell.outputs}
+    names = ["v-sweep"] + [f"v({node(out)})" for out in cell.outputs]
+    body = []
+    for vector in vectors(cell.inputs):
+        body += [f"alter V{pin} dc={_volts(setup.vdd * bit)}" for pin, bit in vector.items()]
+        body += ["dc Vstep 0 0 1", "wrdata logic.txt " + " ".join(names[1:]), "destroy all"]
+    deck = render("logic.sp", **_common(setup), sources=sources, ports=ports(setup, None, nodes),
+                  body="\n".join(body))
+    return Run("logic", deck, {"logic.txt": (names, 2 ** len(cell.inputs))})
+
+
+# DC current
+def dc_run(setup, arc):
+    axis = grid(setup.vdd)
+    step = axis[1] - axis[0]
+    nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
+    deck = render("dc.sp", **_common(setup), pin=arc.pin, out=arc.out, ports=ports(setup, arc, nodes),
+                  lo=_volts(axis[0]), hi=_volts(axis[-1] + step / 2), step=_volts(step))
+    names = ["v-sweep", f"v({node(arc.out)})", "i(vout)", "i(vin)"]
+    return Run("dc", deck, {"dc.txt": (names, GRID_POINTS ** 2)})
+
+
+def current_table(setup, results):
+    data = results["dc.txt"]
+    axis = grid(setup.vdd)
+    n = len(axis)
+    vin = data["v-sweep"].reshape(n, n)
+    vout = data[[k for k in data if k.startswith("v(")][0]].reshape(n, n)
+    tolerance = 1e-6 * setup.vdd
+    if (np.abs(vin - axis[None, :]).max() > tolerance or np.abs(vout - axis[:, None]).max() > tolerance):
+        raise ModelError("DC sweep points are off the table grid")
+    # ngspice sweeps the first source fastest; the table is [Vin, Vout]
+    return Table2D(axis, axis, data["i(vout)"].reshape(n, n).T, name="I")
+
+
+# charge runs
+def _ramp_shape(setup):
+    axis = grid(setup.vdd)
+    step = axis[1] - axis[0]
+    low, high = axis[0] - step, axis[-1] + step
+    intervals = GRID_POINTS + 1
+    tstep = FAST_RAMP / intervals
+    return low, high, tstep
+
+
+def charge_run(setup, arc, terminal):
+    """Two instances ramped at two rates while the other terminal is held."""
+    low, high, tstep = _ramp_shape(setup)
+    slow = f"0 {_volts(low)} {SLOW_RAMP:.6e} {_volts(high)} {2 * SLOW_RAMP:.6e} {_volts(low)}"
+    fast = (f"0 {_volts(low)} {FAST_RAMP:.6e} {_volts(high)} {2 * FAST_RAMP:.6e} {_volts(low)} "
+            f"{2 * SLOW_RAMP:.6e} {_volts(low)}")
+    if terminal == "in":
+        ramped, held = arc.pin, arc.out
+    elif terminal == "out":
+        ramped, held = arc.out, arc.pin
+    else:
+        raise ModelError(f"terminal must be in or out, not {terminal!r}")
+
+    tstop = 2 * SLOW_RAMP
+    names = ["time", "i(vramp1)", "i(vramp2)", "i(vhold1)", "i(vhold2)"]
+    rows = int(round(tstop / tstep)) + 1
+    body, outputs = [], {}
+    for k, value in enumerate(holds(setup.vdd)):
+        body += [f"alter Vhold1 dc={_volts(value)}", f"alter Vhold2 dc={_volts(value)}",
+                 f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}", "linearize",
+                 f"wrdata q{k}.txt " + " ".join(names[1:]), "destroy all"]
+        outputs[f"q{k}.txt"] = (names, rows)
+    deck = render("charge.sp", **_common(setup), ramped=ramped, held=held, slow=slow, fast=fast,
+                  ports1=ports(setup, arc, {ramped: "r1", held: "h1"}),
+                  ports2=ports(setup, arc, {ramped: "r2", held: "h2"}),
+                  body="\n".join(body))
+    return Run(f"charge-{terminal}", deck, outputs)
+
+
+def _sample_times(setup, edge):
+    low, high, _ = _ramp_shape(setup)
+    axis = grid(setup.vdd)
+    rate_slow = (high - low) / SLOW_RAMP
+    rate_fast = (high - low) / FAST_RAMP
+    if edge == "up":
+        return (axis - low) / rate_slow, (axis - low) / rate_fast, rate_fast - rate_slow
+    return SLOW_RAMP + (high - axis) / rate_slow, FAST_RAMP + (high - axis) / rate_fast, rate_slow - rate_fast
+
+
+def _differences(setup, results, edge, ramp_sign, hold_sign):
+    """Rate-difference quotients of the ramped and held currents, [hold, grid]."""
+    t_slow, t_fast, delta = _sample_times(setup, edge)
+    ramped, held, peak = [], [], 0.0
+    for k in range(HOLD_POINTS):
+        data = results[f"q{k}.txt"]
+        t = data["time"]
+        pick = lambda name, times: np.interp(times, t, data[name])
+        ramped.append(ramp_sign * (pick("i(vramp2)", t_fast) - pick("i(vramp1)", t_slow)) / delta)
+        held.append(hold_sign * (pick("i(vhold2)", t_fast) - pick("i(vhold1)", t_slow)) / delta)
+        peak = max(peak, *(np.abs(data[n]).max() for n in ("i(vramp1)", "i(vramp2)", "i(vhold1)", "i(vhold2)")))
+    signal = abs(delta) * min(np.abs(ramped).max(), np.abs(held).max())
+    ratio = signal / (RELTOL * peak + ABSTOL)
+    return np.array(ramped), np.array(held), ratio
+
+
+def charge_tables(setup, arc, results_in, results_out):
+    """Cin, Cm, Cout and Cmi for a rising and a falling input."""
+    axis, hold = grid(setup.vdd), holds(setup.vdd)
+    tables, ratios = {}, []
+    for edge, input_ramp in (("rise", "up"), ("fall", "down")):
+        out_ramp = input_ramp if not arc.inverting else ("down" if input_ramp == "up" else "up")
+        # input ramped: current into the input pin, current driven into the output
+        cin, cm, ratio_in = _differences(setup, results_in, input_ramp, -1.0, 1.0)
+        # output ramped: charge taken by the output, current out of the input pin
+        cout, cmi, ratio_out = _differences(setup, results_out, out_ramp, -1.0, 1.0)
+        ratios += [ratio_in, ratio_out]
+        # the hold axis is read linearly onto the DC grid, so that every table shares one grid
+        tables[edge] = {
+            "Cin":  Table2D(axis, axis, _onto_grid(hold, axis, cin).T, name=f"Cin {edge}"),
+            "Cm":   Table2D(axis, axis, _onto_grid(hold, axis, cm).T, name=f"Cm {edge}"),
+            "Cout": Table2D(axis, axis, _onto_grid(hold, axis, cout), name=f"Cout {edge}"),
+            "Cmi":  Table2D(axis, axis, _onto_grid(hold, axis, cmi), name=f"Cmi {edge}"),
+        }
+    return tables, min(ratios)
+
+
+def _onto_grid(hold, axis, values):
+    """Rows on the hold axis, [hold, grid], resampled to [grid, grid]."""
+    return np.array([np.interp(axis, hold, column) for column in values.T]).T
+
+
+# small-signal check runs
+def ac_run(setup, arc):
+    hold = holds(setup.vdd)
+    omega = f"(2*pi*{AC_FREQUENCY:.6e})"
+    body = []
+    for vin in hold:
+        for vout in hold:
+            body += [f"alter Vin1 dc={_volts(vin)}", f"alter Vout1 dc={_volts(vout)}",
+                     f"alter Vin2 dc={_volts(vin)}", f"alter Vout2 dc={_volts(vout)}",
+                     f"ac lin 1 {AC_FREQUENCY:.6e} {AC_FREQUENCY:.6e}",
+                     f"let cin = -imag(i(vin1))/{omega}", f"let cm = imag(i(vout1))/{omega}",
+                     f"let cout = -imag(i(vout2))/{omega}", f"let cmi = imag(i(vin2))/{omega}",
+                     "wrdata ac.txt cin cm cout cmi", "destroy all"]
+    deck = render("ac.sp", **_common(setup), pin=arc.pin, out=arc.out,
+                  ports1=ports(setup, arc, {arc.pin: "i1", arc.out: "o1"}),
+                  ports2=ports(setup, arc, {arc.pin: "i2", arc.out: "o2"}),
+                  body="\n".join(body))
+    return Run("ac", deck, {"ac.txt": (["frequency", "cin", "cm", "cout", "cmi"], HOLD_POINTS ** 2)})
+
+
+def ac_tables(setup, results):
+    """AC capacitances on the hold grid, [Vin, Vout]."""
+    data = results["ac.txt"]
+    n = HOLD_POINTS
+    return {name: data[name.lower()].reshape(n, n) for name in CHARGES}
+
+
+# model
+@dataclass
+class ArcModel:
+    arc:     object      # logic.Arc
+    vdd:     float
+    current: Table2D
+    charges: dict        # input edge -> name -> Table2D
+    signal:  float       # rate-difference signal over current tolerance
+
+    def table(self, edge, name):
+        return self.charges[edge][name]
+
+    def drive(self, edge):
+        """Current, Miller and output tables read together by the solver."""
+        if not hasattr(self, "_drive"):
+            self._drive = {}
+        if edge not in self._drive:
+            self._drive[edge] = TableSet([self.current, self.table(edge, "Cm"), self.table(edge, "Cout")])
+        return self._drive[edge]
+
+    def __getstate__(self):
+        state = dict(self.__dict__)
+        state.pop("_drive", None)
+        return state
+
+
+def build(setup, arc, dc, charge_in, charge_out):
+    current = current_table(setup, dc)
+    charges, signal = charge_tables(setup, arc, charge_in, charge_out)
+    if not np.isfinite(signal) or signal < SIGNAL_RATIO:
+        raise ModelError(f"{arc.label}: charge signal is {signal:.3g} times the current tolerance, "
+                         f"under {SIGNAL_RATIO:g}")
+    return ArcModel(arc=arc, vdd=setup.vdd, current=current, charges=charges, signal=signal)
+

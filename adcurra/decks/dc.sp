@@ -1,0 +1,22 @@
+* ${cell}: DC output current, ${pin} swept against ${out}
+.include ${models}
+.include ${netlist}
+.temp ${temp}
+.options ${options}
+
+Vsupply vdd 0 ${vdd}
+Vin     n_${pin} 0 0
+Vout    n_${out} 0 0
+${sides}
+Xdut ${ports} ${cell}
+
+.control
+pre_osdi ${osdi}
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc Vin ${lo} ${hi} ${step} Vout ${lo} ${hi} ${step}
+wrdata dc.txt v(n_${out}) i(Vout) i(Vin)
+quit
+.endc
+.end

@@ -1,0 +1,232 @@
+# -----------------------------------------------------------------------------
+# ngspice.py    Deck rendering, ngspice runs, failure checks, cache
+# -----------------------------------------------------------------------------
+
+import hashlib
+import io
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
+from string import Template
+
+import numpy as np
+
+FAILURE_WORDS = ("Error", "aborted", "timestep too small")
+
+
+class RunError(Exception):
+    pass
+
+
+# decks
+def template(name):
+    return resources.files("adcurra.decks").joinpath(name).read_text()
+
+
+def render(name, **values):
+    try:
+        return Template(template(name)).substitute(values)
+    except KeyError as missing:
+        raise RunError(f"deck {name} needs a value for {missing}") from None
+
+
+def control(lines):
+    return "\n".join(lines)
+
+
+# simulator identity
+def simulator():
+    path = shutil.which("ngspice")
+    if not path:
+        raise RunError("ngspice is not on PATH")
+    return os.path.realpath(path)
+
+
+def simulator_identity(binary, version, spinit):
+    """Digest of the binary, its whole version text, spinit and what spinit loads."""
+    digest = hashlib.sha256()
+    digest.update(_file_digest(binary))
+    digest.update(version.encode())
+    digest.update(_file_digest(spinit))
+    with open(spinit) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] in ("codemodel", "osdi"):
+                # spinit names OSDI files that it skips unless osdi_enabled is set
+                digest.update(words[1].encode())
+                if os.path.isfile(words[1]):
+                    digest.update(_file_digest(words[1]))
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=4)
+def _simulator_digest(binary):
+    version = subprocess.run([binary, "--version"], capture_output=True, text=True)
+    if version.returncode != 0 or "ngspice" not in version.stdout:
+        raise RunError(f"`ngspice --version` failed: {version.stdout}{version.stderr}")
+    prefix = os.path.dirname(os.path.dirname(binary))
+    spinit = os.path.join(prefix, "share", "ngspice", "scripts", "spinit")
+    if not os.path.isfile(spinit):
+        raise RunError(f"ngspice spinit not found at {spinit}")
+    return simulator_identity(binary, version.stdout, spinit)
+
+
+def simulator_digest():
+    return _simulator_digest(simulator())
+
+
+def _file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.digest()
+
+
+NAMED_FILE = [
+    re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I),
+    re.compile(r"^\s*(?:pre_)?osdi\s+\"?([^\"\s]+)\"?", re.I),
+    re.compile(r"\bfile\s*=\s*\"?([^\"\s)]+)\"?", re.I),
+]
+
+
+def named_files(deck):
+    files = []
+    for line in deck.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        for pattern in NAMED_FILE:
+            for match in pattern.finditer(line):
+                if match[1] not in files:
+                    files.append(match[1])
+    return files
+
+
+def cache_key(deck, base=".", simulator_id=None):
+    """Key of a deck; relative paths in it are read from the folder base."""
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    for path in named_files(deck):
+        full = os.path.normpath(os.path.join(base, path))
+        if not os.path.isfile(full):
+            raise RunError(f"deck names a missing file: {path}")
+        digest.update(path.encode())
+        digest.update(_file_digest(full))
+    digest.update((simulator_id or simulator_digest()).encode())
+    return digest.hexdigest()
+
+
+# failure checks
+def check_log(text, returncode=0):
+    if returncode != 0:
+        raise RunError(f"ngspice exited with {returncode}")
+    for line in text.splitlines():
+        for word in FAILURE_WORDS:
+            if word in line:
+                raise RunError(f"ngspice log: {line.strip()}")
+
+
+def read_table(path, names, rows):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    A file that several analyses appended to repeats its header, and a
+    complex vector fills two columns under one name; its real part is kept.
+    """
+    if not os.path.isfile(path):
+        raise RunError(f"output {os.path.basename(path)} is missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise RunError(f"output {os.path.basename(path)} is empty")
+
+    header = lines[0].lower().split()
+    body = [line for line in lines[1:] if line.lower().split() != header]
+    keep = [k for k, name in enumerate(header) if k == 0 or name != header[k - 1]]
+    found = [header[k] for k in keep]
+    if found != [name.lower() for name in names]:
+        raise RunError(f"output {os.path.basename(path)} has vectors {found}, expected {list(names)}")
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(body)), ndmin=2)
+    except ValueError as error:
+        raise RunError(f"output {os.path.basename(path)} does not parse: {error}") from None
+    if data.size == 0 or data.shape[1] != len(header):
+        raise RunError(f"output {os.path.basename(path)} has {data.shape[-1] if data.size else 0} columns, "
+                       f"expected {len(header)}")
+    data = data[:, keep]
+    if data.shape[0] != rows:
+        raise RunError(f"output {os.path.basename(path)} has {data.shape[0]} rows, expected {rows}")
+    if not np.all(np.isfinite(data)):
+        raise RunError(f"output {os.path.basename(path)} holds NaN or infinity")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+# runs
+@dataclass
+class Run:
+    """One ngspice session: a deck and the wrdata files it must leave."""
+    kind:    str
+    deck:    str
+    outputs: dict = field(default_factory=dict)   # file -> (names, rows)
+
+
+@dataclass
+class Settings:
+    cache:  str
+    runs:   str
+    keep:   bool = False
+
+
+def run(job, settings, simulator_id=None):
+    """Results of a run, from the cache where its key is known."""
+    # every run folder sits one level below settings.runs
+    key = cache_key(job.deck, os.path.join(settings.runs, "run"), simulator_id)
+    cached = os.path.join(settings.cache, key[:2], key + ".npz")
+    if os.path.isfile(cached):
+        with np.load(cached) as data:
+            return _unpack(data), True
+
+    folder = os.path.join(settings.runs, f"{job.kind}-{key[:16]}")
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(job.deck)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=folder)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        process = subprocess.run([simulator(), "-b", "run.sp"], cwd=folder, env=env,
+                                 stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    try:
+        check_log(text, process.returncode)
+        results = {}
+        for name, (names, rows) in job.outputs.items():
+            for vector, values in read_table(os.path.join(folder, name), names, rows).items():
+                results[f"{name}:{vector}"] = values
+    except RunError as error:
+        raise RunError(f"{job.kind} run in {folder}: {error}") from None
+
+    os.makedirs(os.path.dirname(cached), exist_ok=True)
+    partial = cached + f".{os.getpid()}.tmp.npz"
+    np.savez_compressed(partial, **results)
+    os.replace(partial, cached)
+    if not settings.keep:
+        shutil.rmtree(folder)
+    return _unpack_dict(results), False
+
+
+def _unpack(data):
+    return _unpack_dict({name: data[name] for name in data.files})
+
+
+def _unpack_dict(flat):
+    results = {}
+    for name, values in flat.items():
+        output, vector = name.split(":", 1)
+        results.setdefault(output, {})[vector] = values
+    return results

@@ -1,0 +1,205 @@
+# -----------------------------------------------------------------------------
+# solver.py    Batched integration of the current-source model
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+STEPS        = 1500        # per case and window, at least one per time constant
+MAX_STEPS    = 100_000
+DOUBLINGS    = 12
+SETTLE_SHARE = 0.01        # of VDD, from the final DC level
+WINDOW_SPAN  = 3.0         # charge times after the input ends, first window
+
+
+class SolverError(Exception):
+    pass
+
+
+@dataclass
+class Case:
+    wave: object           # waveforms.Wave
+    load: float
+
+
+@dataclass
+class Outcome:
+    t:         np.ndarray
+    vin:       np.ndarray
+    vout:      np.ndarray
+    charge:    float       # input charge over the window
+    window:    float
+    doublings: int
+    miss:      str = ""
+
+
+# DC level
+def equilibrium(model, vin):
+    """Output voltage where the DC current is zero at this input."""
+    axis = model.current.y
+    current = model.current.lookup(np.full_like(axis, vin), axis)
+    sign = np.sign(current)
+    index = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(index) == 0:
+        raise SolverError(f"{model.arc.label}: no DC level at input {vin:.3f} V")
+    roots = []
+    for i in index:
+        if current[i] == current[i + 1]:
+            roots.append(axis[i])
+        else:
+            roots.append(axis[i] + (axis[i + 1] - axis[i]) * current[i] / (current[i] - current[i + 1]))
+    # the cell settles where its current falls through zero
+    stable = [r for r, i in zip(roots, index) if current[i] >= current[i + 1]]
+    if len(stable) != 1:
+        raise SolverError(f"{model.arc.label}: {len(stable)} stable DC levels at input {vin:.3f} V")
+    return float(stable[0])
+
+
+def _time_constant(model, load):
+    """Shortest output time constant, to bound the step."""
+    table = model.current
+    conductance = np.abs(np.diff(table.values, axis=1) / np.diff(table.y)[None, :]).max()
+    smallest = min(model.table(e, "Cout").values.min() for e in model.charges)
+    capacitance = smallest + load
+    if capacitance <= 0:
+        raise SolverError(f"{model.arc.label}: output capacitance {capacitance:.3g} F is not positive")
+    return capacitance / max(conductance, 1e-15)
+
+
+def _first_window(model, case):
+    vin_end = float(case.wave.v[-1])
+    drive = abs(float(model.current.lookup(vin_end, 0.5 * model.vdd)))
+    largest = max(model.table(e, "Cout").values.max() for e in model.charges)
+    charge_time = (largest + case.load) * model.vdd / max(drive, 1e-12)
+    return case.wave.end + WINDOW_SPAN * charge_time
+
+
+def _input_samples(wave, times):
+    vin = np.interp(times, wave.t, wave.v)
+    slopes = np.diff(wave.v) / np.diff(wave.t)
+    segment = np.searchsorted(wave.t, times, side="right") - 1
+    inside = (segment >= 0) & (segment < len(slopes))
+    dvin = np.where(inside, slopes[np.clip(segment, 0, len(slopes) - 1)], 0.0)
+    return vin, dvin
+
+
+def _directions(dvin, first):
+    """True where the rise tables apply; a flat stretch keeps the last edge."""
+    rising = np.empty(dvin.shape, dtype=bool)
+    state = np.full(dvin.shape[0], first)
+    for k in range(dvin.shape[1]):
+        state = np.where(dvin[:, k] > 0, True, np.where(dvin[:, k] < 0, False, state))
+        rising[:, k] = state
+    return rising
+
+
+def _slope(model, vin, vout, dvin, rising, load):
+    if rising.all():
+        current, cm, cout = model.drive("rise").lookup(vin, vout)
+    elif not rising.any():
+        current, cm, cout = model.drive("fall").lookup(vin, vout)
+    else:
+        up = model.drive("rise").lookup(vin, vout)
+        down = model.drive("fall").lookup(vin, vout)
+        current, cm, cout = np.where(rising[None, :], up, down)
+    return (current + cm * dvin) / (cout + load)
+
+
+def _integrate(model, cases, windows, steps):
+    count = len(cases)
+    loads = np.array([c.load for c in cases])
+    tau = np.array([_time_constant(model, c.load) for c in cases])
+    n = max(steps, int(math.ceil((windows / tau).max())))
+    if n > MAX_STEPS:
+        return None, n
+
+    half = np.linspace(0.0, 1.0, 2 * n + 1)[None, :] * windows[:, None]
+    vin = np.empty((count, 2 * n + 1))
+    dvin = np.empty((count, 2 * n + 1))
+    first = np.empty(count, dtype=bool)
+    for c, case in enumerate(cases):
+        vin[c], dvin[c] = _input_samples(case.wave, half[c])
+        moving = np.nonzero(dvin[c])[0]
+        first[c] = dvin[c, moving[0]] > 0 if len(moving) else True
+    rising = _directions(dvin, first)
+
+    x, y = model.current.x, model.current.y
+    if (vin.min() < x[0]) or (vin.max() > x[-1]):
+        raise SolverError(f"{model.arc.label}: input waveform leaves the table span")
+
+    dt = windows / n
+    vout = np.empty((count, n + 1))
+    v = np.array([equilibrium(model, case.wave.v[0]) for case in cases])
+    vout[:, 0] = v
+    left = np.full(count, -1)
+    for k in range(n):
+        a, b, c = 2 * k, 2 * k + 1, 2 * k + 2
+        k1 = _slope(model, vin[:, a], v, dvin[:, a], rising[:, a], loads)
+        k2 = _slope(model, vin[:, b], v + 0.5 * dt * k1, dvin[:, b], rising[:, b], loads)
+        k3 = _slope(model, vin[:, b], v + 0.5 * dt * k2, dvin[:, b], rising[:, b], loads)
+        k4 = _slope(model, vin[:, c], v + dt * k3, dvin[:, c], rising[:, c], loads)
+        v = v + dt / 6.0 * (k1 + 2 * k2 + 2 * k3 + k4)
+        outside = ((v < y[0]) | (v > y[-1]) | ~np.isfinite(v)) & (left < 0)
+        left[outside] = k + 1
+        v = np.where(left >= 0, np.clip(np.nan_to_num(v), y[0], y[-1]), v)
+        vout[:, k + 1] = v
+
+    times = half[:, ::2]
+    vin_full = vin[:, ::2]
+    charges = _input_charge(model, vin_full, vout, rising[:, ::2])
+    return (times, vin_full, vout, charges, left), n
+
+
+def _input_charge(model, vin, vout, rising):
+    mid_in = 0.5 * (vin[:, 1:] + vin[:, :-1])
+    mid_out = 0.5 * (vout[:, 1:] + vout[:, :-1])
+    step_in = np.diff(vin, axis=1)
+    step_out = np.diff(vout, axis=1)
+    up = rising[:, 1:]
+    total = np.zeros(vin.shape[0])
+    for edge, mask in (("rise", up), ("fall", ~up)):
+        cin = model.table(edge, "Cin").lookup(mid_in, mid_out)
+        cmi = model.table(edge, "Cmi").lookup(mid_in, mid_out)
+        total += np.where(mask, cin * step_in - cmi * step_out, 0.0).sum(axis=1)
+    return total
+
+
+def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
+    """Output waveforms for many cases at once, each window grown until settled."""
+    outcomes = [None] * len(cases)
+    windows = np.array([_first_window(model, case) for case in cases])
+    targets = np.array([equilibrium(model, case.wave.v[-1]) for case in cases])
+    todo = list(range(len(cases)))
+
+    for attempt in range(doublings + 1):
+        if not todo:
+            break
+        batch = [cases[i] for i in todo]
+        result, n = _integrate(model, batch, windows[todo], steps)
+        if result is None:
+            for i in todo:
+                outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, windows[i],
+                                      attempt, miss=f"needs {n} steps, over {MAX_STEPS}")
+            return outcomes
+        times, vin, vout, charges, left = result
+        again = []
+        for row, i in enumerate(todo):
+            outcome = Outcome(times[row], vin[row], vout[row], float(charges[row]), windows[i], attempt)
+            if left[row] >= 0:
+                outcome.miss = f"output leaves the table at {times[row][left[row]] * 1e12:.1f} ps"
+                outcomes[i] = outcome
+            elif abs(vout[row, -1] - targets[i]) <= SETTLE_SHARE * model.vdd:
+                outcomes[i] = outcome
+            else:
+                outcome.miss = f"not settled within 1 % after {attempt} doublings"
+                outcomes[i] = outcome
+                again.append(i)
+        if attempt < doublings:
+            for i in again:
+                windows[i] *= 2.0
+            todo = again
+        else:
+            todo = []
+    return outcomes

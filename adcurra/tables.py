@@ -1,0 +1,109 @@
+# -----------------------------------------------------------------------------
+# tables.py    Two-axis tables with bilinear lookup
+# -----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+class Table2D:
+    """Values on a rectangular grid, read by bilinear interpolation."""
+
+    def __init__(self, x, y, values, name="table"):
+        self.name = name
+        self.x = np.asarray(x, dtype=float)
+        self.y = np.asarray(y, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        if self.x.ndim != 1 or self.y.ndim != 1 or len(self.x) < 2 or len(self.y) < 2:
+            raise TableError(f"{name}: each axis needs at least two points")
+        if np.any(np.diff(self.x) <= 0) or np.any(np.diff(self.y) <= 0):
+            raise TableError(f"{name}: axes must rise strictly")
+        if self.values.shape != (len(self.x), len(self.y)):
+            raise TableError(f"{name}: values are {self.values.shape}, axes want {(len(self.x), len(self.y))}")
+        if not np.all(np.isfinite(self.values)):
+            raise TableError(f"{name}: values hold NaN or infinity")
+        self._flat = np.ascontiguousarray(self.values).ravel()
+        self._axes = (_Axis(self.x), _Axis(self.y))
+
+    def inside(self, xq, yq):
+        xq = np.asarray(xq, dtype=float)
+        yq = np.asarray(yq, dtype=float)
+        return (xq >= self.x[0]) & (xq <= self.x[-1]) & (yq >= self.y[0]) & (yq <= self.y[-1])
+
+    def lookup(self, xq, yq):
+        """Values at the query points; points outside are read at the edge."""
+        i, tx = self._axes[0].cell(xq)
+        j, ty = self._axes[1].cell(yq)
+        stride = len(self.y)
+        k = i * stride + j
+        v00 = self._flat.take(k)
+        v10 = self._flat.take(k + stride)
+        v01 = self._flat.take(k + 1)
+        v11 = self._flat.take(k + stride + 1)
+        return v00 + tx * (v10 - v00) + ty * (v01 - v00) + tx * ty * (v11 - v10 - v01 + v00)
+
+    def __call__(self, xq, yq):
+        if not np.all(self.inside(xq, yq)):
+            raise TableError(f"{self.name}: point outside the table")
+        return self.lookup(xq, yq)
+
+    def transposed(self):
+        return Table2D(self.y, self.x, self.values.T, name=self.name)
+
+
+class _Axis:
+    """Interval and fraction of query points; evenly spaced axes skip the search."""
+
+    def __init__(self, axis):
+        self.axis = axis
+        self.low, self.high = axis[0], axis[-1]
+        self.last = len(axis) - 2
+        steps = np.diff(axis)
+        self.even = bool(np.allclose(steps, steps[0], rtol=1e-9, atol=0.0))
+        self.scale = 1.0 / steps[0]
+
+    def cell(self, query):
+        query = np.minimum(np.maximum(query, self.low), self.high)
+        if self.even:
+            position = (query - self.low) * self.scale
+            index = np.minimum(position.astype(np.intp), self.last)
+            return index, position - index
+        index = np.minimum(np.searchsorted(self.axis, query, side="right") - 1, self.last)
+        low = self.axis[index]
+        return index, (query - low) / (self.axis[index + 1] - low)
+
+
+def bilinear(x, y, values, xq, yq):
+    return Table2D(x, y, values).lookup(xq, yq)
+
+
+class TableSet:
+    """Several tables on one grid, read together at the same points."""
+
+    def __init__(self, tables):
+        first = tables[0]
+        for table in tables[1:]:
+            if not (np.array_equal(table.x, first.x) and np.array_equal(table.y, first.y)):
+                raise TableError(f"{table.name} is not on the grid of {first.name}")
+        self.x, self.y = first.x, first.y
+        self.names = [t.name for t in tables]
+        self._axes = first._axes
+        self._stride = len(first.y) - 1
+
+        # bilinear coefficients of every grid cell, [cell, term, table]
+        v = np.stack([t.values for t in tables], axis=-1)
+        v00, v10, v01, v11 = v[:-1, :-1], v[1:, :-1], v[:-1, 1:], v[1:, 1:]
+        terms = np.stack([v00, v10 - v00, v01 - v00, v11 - v10 - v01 + v00], axis=2)
+        self._terms = np.ascontiguousarray(terms.reshape(-1, 4, len(tables)))
+
+    def lookup(self, xq, yq):
+        """Array [table, point] of bilinear values, edges held outside."""
+        i, tx = self._axes[0].cell(xq)
+        j, ty = self._axes[1].cell(yq)
+        terms = self._terms.take(i * self._stride + j, axis=0)
+        tx = tx[:, None]
+        ty = ty[:, None]
+        return (terms[:, 0] + tx * terms[:, 1] + ty * terms[:, 2] + (tx * ty) * terms[:, 3]).T

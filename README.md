@@ -1,0 +1,41 @@
+# Adcurra
+
+Adcurra characterises ASAP7 standard cells as current-source models. For each
+timing arc it measures the DC output current I(Vin, Vout) and quasi-static
+charge tables in ngspice on the kit's own extracted netlist, integrates
+C dVout/dt = I(Vin, Vout) for any input waveform, and fills NLDM Liberty tables
+from the same model for OpenSTA and Yosys. The method, its checks and the
+measured errors are given in doc/method.rst.
+
+## Set-up
+
+Two commands, each of which makes its own virtual environment in .venv:
+
+    make lib      # builds every cell of the embedded release configuration and runs signoff on it
+    make check    # runs the tests, builds the CI sample and runs signoff on it
+
+`make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib and is judged by
+signoff/adcurra.toml. `make check` is what .ci/run calls. It builds the CI
+sample of config/ci.toml afresh, judges it by signoff/adcurra_ci.toml and prints
+signoff/pending, the list of every cell, part and fault of the release that is
+not built yet.
+
+## Tools
+
+The project needs the machine's ngspice (45, with the OSDI loader), the ASAP7
+kit under $PDK_ROOT/asap7 and the ASAP7 platform under $FLOW_HOME/platforms/asap7,
+and the sign-off command `signoff`, which runs OpenSTA, Yosys and its own ngspice
+runs. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF
+OPEN means that every failing item stands in signoff/pending.
+
+The kit's Liberty headers and index vectors are read with liberty-parser.
+
+## Commands
+
+    python -m adcurra lib [--config FILE] [--backend loky|dask]
+    python -m adcurra misses build/signoff/NAME/report.json
+
+ADCURRA_JOBS sets the number of parallel ngspice runs (default: the core count)
+and ADCURRA_CACHE the result cache (default: build/cache). `adcurra misses`
+prints the pending rows that a signoff report asks for, for the developer to
+commit.
