@@ -80,8 +80,8 @@ def _run_job(job, settings, simulator_id):
     return results, cached
 
 
-def _netlist_path(cell):
-    return os.path.join(BUILD, "netlists", f"{cell}.sp")
+def _netlist_path(cell, root=BUILD):
+    return os.path.join(root, "netlists", f"{cell}.sp")
 
 
 def _write_if_changed(path, text):
@@ -94,7 +94,8 @@ def _write_if_changed(path, text):
         handle.write(text)
 
 
-def prepare(kit, corner, names):
+def prepare(kit, corner, names, root=BUILD):
+    """Cell views, headers and adapted netlists; runs must sit in root/runs."""
     cells = []
     headers = {}
     for name in names:
@@ -105,7 +106,7 @@ def prepare(kit, corner, names):
         if flavour not in headers:
             headers[flavour] = kit.header(flavour)
         header = headers[flavour]
-        _write_if_changed(_netlist_path(name), netlist.adapt(kit.netlist(flavour), name, flavour))
+        _write_if_changed(_netlist_path(name, root), netlist.adapt(kit.netlist(flavour), name, flavour))
         setup = csm.Setup(cell=view, models=kit.models, osdi=kit.osdi,
                           netlist=os.path.join("..", "..", "netlists", f"{name}.sp"),
                           vdd=header.vdd, temp=header.temp)
