@@ -2,9 +2,11 @@
 # build.py    Library build from kit netlists to Liberty
 # -----------------------------------------------------------------------------
 
+import hashlib
 import json
 import os
 import re
+import subprocess
 import time
 from dataclasses import dataclass, field
 from functools import partial
@@ -45,24 +47,46 @@ class Log:
         self.handle.flush()
 
 
+def run_id(config):
+    """Commit, configuration hash and date that name the figures of a build."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        commit += " with uncommitted changes" if dirty else ""
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no git commit"
+    digest = hashlib.sha256(repr(sorted(vars(config).items())).encode()).hexdigest()[:12]
+    return f"commit {commit}, configuration {digest}, {time.strftime('%Y-%m-%d %H:%M %Z')}"
+
+
 def arc_key(label, corner):
     cell, rest = label.split("/", 1)
     return f"arc:{cell}/{corner}/{rest}"
 
 
+class PendingError(Exception):
+    pass
+
+
 def read_pending(path=PENDING):
     rows = {}
-    if not os.path.isfile(path):
-        return rows
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            words = text.split(None, 1)
-            if len(words) < 2:
-                raise ValueError(f"{path}:{number}: row {words[0]!r} has no reason")
-            rows[words[0]] = words[1]
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise PendingError(f"cannot read the pending list {path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split(None, 1)
+        if len(words) < 2:
+            raise PendingError(f"{path}:{number}: row {words[0]!r} has no reason")
+        if words[0] in rows:
+            raise PendingError(f"{path}:{number}: row {words[0]!r} is listed twice")
+        rows[words[0]] = words[1]
     return rows
 
 
@@ -128,9 +152,11 @@ def build(config, backend="loky", settings=None):
     report_dir = os.path.join(BUILD, config.name)
     log = Log(os.path.join(report_dir, "build.log"))
     log(f"build {config.name} from {config.source}: {len(config.cells)} cells, corners {', '.join(config.corners)}")
+    identity = run_id(config)
+    log(f"run: {identity}")
     pending = read_pending()
     failures = []
-    summary = {"config": config.source, "corners": {}}
+    summary = {"config": config.source, "run": identity, "corners": {}}
 
     for corner in config.corners:
         kit = Kit(config.kit, corner)

@@ -45,6 +45,12 @@ def load(path=None):
         raise ConfigError(f"{source}: unknown keys {', '.join(sorted(unknown))}")
     if missing:
         raise ConfigError(f"{source}: missing keys {', '.join(sorted(missing))}")
-    if not data["cells"] or len(set(data["cells"])) != len(data["cells"]):
-        raise ConfigError(f"{source}: cells must be a list without repeats")
+    for key in ("cells", "corners"):
+        value = data[key]
+        if (not isinstance(value, list) or not value or not all(isinstance(v, str) for v in value)
+                or len(set(value)) != len(value)):
+            raise ConfigError(f"{source}: {key} must be a list of names without repeats")
+    for key in ("name", "kit", "lib_dir"):
+        if not isinstance(data[key], str) or not data[key]:
+            raise ConfigError(f"{source}: {key} must be a name")
     return Config(source=source, **data)

@@ -178,17 +178,19 @@ def parse_header(text, source="kit Liberty"):
         raise KitError(f"{source}: header lacks {', '.join(missing)}")
 
     values = dict(attributes)
-    thresholds = {name: _number(values[name]) / 100.0 for name in needed[4:]}
     groups = [g for g in library.groups if g.group_name in HEADER_GROUPS]
-    return Header(
-        attributes=[(n, v) for n, v in attributes if n in HEADER_ATTRIBUTES],
-        groups=groups,
-        vdd=_number(values["nom_voltage"]),
-        temp=_number(values["nom_temperature"]),
-        time_unit=_unit(values["time_unit"]),
-        cap_unit=_unit(values["capacitive_load_unit"]),
-        thresholds=thresholds,
-    )
+    try:
+        return Header(
+            attributes=[(n, v) for n, v in attributes if n in HEADER_ATTRIBUTES],
+            groups=groups,
+            vdd=_number(values["nom_voltage"]),
+            temp=_number(values["nom_temperature"]),
+            time_unit=_unit(values["time_unit"]),
+            cap_unit=_unit(values["capacitive_load_unit"]),
+            thresholds={name: _number(values[name]) / 100.0 for name in needed[4:]},
+        )
+    except (TypeError, ValueError) as error:
+        raise KitError(f"{source}: header value does not read as a number: {error}") from None
 
 
 def parse_cell_indices(text, cell, source="kit Liberty"):
@@ -202,6 +204,7 @@ def parse_cell_indices(text, cell, source="kit Liberty"):
         raise KitError(f"{source}: cell {cell} does not parse: {error}") from None
 
     # Only the index vectors are read here; the table values stay unread.
+    templates = _template_variables(text)
     found = set()
     for pin in library.get_groups("cell")[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -213,13 +216,35 @@ def parse_cell_indices(text, cell, source="kit Liberty"):
                     index_2 = tuple(_floats(table["index_2"]))
                 except (KeyError, TypeError, ValueError):
                     raise KitError(f"{source}: {cell} has a table without index vectors") from None
-                found.add((index_1, index_2))
+                template = str(table.args[0]) if table.args else ""
+                variables = templates.get(template)
+                if variables == (SLEW_VARIABLE, LOAD_VARIABLE):
+                    found.add((index_1, index_2))
+                elif variables == (LOAD_VARIABLE, SLEW_VARIABLE):
+                    found.add((index_2, index_1))
+                else:
+                    raise KitError(f"{source}: {cell} table template {template!r} is not over "
+                                   f"{SLEW_VARIABLE} and {LOAD_VARIABLE}")
     if not found:
         raise KitError(f"{source}: {cell} has no timing tables")
     if len(found) > 1:
         raise KitError(f"{source}: {cell} tables use {len(found)} different index sets")
     index_1, index_2 = found.pop()
     return list(index_1), list(index_2)
+
+
+SLEW_VARIABLE = "input_net_transition"
+LOAD_VARIABLE = "total_output_net_capacitance"
+TEMPLATE = re.compile(r"lu_table_template\s*\(\s*(\w+)\s*\)\s*\{([^}]*)\}")
+
+
+def _template_variables(text):
+    """Variables of each lu_table_template, (variable_1, variable_2)."""
+    templates = {}
+    for match in TEMPLATE.finditer(text):
+        body = dict(re.findall(r"(variable_[12])\s*:\s*(\w+)\s*;", match[2]))
+        templates[match[1]] = (body.get("variable_1"), body.get("variable_2"))
+    return templates
 
 
 def _floats(value):

@@ -3,11 +3,9 @@
 # -----------------------------------------------------------------------------
 
 import json
-import re
 import sys
 
 CELL_CHECKS = ("arcs", "logic", "liberty")
-ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<rest>.+)$")
 
 
 class ReportError(Exception):
@@ -22,51 +20,59 @@ def read_report(path):
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is not JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise ReportError(f"{path} does not hold a report")
     for key in ("name", "verdict", "checks"):
         if key not in report:
             raise ReportError(f"{path} has no {key!r}")
+    if not isinstance(report["checks"], dict):
+        raise ReportError(f"{path}: 'checks' is not a table of checks")
     return report
 
 
 def rows(report):
-    """Pending rows, one per cell or corner that a signoff item failed."""
+    """Pending rows for the failed items, and the failures that no row may hold.
+
+    A failed cell item asks for its cell's present row, a corner item
+    (CORNER/ITEM) and the reference median for the corner's.
+    """
     name = report["name"]
-    found = {}
+    found, unlisted = {}, []
     for check, body in sorted(report["checks"].items()):
-        items = body.get("items")
-        if items is None:
+        items = body.get("items") if isinstance(body, dict) else None
+        if not isinstance(items, list):
             raise ReportError(f"check {check} has no items")
         for item in items:
-            if item.get("status") not in ("fail", "open"):
+            if not isinstance(item, dict) or "name" not in item or "status" not in item:
+                raise ReportError(f"check {check} has an item without a name or status")
+            if item["status"] not in ("fail", "open"):
                 continue
             text = f"{check} {item['name']}: {item.get('text', '')}"
-            if check == "reference":
-                corner = item["name"].split("/", 1)[0]
-                found.setdefault(f"{name}:liberty:{corner}/present", []).append(text)
-                continue
-            if check not in CELL_CHECKS:
-                continue
-            match = ITEM.match(item["name"])
-            if not match:
-                continue
-            if match["rest"] == "present":
-                continue
-            key = f"{name}:liberty:{match['cell']}/{match['corner']}/present"
-            found.setdefault(key, []).append(text)
-    return {key: "; ".join(texts) for key, texts in found.items()}
+            parts = item["name"].split("/")
+            if check == "reference" or (check in CELL_CHECKS and len(parts) == 2):
+                found.setdefault(f"{name}:liberty:{parts[0]}/present", []).append(text)
+            elif check in CELL_CHECKS and len(parts) >= 3:
+                found.setdefault(f"{name}:liberty:{parts[0]}/{parts[1]}/present", []).append(text)
+            elif check in CELL_CHECKS:
+                raise ReportError(f"cannot place the failed item {check} {item['name']!r}")
+            else:
+                unlisted.append(text)
+    return {key: "; ".join(texts) for key, texts in found.items()}, unlisted
 
 
 def main(path):
     try:
         report = read_report(path)
-        pending = rows(report)
+        pending, unlisted = rows(report)
     except ReportError as error:
         print(f"adcurra misses: {error}", file=sys.stderr)
         return 2
-    if not pending:
+    for text in unlisted:
+        print(f"# not listable, must be mended: {text}")
+    if pending:
+        print(f"# {report['name']}: leave these out of the library and add the rows to signoff/pending")
+        for key, reason in sorted(pending.items()):
+            print(f"{key}  {reason}")
+    elif not unlisted:
         print(f"# {report['name']}: no item failed; nothing to leave out")
-        return 0
-    print(f"# {report['name']}: leave these out of the library and add the rows to signoff/pending")
-    for key, reason in sorted(pending.items()):
-        print(f"{key}  {reason}")
-    return 0
+    return 1 if unlisted else 0

@@ -18,26 +18,26 @@ def read_subckts(path):
 
 def parse_subckts(text, source="netlist"):
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+"):
             if not lines:
-                raise KitError(f"{source}: continuation line with nothing to continue")
-            lines[-1] += " " + raw[1:].strip()
+                raise KitError(f"{source}: continuation line with nothing to continue at line {number}")
+            lines[-1][1] += " " + raw[1:].strip()
         else:
-            lines.append(raw.rstrip())
+            lines.append([number, raw.rstrip()])
 
     subckts = {}
     current = None
-    for number, line in enumerate(lines, 1):
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise KitError(f"{source}: .subckt {words[1]} opens inside {current}")
             if len(words) < 2:
                 raise KitError(f"{source}: .subckt without a name at line {number}")
+            if current is not None:
+                raise KitError(f"{source}: .subckt {words[1]} opens inside {current} at line {number}")
             current = words[1]
             subckts[current] = [line]
         elif keyword == ".ends":

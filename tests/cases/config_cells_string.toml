@@ -1,0 +1,6 @@
+# One cell written as a string, not a list
+name    = "pair"
+kit     = "asap7"
+corners = ["tt"]
+lib_dir = "build/pair/lib"
+cells   = "BUFx4"

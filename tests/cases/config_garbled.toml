@@ -1,0 +1,6 @@
+# Unclosed cell list
+name    = "pair"
+kit     = "asap7"
+corners = ["tt"]
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"

@@ -1,0 +1,6 @@
+# Empty corner list
+name    = "pair"
+kit     = "asap7"
+corners = []
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

@@ -1,0 +1,6 @@
+# INVx2_R listed twice
+name    = "pair"
+kit     = "asap7"
+corners = ["tt"]
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L", "INVx2_ASAP7_75t_R"]

@@ -1,0 +1,6 @@
+# tt listed twice
+name    = "pair"
+kit     = "asap7"
+corners = ["tt", "tt"]
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

@@ -1,0 +1,7 @@
+# "corner" where "corners" is meant
+name    = "pair"
+kit     = "asap7"
+corners = ["tt"]
+corner  = "tt"
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

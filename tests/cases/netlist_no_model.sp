@@ -1,0 +1,5 @@
+* Device line whose model is not an nmos_ or pmos_ name
+.subckt DEMOx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nch L=2e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 nfin=3
+.ends

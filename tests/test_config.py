@@ -1,0 +1,61 @@
+# -----------------------------------------------------------------------------
+# test_config.py    Build configuration files
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from adcurra.config import Config, ConfigError, load
+from conftest import case
+
+
+def test_embedded_release():
+    config = load()
+
+    assert config.source == "embedded release.toml"
+    assert config.name == "release"
+    assert config.kit == "asap7"
+    assert config.corners == ["tt"]
+    assert config.cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_SL"]
+
+
+def test_file():
+    path = case("config_good.toml")
+
+    assert load(path) == Config(name="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
+                                cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path)
+
+
+# -----------------------------------------------------------------------------
+# Bad files
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [
+    ("config_unknown_key.toml",     "unknown keys corner$"),
+    ("config_missing_key.toml",     "missing keys lib_dir$"),
+    ("config_repeated_cells.toml",  "cells must be a list of names without repeats"),
+    ("config_no_cells.toml",        "cells must be a list of names without repeats"),
+    ("config_garbled.toml",         "config_garbled.toml"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(ConfigError, match=message):
+        load(case(name))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ConfigError, match="cannot read .*absent.toml"):
+        load(str(tmp_path / "absent.toml"))
+
+
+def test_empty_corner_list_fails():
+    with pytest.raises(ConfigError):
+        load(case("config_no_corners.toml"))
+
+
+def test_repeated_corners_fail():
+    with pytest.raises(ConfigError):
+        load(case("config_repeated_corners.toml"))
+
+
+def test_cells_as_string_fails():
+    with pytest.raises(ConfigError):
+        load(case("config_cells_string.toml"))
