@@ -10,10 +10,9 @@ RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
 .PHONY: lib ci-lib test check
 
-$(VENV)/.done: pyproject.toml
+$(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e '.[test]'
+	$(PY) -m pip install -q -c constraints.txt -e '.[test]'
 	touch $@
 
 lib: $(VENV)/.done

@@ -2,10 +2,10 @@
 # build.py    Library build from kit netlists to Liberty
 # -----------------------------------------------------------------------------
 
+import fnmatch
 import hashlib
 import json
 import os
-import re
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -61,11 +61,6 @@ def run_id(config):
     return f"commit {commit}, configuration {digest}, {time.strftime('%Y-%m-%d %H:%M %Z')}"
 
 
-def arc_key(label, corner):
-    cell, rest = label.split("/", 1)
-    return f"arc:{cell}/{corner}/{rest}"
-
-
 class PendingError(Exception):
     pass
 
@@ -90,11 +85,11 @@ def read_pending(path=PENDING):
     return rows
 
 
-def left_out(pending, cell, corner):
-    """A cell that a pending row keeps out of the library, with the row's reason."""
-    pattern = re.compile(r"^[^:]*:liberty:" + re.escape(cell) + "/" + re.escape(corner) + "/present$")
+def left_out(pending, signoff, cell, corner):
+    """The pending row that keeps a cell out of the library judged by signoff NAME."""
+    suffix = f":liberty:{cell}/{corner}/present"
     for key, reason in pending.items():
-        if pattern.match(key):
+        if key.endswith(suffix) and fnmatch.fnmatchcase(signoff, key[: -len(suffix)]):
             return f"{key}: {reason}"
     return ""
 
@@ -235,14 +230,19 @@ def build(config, backend="loky", settings=None):
         # pin capacitance and library
         libraries = {}
         for cell in cells:
-            row = left_out(pending, cell.name, corner)
+            row = left_out(pending, config.signoff, cell.name, corner)
+            # a cell is written whole or not at all, so signoff sees it missing
+            if cell.misses:
+                text = "; ".join(f"{label}: {reason}" for label, reason in cell.misses.items())
+                log(f"{cell.name}: left out of the library, {text}")
+                if not row:
+                    failures.append(f"{cell.name}/{corner} misses and has no "
+                                    f"{config.signoff}:liberty:{cell.name}/{corner}/present row: {text}")
+                continue
             if row:
                 log(f"{cell.name}: left out of the library by {row}")
                 continue
             entry = _cell_entry(cell, entries.get(cell.name, []), log)
-            if entry is None:
-                log(f"{cell.name}: left out of the library ({'; '.join(cell.misses.values())})")
-                continue
             libraries.setdefault(cell.view.flavour, []).append(entry)
 
         for flavour, entries_of in sorted(libraries.items()):
@@ -256,17 +256,7 @@ def build(config, backend="loky", settings=None):
                 handle.write(library_text(name, header, entries_of, comment))
             log(f"wrote {path}: {', '.join(e.name for e in entries_of)}")
 
-        # misses against the pending list
-        corner_summary = {}
-        for cell in cells:
-            corner_summary[cell.name] = {"checks": cell.checks, "misses": cell.misses}
-            for arc in cell.arcs:
-                key = arc_key(arc.label, corner)
-                if arc.label in cell.misses and key not in pending:
-                    failures.append(f"{key} misses and has no pending row: {cell.misses[arc.label]}")
-                if arc.label not in cell.misses and key in pending:
-                    failures.append(f"{key} passes; remove its pending row")
-        summary["corners"][corner] = corner_summary
+        summary["corners"][corner] = {c.name: {"checks": c.checks, "misses": c.misses} for c in cells}
 
     with open(os.path.join(report_dir, "checks.json"), "w") as handle:
         json.dump(summary, handle, indent=1, default=_plain)
@@ -283,9 +273,6 @@ def _fill_pair(item):
 
 def _cell_entry(cell, filled, log):
     view = cell.view
-    missed = {a.pin for a in cell.arcs if a.label in cell.misses}
-    if missed or not filled:
-        return None
 
     caps = {}
     slew = view.slews[len(view.slews) // 2]

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from importlib import resources
 
-KEYS = {"name", "kit", "corners", "lib_dir", "cells"}
+KEYS = {"name", "signoff", "kit", "corners", "lib_dir", "cells"}
 
 
 class ConfigError(Exception):
@@ -16,6 +16,7 @@ class ConfigError(Exception):
 @dataclass
 class Config:
     name:    str
+    signoff: str
     kit:     str
     corners: list
     lib_dir: str
@@ -50,7 +51,7 @@ def load(path=None):
         if (not isinstance(value, list) or not value or not all(isinstance(v, str) for v in value)
                 or len(set(value)) != len(value)):
             raise ConfigError(f"{source}: {key} must be a list of names without repeats")
-    for key in ("name", "kit", "lib_dir"):
+    for key in ("name", "signoff", "kit", "lib_dir"):
         if not isinstance(data[key], str) or not data[key]:
             raise ConfigError(f"{source}: {key} must be a name")
     return Config(source=source, **data)

@@ -11,20 +11,26 @@ from .ngspice import Run, render
 from .tables import Table2D, TableSet
 
 # sweep span and grids, in shares of VDD
-SPAN          = (-0.2, 1.2)
-GRID_POINTS   = 99
-HOLD_POINTS   = 41
+SPAN           = (-0.2, 1.2)
+GRID_POINTS    = 99
+HOLD_POINTS    = 41
 
 # charge runs
-SLOW_RAMP     = 1.0e-9
-FAST_RAMP     = 0.25e-9
-MODEL_OPTIONS = "reltol=1e-6"
-RELTOL        = 1e-6
-ABSTOL        = 1e-12
-SIGNAL_RATIO  = 100.0
+SLOW_RAMP      = 1.0e-9
+FAST_RAMP      = 0.25e-9
+MODEL_OPTIONS  = "reltol=1e-6"
+RELTOL         = 1e-6
+ABSTOL         = 1e-12
+SIGNAL_RATIO   = 100.0
 
-AC_FREQUENCY  = 1e8
-CHARGES       = ("Cin", "Cm", "Cout", "Cmi")
+# Samples taken within a step or two of the turn at the top read the current
+# while it settles to the new slope, 6 to 8 % off AC on INVx2_R. The ramps
+# therefore run three steps past the span and pause at the top.
+MARGIN_STEPS   = 3
+TOP_HOLD_STEPS = 8
+
+AC_FREQUENCY   = 1e8
+CHARGES        = ("Cin", "Cm", "Cout", "Cmi")
 
 
 class ModelError(Exception):
@@ -123,20 +129,24 @@ def current_table(setup, results):
 
 # charge runs
 def _ramp_shape(setup):
+    """Ramp ends, output step and the hold at the top of the fast ramp."""
     axis = grid(setup.vdd)
     step = axis[1] - axis[0]
-    low, high = axis[0] - step, axis[-1] + step
-    intervals = GRID_POINTS + 1
+    low, high = axis[0] - MARGIN_STEPS * step, axis[-1] + MARGIN_STEPS * step
+    intervals = GRID_POINTS - 1 + 2 * MARGIN_STEPS
     tstep = FAST_RAMP / intervals
-    return low, high, tstep
+    return low, high, tstep, TOP_HOLD_STEPS * tstep
 
 
 def charge_run(setup, arc, terminal):
     """Two instances ramped at two rates while the other terminal is held."""
-    low, high, tstep = _ramp_shape(setup)
-    slow = f"0 {_volts(low)} {SLOW_RAMP:.6e} {_volts(high)} {2 * SLOW_RAMP:.6e} {_volts(low)}"
-    fast = (f"0 {_volts(low)} {FAST_RAMP:.6e} {_volts(high)} {2 * FAST_RAMP:.6e} {_volts(low)} "
-            f"{2 * SLOW_RAMP:.6e} {_volts(low)}")
+    low, high, tstep, hold = _ramp_shape(setup)
+    ratio = SLOW_RAMP / FAST_RAMP
+    tstop = 2 * SLOW_RAMP + ratio * hold
+    slow = (f"0 {_volts(low)} {SLOW_RAMP:.6e} {_volts(high)} {SLOW_RAMP + ratio * hold:.6e} {_volts(high)} "
+            f"{tstop:.6e} {_volts(low)}")
+    fast = (f"0 {_volts(low)} {FAST_RAMP:.6e} {_volts(high)} {FAST_RAMP + hold:.6e} {_volts(high)} "
+            f"{2 * FAST_RAMP + hold:.6e} {_volts(low)} {tstop:.6e} {_volts(low)}")
     if terminal == "in":
         ramped, held = arc.pin, arc.out
     elif terminal == "out":
@@ -144,7 +154,6 @@ def charge_run(setup, arc, terminal):
     else:
         raise ModelError(f"terminal must be in or out, not {terminal!r}")
 
-    tstop = 2 * SLOW_RAMP
     names = ["time", "i(vramp1)", "i(vramp2)", "i(vhold1)", "i(vhold2)"]
     rows = int(round(tstop / tstep)) + 1
     body, outputs = [], {}
@@ -161,13 +170,15 @@ def charge_run(setup, arc, terminal):
 
 
 def _sample_times(setup, edge):
-    low, high, _ = _ramp_shape(setup)
+    low, high, _, hold = _ramp_shape(setup)
     axis = grid(setup.vdd)
     rate_slow = (high - low) / SLOW_RAMP
     rate_fast = (high - low) / FAST_RAMP
     if edge == "up":
         return (axis - low) / rate_slow, (axis - low) / rate_fast, rate_fast - rate_slow
-    return SLOW_RAMP + (high - axis) / rate_slow, FAST_RAMP + (high - axis) / rate_fast, rate_slow - rate_fast
+    top_slow = SLOW_RAMP + SLOW_RAMP / FAST_RAMP * hold
+    top_fast = FAST_RAMP + hold
+    return top_slow + (high - axis) / rate_slow, top_fast + (high - axis) / rate_fast, rate_slow - rate_fast
 
 
 def _differences(setup, results, edge, ramp_sign, hold_sign):

@@ -33,8 +33,9 @@ def read_report(path):
 def rows(report):
     """Pending rows for the failed items, and the failures that no row may hold.
 
-    A failed cell item asks for its cell's present row, a corner item
-    (CORNER/ITEM) and the reference median for the corner's.
+    A failed cell item asks for its cell's present row and a corner item
+    (CORNER/ITEM) for the corner's. The kit median of the reference check is
+    an accuracy gate, so its miss must be mended and is never listed.
     """
     name = report["name"]
     found, unlisted = {}, []
@@ -49,7 +50,7 @@ def rows(report):
                 continue
             text = f"{check} {item['name']}: {item.get('text', '')}"
             parts = item["name"].split("/")
-            if check == "reference" or (check in CELL_CHECKS and len(parts) == 2):
+            if check in CELL_CHECKS and len(parts) == 2:
                 found.setdefault(f"{name}:liberty:{parts[0]}/present", []).append(text)
             elif check in CELL_CHECKS and len(parts) >= 3:
                 found.setdefault(f"{name}:liberty:{parts[0]}/{parts[1]}/present", []).append(text)

@@ -15,7 +15,9 @@ from string import Template
 
 import numpy as np
 
-FAILURE_WORDS = ("Error", "aborted", "timestep too small")
+# ngspice drops a netlist line it cannot read with only a warning ending in "ignored!"
+FAILURES = [re.compile(p) for p in (r"Error", r"aborted", r"(?i:timestep too small)",
+                                     r"not a valid .* line", r"ignored!")]
 
 
 class RunError(Exception):
@@ -125,8 +127,8 @@ def check_log(text, returncode=0):
     if returncode != 0:
         raise RunError(f"ngspice exited with {returncode}")
     for line in text.splitlines():
-        for word in FAILURE_WORDS:
-            if word in line:
+        for pattern in FAILURES:
+            if pattern.search(line):
                 raise RunError(f"ngspice log: {line.strip()}")
 
 

@@ -85,18 +85,33 @@ def _allowed(value):
     return np.maximum(np.abs(value) * SHARE_PCT / 100.0, SHARE_TIME)
 
 
+PROBES = (0.25, 0.5, 0.75)    # shares of an interval read between grid lines
+
+
+def _between(axis):
+    """Probe values inside each interval, each with its interval's index."""
+    return [(a + share * (b - a), i) for i, (a, b) in enumerate(zip(axis, axis[1:])) for share in PROBES]
+
+
 def _misses_between(evaluate, slews, loads):
-    """Largest excess of the table over the model at interval middles, by axis."""
+    """Largest excess of the table over the model between grid lines, by interval.
+
+    Each interval is read at its quarters and middle along the grid lines of
+    the other axis, and at the centre of every cell; a centre miss counts for
+    the intervals of both axes.
+    """
     grid_points = [(s, c) for s in slews for c in loads]
-    mids_s = [0.5 * (a + b) for a, b in zip(slews, slews[1:])]
-    mids_c = [0.5 * (a + b) for a, b in zip(loads, loads[1:])]
-    probes = ([(s, c) for s in mids_s for c in loads] + [(s, c) for s in slews for c in mids_c]
-              + [(s, c) for s in mids_s for c in mids_c])
-    figures = evaluate(grid_points + probes)
+    along_s = [((s, c), i, None) for s, i in _between(slews) for c in loads]
+    along_c = [((s, c), None, j) for s in slews for c, j in _between(loads)]
+    centres = [((0.5 * (a + b), 0.5 * (c + d)), i, j)
+               for i, (a, b) in enumerate(zip(slews, slews[1:]))
+               for j, (c, d) in enumerate(zip(loads, loads[1:]))]
+    probes = along_s + along_c + centres
+    figures = evaluate(grid_points + [point for point, _, _ in probes])
 
     keys = list(figures[grid_points[0]].keys())
-    excess_s = np.zeros(len(mids_s))
-    excess_c = np.zeros(len(mids_c))
+    excess_s = np.zeros(len(slews) - 1)
+    excess_c = np.zeros(len(loads) - 1)
     failed = []
     for key in keys:
         for what in ("delay", "slew"):
@@ -105,19 +120,17 @@ def _misses_between(evaluate, slews, loads):
                 failed.append(key)
                 continue
             lookup = Table2D(slews, loads, table)
-            for (s, c) in probes:
-                value = getattr(figures[(s, c)][key], what)
+            for point, i, j in probes:
+                value = getattr(figures[point][key], what)
                 if not np.isfinite(value):
                     failed.append(key)
                     continue
-                excess = abs(float(lookup.lookup(s, c)) - value) - _allowed(value)
+                excess = abs(float(lookup.lookup(*point)) - value) - _allowed(value)
                 if excess <= 0:
                     continue
-                if s in mids_s:
-                    i = mids_s.index(s)
+                if i is not None:
                     excess_s[i] = max(excess_s[i], excess)
-                if c in mids_c:
-                    j = mids_c.index(c)
+                if j is not None:
                     excess_c[j] = max(excess_c[j], excess)
     return figures, excess_s, excess_c, failed
 

@@ -9,6 +9,7 @@ import numpy as np
 
 STEPS        = 1500        # per case and window, at least one per time constant
 MAX_STEPS    = 100_000
+MAX_SAMPLES  = 4_000_000   # steps times cases held at once; a larger batch is split
 DOUBLINGS    = 12
 SETTLE_SHARE = 0.01        # of VDD, from the final DC level
 WINDOW_SPAN  = 3.0         # charge times after the input ends, first window
@@ -108,12 +109,22 @@ def _slope(model, vin, vout, dvin, rising, load):
 
 
 def _integrate(model, cases, windows, steps):
+    """Per case (t, vin, vout, charge, left step), or the step count it would need."""
     count = len(cases)
     loads = np.array([c.load for c in cases])
     tau = np.array([_time_constant(model, c.load) for c in cases])
-    n = max(steps, int(math.ceil((windows / tau).max())))
-    if n > MAX_STEPS:
-        return None, n
+    needed = np.maximum(steps, np.ceil(windows / tau)).astype(int)
+    if count == 1 and needed[0] > MAX_STEPS:
+        return [int(needed[0])]
+    n = int(needed.max())
+    if n > MAX_STEPS or n * count > MAX_SAMPLES:
+        # split by step count, so that a long case does not drag the short ones
+        order = np.argsort(needed, kind="stable")
+        records = [None] * count
+        for part in (order[: count // 2], order[count // 2:]):
+            for index, record in zip(part, _integrate(model, [cases[i] for i in part], windows[part], steps)):
+                records[index] = record
+        return records
 
     half = np.linspace(0.0, 1.0, 2 * n + 1)[None, :] * windows[:, None]
     vin = np.empty((count, 2 * n + 1))
@@ -149,7 +160,7 @@ def _integrate(model, cases, windows, steps):
     times = half[:, ::2]
     vin_full = vin[:, ::2]
     charges = _input_charge(model, vin_full, vout, rising[:, ::2])
-    return (times, vin_full, vout, charges, left), n
+    return [(times[c], vin_full[c], vout[c], float(charges[c]), int(left[c])) for c in range(count)]
 
 
 def _input_charge(model, vin, vout, rising):
@@ -177,25 +188,21 @@ def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
         if not todo:
             break
         batch = [cases[i] for i in todo]
-        result, n = _integrate(model, batch, windows[todo], steps)
-        if result is None:
-            for i in todo:
-                outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, windows[i],
-                                      attempt, miss=f"needs {n} steps, over {MAX_STEPS}")
-            return outcomes
-        times, vin, vout, charges, left = result
+        records = _integrate(model, batch, windows[todo], steps)
         again = []
-        for row, i in enumerate(todo):
-            outcome = Outcome(times[row], vin[row], vout[row], float(charges[row]), windows[i], attempt)
-            if left[row] >= 0:
-                outcome.miss = f"output leaves the table at {times[row][left[row]] * 1e12:.1f} ps"
-                outcomes[i] = outcome
-            elif abs(vout[row, -1] - targets[i]) <= SETTLE_SHARE * model.vdd:
-                outcomes[i] = outcome
-            else:
+        for record, i in zip(records, todo):
+            if not isinstance(record, tuple):
+                outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, windows[i],
+                                      attempt, miss=f"needs {record} steps, over {MAX_STEPS}")
+                continue
+            t, vin, vout, charge, left = record
+            outcome = Outcome(t, vin, vout, charge, windows[i], attempt)
+            if left >= 0:
+                outcome.miss = f"output leaves the table at {t[left] * 1e12:.1f} ps"
+            elif abs(vout[-1] - targets[i]) > SETTLE_SHARE * model.vdd:
                 outcome.miss = f"not settled within 1 % after {attempt} doublings"
-                outcomes[i] = outcome
                 again.append(i)
+            outcomes[i] = outcome
         if attempt < doublings:
             for i in again:
                 windows[i] *= 2.0

@@ -32,9 +32,13 @@ class TableCheck:
 
 def worst_difference(table, reference, points):
     """Largest |table - reference| and where it lies."""
-    difference = np.abs(np.asarray(table, dtype=float) - np.asarray(reference, dtype=float))
-    if difference.shape != np.shape(reference) or not np.all(np.isfinite(difference)):
-        raise ValueError("tables to compare must match in shape and be finite")
+    table = np.asarray(table, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if table.shape != reference.shape or len(points) != reference.size:
+        raise ValueError("tables to compare must match in shape and in their points")
+    difference = np.abs(table - reference)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("tables to compare must be finite")
     index = int(np.argmax(difference))
     return float(difference.flat[index]), points[index]
 

@@ -58,10 +58,13 @@ def crossings(t, v, level):
 
 
 def single_crossing(t, v, level, sign, what):
-    found = [time for time, s in crossings(t, v, level) if s == sign]
-    if len(found) != 1:
-        raise MeasureError(f"{what} crosses {level:.4g} V {len(found)} times")
-    return found[0]
+    """The one crossing of a level; a second one either way fails."""
+    found = crossings(t, v, level)
+    if len(found) != 1 or found[0][1] != sign:
+        senses = ", ".join("up" if s > 0 else "down" for _, s in found) or "none"
+        raise MeasureError(f"{what} crosses {level:.4g} V {len(found)} times ({senses}), "
+                           f"expected once {'up' if sign > 0 else 'down'}")
+    return found[0][0]
 
 
 def measure(t, vin, vout, vdd, thresholds, in_rising, out_rising):

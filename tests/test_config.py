@@ -13,6 +13,7 @@ def test_embedded_release():
 
     assert config.source == "embedded release.toml"
     assert config.name == "release"
+    assert config.signoff == "adcurra"
     assert config.kit == "asap7"
     assert config.corners == ["tt"]
     assert config.cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_SL"]
@@ -21,7 +22,7 @@ def test_embedded_release():
 def test_file():
     path = case("config_good.toml")
 
-    assert load(path) == Config(name="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
+    assert load(path) == Config(name="pair", signoff="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
                                 cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path)
 
 

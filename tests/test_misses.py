@@ -38,17 +38,16 @@ def test_check_without_items_fails():
 # -----------------------------------------------------------------------------
 
 def test_rows_of_report():
-    # failing arcs item, open liberty item, passing present item, failing reference item
+    # failing arcs item, open liberty item, passing present item, failing reference item;
+    # the kit median is an accuracy gate, so its miss is never a pending row
     found, unlisted = rows(read_report(case("misses_report.json")))
 
-    assert unlisted == []
+    assert unlisted == ["reference tt/median: median error 12.4 % against the kit tables"]
     assert found == {
         "adcurra_ci:liberty:INVx2_ASAP7_75t_R/tt/present":
             "arcs INVx2_ASAP7_75t_R/tt/A->Y/cell_rise: 2.61 ps over at 320 ps, 92.16 fF",
         "adcurra_ci:liberty:INVx2_ASAP7_75t_SL/tt/present":
             "liberty INVx2_ASAP7_75t_SL/tt/warnings: OpenSTA warning on max_capacitance",
-        "adcurra_ci:liberty:tt/present":
-            "reference tt/median: median error 12.4 % against the kit tables",
     }
 
 
@@ -103,14 +102,15 @@ def test_failure_outside_cell_checks_is_not_listable(capsys):
 # -----------------------------------------------------------------------------
 
 def test_main_prints_rows(capsys):
-    assert misses.main(case("misses_report.json")) == 0
+    # the reference miss cannot be listed, so the command ends non-zero
+    assert misses.main(case("misses_report.json")) == 1
 
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("# adcurra_ci: leave these out")
-    assert [line.split()[0] for line in lines[1:]] == [
+    assert lines[0].startswith("# not listable, must be mended: reference tt/median")
+    assert lines[1].startswith("# adcurra_ci: leave these out")
+    assert [line.split()[0] for line in lines[2:]] == [
         "adcurra_ci:liberty:INVx2_ASAP7_75t_R/tt/present",
         "adcurra_ci:liberty:INVx2_ASAP7_75t_SL/tt/present",
-        "adcurra_ci:liberty:tt/present",
     ]
 
 

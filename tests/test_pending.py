@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from adcurra.build import PendingError, arc_key, left_out, read_pending
+from adcurra.build import PendingError, left_out, read_pending
 
 PENDING = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "pending")
 
@@ -65,19 +65,28 @@ def test_repeated_row_fails(tmp_path):
 # Cells left out of the library
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["adcurra", "adcurra_ci", "release"])
-def test_left_out_for_any_name(name):
+@pytest.mark.parametrize("name, signoff", [
+    ("adcurra", "adcurra"), ("adcurra_ci", "adcurra_ci"), ("adcurra*", "adcurra_ci"), ("*", "adcurra"),
+])
+def test_left_out_for_its_own_signoff_name(name, signoff):
     key = f"{name}:liberty:NAND2xp5_ASAP7_75t_L/tt/present"
     pending = {"part:playback": "not built yet", key: "two-input arcs later"}
 
-    assert left_out(pending, "NAND2xp5_ASAP7_75t_L", "tt") == f"{key}: two-input arcs later"
+    assert left_out(pending, signoff, "NAND2xp5_ASAP7_75t_L", "tt") == f"{key}: two-input arcs later"
+
+
+@pytest.mark.parametrize("name, signoff", [("adcurra", "adcurra_ci"), ("adcurra_ci", "adcurra")])
+def test_left_out_not_for_another_signoff_name(name, signoff):
+    pending = {f"{name}:liberty:NAND2xp5_ASAP7_75t_L/tt/present": "two-input arcs later"}
+
+    assert left_out(pending, signoff, "NAND2xp5_ASAP7_75t_L", "tt") == ""
 
 
 def test_left_out_needs_the_whole_cell_name():
     pending = {"adcurra:liberty:INVx20_ASAP7_75t_R/tt/present": "not built yet"}
 
-    assert left_out(pending, "INVx2_ASAP7_75t_R", "tt") == ""
-    assert left_out(pending, "INVx20_ASAP7_75t_R", "tt") != ""
+    assert left_out(pending, "adcurra", "INVx2_ASAP7_75t_R", "tt") == ""
+    assert left_out(pending, "adcurra", "INVx20_ASAP7_75t_R", "tt") != ""
 
 
 @pytest.mark.parametrize("key", [
@@ -91,21 +100,11 @@ def test_left_out_needs_the_whole_cell_name():
     "a:b:liberty:INVx2_ASAP7_75t_R/tt/present",
 ])
 def test_left_out_ignores_other_rows(key):
-    assert left_out({key: "reason"}, "INVx2_ASAP7_75t_R", "tt") == ""
+    assert left_out({key: "reason"}, "adcurra", "INVx2_ASAP7_75t_R", "tt") == ""
 
 
 def test_cell_name_is_not_a_pattern():
     # the dot of a name must not match any character
     pending = {"adcurra:liberty:INVx2_ASAP7_75t_R/tt/present": "reason"}
 
-    assert left_out(pending, "INVx2.ASAP7_75t_R", "tt") == ""
-
-
-# -----------------------------------------------------------------------------
-# Arc keys
-# -----------------------------------------------------------------------------
-
-def test_arc_key():
-    assert arc_key("INVx2_ASAP7_75t_R/A->Y", "tt") == "arc:INVx2_ASAP7_75t_R/tt/A->Y"
-    assert arc_key("AOI21xp5_ASAP7_75t_SL/B->Y/A10,A21", "tt") == \
-        "arc:AOI21xp5_ASAP7_75t_SL/tt/B->Y/A10,A21"
+    assert left_out(pending, "adcurra", "INVx2.ASAP7_75t_R", "tt") == ""

@@ -1,5 +1,6 @@
 # One cell written as a string, not a list
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 lib_dir = "build/pair/lib"

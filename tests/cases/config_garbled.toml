@@ -1,5 +1,6 @@
 # Unclosed cell list
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 lib_dir = "build/pair/lib"

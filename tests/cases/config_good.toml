@@ -1,5 +1,6 @@
 # Two-cell build of one corner
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 lib_dir = "build/pair/lib"

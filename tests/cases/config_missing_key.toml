@@ -1,5 +1,6 @@
 # No lib_dir
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

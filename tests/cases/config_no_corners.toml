@@ -1,5 +1,6 @@
 # Empty corner list
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = []
 lib_dir = "build/pair/lib"

@@ -1,5 +1,6 @@
 # INVx2_R listed twice
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 lib_dir = "build/pair/lib"

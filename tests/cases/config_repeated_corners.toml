@@ -1,5 +1,6 @@
 # tt listed twice
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt", "tt"]
 lib_dir = "build/pair/lib"

@@ -1,5 +1,6 @@
 # "corner" where "corners" is meant
 name    = "pair"
+signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 corner  = "tt"
