@@ -83,64 +83,64 @@ library (adcurra_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "5.2365, 6.50151, 7.74991, 10.2216, 12.6685, 17.5429, 22.3923, 32.0864, 41.7703, 61.1409, 80.4801, 157.827", \
-            "6.55326, 7.79649, 9.0401, 11.5076, 13.9634, 18.8444, 23.71, 33.4065, 43.1047, 62.4597, 81.8221, 159.205", \
-            "8.56425, 10.217, 11.6695, 14.1861, 16.6298, 21.5053, 26.3735, 36.0823, 45.7778, 65.1493, 84.5069, 161.889", \
-            "11.366, 13.5711, 15.5158, 18.9017, 21.8484, 26.9502, 31.8002, 41.4963, 51.1863, 70.5528, 89.9105, 167.311", \
-            "13.5411, 16.1389, 18.4397, 22.4632, 25.971, 32.0299, 37.2857, 46.9696, 56.645, 75.9962, 95.3468, 172.728", \
-            "15.4061, 18.3219, 20.9071, 25.4421, 29.4093, 36.2714, 42.212, 52.4698, 62.1369, 81.4698, 100.809, 178.171", \
-            "18.6064, 22.0442, 25.0893, 30.4381, 35.1354, 43.3001, 50.3853, 62.5764, 73.12, 92.4721, 111.784, 189.09", \
-            "21.3763, 25.2492, 28.6742, 34.6849, 39.9665, 49.1727, 57.1903, 71.0101, 82.941, 103.505, 122.806, 200.048", \
-            "26.1757, 30.7699, 34.825, 41.9254, 48.1543, 59.0203, 68.5171, 84.9697, 99.2121, 123.67, 144.791, 222.06", \
-            "30.3768, 35.5705, 40.1508, 48.1584, 55.172, 67.3909, 78.0727, 96.6279, 112.749, 140.487, 164.4, 244.142" \
+            "5.23665, 6.5017, 7.75013, 10.2219, 12.6687, 17.5432, 22.3926, 32.0867, 41.7707, 61.1412, 80.4804, 157.828", \
+            "6.55336, 7.79664, 9.04028, 11.5078, 13.9636, 18.8447, 23.7103, 33.4068, 43.105, 62.46, 81.8225, 159.205", \
+            "8.56453, 10.2172, 11.6697, 14.1862, 16.63, 21.5056, 26.3738, 36.0826, 45.7781, 65.1496, 84.5072, 161.89", \
+            "11.3663, 13.5714, 15.5161, 18.9019, 21.8487, 26.9504, 31.8004, 41.4966, 51.1866, 70.5531, 89.9108, 167.312", \
+            "13.5414, 16.1392, 18.4399, 22.4635, 25.9713, 32.0302, 37.2859, 46.9698, 56.6452, 75.9964, 95.347, 172.729", \
+            "15.4064, 18.3221, 20.9074, 25.4424, 29.4096, 36.2717, 42.2122, 52.47, 62.1371, 81.4701, 100.809, 178.171", \
+            "18.6068, 22.0445, 25.0896, 30.4384, 35.1357, 43.3004, 50.3856, 62.5766, 73.1202, 92.4723, 111.785, 189.09", \
+            "21.3767, 25.2496, 28.6745, 34.6852, 39.9667, 49.173, 57.1906, 71.0104, 82.9412, 103.505, 122.807, 200.048", \
+            "26.1761, 30.7703, 34.8253, 41.9258, 48.1546, 59.0206, 68.5174, 84.97, 99.2124, 123.671, 144.792, 222.061", \
+            "30.3772, 35.5709, 40.1511, 48.1587, 55.1723, 67.3911, 78.073, 96.6282, 112.749, 140.487, 164.4, 244.142" \
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "6.98255, 9.60873, 12.3213, 17.7751, 23.2288, 34.1363, 45.0438, 66.8589, 88.6737, 132.304, 175.934, 350.454", \
-            "7.90942, 10.3443, 12.8669, 18.0502, 23.3465, 34.1363, 45.0439, 66.8588, 88.6739, 132.304, 175.934, 350.454", \
-            "10.335, 12.5103, 14.8177, 19.6386, 24.6332, 34.922, 45.4535, 66.9063, 88.6739, 132.304, 175.934, 350.454", \
-            "14.4578, 17.2113, 19.6607, 24.0169, 28.6253, 38.2288, 48.1721, 68.6685, 89.66, 132.472, 175.934, 350.454", \
-            "17.7085, 20.9057, 23.7651, 28.8417, 33.263, 42.4264, 51.955, 71.7139, 92.076, 133.865, 176.507, 350.454", \
-            "20.6233, 24.1734, 27.3552, 32.9977, 38.0101, 46.9964, 56.2275, 75.4102, 95.2545, 136.159, 178.073, 350.454", \
-            "25.9011, 30.006, 33.6944, 40.256, 46.0797, 56.3527, 65.44, 83.8277, 102.875, 142.338, 183.004, 351.692", \
-            "30.7331, 35.2935, 39.3843, 46.6722, 53.157, 64.5901, 74.6983, 92.9272, 111.427, 149.775, 189.422, 354.893", \
-            "39.5997, 44.9386, 49.6934, 58.1352, 65.6559, 78.9596, 90.7198, 111.392, 129.762, 166.624, 204.713, 364.864", \
-            "47.8008, 53.8054, 59.1322, 68.533, 76.8839, 91.6642, 104.762, 127.785, 148.088, 184.775, 221.821, 377.757" \
+            "6.98165, 9.60796, 12.3207, 17.7745, 23.2282, 34.1357, 45.0433, 66.8583, 88.6732, 132.303, 175.933, 350.453", \
+            "7.90828, 10.3433, 12.8659, 18.0493, 23.3457, 34.1358, 45.0433, 66.8582, 88.6733, 132.303, 175.933, 350.453", \
+            "10.3336, 12.5091, 14.8165, 19.6375, 24.6323, 34.9211, 45.4527, 66.9056, 88.6733, 132.303, 175.933, 350.453", \
+            "14.456, 17.2096, 19.6592, 24.0156, 28.6241, 38.2278, 48.1711, 68.6676, 89.6592, 132.471, 175.933, 350.453", \
+            "17.7064, 20.9038, 23.7634, 28.8402, 33.2616, 42.4252, 51.9539, 71.7129, 92.075, 133.864, 176.506, 350.454", \
+            "20.621, 24.1713, 27.3533, 32.996, 38.0086, 46.995, 56.2262, 75.4091, 95.2535, 136.158, 178.072, 350.453", \
+            "25.8985, 30.0036, 33.6922, 40.2541, 46.0779, 56.3511, 65.4385, 83.8264, 102.874, 142.337, 183.003, 351.692", \
+            "30.7303, 35.2909, 39.3819, 46.6701, 53.155, 64.5884, 74.6967, 92.9259, 111.425, 149.774, 189.421, 354.892", \
+            "39.5967, 44.9358, 49.6907, 58.1327, 65.6537, 78.9576, 90.718, 111.39, 129.761, 166.623, 204.712, 364.863", \
+            "47.7976, 53.8024, 59.1293, 68.5304, 76.8815, 91.662, 104.76, 127.783, 148.087, 184.774, 221.82, 377.756" \
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "4.69863, 5.76769, 6.82163, 8.90901, 10.9789, 15.1022, 19.2131, 27.4293, 35.6295, 52.0418, 68.4345, 134.071", \
-            "5.8663, 6.97965, 8.03495, 10.1277, 12.2036, 16.3373, 20.4526, 28.6683, 36.8849, 53.2859, 69.692, 135.325", \
-            "7.36178, 8.91564, 10.274, 12.6245, 14.7044, 18.842, 22.9617, 31.1874, 39.4016, 55.8208, 72.224, 137.836", \
-            "9.21467, 11.3081, 13.146, 16.3341, 19.0968, 23.8576, 28.0387, 36.2657, 44.4788, 60.8915, 77.2982, 142.907", \
-            "10.4401, 12.9297, 15.1187, 18.9258, 22.2321, 27.9205, 32.8305, 41.3691, 49.5856, 65.9941, 82.3949, 147.991", \
-            "11.3457, 14.1621, 16.6396, 20.9525, 24.7043, 31.169, 36.7446, 46.3183, 54.7002, 71.1129, 87.5068, 153.089", \
-            "12.6107, 15.9636, 18.9142, 24.0539, 28.5301, 36.2599, 42.9398, 54.3929, 64.2532, 81.3607, 97.7648, 163.311", \
-            "13.437, 17.2319, 20.5727, 26.3937, 31.4653, 40.2298, 47.8147, 60.8374, 72.041, 91.243, 108.021, 173.566", \
-            "14.3473, 18.8646, 22.844, 29.7817, 35.8285, 46.2849, 55.3425, 70.9236, 84.3534, 107.338, 127.1, 194.121", \
-            "14.6665, 19.7758, 24.2795, 32.1354, 38.9857, 50.835, 61.103, 78.7783, 94.0322, 120.173, 142.634, 214.663" \
+            "4.69807, 5.76773, 6.8217, 8.9091, 10.979, 15.1023, 19.2133, 27.4294, 35.6297, 52.0419, 68.4347, 134.071", \
+            "5.86644, 6.97969, 8.03502, 10.1278, 12.2037, 16.3374, 20.4527, 28.6684, 36.885, 53.286, 69.6922, 135.325", \
+            "7.36205, 8.91586, 10.2742, 12.6246, 14.7045, 18.8421, 22.9619, 31.1876, 39.4017, 55.8209, 72.2242, 137.836", \
+            "9.21504, 11.3085, 13.1463, 16.3344, 19.097, 23.8578, 28.0388, 36.2659, 44.4789, 60.8917, 77.2984, 142.907", \
+            "10.4405, 12.9301, 15.1191, 18.9261, 22.2324, 27.9207, 32.8307, 41.3692, 49.5857, 65.9942, 82.3951, 147.991", \
+            "11.3462, 14.1625, 16.64, 20.9529, 24.7046, 31.1693, 36.7448, 46.3185, 54.7003, 71.113, 87.507, 153.089", \
+            "12.6112, 15.9641, 18.9147, 24.0543, 28.5304, 36.2602, 42.9401, 54.3931, 64.2534, 81.3608, 97.765, 163.311", \
+            "13.4376, 17.2324, 20.5732, 26.3942, 31.4657, 40.2302, 47.815, 60.8377, 72.0413, 91.2431, 108.022, 173.566", \
+            "14.348, 18.8653, 22.8446, 29.7822, 35.829, 46.2853, 55.3429, 70.9239, 84.3537, 107.338, 127.1, 194.121", \
+            "14.6672, 19.7764, 24.2802, 32.1359, 38.9862, 50.8355, 61.1035, 78.7786, 94.0325, 120.174, 142.634, 214.664" \
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "5.60114, 7.65602, 9.75145, 14.0711, 18.3935, 27.0383, 35.683, 52.9725, 70.2621, 104.841, 139.42, 277.736", \
-            "6.59455, 8.47651, 10.4343, 14.4787, 18.6196, 27.0719, 35.683, 52.9725, 70.262, 104.841, 139.42, 277.736", \
-            "9.05057, 10.7784, 12.5395, 16.2513, 20.1166, 28.1213, 36.3417, 53.1563, 70.2638, 104.841, 139.42, 277.736", \
-            "12.7729, 15.0668, 17.1623, 20.9093, 24.4366, 31.8217, 39.5012, 55.4129, 71.7853, 105.315, 139.472, 277.736", \
-            "16.0353, 18.6446, 21.0121, 25.2985, 29.2036, 36.3305, 43.6545, 58.8878, 74.6713, 107.227, 140.591, 277.736", \
-            "19.0363, 21.9196, 24.5183, 29.2, 33.4406, 41.1182, 48.2232, 62.9732, 78.2773, 110.003, 142.671, 277.88", \
-            "24.546, 27.9176, 30.9181, 36.2674, 41.0775, 49.7309, 57.5735, 72.0066, 86.6549, 117.056, 148.554, 280.204", \
-            "29.6227, 33.4342, 36.7941, 42.7259, 48.0178, 57.4872, 66.0244, 81.4492, 95.789, 125.282, 155.837, 284.446", \
-            "38.9787, 43.5663, 47.5684, 54.5421, 60.674, 71.5192, 81.2205, 98.6138, 114.336, 143.353, 172.66, 296.322", \
-            "47.6629, 52.9207, 57.497, 65.3993, 72.2864, 84.3347, 95.0206, 114.072, 131.205, 162.099, 190.918, 310.96" \
+            "5.60024, 7.65489, 9.75038, 14.0702, 18.3926, 27.0373, 35.6821, 52.9716, 70.2611, 104.84, 139.419, 277.735", \
+            "6.59313, 8.47519, 10.433, 14.4775, 18.6185, 27.0709, 35.6821, 52.9716, 70.2611, 104.84, 139.419, 277.735", \
+            "9.04886, 10.7768, 12.5381, 16.2499, 20.1153, 28.1201, 36.3406, 53.1552, 70.2628, 104.84, 139.419, 277.735", \
+            "12.7708, 15.0649, 17.1605, 20.9076, 24.4351, 31.8203, 39.4998, 55.4117, 71.7841, 105.314, 139.471, 277.735", \
+            "16.0328, 18.6424, 21.0101, 25.2967, 29.2019, 36.3289, 43.653, 58.8865, 74.6701, 107.226, 140.59, 277.735", \
+            "19.0338, 21.9172, 24.516, 29.198, 33.4388, 41.1165, 48.2217, 62.9718, 78.2759, 110.002, 142.67, 277.879", \
+            "24.5434, 27.9151, 30.9157, 36.2651, 41.0754, 49.7291, 57.5718, 72.005, 86.6534, 117.055, 148.552, 280.203", \
+            "29.62, 33.4317, 36.7916, 42.7234, 48.0155, 57.4852, 66.0225, 81.4476, 95.7874, 125.281, 155.836, 284.445", \
+            "38.9758, 43.5636, 47.5657, 54.5396, 60.6716, 71.5168, 81.2183, 98.6119, 114.334, 143.351, 172.658, 296.321", \
+            "47.6598, 52.9178, 57.4942, 65.3967, 72.2839, 84.3323, 95.0182, 114.07, 131.203, 162.098, 190.916, 310.959" \
           );
         }
       }

@@ -83,64 +83,64 @@ library (adcurra_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "6.31938, 7.84963, 9.35207, 12.3282, 15.283, 21.1649, 27.0289, 38.7217, 50.4401, 73.8125, 97.1895, 190.695", \
-            "7.84503, 9.37096, 10.8803, 13.8714, 16.8342, 22.7356, 28.6047, 40.3307, 52.027, 75.4403, 98.8181, 192.399", \
-            "10.7626, 12.5226, 14.0276, 17.0178, 19.9898, 25.8998, 31.7913, 43.534, 55.2533, 78.655, 102.066, 195.625", \
-            "14.9096, 17.4531, 19.6171, 23.2743, 26.3736, 32.2961, 38.1955, 49.9536, 61.6885, 85.1185, 108.532, 202.101", \
-            "18.0171, 21.2074, 23.9132, 28.4545, 32.2822, 38.7169, 44.6266, 56.3997, 68.143, 91.5858, 115.005, 208.593", \
-            "20.5648, 24.3114, 27.4912, 32.8176, 37.2872, 44.7585, 51.0591, 62.8519, 74.604, 98.0587, 121.483, 215.09", \
-            "24.6962, 29.3707, 33.3565, 40.0436, 45.6441, 54.9474, 62.726, 75.7408, 87.526, 111.011, 134.449, 228.08", \
-            "28.0616, 33.4986, 38.1579, 46.0047, 52.5879, 63.5096, 72.6047, 87.7176, 100.421, 123.956, 147.414, 241.069", \
-            "33.523, 40.189, 45.9444, 55.7121, 63.9553, 77.668, 89.074, 107.916, 123.604, 149.778, 173.321, 267.061", \
-            "37.9907, 45.6495, 52.2932, 63.6324, 73.2558, 89.3372, 102.744, 124.873, 143.226, 173.63, 199.132, 293.037" \
+            "6.32088, 7.84956, 9.35211, 12.3321, 15.2832, 21.1652, 27.0293, 38.722, 50.4406, 73.8129, 97.19, 190.696", \
+            "7.84484, 9.37092, 10.8836, 13.8716, 16.8344, 22.7359, 28.605, 40.3378, 52.0273, 75.4407, 98.8185, 192.399", \
+            "10.7631, 12.5226, 14.0276, 17.018, 19.9916, 25.9001, 31.7916, 43.5344, 55.2537, 78.6554, 102.067, 195.625", \
+            "14.9104, 17.4537, 19.6176, 23.2747, 26.3739, 32.2964, 38.1958, 49.954, 61.6889, 85.1189, 108.532, 202.101", \
+            "18.0179, 21.2081, 23.9139, 28.4551, 32.2827, 38.7172, 44.6269, 56.4, 68.1434, 91.5862, 115.005, 208.594", \
+            "20.5656, 24.3122, 27.492, 32.8183, 37.2878, 44.759, 51.0594, 62.8523, 74.6044, 98.0591, 121.483, 215.091", \
+            "24.697, 29.3715, 33.3573, 40.0443, 45.6448, 54.948, 62.7265, 75.7411, 87.5264, 111.011, 134.449, 228.08", \
+            "28.0624, 33.4994, 38.1587, 46.0055, 52.5887, 63.5103, 72.6053, 87.7181, 100.421, 123.956, 147.417, 241.069", \
+            "33.5237, 40.1897, 45.9452, 55.7129, 63.9561, 77.6688, 89.0747, 107.917, 123.604, 149.778, 173.321, 267.061", \
+            "37.9913, 45.6502, 52.2939, 63.6332, 73.2566, 89.338, 102.745, 124.873, 143.227, 173.63, 199.133, 293.037" \
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "8.06891, 11.2809, 14.4929, 20.9169, 27.3409, 40.1888, 53.0367, 78.7327, 104.429, 155.82, 207.212, 412.78", \
-            "8.61131, 11.5931, 14.6589, 20.9312, 27.3408, 40.1888, 53.0368, 78.7327, 104.429, 155.82, 207.212, 412.78", \
-            "10.6931, 13.3357, 16.1283, 21.9667, 28.006, 40.4118, 53.0663, 78.7327, 104.429, 155.82, 207.212, 412.779", \
-            "15.5602, 18.1528, 20.5537, 25.7432, 31.2399, 42.7761, 54.7484, 79.4007, 104.599, 155.82, 207.212, 412.78", \
-            "19.4664, 22.7007, 25.5253, 30.4175, 35.5267, 46.3739, 57.7674, 81.5021, 105.979, 156.134, 207.212, 412.779", \
-            "22.8763, 26.6151, 29.8407, 35.4181, 40.2805, 50.6013, 61.5129, 84.4374, 108.26, 157.395, 207.671, 412.78", \
-            "28.7498, 33.4015, 37.3716, 44.1191, 49.9196, 60.0024, 70.202, 91.7963, 114.48, 161.78, 210.606, 412.786", \
-            "33.8159, 39.2696, 43.9111, 51.7415, 58.396, 69.7639, 79.7189, 100.337, 122.082, 167.776, 215.299, 413.821", \
-            "42.5403, 49.3473, 55.1527, 64.9133, 73.1332, 86.9487, 98.7199, 119.149, 139.561, 182.656, 227.921, 419.869", \
-            "50.1348, 58.0648, 64.853, 76.2906, 85.9069, 101.965, 115.5, 138.469, 158.578, 199.818, 243.232, 429.389" \
+            "8.06828, 11.2803, 14.4923, 20.9162, 27.3402, 40.1882, 53.0361, 78.7321, 104.428, 155.82, 207.212, 412.779", \
+            "8.60963, 11.5917, 14.6608, 20.9302, 27.3402, 40.1881, 53.0362, 78.7321, 104.428, 155.82, 207.212, 412.779", \
+            "10.6911, 13.334, 16.1268, 21.9654, 28.0064, 40.4108, 53.0655, 78.7321, 104.428, 155.82, 207.212, 412.778", \
+            "15.5587, 18.1506, 20.5519, 25.7416, 31.2386, 42.7749, 54.7473, 79.3998, 104.598, 155.82, 207.212, 412.779", \
+            "19.4649, 22.6992, 25.5239, 30.4171, 35.5252, 46.3725, 57.7662, 81.501, 105.978, 156.133, 207.212, 412.779", \
+            "22.8746, 26.6136, 29.8392, 35.4167, 40.2788, 50.5998, 61.5116, 84.4363, 108.259, 157.394, 207.67, 412.779", \
+            "28.7481, 33.3999, 37.37, 44.1176, 49.9181, 60.0008, 70.2006, 91.795, 114.478, 161.779, 210.605, 412.785", \
+            "33.8141, 39.2678, 43.9095, 51.74, 58.3945, 69.7624, 79.7174, 100.336, 122.081, 167.775, 215.301, 413.821", \
+            "42.5382, 49.3452, 55.1509, 64.9116, 73.1316, 86.9472, 98.7184, 119.148, 139.56, 182.655, 227.92, 419.868", \
+            "50.1325, 58.0627, 64.8512, 76.2889, 85.9051, 101.963, 115.498, 138.467, 158.577, 199.817, 243.231, 429.388" \
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "5.66853, 6.95076, 8.2102, 10.707, 13.1806, 18.1161, 23.053, 32.895, 42.7304, 62.3796, 82.0717, 160.714", \
-            "7.15877, 8.4463, 9.71723, 12.2283, 14.7166, 19.6667, 24.606, 34.4559, 44.2991, 63.9838, 83.6414, 162.304", \
-            "9.77529, 11.4039, 12.7897, 15.3128, 17.8117, 22.7801, 27.7256, 37.5965, 47.4457, 67.13, 86.7988, 165.483", \
-            "13.4103, 15.7529, 17.7513, 21.1293, 24, 29.0396, 33.9982, 43.8834, 53.7431, 73.4429, 93.1256, 171.8", \
-            "16.1286, 19.0428, 21.5266, 25.7112, 29.2448, 35.1916, 40.286, 50.1858, 60.0559, 79.7623, 99.4478, 178.14", \
-            "18.3591, 21.7618, 24.6639, 29.5504, 33.6675, 40.5626, 46.3827, 56.4912, 66.3717, 86.087, 105.779, 184.478", \
-            "21.9713, 26.1948, 29.8059, 35.8938, 41.02, 49.5759, 56.7506, 68.7642, 79, 98.7447, 118.446, 197.159", \
-            "24.8936, 29.805, 34.0139, 41.1237, 47.1171, 57.116, 65.4821, 79.4218, 91.1455, 111.397, 131.118, 209.845", \
-            "29.5576, 35.6097, 40.8134, 49.6345, 57.0928, 69.5567, 79.9812, 97.2921, 111.754, 135.907, 156.426, 235.226", \
-            "33.2712, 40.2713, 46.3036, 56.5553, 65.2458, 79.8015, 91.9924, 112.23, 129.1, 157.135, 180.668, 260.609" \
+            "5.66904, 6.95055, 8.21008, 10.707, 13.1806, 18.1213, 23.0531, 32.8951, 42.7306, 62.3798, 82.072, 160.714", \
+            "7.15852, 8.44719, 9.71716, 12.2283, 14.7167, 19.6668, 24.6062, 34.456, 44.2993, 63.984, 83.6416, 162.305", \
+            "9.77569, 11.4042, 12.7897, 15.3129, 17.8118, 22.7802, 27.7258, 37.5967, 47.4459, 67.1303, 86.799, 165.483", \
+            "13.4109, 15.7534, 17.7517, 21.1296, 24.0003, 29.0397, 33.9983, 43.8836, 53.7433, 73.4431, 93.1258, 171.8", \
+            "16.1293, 19.0435, 21.5272, 25.7117, 29.2452, 35.1919, 40.2862, 50.186, 60.0561, 79.7626, 99.448, 178.14", \
+            "18.3598, 21.7624, 24.6645, 29.551, 33.668, 40.5629, 46.383, 56.4933, 66.3719, 86.0872, 105.779, 184.478", \
+            "21.9721, 26.1956, 29.8066, 35.8944, 41.0206, 49.5764, 56.751, 68.7645, 79.0002, 98.7449, 118.446, 197.159", \
+            "24.8944, 29.8058, 34.0147, 41.1244, 47.1177, 57.1166, 65.4826, 79.4222, 91.1458, 111.397, 131.118, 209.846", \
+            "29.5586, 35.6106, 40.8143, 49.6353, 57.0935, 69.5573, 79.9818, 97.2926, 111.755, 135.907, 156.427, 235.227", \
+            "33.2721, 40.2723, 46.3045, 56.5561, 65.2466, 79.8022, 91.9931, 112.231, 129.101, 157.135, 180.669, 260.609" \
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "6.30152, 8.81295, 11.3244, 16.3472, 21.3701, 31.4157, 41.4614, 61.5528, 81.6442, 121.827, 162.01, 322.741", \
-            "6.92815, 9.21676, 11.581, 16.4275, 21.3701, 31.4158, 41.4615, 61.5528, 81.6442, 121.827, 162.01, 322.741", \
-            "9.00216, 11.0043, 13.1296, 17.5988, 22.2378, 31.8063, 41.5927, 61.5528, 81.6443, 121.827, 162.01, 322.74", \
-            "13.085, 15.4334, 17.4943, 21.4402, 25.6242, 34.4308, 43.6079, 62.5933, 82.0652, 121.827, 162.01, 322.741", \
-            "16.4386, 19.191, 21.6338, 25.9876, 29.8862, 38.1433, 46.8256, 64.9946, 83.8159, 122.541, 162.113, 322.74", \
-            "19.4354, 22.5588, 25.3022, 30.1295, 34.4325, 42.3683, 50.67, 68.1421, 86.3837, 124.184, 163.017, 322.741", \
-            "24.7522, 28.5398, 31.8289, 37.5296, 42.5225, 51.3318, 59.2788, 75.7301, 92.9963, 129.168, 166.685, 323.012", \
-            "29.4856, 33.8619, 37.639, 44.1309, 49.7589, 59.5638, 68.2369, 84.2445, 100.793, 135.594, 171.954, 324.925", \
-            "37.8894, 43.2963, 47.9324, 55.8304, 62.6011, 74.2222, 84.3262, 102.054, 118.07, 150.924, 185.358, 332.437", \
-            "45.3944, 51.6996, 57.0913, 66.2304, 74.0181, 87.2756, 98.6868, 118.456, 135.873, 168.011, 201.057, 343.106" \
+            "6.30052, 8.81195, 11.3234, 16.3462, 21.3691, 31.4147, 41.4604, 61.5518, 81.6432, 121.826, 162.009, 322.74", \
+            "6.9263, 9.21618, 11.5795, 16.4262, 21.3691, 31.4148, 41.4605, 61.5518, 81.6432, 121.826, 162.009, 322.74", \
+            "9.00001, 11.0024, 13.1278, 17.5972, 22.2364, 31.805, 41.5915, 61.5518, 81.6433, 121.826, 162.009, 322.739", \
+            "13.0831, 15.4316, 17.4922, 21.4401, 25.6226, 34.4294, 43.6066, 62.5921, 82.0641, 121.826, 162.009, 322.74", \
+            "16.4365, 19.189, 21.632, 25.9865, 29.8844, 38.1417, 46.8241, 64.9933, 83.8147, 122.54, 162.112, 322.739", \
+            "19.4332, 22.5567, 25.3003, 30.1276, 34.4308, 42.3666, 50.6685, 68.1425, 86.3823, 124.182, 163.016, 322.74", \
+            "24.7498, 28.5376, 31.8266, 37.5276, 42.5206, 51.3301, 59.2771, 75.7285, 92.9948, 129.167, 166.684, 323.011", \
+            "29.483, 33.8595, 37.6368, 44.1288, 49.7569, 59.5619, 68.2352, 84.2428, 100.792, 135.592, 171.953, 324.923", \
+            "37.886, 43.2934, 47.9299, 55.8281, 62.5988, 74.2202, 84.3242, 102.052, 118.069, 150.923, 185.356, 332.436", \
+            "45.3909, 51.6963, 57.0883, 66.228, 74.0157, 87.2734, 98.6848, 118.454, 135.872, 168.009, 201.055, 343.105" \
           );
         }
       }

@@ -83,64 +83,64 @@ library (adcurra_asap7_SL_tt) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 69.12, 92.16");
           values ( \
-            "4.51961, 6.70203, 8.85853, 11.0075, 15.2767, 19.5309, 28.0296, 36.5149, 53.4669, 70.431, 104.334, 138.258", \
-            "5.58386, 7.7889, 9.92219, 12.0544, 16.315, 20.5658, 29.0623, 37.5448, 54.5212, 71.4737, 105.396, 139.286", \
-            "7.08096, 9.83794, 12.2063, 14.3138, 18.5224, 22.7472, 31.2139, 39.6851, 56.6344, 73.5894, 107.488, 141.397", \
-            "9.41858, 12.8259, 15.7397, 18.3746, 23.1047, 27.3484, 35.7132, 44.1232, 61.0007, 77.9106, 111.773, 145.654", \
-            "11.3255, 15.2566, 18.5726, 21.5555, 26.9171, 31.7435, 40.3812, 48.7189, 65.4998, 82.3509, 116.137, 149.981", \
-            "12.9935, 17.3778, 21.0442, 24.3195, 30.1817, 35.4609, 44.9168, 53.4129, 70.0954, 86.8755, 120.577, 154.364", \
-            "15.9113, 21.0599, 25.3297, 29.1117, 35.8136, 41.8088, 52.55, 62.2023, 79.4727, 96.1172, 129.625, 163.288", \
-            "18.49, 24.277, 29.0598, 33.2792, 40.7085, 47.3075, 59.0706, 69.6396, 88.5483, 105.534, 138.852, 172.377", \
-            "23.0734, 29.908, 35.5454, 40.5015, 49.1759, 56.8158, 70.2955, 82.3179, 103.82, 123.125, 157.655, 190.911", \
-            "27.2027, 34.8934, 41.2381, 46.8098, 56.538, 65.0715, 80.0346, 93.2834, 116.851, 138, 175.815, 209.776" \
+            "4.51961, 6.70212, 8.86299, 11.0076, 15.2769, 19.5311, 28.0298, 36.5151, 53.4672, 70.4312, 104.334, 138.258", \
+            "5.58389, 7.78893, 9.92227, 12.0545, 16.3152, 20.5659, 29.0625, 37.545, 54.5215, 71.474, 105.396, 139.286", \
+            "7.081, 9.83798, 12.2063, 14.3138, 18.5225, 22.7473, 31.214, 39.6852, 56.6346, 73.5896, 107.488, 141.397", \
+            "9.41875, 12.826, 15.7398, 18.3747, 23.1047, 27.3484, 35.7133, 44.1233, 61.0009, 77.9107, 111.774, 145.654", \
+            "11.3257, 15.2567, 18.5727, 21.5555, 26.9171, 31.7435, 40.3813, 48.719, 65.4999, 82.3511, 116.137, 149.982", \
+            "12.9938, 17.378, 21.0443, 24.3196, 30.1817, 35.461, 44.9169, 53.4129, 70.0955, 86.8756, 120.577, 154.364", \
+            "15.9116, 21.0602, 25.3299, 29.1119, 35.8137, 41.8089, 52.55, 62.2024, 79.4728, 96.1173, 129.625, 163.288", \
+            "18.4904, 24.2773, 29.0601, 33.2794, 40.7087, 47.3076, 59.0706, 69.6397, 88.5484, 105.534, 138.852, 172.377", \
+            "23.0738, 29.9084, 35.5458, 40.5018, 49.1761, 56.816, 70.2956, 82.318, 103.82, 123.125, 157.655, 190.911", \
+            "27.2031, 34.8938, 41.2384, 46.8101, 56.5383, 65.0717, 80.0347, 93.2835, 116.851, 138, 175.815, 209.776" \
           );
         }
         rise_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 69.12, 92.16");
           values ( \
-            "6.44675, 11.0865, 15.8677, 20.732, 30.4606, 40.1893, 59.6466, 79.1039, 118.018, 156.933, 234.762, 312.591", \
-            "7.53752, 11.8787, 16.4352, 21.0921, 30.5756, 40.1899, 59.6466, 79.1039, 118.019, 156.933, 234.762, 312.591", \
-            "10.2539, 14.1101, 18.3323, 22.7232, 31.7862, 41.0668, 59.9841, 79.1789, 118.018, 156.933, 234.762, 312.592", \
-            "14.4378, 19.1552, 23.2272, 27.2312, 35.654, 44.4036, 62.4766, 80.9987, 118.777, 157.133, 234.762, 312.591", \
-            "18.3694, 23.4771, 28.0929, 32.3807, 40.3442, 48.6984, 66.0854, 84.0435, 120.93, 158.567, 235.084, 312.591", \
-            "22.1323, 27.5796, 32.4711, 37.0396, 45.3974, 53.4536, 70.2935, 87.7663, 123.858, 160.86, 236.359, 313.034", \
-            "29.2983, 35.3937, 40.7352, 45.7003, 54.942, 63.5135, 79.669, 96.3896, 131.126, 167.006, 240.718, 315.95", \
-            "36.1632, 42.8273, 48.5991, 53.893, 63.7056, 72.8484, 89.679, 105.882, 139.573, 174.487, 246.615, 320.579", \
-            "49.4981, 56.9648, 63.5142, 69.4402, 80.2119, 90.1701, 108.666, 125.806, 158.308, 191.769, 261.21, 332.929", \
-            "62.7655, 70.533, 77.702, 84.1987, 95.8846, 106.532, 126.193, 144.485, 178.212, 210.732, 278.129, 347.933" \
+            "6.4459, 11.0858, 15.8671, 20.7314, 30.4601, 40.1888, 59.646, 79.1033, 118.018, 156.932, 234.762, 312.591", \
+            "7.53623, 11.8778, 16.4344, 21.0913, 30.575, 40.1893, 59.646, 79.1034, 118.018, 156.933, 234.762, 312.591", \
+            "10.2522, 14.1086, 18.331, 22.7221, 31.7853, 41.066, 59.9834, 79.1783, 118.018, 156.932, 234.762, 312.591", \
+            "14.4357, 19.1534, 23.2256, 27.2297, 35.6527, 44.4025, 62.4757, 80.9979, 118.776, 157.133, 234.762, 312.591", \
+            "18.3671, 23.4751, 28.0911, 32.3791, 40.3427, 48.697, 66.0842, 84.0425, 120.929, 158.566, 235.083, 312.591", \
+            "22.1299, 27.5774, 32.4691, 37.0378, 45.3958, 53.4521, 70.2922, 87.7651, 123.857, 160.859, 236.359, 313.033", \
+            "29.2957, 35.3913, 40.733, 45.6982, 54.9402, 63.5118, 79.6675, 96.3882, 131.125, 167.005, 240.717, 315.95", \
+            "36.1604, 42.8248, 48.5968, 53.8908, 63.7036, 72.8466, 89.6774, 105.881, 139.572, 174.486, 246.614, 320.578", \
+            "49.4951, 56.9622, 63.5118, 69.4378, 80.2097, 90.168, 108.664, 125.804, 158.307, 191.767, 261.209, 332.928", \
+            "62.7622, 70.5302, 77.6994, 84.1962, 95.8823, 106.53, 126.191, 144.483, 178.21, 210.731, 278.128, 347.932" \
           );
         }
         cell_fall (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 69.12, 92.16");
           values ( \
-            "4.07394, 5.94863, 7.803, 9.64003, 13.3103, 16.967, 24.2687, 31.5608, 46.1642, 60.759, 89.9157, 119.102", \
-            "4.86638, 6.92753, 8.76857, 10.6035, 14.2683, 17.9225, 25.2243, 32.5241, 47.1146, 61.703, 90.8822, 120.039", \
-            "5.75347, 8.40651, 10.6367, 12.6205, 16.2647, 19.9053, 27.1917, 34.481, 49.0571, 63.6378, 92.8065, 121.974", \
-            "6.72197, 10.1311, 12.9776, 15.506, 19.9818, 23.9614, 31.2488, 38.5026, 53.0365, 67.59, 96.7216, 125.866", \
-            "7.21777, 11.1969, 14.5087, 17.4399, 22.6096, 27.1932, 35.3019, 42.6106, 57.1002, 71.6181, 100.701, 129.82", \
-            "7.47036, 11.919, 15.6179, 18.8861, 24.6335, 29.7143, 38.6828, 46.6438, 61.2136, 75.6962, 104.729, 133.812", \
-            "7.56568, 12.7762, 17.1085, 20.9328, 27.6407, 33.5466, 43.9245, 53.1059, 69.3286, 83.947, 112.889, 141.896", \
-            "7.33719, 13.1657, 18.0151, 22.296, 29.7995, 36.3951, 47.9485, 58.1351, 76.09, 92.0143, 121.142, 150.082", \
-            "6.34502, 13.1634, 18.8474, 23.8677, 32.6684, 40.3978, 53.9037, 65.7611, 86.5568, 104.935, 137.386, 166.619", \
-            "4.93815, 12.5478, 18.9053, 24.5253, 34.3819, 43.0397, 58.1593, 71.4122, 94.5797, 114.979, 150.907, 182.758" \
+            "4.07388, 5.94861, 7.80301, 9.64005, 13.3104, 16.967, 24.2687, 31.5609, 46.1643, 60.7591, 89.9157, 119.102", \
+            "4.86642, 6.92751, 8.76856, 10.6035, 14.2683, 17.9225, 25.2243, 32.5242, 47.1147, 61.703, 90.8823, 120.039", \
+            "5.75362, 8.40658, 10.6368, 12.6205, 16.2647, 19.9053, 27.1917, 34.481, 49.0572, 63.6379, 92.8066, 121.974", \
+            "6.72225, 10.1312, 12.9777, 15.5061, 19.9818, 23.9614, 31.2488, 38.5026, 53.0365, 67.5901, 96.7217, 125.866", \
+            "7.21812, 11.1972, 14.5089, 17.4401, 22.6097, 27.1933, 35.3019, 42.6106, 57.1003, 71.6181, 100.701, 129.82", \
+            "7.47077, 11.9193, 15.6181, 18.8863, 24.6337, 29.7144, 38.6828, 46.6438, 61.2136, 75.6962, 104.729, 133.812", \
+            "7.56615, 12.7766, 17.1088, 20.933, 27.6409, 33.5467, 43.9246, 53.106, 69.3287, 83.947, 112.889, 141.896", \
+            "7.3377, 13.1662, 18.0155, 22.2963, 29.7998, 36.3954, 47.9486, 58.1352, 76.0901, 92.0143, 121.142, 150.082", \
+            "6.3455, 13.1639, 18.8479, 23.8681, 32.6687, 40.3981, 53.9039, 65.7612, 86.5569, 104.935, 137.386, 166.619", \
+            "4.93864, 12.5483, 18.9058, 24.5258, 34.3822, 43.04, 58.1596, 71.4124, 94.5799, 114.979, 150.907, 182.758" \
           );
         }
         fall_transition (delay_template_10x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 69.12, 92.16");
           values ( \
-            "5.31576, 9.01826, 12.8382, 16.7516, 24.6252, 32.4988, 48.246, 63.9932, 95.4877, 126.982, 189.971, 252.96", \
-            "6.54415, 9.94234, 13.5496, 17.2584, 24.8463, 32.5595, 48.246, 63.9932, 95.4876, 126.982, 189.971, 252.96", \
-            "9.15303, 12.4656, 15.7479, 19.1881, 26.3412, 33.7109, 48.8185, 64.2115, 95.4877, 126.982, 189.971, 252.96", \
-            "13.5321, 17.421, 20.9922, 24.2611, 30.8278, 37.6812, 51.9183, 66.605, 96.7484, 127.489, 189.971, 252.96", \
-            "17.6311, 21.9008, 25.714, 29.3153, 36.0356, 42.5619, 56.1716, 70.2927, 99.4995, 129.489, 190.764, 253.055", \
-            "21.5189, 26.18, 30.2334, 34.0128, 41.1349, 47.8019, 60.9815, 74.6634, 103.071, 132.391, 192.601, 254.035", \
-            "28.8828, 34.2777, 38.8313, 42.9689, 50.6164, 57.8106, 71.3257, 84.4432, 111.647, 139.844, 198.176, 258.098", \
-            "35.9066, 41.9376, 46.9754, 51.4828, 59.652, 67.2237, 81.451, 94.8441, 121.285, 148.63, 205.376, 263.961", \
-            "49.4392, 56.4489, 62.3439, 67.5531, 76.7856, 85.1152, 100.44, 114.821, 141.876, 168.197, 222.595, 278.945", \
-            "62.6973, 70.3181, 76.9137, 82.7467, 92.9895, 102.089, 118.5, 133.658, 162.099, 188.903, 241.887, 296.562" \
+            "5.31457, 9.01719, 12.8372, 16.7506, 24.6242, 32.4979, 48.2451, 63.9923, 95.4868, 126.981, 189.97, 252.959", \
+            "6.5427, 9.94105, 13.5484, 17.2573, 24.8453, 32.5586, 48.2451, 63.9922, 95.4867, 126.981, 189.97, 252.959", \
+            "9.15125, 12.4641, 15.7465, 19.1868, 26.3399, 33.7098, 48.8174, 64.2105, 95.4868, 126.981, 189.97, 252.959", \
+            "13.5301, 17.4191, 20.9905, 24.2595, 30.8264, 37.6798, 51.917, 66.6038, 96.7474, 127.488, 189.97, 252.959", \
+            "17.6289, 21.8989, 25.7121, 29.3136, 36.034, 42.5605, 56.1702, 70.2914, 99.4983, 129.488, 190.763, 253.054", \
+            "21.5165, 26.1779, 30.2315, 34.011, 41.1331, 47.8003, 60.9801, 74.662, 103.07, 132.39, 192.599, 254.034", \
+            "28.8802, 34.2754, 38.8292, 42.9669, 50.6145, 57.8088, 71.3241, 84.4417, 111.646, 139.842, 198.175, 258.097", \
+            "35.9037, 41.9351, 46.9732, 51.4807, 59.65, 67.2218, 81.4493, 94.8425, 121.283, 148.629, 205.374, 263.96", \
+            "49.4359, 56.4462, 62.3414, 67.5509, 76.7835, 85.1132, 100.439, 114.819, 141.874, 168.196, 222.594, 278.943", \
+            "62.6936, 70.3151, 76.9111, 82.7443, 92.9873, 102.087, 118.498, 133.656, 162.098, 188.902, 241.886, 296.56" \
           );
         }
       }
