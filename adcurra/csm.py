@@ -118,6 +118,8 @@ def current_table(setup, results):
     data = results["dc.txt"]
     axis = grid(setup.vdd)
     n = len(axis)
+    if any(len(values) != n * n for values in data.values()):
+        raise ModelError(f"DC sweep holds {len(data['v-sweep'])} points, the table grid {n * n}")
     vin = data["v-sweep"].reshape(n, n)
     vout = data[[k for k in data if k.startswith("v(")][0]].reshape(n, n)
     tolerance = 1e-6 * setup.vdd

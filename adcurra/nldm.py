@@ -97,8 +97,9 @@ def _misses_between(evaluate, slews, loads):
     """Largest excess of the table over the model between grid lines, by interval.
 
     Each interval is read at its quarters and middle along the grid lines of
-    the other axis, and at the centre of every cell; a centre miss counts for
-    the intervals of both axes.
+    the other axis, and at the centre of every cell. A centre miss counts for
+    both of its intervals only where neither already misses along a grid line,
+    because a point inserted for the grid-line miss changes the centre too.
     """
     grid_points = [(s, c) for s in slews for c in loads]
     along_s = [((s, c), i, None) for s, i in _between(slews) for c in loads]
@@ -112,6 +113,7 @@ def _misses_between(evaluate, slews, loads):
     keys = list(figures[grid_points[0]].keys())
     excess_s = np.zeros(len(slews) - 1)
     excess_c = np.zeros(len(loads) - 1)
+    excess_centre = np.zeros((len(slews) - 1, len(loads) - 1))
     failed = []
     for key in keys:
         for what in ("delay", "slew"):
@@ -128,11 +130,19 @@ def _misses_between(evaluate, slews, loads):
                 excess = abs(float(lookup.lookup(*point)) - value) - _allowed(value)
                 if excess <= 0:
                     continue
-                if i is not None:
+                if i is not None and j is not None:
+                    excess_centre[i, j] = max(excess_centre[i, j], excess)
+                elif i is not None:
                     excess_s[i] = max(excess_s[i], excess)
-                if j is not None:
+                else:
                     excess_c[j] = max(excess_c[j], excess)
-    return figures, excess_s, excess_c, failed
+
+    worst = float(max(excess_s.max(initial=0.0), excess_c.max(initial=0.0), excess_centre.max(initial=0.0)))
+    for i, j in zip(*np.nonzero(excess_centre)):
+        if excess_s[i] <= 0 and excess_c[j] <= 0:
+            excess_s[i] = max(excess_s[i], excess_centre[i, j])
+            excess_c[j] = max(excess_c[j], excess_centre[i, j])
+    return figures, excess_s, excess_c, failed, worst
 
 
 def refine_grid(evaluate, slews, loads, max_points=MAX_POINTS):
@@ -143,7 +153,7 @@ def refine_grid(evaluate, slews, loads, max_points=MAX_POINTS):
     """
     slews, loads = sorted(slews), sorted(loads)
     while True:
-        figures, excess_s, excess_c, failed = _misses_between(evaluate, slews, loads)
+        figures, excess_s, excess_c, failed, worst = _misses_between(evaluate, slews, loads)
         if failed:
             break
         added = False
@@ -157,7 +167,6 @@ def refine_grid(evaluate, slews, loads, max_points=MAX_POINTS):
         loads.sort()
         if not added:
             break
-    worst = float(max(excess_s.max(initial=0.0), excess_c.max(initial=0.0)))
     return slews, loads, figures, worst
 
 

@@ -136,10 +136,7 @@ def _integrate(model, cases, windows, steps):
         first[c] = dvin[c, moving[0]] > 0 if len(moving) else True
     rising = _directions(dvin, first)
 
-    x, y = model.current.x, model.current.y
-    if (vin.min() < x[0]) or (vin.max() > x[-1]):
-        raise SolverError(f"{model.arc.label}: input waveform leaves the table span")
-
+    y = model.current.y
     dt = windows / n
     vout = np.empty((count, n + 1))
     v = np.array([equilibrium(model, case.wave.v[0]) for case in cases])
@@ -177,12 +174,32 @@ def _input_charge(model, vin, vout, rising):
     return total
 
 
+def _unfit(model, case):
+    """Why a case cannot be integrated at all, or an empty string."""
+    x = model.current.x
+    if case.wave.v.min() < x[0] or case.wave.v.max() > x[-1]:
+        return "input waveform leaves the table span"
+    try:
+        equilibrium(model, case.wave.v[0])
+        equilibrium(model, case.wave.v[-1])
+    except SolverError as error:
+        return str(error)
+    return ""
+
+
 def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
     """Output waveforms for many cases at once, each window grown until settled."""
     outcomes = [None] * len(cases)
-    windows = np.array([_first_window(model, case) for case in cases])
-    targets = np.array([equilibrium(model, case.wave.v[-1]) for case in cases])
-    todo = list(range(len(cases)))
+    todo = []
+    for i, case in enumerate(cases):
+        reason = _unfit(model, case)
+        if reason:
+            outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, math.nan, 0, miss=reason)
+        else:
+            todo.append(i)
+    windows = np.array([_first_window(model, case) if i in todo else math.nan for i, case in enumerate(cases)])
+    targets = np.array([equilibrium(model, case.wave.v[-1]) if i in todo else math.nan
+                        for i, case in enumerate(cases)])
 
     for attempt in range(doublings + 1):
         if not todo:

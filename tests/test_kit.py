@@ -78,8 +78,8 @@ def test_inverter_view(kit, flavour):
     view = kit.cell(f"INVx2_ASAP7_75t_{flavour}")
 
     # LEF SIZE 0.216 BY 0.27 um, so 0.216 * 0.27 = 0.05832 um2, as in the kit Liberty
-    assert view.area == pytest.approx(0.216 * 0.27, rel=1e-12)
-    assert view.area == pytest.approx(0.05832, rel=1e-9)
+    assert view.area == pytest.approx(0.216 * 0.27, rel=1e-12, abs=0)
+    assert view.area == pytest.approx(0.05832, rel=1e-9, abs=0)
 
     assert view.kind == "INVx2"
     assert view.flavour == flavour
@@ -96,25 +96,25 @@ def test_inverter_indices_in_seconds_and_farads(kit):
     # kit index vectors: slews 5 ps doubling to 320 ps, loads 1.44 fF doubling to 92.16 fF
     slews = [5e-12 * 2 ** k for k in range(7)]
     loads = [1.44e-15 * 2 ** k for k in range(7)]
-    assert view.slews == pytest.approx(slews, rel=1e-9)
-    assert view.loads == pytest.approx(loads, rel=1e-9)
-    assert view.slews[-1] == pytest.approx(320e-12, rel=1e-9)
-    assert view.loads[-1] == pytest.approx(92.16e-15, rel=1e-9)
+    assert view.slews == pytest.approx(slews, rel=1e-9, abs=0)
+    assert view.loads == pytest.approx(loads, rel=1e-9, abs=0)
+    assert view.slews[-1] == pytest.approx(320e-12, rel=1e-9, abs=0)
+    assert view.loads[-1] == pytest.approx(92.16e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("flavour", ["R", "L", "SL"])
 def test_kit_header(kit, flavour):
     header = kit.header(flavour)
 
-    assert header.vdd == pytest.approx(0.7)
-    assert header.temp == pytest.approx(25.0)
-    assert header.time_unit == pytest.approx(1e-12)
-    assert header.cap_unit == pytest.approx(1e-15)
+    assert header.vdd == pytest.approx(0.7, rel=1e-9, abs=0)
+    assert header.temp == pytest.approx(25.0, rel=1e-9, abs=0)
+    assert header.time_unit == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert header.cap_unit == pytest.approx(1e-15, rel=1e-9, abs=0)
     for edge in ("rise", "fall"):
-        assert header.thresholds[f"slew_lower_threshold_pct_{edge}"] == pytest.approx(0.10)
-        assert header.thresholds[f"slew_upper_threshold_pct_{edge}"] == pytest.approx(0.90)
-        assert header.thresholds[f"input_threshold_pct_{edge}"] == pytest.approx(0.50)
-        assert header.thresholds[f"output_threshold_pct_{edge}"] == pytest.approx(0.50)
+        assert header.thresholds[f"slew_lower_threshold_pct_{edge}"] == pytest.approx(0.10, rel=1e-9, abs=0)
+        assert header.thresholds[f"slew_upper_threshold_pct_{edge}"] == pytest.approx(0.90, rel=1e-9, abs=0)
+        assert header.thresholds[f"input_threshold_pct_{edge}"] == pytest.approx(0.50, rel=1e-9, abs=0)
+        assert header.thresholds[f"output_threshold_pct_{edge}"] == pytest.approx(0.50, rel=1e-9, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -124,10 +124,10 @@ def test_kit_header(kit, flavour):
 def test_header_sample():
     header = parse_header(read("kit_header.lib"), source="kit_header.lib")
 
-    assert header.vdd == pytest.approx(0.75)
-    assert header.temp == pytest.approx(40.0)
-    assert header.time_unit == pytest.approx(1e-9)
-    assert header.cap_unit == pytest.approx(1e-12)
+    assert header.vdd == pytest.approx(0.75, rel=1e-9, abs=0)
+    assert header.temp == pytest.approx(40.0, rel=1e-9, abs=0)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.cap_unit == pytest.approx(1e-12, rel=1e-9, abs=0)
 
     # rise and fall differ in the sample, so a swap shows
     assert header.thresholds == pytest.approx({
@@ -208,7 +208,7 @@ def test_lef_macro():
     area, pins = parse_lef_macro(read("kit_macros.lef"), "NAND2xp5_ASAP7_75t_R")
 
     # SIZE 0.324 BY 0.27, so 0.324 * 0.27 = 0.08748 um2
-    assert area == pytest.approx(0.08748, rel=1e-9)
+    assert area == pytest.approx(0.08748, rel=1e-9, abs=0)
     assert pins == {
         "A":   ("INPUT",  "SIGNAL"),
         "B":   ("INPUT",  "SIGNAL"),

@@ -70,10 +70,10 @@ def test_good_table_gives_columns():
     data = read_table(case("ngspice_good.txt"), DIVIDER, 5)
 
     assert list(data) == DIVIDER
-    assert data["v-sweep"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0])
-    assert data["v(out)"] == pytest.approx([0.0, 0.1875, 0.375, 0.5625, 0.75])
+    assert data["v-sweep"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0], rel=1e-9, abs=0)
+    assert data["v(out)"] == pytest.approx([0.0, 0.1875, 0.375, 0.5625, 0.75], rel=1e-9, abs=0)
     # 1 V across 1k + 3k draws 0.25 mA out of the source
-    assert data["i(V1)"][-1] == pytest.approx(-2.5e-4)
+    assert data["i(V1)"][-1] == pytest.approx(-2.5e-4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, rows, message", [
@@ -105,9 +105,9 @@ def test_wrong_vector_names_fail(names):
 def test_appended_complex_table_keeps_real_parts():
     data = read_table(case("ngspice_appended.txt"), AC_NAMES, 3)
 
-    assert data["frequency"] == pytest.approx([1e8, 1e8, 1e8])
-    assert data["cin"] == pytest.approx([1.1e-16, 1.2e-16, 1.3e-16])
-    assert data["cout"] == pytest.approx([3.1e-16, 3.2e-16, 3.3e-16])
+    assert data["frequency"] == pytest.approx([1e8, 1e8, 1e8], rel=1e-9, abs=0)
+    assert data["cin"] == pytest.approx([1.1e-16, 1.2e-16, 1.3e-16], rel=1e-9, abs=0)
+    assert data["cout"] == pytest.approx([3.1e-16, 3.2e-16, 3.3e-16], rel=1e-9, abs=0)
 
 
 def test_appended_table_counts_rows_without_headers():
@@ -291,7 +291,7 @@ def test_run_then_cache(settings, monkeypatch):
 
     assert cached is False
     data = results["divider.txt"]
-    assert data["v-sweep"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0])
+    assert data["v-sweep"] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0], rel=1e-9, abs=0)
     # 3k of 4k: v(out) = 0.75 V1, and the source gives V1 / 4k
     assert data["v(out)"] == pytest.approx(0.75 * data["v-sweep"], abs=1e-9)
     assert data["i(V1)"] == pytest.approx(-data["v-sweep"] / 4e3, abs=1e-12)

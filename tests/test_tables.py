@@ -89,7 +89,7 @@ def test_lookup_off_grid_and_in_last_interval(x, y, even):
     assert [axis.even for axis in table._axes] == [even, even]
 
     xq, yq, expected = _queries(x, y)
-    assert table.lookup(xq, yq) == pytest.approx(expected, rel=1e-12)
+    assert table.lookup(xq, yq) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y, even", GRIDS)
@@ -97,14 +97,14 @@ def test_lookup_on_last_grid_line(x, y, even):
     table = Table2D(x, y, VALUES)
     xq, yq, expected = _last_line(x, y)
 
-    assert table.lookup(xq, yq) == pytest.approx(expected, rel=1e-12)
-    assert table(xq, yq) == pytest.approx(expected, rel=1e-12)
+    assert table.lookup(xq, yq) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert table(xq, yq) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y, even", GRIDS)
 def test_lookup_of_single_point(x, y, even):
     table = Table2D(x, y, VALUES)
-    assert float(table.lookup(_between(x[1], x[2], 0.25), _between(y[1], y[2], 0.75))) == pytest.approx(LAST_CELL)
+    assert float(table.lookup(_between(x[1], x[2], 0.25), _between(y[1], y[2], 0.75))) == pytest.approx(LAST_CELL, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y, even", GRIDS)
@@ -116,16 +116,16 @@ def test_call_outside_fails_where_lookup_holds_edge(x, y, even):
             table(np.array([xq]), np.array([yq]))
 
     # lookup of the same points holds the nearest edge
-    assert table.lookup(np.array([x[2] + 0.5]), np.array([y[1]]))[0] == pytest.approx(8.0)
-    assert table.lookup(np.array([x[0] - 0.5]), np.array([y[1]]))[0] == pytest.approx(2.0)
-    assert table.lookup(np.array([x[1]]), np.array([y[2] + 0.5]))[0] == pytest.approx(5.0)
-    assert table.lookup(np.array([x[1]]), np.array([y[0] - 0.5]))[0] == pytest.approx(3.0)
+    assert table.lookup(np.array([x[2] + 0.5]), np.array([y[1]]))[0] == pytest.approx(8.0, rel=1e-9, abs=0)
+    assert table.lookup(np.array([x[0] - 0.5]), np.array([y[1]]))[0] == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert table.lookup(np.array([x[1]]), np.array([y[2] + 0.5]))[0] == pytest.approx(5.0, rel=1e-9, abs=0)
+    assert table.lookup(np.array([x[1]]), np.array([y[0] - 0.5]))[0] == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
 def test_transposed_swaps_axes():
     table = Table2D(UNEVEN_X, UNEVEN_Y, VALUES).transposed()
     xq, yq, expected = _queries(UNEVEN_X, UNEVEN_Y)
-    assert table.lookup(yq, xq) == pytest.approx(expected, rel=1e-12)
+    assert table.lookup(yq, xq) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [
@@ -177,12 +177,12 @@ def test_set_lookup_matches_hand_values(x, y, even):
     xq, yq, expected = _queries(x, y)
     values = tables.lookup(xq, yq)
     assert values.shape == (2, len(xq))
-    assert values[0] == pytest.approx(expected, rel=1e-12)
-    assert values[1, 0] == pytest.approx(LAST_CELL_TRANSPOSE, rel=1e-12)
-    assert values[1] == pytest.approx(second.lookup(xq, yq), rel=1e-12)
+    assert values[0] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert values[1, 0] == pytest.approx(LAST_CELL_TRANSPOSE, rel=1e-12, abs=0)
+    assert values[1] == pytest.approx(second.lookup(xq, yq), rel=1e-12, abs=0)
 
     xq, yq, expected = _last_line(x, y)
-    assert tables.lookup(xq, yq)[0] == pytest.approx(expected, rel=1e-12)
+    assert tables.lookup(xq, yq)[0] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # A fourth y column, so that a row stride taken from the wrong axis shows.
@@ -201,11 +201,11 @@ WIDE_POINTS = [(1.25, 17.5, LAST_CELL), (1.25, 27.5, 7.1875), (2.0, 35.0, 2.0), 
 
 def test_lookup_of_wide_table():
     xq, yq, expected = (np.array(column) for column in zip(*WIDE_POINTS))
-    assert Table2D(EVEN_X, WIDE_Y, WIDE).lookup(xq, yq) == pytest.approx(expected, rel=1e-12)
+    assert Table2D(EVEN_X, WIDE_Y, WIDE).lookup(xq, yq) == pytest.approx(expected, rel=1e-12, abs=0)
 
     tables = TableSet([Table2D(EVEN_X, WIDE_Y, WIDE), Table2D(EVEN_X, WIDE_Y, -WIDE)])
-    assert tables.lookup(xq, yq)[0] == pytest.approx(expected, rel=1e-12)
-    assert tables.lookup(xq, yq)[1] == pytest.approx(-expected, rel=1e-12)
+    assert tables.lookup(xq, yq)[0] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert tables.lookup(xq, yq)[1] == pytest.approx(-expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [(UNEVEN_X, EVEN_Y), (EVEN_X, UNEVEN_Y), ([0.0, 1.0], EVEN_Y)])

@@ -29,7 +29,7 @@ FALL = {"Cin": 1.2e-16, "Cm": 3.0e-17, "Cout": 2.6e-16, "Cmi": 5.0e-17}
 ])
 def test_worst_difference_above_reference(table, at):
     worst, where = worst_difference(table, [1.0, 1.0, 1.0], POINTS)
-    assert worst == pytest.approx(4.0)
+    assert worst == pytest.approx(4.0, rel=1e-9, abs=0)
     assert where == at
 
 
@@ -40,7 +40,7 @@ def test_worst_difference_above_reference(table, at):
 def test_worst_difference_below_reference(table, at):
     # 1 - (-3) = 4 beats 1.5 - 1 = 0.5 and 1 - 0 = 1
     worst, where = worst_difference(table, [1.0, 1.0, 1.0], POINTS)
-    assert worst == pytest.approx(4.0)
+    assert worst == pytest.approx(4.0, rel=1e-9, abs=0)
     assert where == at
 
 
@@ -100,7 +100,7 @@ def test_ac_check_of_equal_tables_passes(model, ac):
     for check in checks:
         assert check.passed
         assert check.worst == pytest.approx(0.0, abs=1e-30)
-        assert check.largest == pytest.approx(0.5 * (RISE[check.name] + FALL[check.name]))
+        assert check.largest == pytest.approx(0.5 * (RISE[check.name] + FALL[check.name]), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", CHARGES)
@@ -111,7 +111,7 @@ def test_ac_check_with_one_table_offset(model, ac, name, share, passed):
 
     checks = {check.name: check for check in ac_check(model, ac)}
     assert checks[name].passed is passed
-    assert checks[name].share == pytest.approx(share)
+    assert checks[name].share == pytest.approx(share, rel=1e-9, abs=0)
     for other in CHARGES:
         if other != name:
             assert checks[other].passed
@@ -126,5 +126,5 @@ def test_ac_check_reports_point_of_worst_difference(model, ac, sign):
 
     checks = {check.name: check for check in ac_check(model, ac)}
     assert not checks["Cout"].passed
-    assert checks["Cout"].worst == pytest.approx(0.2 * average)
-    assert checks["Cout"].at == pytest.approx((hold[30], hold[5]))
+    assert checks["Cout"].worst == pytest.approx(0.2 * average, rel=1e-9, abs=0)
+    assert checks["Cout"].at == pytest.approx((hold[30], hold[5]), rel=1e-9, abs=0)

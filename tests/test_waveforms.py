@@ -40,7 +40,7 @@ def test_ramp_threshold_time_is_slew(rising):
     # 20 ps from 10 % to 90 % is a full swing of 20 / 0.8 = 25 ps, from 2 ps to 27 ps:
     # 10 % at 2 + 2.5 = 4.5 ps and 90 % at 2 + 22.5 = 24.5 ps
     wave = ramp(20 * PS, VDD, rising)
-    assert wave.end == pytest.approx(27 * PS)
+    assert wave.end == pytest.approx(27 * PS, rel=1e-9, abs=0)
 
     found = {}
     for level in (0.1, 0.9):
@@ -48,8 +48,8 @@ def test_ramp_threshold_time_is_slew(rising):
         assert sign == (1 if rising else -1)
         found[level] = time
     first, last = (0.1, 0.9) if rising else (0.9, 0.1)
-    assert found[first] == pytest.approx(4.5 * PS, rel=1e-9)
-    assert found[last] == pytest.approx(24.5 * PS, rel=1e-9)
+    assert found[first] == pytest.approx(4.5 * PS, rel=1e-9, abs=0)
+    assert found[last] == pytest.approx(24.5 * PS, rel=1e-9, abs=0)
 
 
 def test_ramp_needs_positive_slew():
@@ -78,7 +78,7 @@ def test_crossings_of_hand_wave():
     found = crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.25, 1.0], 0.5)
 
     assert [sign for _, sign in found] == [1, -1, 1]
-    assert [time for time, _ in found] == pytest.approx([0.5, 1.0 + 2.0 / 3.0, 2.0 + 1.0 / 3.0])
+    assert [time for time, _ in found] == pytest.approx([0.5, 1.0 + 2.0 / 3.0, 2.0 + 1.0 / 3.0], rel=1e-9, abs=0)
 
 
 def test_crossings_of_nan_wave_fail():
@@ -123,8 +123,8 @@ def test_measure_falling_output():
     vout = _line([20, 60], [VDD, 0.0])
 
     delay, slew = measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
-    assert delay == pytest.approx(20 * PS, rel=1e-9)
-    assert slew == pytest.approx(32 * PS, rel=1e-9)
+    assert delay == pytest.approx(20 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(32 * PS, rel=1e-9, abs=0)
 
 
 def test_measure_rising_output():
@@ -135,8 +135,8 @@ def test_measure_rising_output():
     vout = _line([25, 45], [0.0, VDD])
 
     delay, slew = measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=False, out_rising=True)
-    assert delay == pytest.approx(15 * PS, rel=1e-9)
-    assert slew == pytest.approx(16 * PS, rel=1e-9)
+    assert delay == pytest.approx(15 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(16 * PS, rel=1e-9, abs=0)
 
 
 def test_measure_uses_the_edge_thresholds():
@@ -149,8 +149,8 @@ def test_measure_uses_the_edge_thresholds():
     vout = _line([20, 60], [VDD, 0.0])
 
     delay, slew = measure(TIME, vin, vout, VDD, thresholds, in_rising=True, out_rising=False)
-    assert delay == pytest.approx(24 * PS, rel=1e-9)
-    assert slew == pytest.approx(16 * PS, rel=1e-9)
+    assert delay == pytest.approx(24 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(16 * PS, rel=1e-9, abs=0)
 
 
 def test_measure_of_wrong_output_edge_fails():

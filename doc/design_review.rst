@@ -1,0 +1,132 @@
+==============================
+Adcurra design review findings
+==============================
+
+1 First review of the plan
+==========================
+
+The plan was reviewed before any design work, and the findings DR-1 to DR-10
+below were taken into it. The table gives, for each finding, what the project
+does about it now and the test or run that covers it. Where the part is not
+built yet, the row names the pending row that holds it.
+
+======= ======== ===================================== ======================================= ==============================================
+no.     severity finding                               fix in the project                      covered by
+======= ======== ===================================== ======================================= ==============================================
+DR-1    high     charge tables stopped at the rails    every table spans -0.2 to 1.2 VDD on    solver: an output that leaves the table is a
+                 while the output overshoots; table2D  both axes (``csm.SPAN``); the solver    named miss (``tests/test_solver.py``);
+                 reads zero out of range               treats leaving a table as a miss        playback with verbose=1 and its failure
+                                                                                               words: ``part:playback`` (not built yet)
+DR-2    high     BUFx4's X equation lacked stage 2's   not built yet; the BUFx4 rows carry     ``adcurra:liberty:BUFx4_*/tt/present`` rows
+                 input and Miller charge               the stage split and the sign of case    (not built yet)
+                                                       6.2 below
+DR-3    high     cache key missed the version text,    key of deck text, named files, binary,  ``tests/test_ngspice.py`` (each input changed
+                 table files, code models, spinit      whole version text, spinit and what it  alone); the wrong-flavour fault copy reran its
+                                                       loads                                   4 SL runs and took 8 from the cache
+DR-4    high     planted faults could stop the build   solver doubles its window up to 12      ``tests/test_solver.py`` (doubling limit, named
+                 instead of failing on delay           times and reports a named miss; the     miss); wrong_flavour caught by signoff arcs on
+                                                       kit check keeps its own suffixes apart  a delay item; transpose_axes:
+                                                       from the flavour table                  ``fault:transpose_axes`` (not built yet)
+DR-5    high     CI on 2 cores was undercounted        CI builds a fixed sample                measured CI time on 2 cores in
+                                                       (``config/ci.toml``); the whole         ``doc/method.rst`` section 10
+                                                       library is ``make lib``
+DR-6    medium   charge runs subtract nearly equal     reltol 1e-6; a model is refused under   ``tests/test_csm.py`` (ratio just under 100);
+                 currents; AC at one point saw         a signal ratio of 100; AC over the      AC worst per table in the build log and
+                 nothing                               whole 41 by 41 hold grid                ``build/NAME/checks.json``
+DR-7    medium   kit median gated at 25 %              locked limit of 10 %                    signoff reference (2.27 %, section 9 of
+                                                                                               ``doc/method.rst``)
+DR-8    medium   model and interpolation errors add    interpolation share of 1.5 % or 0.5 ps  ``tests/test_nldm.py``; the model's share
+                 past the 5 % bound                    in the refinement                       against direct runs and the written tables at
+                                                                                               unseen points: ``part:unseen`` (not built yet)
+DR-9    medium   a plateau near the switching          crossings paired in order with equal    ``tests/test_waveforms.py``; plateau band and
+                 threshold is ill-conditioned; the     counts                                  in-band case: ``part:non-ramp`` (not built
+                 last-crossing rule hid crossings                                              yet)
+DR-10   medium   a missing interval stayed in the      arcs that miss are left out and need    ``tests/test_pending.py``,
+                 library; nothing turned a signoff     an ``arc:`` row; ``adcurra misses``     ``tests/test_misses.py``
+                 miss into an exclusion                prints rows from report.json
+======= ======== ===================================== ======================================= ==============================================
+
+2 Second review of the plan
+===========================
+
+Three cases were found later by reading the plan. Each held for the plan.
+
+======= ====================================== ============================================== ==========================
+case    finding                                what the project does                          state
+======= ====================================== ============================================== ==========================
+6.1     a class of arcs could be given up to   no check of the project has a wider bound, and fixed
+        twice the bound and stay in the        no signoff configuration uses ``wider``
+        library                                (``tests/test_bounds.py``)
+6.2     BUFx4's X equation took the Miller     Cmi is the current out of the input per        not built yet
+        term from the output with the wrong    dVout/dt, positive for a plain Miller
+        sign                                   capacitance; the X equation takes
+                                               ``+ Cmi2 dVout/dt`` (BUFx4 pending rows)
+6.3     a playback subcircuit per edge keeps   one subcircuit per arc must pick the rise or   not built yet
+        one edge's tables when the input turns fall tables by the input's direction, and a
+        back, unlike the solver                turning pulse joins the unseen waveforms
+                                               (``part:playback``, ``part:non-ramp``)
+======= ====================================== ============================================== ==========================
+
+3 Review of the plan as built
+=============================
+
+After the first pipeline was built, one reviewer who had no part in it was
+given the requirements (issue 2, the cases of issue 6 and the rules) and the
+plan (the architecture and ``doc/method.rst``), and nothing else. The findings
+and what was done with each are listed below. Figures come from runs on
+INVx2_ASAP7_75t_R at the TT corner.
+
+======= ======== ========================================= ================================================ ==================
+no.     severity finding                                   what was done                                    state
+======= ======== ========================================= ================================================ ==================
+R-1     high     a miss of the kit median could become a   ``adcurra misses`` prints a reference miss as    fixed
+                 pending row, although it is an accuracy   one to be mended and gives no row for it
+                 gate                                      (``tests/test_misses.py``)
+R-2     medium   a cell whose only arc is left out stays   a cell is written whole or not at all, and its   fixed
+                 in the library with no timing, so         own miss needs the cell's present row, so
+                 signoff could pass                        signoff reports it missing (``adcurra/build.py``)
+R-3     medium   the planted fault could fail on the       signoff arcs reads the copy's freshly built      already handled
+                 wrong item (committed library, own        library and simulates the kit's SL netlist; the
+                 netlist, own build rules)                 copy's build passed and the fault was caught by
+                                                           ``arcs:INVx2_ASAP7_75t_SL/tt/delay/A-Y/fall``
+                                                           (+14.4 %)
+R-4     medium   a cell left out by a present row is       not built yet                                    open,
+                 never judged by signoff again, so its                                                      ``part:left-out-
+                 row can go stale                                                                           recheck``
+R-5     medium   the unseen-point gates of the plan are    they belong to issue 4, which adds the playback  not built yet,
+                 not built                                 and the direct-run checks                        ``part:unseen``
+R-6     medium   reading only interval middles misses      the refinement also reads the quarters of every  fixed
+                 bends, where straight-line reading errs   interval; insertion goes by largest excess, and
+                 up to twice as much                       a centre counts for both axes
+                                                           (``tests/test_nldm.py``)
+R-7     medium   window doubling with the step rule has    a case needing more than 100 000 steps is a      partly fixed
+                 no overall cap and keeps whole            named miss and a batch over 4 million samples
+                 trajectories                              is split; trajectories are still kept, because
+                                                           the measurement needs them, and no early stop
+                                                           was added; BUFx4's row asks for the X node's
+                                                           time constant
+R-8     low      the AC check compares only the average    each edge's table was compared with AC too: Cm   partly fixed
+                 of rise and fall, only at hold levels;    and Cout lie up to 3.5 % off inside the rails,
+                 the sample step looked misaligned         on opposite sides for rise and fall, and their
+                                                           average within 0.5 %, so the gate stays on the
+                                                           average; this comparison also found samples
+                                                           near the turn at the top of the span 6 to 8 %
+                                                           off, mended by three steps of margin and a pause
+                                                           (0.9 %); the sample step was already one grid
+                                                           step of the fast ramp; AC between hold levels is
+                                                           not compared
+R-9     low      a point inserted on a hair-thin margin    the Python packages are pinned in                partly fixed
+                 can differ between machines and fail the  ``constraints.txt`` and the cache key holds the
+                 rebuilt check                             ngspice binary; a flip between machines was not
+                                                           tried
+R-10    low      a ``.spiceinit`` and nested includes lie  ngspice runs with HOME and its working folder    already handled
+                 outside the cache key; the fault copy's   set to the fresh run folder, so no
+                 cache was unstated                        ``.spiceinit`` is read; the kit model card
+                                                           includes no other file; the fault copy holds
+                                                           ``build/cache`` and reran 4 of 12 decks
+======= ======== ========================================= ================================================ ==================
+
+The reviewer found the equations and the sign of Cmi sound, and judged the CI
+sample far inside its budget. On case 6.3 the reviewer noted that the plan did
+not say which tables the solver reads while the input is flat. It keeps the
+tables of the last edge, and ``doc/method.rst`` now says so.

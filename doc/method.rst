@@ -1,0 +1,227 @@
+=======================================
+Adcurra current-source models: method
+=======================================
+
+1 Design
+========
+
+Each timing arc of an ASAP7 cell is modelled by a DC output current table and
+four quasi-static charge tables, all measured in ngspice on the kit's extracted
+``.sp`` netlist. With a load CL the output obeys
+
+.. code-block:: text
+
+   (Cout + CL) dVout/dt = I(Vin, Vout) + Cm dVin/dt
+   i_in                 = Cin dVin/dt - Cmi dVout/dt
+
+The tables are kept apart for a rising and a falling input, and the solver reads
+the rise tables while the input rises and the fall tables while it falls. The
+NLDM Liberty tables are filled by integrating the same equations under the
+kit's straight ramp. Only INVx2 in the R, L and SL flavours is built so far; the
+other cells, parts and faults of the first release stand in ``signoff/pending``.
+
+The tables and their signs are listed below. Every table is held on one grid of
+99 by 99 points from -0.2 VDD to 1.2 VDD on both axes (10 mV at 0.7 V).
+
+============ =====================================================================
+table        meaning
+============ =====================================================================
+I            current driven into the output, input and output held by DC sources
+Cin          current into the input per dVin/dt, output held
+Cm           current driven into the output per dVin/dt, output held
+Cout         charge taken by the output per output volt, input held (Cm included)
+Cmi          current out of the input per dVout/dt, input held
+============ =====================================================================
+
+Cm and Cmi are both positive for a plain gate-drain capacitance, because Cmi
+is defined as the current out of the input. The input current therefore takes
+``- Cmi dVout/dt``, and the internal node X of BUFx4, fed by stage 1 and loaded
+by the input of stage 2, takes ``+ Cmi2 dVout/dt``. The two couplings are kept
+apart because BSIM-CMG does not make them reciprocal.
+
+2 Kit adapter
+=============
+
+The adapter copies the cell subcircuit and every ``PM_`` subcircuit that it
+calls from the flavour's netlist, turns M lines into N lines for the OSDI
+BSIM-CMG model, drops W (the devices are sized by nfin) and removes the ``$X``
+and ``$Y`` annotations. Device names are written from the flavour table of
+``kit.py``. Before that, every device of the kit file is checked against the
+flavour's own suffix, which is held apart from the flavour table, so a wrong
+table entry passes the kit check and shows in the delays (the planted fault of
+section 8).
+
+Supply, temperature, units and thresholds come from the header of the kit's
+TT NLDM Liberty of the flavour, read with liberty-parser, and the index vectors
+of each cell from its own timing tables there. The table values of the kit
+Liberty are never read by the build. Area and pin directions come from the
+kit LEF.
+
+3 Runs
+======
+
+Each run kind has a SPICE deck template in ``adcurra/decks`` (``logic.sp``,
+``dc.sp``, ``charge.sp``, ``ac.sp`` and ``tran.sp``). A sweep loops inside one
+ngspice session with ``alter``, so the models load once, and each run has its
+own folder, ``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A run fails on a
+non-zero exit, a log line holding ``Error``, ``aborted`` or ``timestep too
+small``, a missing output file, wrong vector names, a row count other than the
+deck's fixed count, or a NaN. A failed run raises and is never cached.
+
+The cache key is the SHA-256 of the deck text, the bytes of every file that a
+deck line names (model card, OSDI file, adapted netlist, table files), the
+ngspice binary, the whole output of ``ngspice --version``, its ``spinit`` and
+every code model and OSDI file that ``spinit`` names. Decks name the adapted
+netlist relative to their run folder, so a copy of the project (signoff's fault
+copies) reuses every cached run that its patch does not touch.
+
+4 Arc model
+===========
+
+4.1 Truth table and arcs
+------------------------
+
+The DC output level of every input vector is measured and compared with the
+cell's function, and an arc is taken for every input and every side state under
+which the output follows that input.
+
+4.2 DC current
+--------------
+
+One nested ``dc`` sweep gives I on the 99 by 99 grid, with side inputs tied to
+their rails. The sweep points are checked against the grid.
+
+4.3 Charges
+-----------
+
+The input is ramped over the whole span and back at two rates (1 ns and 0.25 ns
+for the ramp, two instances in one deck) with the output held at each of 41
+levels, and the output is ramped likewise with the input held. The two currents
+are subtracted at equal voltages, so the DC current cancels, and divided by the
+difference of the rates. The ramps run three grid steps past each end of the
+span and pause for eight output steps at the top, because samples taken a step
+or two after the turn read the current while it settles to the new slope (6 to
+8 % off AC at the top of the span on INVx2_R with one step of margin and no
+pause, 0.9 % with three steps). The output step is one grid step of the fast
+ramp (2.40 ps at 0.7 V), so every sample lies on a grid voltage of both rates. The runs use ``reltol=1e-6``, and a model
+is refused unless the difference of the capacitive currents at the table's
+largest value is at least 100 times the current tolerance (reltol times the
+largest current, plus 1 pA). On INVx2 this ratio is about 4000.
+
+The input tables come from the input ramp in the direction of the input edge.
+The output tables come from the output ramp in the direction that the output
+takes for that edge, so the rise tables of an inverting arc hold Cout and Cmi
+of a falling output. The 41-level hold axis is then read linearly onto the DC
+grid, so that the solver reads all tables of an edge with one index computation.
+These resampled tables are the model, for the solver and the later playback
+alike.
+
+4.4 AC comparison
+-----------------
+
+As a second simulation, a small-signal run at 100 MHz gives Im(Y)/omega for all
+four capacitances at every point of the 41 by 41 hold grid, in one session. The
+average of the rise and fall tables is compared with it, and the worst
+difference of each table must stay within 5 % of that table's largest value.
+An arc that misses is left out of the library.
+
+The average is compared because the rise and fall tables also hold a part that
+is odd in the ramp rate, which a small-signal run cannot see. On INVx2_R the Cm
+and Cout tables of each edge lie up to 3.5 % of their largest value from AC
+inside the rails, on opposite sides, while their average lies within 0.5 %. The
+comparison is made at the hold levels only. Between them the tables are read
+linearly along the hold axis, and that reading is not compared with AC.
+
+5 Solver
+========
+
+The solver integrates many cases at once as one vector with the classical
+fourth-order Runge-Kutta rule and bilinear reading of the tables. Each case
+starts at its DC level and gets 1500 steps, or more where a step would exceed
+the shortest output time constant of the model at that load. A case that would
+need more than 100 000 steps is a named miss, and a batch that would hold more
+than 4 million samples is split by step count. The first window
+is the input's duration plus three charge times (largest Cout plus load, times
+VDD, over the drive current at mid-rail). A case that has not settled within
+1 % of VDD of its final DC level gets its window doubled, up to 12 times, and
+is then a named miss of the arc. A case whose output leaves the table is also a
+named miss. While the input is flat the solver keeps the tables of its last
+edge. The playback subcircuits, not built yet, must choose their tables the
+same way, with one subcircuit per arc that follows the input's direction.
+
+Delay and slew are measured between the library's thresholds with linear
+interpolation between samples. The NLDM fill requires one crossing of each
+threshold in the output's direction. Where two runs are compared, their
+crossings are paired in order and their counts must be equal.
+
+6 Liberty
+=========
+
+One library is written for each flavour and corner, with the kit header's
+attributes repeated by name (not its normalized_driver_waveform). The tables
+start on the kit's index vectors of the cell. At the quarters and the middle of
+every interval in both axes, along the grid lines of the other axis, and at the
+centre of every cell, the model is compared with the bilinear value of the
+table. Where they differ by more than 1.5 % or 0.5 ps, the middle of that
+interval is inserted (a centre counts for both of its intervals), the largest
+excess first, until none does or the axis has 12 points. The quarter points
+stand in for bends inside an interval, where straight-line reading errs by up
+to twice its error at the middle. An arc that still misses is left out of the
+library with its cell.
+
+Pin capacitance is the input charge over the swing, integrated from i_in with a
+ramp at the middle slew of the grid into the middle load, and both edges are
+written. For a quasi-static model the charge over a whole swing does not depend
+on the path, and on INVx2_R the two differ by 0.003 %.
+
+7 Checks
+========
+
+The checks, their bounds and what happens on a miss are listed below. Every
+bound is the specification's, and no check of the project has a wider bound
+for any class of arcs.
+
+======================================= ======================== =================================
+check                                   bound                    on a miss
+======================================= ======================== =================================
+truth table against the function        outputs within 10 % of a build fails
+                                        rail
+charge signal over current tolerance    at least 100             cell left out, present row needed
+charge tables against AC, hold grid     5 % of the table's       cell left out, present row needed
+                                        largest value
+table against model between grid lines  1.5 % or 0.5 ps          point inserted, up to 12 an axis,
+                                                                 then cell left out
+signoff liberty, logic, arcs            5 % or 2 ps (arcs)       cell left out, present row needed
+signoff reference (kit median)          10 %                     fails CI, never listed
+signoff rebuilt                         1 % or 0.5 ps            fails CI
+======================================= ======================== =================================
+
+A cell is written whole or not at all. A cell whose arc misses a check of the
+project is left out of the library, and the build fails unless
+``signoff/pending`` holds its ``NAME:liberty:CELL/CORNER/present`` row, where
+NAME matches the signoff configuration that judges the build (``signoff`` in
+the build configuration). Signoff then sees the cell missing and reports the
+row open. A cell with such a row is still modelled and checked by the build but
+is not written. ``adcurra misses`` prints the rows that a signoff report asks
+for, and the developer commits them. A miss of the kit median is an accuracy
+gate and is printed as one that must be mended.
+
+The unseen-point checks of the plan (written tables and playback against direct
+runs at unseen ramp points, currents off the grid against direct DC points) are
+not built yet and stand as ``part:unseen``. A cell left out by a present row is
+not judged by signoff again until the row is removed (``part:left-out-recheck``).
+
+8 Planted faults
+================
+
+The fault below is applied by signoff to a copy of the project, which then
+rebuilds the CI sample with ``make ci-lib``. The copy holds the build folder, so
+its build reruns only the decks that the patch changes (the four SL runs) and
+takes the rest from the cache. Signoff's arcs check reads the freshly built
+library of the copy and simulates the kit's own SL netlist.
+
+================================= ============================================== ======================
+fault                             patch                                          caught by
+================================= ============================================== ======================
+L devices written for an SL cell  ``tests/faults/wrong_flavour.patch``           signoff arcs
+================================= ============================================== ======================
