@@ -10,7 +10,7 @@ from joblib import Parallel, delayed, parallel_config
 def workers():
     value = os.environ.get("ADCURRA_JOBS", "")
     if not value:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     if not value.isdigit() or int(value) < 1:
         raise ValueError(f"ADCURRA_JOBS must be a positive count, not {value!r}")
     return int(value)

@@ -35,7 +35,7 @@ The kit's Liberty headers and index vectors are read with liberty-parser.
     python -m adcurra lib [--config FILE] [--backend loky|dask]
     python -m adcurra misses build/signoff/NAME/report.json
 
-ADCURRA_JOBS sets the number of parallel ngspice runs (default: the core count)
+ADCURRA_JOBS sets the number of parallel ngspice runs (default: the cores this process may use)
 and ADCURRA_CACHE the result cache (default: build/cache). `adcurra misses`
 prints the pending rows that a signoff report asks for, for the developer to
 commit.
