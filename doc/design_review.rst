@@ -33,7 +33,7 @@ DR-5    high     CI on 2 cores was undercounted        CI builds a fixed sample 
 DR-6    medium   charge runs subtract nearly equal     reltol 1e-6; a model is refused under   ``tests/test_csm.py`` (ratio just under 100);
                  currents; AC at one point saw         a signal ratio of 100; AC over the      AC worst per table in the build log and
                  nothing                               whole 41 by 41 hold grid                ``build/NAME/checks.json``
-DR-7    medium   kit median gated at 25 %              locked limit of 10 %                    signoff reference (2.27 %, section 9 of
+DR-7    medium   kit median gated at 25 %              locked limit of 10 %                    signoff reference (2.40 %, section 9 of
                                                                                                ``doc/method.rst``)
 DR-8    medium   model and interpolation errors add    interpolation share of 1.5 % or 0.5 ps  ``tests/test_nldm.py``; the model's share
                  past the 5 % bound                    in the refinement                       against direct runs and the written tables at
@@ -84,7 +84,8 @@ R-1     high     a miss of the kit median could become a   ``adcurra misses`` pr
                  gate                                      (``tests/test_misses.py``)
 R-2     medium   a cell whose only arc is left out stays   a cell is written whole or not at all, and its   fixed
                  in the library with no timing, so         own miss needs the cell's present row, so
-                 signoff could pass                        signoff reports it missing (``adcurra/build.py``)
+                 signoff could pass                        signoff reports it missing
+                                                           (``adcurra/build.py``)
 R-3     medium   the planted fault could fail on the       signoff arcs reads the copy's freshly built      already handled
                  wrong item (committed library, own        library and simulates the kit's SL netlist; the
                  netlist, own build rules)                 copy's build passed and the fault was caught by

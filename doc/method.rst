@@ -225,3 +225,80 @@ fault                             patch                                         
 ================================= ============================================== ======================
 L devices written for an SL cell  ``tests/faults/wrong_flavour.patch``           signoff arcs
 ================================= ============================================== ======================
+
+9 Results
+=========
+
+The figures below come from the run ``make lib`` at commit d70742ee727c on
+2026-12-19 (configuration b475c0a5378e, the embedded release of three INVx2
+cells), with signoff 1.6c judging ``build/lib/tt``. The fault row comes from
+``signoff run signoff/adcurra_ci.toml`` at the same commit.
+
+The project's own checks of each arc are listed first.
+
+=================== ============== ======== ======== ======== ======== ============ ==================
+arc                 charge signal  AC Cin   AC Cm    AC Cout  AC Cmi   NLDM axes    pin capacitance,
+                    over tolerance                                                  rise / fall
+=================== ============== ======== ======== ======== ======== ============ ==================
+INVx2_R A to Y      4197           0.22 %   0.50 %   0.41 %   0.26 %   12 by 12     1.1740 / 1.1740 fF
+INVx2_L A to Y      3848           0.21 %   0.34 %   0.43 %   0.28 %   10 by 12     1.2200 / 1.2200 fF
+INVx2_SL A to Y     3624           0.20 %   0.36 %   0.43 %   0.29 %   11 by 12     1.2661 / 1.2661 fF
+=================== ============== ======== ======== ======== ======== ============ ==================
+
+The AC columns give the worst difference over the hold grid as a share of each
+table's largest value (bound 5 %).
+
+Signoff's own figures are given in the next table.
+
+========================================= ==================================================================
+signoff item                              figure
+========================================= ==================================================================
+reference, kit median                     2.40 % of 1584 entries (bound 10 %); INVx2_R furthest at 2.97 %
+arcs, 27 items                            all pass; worst share INVx2_L delay A-Y rise between grid points,
+                                          15.07 ps against 15.36 ps in ngspice (-1.9 %, -0.29 ps); worst
+                                          time INVx2_L slew A-Y rise at 120 ps and 92.16 fF, 351.7 ps
+                                          against 353.5 ps (-0.5 %)
+arcs, capacitance                         1.174, 1.220 and 1.266 fF against 1.172 to 1.173, 1.219 to 1.220
+                                          and 1.265 fF by charge over swing in ngspice
+liberty                                   OpenSTA reads the three libraries with no complaint; Yosys reads them
+faults, wrong_flavour                     caught by ``arcs:INVx2_ASAP7_75t_SL/tt/delay/A-Y/fall``, 16.34 ps
+                                          against 14.28 ps (+14.4 %)
+========================================= ==================================================================
+
+The pin capacitance of INVx2_R was also compared with a direct transistor run
+that integrates the input source current (``tests/test_pincap.py``, slew 40 ps,
+load 11.52 fF): 1.17398 fF rising and 1.17401 fF falling from the model against
+1.17400 fF from the direct run. The same test finds the model's delay within
+0.03 % of the direct run at one point.
+
+10 Budget
+=========
+
+The cold build of one flavour of INVx2 on one core (``ADCURRA_JOBS=1``, an
+empty cache, one pinned core, commit d70742ee727c) took 58 s. Its parts are
+given below.
+
+====================================== ========
+step                                   time
+====================================== ========
+truth table                            0.1 s
+DC table, 99 by 99                     1.6 s
+charge runs, input ramped              10.4 s
+charge runs, output ramped             11.2 s
+AC comparison runs, 41 by 41           14.4 s
+NLDM fill and pin capacitance          about 18 s
+====================================== ========
+
+A second ``make lib`` with nothing changed starts no ngspice: its log reads
+``ngspice: 3 runs, 0 started, 3 from cache`` and ``ngspice: 12 runs, 0 started,
+12 from cache``.
+
+``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
+(``taskset -c 0,1``), took 5 min 21 s at commit d70742ee727c and ended in
+SIGNOFF PASS. The tests took 78 s, the CI sample build 87 s and signoff, with
+its fault copy, about 2 min; the rest is the virtual environment. The limit is
+60 minutes with 30 % kept in hand, so 42 minutes. The plan's CI sample of 23
+arc models (one of each cell kind) is not built yet. From the unit costs above,
+with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
+build, before signoff and its fault copies; this is an estimate, not a
+measurement.
