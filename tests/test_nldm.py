@@ -11,6 +11,7 @@ from adcurra.csm import ArcModel, grid
 from adcurra.logic import Arc
 from adcurra.nldm import FillError, Point, pin_capacitance, refine, refine_grid
 from adcurra.tables import Table2D
+from shared import THRESHOLDS
 
 PS  = 1e-12
 FF  = 1e-15
@@ -21,17 +22,6 @@ KEY = (ARC, "rise")
 
 SLEWS = [5 * PS, 10 * PS, 20 * PS, 40 * PS, 80 * PS, 160 * PS, 320 * PS]
 LOADS = [1.44 * FF, 2.88 * FF, 5.76 * FF, 11.52 * FF, 23.04 * FF, 46.08 * FF, 92.16 * FF]
-
-THRESHOLDS = {
-    "input_threshold_pct_rise":      0.5,
-    "input_threshold_pct_fall":      0.5,
-    "output_threshold_pct_rise":     0.5,
-    "output_threshold_pct_fall":     0.5,
-    "slew_lower_threshold_pct_rise": 0.1,
-    "slew_lower_threshold_pct_fall": 0.1,
-    "slew_upper_threshold_pct_rise": 0.9,
-    "slew_upper_threshold_pct_fall": 0.9,
-}
 
 
 # =============================================================================

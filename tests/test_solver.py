@@ -13,6 +13,7 @@ from adcurra.logic import Arc
 from adcurra.solver import Case, SolverError, equilibrium, solve
 from adcurra.tables import Table2D
 from adcurra.waveforms import Wave, crossings, measure, ramp
+from shared import THRESHOLDS
 
 VDD  = 0.7
 AXIS = grid(VDD)
@@ -21,17 +22,6 @@ FF   = 1e-15
 US   = 1e-6                # siemens
 STEP = 0.1 * PS            # 10-90 slew of a near-step input
 ARC  = Arc("INVx2_ASAP7_75t_R", "A", "Y")
-
-THRESHOLDS = {
-    "input_threshold_pct_rise":      0.5,
-    "input_threshold_pct_fall":      0.5,
-    "output_threshold_pct_rise":     0.5,
-    "output_threshold_pct_fall":     0.5,
-    "slew_lower_threshold_pct_rise": 0.1,
-    "slew_lower_threshold_pct_fall": 0.1,
-    "slew_upper_threshold_pct_rise": 0.9,
-    "slew_upper_threshold_pct_fall": 0.9,
-}
 
 
 # =============================================================================

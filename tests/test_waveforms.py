@@ -6,21 +6,11 @@ import numpy as np
 import pytest
 
 from adcurra.waveforms import MeasureError, Wave, crossings, measure, pair_crossings, ramp, within
+from shared import THRESHOLDS
 
 PS  = 1e-12
 VDD = 0.7
 
-# ASAP7 library thresholds, as fractions of VDD
-THRESHOLDS = {
-    "input_threshold_pct_rise":       0.5,
-    "input_threshold_pct_fall":       0.5,
-    "output_threshold_pct_rise":      0.5,
-    "output_threshold_pct_fall":      0.5,
-    "slew_lower_threshold_pct_rise":  0.1,
-    "slew_lower_threshold_pct_fall":  0.1,
-    "slew_upper_threshold_pct_rise":  0.9,
-    "slew_upper_threshold_pct_fall":  0.9,
-}
 
 # 1 ps samples, so every corner of the straight-line waves below is a sample
 TIME = np.arange(0, 101) * PS
