@@ -16,7 +16,7 @@ import numpy as np
 from . import csm, logic, netlist, nldm, verify
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
-from .ngspice import RunError, Settings, run, simulator_digest
+from .ngspice import Settings, run, simulator_digest
 from .pool import pmap
 
 BUILD = "build"
@@ -94,11 +94,6 @@ def left_out(pending, signoff, cell, corner):
     return ""
 
 
-def _run_job(job, settings, simulator_id):
-    results, cached = run(job, settings, simulator_id)
-    return results, cached
-
-
 def _netlist_path(cell, root=BUILD):
     return os.path.join(root, "netlists", f"{cell}.sp")
 
@@ -135,7 +130,7 @@ def prepare(kit, corner, names, root=BUILD):
 
 def run_all(jobs, settings, log, backend):
     simulator_id = simulator_digest()
-    outcome = pmap(partial(_run_job, settings=settings, simulator_id=simulator_id), jobs, backend)
+    outcome = pmap(partial(run, settings=settings, simulator_id=simulator_id), jobs, backend)
     fresh = sum(1 for _, cached in outcome if not cached)
     log(f"ngspice: {len(jobs)} runs, {fresh} started, {len(jobs) - fresh} from cache")
     return [results for results, _ in outcome]
