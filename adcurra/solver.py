@@ -197,9 +197,11 @@ def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
             outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, math.nan, 0, miss=reason)
         else:
             todo.append(i)
-    windows = np.array([_first_window(model, case) if i in todo else math.nan for i, case in enumerate(cases)])
-    targets = np.array([equilibrium(model, case.wave.v[-1]) if i in todo else math.nan
-                        for i, case in enumerate(cases)])
+    windows = np.full(len(cases), math.nan)
+    targets = np.full(len(cases), math.nan)
+    for i in todo:
+        windows[i] = _first_window(model, cases[i])
+        targets[i] = equilibrium(model, cases[i].wave.v[-1])
 
     for attempt in range(doublings + 1):
         if not todo:
