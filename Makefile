@@ -8,7 +8,7 @@ PY      = $(VENV)/bin/python
 # the working tree's package comes first, also in signoff's fault copies
 RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
-.PHONY: lib ci-lib test check
+.PHONY: lib ci-lib report test check
 
 $(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -17,7 +17,11 @@ $(VENV)/.done: pyproject.toml constraints.txt
 
 lib: $(VENV)/.done
 	$(RUN) lib
+	$(RUN) report
 	signoff run signoff/adcurra.toml
+
+report: $(VENV)/.done
+	$(RUN) report
 
 ci-lib: $(VENV)/.done
 	$(RUN) lib --config config/ci.toml
@@ -29,6 +33,7 @@ check: $(VENV)/.done
 	@status=0; \
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q || status=1; \
 	$(RUN) lib --config config/ci.toml || status=1; \
+	$(RUN) report --config config/ci.toml || status=1; \
 	signoff run signoff/adcurra_ci.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

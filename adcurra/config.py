@@ -6,7 +6,10 @@ import tomllib
 from dataclasses import dataclass
 from importlib import resources
 
-KEYS = {"name", "signoff", "kit", "corners", "lib_dir", "cells"}
+from .kit import FLAVOURS
+
+KEYS     = {"name", "signoff", "kit", "corners", "lib_dir", "cells"}
+OPTIONAL = {"devices"}
 
 
 class ConfigError(Exception):
@@ -22,6 +25,7 @@ class Config:
     lib_dir: str
     cells:   list
     source:  str
+    devices: list = None    # flavours of the device study; default: those of the cells
 
 
 def load(path=None):
@@ -40,7 +44,7 @@ def load(path=None):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{source}: {error}") from None
 
-    unknown = set(data) - KEYS
+    unknown = set(data) - KEYS - OPTIONAL
     missing = KEYS - set(data)
     if unknown:
         raise ConfigError(f"{source}: unknown keys {', '.join(sorted(unknown))}")
@@ -54,4 +58,16 @@ def load(path=None):
     for key in ("name", "signoff", "kit", "lib_dir"):
         if not isinstance(data[key], str) or not data[key]:
             raise ConfigError(f"{source}: {key} must be a name")
+    devices = data.get("devices")
+    if devices is None:
+        flavours = {name.rsplit("_", 1)[-1] for name in data["cells"]}
+        devices = [f for f in FLAVOURS if f in flavours]
+    elif (not isinstance(devices, list) or not all(isinstance(v, str) for v in devices)
+            or len(set(devices)) != len(devices)):
+        raise ConfigError(f"{source}: devices must be a list of flavours without repeats")
+    unknown = [f for f in devices if f not in FLAVOURS]
+    if unknown:
+        raise ConfigError(f"{source}: unknown device flavours {', '.join(unknown)}; "
+                          f"known: {', '.join(FLAVOURS)}")
+    data["devices"] = devices
     return Config(source=source, **data)

@@ -67,14 +67,14 @@ def check_flavour(path, flavour):
         for line in lines[1:]:
             words = line.split()
             if words[0][0] in "Mm":
-                models.add(_device_model(words, path))
+                models.add(device_model(words, path))
     wrong = sorted(m for m in models if DEVICE_MODEL.match(m)[2] != suffix)
     if wrong:
         raise KitError(f"{path}: flavour {flavour} netlist holds other devices: {', '.join(wrong)}")
     return models
 
 
-def _device_model(words, source):
+def device_model(words, source):
     for word in words[4:]:
         if "=" not in word and DEVICE_MODEL.match(word):
             return word
@@ -88,7 +88,7 @@ def adapt_line(line, flavour):
         return " ".join(words)
 
     table = FLAVOURS[flavour]
-    model = _device_model(words, "cell")
+    model = device_model(words, "cell")
     device = table.nmos if model.startswith("nmos") else table.pmos
     kept = ["N" + words[0][1:]]
     for word in words[1:]:

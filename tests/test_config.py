@@ -17,13 +17,19 @@ def test_embedded_release():
     assert config.kit == "asap7"
     assert config.corners == ["tt"]
     assert config.cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_SL"]
+    assert config.devices == ["R", "L", "SL"]
 
 
 def test_file():
     path = case("config_good.toml")
 
     assert load(path) == Config(name="pair", signoff="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
-                                cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path)
+                                cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path,
+                                devices=["R", "L"])
+
+
+def test_device_flavours_as_listed():
+    assert load(case("config_devices_named.toml")).devices == ["SL"]
 
 
 # -----------------------------------------------------------------------------
@@ -36,6 +42,9 @@ def test_file():
     ("config_repeated_cells.toml",  "cells must be a list of names without repeats"),
     ("config_no_cells.toml",        "cells must be a list of names without repeats"),
     ("config_garbled.toml",         "config_garbled.toml"),
+    ("config_devices_string.toml",  "devices must be a list of flavours without repeats"),
+    ("config_devices_repeated.toml", "devices must be a list of flavours without repeats"),
+    ("config_devices_unknown.toml", "unknown device flavours XL; known: R, L, SL"),
 ])
 def test_bad_file_fails(name, message):
     with pytest.raises(ConfigError, match=message):

@@ -1,0 +1,400 @@
+# -----------------------------------------------------------------------------
+# report.py    Device fits and closed-form times beside INVx2
+# -----------------------------------------------------------------------------
+
+import json
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import build, csm, devices, figures, logic, verify
+from .kit import Kit
+from .ngspice import Settings
+from .solver import Case, solve
+from .waveforms import measure, ramp
+
+REPORT_DIR    = os.path.join(build.BUILD, "report")
+INVERTER      = "INVx2_ASAP7_75t_{flavour}"
+FAR           = 1.25      # a ratio above this, or below its inverse, is far from 1
+DIRECT_WINDOW = 2.0       # direct run window over the model's settled window
+SETTLED_SHARE = 0.01      # of VDD, direct output at the end of its window
+
+# estimates of each output edge, against the measured delay or slew
+ESTIMATES = {
+    "fall": (("t_PHL", "delay"), ("0.69 Req CL, simple", "delay"), ("0.69 Req CL, averaged", "delay"),
+             ("t_FALL", "slew")),
+    "rise": (("t_PLH", "delay"), ("0.69 Req CL, simple", "delay"), ("0.69 Req CL, averaged", "delay"),
+             ("t_RISE", "slew")),
+}
+
+
+class ReportError(Exception):
+    pass
+
+
+# =============================================================================
+# Ratios
+# =============================================================================
+
+def far_from_one(ratio):
+    return ratio > FAR or ratio < 1.0 / FAR
+
+
+def ratio_sentence(estimate, ratios, loads=None):
+    """Plain statement of an estimate over the direct run across the loads."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ReportError(f"{estimate}: ratios to the direct run are missing or not positive")
+    if loads is not None and len(loads) != len(ratios):
+        raise ReportError(f"{estimate}: {len(ratios)} ratios for {len(loads)} loads")
+    low, high = float(ratios.min()), float(ratios.max())
+    span = f"{low:.2f}" if round(low, 2) == round(high, 2) else f"{low:.2f} to {high:.2f}"
+    far = [k for k, r in enumerate(ratios) if far_from_one(r)]
+    if not far:
+        return f"{estimate} is {span} times the direct run, within a factor of {FAR:g} of it."
+    if len(far) == len(ratios):
+        where = "at every load"
+    elif loads is None:
+        where = f"at {len(far)} of {len(ratios)} loads"
+    else:
+        where = "at " + _series([f"{loads[k] * 1e15:.2f}" for k in far]) + " fF"
+    return f"{estimate} is {span} times the direct run, far from 1 {where}."
+
+
+def _series(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+# =============================================================================
+# Closed-form times of an inverter
+# =============================================================================
+
+@dataclass
+class Estimates:
+    """Closed-form times of one inverter at each load, keyed by output edge and estimate."""
+    loads:  list
+    fins:   dict
+    values: dict = field(default_factory=dict)
+
+
+def closed_form(fits, fins, vdd, loads):
+    estimates = Estimates(list(loads), dict(fins))
+    for edge, polarity in (("fall", "n"), ("rise", "p")):
+        fit = fits[polarity]
+        beta = fit.beta * fins[polarity]
+        simple = devices.req_simple(beta, fit.vt, vdd)
+        averaged = devices.req_averaged(beta, fit.vt, fit.lam, vdd)
+        delay, rc_simple, rc_averaged, transition = (name for name, _ in ESTIMATES[edge])
+        estimates.values[(edge, delay)] = [devices.propagation_delay(beta, fit.vt, vdd, c) for c in loads]
+        estimates.values[(edge, rc_simple)] = [devices.rc_delay(simple, c) for c in loads]
+        estimates.values[(edge, rc_averaged)] = [devices.rc_delay(averaged, c) for c in loads]
+        estimates.values[(edge, transition)] = [devices.transition_time(beta, fit.vt, vdd, c) for c in loads]
+    return estimates
+
+
+# =============================================================================
+# Measured inverter figures
+# =============================================================================
+
+def _edge_waves(slew, vdd, thresholds):
+    """Input ramps keyed by the inverter's output edge."""
+    waves = {}
+    for out_edge, in_edge in (("fall", "rise"), ("rise", "fall")):
+        waves[out_edge] = ramp(slew, vdd, in_edge == "rise",
+                               thresholds[f"slew_lower_threshold_pct_{in_edge}"],
+                               thresholds[f"slew_upper_threshold_pct_{in_edge}"])
+    return waves
+
+
+def model_figures(model, slew, loads, thresholds):
+    """Delay, slew and settled window of the model at each output edge and load."""
+    waves = _edge_waves(slew, model.vdd, thresholds)
+    keys = [(edge, load) for edge in ("fall", "rise") for load in loads]
+    outcomes = solve(model, [Case(waves[edge], load) for edge, load in keys])
+    figures = {}
+    for (edge, load), outcome in zip(keys, outcomes):
+        if outcome.miss:
+            raise ReportError(f"{model.arc.label}: model misses at {load * 1e15:.2f} fF, output {edge}: "
+                              f"{outcome.miss}")
+        delay, out_slew = measure(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds,
+                                  edge == "fall", edge == "rise")
+        figures[(edge, load)] = (delay, out_slew, outcome.window)
+    return figures
+
+
+def direct_cases(model, slew, loads, thresholds, windows):
+    waves = _edge_waves(slew, model.vdd, thresholds)
+    keys = [(edge, load) for edge in ("fall", "rise") for load in loads]
+    return keys, [verify.DirectCase(waves[edge], load, DIRECT_WINDOW * windows[(edge, load)])
+                  for edge, load in keys]
+
+
+def direct_figures(arc, keys, results, vdd, thresholds):
+    figures = {}
+    for k, (edge, load) in enumerate(keys):
+        data = results[f"tran{k}.txt"]
+        vin, vout = data[f"v({csm.node(arc.pin)})"], data[f"v({csm.node(arc.out)})"]
+        rail = vdd if edge == "rise" else 0.0
+        if abs(vout[-1] - rail) > SETTLED_SHARE * vdd:
+            raise ReportError(f"{arc.label}: direct run at {load * 1e15:.2f} fF, output {edge}, ends "
+                              f"{vout[-1]:.3f} V, not settled at {rail:.2f} V")
+        figures[(edge, load)] = measure(data["time"], vin, vout, vdd, thresholds, edge == "fall", edge == "rise")
+    return figures
+
+
+# =============================================================================
+# Report
+# =============================================================================
+
+@dataclass
+class FlavourStudy:
+    flavour:    str
+    cell:       str
+    vdd:        float
+    slew:       float
+    loads:      list
+    fits:       dict                # polarity -> devices.Fit
+    sweeps:     dict                # polarity -> devices.Sweep
+    gates:      dict                # polarity -> devices.GateCapacitance
+    names:      dict                # polarity -> device name
+    estimates:  Estimates
+    model:      dict                # (edge, load) -> (delay, slew, window)
+    direct:     dict                # (edge, load) -> (delay, slew)
+
+
+def study(config, backend="loky", settings=None, log=None):
+    """Device fits and inverter figures of every flavour the configuration names."""
+    if not config.devices:
+        raise ReportError(f"{config.source} names no device flavours")
+    settings = settings or Settings(cache=os.environ.get("ADCURRA_CACHE", os.path.join(build.BUILD, "cache")),
+                                    runs=os.path.join(build.BUILD, "runs"))
+    log = log or (lambda text: None)
+    if len(config.corners) != 1:
+        raise ReportError(f"{config.source} names corners {', '.join(config.corners)}; the report "
+                          f"covers one corner a run")
+    corner = config.corners[0]
+    kit = Kit(config.kit, corner)
+
+    # device and model runs together
+    setups, cells, jobs = {}, {}, []
+    for flavour in config.devices:
+        header = kit.header(flavour)
+        setups[flavour] = devices.device_setups(kit, flavour, header)
+        for setup in setups[flavour]:
+            jobs += devices.runs(setup)
+        cell = build.prepare(kit, corner, [INVERTER.format(flavour=flavour)])[0]
+        arcs = logic.arcs(cell.name, logic.FUNCTIONS[cell.view.kind], cell.view.inputs, cell.view.outputs[0])
+        if len(arcs) != 1 or not arcs[0].inverting:
+            raise ReportError(f"{cell.name}: the closed-form times need an inverter, one inverting arc")
+        arc = arcs[0]
+        cells[flavour] = (cell, arc)
+        jobs += [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"),
+                 csm.charge_run(cell.setup, arc, "out")]
+    results = iter(build.run_all(jobs, settings, log, backend))
+
+    partial = {}
+    for flavour in config.devices:
+        fits, sweeps, gates, names = {}, {}, {}, {}
+        for setup in setups[flavour]:
+            iv, cv, ac = next(results), next(results), next(results)
+            sweeps[setup.polarity] = devices.sweep(setup, iv)
+            fits[setup.polarity] = devices.fit(sweeps[setup.polarity], setup.vdd)
+            gates[setup.polarity] = devices.gate_capacitance(setup, cv, ac)
+            names[setup.polarity] = setup.device
+            fit = fits[setup.polarity]
+            log(f"{setup.label}: beta {fit.beta * 1e6:.1f} uA/V^2, Vt {fit.vt:.3f} V, lambda {fit.lam:.3f} /V")
+        cell, arc = cells[flavour]
+        dc, charge_in, charge_out = next(results), next(results), next(results)
+        model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
+        view, thresholds, vdd = cell.view, cell.header.thresholds, cell.setup.vdd
+        slew, loads = min(view.slews), list(view.loads)
+        fins = devices.cell_fins(kit.netlist(flavour), cell.name, view.supply, view.ground)
+        estimates = closed_form(fits, fins, vdd, loads)
+        figures = model_figures(model, slew, loads, thresholds)
+        windows = {key: value[2] for key, value in figures.items()}
+        keys, cases = direct_cases(model, slew, loads, thresholds, windows)
+        partial[flavour] = (cell, arc, model, keys, cases,
+                            FlavourStudy(flavour, cell.name, vdd, slew, loads, fits, sweeps, gates, names,
+                                         estimates, figures, {}))
+
+    # direct transistor-level runs, one session a flavour
+    direct_jobs = [verify.direct_run(cell.setup, arc, cases) for cell, arc, _, _, cases, _ in partial.values()]
+    studies = []
+    for (cell, arc, model, keys, _, result), direct in zip(partial.values(),
+                                                            build.run_all(direct_jobs, settings, log, backend)):
+        result.direct = direct_figures(arc, keys, direct, result.vdd, cell.header.thresholds)
+        studies.append(result)
+    return studies
+
+
+def write(studies, identity, config, folder=REPORT_DIR):
+    os.makedirs(folder, exist_ok=True)
+    lines = [
+        "# Adcurra report",
+        "",
+        f"Run: {identity}. Configuration: {config.source}, corner {config.corners[0]}. "
+        "Every table and figure below comes from this run.",
+        "",
+    ]
+    lines += _device_section(studies, folder, identity)
+    lines += _inverter_section(studies, folder, identity)
+    path = os.path.join(folder, "report.md")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "report.json"), "w") as handle:
+        json.dump({"run": identity, "config": config.source, "flavours": [_record(s) for s in studies]},
+                  handle, indent=1)
+    return path
+
+
+def _device_section(studies, folder, identity):
+    first = studies[0].fits["n"]
+    vdd = studies[0].vdd
+    lines = [
+        "## 1 Devices",
+        "",
+        f"One n and one p finFET of each flavour (nfin = {devices.FINS}, L = {devices.LENGTH * 1e9:g} nm) "
+        f"was swept for Id(Vgs, Vds) from 0 to VDD in {devices.SWEEP_STEP * 1e3:g} mV steps. "
+        f"Vt and the slope of sqrt(Id) come from a straight line over Vgs "
+        f"{first.beta_window[0]:.2f} to {first.beta_window[1]:.2f} V at Vds = VDD, and lambda from the "
+        f"output slope over Vds {first.lambda_window[0]:.2f} to {first.lambda_window[1]:.2f} V at Vgs = VDD. "
+        "beta is the square law's own, with the lambda factor at Vds = VDD divided out. "
+        "Each residual is the largest difference of the fitted line from the sweep over the largest current "
+        "of its window. The last current column gives the fitted square law at Vgs = Vds = VDD over the sweep's "
+        "current there. Voltages of the p device are magnitudes.",
+        "",
+        "The fitted parameters and both forms of Req are listed below. Req simple is 1/(beta (VDD - Vt)) of "
+        "the switching notes, and Req averaged is the form with lambda of the slides (section "
+        "\"Equivalent R_on\"). Cgg is taken at Vgs = VDD/2 and Vds = 0.",
+        "",
+        "| flavour | device | beta (uA/V^2) | Vt (V) | lambda (1/V) | Req simple (kOhm) | Req averaged (kOhm) "
+        "| residual, sqrt(Id) | residual, output slope | square law at VDD over sweep | Cgg, charge / AC (aF) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for item in studies:
+        for polarity in devices.POLARITIES:
+            fit, gate = item.fits[polarity], item.gates[polarity]
+            middle = len(gate.vgs) // 2
+            lines.append(
+                f"| {item.flavour} | {item.names[polarity]} | {fit.beta * 1e6:.1f} | {fit.vt:.3f} | {fit.lam:.3f} "
+                f"| {devices.req_simple(fit.beta, fit.vt, vdd) / 1e3:.2f} "
+                f"| {devices.req_averaged(fit.beta, fit.vt, fit.lam, vdd) / 1e3:.2f} "
+                f"| {fit.beta_residual * 100:.2f} % | {fit.lambda_residual * 100:.2f} % | {fit.top_ratio:.3f} "
+                f"| {gate.charge[middle] * 1e18:.2f} / {gate.ac[middle] * 1e18:.2f} |")
+    lines += ["", "The gate capacitance of the charge runs (mean of the rising and falling ramps) differs "
+              "from AC by at most the share below, over the whole Vgs axis.", "",
+              "| flavour | device | largest difference, share of the largest Cgg |", "|---|---|---|"]
+    for item in studies:
+        for polarity in devices.POLARITIES:
+            gate = item.gates[polarity]
+            share = np.abs(gate.charge - gate.ac).max() / np.abs(gate.ac).max()
+            lines.append(f"| {item.flavour} | {item.names[polarity]} | {share * 100:.3f} % |")
+    lines.append("")
+    for item in studies:
+        name = f"devices_{item.flavour}.png"
+        figures.device_figure(item, identity, os.path.join(folder, name))
+        lines += [f"![Id of the {item.flavour} devices with the square law overlaid]({name})", "",
+                  f"Figure: Id of the {item.flavour} devices, sweep and fitted square law; run {identity}.", ""]
+    return lines
+
+
+def _inverter_section(studies, folder, identity):
+    lines = [
+        "## 2 Closed-form times beside INVx2",
+        "",
+        "The closed-form times assume a step input and take C_L as the load of the grid alone. beta of each "
+        "device is scaled by the fins of the inverter's pull-down or pull-up path. t_FALL, t_RISE, t_PHL and "
+        "t_PLH follow the switching notes (sections on fall time, rise time and t_PHL and t_PLH), and "
+        "0.69 Req CL takes each form of Req. The model and direct columns are the current-source model "
+        "and a transistor-level run of the kit netlist, both driven by a straight ramp at the fastest slew "
+        "of the grid, measured at 50 % (delay) and 10 to 90 % (slew). None of these figures is gated.",
+        "",
+    ]
+    for item in studies:
+        lines += [f"### {item.cell}", "",
+                  f"Pull-down {item.estimates.fins['n']} fins, pull-up {item.estimates.fins['p']} fins, "
+                  f"input slew {item.slew * 1e12:g} ps. Times are in ps.", ""]
+        for edge, title in (("fall", "Output falling (input rising)"), ("rise", "Output rising (input falling)")):
+            names = [name for name, _ in ESTIMATES[edge]]
+            lines += [f"{title}:", "",
+                      "| load (fF) | " + " | ".join(names) + " | model delay | direct delay | model slew "
+                      "| direct slew |",
+                      "|---" * (len(names) + 5) + "|"]
+            for k, load in enumerate(item.loads):
+                cells = [f"{item.estimates.values[(edge, name)][k] * 1e12:.2f}" for name in names]
+                model, direct = item.model[(edge, load)], item.direct[(edge, load)]
+                lines.append(f"| {load * 1e15:.2f} | " + " | ".join(cells) +
+                             f" | {model[0] * 1e12:.2f} | {direct[0] * 1e12:.2f} | {model[1] * 1e12:.2f} "
+                             f"| {direct[1] * 1e12:.2f} |")
+            lines += ["", "Each over the direct run:", ""] + ratio_table(item, edge) + [""]
+            for sentence in ratio_sentences(item, edge):
+                lines.append(f"- {sentence}")
+            lines.append("")
+        name = f"inverter_{item.flavour}.png"
+        delays = {edge: [n for n, kind in ESTIMATES[edge] if kind == "delay"] for edge in ESTIMATES}
+        figures.inverter_figure(item, identity, os.path.join(folder, name), delays)
+        lines += [f"![Delays of {item.cell} against load]({name})", "",
+                  f"Figure: delays of {item.cell} against load; run {identity}.", ""]
+    return lines
+
+
+def ratio_sentences(item, edge):
+    sentences = []
+    for name, kind in ESTIMATES[edge]:
+        column = 0 if kind == "delay" else 1
+        ratios = [item.estimates.values[(edge, name)][k] / item.direct[(edge, load)][column]
+                  for k, load in enumerate(item.loads)]
+        sentences.append(ratio_sentence(f"{name} (output {edge})", ratios, item.loads))
+    for column, kind in ((0, "delay"), (1, "slew")):
+        ratios = [item.model[(edge, load)][column] / item.direct[(edge, load)][column] for load in item.loads]
+        sentences.append(ratio_sentence(f"The model's {kind} (output {edge})", ratios, item.loads))
+    return sentences
+
+
+def ratio_table(item, edge):
+    """Each estimate and the model over the direct run, a row a load."""
+    names = [name for name, _ in ESTIMATES[edge]] + ["model delay", "model slew"]
+    lines = ["| load (fF) | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for k, load in enumerate(item.loads):
+        delay, slew = item.direct[(edge, load)]
+        values = [item.estimates.values[(edge, name)][k] / (delay if kind == "delay" else slew)
+                  for name, kind in ESTIMATES[edge]]
+        values += [item.model[(edge, load)][0] / delay, item.model[(edge, load)][1] / slew]
+        lines.append(f"| {load * 1e15:.2f} | " + " | ".join(f"{v:.3f}" for v in values) + " |")
+    return lines
+
+
+def _record(item):
+    return {
+        "flavour": item.flavour, "cell": item.cell, "slew_ps": item.slew * 1e12,
+        "loads_fF": [c * 1e15 for c in item.loads], "fins": item.estimates.fins,
+        "devices": {item.names[p]: {"beta_uA_per_V2": item.fits[p].beta * 1e6, "vt_V": item.fits[p].vt,
+                                    "lambda_per_V": item.fits[p].lam,
+                                    "req_simple_kOhm": devices.req_simple(item.fits[p].beta, item.fits[p].vt,
+                                                                          item.vdd) / 1e3,
+                                    "req_averaged_kOhm": devices.req_averaged(item.fits[p].beta, item.fits[p].vt,
+                                                                              item.fits[p].lam, item.vdd) / 1e3,
+                                    "beta_residual_pct": item.fits[p].beta_residual * 100,
+                                    "lambda_residual_pct": item.fits[p].lambda_residual * 100,
+                                    "top_ratio": item.fits[p].top_ratio}
+                    for p in devices.POLARITIES},
+        "estimates_ps": {f"{edge}/{name}": [v * 1e12 for v in values]
+                         for (edge, name), values in item.estimates.values.items()},
+        "model_ps": {f"{edge}/{load * 1e15:.2f}": [v * 1e12 for v in item.model[(edge, load)][:2]]
+                     for edge, load in item.model},
+        "direct_ps": {f"{edge}/{load * 1e15:.2f}": [v * 1e12 for v in item.direct[(edge, load)]]
+                      for edge, load in item.direct},
+    }
+
+
+def main(config, backend="loky", folder=None):
+    folder = folder or REPORT_DIR
+    log = build.Log(os.path.join(folder, "report.log"))
+    identity = build.run_id(config)
+    log(f"report from {config.source}: device flavours {', '.join(config.devices)}")
+    log(f"run: {identity}")
+    studies = study(config, backend, log=log)
+    path = write(studies, identity, config, folder)
+    log(f"wrote {path}")
+    return True

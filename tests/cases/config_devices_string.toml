@@ -1,0 +1,8 @@
+# Two-cell build with a device list
+name    = "pair"
+signoff = "pair"
+kit     = "asap7"
+corners = ["tt"]
+lib_dir = "build/pair/lib"
+cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]
+devices = "R"

@@ -1,0 +1,91 @@
+# -----------------------------------------------------------------------------
+# test_device_runs.py    Device sweeps against second simulations
+# -----------------------------------------------------------------------------
+
+from string import Template
+
+import numpy as np
+import pytest
+
+from adcurra import devices
+from adcurra.ngspice import Run, run
+
+from conftest import case
+
+FLAVOUR = "R"
+
+
+def _setups(kit):
+    return {setup.polarity: setup for setup in devices.device_setups(kit, FLAVOUR, kit.header(FLAVOUR))}
+
+
+def _operating_point(setup, vgs, vds, settings):
+    with open(case("device_op.sp")) as handle:
+        deck = Template(handle.read()).substitute(
+            device=setup.device, models=setup.models, osdi=setup.osdi, temp=f"{setup.temp:.6g}",
+            length=f"{devices.LENGTH:.6g}", fins=devices.FINS,
+            vgs=f"{setup.sign * vgs:.9g}", vds=f"{setup.sign * vds:.9g}")
+    result = run(Run("op", deck, {"op.txt": (["g", "i(vdrain)"], 1)}), settings)[0]
+    return -setup.sign * float(result["op.txt"]["i(vdrain)"][0])
+
+
+# =============================================================================
+# Id sweep against an operating point
+# =============================================================================
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_sweep_point_matches_an_operating_point(kit, settings, polarity):
+    setup = _setups(kit)[polarity]
+    sweep = devices.sweep(setup, run(devices.iv_run(setup), settings)[0])
+    i, j = 37, 52                        # Vgs 0.37 V, Vds 0.52 V
+
+    reference = _operating_point(setup, sweep.vgs[i], sweep.vds[j], settings)
+
+    assert sweep.current.shape == (71, 71)
+    assert reference > 1e-6
+    assert sweep.current[i, j] == pytest.approx(reference, rel=1e-3)
+    # the grid is [Vgs, Vds]; its transpose reads another bias
+    assert abs(sweep.current[j, i] - reference) > 0.05 * reference
+
+
+# =============================================================================
+# Gate capacitance, charge runs against AC
+# =============================================================================
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_charge_run_matches_ac_at_one_bias(kit, settings, polarity):
+    setup = _setups(kit)[polarity]
+    cv = run(devices.cv_run(setup), settings)[0]
+    ac = run(devices.ac_run(setup), settings)[0]
+
+    gate = devices.gate_capacitance(setup, cv, ac)
+    k = int(np.argmin(np.abs(gate.vgs - 0.35)))
+
+    assert gate.vgs[k] == pytest.approx(0.35)
+    assert 10e-18 < gate.ac[k] < 200e-18
+    assert gate.charge[k] == pytest.approx(gate.ac[k], rel=0.05)
+    assert gate.rise[k] == pytest.approx(gate.ac[k], rel=0.05)
+    assert gate.fall[k] == pytest.approx(gate.ac[k], rel=0.05)
+    # the capacitance rises from off to on
+    assert gate.ac[-1] > 1.5 * gate.ac[0]
+
+
+# =============================================================================
+# Kit inverter
+# =============================================================================
+
+def test_fins_of_the_kit_inverter(kit):
+    view = kit.cell("INVx2_ASAP7_75t_R")
+
+    fins = devices.cell_fins(kit.netlist("R"), view.name, view.supply, view.ground)
+
+    assert fins == {"n": 6, "p": 6}
+
+
+def test_stacked_kit_cell_is_refused(kit):
+    view = kit.cell("NAND2xp5_ASAP7_75t_R")
+
+    with pytest.raises(devices.DeviceError, match="not one stage of parallel devices"):
+        devices.cell_fins(kit.netlist("R"), view.name, view.supply, view.ground)

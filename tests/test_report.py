@@ -1,0 +1,220 @@
+# -----------------------------------------------------------------------------
+# test_report.py    Report of device fits and closed-form times
+# -----------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from adcurra import cli, devices, report
+from adcurra.config import Config
+from adcurra.report import ReportError
+from adcurra.solver import Outcome
+
+from shared import THRESHOLDS
+
+VDD   = 0.7
+LOADS = [1e-15, 4e-15, 16e-15]
+RUN   = "commit 0123456789ab, configuration feedfacecafe, 2026-12-19 10:00 UTC"
+
+
+def _fit(beta, vt, lam):
+    return devices.Fit(beta, vt, lam, VDD, (0.28, 0.49), (0.63, 0.7), 22, 8, 0.01, 0.0002, 1.2)
+
+
+FITS = {"n": _fit(400e-6, 0.25, 0.2), "p": _fit(220e-6, 0.22, 0.6)}
+FINS = {"n": 6, "p": 4}
+
+
+def _study():
+    grid = np.linspace(0.0, VDD, 71)
+    sweeps, gates = {}, {}
+    for polarity, fit in FITS.items():
+        current = fit.current(grid[:, None], grid[None, :])
+        sweeps[polarity] = devices.Sweep(grid, grid, current)
+        cgg = 20e-18 + 40e-18 * grid / VDD
+        gates[polarity] = devices.GateCapacitance(grid, cgg, cgg, cgg * 1.001, 1e5)
+    estimates = report.closed_form(FITS, FINS, VDD, LOADS)
+    model, direct = {}, {}
+    for edge in ("fall", "rise"):
+        for k, load in enumerate(LOADS):
+            delay = estimates.values[(edge, "t_PHL" if edge == "fall" else "t_PLH")][k]
+            direct[(edge, load)] = (delay * 2.0, delay * 3.0)
+            model[(edge, load)] = (delay * 2.02, delay * 3.0, 1e-9)
+    return report.FlavourStudy("R", "INVx2_ASAP7_75t_R", VDD, 5e-12, LOADS, FITS, sweeps, gates,
+                               {"n": "nmos_rvt", "p": "pmos_rvt"}, estimates, model, direct)
+
+
+def _config(devices_list=("R",), corners=("tt",)):
+    return Config(name="unit", signoff="adcurra", kit="asap7", corners=list(corners), lib_dir="build/unit/lib",
+                  cells=["INVx2_ASAP7_75t_R"], source="unit.toml", devices=list(devices_list))
+
+
+# =============================================================================
+# Closed-form times
+# =============================================================================
+
+def test_output_fall_takes_the_n_device_and_rise_the_p_device():
+    estimates = report.closed_form(FITS, FINS, VDD, LOADS)
+    n_beta, p_beta = 400e-6 * 6, 220e-6 * 4
+
+    # tau_n = 1e-15 / (2.4e-3 * 0.45) = 0.92593 ps
+    # t_PHL = tau_n * (2 * 0.25 / 0.45 + ln((2.1 - 1.0) / 0.7)) = 0.92593 * (1.11111 + 0.45199) = 1.44723 ps
+    assert estimates.values[("fall", "t_PHL")][0] == pytest.approx(1.44723e-12, rel=1e-4)
+    # tau_p = 1e-15 / (0.88e-3 * 0.48) = 2.36742 ps
+    # t_PLH = tau_p * (2 * 0.22 / 0.48 + ln((2.1 - 0.88) / 0.7)) = 2.36742 * (0.91667 + 0.55553) = 3.48530 ps
+    assert estimates.values[("rise", "t_PLH")][0] == pytest.approx(3.48530e-12, rel=1e-4)
+
+    assert estimates.values[("fall", "t_FALL")] == pytest.approx(
+        [devices.transition_time(n_beta, 0.25, VDD, c) for c in LOADS])
+    assert estimates.values[("rise", "t_RISE")] == pytest.approx(
+        [devices.transition_time(p_beta, 0.22, VDD, c) for c in LOADS])
+    assert estimates.values[("rise", "0.69 Req CL, averaged")][2] == pytest.approx(
+        0.69 * devices.req_averaged(p_beta, 0.22, 0.6, VDD) * LOADS[2])
+    assert estimates.values[("fall", "0.69 Req CL, simple")][1] == pytest.approx(
+        0.69 * LOADS[1] / (n_beta * 0.45))
+
+
+def test_closed_form_times_grow_with_load():
+    estimates = report.closed_form(FITS, FINS, VDD, LOADS)
+
+    for values in estimates.values.values():
+        assert values[0] < values[1] < values[2]
+        assert values[2] == pytest.approx(16 * values[0])
+
+
+# =============================================================================
+# Measured figures
+# =============================================================================
+
+def _tran(vout_end, delay):
+    t = np.linspace(0.0, 100e-12, 1001)
+    vin = np.interp(t, [0.0, 10e-12, 20e-12], [0.0, 0.0, VDD])
+    vout = np.interp(t, [0.0, 10e-12 + delay, 20e-12 + delay, 100e-12], [VDD, VDD, 0.0, vout_end])
+    return {"time": t, "v(n_a)": vin, "v(n_y)": vout}
+
+
+class _Arc:
+    pin, out, label = "A", "Y", "INVx2_ASAP7_75t_R A->Y"
+
+
+def test_direct_figures_measure_each_case():
+    keys = [("fall", 1e-15)]
+
+    figures = report.direct_figures(_Arc(), keys, {"tran0.txt": _tran(0.0, 7e-12)}, VDD, THRESHOLDS)
+
+    # input and output ramps of equal length, the output 7 ps later; 10-90 % of 10 ps is 8 ps
+    assert figures[("fall", 1e-15)] == pytest.approx((7e-12, 8e-12), rel=1e-6)
+
+
+def test_direct_run_that_has_not_settled_fails():
+    keys = [("fall", 1e-15)]
+
+    with pytest.raises(ReportError, match="not settled"):
+        report.direct_figures(_Arc(), keys, {"tran0.txt": _tran(0.0071 + 0.0001, 7e-12)}, VDD, THRESHOLDS)
+    report.direct_figures(_Arc(), keys, {"tran0.txt": _tran(0.0069, 7e-12)}, VDD, THRESHOLDS)
+
+
+def test_model_miss_fails_the_report(monkeypatch):
+    class Model:
+        vdd = VDD
+        arc = _Arc()
+
+    def missing(model, cases):
+        return [Outcome(np.array([]), np.array([]), np.array([]), np.nan, np.nan, 12, miss="not settled")
+                for _ in cases]
+
+    monkeypatch.setattr(report, "solve", missing)
+
+    with pytest.raises(ReportError, match="model misses at 1.00 fF, output fall: not settled"):
+        report.model_figures(Model(), 5e-12, [1e-15], THRESHOLDS)
+
+
+# =============================================================================
+# Written report
+# =============================================================================
+
+def test_report_names_its_run_and_states_far_ratios(tmp_path):
+    path = report.write([_study()], RUN, _config(), folder=str(tmp_path))
+
+    text = open(path).read()
+    assert f"Run: {RUN}." in text
+    assert text.count(f"run {RUN}") == 2
+    assert "| R | nmos_rvt | 400.0 | 0.250 | 0.200 |" in text
+    assert "| R | pmos_rvt | 220.0 | 0.220 | 0.600 |" in text
+    # the direct runs are twice t_PHL and t_PLH, so both read 0.50 times, far from 1
+    assert "- t_PHL (output fall) is 0.50 times the direct run, far from 1 at every load." in text
+    assert "- t_PLH (output rise) is 0.50 times the direct run, far from 1 at every load." in text
+    assert "- The model's delay (output fall) is 1.01 times the direct run, within a factor of 1.25 of it." in text
+    assert (tmp_path / "devices_R.png").stat().st_size > 10000
+    assert (tmp_path / "inverter_R.png").stat().st_size > 10000
+
+    record = json.loads((tmp_path / "report.json").read_text())
+    assert record["run"] == RUN
+    assert record["flavours"][0]["fins"] == FINS
+
+
+def test_configuration_without_device_flavours_fails():
+    with pytest.raises(ReportError, match="names no device flavours"):
+        report.study(_config(()))
+
+
+def test_configuration_of_two_corners_fails():
+    with pytest.raises(ReportError, match="names corners tt, ss; the report covers one corner a run"):
+        report.study(_config(corners=("tt", "ss")))
+
+
+def test_command_with_an_unknown_flavour_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
+    path = tmp_path / "config.toml"
+    path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "asap7"\ncorners = ["tt"]\n'
+                    'lib_dir = "build/unit/lib"\ncells = ["INVx2_ASAP7_75t_R"]\ndevices = ["XL"]\n')
+
+    assert cli.main(["report", "--config", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and "unknown device flavours XL" in error
+    assert len(error.strip().splitlines()) == 1
+
+
+def test_command_with_the_kit_nokit_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
+    path = tmp_path / "config.toml"
+    path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "nokit"\ncorners = ["tt"]\n'
+                    'lib_dir = "build/unit/lib"\ncells = ["INVx2_ASAP7_75t_R"]\n')
+
+    assert cli.main(["report", "--config", str(path)]) == 1
+    assert "adcurra: error: unknown kit 'nokit'" in capsys.readouterr().err
+    assert (tmp_path / "report" / "report.log").is_file()
+
+
+# =============================================================================
+# Ratios
+# =============================================================================
+
+def test_sentence_names_the_far_loads():
+    sentence = report.ratio_sentence("t_PHL (output fall)", [0.79, 1.0, 1.26], LOADS)
+
+    assert sentence == "t_PHL (output fall) is 0.79 to 1.26 times the direct run, far from 1 at 1.00 and 16.00 fF."
+
+
+def test_sentence_with_loads_of_another_length_fails():
+    with pytest.raises(ReportError, match="3 ratios for 2 loads"):
+        report.ratio_sentence("t_PHL (output fall)", [0.79, 1.0, 1.26], LOADS[:2])
+
+
+def test_ratio_table_divides_by_the_direct_run():
+    item = _study()
+
+    lines = report.ratio_table(item, "rise")
+
+    assert lines[0] == ("| load (fF) | t_PLH | 0.69 Req CL, simple | 0.69 Req CL, averaged | t_RISE | model delay "
+                        "| model slew |")
+    first = [float(word) for word in lines[2].strip("| ").split(" | ")]
+    # the direct delay is twice t_PLH and the direct slew three times it
+    t_plh = item.estimates.values[("rise", "t_PLH")][0]
+    t_rise = item.estimates.values[("rise", "t_RISE")][0]
+    assert first[0] == pytest.approx(1.0)
+    assert first[1] == pytest.approx(0.5, abs=1e-3)
+    assert first[4] == pytest.approx(t_rise / (3 * t_plh), abs=1e-3)
+    assert first[5:] == pytest.approx([1.01, 1.0], abs=1e-3)

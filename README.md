@@ -14,9 +14,10 @@ Two commands, each of which makes its own virtual environment in .venv:
     make lib      # builds every cell of the embedded release configuration and runs signoff on it
     make check    # runs the tests, builds the CI sample and runs signoff on it
 
-`make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib and is judged by
-signoff/adcurra.toml. `make check` is what .ci/run calls. It builds the CI
-sample of config/ci.toml afresh, judges it by signoff/adcurra_ci.toml and prints
+`make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib and the report
+build/report/report.md, and the libraries are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It builds the CI
+sample of config/ci.toml afresh, writes the report for the R devices, judges
+the sample by signoff/adcurra_ci.toml and prints
 signoff/pending, the list of every cell, part and fault of the release that is
 not built yet.
 
@@ -33,7 +34,15 @@ The kit's Liberty headers and index vectors are read with liberty-parser.
 ## Commands
 
     python -m adcurra lib [--config FILE] [--backend loky|dask]
+    python -m adcurra report [--config FILE] [--backend loky|dask]
     python -m adcurra misses build/signoff/NAME/report.json
+
+`adcurra report` sweeps the n and p finFETs of each flavour that the
+configuration's `devices` key names (default: the flavours of its cells), fits
+the square law and writes build/report/report.md with its PNG figures. The
+report sets the closed-form switching times beside the INVx2 model and direct
+transistor runs. Its figures are shown and not gated. doc/devices.rst gives
+the method and the figures of a named run.
 
 ADCURRA_JOBS sets the number of parallel ngspice runs (default: the cores this process may use)
 and ADCURRA_CACHE the result cache (default: build/cache). `adcurra misses`
