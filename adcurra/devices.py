@@ -278,24 +278,40 @@ def _largest_residual(model, data):
     return float(np.abs(model - data).max() / np.abs(data).max())
 
 
-def fit(sweep, vdd, beta_window=BETA_WINDOW, lambda_window=LAMBDA_WINDOW):
-    """Square law Id = beta/2 (Vgs - Vt)^2 (1 + lambda Vds), fitted in saturation."""
-    top_gate = _index_of(sweep.vgs, vdd, "Vgs")
-    top_drain = _index_of(sweep.vds, vdd, "Vds")
+@dataclass
+class Line:
+    """Straight line of sqrt(Id) against Vgs at Vds = VDD."""
+    vt:       float
+    slope:    float           # sqrt(A)/V
+    residual: float           # largest |line^2 - Id| over the largest Id of the window
+    span:     tuple           # Vgs, volts
+    points:   int
 
-    # Vt and slope of sqrt(Id) against Vgs at Vds = VDD
-    gate_mask, gate_span = _window(sweep.vgs, beta_window, vdd, "beta")
-    vgs = sweep.vgs[gate_mask]
-    saturated = sweep.current[gate_mask, top_drain]
+
+def threshold_line(sweep, vdd, window=BETA_WINDOW):
+    top_drain = _index_of(sweep.vds, vdd, "Vds")
+    mask, span = _window(sweep.vgs, window, vdd, "beta")
+    vgs = sweep.vgs[mask]
+    saturated = sweep.current[mask, top_drain]
     if np.any(saturated <= 0):
         raise DeviceError("drain current is not positive across the beta window")
     slope, intercept = np.polyfit(vgs, np.sqrt(saturated), 1)
     if slope <= 0:
         raise DeviceError("sqrt(Id) does not rise with Vgs across the beta window")
     vt = -intercept / slope
-    if gate_span[0] <= vt:
-        raise DeviceError(f"beta window starts at {gate_span[0]:.3f} V, at or below the fitted "
+    if span[0] <= vt:
+        raise DeviceError(f"beta window starts at {span[0]:.3f} V, at or below the fitted "
                           f"Vt of {vt:.3f} V")
+    residual = _largest_residual((slope * (vgs - vt)) ** 2, saturated)
+    return Line(vt, slope, residual, span, len(vgs))
+
+
+def fit(sweep, vdd, beta_window=BETA_WINDOW, lambda_window=LAMBDA_WINDOW):
+    """Square law Id = beta/2 (Vgs - Vt)^2 (1 + lambda Vds), fitted in saturation."""
+    top_gate = _index_of(sweep.vgs, vdd, "Vgs")
+    top_drain = _index_of(sweep.vds, vdd, "Vds")
+    line = threshold_line(sweep, vdd, beta_window)
+    vt, slope = line.vt, line.slope
 
     # lambda from the output slope at Vgs = VDD
     drain_mask, drain_span = _window(sweep.vds, lambda_window, vdd, "lambda")
@@ -310,8 +326,8 @@ def fit(sweep, vdd, beta_window=BETA_WINDOW, lambda_window=LAMBDA_WINDOW):
                           f"saturation edge VDD - Vt = {vdd - vt:.3f} V")
 
     beta = 2.0 * slope ** 2 / (1.0 + lam * vdd)
-    return Fit(beta, vt, lam, vdd, gate_span, drain_span, len(vgs), len(vds),
-               beta_residual=_largest_residual((slope * (vgs - vt)) ** 2, saturated),
+    return Fit(beta, vt, lam, vdd, line.span, drain_span, line.points, len(vds),
+               beta_residual=line.residual,
                lambda_residual=_largest_residual(offset + gain * vds, output),
                top_ratio=float(0.5 * beta * (vdd - vt) ** 2 * (1.0 + lam * vdd) / sweep.current[top_gate, top_drain]))
 

@@ -19,6 +19,7 @@ INVERTER      = "INVx2_ASAP7_75t_{flavour}"
 FAR           = 1.25      # a ratio above this, or below its inverse, is far from 1
 DIRECT_WINDOW = 2.0       # direct run window over the model's settled window
 SETTLED_SHARE = 0.01      # of VDD, direct output at the end of its window
+WINDOWS_SHOWN = ((0.3, 0.6), (0.4, 0.7), (0.5, 0.8), (0.5, 1.0))   # Vgs, shares of VDD
 
 # estimates of each output edge, against the measured delay or slew
 ESTIMATES = {
@@ -282,6 +283,16 @@ def _device_section(studies, folder, identity):
                 f"| {devices.req_averaged(fit.beta, fit.vt, fit.lam, vdd) / 1e3:.2f} "
                 f"| {fit.beta_residual * 100:.2f} % | {fit.lambda_residual * 100:.2f} % | {fit.top_ratio:.3f} "
                 f"| {gate.charge[middle] * 1e18:.2f} / {gate.ac[middle] * 1e18:.2f} |")
+    lines += ["", "Vt moves with the window of the straight line, because sqrt(Id) bends down at high Vgs. "
+              f"The table below gives Vt and the line's residual for other windows of Vgs at Vds = VDD. The fit "
+              f"above uses {devices.BETA_WINDOW[0]:.2f} to {devices.BETA_WINDOW[1]:.2f} VDD.", "",
+              "| flavour | device | " + " | ".join(f"{low:.2f} to {high:.2f} VDD" for low, high in WINDOWS_SHOWN)
+              + " |", "|---|---" + "|---" * len(WINDOWS_SHOWN) + "|"]
+    for item in studies:
+        for polarity in devices.POLARITIES:
+            lines.append(f"| {item.flavour} | {item.names[polarity]} | "
+                         + " | ".join(window_cell(item.sweeps[polarity], item.vdd, w) for w in WINDOWS_SHOWN)
+                         + " |")
     lines += ["", "The gate capacitance of the charge runs (mean of the rising and falling ramps) differs "
               "from AC by at most the share below, over the whole Vgs axis.", "",
               "| flavour | device | largest difference, share of the largest Cgg |", "|---|---|---|"]
@@ -297,6 +308,14 @@ def _device_section(studies, folder, identity):
         lines += [f"![Id of the {item.flavour} devices with the square law overlaid]({name})", "",
                   f"Figure: Id of the {item.flavour} devices, sweep and fitted square law; run {identity}.", ""]
     return lines
+
+
+def window_cell(sweep, vdd, window):
+    try:
+        line = devices.threshold_line(sweep, vdd, window)
+    except devices.DeviceError as error:
+        return f"fails: {error}"
+    return f"Vt {line.vt:.3f} V, residual {line.residual * 100:.1f} %"
 
 
 def _inverter_section(studies, folder, identity):

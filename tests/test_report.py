@@ -218,3 +218,12 @@ def test_ratio_table_divides_by_the_direct_run():
     assert first[1] == pytest.approx(0.5, abs=1e-3)
     assert first[4] == pytest.approx(t_rise / (3 * t_plh), abs=1e-3)
     assert first[5:] == pytest.approx([1.01, 1.0], abs=1e-3)
+
+
+def test_window_cell_gives_vt_or_the_failure():
+    grid = np.linspace(0.0, VDD, 71)
+    sweep = devices.Sweep(grid, grid, FITS["n"].current(grid[:, None], grid[None, :]))
+
+    # exact square law, Vt 0.25 V, so a window from 0.28 V fits it and one from 0.21 V starts below Vt
+    assert report.window_cell(sweep, VDD, (0.4, 0.7)) == "Vt 0.250 V, residual 0.0 %"
+    assert report.window_cell(sweep, VDD, (0.3, 0.6)).startswith("fails: drain current is not positive")
