@@ -28,7 +28,7 @@ DR-4    high     planted faults could stop the build   solver doubles its window
                                                        kit check keeps its own suffixes apart  a delay item; transpose_axes:
                                                        from the flavour table                  ``fault:transpose_axes`` (not built yet)
 DR-5    high     CI on 2 cores was undercounted        CI builds a fixed sample                measured CI time on 2 cores in
-                                                       (``config/ci.toml``); the whole         ``doc/method.rst`` section 10
+                                                       (``config/ci.toml``); the whole         ``doc/method.rst`` section 11
                                                        library is ``make lib``
 DR-6    medium   charge runs subtract nearly equal     reltol 1e-6; a model is refused under   ``tests/test_csm.py`` (ratio just under 100);
                  currents; AC at one point saw         a signal ratio of 100; AC over the      AC worst per table in the build log and

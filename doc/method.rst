@@ -271,8 +271,19 @@ load 11.52 fF): 1.17398 fF rising and 1.17401 fF falling from the model against
 1.17400 fF from the direct run. The same test finds the model's delay within
 0.03 % of the direct run at one point.
 
-10 Budget
-=========
+10 Device study
+===============
+
+``adcurra report`` sweeps one n and one p finFET of each flavour that the
+configuration's ``devices`` key names, fits the square law, and sets the
+closed-form switching times of the reference notes beside the INVx2 model and
+direct transistor runs. It writes ``build/report/report.md`` with its PNG
+figures. Its figures are shown and not gated, and a run that fails stops the
+report with one error line. The method and the figures of a named run are
+given in ``doc/devices.rst``.
+
+11 Budget
+==========
 
 The cold build of one flavour of INVx2 on one core (``ADCURRA_JOBS=1``, an
 empty cache, one pinned core, commit d70742ee727c) took 58 s. Its parts are
