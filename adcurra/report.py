@@ -177,28 +177,30 @@ def study(config, backend="loky", settings=None, log=None):
     corner = config.corners[0]
     kit = Kit(config.kit, corner)
 
-    # device and model runs together
-    setups, cells, jobs = {}, {}, []
+    # device and model runs together, each result tied to its key
+    setups, cells, jobs = {}, {}, {}
     for flavour in config.devices:
         header = kit.header(flavour)
         setups[flavour] = devices.device_setups(kit, flavour, header)
         for setup in setups[flavour]:
-            jobs += devices.runs(setup)
+            for kind, job in zip(("iv", "cv", "ac"), devices.runs(setup)):
+                jobs[(flavour, setup.polarity, kind)] = job
         cell = build.prepare(kit, corner, [INVERTER.format(flavour=flavour)])[0]
         arcs = logic.arcs(cell.name, logic.FUNCTIONS[cell.view.kind], cell.view.inputs, cell.view.outputs[0])
         if len(arcs) != 1 or not arcs[0].inverting:
             raise ReportError(f"{cell.name}: the closed-form times need an inverter, one inverting arc")
         arc = arcs[0]
         cells[flavour] = (cell, arc)
-        jobs += [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"),
-                 csm.charge_run(cell.setup, arc, "out")]
-    results = iter(build.run_all(jobs, settings, log, backend))
+        jobs[(flavour, "cell", "dc")] = csm.dc_run(cell.setup, arc)
+        jobs[(flavour, "cell", "in")] = csm.charge_run(cell.setup, arc, "in")
+        jobs[(flavour, "cell", "out")] = csm.charge_run(cell.setup, arc, "out")
+    results = dict(zip(jobs, build.run_all(list(jobs.values()), settings, log, backend)))
 
     partial = {}
     for flavour in config.devices:
         fits, sweeps, gates, names = {}, {}, {}, {}
         for setup in setups[flavour]:
-            iv, cv, ac = next(results), next(results), next(results)
+            iv, cv, ac = (results[(flavour, setup.polarity, kind)] for kind in ("iv", "cv", "ac"))
             sweeps[setup.polarity] = devices.sweep(setup, iv)
             fits[setup.polarity] = devices.fit(sweeps[setup.polarity], setup.vdd)
             gates[setup.polarity] = devices.gate_capacitance(setup, cv, ac)
@@ -206,24 +208,24 @@ def study(config, backend="loky", settings=None, log=None):
             fit = fits[setup.polarity]
             log(f"{setup.label}: beta {fit.beta * 1e6:.1f} uA/V^2, Vt {fit.vt:.3f} V, lambda {fit.lam:.3f} /V")
         cell, arc = cells[flavour]
-        dc, charge_in, charge_out = next(results), next(results), next(results)
+        dc, charge_in, charge_out = (results[(flavour, "cell", kind)] for kind in ("dc", "in", "out"))
         model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
         view, thresholds, vdd = cell.view, cell.header.thresholds, cell.setup.vdd
         slew, loads = min(view.slews), list(view.loads)
         fins = devices.cell_fins(kit.netlist(flavour), cell.name, view.supply, view.ground)
         estimates = closed_form(fits, fins, vdd, loads)
-        figures = model_figures(model, slew, loads, thresholds)
-        windows = {key: value[2] for key, value in figures.items()}
+        measured = model_figures(model, slew, loads, thresholds)
+        windows = {key: value[2] for key, value in measured.items()}
         keys, cases = direct_cases(model, slew, loads, thresholds, windows)
-        partial[flavour] = (cell, arc, model, keys, cases,
+        partial[flavour] = (cell, arc, keys, cases,
                             FlavourStudy(flavour, cell.name, vdd, slew, loads, fits, sweeps, gates, names,
-                                         estimates, figures, {}))
+                                         estimates, measured, {}))
 
     # direct transistor-level runs, one session a flavour
-    direct_jobs = [verify.direct_run(cell.setup, arc, cases) for cell, arc, _, _, cases, _ in partial.values()]
+    direct_jobs = [verify.direct_run(cell.setup, arc, cases) for cell, arc, _, cases, _ in partial.values()]
     studies = []
-    for (cell, arc, model, keys, _, result), direct in zip(partial.values(),
-                                                            build.run_all(direct_jobs, settings, log, backend)):
+    for (cell, arc, keys, _, result), direct in zip(partial.values(),
+                                                    build.run_all(direct_jobs, settings, log, backend)):
         result.direct = direct_figures(arc, keys, direct, result.vdd, cell.header.thresholds)
         studies.append(result)
     return studies
