@@ -140,15 +140,32 @@ def _ramp_shape(setup):
     return low, high, tstep, TOP_HOLD_STEPS * tstep
 
 
-def charge_run(setup, arc, terminal):
-    """Two instances ramped at two rates while the other terminal is held."""
-    low, high, tstep, hold = _ramp_shape(setup)
+def two_rate_ramps(low, high, hold):
+    """PWL of the slow and the fast ramp from low to high and back, and the stop time."""
     ratio = SLOW_RAMP / FAST_RAMP
     tstop = 2 * SLOW_RAMP + ratio * hold
     slow = (f"0 {_volts(low)} {SLOW_RAMP:.6e} {_volts(high)} {SLOW_RAMP + ratio * hold:.6e} {_volts(high)} "
             f"{tstop:.6e} {_volts(low)}")
     fast = (f"0 {_volts(low)} {FAST_RAMP:.6e} {_volts(high)} {FAST_RAMP + hold:.6e} {_volts(high)} "
             f"{2 * FAST_RAMP + hold:.6e} {_volts(low)} {tstop:.6e} {_volts(low)}")
+    return slow, fast, tstop
+
+
+def ramp_sample_times(values, low, high, hold, edge):
+    """When the slow and fast ramps pass values going up or down, and their rate difference."""
+    rate_slow = (high - low) / SLOW_RAMP
+    rate_fast = (high - low) / FAST_RAMP
+    if edge == "up":
+        return (values - low) / rate_slow, (values - low) / rate_fast, rate_fast - rate_slow
+    top_slow = SLOW_RAMP + SLOW_RAMP / FAST_RAMP * hold
+    top_fast = FAST_RAMP + hold
+    return top_slow + (high - values) / rate_slow, top_fast + (high - values) / rate_fast, rate_slow - rate_fast
+
+
+def charge_run(setup, arc, terminal):
+    """Two instances ramped at two rates while the other terminal is held."""
+    low, high, tstep, hold = _ramp_shape(setup)
+    slow, fast, tstop = two_rate_ramps(low, high, hold)
     if terminal == "in":
         ramped, held = arc.pin, arc.out
     elif terminal == "out":
@@ -173,14 +190,7 @@ def charge_run(setup, arc, terminal):
 
 def _sample_times(setup, edge):
     low, high, _, hold = _ramp_shape(setup)
-    axis = grid(setup.vdd)
-    rate_slow = (high - low) / SLOW_RAMP
-    rate_fast = (high - low) / FAST_RAMP
-    if edge == "up":
-        return (axis - low) / rate_slow, (axis - low) / rate_fast, rate_fast - rate_slow
-    top_slow = SLOW_RAMP + SLOW_RAMP / FAST_RAMP * hold
-    top_fast = FAST_RAMP + hold
-    return top_slow + (high - axis) / rate_slow, top_fast + (high - axis) / rate_fast, rate_slow - rate_fast
+    return ramp_sample_times(grid(setup.vdd), low, high, hold, edge)
 
 
 def _differences(setup, results, edge, ramp_sign, hold_sign):

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import netlist
-from .csm import ABSTOL, MODEL_OPTIONS, RELTOL, SIGNAL_RATIO
+from .csm import (ABSTOL, AC_FREQUENCY, FAST_RAMP, MARGIN_STEPS, MODEL_OPTIONS, RELTOL, SIGNAL_RATIO,
+                  TOP_HOLD_STEPS, ramp_sample_times, two_rate_ramps)
 from .kit import KitError
 from .ngspice import Run, render
 
@@ -22,13 +23,6 @@ SWEEP_STEP      = 0.01        # volts, both axes of Id(Vgs, Vds) and the C-V axi
 BETA_WINDOW     = (0.4, 0.7)  # Vgs, with Vds at VDD
 LAMBDA_WINDOW   = (0.9, 1.0)  # Vds, with Vgs at VDD
 MIN_POINTS      = 5
-
-# gate charge runs
-SLOW_RAMP       = 1.0e-9
-FAST_RAMP       = 0.25e-9
-MARGIN_STEPS    = 3
-TOP_HOLD_STEPS  = 8
-AC_FREQUENCY    = 1e8
 
 RC_DELAY        = 0.69        # ln 2, step response of an RC to its 50 % point
 POLARITIES      = ("n", "p")
@@ -110,13 +104,7 @@ def _ramp_shape(vdd):
 
 def cv_run(setup):
     low, high, tstep, hold = _ramp_shape(setup.vdd)
-    low, high = setup.sign * low, setup.sign * high
-    ratio = SLOW_RAMP / FAST_RAMP
-    tstop = 2 * SLOW_RAMP + ratio * hold
-    slow = (f"0 {_volts(low)} {SLOW_RAMP:.6e} {_volts(high)} {SLOW_RAMP + ratio * hold:.6e} {_volts(high)} "
-            f"{tstop:.6e} {_volts(low)}")
-    fast = (f"0 {_volts(low)} {FAST_RAMP:.6e} {_volts(high)} {FAST_RAMP + hold:.6e} {_volts(high)} "
-            f"{2 * FAST_RAMP + hold:.6e} {_volts(low)} {tstop:.6e} {_volts(low)}")
+    slow, fast, tstop = two_rate_ramps(setup.sign * low, setup.sign * high, hold)
     deck = render("device_cv.sp", **_common(setup), slow=slow, fast=fast, tstep=f"{tstep:.6e}",
                   tstop=f"{tstop:.6e}")
     rows = int(round(tstop / tstep)) + 1
@@ -196,25 +184,22 @@ def gate_capacitance(setup, cv, ac):
     vdd = setup.vdd
     grid = axis(vdd)
     low, high, _, hold = _ramp_shape(vdd)
-    span = high - low
     data = cv["cv.txt"]
     t = data["time"]
     # current into the gate
     slow = -data["i(vslow)"]
     fast = -data["i(vfast)"]
 
-    values, delta_up = {}, setup.sign * (span / FAST_RAMP - span / SLOW_RAMP)
-    for edge, delta in (("rise", delta_up), ("fall", -delta_up)):
-        if edge == "rise":
-            t_slow, t_fast = (grid - low) * SLOW_RAMP / span, (grid - low) * FAST_RAMP / span
-        else:
-            t_slow = SLOW_RAMP + SLOW_RAMP / FAST_RAMP * hold + (high - grid) * SLOW_RAMP / span
-            t_fast = FAST_RAMP + hold + (high - grid) * FAST_RAMP / span
-        values[edge] = (np.interp(t_fast, t, fast) - np.interp(t_slow, t, slow)) / delta
+    # the ramps run in magnitude, so the p device's rates change sign
+    values, deltas = {}, []
+    for edge, ramp in (("rise", "up"), ("fall", "down")):
+        t_slow, t_fast, delta = ramp_sample_times(grid, low, high, hold, ramp)
+        values[edge] = (np.interp(t_fast, t, fast) - np.interp(t_slow, t, slow)) / (setup.sign * delta)
+        deltas.append(abs(delta))
 
     peak = max(np.abs(slow).max(), np.abs(fast).max())
     largest = max(np.abs(values["rise"]).max(), np.abs(values["fall"]).max())
-    signal = abs(delta_up) * largest / (RELTOL * peak + ABSTOL)
+    signal = min(deltas) * largest / (RELTOL * peak + ABSTOL)
     if not np.isfinite(signal) or signal < SIGNAL_RATIO:
         raise DeviceError(f"{setup.label}: gate charge signal is {signal:.3g} times the current "
                           f"tolerance, under {SIGNAL_RATIO:g}")
