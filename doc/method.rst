@@ -305,9 +305,10 @@ A second ``make lib`` with nothing changed starts no ngspice: its log reads
 12 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 5 min 21 s at commit d70742ee727c and ended in
-SIGNOFF PASS. The tests took 78 s, the CI sample build 87 s and signoff, with
-its fault copy, about 2 min; the rest is the virtual environment. The limit is
+(``taskset -c 0,1``), took 6 min 26 s at commit 224cc03b082d and ended in
+SIGNOFF PASS. The tests took 97 s, the CI sample build 104 s, the report of the
+R devices and INVx2_R 12 s and signoff, with its fault copy, about 2 min; the
+rest is the virtual environment. The limit is
 60 minutes with 30 % kept in hand, so 42 minutes. The plan's CI sample of 23
 arc models (one of each cell kind) is not built yet. From the unit costs above,
 with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
