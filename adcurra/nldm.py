@@ -21,9 +21,16 @@ class FillError(Exception):
 
 @dataclass
 class Point:
-    delay: float
-    slew:  float
-    miss:  str = ""
+    delay:  float
+    slew:   float
+    miss:   str = ""
+    window: float = np.nan    # solver window in which the output settled
+
+
+def edge_ramp(edge, slew, vdd, thresholds):
+    """Straight input ramp of an edge, its slew taken between the library's thresholds."""
+    return ramp(slew, vdd, edge == "rise", thresholds[f"slew_lower_threshold_pct_{edge}"],
+                thresholds[f"slew_upper_threshold_pct_{edge}"])
 
 
 def simulate(model, points, thresholds):
@@ -31,9 +38,7 @@ def simulate(model, points, thresholds):
     cases, senses = [], []
     for edge, slew, load in points:
         rising = edge == "rise"
-        lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
-        upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
-        cases.append(Case(ramp(slew, model.vdd, rising, lower, upper), load))
+        cases.append(Case(edge_ramp(edge, slew, model.vdd, thresholds), load))
         senses.append((rising, rising != model.arc.inverting))
 
     figures = []
@@ -47,7 +52,7 @@ def simulate(model, points, thresholds):
         except MeasureError as error:
             figures.append(Point(np.nan, np.nan, str(error)))
             continue
-        figures.append(Point(delay, slew))
+        figures.append(Point(delay, slew, window=outcome.window))
     return figures
 
 

@@ -8,11 +8,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import build, csm, devices, figures, logic, verify
+from . import build, csm, devices, figures, logic, nldm, verify
 from .kit import Kit
 from .ngspice import Settings
-from .solver import Case, solve
-from .waveforms import measure, ramp
+from .waveforms import measure
 
 REPORT_DIR    = os.path.join(build.BUILD, "report")
 INVERTER      = "INVx2_ASAP7_75t_{flavour}"
@@ -100,27 +99,20 @@ def closed_form(fits, fins, vdd, loads):
 
 def _edge_waves(slew, vdd, thresholds):
     """Input ramps keyed by the inverter's output edge."""
-    waves = {}
-    for out_edge, in_edge in (("fall", "rise"), ("rise", "fall")):
-        waves[out_edge] = ramp(slew, vdd, in_edge == "rise",
-                               thresholds[f"slew_lower_threshold_pct_{in_edge}"],
-                               thresholds[f"slew_upper_threshold_pct_{in_edge}"])
-    return waves
+    return {"fall": nldm.edge_ramp("rise", slew, vdd, thresholds),
+            "rise": nldm.edge_ramp("fall", slew, vdd, thresholds)}
 
 
 def model_figures(model, slew, loads, thresholds):
     """Delay, slew and settled window of the model at each output edge and load."""
-    waves = _edge_waves(slew, model.vdd, thresholds)
     keys = [(edge, load) for edge in ("fall", "rise") for load in loads]
-    outcomes = solve(model, [Case(waves[edge], load) for edge, load in keys])
+    points = [("rise" if edge == "fall" else "fall", slew, load) for edge, load in keys]
     figures = {}
-    for (edge, load), outcome in zip(keys, outcomes):
-        if outcome.miss:
+    for (edge, load), point in zip(keys, nldm.simulate(model, points, thresholds)):
+        if point.miss:
             raise ReportError(f"{model.arc.label}: model misses at {load * 1e15:.2f} fF, output {edge}: "
-                              f"{outcome.miss}")
-        delay, out_slew = measure(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds,
-                                  edge == "fall", edge == "rise")
-        figures[(edge, load)] = (delay, out_slew, outcome.window)
+                              f"{point.miss}")
+        figures[(edge, load)] = (point.delay, point.slew, point.window)
     return figures
 
 

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from adcurra import cli, devices, report
+from adcurra import cli, devices, nldm, report
 from adcurra.config import Config
 from adcurra.report import ReportError
 from adcurra.solver import Outcome
@@ -120,12 +120,13 @@ def test_model_miss_fails_the_report(monkeypatch):
     class Model:
         vdd = VDD
         arc = _Arc()
+        arc.inverting = True
 
     def missing(model, cases):
         return [Outcome(np.array([]), np.array([]), np.array([]), np.nan, np.nan, 12, miss="not settled")
                 for _ in cases]
 
-    monkeypatch.setattr(report, "solve", missing)
+    monkeypatch.setattr(nldm, "solve", missing)
 
     with pytest.raises(ReportError, match="model misses at 1.00 fF, output fall: not settled"):
         report.model_figures(Model(), 5e-12, [1e-15], THRESHOLDS)
