@@ -8,7 +8,7 @@ PY      = $(VENV)/bin/python
 # the working tree's package comes first, also in signoff's fault copies
 RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
-.PHONY: lib ci-lib report test check
+.PHONY: lib ci-lib ci-verify report test check
 
 $(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -17,14 +17,18 @@ $(VENV)/.done: pyproject.toml constraints.txt
 
 lib: $(VENV)/.done
 	$(RUN) lib
-	$(RUN) report
+	$(RUN) verify
 	signoff run signoff/adcurra.toml
+	$(RUN) report
 
 report: $(VENV)/.done
 	$(RUN) report
 
 ci-lib: $(VENV)/.done
 	$(RUN) lib --config config/ci.toml
+
+ci-verify: $(VENV)/.done
+	$(RUN) verify --config config/ci.toml
 
 test: $(VENV)/.done
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
@@ -33,7 +37,8 @@ check: $(VENV)/.done
 	@status=0; \
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q || status=1; \
 	$(RUN) lib --config config/ci.toml || status=1; \
-	$(RUN) report --config config/ci.toml || status=1; \
+	$(RUN) verify --config config/ci.toml || status=1; \
 	signoff run signoff/adcurra_ci.toml || status=1; \
+	$(RUN) report --config config/ci.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -13,7 +13,7 @@ from functools import partial
 
 import numpy as np
 
-from . import csm, logic, netlist, nldm, verify
+from . import csm, logic, netlist, nldm, verify, xspice
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
 from .ngspice import Settings, run, simulator_digest
@@ -94,6 +94,11 @@ def left_out(pending, signoff, cell, corner):
     return ""
 
 
+def playback_folder(config, corner, cell):
+    """Playback subcircuits of a cell sit beside the libraries' folder."""
+    return os.path.join(os.path.dirname(config.lib_dir), "xspice", corner, cell)
+
+
 def _netlist_path(cell, root=BUILD):
     return os.path.join(root, "netlists", f"{cell}.sp")
 
@@ -136,9 +141,65 @@ def run_all(jobs, settings, log, backend):
     return [results for results, _ in outcome]
 
 
+def default_settings():
+    return Settings(cache=os.environ.get("ADCURRA_CACHE", os.path.join(BUILD, "cache")),
+                    runs=os.path.join(BUILD, "runs"))
+
+
+def arc_models(cells, settings, log, backend):
+    """Truth table, arcs and the checked model of every arc, in place."""
+    # truth tables and arcs
+    results = run_all([csm.logic_run(c.setup) for c in cells], settings, log, backend)
+    for cell, result in zip(cells, results):
+        view = cell.view
+        if len(view.outputs) != 1:
+            raise KitError(f"{cell.name}: cells with {len(view.outputs)} outputs are not built yet")
+        out = view.outputs[0]
+        function = logic.FUNCTIONS[view.kind]
+        levels = result["logic.txt"][f"v({csm.node(out)})"]
+        logic.check_truth(levels, function, view.inputs, cell.setup.vdd, cell.name)
+        cell.arcs = logic.arcs(cell.name, function, view.inputs, out)
+        log(f"{cell.name}: truth table agrees with {function!r}, {len(cell.arcs)} arcs")
+
+    # model runs, each result tied to its arc by key
+    jobs = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            jobs[(cell.name, arc, "dc")] = csm.dc_run(cell.setup, arc)
+            jobs[(cell.name, arc, "in")] = csm.charge_run(cell.setup, arc, "in")
+            jobs[(cell.name, arc, "out")] = csm.charge_run(cell.setup, arc, "out")
+            jobs[(cell.name, arc, "ac")] = csm.ac_run(cell.setup, arc)
+    results = dict(zip(jobs, run_all(list(jobs.values()), settings, log, backend)))
+
+    for cell in cells:
+        for arc in cell.arcs:
+            dc, charge_in, charge_out, ac = (results[(cell.name, arc, kind)] for kind in ("dc", "in", "out", "ac"))
+            _arc_model(cell, arc, dc, charge_in, charge_out, ac, log)
+    return cells
+
+
+def _arc_model(cell, arc, dc, charge_in, charge_out, ac, log):
+    try:
+        model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
+    except csm.ModelError as error:
+        cell.misses[arc.label] = str(error)
+        return
+    checks = verify.ac_check(model, csm.ac_tables(cell.setup, ac))
+    cell.checks[arc.label] = {
+        "signal_ratio": model.signal,
+        "ac": {c.name: {"worst_fF": c.worst * 1e15, "largest_fF": c.largest * 1e15,
+                        "share_pct": c.share, "at_V": list(map(float, c.at))} for c in checks},
+    }
+    bad = [c for c in checks if not c.passed]
+    if bad:
+        cell.misses[arc.label] = "AC: " + ", ".join(
+            f"{c.name} {c.share:.2f} % of its largest value" for c in bad)
+    cell.models[arc.label] = model
+    log(f"{arc.label}: AC worst " + ", ".join(f"{c.name} {c.share:.2f} %" for c in checks))
+
+
 def build(config, backend="loky", settings=None):
-    settings = settings or Settings(cache=os.environ.get("ADCURRA_CACHE", os.path.join(BUILD, "cache")),
-                                    runs=os.path.join(BUILD, "runs"))
+    settings = settings or default_settings()
     report_dir = os.path.join(BUILD, config.name)
     log = Log(os.path.join(report_dir, "build.log"))
     log(f"build {config.name} from {config.source}: {len(config.cells)} cells, corners {', '.join(config.corners)}")
@@ -152,49 +213,7 @@ def build(config, backend="loky", settings=None):
         kit = Kit(config.kit, corner)
         cells = prepare(kit, corner, config.cells)
 
-        # truth tables and arcs
-        results = run_all([csm.logic_run(c.setup) for c in cells], settings, log, backend)
-        for cell, result in zip(cells, results):
-            view = cell.view
-            if len(view.outputs) != 1:
-                raise KitError(f"{cell.name}: cells with {len(view.outputs)} outputs are not built yet")
-            out = view.outputs[0]
-            function = logic.FUNCTIONS[view.kind]
-            levels = result["logic.txt"][f"v({csm.node(out)})"]
-            logic.check_truth(levels, function, view.inputs, cell.setup.vdd, cell.name)
-            cell.arcs = logic.arcs(cell.name, function, view.inputs, out)
-            log(f"{cell.name}: truth table agrees with {function!r}, {len(cell.arcs)} arcs")
-
-        # model runs
-        jobs, owners = [], []
-        for cell in cells:
-            for arc in cell.arcs:
-                for job in (csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"),
-                            csm.charge_run(cell.setup, arc, "out"), csm.ac_run(cell.setup, arc)):
-                    jobs.append(job)
-                    owners.append((cell, arc))
-        results = run_all(jobs, settings, log, backend)
-
-        for k in range(0, len(jobs), 4):
-            cell, arc = owners[k]
-            dc, charge_in, charge_out, ac = results[k:k + 4]
-            try:
-                model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
-            except csm.ModelError as error:
-                cell.misses[arc.label] = str(error)
-                continue
-            checks = verify.ac_check(model, csm.ac_tables(cell.setup, ac))
-            cell.checks[arc.label] = {
-                "signal_ratio": model.signal,
-                "ac": {c.name: {"worst_fF": c.worst * 1e15, "largest_fF": c.largest * 1e15,
-                                "share_pct": c.share, "at_V": list(map(float, c.at))} for c in checks},
-            }
-            bad = [c for c in checks if not c.passed]
-            if bad:
-                cell.misses[arc.label] = "AC: " + ", ".join(
-                    f"{c.name} {c.share:.2f} % of its largest value" for c in bad)
-            cell.models[arc.label] = model
-            log(f"{arc.label}: AC worst " + ", ".join(f"{c.name} {c.share:.2f} %" for c in checks))
+        arc_models(cells, settings, log, backend)
 
         # NLDM tables, one pin pair at a time
         pairs = []
@@ -239,6 +258,9 @@ def build(config, backend="loky", settings=None):
                 continue
             entry = _cell_entry(cell, entries.get(cell.name, []), log)
             libraries.setdefault(cell.view.flavour, []).append(entry)
+            for model in cell.models.values():
+                path = xspice.write(model, cell.view, playback_folder(config, corner, cell.name))
+                log(f"wrote {path}")
 
         for flavour, entries_of in sorted(libraries.items()):
             header = next(c.header for c in cells if c.view.flavour == flavour)

@@ -8,7 +8,7 @@ from importlib import resources
 
 from .kit import FLAVOURS
 
-KEYS     = {"name", "signoff", "kit", "corners", "lib_dir", "cells"}
+KEYS     = {"name", "signoff", "kit", "corners", "lib_dir", "cells", "seeds"}
 OPTIONAL = {"devices"}
 
 
@@ -25,6 +25,7 @@ class Config:
     lib_dir: str
     cells:   list
     source:  str
+    seeds:   list = None    # of the unseen-point draws
     devices: list = None    # flavours of the device study; default: those of the cells
 
 
@@ -58,6 +59,10 @@ def load(path=None):
     for key in ("name", "signoff", "kit", "lib_dir"):
         if not isinstance(data[key], str) or not data[key]:
             raise ConfigError(f"{source}: {key} must be a name")
+    seeds = data["seeds"]
+    if (not isinstance(seeds, list) or not seeds or not all(type(v) is int and v >= 0 for v in seeds)
+            or len(set(seeds)) != len(seeds)):
+        raise ConfigError(f"{source}: seeds must be a list of whole numbers, at least one, without repeats")
     devices = data.get("devices")
     if devices is None:
         flavours = {name.rsplit("_", 1)[-1] for name in data["cells"]}

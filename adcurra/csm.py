@@ -274,12 +274,17 @@ class ArcModel:
     def table(self, edge, name):
         return self.charges[edge][name]
 
+    def terms(self, edge):
+        """Current and charge tables of the model equations, read by both writers."""
+        return {"I": self.current, **self.charges[edge]}
+
     def drive(self, edge):
         """Current, Miller and output tables read together by the solver."""
         if not hasattr(self, "_drive"):
             self._drive = {}
         if edge not in self._drive:
-            self._drive[edge] = TableSet([self.current, self.table(edge, "Cm"), self.table(edge, "Cout")])
+            terms = self.terms(edge)
+            self._drive[edge] = TableSet([terms["I"], terms["Cm"], terms["Cout"]])
         return self._drive[edge]
 
     def __getstate__(self):

@@ -83,3 +83,42 @@ def inverter_figure(item, identity, path, estimates):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def error_histograms(title, series, identity, path):
+    """One panel a series: {label: (delay errors %, slew errors %)}."""
+    figure, axes = plt.subplots(1, 2, figsize=(12, 4.2))
+    for ax, (index, what) in zip(axes, ((0, "delay"), (1, "slew"))):
+        for label, values in series.items():
+            data = np.asarray(values[index], dtype=float)
+            if data.size:
+                ax.hist(data, bins=30, histtype="step", label=f"{label} ({data.size})")
+        ax.set_xlabel(f"{what} error (%)")
+        ax.set_ylabel("count")
+        ax.set_title(f"{title}: {what}", fontsize=9)
+        ax.legend(fontsize=7)
+    _footer(figure, identity)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def worst_waveform(family, traces, label, describe, identity, path):
+    """Input and output of the direct run, the playback and the solver."""
+    figure, ax = plt.subplots(figsize=(9, 4.5))
+    styles = {"direct": "k-", "playback": "--", "solver": ":"}
+    for source, style in styles.items():
+        if source not in traces:
+            continue
+        t, vin, vout = traces[source]
+        ax.plot(np.asarray(t) * 1e12, vout, style, label=f"{source}, output")
+        if source == "direct":
+            ax.plot(np.asarray(t) * 1e12, vin, "-", color="0.6", label="input")
+    ax.set_xlabel("time (ps)")
+    ax.set_ylabel("V")
+    ax.set_title(f"worst {family} case: {label}, {describe}", fontsize=9)
+    ax.legend(fontsize=7)
+    _footer(figure, identity)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)

@@ -5,6 +5,9 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from liberty.parser import parse_liberty
+
+from .tables import Table2D
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -141,3 +144,67 @@ def slowest(groups):
         merged[delay] = np.take_along_axis(stack_delay, pick[None], axis=0)[0]
         merged[slew] = np.take_along_axis(stack_slew, pick[None], axis=0)[0]
     return TimingGroup(first.related_pin, first.sense, first.slews, first.loads, merged)
+
+
+# reading back
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class ReadGroup:
+    cell:        str
+    related_pin: str
+    when:        str
+    tables:      dict            # Liberty table name -> Table2D over (slew s, load F), seconds
+
+
+def _unit_scale(value, units):
+    text = "".join(str(v) for v in value) if isinstance(value, list) else str(value)
+    text = text.strip().strip('"').lower().replace(" ", "")
+    for suffix, scale in units:
+        if text.endswith(suffix):
+            number = text[: -len(suffix)] or "1"
+            return float(number) * scale
+    raise LibertyError(f"unit {value!r} is not known")
+
+
+def read_tables(path):
+    """Timing groups of a written library, by cell, with tables in seconds over seconds and farads."""
+    try:
+        with open(path) as handle:
+            library = parse_liberty(handle.read())
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    except Exception as error:
+        raise LibertyError(f"{path} does not parse: {error}") from None
+    attributes = {a.name: a.value for a in library.attributes}
+    try:
+        time_unit = _unit_scale(attributes["time_unit"], (("ps", 1e-12), ("ns", 1e-9)))
+        cap_unit = _unit_scale(attributes["capacitive_load_unit"], (("ff", 1e-15), ("pf", 1e-12)))
+    except KeyError as missing:
+        raise LibertyError(f"{path} has no {missing}") from None
+
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        groups = cells.setdefault(name, [])
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                when = str(timing.get("when") or "").strip('"')
+                tables = {}
+                for table_name in TABLES:
+                    found = timing.get_groups(table_name)
+                    if len(found) != 1:
+                        raise LibertyError(f"{path}: {name} timing of {related} has {len(found)} {table_name}")
+                    table = found[0]
+                    try:
+                        slews = np.ravel(table.get_array("index_1")) * time_unit
+                        loads = np.ravel(table.get_array("index_2")) * cap_unit
+                        values = np.asarray(table.get_array("values"), dtype=float) * time_unit
+                        tables[table_name] = Table2D(slews, loads, values, name=f"{name} {table_name}")
+                    except Exception as error:
+                        raise LibertyError(f"{path}: {name} {table_name} does not read: {error}") from None
+                groups.append(ReadGroup(name, related, when, tables))
+    return cells

@@ -29,11 +29,11 @@ def template(name):
     return resources.files("adcurra.decks").joinpath(name).read_text()
 
 
-def render(name, **values):
+def render(deck_name, **values):
     try:
-        return Template(template(name)).substitute(values)
+        return Template(template(deck_name)).substitute(values)
     except KeyError as missing:
-        raise RunError(f"deck {name} needs a value for {missing}") from None
+        raise RunError(f"deck {deck_name} needs a value for {missing}") from None
 
 
 def control(lines):
@@ -123,13 +123,17 @@ def cache_key(deck, base=".", simulator_id=None):
 
 
 # failure checks
-def check_log(text, returncode=0):
-    if returncode != 0:
-        raise RunError(f"ngspice exited with {returncode}")
+def check_log(text, returncode=0, extra=()):
+    """A log line that names a failure, or a non-zero exit, fails the run; the line is named first."""
     for line in text.splitlines():
         for pattern in FAILURES:
             if pattern.search(line):
                 raise RunError(f"ngspice log: {line.strip()}")
+        for message in extra:
+            if message in line:
+                raise RunError(f"ngspice log: {line.strip()}")
+    if returncode != 0:
+        raise RunError(f"ngspice exited with {returncode}")
 
 
 def read_table(path, names, rows):
@@ -170,9 +174,10 @@ def read_table(path, names, rows):
 @dataclass
 class Run:
     """One ngspice session: a deck and the wrdata files it must leave."""
-    kind:    str
-    deck:    str
-    outputs: dict = field(default_factory=dict)   # file -> (names, rows)
+    kind:     str
+    deck:     str
+    outputs:  dict = field(default_factory=dict)   # file -> (names, rows)
+    failures: tuple = ()                           # further log messages that fail it
 
 
 @dataclass
@@ -205,7 +210,7 @@ def run(job, settings, simulator_id=None):
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
     try:
-        check_log(text, process.returncode)
+        check_log(text, process.returncode, job.failures)
         results = {}
         for name, (names, rows) in job.outputs.items():
             for vector, values in read_table(os.path.join(folder, name), names, rows).items():

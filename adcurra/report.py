@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+import csv
+
 from . import build, csm, devices, figures, logic, nldm, verify
 from .kit import Kit
 from .ngspice import Settings
@@ -223,17 +225,19 @@ def study(config, backend="loky", settings=None, log=None):
     return studies
 
 
-def write(studies, identity, config, folder=REPORT_DIR):
+def write(studies, identity, config, folder=REPORT_DIR, sections=()):
+    """report.md and report.json; sections are further lines of markdown put at the end."""
     os.makedirs(folder, exist_ok=True)
     lines = [
         "# Adcurra report",
         "",
         f"Run: {identity}. Configuration: {config.source}, corner {config.corners[0]}. "
-        "Every table and figure below comes from this run.",
+        "Sections 1 and 2 come from this run, and section 3 names the runs it reads.",
         "",
     ]
     lines += _device_section(studies, folder, identity)
     lines += _inverter_section(studies, folder, identity)
+    lines += list(sections)
     path = os.path.join(folder, "report.md")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -378,6 +382,109 @@ def ratio_table(item, edge):
     return lines
 
 
+# =============================================================================
+# Errors against direct runs and the kit's tables
+# =============================================================================
+
+def read_verify(config, root=build.BUILD):
+    path = os.path.join(root, config.name, "verify", "verify.json")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError:
+        raise ReportError(f"{path} is missing; run adcurra verify on {config.source} first") from None
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} does not parse: {error}") from None
+    if data.get("config") != config.source or "arcs" not in data:
+        raise ReportError(f"{path} is of {data.get('config')}, not of {config.source}")
+    return path, data
+
+
+def read_reference(config, corner, root=build.BUILD):
+    """Rows of signoff's comparison with the kit's tables, by cell."""
+    path = os.path.join(root, "signoff", config.signoff, "models", f"reference.{corner}.csv")
+    rows = {}
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                rows.setdefault(row["cell"], []).append((row["table"], own, kit))
+    except OSError:
+        raise ReportError(f"{path} is missing; run signoff on {config.signoff} first") from None
+    except (KeyError, ValueError, TypeError) as error:
+        raise ReportError(f"{path} has a row that does not read: {error}") from None
+    return path, rows
+
+
+def case_errors(arc, source):
+    """Percent errors of every gated case edge of one source, delay and slew apart."""
+    delay, slew = [], []
+    for case in arc["cases"]:
+        if not case["gated"] or case["miss"] or case["direct_ps"] is None or case[f"{source}_ps"] is None:
+            continue
+        for (d, s), (dd, ds) in zip(case[f"{source}_ps"], case["direct_ps"]):
+            delay.append(100.0 * (d - dd) / abs(dd))
+            slew.append(100.0 * (s - ds) / abs(ds))
+    return delay, slew
+
+
+def kit_errors(rows):
+    delay = [100.0 * (own - kit) / kit for table, own, kit in rows if table.startswith("cell_")]
+    slew = [100.0 * (own - kit) / kit for table, own, kit in rows if table.endswith("_transition")]
+    return delay, slew
+
+
+def _spread(values):
+    if not values:
+        return "none"
+    values = np.asarray(values)
+    return (f"{len(values)} values, median {np.median(values):+.2f} %, "
+            f"worst {values[np.argmax(np.abs(values))]:+.2f} %")
+
+
+def error_section(config, identity, folder, root=build.BUILD):
+    verify_path, data = read_verify(config, root)
+    corner = config.corners[0]
+    reference_path, reference = read_reference(config, corner, root)
+    lines = ["## 3 Errors against direct runs and the kit", "",
+             f"The playback and solver errors come from {verify_path} (run: {data['run']}), each "
+             "gated unseen case and edge against a direct transistor-level run of the kit netlist. The "
+             f"Liberty errors are signoff's comparison of the written tables with the kit's tables at the kit's "
+             f"grid points, read from {reference_path}. Errors are the model figure less the reference, "
+             "over the reference.", ""]
+    for arc in data["arcs"]:
+        series = {"playback against direct": case_errors(arc, "playback"),
+                  "solver against direct": case_errors(arc, "solver")}
+        rows = reference.get(arc["cell"], [])
+        series["Liberty against kit"] = kit_errors(rows)
+        name = f"errors_{arc['cell']}_{arc['arc'].split('/', 1)[1].replace('->', '_').replace('/', '_')}.png"
+        figures.error_histograms(arc["arc"], series, identity, os.path.join(folder, name))
+        lines += [f"### {arc['arc']}", "", "| comparison | delay | slew |", "|---|---|---|"]
+        for label, (delay, slew) in series.items():
+            lines.append(f"| {label} | {_spread(delay)} | {_spread(slew)} |")
+        lines += ["", f"![Error histograms of {arc['arc']}]({name})", "",
+                  f"Figure: errors of {arc['arc']}; run {identity}.", ""]
+
+    lines += ["### Worst case of each family", "",
+              "Each plot holds the case with the largest error over its bound among every arc, direct run, "
+              "playback and solver together.", ""]
+    source = os.path.dirname(verify_path)
+    for family in verify.COUNTS:
+        path = os.path.join(source, f"worst_{family}.npz")
+        if not os.path.isfile(path):
+            raise ReportError(f"{path} is missing; adcurra verify writes it")
+        with np.load(path) as saved:
+            traces = {s: (saved[f"{s}_t"], saved[f"{s}_vin"], saved[f"{s}_vout"])
+                      for s in ("direct", "playback", "solver") if f"{s}_t" in saved.files}
+            label, describe, share = str(saved["label"]), str(saved["describe"]), float(saved["share"])
+        name = f"worst_{family}.png"
+        figures.worst_waveform(family, traces, label, describe, identity, os.path.join(folder, name))
+        lines += [f"![Worst {family} case]({name})", "",
+                  f"Figure: worst {family} case, {label}, {describe}, at {share:.2f} of its bound; "
+                  f"run {identity}.", ""]
+    return lines
+
+
 def _record(item):
     return {
         "flavour": item.flavour, "cell": item.cell, "slew_ps": item.slew * 1e12,
@@ -408,6 +515,8 @@ def main(config, backend="loky", folder=None):
     log(f"report from {config.source}: device flavours {', '.join(config.devices)}")
     log(f"run: {identity}")
     studies = study(config, backend, log=log)
-    path = write(studies, identity, config, folder)
+    os.makedirs(folder, exist_ok=True)
+    errors = error_section(config, identity, folder)
+    path = write(studies, identity, config, folder, errors)
     log(f"wrote {path}")
     return True

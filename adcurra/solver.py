@@ -36,11 +36,21 @@ class Outcome:
     miss:      str = ""
 
 
+def _current(model):
+    # one DC table serves both edges
+    return model.terms("rise")["I"]
+
+
+def _charge(model, edge, name):
+    return model.terms(edge)[name]
+
+
 # DC level
 def equilibrium(model, vin):
     """Output voltage where the DC current is zero at this input."""
-    axis = model.current.y
-    current = model.current.lookup(np.full_like(axis, vin), axis)
+    table = _current(model)
+    axis = table.y
+    current = table.lookup(np.full_like(axis, vin), axis)
     sign = np.sign(current)
     index = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
     if len(index) == 0:
@@ -60,9 +70,9 @@ def equilibrium(model, vin):
 
 def _time_constant(model, load):
     """Shortest output time constant, to bound the step."""
-    table = model.current
+    table = _current(model)
     conductance = np.abs(np.diff(table.values, axis=1) / np.diff(table.y)[None, :]).max()
-    smallest = min(model.table(e, "Cout").values.min() for e in model.charges)
+    smallest = min(_charge(model, e, "Cout").values.min() for e in model.charges)
     capacitance = smallest + load
     if capacitance <= 0:
         raise SolverError(f"{model.arc.label}: output capacitance {capacitance:.3g} F is not positive")
@@ -71,8 +81,8 @@ def _time_constant(model, load):
 
 def _first_window(model, case):
     vin_end = float(case.wave.v[-1])
-    drive = abs(float(model.current.lookup(vin_end, 0.5 * model.vdd)))
-    largest = max(model.table(e, "Cout").values.max() for e in model.charges)
+    drive = abs(float(_current(model).lookup(vin_end, 0.5 * model.vdd)))
+    largest = max(_charge(model, e, "Cout").values.max() for e in model.charges)
     charge_time = (largest + case.load) * model.vdd / max(drive, 1e-12)
     return case.wave.end + WINDOW_SPAN * charge_time
 
@@ -136,7 +146,7 @@ def _integrate(model, cases, windows, steps):
         first[c] = dvin[c, moving[0]] > 0 if len(moving) else True
     rising = _directions(dvin, first)
 
-    y = model.current.y
+    y = _current(model).y
     dt = windows / n
     vout = np.empty((count, n + 1))
     v = np.array([equilibrium(model, case.wave.v[0]) for case in cases])
@@ -168,15 +178,15 @@ def _input_charge(model, vin, vout, rising):
     up = rising[:, 1:]
     total = np.zeros(vin.shape[0])
     for edge, mask in (("rise", up), ("fall", ~up)):
-        cin = model.table(edge, "Cin").lookup(mid_in, mid_out)
-        cmi = model.table(edge, "Cmi").lookup(mid_in, mid_out)
+        cin = _charge(model, edge, "Cin").lookup(mid_in, mid_out)
+        cmi = _charge(model, edge, "Cmi").lookup(mid_in, mid_out)
         total += np.where(mask, cin * step_in - cmi * step_out, 0.0).sum(axis=1)
     return total
 
 
 def _unfit(model, case):
     """Why a case cannot be integrated at all, or an empty string."""
-    x = model.current.x
+    x = _current(model).x
     if case.wave.v.min() < x[0] or case.wave.v.max() > x[-1]:
         return "input waveform leaves the table span"
     try:

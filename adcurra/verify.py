@@ -2,16 +2,50 @@
 # verify.py    Model checks against second simulations
 # -----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+import glob
+import json
+import math
+import os
+import zlib
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from .csm import CHARGES, _common, holds, node, ports
+from . import solver, waveforms, xspice
+from .csm import CHARGES, _common, grid, holds, node, ports
+from .liberty import LibertyError, read_tables
 from .ngspice import Run, render
+from .solver import Case
+from .waveforms import MeasureError, edges
 
 AC_BOUND_PCT   = 5.0       # of the table's largest value
 DIRECT_STEPS   = 2000      # output steps of each direct transient
 DIRECT_OPTIONS = "reltol=1e-5"
+
+# unseen points
+BOUND_PCT      = 5.0       # delay and slew, worst case
+BOUND_TIME     = 2e-12
+DC_BOUND_PCT   = 2.0       # of the arc's peak current
+SLEW_RANGE     = (5e-12, 320e-12)
+CLEARANCE      = 0.01      # relative distance kept from every grid value
+TAIL_RATIO     = (1.0, 4.0)
+HOLD_RANGE     = (10e-12, 200e-12)
+PLATEAU_SPAN   = (0.4, 0.6)     # shares of VDD
+BAND           = 0.030     # V, plateau levels kept out of, centred on the switching threshold
+DIRECT_WINDOW  = 2.0       # direct and playback window over the solver's settled window
+SETTLED_SHARE  = 0.01      # of VDD, from the final DC level at the window's end
+CHUNK          = 8         # cases a transient session
+DC_RANDOM      = 50        # DC points an arc, drawn over the whole table
+DC_LAST        = 4         # and in the last interval of each axis, and of both
+PLAYBACK_OPTIONS = "reltol=1e-5"
+
+# cases a seed, an arc and an input edge; the plateau inside the band is reported, not gated
+COUNTS = {"ramp": 6, "rc": 6, "tail": 6, "plateau": 6, "pulse": 2, "band": 1}
+GATED  = ("ramp", "rc", "tail", "plateau", "pulse")
+
+
+class VerifyError(Exception):
+    pass
 
 
 @dataclass
@@ -85,3 +119,695 @@ def input_charge(result, arc):
     t = result["time"]
     current = -result["i(vin)"]
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t)))
+
+
+def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS):
+    """One session of transients of the playback subcircuit; table_dir as the run folder sees it."""
+    arc = model.arc
+    name = xspice.subckt_name(arc)
+    text, _ = xspice.subcircuit(model, setup.cell, prefix=table_dir)
+    names = ["time", f"v({node(arc.pin)})", f"v({node(arc.out)})"]
+    body, outputs = [], {}
+    for k, case in enumerate(cases):
+        tstep = case.window / steps
+        # the ddt() of a B source carries its state into the next analysis, and the
+        # second run of one case came 1.7 ps early, so each case starts from a reset
+        body += ["reset", f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}",
+                 f"tran {tstep:.6e} {case.window:.6e} 0 {tstep:.6e}", "linearize",
+                 f"wrdata tran{k}.txt " + " ".join(names[1:]), "destroy all"]
+        outputs[f"tran{k}.txt"] = (names, steps + 1)
+    nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
+    deck = render("playback.sp", cell=setup.cell.name, name=name, pin=arc.pin, out=arc.out,
+                  options=PLAYBACK_OPTIONS, subckt=text, vdd=f"{setup.vdd:.6g}", middle=f"{setup.vdd / 2:.6g}",
+                  ports=ports(setup, arc, nodes), body="\n".join(body))
+    return Run("playback", deck, outputs, failures=xspice.FAILURES)
+
+
+# =============================================================================
+# Unseen points
+# =============================================================================
+
+@dataclass
+class Unseen:
+    family: str
+    edge:   str            # the input's first edge
+    seed:   int
+    slew:   float
+    load:   float
+    wave:   object         # waveforms.Wave
+    params: dict = field(default_factory=dict)
+
+    @property
+    def gated(self):
+        return self.family in GATED
+
+
+def _log_uniform(rng, low, high):
+    return float(np.exp(rng.uniform(np.log(low), np.log(high))))
+
+
+def off_grid(value, axis, clearance=CLEARANCE):
+    return all(abs(value - g) > clearance * abs(g) for g in axis)
+
+
+def draw_point(rng, slews, loads):
+    """A (slew, load) pair, both log-uniform, each drawn again while near a grid value."""
+    for _ in range(1000):
+        slew = _log_uniform(rng, *SLEW_RANGE)
+        if off_grid(slew, slews):
+            break
+    else:
+        raise VerifyError("no slew off the grid in 1000 draws")
+    for _ in range(1000):
+        load = _log_uniform(rng, min(loads), max(loads))
+        if off_grid(load, loads):
+            break
+    else:
+        raise VerifyError("no load off the grid in 1000 draws")
+    return slew, load
+
+
+def switching_threshold(model, thresholds, points=701):
+    """Input level at which the DC output crosses its delay threshold."""
+    vdd = model.vdd
+    vin = np.linspace(0.0, vdd, points)
+    vout = np.array([solver.equilibrium(model, v) for v in vin])
+    level = thresholds["output_threshold_pct_rise"] * vdd
+    above = vout >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if len(index) != 1:
+        raise VerifyError(f"{model.arc.label}: DC output crosses {level:.3f} V {len(index)} times")
+    i = index[0]
+    return float(vin[i] + (vin[i + 1] - vin[i]) * (level - vout[i]) / (vout[i + 1] - vout[i]))
+
+
+def _stream(seed, label, edge):
+    return np.random.default_rng([seed, zlib.crc32(f"{label}/{edge}".encode())])
+
+
+def draw(model, slews, loads, thresholds, seeds, counts=COUNTS):
+    """Unseen cases of one arc, for each seed and input edge, in a fixed order."""
+    vdd = model.vdd
+    threshold = switching_threshold(model, thresholds)
+    band = (threshold - BAND / 2, threshold + BAND / 2)
+    cases = []
+    for seed in seeds:
+        for edge in ("rise", "fall"):
+            rng = _stream(seed, model.arc.label, edge)
+            rising = edge == "rise"
+            lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
+            upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
+            for family, count in counts.items():
+                for _ in range(count):
+                    slew, load = draw_point(rng, slews, loads)
+                    params = {}
+                    if family == "ramp":
+                        wave = waveforms.ramp(slew, vdd, rising, lower, upper)
+                    elif family == "rc":
+                        wave = waveforms.rc_edge(slew, vdd, rising, lower, upper)
+                    elif family == "tail":
+                        params["ratio"] = float(rng.uniform(*TAIL_RATIO))
+                        wave = waveforms.slow_tail(slew, params["ratio"], vdd, rising, lower, upper)
+                    elif family in ("plateau", "band"):
+                        params["hold"] = float(rng.uniform(*HOLD_RANGE))
+                        if family == "band":
+                            params["level"] = float(rng.uniform(*band))
+                        else:
+                            params["level"] = _plateau_level(rng, vdd, band)
+                        wave = waveforms.plateau(slew, params["level"], params["hold"], vdd, rising, lower, upper)
+                    elif family == "pulse":
+                        # the turn is placed after the model's own ramp response, below
+                        params["share"] = float(rng.uniform(0.0, 1.0))
+                        wave = waveforms.ramp(slew, vdd, rising, lower, upper)
+                    else:
+                        raise VerifyError(f"unknown waveform family {family}")
+                    cases.append(Unseen(family, edge, seed, slew, load, wave, params))
+    _place_turns(model, cases, thresholds)
+    return cases, threshold
+
+
+def _plateau_level(rng, vdd, band):
+    for _ in range(1000):
+        level = float(rng.uniform(PLATEAU_SPAN[0] * vdd, PLATEAU_SPAN[1] * vdd))
+        if not band[0] <= level <= band[1]:
+            return level
+    raise VerifyError("no plateau level outside the band in 1000 draws")
+
+
+def _place_turns(model, cases, thresholds):
+    """Turn each pulse back once the model's ramp response has crossed its last slew threshold.
+
+    The hold after the ramp ends is then share times the model's output slew,
+    so the return edge starts while the output is still settling.
+    """
+    pulses = [c for c in cases if c.family == "pulse"]
+    if not pulses:
+        return
+    outcomes = solver.solve(model, [Case(c.wave, c.load) for c in pulses])
+    for case, outcome in zip(pulses, outcomes):
+        if outcome.miss:
+            raise VerifyError(f"{model.arc.label}: pulse ramp at {case.slew * 1e12:.4g} ps, "
+                              f"{case.load * 1e15:.4g} fF: {outcome.miss}")
+        rising = case.edge == "rise"
+        out_rising = rising != model.arc.inverting
+        (delay, slew), = edges(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, rising, out_rising)
+        t50 = waveforms.turns(outcome.t, outcome.vin, *(thresholds[f"input_threshold_pct_{e}"] * model.vdd
+                                                        for e in ("rise", "fall")), rising, "input")[0]
+        last = t50 + delay + 0.5 * slew
+        hold = max(0.0, last + case.params["share"] * slew - case.wave.end)
+        case.params["hold"] = hold
+        lower = thresholds[f"slew_lower_threshold_pct_{case.edge}"]
+        upper = thresholds[f"slew_upper_threshold_pct_{case.edge}"]
+        case.wave = waveforms.pulse(case.slew, hold, model.vdd, rising, lower, upper)
+
+
+# =============================================================================
+# Errors
+# =============================================================================
+
+def allowed(reference, pct=BOUND_PCT, floor=BOUND_TIME):
+    return max(abs(reference) * pct / 100.0, floor)
+
+
+@dataclass
+class Error:
+    """One figure of one edge of a case, against the direct run."""
+    what:      str         # delay or slew
+    source:    str         # playback, solver or liberty
+    value:     float
+    reference: float
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def share(self):
+        """Error over what the bound allows; above 1 misses."""
+        return abs(self.error) / allowed(self.reference)
+
+    @property
+    def pct(self):
+        return 100.0 * abs(self.error) / abs(self.reference) if self.reference else math.inf
+
+
+def compare(source, figures, reference):
+    """Errors of every edge of one source; edge counts must agree."""
+    if reference is None:
+        raise VerifyError("no direct-run result to compare with")
+    if len(figures) != len(reference):
+        raise VerifyError(f"{source} gives {len(figures)} edges, the direct run {len(reference)}")
+    found = []
+    for (delay, slew), (ref_delay, ref_slew) in zip(figures, reference):
+        for what, value, ref in (("delay", delay, ref_delay), ("slew", slew, ref_slew)):
+            if not (np.isfinite(value) and np.isfinite(ref)):
+                raise VerifyError(f"{source} {what} is not a number")
+            found.append(Error(what, source, float(value), float(ref)))
+    return found
+
+
+def worst(errors):
+    """The error with the largest share of its bound; none given fails."""
+    if not errors:
+        raise VerifyError("no errors to judge")
+    return max(errors, key=lambda e: e.share)
+
+
+def passes(errors):
+    return worst(errors).share <= 1.0
+
+
+# =============================================================================
+# Cases of one arc
+# =============================================================================
+
+@dataclass
+class CaseResult:
+    case:     Unseen
+    window:   float = math.nan
+    errors:   list = field(default_factory=list)
+    miss:     str = ""             # a case that cannot be judged misses
+    direct:   list = None
+    playback: list = None
+    solver:   list = None
+    final:    float = math.nan     # the solver's last output level, which the runs must reach
+    traces:   dict = field(default_factory=dict)    # source -> (t, vin, vout)
+
+    def judged(self, source):
+        return [e for e in self.errors if e.source == source]
+
+
+def _figures(t, vin, vout, vdd, thresholds, case, inverting, final=None):
+    rising = case.edge == "rise"
+    if final is not None and abs(vout[-1] - final) > SETTLED_SHARE * vdd:
+        raise MeasureError(f"output ends at {vout[-1]:.4f} V, not settled at {final:.4f} V")
+    return edges(t, vin, vout, vdd, thresholds, rising, rising != inverting)
+
+
+def solver_cases(model, cases, thresholds):
+    """Solver figures and the window each case needs."""
+    results = [CaseResult(c) for c in cases]
+    if not cases:
+        return results
+    outcomes = solver.solve(model, [Case(c.wave, c.load) for c in cases])
+    for result, outcome in zip(results, outcomes):
+        if outcome.miss:
+            result.miss = f"solver: {outcome.miss}"
+            continue
+        result.window = DIRECT_WINDOW * outcome.window
+        result.final = float(outcome.vout[-1])
+        try:
+            result.solver = _figures(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, result.case,
+                                     model.arc.inverting)
+        except MeasureError as error:
+            result.miss = f"solver: {error}"
+        result.traces["solver"] = (outcome.t, outcome.vin, outcome.vout)
+    return results
+
+
+def transient_figures(data, arc, vdd, thresholds, result):
+    return _figures(data["time"], data[f"v({node(arc.pin)})"], data[f"v({node(arc.out)})"], vdd, thresholds,
+                    result.case, arc.inverting, result.final)
+
+
+def judge(result):
+    """Errors of the playback and the solver against the direct run of one case."""
+    if result.miss:
+        return
+    try:
+        result.errors = compare("playback", result.playback, result.direct) + \
+            compare("solver", result.solver, result.direct)
+    except VerifyError as error:
+        result.miss = str(error)
+
+
+# =============================================================================
+# DC points off the grid
+# =============================================================================
+
+def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST):
+    """Points off every grid line, some inside the last interval of each axis."""
+    axis = grid(vdd)
+    step = axis[1] - axis[0]
+    rng = np.random.default_rng([seed, zlib.crc32(f"{label}/dc".encode())])
+
+    def value(low, high):
+        for _ in range(1000):
+            v = float(rng.uniform(low, high))
+            if np.min(np.abs(axis - v)) > 0.05 * step:
+                return v
+        raise VerifyError("no value off the grid in 1000 draws")
+
+    whole = (axis[0], axis[-1])
+    top = (axis[-2], axis[-1])
+    points = [(value(*whole), value(*whole)) for _ in range(random)]
+    points += [(value(*top), value(*whole)) for _ in range(last)]
+    points += [(value(*whole), value(*top)) for _ in range(last)]
+    points += [(value(*top), value(*top)) for _ in range(last)]
+    return points
+
+
+def dc_point_run(setup, arc, points):
+    body = []
+    for vin, vout in points:
+        body += [f"alter Vout dc={vout:.9g}", f"dc Vin {vin:.9g} {vin:.9g} 1",
+                 "wrdata dcpoints.txt v(n_" + arc.out.lower() + ") i(vout)", "destroy all"]
+    nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
+    deck = render("dcpoint.sp", **_common(setup), pin=arc.pin, out=arc.out, ports=ports(setup, arc, nodes),
+                  body="\n".join(body))
+    names = ["v-sweep", f"v({node(arc.out)})", "i(vout)"]
+    return Run("dcpoint", deck, {"dcpoints.txt": (names, len(points))})
+
+
+@dataclass
+class DcCheck:
+    points:  list
+    table:   np.ndarray
+    direct:  np.ndarray
+    peak:    float
+
+    @property
+    def errors(self):
+        return np.abs(self.table - self.direct)
+
+    @property
+    def worst(self):
+        return int(np.argmax(self.errors))
+
+    @property
+    def share(self):
+        return 100.0 * float(self.errors.max()) / self.peak
+
+    @property
+    def passed(self):
+        return bool(self.share <= DC_BOUND_PCT)
+
+
+def dc_check(model, points, result):
+    data = result["dcpoints.txt"]
+    vin = np.array([p[0] for p in points])
+    vout = np.array([p[1] for p in points])
+    if len(data["i(vout)"]) != len(points):
+        raise VerifyError(f"{len(data['i(vout)'])} DC results for {len(points)} points")
+    tolerance = 1e-6
+    if np.abs(data["v-sweep"] - vin).max() > tolerance or np.abs(data[f"v({node(model.arc.out)})"] - vout).max() > tolerance:
+        raise VerifyError("DC results are not at the drawn points")
+    current = model.terms("rise")["I"]
+    peak = float(np.abs(current.values).max())
+    if not peak > 0:
+        raise VerifyError(f"{model.arc.label}: the current table is zero")
+    return DcCheck(points, current(vin, vout), data["i(vout)"], peak)
+
+
+# =============================================================================
+# Written tables at unseen ramp points
+# =============================================================================
+
+def liberty_errors(group, edge, inverting, slew, load, reference):
+    """Table figures at one ramp point against the direct run's (delay, slew)."""
+    out_edge = edge if not inverting else ("fall" if edge == "rise" else "rise")
+    delay_table = group.tables[f"cell_{out_edge}"]
+    slew_table = group.tables[f"{out_edge}_transition"]
+    if not (delay_table.inside(slew, load) and slew_table.inside(slew, load)):
+        raise VerifyError(f"{group.cell}: {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF lies outside its tables")
+    figures = [(float(delay_table(slew, load)), float(slew_table(slew, load)))]
+    return compare("liberty", figures, reference)
+
+
+# =============================================================================
+# Checks of a configuration
+# =============================================================================
+
+@dataclass
+class ArcChecks:
+    cell:     str
+    label:    str
+    gated:    bool
+    why:      str                   # why an arc is not gated
+    cases:    list                  # CaseResult
+    dc:       object = None         # DcCheck
+    liberty:  list = field(default_factory=list)    # (case, [Error]) of ramp cases
+    threshold: float = math.nan
+    failures: list = field(default_factory=list)    # text of each gated miss
+
+
+def library_cells(lib_dir, corner):
+    """Timing groups of every cell in the written libraries of a corner."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(lib_dir, corner, "*.lib"))):
+        for cell, groups in read_tables(path).items():
+            found[cell] = groups
+    return found
+
+
+def _chunks(items, size=CHUNK):
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def check(config, backend="loky", settings=None, log=print, folder=None):
+    """Unseen-point, DC and written-table checks of every arc; returns the arcs' checks."""
+    from . import build
+    from .kit import Kit
+
+    settings = settings or build.default_settings()
+    checks = []
+    for corner in config.corners:
+        kit = Kit(config.kit, corner)
+        cells = build.prepare(kit, corner, config.cells)
+        build.arc_models(cells, settings, log, backend)
+        try:
+            written = library_cells(config.lib_dir, corner)
+        except LibertyError as error:
+            raise VerifyError(str(error)) from None
+        pending = build.read_pending()
+
+        jobs, plans = {}, []
+        for cell in cells:
+            row = build.left_out(pending, config.signoff, cell.name, corner)
+            for arc in cell.arcs:
+                model = cell.models.get(arc.label)
+                gated = cell.name in written
+                why = "" if gated else (f"left out of the library by {row}" if row else
+                                        "missing from the written library with no present row")
+                if model is None:
+                    item = ArcChecks(cell.name, arc.label, gated, why, [])
+                    item.failures.append(f"no model: {cell.misses.get(arc.label, 'not built')}")
+                    checks.append(item)
+                    continue
+                folder_of_tables = build.playback_folder(config, corner, cell.name)
+                xspice.write(model, cell.view, folder_of_tables)
+                table_dir = os.path.relpath(folder_of_tables, os.path.join(settings.runs, "run"))
+                thresholds = cell.header.thresholds
+                slews = list(cell.view.slews)
+                loads = list(cell.view.loads)
+                for group in written.get(cell.name, []):
+                    slews += list(group.tables["cell_rise"].x)
+                    loads += list(group.tables["cell_rise"].y)
+                item = ArcChecks(cell.name, arc.label, gated, why, [])
+                try:
+                    cases, item.threshold = draw(model, slews, loads, thresholds, config.seeds)
+                except (solver.SolverError, VerifyError, MeasureError) as error:
+                    item.failures.append(f"unseen cases cannot be drawn: {error}")
+                    cases = []
+                item.cases = solver_cases(model, cases, thresholds)
+                runnable = [r for r in item.cases if not r.miss]
+                for k, part in enumerate(_chunks(runnable)):
+                    direct = [DirectCase(r.case.wave, r.case.load, r.window) for r in part]
+                    jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
+                    jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir)
+                points = dc_points(cell.setup.vdd, config.seeds[0], arc.label)
+                jobs[(arc.label, "dc", 0)] = dc_point_run(cell.setup, arc, points)
+                plans.append((cell, arc, model, item, runnable, points))
+                checks.append(item)
+
+        outputs = dict(zip(jobs, build.run_all(list(jobs.values()), settings, log, backend)))
+        for cell, arc, model, item, runnable, points in plans:
+            vdd, thresholds = cell.setup.vdd, cell.header.thresholds
+            for k, part in enumerate(_chunks(runnable)):
+                for kind in ("direct", "playback"):
+                    data = outputs[(arc.label, kind, k)]
+                    for j, result in enumerate(part):
+                        trace = data[f"tran{j}.txt"]
+                        try:
+                            figures = transient_figures(trace, arc, vdd, thresholds, result)
+                        except MeasureError as error:
+                            result.miss = result.miss or f"{kind}: {error}"
+                            continue
+                        setattr(result, kind, figures)
+                        result.traces[kind] = (trace["time"], trace[f"v({node(arc.pin)})"],
+                                               trace[f"v({node(arc.out)})"])
+            for result in item.cases:
+                judge(result)
+            item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])
+            groups = [g for g in written.get(cell.name, []) if g.related_pin == arc.pin and g.when == arc.when]
+            if item.gated and len(groups) != 1:
+                item.failures.append(f"{len(groups)} timing groups of pin {arc.pin} with when {arc.when!r} "
+                                     f"in the written library")
+            for result in item.cases:
+                if result.case.family != "ramp" or not groups or result.direct is None:
+                    continue
+                try:
+                    errors = liberty_errors(groups[0], result.case.edge, arc.inverting, result.case.slew,
+                                            result.case.load, result.direct)
+                except VerifyError as error:
+                    item.failures.append(f"liberty: {error}")
+                    continue
+                item.liberty.append((result, errors))
+            _judge_arc(item)
+    return checks
+
+
+def _describe(case):
+    text = f"{case.family} {case.edge}, {case.slew * 1e12:.4g} ps, {case.load * 1e15:.4g} fF"
+    extra = {"ratio": "tail {:.3g} slews", "level": "level {:.4f} V", "hold": "hold {:.4g} ps"}
+    for key, pattern in extra.items():
+        if key in case.params:
+            value = case.params[key] * (1e12 if key == "hold" else 1)
+            text += ", " + pattern.format(value)
+    return text
+
+
+def _judge_arc(item):
+    """Failures of one arc: a gated case that misses or cannot be judged, the DC and table checks."""
+    for result in item.cases:
+        if not result.case.gated:
+            continue
+        if result.miss:
+            item.failures.append(f"unseen {_describe(result.case)}: {result.miss}")
+            continue
+        for source in ("playback", "solver"):
+            for what in ("delay", "slew"):
+                errors = [e for e in result.judged(source) if e.what == what]
+                bad = worst(errors)
+                if bad.share > 1.0:
+                    item.failures.append(f"unseen {what} {source} {_describe(result.case)}: "
+                                         f"{bad.error * 1e12:+.3f} ps ({bad.pct:.2f} %) against "
+                                         f"{bad.reference * 1e12:.3f} ps")
+    if item.dc is not None and not item.dc.passed:
+        vin, vout = item.dc.points[item.dc.worst]
+        item.failures.append(f"DC current {item.dc.share:.3f} % of the peak at Vin {vin:.4f} V, "
+                             f"Vout {vout:.4f} V, over {DC_BOUND_PCT:g} %")
+    for result, errors in item.liberty:
+        bad = worst(errors)
+        if bad.share > 1.0:
+            item.failures.append(f"liberty {bad.what} {_describe(result.case)}: {bad.error * 1e12:+.3f} ps "
+                                 f"({bad.pct:.2f} %) against {bad.reference * 1e12:.3f} ps")
+    if item.gated and not item.liberty:
+        item.failures.append("liberty: no ramp case to read the written tables at")
+
+
+# =============================================================================
+# Results
+# =============================================================================
+
+SOURCES = ("playback", "solver")
+
+
+def family_worst(item, family, source, what):
+    errors = [e for r in item.cases if r.case.family == family and not r.miss
+              for e in r.judged(source) if e.what == what]
+    return worst(errors) if errors else None
+
+
+def _error_record(error):
+    if error is None:
+        return None
+    return {"error_ps": error.error * 1e12, "pct": error.pct, "reference_ps": error.reference * 1e12,
+            "share_of_bound": error.share}
+
+
+def _case_record(result):
+    case = result.case
+    record = {"family": case.family, "edge": case.edge, "seed": case.seed, "slew_ps": case.slew * 1e12,
+              "load_fF": case.load * 1e15, "gated": case.gated, "miss": result.miss,
+              "params": {k: v for k, v in case.params.items()}}
+    for source in ("direct",) + SOURCES:
+        figures = getattr(result, source)
+        record[f"{source}_ps"] = None if figures is None else [[d * 1e12, s * 1e12] for d, s in figures]
+    return record
+
+
+def records(checks):
+    out = []
+    for item in checks:
+        entry = {"cell": item.cell, "arc": item.label, "gated": item.gated, "not_gated_because": item.why,
+                 "switching_threshold_V": item.threshold, "failures": item.failures,
+                 "cases": [_case_record(r) for r in item.cases], "worst": {}}
+        for family in COUNTS:
+            for source in SOURCES:
+                for what in ("delay", "slew"):
+                    entry["worst"][f"{family}/{source}/{what}"] = _error_record(
+                        family_worst(item, family, source, what))
+        if item.dc is not None:
+            vin, vout = item.dc.points[item.dc.worst]
+            entry["dc"] = {"points": len(item.dc.points), "worst_pct_of_peak": item.dc.share,
+                           "at_V": [vin, vout], "peak_uA": item.dc.peak * 1e6}
+        liberty = [e for _, errors in item.liberty for e in errors]
+        entry["liberty"] = {"points": len(item.liberty),
+                            "delay": _error_record(worst([e for e in liberty if e.what == "delay"])
+                                                   if liberty else None),
+                            "slew": _error_record(worst([e for e in liberty if e.what == "slew"])
+                                                  if liberty else None)}
+        out.append(entry)
+    return out
+
+
+def _cell(error):
+    if error is None:
+        return "none"
+    return f"{error.error * 1e12:+.3f} ps ({error.pct:.2f} %)"
+
+
+def summary(checks, identity, config):
+    lines = [f"# Unseen-point checks of {config.source}", "",
+             f"Run: {identity}. Seeds {', '.join(str(s) for s in config.seeds)}. Every error is the model "
+             f"figure less the direct transistor-level run, and the bound is {BOUND_PCT:g} % or "
+             f"{BOUND_TIME * 1e12:g} ps, whichever is larger, on the worst case. Band cases are plateaus held "
+             f"within {BAND * 1e3:g} mV of the switching threshold and are reported, not gated.", ""]
+    for item in checks:
+        lines += [f"## {item.label}", ""]
+        if not item.gated:
+            lines += [f"Not gated: {item.why}.", ""]
+        if item.cases:
+            lines += [f"Switching threshold {item.threshold:.4f} V.", "",
+                      "| family | cases | playback delay | playback slew | solver delay | solver slew |",
+                      "|---|---|---|---|---|---|"]
+            for family in COUNTS:
+                count = sum(1 for r in item.cases if r.case.family == family)
+                cells = [_cell(family_worst(item, family, source, what))
+                         for source in SOURCES for what in ("delay", "slew")]
+                lines.append(f"| {family} | {count} | " + " | ".join(cells) + " |")
+            lines.append("")
+        if item.dc is not None:
+            lines.append(f"DC current at {len(item.dc.points)} points off the grid: worst "
+                         f"{item.dc.share:.3f} % of the peak {item.dc.peak * 1e6:.1f} uA "
+                         f"(bound {DC_BOUND_PCT:g} %).")
+        liberty = [e for _, errors in item.liberty for e in errors]
+        if liberty:
+            lines.append(f"Written tables at {len(item.liberty)} ramp points: worst delay "
+                         f"{_cell(worst([e for e in liberty if e.what == 'delay']))}, worst slew "
+                         f"{_cell(worst([e for e in liberty if e.what == 'slew']))}.")
+        lines.append("")
+        for text in item.failures:
+            lines.append(f"- FAIL {text}")
+        for result in item.cases:
+            if not result.case.gated and result.miss:
+                lines.append(f"- not gated, {_describe(result.case)}: {result.miss}")
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def save_worst(checks, folder):
+    """Traces of the worst case of each family over every arc, for the report's figures."""
+    for family in COUNTS:
+        best = None
+        for item in checks:
+            for result in item.cases:
+                if result.case.family != family or result.miss or not result.errors:
+                    continue
+                share = worst(result.errors).share
+                if best is None or share > best[0]:
+                    best = (share, item, result)
+        if best is None:
+            continue
+        share, item, result = best
+        arrays = {}
+        for source, (t, vin, vout) in result.traces.items():
+            arrays[f"{source}_t"], arrays[f"{source}_vin"], arrays[f"{source}_vout"] = t, vin, vout
+        np.savez_compressed(os.path.join(folder, f"worst_{family}.npz"), **arrays,
+                            label=item.label, describe=_describe(result.case), share=share)
+
+
+def main(config, backend="loky", folder=None):
+    from . import build
+
+    folder = folder or os.path.join(build.BUILD, config.name, "verify")
+    os.makedirs(folder, exist_ok=True)
+    log = build.Log(os.path.join(folder, "verify.log"))
+    identity = build.run_id(config)
+    log(f"verify {config.source}: seeds {config.seeds}")
+    log(f"run: {identity}")
+    checks = check(config, backend, log=log)
+
+    with open(os.path.join(folder, "verify.json"), "w") as handle:
+        json.dump({"run": identity, "config": config.source, "seeds": config.seeds,
+                   "bound": {"pct": BOUND_PCT, "ps": BOUND_TIME * 1e12, "dc_pct_of_peak": DC_BOUND_PCT},
+                   "arcs": records(checks)}, handle, indent=1, default=float)
+    with open(os.path.join(folder, "verify.md"), "w") as handle:
+        handle.write(summary(checks, identity, config))
+    save_worst(checks, folder)
+
+    failed = False
+    for item in checks:
+        for text in item.failures:
+            if item.gated or not item.why.startswith("left out"):
+                failed = True
+                log(f"FAIL {item.label} {text}")
+            else:
+                log(f"not gated, {item.why}: {item.label} {text}")
+        if not item.gated and not item.why.startswith("left out"):
+            failed = True
+            log(f"FAIL {item.label} {item.why}")
+    log(f"wrote {os.path.join(folder, 'verify.md')}")
+    log("verify " + ("failed" if failed else "passed"))
+    return not failed

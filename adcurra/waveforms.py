@@ -33,13 +33,87 @@ class Wave:
 
 
 # built-in shapes
-def ramp(slew, vdd, rising, lower=0.1, upper=0.9, start=2e-12):
-    """Straight edge whose lower-to-upper threshold time is the slew."""
-    if slew <= 0:
+START        = 2e-12       # flat lead-in before every edge
+RC_SAMPLES   = 128         # straight pieces of an RC edge
+RC_SPAN      = 9.2         # time constants sampled; the last sample is put on the rail
+TAIL_KNEE    = 0.7         # share of the swing where a slow tail leaves its ramp
+TAIL_SAMPLES = 96
+
+
+def _swing(vdd, rising):
+    return (0.0, vdd) if rising else (vdd, 0.0)
+
+
+def _rate(slew, lower, upper):
+    """Full swings a second of a straight edge whose lower-to-upper time is slew."""
+    if not slew > 0:
         raise MeasureError(f"slew must be positive, not {slew}")
-    full = slew / (upper - lower)
-    v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
+    return (upper - lower) / slew
+
+
+def ramp(slew, vdd, rising, lower=0.1, upper=0.9, start=START):
+    """Straight edge whose lower-to-upper threshold time is the slew."""
+    full = 1.0 / _rate(slew, lower, upper)
+    v0, v1 = _swing(vdd, rising)
     return Wave([0.0, start, start + full], [v0, v0, v1])
+
+
+def rc_edge(slew, vdd, rising, lower=0.1, upper=0.9, start=START):
+    """VDD (1 - exp(-t/tau)) or its mirror, tau set by the lower-to-upper time."""
+    if not slew > 0:
+        raise MeasureError(f"slew must be positive, not {slew}")
+    # a rising edge crosses the lower share first, a falling edge the upper one
+    ratio = (1.0 - lower) / (1.0 - upper) if rising else upper / lower
+    tau = slew / np.log(ratio)
+    times = np.linspace(0.0, RC_SPAN * tau, RC_SAMPLES + 1)
+    share = 1.0 - np.exp(-times / tau)
+    share[-1] = 1.0
+    v0, v1 = _swing(vdd, rising)
+    return Wave(np.concatenate([[0.0], start + times]), np.concatenate([[v0], v0 + (v1 - v0) * share]))
+
+
+def slow_tail(slew, ratio, vdd, rising, lower=0.1, upper=0.9, start=START):
+    """Straight edge at the rate of slew up to 70 %, then an exponential tail.
+
+    The tail's time constant is ratio times the slew.
+    """
+    if not ratio > 0:
+        raise MeasureError(f"tail ratio must be positive, not {ratio}")
+    knee = TAIL_KNEE / _rate(slew, lower, upper)
+    tau = ratio * slew
+    times = np.linspace(0.0, RC_SPAN * tau, TAIL_SAMPLES + 1)[1:]
+    share = TAIL_KNEE + (1.0 - TAIL_KNEE) * (1.0 - np.exp(-times / tau))
+    share[-1] = 1.0
+    v0, v1 = _swing(vdd, rising)
+    t = np.concatenate([[0.0, start, start + knee], start + knee + times])
+    v = np.concatenate([[0.0, 0.0, TAIL_KNEE], share])
+    return Wave(t, v0 + (v1 - v0) * v)
+
+
+def plateau(slew, level, hold, vdd, rising, lower=0.1, upper=0.9, start=START):
+    """Straight edge to level (volts), held for hold, then the rest of the swing."""
+    v0, v1 = _swing(vdd, rising)
+    share = (level - v0) / (v1 - v0)
+    if not 0.0 < share < 1.0:
+        raise MeasureError(f"plateau level {level:.4g} V is not inside the swing")
+    if not hold > 0:
+        raise MeasureError(f"plateau hold must be positive, not {hold}")
+    full = 1.0 / _rate(slew, lower, upper)
+    t = [0.0, start, start + share * full, start + share * full + hold, start + full + hold]
+    return Wave(t, [v0, v0, level, level, v1])
+
+
+def pulse(slew, hold, vdd, rising, lower=0.1, upper=0.9, start=START):
+    """Straight edge to the far rail, held for hold, and straight back."""
+    if not hold >= 0:
+        raise MeasureError(f"pulse hold must not be negative, not {hold}")
+    full = 1.0 / _rate(slew, lower, upper)
+    v0, v1 = _swing(vdd, rising)
+    t = [0.0, start, start + full, start + full + hold, start + 2 * full + hold]
+    if hold == 0:
+        del t[3]
+        return Wave(t, [v0, v0, v1, v0])
+    return Wave(t, [v0, v0, v1, v1, v0])
 
 
 # measurement
@@ -80,6 +154,46 @@ def measure(t, vin, vout, vdd, thresholds, in_rising, out_rising):
     t_high = single_crossing(t, vout, thresholds[f"slew_upper_threshold_pct_{edge_out}"] * vdd, sign_out, "output")
     slew = (t_high - t_low) if out_rising else (t_low - t_high)
     return t_out - t_in, slew
+
+
+def turns(t, v, rise_level, fall_level, first_rising, what):
+    """Times where v rises through rise_level and falls through fall_level, which must alternate."""
+    up = [c for c in crossings(t, v, rise_level) if c[1] > 0]
+    down = [c for c in crossings(t, v, fall_level) if c[1] < 0]
+    found = sorted(up + down)
+    first = 1 if first_rising else -1
+    if [sense for _, sense in found] != [first * (-1) ** k for k in range(len(found))]:
+        raise MeasureError(f"{what} crossings do not alternate from {'up' if first > 0 else 'down'}: "
+                           + (", ".join(f"{time * 1e12:.2f} ps {'up' if sense > 0 else 'down'}"
+                                        for time, sense in found) or "none"))
+    return [time for time, _ in found]
+
+
+def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
+    """Delay and slew of every output edge in order, the input's first edge as given.
+
+    The input and the output cross their delay thresholds in turns, and each
+    slew threshold is crossed once in each output edge.
+    """
+    def levels(name):
+        return thresholds[f"{name}_rise"] * vdd, thresholds[f"{name}_fall"] * vdd
+
+    t_in = turns(t, vin, *levels("input_threshold_pct"), in_rising, "input")
+    if not t_in:
+        raise MeasureError("the input never crosses its delay threshold")
+    listed = {}
+    for name in ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        listed[name] = turns(t, vout, *levels(name), out_rising, "output")
+        if len(listed[name]) != len(t_in):
+            raise MeasureError(f"output crosses {name} {len(listed[name])} times, the input crosses "
+                               f"its delay threshold {len(t_in)} times")
+
+    figures = []
+    for k in range(len(t_in)):
+        rising = out_rising == (k % 2 == 0)
+        low, high = listed["slew_lower_threshold_pct"][k], listed["slew_upper_threshold_pct"][k]
+        figures.append((listed["output_threshold_pct"][k] - t_in[k], (high - low) if rising else (low - high)))
+    return figures
 
 
 def pair_crossings(model, direct):

@@ -146,8 +146,8 @@ VDD, over the drive current at mid-rail). A case that has not settled within
 1 % of VDD of its final DC level gets its window doubled, up to 12 times, and
 is then a named miss of the arc. A case whose output leaves the table is also a
 named miss. While the input is flat the solver keeps the tables of its last
-edge. The playback subcircuits, not built yet, must choose their tables the
-same way, with one subcircuit per arc that follows the input's direction.
+edge, and the playback subcircuits of section 12 follow the input's direction
+in the same way.
 
 Delay and slew are measured between the library's thresholds with linear
 interpolation between samples. The NLDM fill requires one crossing of each
@@ -194,6 +194,10 @@ table against model between grid lines  1.5 % or 0.5 ps          point inserted,
 signoff liberty, logic, arcs            5 % or 2 ps (arcs)       cell left out, present row needed
 signoff reference (kit median)          10 %                     fails CI, never listed
 signoff rebuilt                         1 % or 0.5 ps            fails CI
+playback and solver against direct      worst 5 % or 2 ps        fails CI; the cell is then left
+runs, unseen cases of five families                              out and listed with its error
+written tables at unseen ramp points    worst 5 % or 2 ps        as above
+DC current off the grid                 2 % of the arc's peak    as above
 ======================================= ======================== =================================
 
 A cell is written whole or not at all. A cell whose arc misses a check of the
@@ -206,10 +210,9 @@ is not written. ``adcurra misses`` prints the rows that a signoff report asks
 for, and the developer commits them. A miss of the kit median is an accuracy
 gate and is printed as one that must be mended.
 
-The unseen-point checks of the plan (written tables and playback against direct
-runs at unseen ramp points, currents off the grid against direct DC points) are
-not built yet and stand as ``part:unseen``. A cell left out by a present row is
-not judged by signoff again until the row is removed (``part:left-out-recheck``).
+The last three rows are made by ``adcurra verify`` (section 13) after the build.
+A cell left out by a present row is not judged by signoff again until the row
+is removed (``part:left-out-recheck``).
 
 8 Planted faults
 ================

@@ -25,7 +25,7 @@ def test_file():
 
     assert load(path) == Config(name="pair", signoff="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
                                 cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path,
-                                devices=["R", "L"])
+                                seeds=[1], devices=["R", "L"])
 
 
 def test_device_flavours_as_listed():
@@ -45,6 +45,12 @@ def test_device_flavours_as_listed():
     ("config_devices_string.toml",  "devices must be a list of flavours without repeats"),
     ("config_devices_repeated.toml", "devices must be a list of flavours without repeats"),
     ("config_devices_unknown.toml", "unknown device flavours XL; known: R, L, SL"),
+    ("config_seeds_empty.toml",     "seeds must be a list of whole numbers"),
+    ("config_seeds_string.toml",    "seeds must be a list of whole numbers"),
+    ("config_seeds_repeated.toml",  "seeds must be a list of whole numbers"),
+    ("config_seeds_negative.toml",  "seeds must be a list of whole numbers"),
+    ("config_seeds_fraction.toml",  "seeds must be a list of whole numbers"),
+    ("config_seeds_boolean.toml",   "seeds must be a list of whole numbers"),
 ])
 def test_bad_file_fails(name, message):
     with pytest.raises(ConfigError, match=message):

@@ -170,7 +170,7 @@ def test_command_with_an_unknown_flavour_fails_in_one_line(tmp_path, capsys, mon
     monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
     path = tmp_path / "config.toml"
     path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "asap7"\ncorners = ["tt"]\n'
-                    'lib_dir = "build/unit/lib"\ncells = ["INVx2_ASAP7_75t_R"]\ndevices = ["XL"]\n')
+                    'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\ndevices = ["XL"]\n')
 
     assert cli.main(["report", "--config", str(path)]) == 1
     error = capsys.readouterr().err
@@ -182,7 +182,7 @@ def test_command_with_the_kit_nokit_fails_in_one_line(tmp_path, capsys, monkeypa
     monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
     path = tmp_path / "config.toml"
     path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "nokit"\ncorners = ["tt"]\n'
-                    'lib_dir = "build/unit/lib"\ncells = ["INVx2_ASAP7_75t_R"]\n')
+                    'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\n')
 
     assert cli.main(["report", "--config", str(path)]) == 1
     assert "adcurra: error: unknown kit 'nokit'" in capsys.readouterr().err

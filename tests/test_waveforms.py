@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from adcurra.waveforms import MeasureError, Wave, crossings, measure, pair_crossings, ramp, within
+from adcurra.waveforms import (START, MeasureError, Wave, crossings, edges, measure, pair_crossings, plateau,
+                               pulse, ramp, rc_edge, slow_tail, turns, within)
 from shared import THRESHOLDS
 
 PS  = 1e-12
@@ -191,3 +192,217 @@ def test_within_percent(value, passed):
 ])
 def test_within_floor(value, passed):
     assert within(value * PS, 10 * PS, 5.0, 2 * PS) is passed
+
+
+# =============================================================================
+# Unseen shapes
+# =============================================================================
+
+def _one_crossing(wave, level):
+    ((time, _),) = crossings(wave.t, wave.v, level)
+    return time
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_rc_edge_threshold_time_is_slew(rising):
+    # tau = 20 ps / ln 9 = 9.1024 ps; the edge passes 10 % of its swing at
+    # 2 + tau ln(10 / 9) = 2.959 ps and 90 % at 2 + tau ln 10 = 22.959 ps
+    wave = rc_edge(20 * PS, VDD, rising)
+    near, far = (0.1, 0.9) if rising else (0.9, 0.1)
+
+    assert wave.v[0] == wave.v[1] == (0.0 if rising else VDD)
+    assert wave.v[-1] == (VDD if rising else 0.0)
+    assert _one_crossing(wave, near * VDD) == pytest.approx(2.959 * PS, abs=0.02 * PS)
+    assert _one_crossing(wave, far * VDD) == pytest.approx(22.959 * PS, abs=0.02 * PS)
+    assert abs(_one_crossing(wave, 0.9 * VDD) - _one_crossing(wave, 0.1 * VDD)) == \
+        pytest.approx(20 * PS, rel=1e-3, abs=0)
+
+
+def test_rc_edge_rising_with_uneven_thresholds():
+    # 20 % to 90 % of a rising edge takes tau ln(0.8 / 0.1)
+    wave = rc_edge(20 * PS, VDD, True, lower=0.2, upper=0.9)
+    span = _one_crossing(wave, 0.9 * VDD) - _one_crossing(wave, 0.2 * VDD)
+    assert span == pytest.approx(20 * PS, rel=1e-3, abs=0)
+
+
+def test_rc_edge_falling_with_uneven_thresholds():
+    wave = rc_edge(20 * PS, VDD, False, lower=0.2, upper=0.9)
+    span = _one_crossing(wave, 0.2 * VDD) - _one_crossing(wave, 0.9 * VDD)
+    assert span == pytest.approx(20 * PS, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_slow_tail_knee_and_tail(rising):
+    # A 20 ps slew runs at 0.8 VDD / 20 ps: 10 % of the swing at 4.5 ps, 50 % at
+    # 14.5 ps, and the 70 % knee 17.5 ps after the start, at 19.5 ps. The tail has
+    # tau = 2 x 20 ps and reaches 90 % where exp(-t / tau) = 1 / 3, 40 ln 3 = 43.944 ps
+    # past the knee, at 63.444 ps; the straight pieces of the tail put it 0.05 ps later.
+    wave = slow_tail(20 * PS, 2.0, VDD, rising)
+
+    # falling edge mirrored, so both read as shares of the swing
+    swing = Wave(wave.t, wave.v if rising else VDD - wave.v)
+
+    assert swing.v[0] == swing.v[1] == 0.0 and swing.v[-1] == pytest.approx(VDD, abs=1e-15)
+    assert _one_crossing(swing, 0.1 * VDD) == pytest.approx(4.5 * PS, rel=1e-9, abs=0)
+    assert _one_crossing(swing, 0.5 * VDD) == pytest.approx(14.5 * PS, rel=1e-9, abs=0)
+    assert np.interp(19.5 * PS, swing.t, swing.v) == pytest.approx(0.7 * VDD, rel=1e-9, abs=0)
+    assert _one_crossing(swing, 0.9 * VDD) == pytest.approx(63.444 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("slew, ratio", [(0.0, 2.0), (-5 * PS, 2.0), (20 * PS, 0.0), (20 * PS, -1.0)])
+def test_slow_tail_needs_positive_slew_and_ratio(slew, ratio):
+    with pytest.raises(MeasureError):
+        slow_tail(slew, ratio, VDD, True)
+
+
+@pytest.mark.parametrize("slew", [0.0, -5 * PS, np.nan])
+def test_rc_edge_needs_positive_slew(slew):
+    with pytest.raises(MeasureError):
+        rc_edge(slew, VDD, True)
+
+
+@pytest.mark.parametrize("rising, times, volts", [
+    # full swing 25 ps at 28 mV/ps; 0.28 V is 10 ps up from 0 V or 15 ps down from VDD
+    (True, [0, 2, 12, 62, 77], [0.0, 0.0, 0.28, 0.28, VDD]),
+    (False, [0, 2, 17, 67, 77], [VDD, VDD, 0.28, 0.28, 0.0]),
+])
+def test_plateau_holds_level(rising, times, volts):
+    wave = plateau(20 * PS, 0.28, 50 * PS, VDD, rising)
+
+    assert wave.t == pytest.approx(np.array(times) * PS, rel=1e-9, abs=1e-20)
+    assert wave.v == pytest.approx(volts, rel=1e-12, abs=1e-15)
+    held = wave.t[3] - wave.t[2]
+    assert held == pytest.approx(50 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("level", [0.0, VDD, -0.05, 0.75, np.nan])
+@pytest.mark.parametrize("rising", [True, False])
+def test_plateau_outside_swing_fails(level, rising):
+    with pytest.raises(MeasureError, match="inside the swing"):
+        plateau(20 * PS, level, 50 * PS, VDD, rising)
+
+
+@pytest.mark.parametrize("hold", [0.0, -10 * PS])
+def test_plateau_needs_positive_hold(hold):
+    with pytest.raises(MeasureError, match="hold"):
+        plateau(20 * PS, 0.28, hold, VDD, True)
+
+
+@pytest.mark.parametrize("slew", [0.0, -5 * PS])
+def test_plateau_needs_positive_slew(slew):
+    with pytest.raises(MeasureError, match="slew"):
+        plateau(slew, 0.28, 50 * PS, VDD, True)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_pulse_returns(rising):
+    # full swing 25 ps: out over 2..27 ps, held 30 ps, back over 57..82 ps,
+    # crossing 50 % at 14.5 ps and 69.5 ps
+    wave = pulse(20 * PS, 30 * PS, VDD, rising)
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+
+    assert wave.t == pytest.approx(np.array([0, 2, 27, 57, 82]) * PS, rel=1e-9, abs=1e-20)
+    assert list(wave.v) == [low, low, high, high, low]
+    found = turns(wave.t, wave.v, 0.5 * VDD, 0.5 * VDD, rising, "input")
+    assert found == pytest.approx([14.5 * PS, 69.5 * PS], rel=1e-9, abs=0)
+
+
+def test_pulse_without_hold():
+    wave = pulse(20 * PS, 0.0, VDD, True)
+    assert wave.t == pytest.approx(np.array([0, 2, 27, 52]) * PS, rel=1e-9, abs=1e-20)
+    assert list(wave.v) == [0.0, 0.0, VDD, 0.0]
+
+
+@pytest.mark.parametrize("slew, hold", [(20 * PS, -1 * PS), (0.0, 30 * PS), (-5 * PS, 30 * PS)])
+def test_pulse_needs_positive_slew_and_no_negative_hold(slew, hold):
+    with pytest.raises(MeasureError):
+        pulse(slew, hold, VDD, True)
+
+
+def test_shapes_start_flat():
+    for wave in (rc_edge(20 * PS, VDD, True), slow_tail(20 * PS, 2.0, VDD, True),
+                 plateau(20 * PS, 0.28, 50 * PS, VDD, True), pulse(20 * PS, 30 * PS, VDD, True)):
+        assert wave.t[1] == START
+        assert wave.v[0] == wave.v[1] == 0.0
+
+
+# =============================================================================
+# Turns and edges
+# =============================================================================
+
+# input up over 10..30 ps and down over 60..80 ps
+PULSE_IN = ([10, 30, 60, 80], [0.0, VDD, VDD, 0.0])
+
+
+def test_turns_read_each_sense_at_its_level():
+    # up through 0.42 V at 10 + 0.6 x 20 = 22 ps, down through 0.21 V at 60 + 0.7 x 20 = 74 ps
+    vin = _line(*PULSE_IN)
+    found = turns(TIME, vin, 0.42, 0.21, True, "input")
+    assert found == pytest.approx([22 * PS, 74 * PS], rel=1e-9, abs=0)
+
+
+def test_turns_out_of_turn_fail():
+    # falls back to 0.3 V, under the rise level but over the fall level, then rises again
+    vin = _line([10, 30, 40, 50, 60], [0.0, VDD, 0.3, 0.3, VDD])
+    with pytest.raises(MeasureError, match="do not alternate"):
+        turns(TIME, vin, 0.42, 0.21, True, "input")
+
+
+def test_turns_from_wrong_sense_fail():
+    with pytest.raises(MeasureError, match="do not alternate from down"):
+        turns(TIME, _line(*PULSE_IN), 0.35, 0.35, False, "input")
+
+
+def test_turns_of_flat_wave_are_none():
+    assert turns(TIME, np.zeros_like(TIME), 0.35, 0.35, True, "input") == []
+
+
+def test_edges_of_pulse():
+    # output down over 20..40 ps: 90 % at 22, 50 % at 30, 10 % at 38 ps
+    # output up over 72..97 ps: 10 % at 74.5, 50 % at 84.5, 90 % at 94.5 ps
+    vin = _line(*PULSE_IN)
+    vout = _line([20, 40, 72, 97], [VDD, 0.0, 0.0, VDD])
+
+    (delay_fall, slew_fall), (delay_rise, slew_rise) = edges(TIME, vin, vout, VDD, THRESHOLDS, True, False)
+
+    assert delay_fall == pytest.approx(10 * PS, rel=1e-9, abs=0)
+    assert slew_fall == pytest.approx(16 * PS, rel=1e-9, abs=0)
+    assert delay_rise == pytest.approx(14.5 * PS, rel=1e-9, abs=0)
+    assert slew_rise == pytest.approx(20 * PS, rel=1e-9, abs=0)
+
+
+def test_edges_use_each_edge_thresholds():
+    # input down through 40 % at 72 ps
+    # output down: 50 % at 30 ps, 80 % at 24 ps, 10 % at 38 ps, so 10 ps and 14 ps
+    # output up: 60 % at 87 ps, 20 % at 77 ps, 90 % at 94.5 ps, so 15 ps and 17.5 ps
+    thresholds = dict(THRESHOLDS, input_threshold_pct_fall=0.4, output_threshold_pct_rise=0.6,
+                      slew_lower_threshold_pct_rise=0.2, slew_upper_threshold_pct_fall=0.8)
+    vin = _line(*PULSE_IN)
+    vout = _line([20, 40, 72, 97], [VDD, 0.0, 0.0, VDD])
+
+    found = edges(TIME, vin, vout, VDD, thresholds, True, False)
+
+    assert found[0] == pytest.approx((10 * PS, 14 * PS), rel=1e-9, abs=0)
+    assert found[1] == pytest.approx((15 * PS, 17.5 * PS), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vin, vout", [
+    # output never leaves VDD
+    (([10, 30], [0.0, VDD]), ([0, 100], [VDD, VDD])),
+    # output falls once for a pulse
+    (PULSE_IN, ([20, 40], [VDD, 0.0])),
+    # output falls and comes back for a single edge
+    (([10, 30], [0.0, VDD]), ([20, 40, 72, 97], [VDD, 0.0, 0.0, VDD])),
+    # output stops at 0.1 V, short of its 10 % level
+    (([10, 30], [0.0, VDD]), ([20, 40], [VDD, 0.1])),
+])
+def test_edges_with_output_out_of_step_fail(vin, vout):
+    with pytest.raises(MeasureError, match="output crosses"):
+        edges(TIME, _line(*vin), _line(*vout), VDD, THRESHOLDS, True, False)
+
+
+def test_edges_without_input_edge_fail():
+    vin = np.zeros_like(TIME)
+    vout = _line([20, 40], [VDD, 0.0])
+    with pytest.raises(MeasureError, match="never crosses"):
+        edges(TIME, vin, vout, VDD, THRESHOLDS, True, False)

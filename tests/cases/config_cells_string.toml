@@ -4,4 +4,5 @@ signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
 lib_dir = "build/pair/lib"
+seeds   = [1]
 cells   = "BUFx4"

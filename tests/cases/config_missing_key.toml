@@ -3,4 +3,5 @@ name    = "pair"
 signoff = "pair"
 kit     = "asap7"
 corners = ["tt"]
+seeds   = [1]
 cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

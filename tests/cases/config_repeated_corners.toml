@@ -4,4 +4,5 @@ signoff = "pair"
 kit     = "asap7"
 corners = ["tt", "tt"]
 lib_dir = "build/pair/lib"
+seeds   = [1]
 cells   = ["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"]

@@ -1,0 +1,21 @@
+* ${cell}: DC output current at single points, ${pin} and ${out} held
+.include ${models}
+.include ${netlist}
+.temp ${temp}
+.options ${options}
+
+Vsupply vdd 0 ${vdd}
+Vin     n_${pin} 0 0
+Vout    n_${out} 0 0
+Xdut ${ports} ${cell}
+
+.control
+pre_osdi ${osdi}
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+${body}
+quit
+.endc
+.end

@@ -1,0 +1,202 @@
+# -----------------------------------------------------------------------------
+# test_playback.py    XSPICE table files and playback subcircuits
+# -----------------------------------------------------------------------------
+
+import os
+
+import numpy as np
+import pytest
+
+from adcurra import build, csm, logic, ngspice, solver, verify, xspice
+from adcurra.ngspice import Run, RunError
+from adcurra.tables import Table2D
+from adcurra.waveforms import edges, pulse, ramp
+
+from shared import THRESHOLDS
+
+CELL = "INVx2_ASAP7_75t_R"
+
+# corners all differ, and the x axis is not evenly spaced
+X = np.array([-0.1, 0.0, 0.25, 0.4, 0.8])
+Y = np.array([-0.2, 0.1, 0.3, 0.9])
+VALUES = np.array([[1.0 + 2.0 * x + 3.0 * y + 5.0 * x * y + 0.7 * x * x for y in Y] for x in X])
+
+# off the grid in both axes, one in each last interval and one in the corner cell
+POINTS = [(0.1, 0.2), (0.33, -0.05), (0.7, 0.5), (-0.05, 0.75), (0.79, 0.89)]
+
+TABLE_DECK = """* table2D read back at single points
+Vx x 0 0
+Vy y 0 0
+Atable %vd(x 0) %vd(y 0) %vd(out 0) readback
+.model readback table2d (offset=0 gain=1 order=2 verbose=1 file="../run/table.tbl")
+Rout out 0 1k
+
+.control
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+{body}
+quit
+.endc
+.end
+"""
+
+
+def _table_run(points):
+    body = []
+    for x, y in points:
+        body += [f"alter Vy dc={y:.9g}", f"dc Vx {x:.9g} {x:.9g} 1", "wrdata table.txt v(out)", "destroy all"]
+    deck = TABLE_DECK.format(body="\n".join(body))
+    return Run("table", deck, {"table.txt": (["v-sweep", "v(out)"], len(points))}, failures=xspice.FAILURES)
+
+
+def _settings_with_table(tmp_path, text):
+    """Settings of a run whose deck names ../run/table.tbl, as the key and the run both read it."""
+    settings = ngspice.Settings(cache=str(tmp_path / "cache"), runs=str(tmp_path / "runs"))
+    os.makedirs(tmp_path / "runs" / "run", exist_ok=True)
+    (tmp_path / "runs" / "run" / "table.tbl").write_text(text)
+    return settings
+
+
+# =============================================================================
+# Table files
+# =============================================================================
+
+def test_table_text_reads_back():
+    table = Table2D(X, Y, VALUES)
+    back = xspice.read_table_text(xspice.table_text(table, "test"))
+    assert np.array_equal(back.x, X) and np.array_equal(back.y, Y)
+    assert np.allclose(back.values, VALUES, rtol=1e-9, atol=0)
+
+
+@pytest.mark.ngspice
+def test_table_read_through_ngspice_off_the_grid(tmp_path):
+    table = Table2D(X, Y, VALUES)
+    text = xspice.table_text(table, "test")
+    settings = _settings_with_table(tmp_path, text)
+
+    result = ngspice.run(_table_run(POINTS), settings)[0]["table.txt"]
+
+    expected = [float(table.lookup(x, y)) for x, y in POINTS]
+    assert np.allclose(result["v(out)"], expected, rtol=1e-7, atol=0)
+    # a transposed file would read another value at these points
+    swapped = Table2D(X, Y, VALUES[::-1, ::-1])
+    assert np.abs(result["v(out)"] - [swapped.lookup(x, y) for x, y in POINTS]).max() > 0.1
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("point", [(0.85, 0.2), (0.1, -0.25)])
+def test_point_outside_table_fails(tmp_path, point):
+    text = xspice.table_text(Table2D(X, Y, VALUES), "test")
+    settings = _settings_with_table(tmp_path, text)
+    with pytest.raises(RunError, match="exceeds table limits"):
+        ngspice.run(_table_run([point]), settings)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: rows.replace("\n-1.000000000e-01 ", "\n", 1), "Not enough"),
+    (lambda rows: rows.replace("\n-2.000000000e-01 ", "\n-2.000000000e-01 0.5 ", 1), "Too many"),
+])
+def test_garbled_table_file_fails(tmp_path, edit, message):
+    text = edit(xspice.table_text(Table2D(X, Y, VALUES), "test"))
+    settings = _settings_with_table(tmp_path, text)
+    with pytest.raises(RunError, match=message):
+        ngspice.run(_table_run(POINTS[:1]), settings)
+
+
+@pytest.mark.parametrize("message", xspice.FAILURES)
+def test_each_table_message_fails_a_log(message):
+    with pytest.raises(RunError):
+        ngspice.check_log(f"Instance: a.x1.acurrent   Message: {message} here\n", 0, xspice.FAILURES)
+
+
+def test_garbled_table_text_fails():
+    with pytest.raises(xspice.PlaybackError):
+        xspice.read_table_text("* nothing\n3\n2\n1 2\n1 2\n1 2 3\n1 2 3\n")
+
+
+# =============================================================================
+# Playback of the INVx2 model
+# =============================================================================
+
+@pytest.fixture(scope="module")
+def inverter(kit, tmp_path_factory):
+    root = tmp_path_factory.mktemp("playback")
+    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
+    cell = build.prepare(kit, "tt", [CELL], root=str(root))[0]
+    arc = logic.arcs(CELL, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
+    dc, charge_in, charge_out = build.run_all(
+        [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")],
+        settings, lambda text: None, "loky")
+    model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
+    tables = root / "xspice"
+    xspice.write(model, cell.view, str(tables))
+    table_dir = os.path.relpath(tables, root / "runs" / "run")
+    return cell, model, settings, table_dir
+
+
+def _play(inverter, waves, load):
+    cell, model, settings, table_dir = inverter
+    outcomes = solver.solve(model, [solver.Case(w, load) for w in waves])
+    cases = [verify.DirectCase(w, load, 2 * o.window) for w, o in zip(waves, outcomes)]
+    result = ngspice.run(verify.playback_run(cell.setup, model, cases, table_dir), settings)[0]
+    return outcomes, [result[f"tran{k}.txt"] for k in range(len(waves))]
+
+
+@pytest.mark.ngspice
+def test_playback_past_both_rails_stays_inside_tables(inverter):
+    cell, model, _, _ = inverter
+    vdd = cell.setup.vdd
+    waves = [ramp(5e-12, vdd, True), ramp(5e-12, vdd, False)]
+
+    _, (rise, fall) = _play(inverter, waves, min(cell.view.loads))
+
+    # the Miller kick drives the output past each rail before it switches
+    assert rise["v(n_y)"].max() > vdd + 0.01
+    assert fall["v(n_y)"].min() < -0.01
+    span = model.terms("rise")["I"].y
+    for trace in (rise, fall):
+        assert span[0] < trace["v(n_y)"].min() and trace["v(n_y)"].max() < span[-1]
+
+
+@pytest.mark.ngspice
+def test_input_leaving_the_tables_fails_the_run(inverter):
+    cell, model, settings, table_dir = inverter
+    vdd = cell.setup.vdd
+    wave = ramp(20e-12, 1.3 * vdd, True)
+    case = verify.DirectCase(wave, min(cell.view.loads), 100e-12)
+    with pytest.raises(RunError, match="exceeds table limits"):
+        ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)
+
+
+@pytest.mark.ngspice
+def test_solver_against_playback_on_a_ramp(inverter):
+    cell, model, _, _ = inverter
+    vdd = cell.setup.vdd
+    waves = [ramp(40e-12, vdd, True), ramp(40e-12, vdd, False)]
+
+    outcomes, traces = _play(inverter, waves, 5.76e-15)
+
+    for wave, outcome, trace, rising in zip(waves, outcomes, traces, (True, False)):
+        (model_delay, model_slew), = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, rising, not rising)
+        (delay, slew), = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, rising, not rising)
+        assert model_delay == pytest.approx(delay, rel=0.005)
+        assert model_slew == pytest.approx(slew, rel=0.005)
+
+
+@pytest.mark.ngspice
+def test_solver_against_playback_on_a_turning_pulse(inverter):
+    # the return edge starts 25 ps after the ramp ends, while the output still settles
+    cell, model, _, _ = inverter
+    vdd = cell.setup.vdd
+    wave = pulse(20e-12, 25e-12, vdd, True)
+
+    (outcome,), (trace,) = _play(inverter, [wave], 5.76e-15)
+
+    solved = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, True, False)
+    played = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, True, False)
+    assert len(solved) == len(played) == 2
+    for (model_delay, model_slew), (delay, slew) in zip(solved, played):
+        assert model_delay == pytest.approx(delay, rel=0.005)
+        assert model_slew == pytest.approx(slew, rel=0.005)

@@ -1,0 +1,522 @@
+# -----------------------------------------------------------------------------
+# test_unseen.py    Unseen-point errors, draws and arc judgement
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from adcurra import waveforms
+from adcurra.csm import ArcModel, grid
+from adcurra.liberty import ReadGroup
+from adcurra.logic import Arc
+from adcurra.solver import Case, solve
+from adcurra.tables import Table2D
+from adcurra.verify import (BAND, COUNTS, DC_LAST, DC_RANDOM, HOLD_RANGE, PLATEAU_SPAN, SLEW_RANGE, TAIL_RATIO,
+                            ArcChecks, CaseResult, DcCheck, Error, Unseen, VerifyError, _judge_arc, allowed,
+                            compare, dc_points, draw, draw_point, liberty_errors, off_grid, passes,
+                            switching_threshold, worst)
+from shared import THRESHOLDS
+
+PS   = 1e-12
+FF   = 1e-15
+US   = 1e-6
+UA   = 1e-6
+VDD  = 0.7
+AXIS = grid(VDD)
+ARC  = Arc("INVx2_ASAP7_75t_R", "A", "Y")
+
+SLEWS = [5 * PS * 2 ** k for k in range(7)]
+LOADS = [1.44 * FF * 2 ** k for k in range(7)]
+
+
+def delay_error(value_ps, reference_ps, source="solver"):
+    return Error("delay", source, value_ps * PS, reference_ps * PS)
+
+
+# =============================================================================
+# Bounds and errors
+# =============================================================================
+
+@pytest.mark.parametrize("reference, bound", [
+    (100 * PS, 5 * PS),
+    (-100 * PS, 5 * PS),
+    (40 * PS, 2 * PS),
+    (10 * PS, 2 * PS),
+    (0.0, 2 * PS),
+])
+def test_allowed_is_larger_of_share_and_floor(reference, bound):
+    assert allowed(reference) == pytest.approx(bound, rel=1e-12, abs=0)
+
+
+def test_error_figures_by_hand():
+    # 5 ps on 100 ps uses all of the 5 % bound
+    late = Error("delay", "playback", 105 * PS, 100 * PS)
+    assert late.error == pytest.approx(5 * PS, rel=1e-9, abs=0)
+    assert late.share == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert late.pct == pytest.approx(5.0, rel=1e-9, abs=0)
+
+    # 1 ps early on 10 ps is half the 2 ps floor, yet 10 % of the reference
+    early = Error("slew", "solver", 9 * PS, 10 * PS)
+    assert early.error == pytest.approx(-1 * PS, rel=1e-9, abs=0)
+    assert early.share == pytest.approx(0.5, rel=1e-9, abs=0)
+    assert early.pct == pytest.approx(10.0, rel=1e-9, abs=0)
+
+
+def test_error_on_zero_reference():
+    error = Error("delay", "solver", 1 * PS, 0.0)
+    assert error.pct == math.inf
+    assert error.share == pytest.approx(0.5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("value, passed", [
+    # 5 % of 100 ps is 5 ps, over the 2 ps floor
+    (105.01, False), (104.99, True), (94.99, False), (95.01, True),
+])
+def test_bound_as_share_of_large_reference(value, passed):
+    assert passes([delay_error(value, 100)]) is passed
+
+
+@pytest.mark.parametrize("value, passed", [
+    # 5 % of 20 ps is 1 ps, under the 2 ps floor
+    (22.01, False), (21.99, True), (17.99, False), (18.01, True),
+])
+def test_bound_as_floor_on_small_reference(value, passed):
+    assert passes([delay_error(value, 20)]) is passed
+
+
+# =============================================================================
+# Comparing with the direct run
+# =============================================================================
+
+def test_compare_pairs_edges_in_order():
+    figures = [(10 * PS, 20 * PS), (30 * PS, 40 * PS)]
+    reference = [(11 * PS, 22 * PS), (33 * PS, 44 * PS)]
+
+    found = compare("playback", figures, reference)
+
+    assert [(e.what, e.source) for e in found] == [("delay", "playback"), ("slew", "playback")] * 2
+    assert [e.value / PS for e in found] == pytest.approx([10, 20, 30, 40], rel=1e-12, abs=0)
+    assert [e.reference / PS for e in found] == pytest.approx([11, 22, 33, 44], rel=1e-12, abs=0)
+
+
+def test_compare_without_direct_run_fails():
+    with pytest.raises(VerifyError, match="no direct-run result"):
+        compare("solver", [(10 * PS, 20 * PS)], None)
+
+
+@pytest.mark.parametrize("figures, reference", [
+    ([(10 * PS, 20 * PS)], [(10 * PS, 20 * PS), (30 * PS, 40 * PS)]),
+    ([(10 * PS, 20 * PS), (30 * PS, 40 * PS)], [(10 * PS, 20 * PS)]),
+    ([], [(10 * PS, 20 * PS)]),
+])
+def test_compare_of_unequal_edge_counts_fails(figures, reference):
+    with pytest.raises(VerifyError, match="edges"):
+        compare("solver", figures, reference)
+
+
+@pytest.mark.parametrize("figures, reference", [
+    ([(math.nan, 20 * PS)], [(10 * PS, 20 * PS)]),
+    ([(10 * PS, math.nan)], [(10 * PS, 20 * PS)]),
+    ([(10 * PS, 20 * PS)], [(math.nan, 20 * PS)]),
+    ([(10 * PS, 20 * PS)], [(10 * PS, math.inf)]),
+])
+def test_compare_of_garbled_figures_fails(figures, reference):
+    with pytest.raises(VerifyError, match="not a number"):
+        compare("playback", figures, reference)
+
+
+# =============================================================================
+# Worst error
+# =============================================================================
+
+# the larger share has the smaller error in ps in one pair, the smaller % in the other
+@pytest.mark.parametrize("larger, smaller", [
+    (delay_error(11.8, 10), delay_error(104, 100)),       # shares 0.9 and 0.8
+    (delay_error(103, 100), delay_error(11, 10)),         # shares 0.6 and 0.5
+])
+def test_worst_takes_largest_share_in_either_order(larger, smaller):
+    assert worst([larger, smaller]) is larger
+    assert worst([smaller, larger]) is larger
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(VerifyError):
+        worst([])
+
+
+def test_passes_on_its_worst_error():
+    good, bad = delay_error(101, 100), delay_error(106, 100)
+    assert passes([good, good]) is True
+    assert passes([good, bad]) is False
+    assert passes([bad, good]) is False
+
+
+# =============================================================================
+# DC check
+# =============================================================================
+
+DC_POINTS = [(0.1, 0.2), (0.3, 0.4), (0.5, 0.6)]
+
+
+def dc_with_errors(errors_ua):
+    direct = np.array([10.0, -20.0, 30.0]) * UA
+    return DcCheck(DC_POINTS, direct + np.array(errors_ua) * UA, direct, 100 * UA)
+
+
+@pytest.mark.parametrize("error, passed", [
+    # 2 % of the 100 uA peak is 2 uA, either sign
+    (2.001, False), (1.999, True), (-2.001, False), (-1.999, True),
+])
+def test_dc_bound_of_the_peak(error, passed):
+    check = dc_with_errors([0.5, error, -0.25])
+    assert check.passed is passed
+    assert check.share == pytest.approx(abs(error), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("errors, index", [
+    ([-3.0, 1.0, 0.5], 0),
+    ([0.5, 1.0, -3.0], 2),
+])
+def test_dc_worst_in_either_order(errors, index):
+    check = dc_with_errors(errors)
+    assert check.worst == index
+    assert check.share == pytest.approx(3.0, rel=1e-6, abs=0)
+
+
+def test_dc_of_nan_current_fails():
+    check = dc_with_errors([0.5, 0.5, 0.5])
+    check.direct = np.array([10.0, math.nan, 30.0]) * UA
+    assert check.passed is False
+
+
+# =============================================================================
+# Written tables
+# =============================================================================
+
+TABLE_SLEWS = [10 * PS, 20 * PS, 40 * PS]
+TABLE_LOADS = [1 * FF, 2 * FF, 4 * FF]
+SHAPE       = np.array([[1.0, 1.3, 1.7],
+                        [1.1, 1.5, 2.2],
+                        [1.25, 1.8, 2.9]])
+
+# one scale a table, so a swapped table reads another value
+SCALES = {"cell_rise": 10 * PS, "cell_fall": 20 * PS, "rise_transition": 30 * PS, "fall_transition": 40 * PS}
+
+# 25 ps and 3.5 fF lie a quarter and three quarters into the last intervals:
+# corners 1.5, 1.8 (40 ps), 2.2 (4 fF), 2.9 (both), read as
+# 1.5 x 0.75 x 0.25 + 1.8 x 0.25 x 0.25 + 2.2 x 0.75 x 0.75 + 2.9 x 0.25 x 0.75 = 2.175
+SLEW    = 25 * PS
+LOAD    = 3.5 * FF
+READING = 2.175
+
+
+def written_group():
+    tables = {name: Table2D(TABLE_SLEWS, TABLE_LOADS, scale * SHAPE, name=name) for name, scale in SCALES.items()}
+    return ReadGroup("INVx2_ASAP7_75t_R", "A", "", tables)
+
+
+@pytest.mark.parametrize("edge, inverting, delay, slew", [
+    ("rise", True, "cell_fall", "fall_transition"),
+    ("fall", True, "cell_rise", "rise_transition"),
+    ("rise", False, "cell_rise", "rise_transition"),
+    ("fall", False, "cell_fall", "fall_transition"),
+])
+def test_liberty_reads_output_edge_tables(edge, inverting, delay, slew):
+    reference = [(50 * PS, 60 * PS)]
+    found = liberty_errors(written_group(), edge, inverting, SLEW, LOAD, reference)
+
+    assert [(e.what, e.source) for e in found] == [("delay", "liberty"), ("slew", "liberty")]
+    assert found[0].value == pytest.approx(READING * SCALES[delay], rel=1e-9, abs=0)
+    assert found[1].value == pytest.approx(READING * SCALES[slew], rel=1e-9, abs=0)
+    assert found[0].reference == 50 * PS and found[1].reference == 60 * PS
+
+
+@pytest.mark.parametrize("slew, load", [
+    (45 * PS, 2 * FF),
+    (9 * PS, 2 * FF),
+    (20 * PS, 4.5 * FF),
+    (20 * PS, 0.5 * FF),
+])
+def test_liberty_outside_the_table_fails(slew, load):
+    with pytest.raises(VerifyError, match="outside"):
+        liberty_errors(written_group(), "rise", True, slew, load, [(50 * PS, 60 * PS)])
+
+
+def test_liberty_without_direct_run_fails():
+    with pytest.raises(VerifyError):
+        liberty_errors(written_group(), "rise", True, SLEW, LOAD, None)
+
+
+# =============================================================================
+# DC points off the grid
+# =============================================================================
+
+def test_dc_points_off_every_grid_line():
+    step = AXIS[1] - AXIS[0]
+    points = dc_points(VDD, 1, ARC.label)
+    assert len(points) == DC_RANDOM + 3 * DC_LAST
+
+    # at least 0.5 mV, 5 % of the 10 mV step, from every line
+    for point in points:
+        for value in point:
+            assert AXIS[0] < value < AXIS[-1]
+            assert np.min(np.abs(AXIS - value)) > 0.05 * step
+
+    def top(value):
+        return AXIS[-2] < value < AXIS[-1]
+
+    assert sum(top(vin) for vin, _ in points) >= 4
+    assert sum(top(vout) for _, vout in points) >= 4
+    assert sum(top(vin) and top(vout) for vin, vout in points) >= 4
+
+
+def test_dc_points_repeat_for_seed_and_label():
+    points = dc_points(VDD, 1, ARC.label)
+    assert dc_points(VDD, 1, ARC.label) == points
+    assert dc_points(VDD, 2, ARC.label) != points
+    assert dc_points(VDD, 1, "NAND2x1_ASAP7_75t_R/A->Y/B1") != points
+
+
+# =============================================================================
+# Drawing slews and loads
+# =============================================================================
+
+# grids 2.5 % apart, so the 1 % clearance on each side shuts out 80 % of the range
+DENSE_SLEWS = list(5 * PS * 1.025 ** np.arange(170))
+DENSE_LOADS = list(1.44 * FF * 1.025 ** np.arange(169))
+
+
+@pytest.mark.parametrize("value, off", [(1.0101, True), (1.0099, False), (0.9899, True), (0.9901, False)])
+def test_off_grid_clearance(value, off):
+    assert off_grid(value, [0.5, 1.0, 2.0]) is off
+
+
+def test_draw_point_keeps_clear_of_grid():
+    rng = np.random.default_rng(7)
+    slews, loads = np.array(DENSE_SLEWS), np.array(DENSE_LOADS)
+    for _ in range(500):
+        slew, load = draw_point(rng, DENSE_SLEWS, DENSE_LOADS)
+        assert SLEW_RANGE[0] <= slew <= SLEW_RANGE[1]
+        assert loads[0] <= load <= loads[-1]
+        assert np.min(np.abs(slews - slew) / slews) > 0.01
+        assert np.min(np.abs(loads - load) / loads) > 0.01
+
+
+def test_draw_point_on_covered_grid_fails():
+    # 1.5 % apart leaves no value 1 % from both neighbours
+    covered = list(4.9 * PS * 1.015 ** np.arange(290))
+    with pytest.raises(VerifyError, match="slew"):
+        draw_point(np.random.default_rng(7), covered, LOADS)
+
+
+# =============================================================================
+# Drawing cases
+# =============================================================================
+
+def inverter():
+    """I = 100 uS (VDD - Vin - Vout) into 1 fF; the DC level is VDD - Vin."""
+    vin, vout = np.meshgrid(AXIS, AXIS, indexing="ij")
+    charges = {}
+    for edge in ("rise", "fall"):
+        charges[edge] = {name: Table2D(AXIS, AXIS, np.full(vin.shape, value), name=f"{name} {edge}")
+                         for name, value in (("Cin", 0.5 * FF), ("Cm", 0.0), ("Cout", 1 * FF), ("Cmi", 0.0))}
+    current = Table2D(AXIS, AXIS, 100 * US * (VDD - vin - vout), name="I")
+    return ArcModel(ARC, VDD, current, charges, signal=1e3)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return draw(inverter(), SLEWS, LOADS, THRESHOLDS, [1])
+
+
+def listing(cases):
+    return [(c.family, c.edge, c.seed, c.slew, c.load, c.params) for c in cases]
+
+
+@pytest.mark.parametrize("level, threshold", [(0.5, 0.35), (0.4, 0.42)])
+def test_switching_threshold_of_inverter(level, threshold):
+    # Vout = VDD - Vin crosses level x VDD at Vin = (1 - level) x VDD
+    thresholds = dict(THRESHOLDS, output_threshold_pct_rise=level)
+    assert switching_threshold(inverter(), thresholds) == pytest.approx(threshold, abs=1e-9)
+
+
+def test_draw_counts(drawn):
+    cases, threshold = drawn
+    assert threshold == pytest.approx(0.35, abs=1e-9)
+    for edge in ("rise", "fall"):
+        for family, count in COUNTS.items():
+            assert sum(1 for c in cases if c.edge == edge and c.family == family) == count
+    assert len(cases) == 2 * sum(COUNTS.values())
+    assert [c.gated for c in cases] == [c.family != "band" for c in cases]
+
+
+def test_draw_points_off_grid(drawn):
+    cases, _ = drawn
+    for case in cases:
+        assert SLEW_RANGE[0] <= case.slew <= SLEW_RANGE[1]
+        assert LOADS[0] <= case.load <= LOADS[-1]
+        assert off_grid(case.slew, SLEWS) and off_grid(case.load, LOADS)
+
+
+def test_draw_waves_follow_parameters(drawn):
+    cases, threshold = drawn
+    band = (threshold - BAND / 2, threshold + BAND / 2)
+    for case in cases:
+        rising = case.edge == "rise"
+        params = case.params
+        if case.family == "ramp":
+            expected = waveforms.ramp(case.slew, VDD, rising)
+        elif case.family == "rc":
+            expected = waveforms.rc_edge(case.slew, VDD, rising)
+        elif case.family == "tail":
+            assert TAIL_RATIO[0] <= params["ratio"] <= TAIL_RATIO[1]
+            expected = waveforms.slow_tail(case.slew, params["ratio"], VDD, rising)
+        elif case.family == "pulse":
+            expected = waveforms.pulse(case.slew, params["hold"], VDD, rising)
+        else:
+            assert HOLD_RANGE[0] <= params["hold"] <= HOLD_RANGE[1]
+            if case.family == "band":
+                assert band[0] <= params["level"] <= band[1]
+            else:
+                assert PLATEAU_SPAN[0] * VDD <= params["level"] <= PLATEAU_SPAN[1] * VDD
+                assert not band[0] <= params["level"] <= band[1]
+            expected = waveforms.plateau(case.slew, params["level"], params["hold"], VDD, rising)
+        np.testing.assert_array_equal(case.wave.t, expected.t)
+        np.testing.assert_array_equal(case.wave.v, expected.v)
+
+
+def test_draw_turns_pulses_after_ramp_response(drawn):
+    # The return starts share x output slew after the output's last slew threshold,
+    # taken as its 50 % time plus half its slew. The ramp's 50 % is half its full
+    # swing, slew / 0.8, after the 2 ps start.
+    cases, _ = drawn
+    pulses = [c for c in cases if c.family == "pulse"]
+    model = inverter()
+    for case in pulses:
+        rising = case.edge == "rise"
+        full = case.slew / 0.8
+        outcome, = solve(model, [Case(waveforms.ramp(case.slew, VDD, rising), case.load)])
+        delay, slew = waveforms.measure(outcome.t, outcome.vin, outcome.vout, VDD, THRESHOLDS, rising, not rising)
+        last = waveforms.START + 0.5 * full + delay + 0.5 * slew
+        hold = max(0.0, last + case.params["share"] * slew - (waveforms.START + full))
+        assert case.params["hold"] == pytest.approx(hold, rel=1e-6, abs=1e-18)
+
+
+def test_draw_repeats_for_seed(drawn):
+    cases, _ = drawn
+    again, _ = draw(inverter(), SLEWS, LOADS, THRESHOLDS, [1])
+    other, _ = draw(inverter(), SLEWS, LOADS, THRESHOLDS, [2])
+    assert listing(again) == listing(cases)
+    assert [c.slew for c in other] != [c.slew for c in cases]
+    assert [c.load for c in other] != [c.load for c in cases]
+
+
+# =============================================================================
+# Judging an arc
+# =============================================================================
+
+def unseen(family="ramp", edge="rise"):
+    wave = waveforms.ramp(20 * PS, VDD, edge == "rise")
+    return Unseen(family, edge, 1, 20 * PS, 2 * FF, wave)
+
+
+def case_result(family="ramp", playback=(101.0, 101.0), solver=(101.0, 101.0), miss=""):
+    """One edge of each source against a 100 ps reference, figures in ps."""
+    result = CaseResult(unseen(family), miss=miss)
+    for source, (delay, slew) in (("playback", playback), ("solver", solver)):
+        result.errors += [Error("delay", source, delay * PS, 100 * PS), Error("slew", source, slew * PS, 100 * PS)]
+    return result
+
+
+def arc_checks(cases, gated=True, dc_error=0.5, liberty=101.0):
+    item = ArcChecks(ARC.cell, ARC.label, gated, "" if gated else "left out of the library by a row", cases)
+    item.dc = dc_with_errors([dc_error, 0.0, 0.0])
+    if liberty is not None:
+        item.liberty = [(case_result(), [delay_error(liberty, 100, "liberty")])]
+    return item
+
+
+def test_clean_arc_passes():
+    item = arc_checks([case_result(), case_result("band")])
+    _judge_arc(item)
+    assert item.failures == []
+
+
+@pytest.mark.parametrize("source, what", [
+    ("playback", "delay"), ("playback", "slew"), ("solver", "delay"), ("solver", "slew"),
+])
+def test_case_just_past_bound_fails(source, what):
+    figures = {"playback": [101.0, 101.0], "solver": [101.0, 101.0]}
+    figures[source][0 if what == "delay" else 1] = 105.01
+    item = arc_checks([case_result(playback=figures["playback"], solver=figures["solver"])])
+
+    _judge_arc(item)
+
+    assert item.failures == [f"unseen {what} {source} ramp rise, 20 ps, 2 fF: "
+                             f"+5.010 ps (5.01 %) against 100.000 ps"]
+
+
+@pytest.mark.parametrize("first, second", [(-6.0, 1.0), (1.0, -6.0)])
+def test_two_edge_case_reports_worse_edge(first, second):
+    result = CaseResult(unseen("pulse"))
+    result.errors = [delay_error(100 + first, 100, "playback"), delay_error(100 + second, 100, "playback")]
+    for source, what in (("playback", "slew"), ("solver", "delay"), ("solver", "slew")):
+        result.errors += [Error(what, source, 100 * PS, 100 * PS)] * 2
+    item = arc_checks([result])
+
+    _judge_arc(item)
+
+    assert item.failures == ["unseen delay playback pulse rise, 20 ps, 2 fF: -6.000 ps (6.00 %) against 100.000 ps"]
+
+
+def test_band_case_is_not_gated():
+    item = arc_checks([case_result("band", playback=(150.0, 150.0)), case_result("band", miss="direct: garbled")])
+    _judge_arc(item)
+    assert item.failures == []
+
+
+def test_gated_case_that_misses_fails():
+    item = arc_checks([case_result(miss="solver: not settled within 1 % after 12 doublings")])
+    _judge_arc(item)
+    assert item.failures == ["unseen ramp rise, 20 ps, 2 fF: solver: not settled within 1 % after 12 doublings"]
+
+
+def test_dc_past_bound_fails():
+    item = arc_checks([case_result()], dc_error=2.001)
+    _judge_arc(item)
+    assert item.failures == ["DC current 2.001 % of the peak at Vin 0.1000 V, Vout 0.2000 V, over 2 %"]
+
+
+def test_liberty_past_bound_fails():
+    item = arc_checks([case_result()], liberty=94.99)
+    _judge_arc(item)
+    assert item.failures == ["liberty delay ramp rise, 20 ps, 2 fF: -5.010 ps (5.01 %) against 100.000 ps"]
+
+
+@pytest.mark.parametrize("gated, failures", [
+    (True, ["liberty: no ramp case to read the written tables at"]),
+    (False, []),
+])
+def test_gated_arc_needs_liberty_points(gated, failures):
+    item = arc_checks([case_result()], gated=gated, liberty=None)
+    _judge_arc(item)
+    assert item.failures == failures
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def test_verify_of_the_kit_nokit_fails_in_one_line(tmp_path, capsys):
+    from adcurra import cli
+
+    path = tmp_path / "config.toml"
+    path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "nokit"\ncorners = ["tt"]\n'
+                    'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\n')
+
+    assert cli.main(["verify", "--config", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and "nokit" in error
+    assert len(error.strip().splitlines()) == 1
