@@ -270,10 +270,10 @@ def _place_turns(model, cases, thresholds):
                               f"{case.load * 1e15:.4g} fF: {outcome.miss}")
         rising = case.edge == "rise"
         out_rising = rising != model.arc.inverting
-        (delay, slew), = edges(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, rising, out_rising)
-        t50 = waveforms.turns(outcome.t, outcome.vin, *(thresholds[f"input_threshold_pct_{e}"] * model.vdd
-                                                        for e in ("rise", "fall")), rising, "input")[0]
-        last = t50 + delay + 0.5 * slew
+        (_, slew), = edges(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, rising, out_rising)
+        out_edge = "rise" if out_rising else "fall"
+        final = thresholds[f"slew_{'upper' if out_rising else 'lower'}_threshold_pct_{out_edge}"] * model.vdd
+        last = waveforms.turns(outcome.t, outcome.vout, final, final, out_rising, "output")[0]
         hold = max(0.0, last + case.params["share"] * slew - case.wave.end)
         case.params["hold"] = hold
         lower = thresholds[f"slew_lower_threshold_pct_{case.edge}"]

@@ -217,17 +217,32 @@ is removed (``part:left-out-recheck``).
 8 Planted faults
 ================
 
-The fault below is applied by signoff to a copy of the project, which then
-rebuilds the CI sample with ``make ci-lib``. The copy holds the build folder, so
-its build reruns only the decks that the patch changes (the four SL runs) and
-takes the rest from the cache. Signoff's arcs check reads the freshly built
-library of the copy and simulates the kit's own SL netlist.
+Each fault below is applied by signoff to a copy of the project. The copy holds
+the build folder, so its build reruns only the decks that the patch changes and
+takes the rest from the cache. The first two patches change the model arrays
+that ``ArcModel.terms`` hands to the solver, the NLDM fill and the playback
+writer, and leave the measured tables and their AC check alone.
 
-================================= ============================================== ======================
+================================= ============================================== ================================
 fault                             patch                                          caught by
-================================= ============================================== ======================
+================================= ============================================== ================================
 L devices written for an SL cell  ``tests/faults/wrong_flavour.patch``           signoff arcs
-================================= ============================================== ======================
+Miller table Cm set to zero       ``tests/faults/drop_miller.patch``             ``make ci-verify``, which prints
+                                                                                 ``unseen slew``
+Vin and Vout axes of the model    ``tests/faults/transpose_axes.patch``          ``make ci-lib``, which prints
+arrays swapped                                                                   ``no DC level``
+================================= ============================================== ================================
+
+Neither of the last two is caught on a delay item, so both keep their rows in
+``signoff/pending`` with the reason. Dropping the Miller term moves the INVx2
+delays on the kit grid by at most 0.67 of the bound (5 ps into 11.52 fF on
+INVx2_R, 27.03 ps against 25.70 ps), and signoff's arcs check passes on the
+patched library. The unseen checks of the CI seed catch it on the output slew
+of plateau and slow-tail inputs (section 13). The transposed current of an
+inverter is positive over the whole output axis at an input of 0 V, so the
+model has no DC level to start from. The NLDM fill names that miss at every
+point, every cell is left out, and the build fails with no simulator error and
+no crash.
 
 9 Results
 =========
@@ -317,3 +332,96 @@ arc models (one of each cell kind) is not built yet. From the unit costs above,
 with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
 build, before signoff and its fault copies; this is an estimate, not a
 measurement.
+
+12 Playback subcircuits
+=======================
+
+Each arc model is written as one ngspice subcircuit with the cell's own ports,
+named after the cell and arc (``INVx2_ASAP7_75t_R_csm_A_Y``). ``adcurra lib``
+writes it with its table files into ``xspice/CORNER/CELL`` beside the library
+folder (``build/xspice/tt`` for the release). The table files use the table2D
+format of the ngspice manual, with Vin on the x axis and Vout on the y axis,
+and the model lines name them as bare file names, which ngspice opens from its
+working folder or from ``NGSPICE_INPUT_DIR``. The elements of the subcircuit
+are listed below.
+
+==================== =====================================================================
+element              content
+==================== =====================================================================
+``Acurrent``         table2D of I(Vin, Vout), a current driven into the output
+``ACin_rise`` ...    table2D of each of Cin, Cm, Cout and Cmi, rise and fall apart, whose
+                     output is a node voltage in fF (gain 1e15), so that the solver's
+                     tolerances judge it on the scale of its values
+``Bdirection``       input direction, a node that relaxes to 1 while the input rises and
+                     to 0 while it falls, with a time constant of 0.05 ps, and holds
+                     while the input is flat
+``Boutput``          Cm dVin/dt - Cout dVout/dt into the output
+``Binput``           Cin dVin/dt - Cmi dVout/dt drawn from the input
+==================== =====================================================================
+
+The charge tables enter as the direction-weighted mix of the rise and fall
+tables. table2D returns the bilinear value of its table, as the solver does,
+and takes its derivatives from an ENO fit. Every model line sets verbose=1,
+and a playback run fails on the messages ``exceeds table limits``,
+``cannot open file``, ``Not enough`` and ``Too many``. A test reads a table
+whose corners all differ back through ngspice off the grid in both axes and
+inside the last interval, and garbled files and points outside the table fail
+their runs.
+
+Two properties of ngspice shape the playback deck. The operating point, started
+from 0 V at the output, stepped the output out of the tables, so the deck sets
+``.nodeset`` of the output at VDD/2. The ``ddt()`` of a B source carries its
+state into the next analysis of the same session, and the second run of one
+case came out 1.7 ps early, so every case of a session starts with ``reset``.
+A user who runs the subcircuit needs the same two lines.
+
+13 Unseen-point checks
+======================
+
+``adcurra verify`` holds the playback and the solver to direct transistor runs
+of the kit netlist at points that no fit and no table saw. For every seed of the
+configuration, every arc and every input edge, the cases below are drawn from a
+random stream keyed by the seed and the arc's name. The slew is log-uniform
+over 5 to 320 ps and the load log-uniform over the cell's grid, each drawn
+again while it lies within 1 % of a kit index value or of an index of the
+written table.
+
+=========== ====== ===========================================================================
+family      cases  shape and drawn parameters
+=========== ====== ===========================================================================
+ramp        6      straight edge of the drawn 10-90 % slew
+rc          6      VDD (1 - exp(-t/tau)) or its mirror, tau set so that the 10-90 % time is
+                   the slew, sampled in 128 pieces over 9.2 tau
+tail        6      straight edge at the slew's rate to 70 %, then an exponential tail to the
+                   rail with tau 1 to 4 times the slew
+plateau     6      straight edge to a level of 40 to 60 % of VDD, held 10 to 200 ps, then
+                   the rest of the swing; the level is kept 15 mV or more from the switching
+                   threshold
+pulse       2      straight edge to the far rail and straight back; the return starts a drawn
+                   share (0 to 1) of the model's output slew after the model's output has
+                   passed its last slew threshold, so it turns while the output settles
+band        1      a plateau held within 15 mV of the switching threshold, reported and not
+                   gated
+=========== ====== ===========================================================================
+
+The switching threshold is the input level at which the DC transfer curve of
+the cell's own current table crosses the output delay threshold. The solver
+runs every case first, and the direct run and the playback get twice its
+settled window, 2000 output steps and reltol 1e-5, eight cases a session. All
+three are measured by the same code: the input and the output cross their delay
+thresholds in turns, each slew threshold once an output edge, and the edges of
+a pulse are paired in order with equal counts. The direct output must end within
+1 % of VDD of the solver's final level. A case that cannot be measured, or that
+gives a different count of edges, misses.
+
+The gate is the worst error of every gated case, edge, figure and source
+(playback and solver), which must be within 5 % or 2 ps, whichever is larger.
+Two more checks run with it. The current table is read at 62 points of each
+arc, off every grid line in both axes, 4 of them inside the last interval of the
+input axis, 4 in that of the output axis and 4 in both, against direct DC
+points; the bound is 2 % of the arc's peak current. The written Liberty tables
+are read at the ramp cases by bilinear reading and compared with their direct
+runs, to 5 % or 2 ps. A failure of an arc in the written library fails the
+command and CI. The results go to ``build/NAME/verify`` (``verify.md``,
+``verify.json`` and the worst case of each family), and ``adcurra report`` draws
+the error histograms and worst-case waveforms from them.

@@ -388,9 +388,8 @@ def test_draw_waves_follow_parameters(drawn):
 
 
 def test_draw_turns_pulses_after_ramp_response(drawn):
-    # The return starts share x output slew after the output's last slew threshold,
-    # taken as its 50 % time plus half its slew. The ramp's 50 % is half its full
-    # swing, slew / 0.8, after the 2 ps start.
+    # The return starts share x output slew after the output of the model's ramp
+    # response crosses its last slew threshold, 10 % for a falling output.
     cases, _ = drawn
     pulses = [c for c in cases if c.family == "pulse"]
     model = inverter()
@@ -398,10 +397,21 @@ def test_draw_turns_pulses_after_ramp_response(drawn):
         rising = case.edge == "rise"
         full = case.slew / 0.8
         outcome, = solve(model, [Case(waveforms.ramp(case.slew, VDD, rising), case.load)])
-        delay, slew = waveforms.measure(outcome.t, outcome.vin, outcome.vout, VDD, THRESHOLDS, rising, not rising)
-        last = waveforms.START + 0.5 * full + delay + 0.5 * slew
+        _, slew = waveforms.measure(outcome.t, outcome.vin, outcome.vout, VDD, THRESHOLDS, rising, not rising)
+        final = (0.1 if rising else 0.9) * VDD
+        (last, _), = waveforms.crossings(outcome.t, outcome.vout, final)
         hold = max(0.0, last + case.params["share"] * slew - (waveforms.START + full))
         assert case.params["hold"] == pytest.approx(hold, rel=1e-6, abs=1e-18)
+
+
+def test_drawn_pulses_give_two_whole_edges(drawn):
+    # a return that starts before the output's last slew threshold leaves an edge unmeasurable
+    cases, _ = drawn
+    model = inverter()
+    for case in [c for c in cases if c.family == "pulse"]:
+        rising = case.edge == "rise"
+        outcome, = solve(model, [Case(case.wave, case.load)])
+        assert len(waveforms.edges(outcome.t, outcome.vin, outcome.vout, VDD, THRESHOLDS, rising, not rising)) == 2
 
 
 def test_draw_repeats_for_seed(drawn):
