@@ -22,6 +22,13 @@ AC_BOUND_PCT   = 5.0       # of the table's largest value
 DIRECT_STEPS   = 2000      # output steps of each direct transient
 DIRECT_OPTIONS = "reltol=1e-5"
 
+# With a step of window / 2000 a slow-tail case of a 16.6 ns window was
+# integrated at 8 ps steps and its output slew came 2 ps long; the step is
+# therefore also bounded by the shortest edge of the case.
+EDGE_ROWS      = 20        # output rows across the shortest edge
+EDGE_STEPS     = 100       # simulator steps across it, at most
+MAX_ROWS       = 20000
+
 # unseen points
 BOUND_PCT      = 5.0       # delay and slew, worst case
 BOUND_TIME     = 2e-12
@@ -93,9 +100,27 @@ def ac_check(model, ac):
 # direct transistor-level runs
 @dataclass
 class DirectCase:
-    wave:   object         # waveforms.Wave
-    load:   float
-    window: float
+    wave:    object        # waveforms.Wave
+    load:    float
+    window:  float
+    fastest: float = math.inf    # shortest edge of the case, input or output, seconds
+
+    def steps(self, least=DIRECT_STEPS):
+        """Output rows and the simulator's largest step of this case."""
+        rows = least
+        if np.isfinite(self.fastest):
+            rows = min(MAX_ROWS, max(least, int(math.ceil(self.window * EDGE_ROWS / self.fastest))))
+        tstep = self.window / rows
+        return rows, tstep, min(tstep, self.fastest / EDGE_STEPS)
+
+
+def _transient(case, k, steps, names, reset=False):
+    rows, tstep, tmax = case.steps(steps)
+    lines = ["reset"] if reset else []
+    lines += [f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}",
+              f"tran {tstep:.6e} {case.window:.6e} 0 {tmax:.6e}", "linearize",
+              f"wrdata tran{k}.txt " + " ".join(names[1:]), "destroy all"]
+    return lines, rows + 1
 
 
 def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
@@ -103,11 +128,9 @@ def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
     names = ["time", f"v({node(arc.pin)})", f"v({node(arc.out)})", "i(vin)"]
     body, outputs = [], {}
     for k, case in enumerate(cases):
-        tstep = case.window / steps
-        body += [f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}",
-                 f"tran {tstep:.6e} {case.window:.6e} 0 {tstep:.6e}", "linearize",
-                 f"wrdata tran{k}.txt " + " ".join(names[1:]), "destroy all"]
-        outputs[f"tran{k}.txt"] = (names, steps + 1)
+        lines, rows = _transient(case, k, steps, names)
+        body += lines
+        outputs[f"tran{k}.txt"] = (names, rows)
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
     deck = render("tran.sp", **_common(setup, DIRECT_OPTIONS), pin=arc.pin, out=arc.out,
                   ports=ports(setup, arc, nodes), body="\n".join(body))
@@ -129,13 +152,11 @@ def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS):
     names = ["time", f"v({node(arc.pin)})", f"v({node(arc.out)})"]
     body, outputs = [], {}
     for k, case in enumerate(cases):
-        tstep = case.window / steps
         # the ddt() of a B source carries its state into the next analysis, and the
         # second run of one case came 1.7 ps early, so each case starts from a reset
-        body += ["reset", f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}",
-                 f"tran {tstep:.6e} {case.window:.6e} 0 {tstep:.6e}", "linearize",
-                 f"wrdata tran{k}.txt " + " ".join(names[1:]), "destroy all"]
-        outputs[f"tran{k}.txt"] = (names, steps + 1)
+        lines, rows = _transient(case, k, steps, names, reset=True)
+        body += lines
+        outputs[f"tran{k}.txt"] = (names, rows)
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
     deck = render("playback.sp", cell=setup.cell.name, name=name, pin=arc.pin, out=arc.out,
                   options=PLAYBACK_OPTIONS, subckt=text, vdd=f"{setup.vdd:.6g}", middle=f"{setup.vdd / 2:.6g}",
@@ -351,6 +372,7 @@ class CaseResult:
     playback: list = None
     solver:   list = None
     final:    float = math.nan     # the solver's last output level, which the runs must reach
+    fastest:  float = math.nan     # shortest input or solver output edge, seconds
     traces:   dict = field(default_factory=dict)    # source -> (t, vin, vout)
 
     def judged(self, source):
@@ -381,6 +403,8 @@ def solver_cases(model, cases, thresholds):
                                      model.arc.inverting)
         except MeasureError as error:
             result.miss = f"solver: {error}"
+        else:
+            result.fastest = min([result.case.slew] + [abs(slew) for _, slew in result.solver])
         result.traces["solver"] = (outcome.t, outcome.vin, outcome.vout)
     return results
 
@@ -572,7 +596,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                 item.cases = solver_cases(model, cases, thresholds)
                 runnable = [r for r in item.cases if not r.miss]
                 for k, part in enumerate(_chunks(runnable)):
-                    direct = [DirectCase(r.case.wave, r.case.load, r.window) for r in part]
+                    direct = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in part]
                     jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
                     jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir)
                 points = dc_points(cell.setup.vdd, config.seeds[0], arc.label)
