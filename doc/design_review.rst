@@ -16,7 +16,9 @@ no.     severity finding                               fix in the project       
 DR-1    high     charge tables stopped at the rails    every table spans -0.2 to 1.2 VDD on    solver: an output that leaves the table is a
                  while the output overshoots; table2D  both axes (``csm.SPAN``); the solver    named miss (``tests/test_solver.py``);
                  reads zero out of range               treats leaving a table as a miss        playback with verbose=1 and its failure
-                                                                                               words: ``part:playback`` (not built yet)
+                                                                                               words (``tests/test_playback.py``: 5 ps
+                                                                                               edges past both rails, an input past the
+                                                                                               table, garbled table files)
 DR-2    high     BUFx4's X equation lacked stage 2's   not built yet; the BUFx4 rows carry     ``adcurra:liberty:BUFx4_*/tt/present`` rows
                  input and Miller charge               the stage split and the sign of case    (not built yet)
                                                        6.2 below
@@ -26,7 +28,8 @@ DR-3    high     cache key missed the version text,    key of deck text, named f
 DR-4    high     planted faults could stop the build   solver doubles its window up to 12      ``tests/test_solver.py`` (doubling limit, named
                  instead of failing on delay           times and reports a named miss; the     miss); wrong_flavour caught by signoff arcs on
                                                        kit check keeps its own suffixes apart  a delay item; transpose_axes:
-                                                       from the flavour table                  ``fault:transpose_axes`` (not built yet)
+                                                       from the flavour table                  caught by the build's named fill miss, not on
+                                                                                               a delay item (``fault:transpose_axes``)
 DR-5    high     CI on 2 cores was undercounted        CI builds a fixed sample                measured CI time on 2 cores in
                                                        (``config/ci.toml``); the whole         ``doc/method.rst`` section 11
                                                        library is ``make lib``
@@ -37,10 +40,11 @@ DR-7    medium   kit median gated at 25 %              locked limit of 10 %     
                                                                                                ``doc/method.rst``)
 DR-8    medium   model and interpolation errors add    interpolation share of 1.5 % or 0.5 ps  ``tests/test_nldm.py``; the model's share
                  past the 5 % bound                    in the refinement                       against direct runs and the written tables at
-                                                                                               unseen points: ``part:unseen`` (not built yet)
-DR-9    medium   a plateau near the switching          crossings paired in order with equal    ``tests/test_waveforms.py``; plateau band and
-                 threshold is ill-conditioned; the     counts                                  in-band case: ``part:non-ramp`` (not built
-                 last-crossing rule hid crossings                                              yet)
+                                                                                               unseen points by ``adcurra verify``
+                                                                                               (``doc/method.rst`` section 13)
+DR-9    medium   a plateau near the switching          crossings paired in order with equal    ``tests/test_waveforms.py``,
+                 threshold is ill-conditioned; the     counts; gated plateaus kept 15 mV from  ``tests/test_unseen.py``; the band cases in
+                 last-crossing rule hid crossings      the switching threshold                 ``doc/method.rst`` section 13
 DR-10   medium   a missing interval stayed in the      arcs that miss are left out and need    ``tests/test_pending.py``,
                  library; nothing turned a signoff     an ``arc:`` row; ``adcurra misses``     ``tests/test_misses.py``
                  miss into an exclusion                prints rows from report.json
@@ -61,10 +65,12 @@ case    finding                                what the project does            
         term from the output with the wrong    dVout/dt, positive for a plain Miller
         sign                                   capacitance; the X equation takes
                                                ``+ Cmi2 dVout/dt`` (BUFx4 pending rows)
-6.3     a playback subcircuit per edge keeps   one subcircuit per arc must pick the rise or   not built yet
-        one edge's tables when the input turns fall tables by the input's direction, and a
-        back, unlike the solver                turning pulse joins the unseen waveforms
-                                               (``part:playback``, ``part:non-ramp``)
+6.3     a playback subcircuit per edge keeps   one subcircuit per arc picks the rise or fall  fixed
+        one edge's tables when the input turns tables by a direction node that follows the
+        back, unlike the solver                input and holds while it is flat; turning
+                                               pulses are gated unseen cases, and
+                                               ``tests/test_playback.py`` holds the playback
+                                               of a pulse to the solver within 0.5 %
 ======= ====================================== ============================================== ==========================
 
 3 Review of the plan as built

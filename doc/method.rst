@@ -399,7 +399,7 @@ plateau     6      straight edge to a level of 40 to 60 % of VDD, held 10 to 200
                    threshold
 pulse       2      straight edge to the far rail and straight back; the return starts a drawn
                    share (0 to 1) of the model's output slew after the model's output has
-                   passed its last slew threshold, so it turns while the output settles
+                   passed its last slew threshold, or at the end of the ramp if that is later
 band        1      a plateau held within 15 mV of the switching threshold, reported and not
                    gated
 =========== ====== ===========================================================================
@@ -425,3 +425,41 @@ runs, to 5 % or 2 ps. A failure of an arc in the written library fails the
 command and CI. The results go to ``build/NAME/verify`` (``verify.md``,
 ``verify.json`` and the worst case of each family), and ``adcurra report`` draws
 the error histograms and worst-case waveforms from them.
+
+The worst error of each family and flavour is given below, as the error in ps
+and its share of the direct run's figure, with the source and figure where it
+occurs. It comes from ``python -m adcurra verify`` on the embedded release
+(seeds 1 and 2, 24 ramp, RC, tail and plateau cases, 8 pulses and 4 band cases
+an arc) at commit 6796592fa1e7 on 2026-12-19 (configuration 74558579fee4). The
+solver and the playback agree with the direct runs to within a tenth of the
+bound on every gated case. The band row is the ill-conditioned plateau of
+section 5 of the plan, not gated.
+
+=========== ============================= ============================= =============================
+family      INVx2_R                       INVx2_L                       INVx2_SL
+=========== ============================= ============================= =============================
+ramp        +0.10 ps (0.28 %) pb. slew    +0.09 ps (0.14 %) pb. slew    +0.09 ps (0.23 %) pb. slew
+rc          +0.10 ps (0.26 %) pb. slew    +0.12 ps (0.35 %) pb. slew    +0.13 ps (0.46 %) pb. slew
+tail        +0.14 ps (0.41 %) sol. slew   +0.17 ps (0.41 %) pb. slew    +0.24 ps (0.39 %) pb. slew
+plateau     +0.12 ps (0.39 %) pb. slew    +0.50 ps (0.39 %) sol. slew   +0.14 ps (0.29 %) sol. slew
+pulse       +0.09 ps (0.31 %) pb. slew    +0.18 ps (0.38 %) pb. slew    +0.16 ps (0.22 %) pb. slew
+band        +4.74 ps (4.51 %) sol. slew   +0.38 ps (0.25 %) sol. slew   +0.09 ps (0.16 %) pb. slew
+=========== ============================= ============================= =============================
+
+In the table, pb. is the playback and sol. the solver. The same run gives the
+two other checks below.
+
+=========== ================================ ==============================================
+arc         DC current, worst of 62 points   written tables at 24 ramp points, worst
+=========== ================================ ==============================================
+INVx2_R     0.016 % of 299.5 uA              delay -0.32 ps (0.50 %), slew +1.54 ps (0.64 %)
+INVx2_L     0.022 % of 337.0 uA              delay -0.88 ps (0.74 %), slew +0.23 ps (0.68 %)
+INVx2_SL    0.024 % of 363.1 uA              delay -0.18 ps (0.58 %), slew +0.37 ps (0.55 %)
+=========== ================================ ==============================================
+
+Before the simulator step was bounded by the shortest edge of a case, the same
+seeds gave up to 2.6 ps (4.7 %) on slow-tail slews, all of it from integrating
+windows of up to 16.6 ns at window / 2000; rerun at 16 000 steps, the direct
+run, the playback and the solver of the worst such case agree within 0.2 ps.
+For INVx2, at these seeds, the device-level tables therefore predict the
+response to RC, slow-tail, plateau and turning inputs as closely as to ramps.

@@ -11,15 +11,17 @@ measured errors are given in doc/method.rst.
 
 Two commands, each of which makes its own virtual environment in .venv:
 
-    make lib      # builds every cell of the embedded release configuration and runs signoff on it
-    make check    # runs the tests, builds the CI sample and runs signoff on it
+    make lib      # builds every cell of the embedded release configuration, checks it and runs signoff on it
+    make check    # runs the tests, builds and checks the CI sample and runs signoff on it
 
-`make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib and the report
-build/report/report.md, and the libraries are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It builds the CI
-sample of config/ci.toml afresh, writes the report for the R devices, judges
-the sample by signoff/adcurra_ci.toml and prints
-signoff/pending, the list of every cell, part and fault of the release that is
-not built yet.
+`make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib, the playback
+subcircuits under build/xspice/tt, the unseen-point checks under
+build/release/verify and the report build/report/report.md, and the libraries
+are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It
+builds the CI sample of config/ci.toml afresh, runs its unseen-point checks,
+judges the sample by signoff/adcurra_ci.toml, writes the report for the R
+devices and prints signoff/pending, the list of every cell, part and fault of
+the release that is not built yet or not met.
 
 ## Tools
 
@@ -34,14 +36,25 @@ The kit's Liberty headers and index vectors are read with liberty-parser.
 ## Commands
 
     python -m adcurra lib [--config FILE] [--backend loky|dask]
+    python -m adcurra verify [--config FILE] [--backend loky|dask]
     python -m adcurra report [--config FILE] [--backend loky|dask]
     python -m adcurra misses build/signoff/NAME/report.json
+
+`adcurra verify` holds the playback subcircuits and the solver to direct
+transistor runs on unseen ramp, RC, slow-tail, plateau and pulse inputs drawn
+with the configuration's `seeds`, reads the current table against direct DC
+points off its grid and the written Liberty tables against direct runs at
+unseen ramp points. Any miss of an arc in the written library fails it.
+doc/method.rst sections 12 and 13 give the method and the figures of a named
+run.
 
 `adcurra report` sweeps the n and p finFETs of each flavour that the
 configuration's `devices` key names (default: the flavours of its cells), fits
 the square law and writes build/report/report.md with its PNG figures. The
 report sets the closed-form switching times beside the INVx2 model and direct
-transistor runs. Its figures are shown and not gated. doc/devices.rst gives
+transistor runs, and draws error histograms and the worst case of each input
+family from the results of `adcurra verify` and signoff's comparison with the
+kit's tables, so it runs after both. Its figures are shown and not gated. doc/devices.rst gives
 the method and the figures of a named run.
 
 ADCURRA_JOBS sets the number of parallel ngspice runs (default: the cores this process may use)
