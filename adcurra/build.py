@@ -14,6 +14,7 @@ from functools import partial
 import numpy as np
 
 from . import csm, logic, netlist, nldm, verify, xspice
+from .files import write_if_changed
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
 from .ngspice import Settings, run, simulator_digest
@@ -103,16 +104,6 @@ def _netlist_path(cell, root=BUILD):
     return os.path.join(root, "netlists", f"{cell}.sp")
 
 
-def _write_if_changed(path, text):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    if os.path.isfile(path):
-        with open(path) as handle:
-            if handle.read() == text:
-                return
-    with open(path, "w") as handle:
-        handle.write(text)
-
-
 def prepare(kit, corner, names, root=BUILD):
     """Cell views, headers and adapted netlists; runs must sit in root/runs."""
     cells = []
@@ -125,7 +116,7 @@ def prepare(kit, corner, names, root=BUILD):
         if flavour not in headers:
             headers[flavour] = kit.header(flavour)
         header = headers[flavour]
-        _write_if_changed(_netlist_path(name, root), netlist.adapt(kit.netlist(flavour), name, flavour))
+        write_if_changed(_netlist_path(name, root), netlist.adapt(kit.netlist(flavour), name, flavour))
         setup = csm.Setup(cell=view, models=kit.models, osdi=kit.osdi,
                           netlist=os.path.join("..", "..", "netlists", f"{name}.sp"),
                           vdd=header.vdd, temp=header.temp)

@@ -14,8 +14,12 @@ from . import devices  # noqa: E402
 GATE_SHARES = (0.4, 0.55, 0.7, 0.85, 1.0)
 
 
-def _footer(figure, identity):
+def _save(figure, identity, path, bottom=0.03):
+    """Footer naming the run, then the PNG."""
     figure.text(0.01, 0.005, f"run: {identity}", fontsize=7, va="bottom")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 def device_figure(item, identity, path):
@@ -58,10 +62,7 @@ def device_figure(item, identity, path):
         ax.legend(fontsize=7)
 
     figure.suptitle(f"{item.flavour} devices, nfin = {devices.FINS}, L = {devices.LENGTH * 1e9:g} nm")
-    _footer(figure, identity)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, identity, path, bottom=0.02)
 
 
 def inverter_figure(item, identity, path, estimates):
@@ -79,10 +80,7 @@ def inverter_figure(item, identity, path, estimates):
         ax.set_ylabel("delay (ps)")
         ax.set_title(f"{item.cell}, output {edge}, input slew {item.slew * 1e12:g} ps", fontsize=9)
         ax.legend(fontsize=7)
-    _footer(figure, identity)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, identity, path)
 
 
 def error_histograms(title, series, identity, path):
@@ -97,10 +95,7 @@ def error_histograms(title, series, identity, path):
         ax.set_ylabel("count")
         ax.set_title(f"{title}: {what}", fontsize=9)
         ax.legend(fontsize=7)
-    _footer(figure, identity)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, identity, path)
 
 
 def worst_waveform(family, traces, label, describe, identity, path):
@@ -118,7 +113,4 @@ def worst_waveform(family, traces, label, describe, identity, path):
     ax.set_ylabel("V")
     ax.set_title(f"worst {family} case: {label}, {describe}", fontsize=9)
     ax.legend(fontsize=7)
-    _footer(figure, identity)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _save(figure, identity, path)

@@ -662,8 +662,8 @@ def _judge_arc(item):
         for source in ("playback", "solver"):
             for what in ("delay", "slew"):
                 errors = [e for e in result.judged(source) if e.what == what]
-                bad = worst(errors)
-                if bad.share > 1.0:
+                if not passes(errors):
+                    bad = worst(errors)
                     item.failures.append(f"unseen {what} {source} {_describe(result.case)}: "
                                          f"{bad.error * 1e12:+.3f} ps ({bad.pct:.2f} %) against "
                                          f"{bad.reference * 1e12:.3f} ps")
@@ -672,8 +672,8 @@ def _judge_arc(item):
         item.failures.append(f"DC current {item.dc.share:.3f} % of the peak at Vin {vin:.4f} V, "
                              f"Vout {vout:.4f} V, over {DC_BOUND_PCT:g} %")
     for result, errors in item.liberty:
-        bad = worst(errors)
-        if bad.share > 1.0:
+        if not passes(errors):
+            bad = worst(errors)
             item.failures.append(f"liberty {bad.what} {_describe(result.case)}: {bad.error * 1e12:+.3f} ps "
                                  f"({bad.pct:.2f} %) against {bad.reference * 1e12:.3f} ps")
     if item.gated and not item.liberty:

@@ -7,6 +7,7 @@ import os
 import numpy as np
 
 from .csm import CHARGES
+from .files import write_if_changed
 from .tables import Table2D
 
 # table2D prints these for a table it cannot read or a point outside it, and
@@ -56,13 +57,6 @@ def read_table_text(text, name="table"):
         raise PlaybackError(f"{name}: table file holds {len(x)} x, {len(y)} y and {values.shape} values "
                             f"for a {nx} by {ny} table")
     return Table2D(x, y, values.T, name=name)
-
-
-def check_log(text):
-    for line in text.splitlines():
-        for message in FAILURES:
-            if message in line:
-                raise PlaybackError(f"table2D: {line.strip()}")
 
 
 # =============================================================================
@@ -140,18 +134,9 @@ def subcircuit(model, view, prefix=""):
 def write(model, view, folder):
     """Subcircuit and tables into folder, the tables named beside it."""
     text, files = subcircuit(model, view)
-    os.makedirs(folder, exist_ok=True)
     for file, content in files.items():
-        _write_if_changed(os.path.join(folder, file), content)
+        write_if_changed(os.path.join(folder, file), content)
     path = os.path.join(folder, f"{subckt_name(model.arc)}.sub")
-    _write_if_changed(path, text)
+    write_if_changed(path, text)
     return path
 
-
-def _write_if_changed(path, text):
-    if os.path.isfile(path):
-        with open(path) as handle:
-            if handle.read() == text:
-                return
-    with open(path, "w") as handle:
-        handle.write(text)

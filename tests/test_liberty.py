@@ -9,7 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from adcurra.kit import HEADER_GROUPS
-from adcurra.liberty import TABLES, CellEntry, OutputPin, TimingGroup, library_text, slowest
+from adcurra.liberty import (TABLES, CellEntry, LibertyError, OutputPin, TimingGroup, library_text, read_tables,
+                             slowest)
 
 PS = 1e-12
 FF = 1e-15
@@ -157,3 +158,61 @@ def test_slowest_in_both_orders(order):
     # point [2, 3] of cell_fall: 151.0 ps against 150.25 ps
     assert merged.tables["cell_fall"][2, 3] == pytest.approx(151.0 * PS, rel=1e-12, abs=0)
     assert merged.tables["fall_transition"][2, 3] == pytest.approx(226.1 * PS, rel=1e-12, abs=0)
+
+
+# =============================================================================
+# Reading a written library back
+# =============================================================================
+
+@pytest.fixture(scope="module")
+def written(library, tmp_path_factory):
+    path = tmp_path_factory.mktemp("read") / "written.lib"
+    path.write_text(library[0])
+    return read_tables(str(path))
+
+
+def test_read_back_groups(written):
+    groups = written[CELL]
+    assert [(g.related_pin, g.when) for g in groups] == [("B", STATES[0]), ("B", STATES[1]), ("B", "")]
+
+
+@pytest.mark.parametrize("slew, load", [
+    (11 * PS, 1.5 * FF),          # off the grid in both axes
+    (200 * PS, 50 * FF),          # inside the last interval of both
+])
+def test_read_table_off_the_grid(written, slew, load):
+    table = written[CELL][1].tables["cell_fall"]
+    values = np.array(DELAY["cell_fall"][1])
+    i = np.searchsorted(SLEWS, slew) - 1
+    j = np.searchsorted(LOADS, load) - 1
+    tx = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    ty = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    by_hand = ((1 - tx) * (1 - ty) * values[i, j] + tx * (1 - ty) * values[i + 1, j]
+               + (1 - tx) * ty * values[i, j + 1] + tx * ty * values[i + 1, j + 1]) * PS
+    assert float(table(slew, load)) == pytest.approx(by_hand, rel=1e-6)
+    # the rise table and the transposed reading differ here
+    assert abs(float(written[CELL][1].tables["cell_rise"](slew, load)) - by_hand) > 0.1 * PS
+
+
+def test_read_units_scale_to_seconds_and_farads(written):
+    table = written[CELL][0].tables["rise_transition"]
+    assert np.allclose(table.x, SLEWS, rtol=1e-6) and np.allclose(table.y, LOADS, rtol=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("library (x) { cell (", "does not parse"),
+])
+def test_bad_library_fails(tmp_path, text, message):
+    path = tmp_path / "bad.lib"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(LibertyError, match=message):
+        read_tables(str(path))
+
+
+def test_library_without_a_table_fails(library, tmp_path):
+    path = tmp_path / "short.lib"
+    path.write_text(library[0].replace("fall_transition (", "fall_transitionx (", 1))
+    with pytest.raises(LibertyError, match="fall_transition"):
+        read_tables(str(path))
