@@ -238,7 +238,8 @@ Neither of the last two is caught on a delay item, so both keep their rows in
 delays on the kit grid by at most 0.67 of the bound (5 ps into 11.52 fF on
 INVx2_R, 27.03 ps against 25.70 ps), and signoff's arcs check passes on the
 patched library. The unseen checks of the CI seed catch it on the output slew
-of plateau and slow-tail inputs (section 13). The transposed current of an
+of two plateau inputs of INVx2_R, +2.76 ps (11.3 %) and +4.79 ps (9.8 %), in
+the playback and the solver alike (section 13). The transposed current of an
 inverter is positive over the whole output axis at an input of 0 V, so the
 model has no DC level to start from. The NLDM fill names that miss at every
 point, every cell is left out, and the build fails with no simulator error and
@@ -323,10 +324,11 @@ A second ``make lib`` with nothing changed starts no ngspice: its log reads
 12 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 6 min 26 s at commit 224cc03b082d and ended in
-SIGNOFF PASS. The tests took 97 s, the CI sample build 104 s, the report of the
-R devices and INVx2_R 12 s and signoff, with its fault copy, about 2 min; the
-rest is the virtual environment. The limit is
+(``taskset -c 0,1``), took 13 min 4 s at commit e4f931b and ended in SIGNOFF
+PASS. The tests took 129 s, the CI sample build 112 s, ``adcurra verify`` of
+the sample (one seed, 174 direct and 174 playback transients and 3 DC point
+runs) 121 s, signoff 313 s, of which its three fault copies took 305 s, and
+the report 18 s; the rest is the virtual environment. The limit is
 60 minutes with 30 % kept in hand, so 42 minutes. The plan's CI sample of 23
 arc models (one of each cell kind) is not built yet. From the unit costs above,
 with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
