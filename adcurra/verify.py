@@ -747,7 +747,7 @@ def summary(checks, identity, config):
              f"Run: {identity}. Seeds {', '.join(str(s) for s in config.seeds)}. Every error is the model "
              f"figure less the direct transistor-level run, and the bound is {BOUND_PCT:g} % or "
              f"{BOUND_TIME * 1e12:g} ps, whichever is larger, on the worst case. Band cases are plateaus held "
-             f"within {BAND * 1e3:g} mV of the switching threshold and are reported, not gated.", ""]
+             f"within {BAND / 2 * 1e3:g} mV of the switching threshold and are reported, not gated.", ""]
     for item in checks:
         lines += [f"## {item.label}", ""]
         if not item.gated:

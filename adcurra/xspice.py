@@ -93,7 +93,9 @@ def subcircuit(model, view, prefix=""):
 
     terms = {edge: model.terms(edge) for edge in ("rise", "fall")}
     lines = [f"* {name}: current-source model of {arc.label}",
-             f"* written by adcurra xspice.py from the cell's DC and charge runs",
+             "* written by adcurra xspice.py from the cell's DC and charge runs",
+             "* start each analysis with reset, because ddt() keeps its state from the last,",
+             "* and set a .nodeset of the output near VDD/2 for the operating point",
              f".subckt {name} {' '.join(view.ports)}",
              "",
              "* output current, driven into the output",
