@@ -533,6 +533,12 @@ class ArcChecks:
     liberty:  list = field(default_factory=list)    # (case, [Error]) of ramp cases
     threshold: float = math.nan
     failures: list = field(default_factory=list)    # text of each gated miss
+    row:      str = ""              # the pending row that leaves the cell out
+
+    @property
+    def left_out(self):
+        """Left out of the library by a present row: measured, reported and not gated."""
+        return not self.gated and bool(self.row)
 
 
 def library_cells(lib_dir, corner):
@@ -574,7 +580,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                 why = "" if gated else (f"left out of the library by {row}" if row else
                                         "missing from the written library with no present row")
                 if model is None:
-                    item = ArcChecks(cell.name, arc.label, gated, why, [])
+                    item = ArcChecks(cell.name, arc.label, gated, why, [], row=row)
                     item.failures.append(f"no model: {cell.misses.get(arc.label, 'not built')}")
                     checks.append(item)
                     continue
@@ -587,7 +593,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                 for group in written.get(cell.name, []):
                     slews += list(group.tables["cell_rise"].x)
                     loads += list(group.tables["cell_rise"].y)
-                item = ArcChecks(cell.name, arc.label, gated, why, [])
+                item = ArcChecks(cell.name, arc.label, gated, why, [], row=row)
                 try:
                     cases, item.threshold = draw(model, slews, loads, thresholds, config.seeds)
                 except (solver.SolverError, VerifyError, MeasureError) as error:
@@ -802,6 +808,20 @@ def save_worst(checks, folder):
                             label=item.label, describe=_describe(result.case), share=share)
 
 
+def verdict(checks):
+    """(fails, line) for every miss; an arc left out by a present row is reported and not gated."""
+    lines = []
+    for item in checks:
+        for text in item.failures:
+            if item.left_out:
+                lines.append((False, f"not gated, {item.why}: {item.label} {text}"))
+            else:
+                lines.append((True, f"FAIL {item.label} {text}"))
+        if not item.gated and not item.left_out:
+            lines.append((True, f"FAIL {item.label} {item.why}"))
+    return lines
+
+
 def main(config, backend="loky", folder=None):
     from . import build
 
@@ -822,16 +842,9 @@ def main(config, backend="loky", folder=None):
     save_worst(checks, folder)
 
     failed = False
-    for item in checks:
-        for text in item.failures:
-            if item.gated or not item.why.startswith("left out"):
-                failed = True
-                log(f"FAIL {item.label} {text}")
-            else:
-                log(f"not gated, {item.why}: {item.label} {text}")
-        if not item.gated and not item.why.startswith("left out"):
-            failed = True
-            log(f"FAIL {item.label} {item.why}")
+    for failing, text in verdict(checks):
+        failed = failed or failing
+        log(text)
     log(f"wrote {os.path.join(folder, 'verify.md')}")
     log("verify " + ("failed" if failed else "passed"))
     return not failed

@@ -131,42 +131,40 @@ def crossings(t, v, level):
     return list(zip(times.tolist(), signs.tolist()))
 
 
-def single_crossing(t, v, level, sign, what):
-    """The one crossing of a level; a second one either way fails."""
-    found = crossings(t, v, level)
-    if len(found) != 1 or found[0][1] != sign:
-        senses = ", ".join("up" if s > 0 else "down" for _, s in found) or "none"
-        raise MeasureError(f"{what} crosses {level:.4g} V {len(found)} times ({senses}), "
-                           f"expected once {'up' if sign > 0 else 'down'}")
-    return found[0][0]
-
-
 def measure(t, vin, vout, vdd, thresholds, in_rising, out_rising):
-    """Delay and slew of one edge, by the library's thresholds."""
-    edge_in = "rise" if in_rising else "fall"
-    edge_out = "rise" if out_rising else "fall"
-    sign_in = 1 if in_rising else -1
-    sign_out = 1 if out_rising else -1
-
-    t_in = single_crossing(t, vin, thresholds[f"input_threshold_pct_{edge_in}"] * vdd, sign_in, "input")
-    t_out = single_crossing(t, vout, thresholds[f"output_threshold_pct_{edge_out}"] * vdd, sign_out, "output")
-    t_low = single_crossing(t, vout, thresholds[f"slew_lower_threshold_pct_{edge_out}"] * vdd, sign_out, "output")
-    t_high = single_crossing(t, vout, thresholds[f"slew_upper_threshold_pct_{edge_out}"] * vdd, sign_out, "output")
-    slew = (t_high - t_low) if out_rising else (t_low - t_high)
-    return t_out - t_in, slew
+    """Delay and slew of a wave with one edge, by the library's thresholds."""
+    figures = edges(t, vin, vout, vdd, thresholds, in_rising, out_rising)
+    if len(figures) != 1:
+        raise MeasureError(f"input crosses its delay threshold {len(figures)} times, expected once")
+    return figures[0]
 
 
-def turns(t, v, rise_level, fall_level, first_rising, what):
-    """Times where v rises through rise_level and falls through fall_level, which must alternate."""
+def _levels_text(rise_level, fall_level):
+    if rise_level == fall_level:
+        return f"{rise_level:.4g} V"
+    return f"{rise_level:.4g} V rising and {fall_level:.4g} V falling"
+
+
+def _senses(found):
+    return ", ".join("up" if sense > 0 else "down" for _, sense in found) or "none"
+
+
+def _turns(t, v, rise_level, fall_level, first_rising, what):
     up = [c for c in crossings(t, v, rise_level) if c[1] > 0]
     down = [c for c in crossings(t, v, fall_level) if c[1] < 0]
     found = sorted(up + down)
     first = 1 if first_rising else -1
     if [sense for _, sense in found] != [first * (-1) ** k for k in range(len(found))]:
-        raise MeasureError(f"{what} crossings do not alternate from {'up' if first > 0 else 'down'}: "
+        raise MeasureError(f"{what} crosses {_levels_text(rise_level, fall_level)} out of turn, the crossings "
+                           f"do not alternate from {'up' if first > 0 else 'down'}: "
                            + (", ".join(f"{time * 1e12:.2f} ps {'up' if sense > 0 else 'down'}"
                                         for time, sense in found) or "none"))
-    return [time for time, _ in found]
+    return found
+
+
+def turns(t, v, rise_level, fall_level, first_rising, what):
+    """Times where v rises through rise_level and falls through fall_level, which must alternate."""
+    return [time for time, _ in _turns(t, v, rise_level, fall_level, first_rising, what)]
 
 
 def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
@@ -178,15 +176,18 @@ def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
     def levels(name):
         return thresholds[f"{name}_rise"] * vdd, thresholds[f"{name}_fall"] * vdd
 
-    t_in = turns(t, vin, *levels("input_threshold_pct"), in_rising, "input")
+    input_levels = levels("input_threshold_pct")
+    t_in = turns(t, vin, *input_levels, in_rising, "input")
     if not t_in:
         raise MeasureError("the input never crosses its delay threshold")
     listed = {}
     for name in ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
-        listed[name] = turns(t, vout, *levels(name), out_rising, "output")
-        if len(listed[name]) != len(t_in):
-            raise MeasureError(f"output crosses {name} {len(listed[name])} times, the input crosses "
-                               f"its delay threshold {len(t_in)} times")
+        found = _turns(t, vout, *levels(name), out_rising, "output")
+        if len(found) != len(t_in):
+            raise MeasureError(f"output crosses {_levels_text(*levels(name))} {len(found)} times "
+                               f"({_senses(found)}), the input crosses {_levels_text(*input_levels)} "
+                               f"{len(t_in)} times")
+        listed[name] = [time for time, _ in found]
 
     figures = []
     for k in range(len(t_in)):

@@ -16,7 +16,7 @@ from adcurra.tables import Table2D
 from adcurra.verify import (BAND, COUNTS, DC_LAST, DC_RANDOM, HOLD_RANGE, PLATEAU_SPAN, SLEW_RANGE, TAIL_RATIO,
                             ArcChecks, CaseResult, DcCheck, Error, Unseen, VerifyError, _judge_arc, allowed,
                             compare, dc_points, draw, draw_point, liberty_errors, off_grid, passes,
-                            switching_threshold, worst)
+                            switching_threshold, verdict, worst)
 from shared import THRESHOLDS
 
 PS   = 1e-12
@@ -519,9 +519,11 @@ def test_gated_arc_needs_liberty_points(gated, failures):
 # Command line
 # =============================================================================
 
-def test_verify_of_the_kit_nokit_fails_in_one_line(tmp_path, capsys):
+def test_verify_of_the_kit_nokit_fails_in_one_line(tmp_path, capsys, monkeypatch):
     from adcurra import cli
 
+    # the command logs under build/ of its working folder
+    monkeypatch.chdir(tmp_path)
     path = tmp_path / "config.toml"
     path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "nokit"\ncorners = ["tt"]\n'
                     'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\n')
@@ -530,3 +532,24 @@ def test_verify_of_the_kit_nokit_fails_in_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.startswith("adcurra: error: ") and "nokit" in error
     assert len(error.strip().splitlines()) == 1
+
+
+# =============================================================================
+# Verdict
+# =============================================================================
+
+@pytest.mark.parametrize("gated, row, fails", [
+    (True,  "",                                        True),
+    (False, "adcurra:liberty:INVx2_ASAP7_75t_R/tt/present: reason", False),
+    (False, "",                                        True),
+])
+def test_verdict_of_a_miss(gated, row, fails):
+    why = "" if gated else ("left out of the library by a row" if row else "missing, no present row")
+    item = ArcChecks(ARC.cell, ARC.label, gated, why, [], row=row)
+    item.failures.append("unseen delay playback: +3 ps")
+    assert any(failing for failing, _ in verdict([item])) is fails
+
+
+def test_verdict_of_a_clean_arc_missing_from_the_library_fails():
+    item = ArcChecks(ARC.cell, ARC.label, False, "missing from the written library with no present row", [])
+    assert verdict([item]) == [(True, f"FAIL {ARC.label} missing from the written library with no present row")]
