@@ -12,7 +12,7 @@ RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
 $(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q -c constraints.txt -e '.[test]'
+	$(PY) -m pip install -q -c constraints.txt -e '.[test,dask]'
 	touch $@
 
 lib: $(VENV)/.done

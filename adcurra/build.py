@@ -2,11 +2,14 @@
 # build.py    Library build from kit netlists to Liberty
 # -----------------------------------------------------------------------------
 
+import fcntl
 import fnmatch
 import hashlib
 import json
 import os
+import shutil
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass, field
 from functools import partial
@@ -14,14 +17,18 @@ from functools import partial
 import numpy as np
 
 from . import csm, logic, netlist, nldm, verify, xspice
-from .files import write_if_changed
+from .files import write_if_changed, write_atomic
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
 from .ngspice import Settings, run, simulator_digest
-from .pool import pmap
+from .pool import pmap, workers
 
 BUILD = "build"
 PENDING = os.path.join("signoff", "pending")
+
+
+class BuildError(Exception):
+    pass
 
 
 @dataclass
@@ -37,14 +44,24 @@ class CellState:
 
 
 class Log:
+    """Timed lines to the terminal and a log file that a second build appends to."""
+
     def __init__(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
-        self.handle = open(path, "w")
+        self.handle = open(path, "a")
+        # start the file afresh only when no other build holds it
+        try:
+            fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            self.handle.truncate(0)
+        except BlockingIOError:
+            pass
+        fcntl.flock(self.handle, fcntl.LOCK_SH)
+        self.pid = os.getpid()
 
     def __call__(self, text):
         line = f"{time.strftime('%H:%M:%S')} {text}"
         print(line, flush=True)
-        self.handle.write(line + "\n")
+        self.handle.write(f"{line}\n")
         self.handle.flush()
 
 
@@ -95,9 +112,13 @@ def left_out(pending, signoff, cell, corner):
     return ""
 
 
-def playback_folder(config, corner, cell):
+def playback_folder(config, corner, cell, root=None):
     """Playback subcircuits of a cell sit beside the libraries' folder."""
-    return os.path.join(os.path.dirname(config.lib_dir), "xspice", corner, cell)
+    return os.path.join(root or os.path.dirname(config.lib_dir), "xspice", corner, cell)
+
+
+def library_path(config, corner, flavour, lib_dir=None):
+    return os.path.join(lib_dir or config.lib_dir, corner, f"adcurra_{config.kit}_{flavour}_{corner}.lib")
 
 
 def _netlist_path(cell, root=BUILD):
@@ -124,12 +145,19 @@ def prepare(kit, corner, names, root=BUILD):
     return cells
 
 
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
 def run_all(jobs, settings, log, backend):
     simulator_id = simulator_digest()
     outcome = pmap(partial(run, settings=settings, simulator_id=simulator_id), jobs, backend)
-    fresh = sum(1 for _, cached in outcome if not cached)
+    for _, _, note in outcome:
+        if note:
+            log(note)
+    fresh = sum(1 for _, cached, _ in outcome if not cached)
     log(f"ngspice: {len(jobs)} runs, {fresh} started, {len(jobs) - fresh} from cache")
-    return [results for results, _ in outcome]
+    return [results for results, _, _ in outcome]
 
 
 def default_settings():
@@ -137,22 +165,25 @@ def default_settings():
                     runs=os.path.join(BUILD, "runs"))
 
 
-def arc_models(cells, settings, log, backend):
-    """Truth table, arcs and the checked model of every arc, in place."""
-    # truth tables and arcs
-    results = run_all([csm.logic_run(c.setup) for c in cells], settings, log, backend)
-    for cell, result in zip(cells, results):
+def truth_tables(cells, results, log):
+    """Truth table of every cell against its function, then its arcs; results by cell name."""
+    for cell in cells:
         view = cell.view
         if len(view.outputs) != 1:
             raise KitError(f"{cell.name}: cells with {len(view.outputs)} outputs are not built yet")
         out = view.outputs[0]
         function = logic.FUNCTIONS[view.kind]
-        levels = result["logic.txt"][f"v({csm.node(out)})"]
+        levels = results[cell.name]["logic.txt"][f"v({csm.node(out)})"]
         logic.check_truth(levels, function, view.inputs, cell.setup.vdd, cell.name)
         cell.arcs = logic.arcs(cell.name, function, view.inputs, out)
         log(f"{cell.name}: truth table agrees with {function!r}, {len(cell.arcs)} arcs")
 
-    # model runs, each result tied to its arc by key
+
+RUN_KINDS = ("dc", "in", "out", "ac")
+
+
+def model_jobs(cells):
+    """The four runs of every arc, keyed by cell, arc and run kind."""
     jobs = {}
     for cell in cells:
         for arc in cell.arcs:
@@ -160,118 +191,89 @@ def arc_models(cells, settings, log, backend):
             jobs[(cell.name, arc, "in")] = csm.charge_run(cell.setup, arc, "in")
             jobs[(cell.name, arc, "out")] = csm.charge_run(cell.setup, arc, "out")
             jobs[(cell.name, arc, "ac")] = csm.ac_run(cell.setup, arc)
-    results = dict(zip(jobs, run_all(list(jobs.values()), settings, log, backend)))
+    return jobs
 
+
+def models_from_runs(cells, results, log):
+    """Model of every arc from its named run results, each checked against AC."""
     for cell in cells:
         for arc in cell.arcs:
-            dc, charge_in, charge_out, ac = (results[(cell.name, arc, kind)] for kind in ("dc", "in", "out", "ac"))
-            _arc_model(cell, arc, dc, charge_in, charge_out, ac, log)
-    return cells
+            dc, charge_in, charge_out, ac = (results[(cell.name, arc, kind)] for kind in RUN_KINDS)
+            try:
+                model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
+            except csm.ModelError as error:
+                cell.misses[arc.label] = str(error)
+                continue
+            ac_gate(cell, model, csm.ac_tables(cell.setup, ac), log)
 
 
-def _arc_model(cell, arc, dc, charge_in, charge_out, ac, log):
-    try:
-        model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
-    except csm.ModelError as error:
-        cell.misses[arc.label] = str(error)
-        return
-    checks = verify.ac_check(model, csm.ac_tables(cell.setup, ac))
-    cell.checks[arc.label] = {
+def ac_gate(cell, model, ac, log):
+    """Charge tables against AC on the hold grid; a miss keeps the model and leaves the cell out."""
+    label = model.arc.label
+    checks = verify.ac_check(model, ac)
+    cell.checks[label] = {
         "signal_ratio": model.signal,
         "ac": {c.name: {"worst_fF": c.worst * 1e15, "largest_fF": c.largest * 1e15,
                         "share_pct": c.share, "at_V": list(map(float, c.at))} for c in checks},
     }
     bad = [c for c in checks if not c.passed]
     if bad:
-        cell.misses[arc.label] = "AC: " + ", ".join(
-            f"{c.name} {c.share:.2f} % of its largest value" for c in bad)
-    cell.models[arc.label] = model
-    log(f"{arc.label}: AC worst " + ", ".join(f"{c.name} {c.share:.2f} %" for c in checks))
+        cell.misses[label] = "AC: " + ", ".join(f"{c.name} {c.share:.2f} % of its largest value" for c in bad)
+    cell.models[label] = model
+    log(f"{label}: AC worst " + ", ".join(f"{c.name} {c.share:.2f} %" for c in checks))
 
 
-def build(config, backend="loky", settings=None):
-    settings = settings or default_settings()
-    report_dir = os.path.join(BUILD, config.name)
-    log = Log(os.path.join(report_dir, "build.log"))
-    log(f"build {config.name} from {config.source}: {len(config.cells)} cells, corners {', '.join(config.corners)}")
-    identity = run_id(config)
-    log(f"run: {identity}")
-    pending = read_pending()
-    failures = []
-    summary = {"config": config.source, "run": identity, "corners": {}}
+def arc_models(cells, settings, log, backend):
+    """Truth table, arcs and the checked model of every arc, in place."""
+    results = run_all([csm.logic_run(c.setup) for c in cells], settings, log, backend)
+    truth_tables(cells, dict(zip((c.name for c in cells), results)), log)
 
-    for corner in config.corners:
-        kit = Kit(config.kit, corner)
-        cells = prepare(kit, corner, config.cells)
+    jobs = model_jobs(cells)
+    results = dict(zip(jobs, run_all(list(jobs.values()), settings, log, backend)))
+    models_from_runs(cells, results, log)
+    return cells
 
-        arc_models(cells, settings, log, backend)
 
-        # NLDM tables, one pin pair at a time
-        pairs = []
-        for cell in cells:
-            by_pin = {}
-            for arc in cell.arcs:
-                if arc.label in cell.models:
-                    by_pin.setdefault(arc.pin, []).append(cell.models[arc.label])
-            pairs += [(cell, models) for models in by_pin.values()]
-        fills = pmap(_fill_pair, [(models, cell.view.slews, cell.view.loads, cell.header.thresholds)
-                                  for cell, models in pairs], backend)
+# -----------------------------------------------------------------------------
+# NLDM fill
+# -----------------------------------------------------------------------------
 
-        entries = {}
-        for (cell, models), fill in zip(pairs, fills):
+def fill_jobs(cells):
+    """Models of every filled pin, keyed by cell and related pin."""
+    jobs = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            if arc.label in cell.models:
+                jobs.setdefault((cell.name, arc.pin), []).append(cell.models[arc.label])
+    return jobs
+
+
+def fill(cells, backend):
+    jobs = fill_jobs(cells)
+    by_name = {c.name: c for c in cells}
+    items = [(models, by_name[name].view.slews, by_name[name].view.loads, by_name[name].header.thresholds)
+             for (name, _), models in jobs.items()]
+    return dict(zip(jobs, pmap(_fill_pair, items, backend)))
+
+
+def apply_fills(cells, jobs, fills):
+    """Fill figures into each arc's checks; a fill miss is the arc's miss. Returns cell -> filled pins."""
+    by_name = {c.name: c for c in cells}
+    entries = {}
+    for key, models in jobs.items():
+        cell, result = by_name[key[0]], fills[key]
+        for model in models:
+            cell.checks.setdefault(model.arc.label, {})["nldm"] = {
+                "slews_ps": [s * 1e12 for s in result.slews], "loads_fF": [c * 1e15 for c in result.loads],
+                "worst_excess_ps": result.worst * 1e12, "misses": result.misses}
+        if not result.passed:
+            reason = (result.misses[0] if result.misses else
+                      f"table interpolation misses its share by {result.worst * 1e12:.3f} ps")
             for model in models:
-                figures = cell.checks.setdefault(model.arc.label, {})
-                figures["nldm"] = {"slews_ps": [s * 1e12 for s in fill.slews],
-                                   "loads_fF": [c * 1e15 for c in fill.loads],
-                                   "worst_excess_ps": fill.worst * 1e12, "misses": fill.misses}
-            if not fill.passed:
-                reason = (fill.misses[0] if fill.misses else
-                          f"table interpolation misses its share by {fill.worst * 1e12:.3f} ps")
-                for model in models:
-                    cell.misses.setdefault(model.arc.label, reason)
-                continue
-            entries.setdefault(cell.name, []).append((models, fill))
-
-        # pin capacitance and library
-        libraries = {}
-        for cell in cells:
-            row = left_out(pending, config.signoff, cell.name, corner)
-            # a cell is written whole or not at all, so signoff sees it missing
-            if cell.misses:
-                text = "; ".join(f"{label}: {reason}" for label, reason in cell.misses.items())
-                log(f"{cell.name}: left out of the library, {text}")
-                if not row:
-                    failures.append(f"{cell.name}/{corner} misses and has no "
-                                    f"{config.signoff}:liberty:{cell.name}/{corner}/present row: {text}")
-                continue
-            if row:
-                log(f"{cell.name}: left out of the library by {row}")
-                continue
-            entry = _cell_entry(cell, entries.get(cell.name, []), log)
-            libraries.setdefault(cell.view.flavour, []).append(entry)
-            for model in cell.models.values():
-                path = xspice.write(model, cell.view, playback_folder(config, corner, cell.name))
-                log(f"wrote {path}")
-
-        for flavour, entries_of in sorted(libraries.items()):
-            header = next(c.header for c in cells if c.view.flavour == flavour)
-            name = f"adcurra_{config.kit}_{flavour}_{corner}"
-            path = os.path.join(config.lib_dir, corner, f"{name}.lib")
-            os.makedirs(os.path.dirname(path), exist_ok=True)
-            comment = (f"Written by adcurra build from {config.source}: current-source models "
-                       f"of the kit netlists, tables filled by the model's own ramp integration")
-            with open(path, "w") as handle:
-                handle.write(library_text(name, header, entries_of, comment))
-            log(f"wrote {path}: {', '.join(e.name for e in entries_of)}")
-
-        summary["corners"][corner] = {c.name: {"checks": c.checks, "misses": c.misses} for c in cells}
-
-    with open(os.path.join(report_dir, "checks.json"), "w") as handle:
-        json.dump(summary, handle, indent=1, default=_plain)
-    for text in failures:
-        log(f"FAIL {text}")
-    log("build " + ("failed" if failures else "passed"))
-    return not failures
+                cell.misses.setdefault(model.arc.label, reason)
+            continue
+        entries.setdefault(cell.name, []).append((models, result))
+    return entries
 
 
 def _fill_pair(item):
@@ -279,7 +281,218 @@ def _fill_pair(item):
     return nldm.refine(models, list(slews), list(loads), thresholds)
 
 
-def _cell_entry(cell, filled, log):
+# -----------------------------------------------------------------------------
+# Cells written
+# -----------------------------------------------------------------------------
+
+def choose(cells, pending, signoff, corner, log):
+    """Cells to write, and the failures of cells that miss with no present row."""
+    written, failures = [], []
+    for cell in cells:
+        row = left_out(pending, signoff, cell.name, corner)
+        # a cell is written whole or not at all, so signoff sees it missing
+        if cell.misses:
+            text = "; ".join(f"{label}: {reason}" for label, reason in cell.misses.items())
+            log(f"{cell.name}: left out of the library, {text}")
+            if not row:
+                failures.append(f"{cell.name}/{corner} misses and has no "
+                                f"{signoff}:liberty:{cell.name}/{corner}/present row: {text}")
+            continue
+        if row:
+            log(f"{cell.name}: left out of the library by {row}")
+            continue
+        written.append(cell)
+    return written, failures
+
+
+def libraries(config, corner, cells, entries, log):
+    """Library text of each flavour with cells written, by flavour."""
+    by_flavour = {}
+    for cell in cells:
+        by_flavour.setdefault(cell.view.flavour, []).append(cell)
+    texts = {}
+    for flavour, members in sorted(by_flavour.items()):
+        name = f"adcurra_{config.kit}_{flavour}_{corner}"
+        comment = (f"Written by adcurra build from {config.source}: current-source models "
+                   f"of the kit netlists, tables filled by the model's own ramp integration")
+        entry_list = [cell_entry(cell, entries.get(cell.name, []), log) for cell in members]
+        texts[flavour] = library_text(name, members[0].header, entry_list, comment)
+    return texts
+
+
+# -----------------------------------------------------------------------------
+# Outputs
+# -----------------------------------------------------------------------------
+
+class Outputs:
+    """Libraries and playback folders written aside, moved into place only by a passing build."""
+
+    def __init__(self, config):
+        self.config = config
+        self.root = os.path.dirname(config.lib_dir) or "."
+        flavours = sorted({c.rsplit("_", 1)[-1] for c in config.cells})
+        self.libraries = [library_path(config, corner, flavour) for corner in config.corners for flavour in flavours]
+        self.folders = [playback_folder(config, corner, cell) for corner in config.corners for cell in config.cells]
+        self.stage = None
+
+    def open(self):
+        """Every output folder written to once before the first run, and older outputs removed.
+
+        Removing them now, not at the end, means that a build killed on the way
+        leaves no library of an earlier build that could pass for its own.
+        """
+        for folder in [self.config.lib_dir] + sorted({os.path.dirname(f) for f in self.folders}):
+            _writable(folder)
+        try:
+            self.stage = tempfile.mkdtemp(prefix=".adcurra-build-", dir=self.root)
+        except OSError as error:
+            raise BuildError(f"cannot write in {self.root}: {error.strerror}") from None
+        self._remove()
+
+    def _remove(self):
+        for target in self.libraries:
+            _remove_file(target)
+        for target in self.folders:
+            _remove_folder(target)
+
+    def library(self, corner, flavour):
+        return library_path(self.config, corner, flavour, os.path.join(self.stage, "lib"))
+
+    def playback(self, corner, cell):
+        return playback_folder(self.config, corner, cell, self.stage)
+
+    def publish(self, passed):
+        """Staged outputs into place; a failed build leaves none of its outputs behind."""
+        passed = passed and self.stage is not None
+        for target in self.libraries:
+            staged = passed and os.path.join(self.stage, "lib", os.path.relpath(target, self.config.lib_dir))
+            if staged and os.path.isfile(staged):
+                os.makedirs(os.path.dirname(target), exist_ok=True)
+                os.replace(staged, target)
+            else:
+                _remove_file(target)
+        for target in self.folders:
+            staged = passed and os.path.join(self.stage, os.path.relpath(target, self.root))
+            if staged and os.path.isdir(staged):
+                _replace_files(staged, target)
+            else:
+                _remove_folder(target)
+        if self.stage is not None:
+            shutil.rmtree(self.stage, ignore_errors=True)
+
+
+def _writable(folder):
+    try:
+        os.makedirs(folder, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise BuildError(f"cannot write in {folder}: {error.strerror}") from None
+
+
+def _replace_files(staged, target):
+    """Each file moved in on its own, so that a second build writing the same folder cannot trip it."""
+    os.makedirs(target, exist_ok=True)
+    names = set(os.listdir(staged))
+    for name in sorted(names):
+        os.replace(os.path.join(staged, name), os.path.join(target, name))
+    for name in set(os.listdir(target)) - names:
+        _remove_file(os.path.join(target, name))
+
+
+# a second build may remove the same output first
+def _remove_file(path):
+    try:
+        os.remove(path)
+    except FileNotFoundError:
+        pass
+
+
+def _remove_folder(path):
+    def gone_already(function, name, info):
+        if not issubclass(info[0], FileNotFoundError):
+            raise info[1]
+
+    if os.path.isdir(path):
+        shutil.rmtree(path, onerror=gone_already)
+
+
+def _write_checks(path, summary):
+    write_atomic(path, json.dumps(summary, indent=1, default=_plain))
+
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+def plan(config, settings, root=BUILD):
+    """Simulator, job count, run folders, corners, cells and netlists, checked before any run."""
+    simulator_digest()
+    workers()
+    for folder in (settings.cache, settings.runs):
+        _writable(folder)
+    pending = read_pending()
+    kits = {corner: Kit(config.kit, corner) for corner in config.corners}
+    cells = {corner: prepare(kit, corner, config.cells, root) for corner, kit in kits.items()}
+    return pending, cells
+
+
+def build(config, backend="loky", settings=None):
+    settings = settings or default_settings()
+    report_dir = os.path.join(BUILD, config.name)
+    checks_path = os.path.join(report_dir, "checks.json")
+    _writable(report_dir)
+    log = Log(os.path.join(report_dir, "build.log"))
+    log(f"build {config.name} from {config.source}: {len(config.cells)} cells, corners {', '.join(config.corners)}")
+    identity = run_id(config)
+    log(f"run: {identity}")
+    summary = {"config": config.source, "run": identity, "passed": False,
+               "failures": ["the build did not finish"], "corners": {}}
+    _write_checks(checks_path, summary)
+
+    outputs = Outputs(config)
+    failures = []
+    try:
+        pending, corners = plan(config, settings)
+        outputs.open()
+        for corner, cells in corners.items():
+            arc_models(cells, settings, log, backend)
+            jobs = fill_jobs(cells)
+            entries = apply_fills(cells, jobs, fill(cells, backend))
+            written, missed = choose(cells, pending, config.signoff, corner, log)
+            failures += missed
+            for flavour, text in libraries(config, corner, written, entries, log).items():
+                write_atomic(outputs.library(corner, flavour), text)
+                log(f"wrote {library_path(config, corner, flavour)}: "
+                    f"{', '.join(c.name for c in written if c.view.flavour == flavour)}")
+            for cell in written:
+                for model in cell.models.values():
+                    xspice.write(model, cell.view, outputs.playback(corner, cell.name))
+                log(f"wrote {playback_folder(config, corner, cell.name)}")
+            summary["corners"][corner] = {c.name: {"checks": c.checks, "misses": c.misses} for c in cells}
+    except BaseException as error:
+        try:
+            outputs.publish(False)
+        except OSError as cleanup:
+            log(f"cannot remove the outputs of this build: {cleanup}")
+        summary["failures"] = [f"{type(error).__name__}: {error}"]
+        _write_checks(checks_path, summary)
+        log(f"build failed: {error}")
+        raise
+
+    for text in failures:
+        log(f"FAIL {text}")
+    outputs.publish(not failures)
+    summary.update(passed=not failures, failures=failures)
+    _write_checks(checks_path, summary)
+    if failures:
+        log(f"no library of {config.source} is left in {config.lib_dir}")
+    log("build " + ("failed" if failures else "passed"))
+    return not failures
+
+
+def cell_entry(cell, filled, log):
+    """Liberty cell of the filled pins; an inverting arc's rise input fills cell_fall."""
     view = cell.view
 
     caps = {}

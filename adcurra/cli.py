@@ -6,19 +6,24 @@ import argparse
 import sys
 
 from . import config as configuration
+from .build import BuildError, PendingError
 from .config import ConfigError
 from .csm import ModelError
 from .devices import DeviceError
 from .kit import KitError
+from .nldm import FillError
 from .ngspice import RunError
+from .pool import PoolError, Terminated, stop_on_sigterm
 from .report import ReportError
 from .solver import SolverError
 from .verify import VerifyError
 from .waveforms import MeasureError
 
-# failures of the report that a user can act on; any other is a fault with a traceback
-REPORT_ERRORS = (ConfigError, DeviceError, KitError, MeasureError, ModelError, ReportError, RunError, SolverError)
-VERIFY_ERRORS = (ConfigError, KitError, MeasureError, ModelError, RunError, SolverError, VerifyError)
+# failures that a user can act on; any other is a fault with a traceback
+COMMON_ERRORS = (ConfigError, KitError, ModelError, PoolError, RunError, SolverError, Terminated)
+BUILD_ERRORS  = COMMON_ERRORS + (BuildError, FillError, PendingError)
+REPORT_ERRORS = COMMON_ERRORS + (DeviceError, MeasureError, ReportError)
+VERIFY_ERRORS = COMMON_ERRORS + (MeasureError, PendingError, VerifyError)
 
 
 def main(argv=None):
@@ -41,28 +46,30 @@ def main(argv=None):
     misses.add_argument("report", help="build/signoff/NAME/report.json")
 
     args = parser.parse_args(argv)
+    stop_on_sigterm()
     if args.command == "lib":
         from .build import build
-        return 0 if build(configuration.load(args.config), backend=args.backend) else 1
+        return _guarded(lambda: build(configuration.load(args.config), backend=args.backend), BUILD_ERRORS)
     if args.command == "report":
         from . import report as report_module
-        try:
-            report_module.main(configuration.load(args.config), backend=args.backend)
-        except REPORT_ERRORS as error:
-            print(f"adcurra: error: {error}", file=sys.stderr)
-            return 1
-        return 0
+        return _guarded(lambda: report_module.main(configuration.load(args.config), backend=args.backend),
+                        REPORT_ERRORS)
     if args.command == "verify":
         from . import verify
-        try:
-            return 0 if verify.main(configuration.load(args.config), backend=args.backend) else 1
-        except VERIFY_ERRORS as error:
-            print(f"adcurra: error: {error}", file=sys.stderr)
-            return 1
+        return _guarded(lambda: verify.main(configuration.load(args.config), backend=args.backend), VERIFY_ERRORS)
     if args.command == "misses":
         from .misses import main as misses_main
         return misses_main(args.report)
     return 2
+
+
+def _guarded(command, errors):
+    """Exit status of a command; a failure that a user can act on is one line."""
+    try:
+        return 0 if command() else 1
+    except errors as error:
+        print(f"adcurra: error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

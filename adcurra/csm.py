@@ -81,7 +81,7 @@ def ports(setup, arc, nodes):
 
 def _common(setup, options=MODEL_OPTIONS):
     return dict(cell=setup.cell.name, models=setup.models, osdi=setup.osdi, netlist=setup.netlist,
-                vdd=f"{setup.vdd:.6g}", temp=f"{setup.temp:.6g}", options=options, sides="")
+                vdd=f"{setup.vdd:.6g}", temp=f"{setup.temp:.6g}", options=options)
 
 
 def _volts(value):

@@ -1,18 +1,38 @@
 # -----------------------------------------------------------------------------
-# files.py    Output files rewritten only when their text changes
+# files.py    Output files written whole or not at all
 # -----------------------------------------------------------------------------
 
 import os
+import tempfile
+
+
+def write_atomic(path, text):
+    """Text written to a temporary file beside path, then renamed over it."""
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    handle, partial = tempfile.mkstemp(prefix=f".{os.path.basename(path)}.", dir=folder)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        # mkstemp makes the file private; give it the mode open() would
+        os.chmod(partial, 0o666 & ~_umask())
+        os.replace(partial, path)
+    except BaseException:
+        if os.path.lexists(partial):
+            os.remove(partial)
+        raise
+
+
+def _umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
 
 
 def write_if_changed(path, text):
     """Leave an equal file untouched, so that its time and the cache keys that read it hold."""
-    folder = os.path.dirname(path)
-    if folder:
-        os.makedirs(folder, exist_ok=True)
     if os.path.isfile(path):
         with open(path) as handle:
             if handle.read() == text:
                 return
-    with open(path, "w") as handle:
-        handle.write(text)
+    write_atomic(path, text)

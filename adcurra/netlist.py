@@ -3,20 +3,42 @@
 # -----------------------------------------------------------------------------
 
 import re
+from collections import Counter
 from functools import lru_cache
 
 from .kit import FLAVOURS, KIT_DEVICE_SUFFIX, KitError
 
 DEVICE_MODEL = re.compile(r"^(nmos|pmos)_(\w+)$")
+ANNOTATION   = re.compile(r"\s\$\S+")
+NUMBER       = re.compile(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[fpnumkgt])?", re.I)
+GROUND       = "0"
+
+
+# =============================================================================
+# Reading
+# =============================================================================
+
+@lru_cache(maxsize=8)
+def read_numbered(path):
+    with open(path) as handle:
+        return parse_numbered(handle.read(), source=path)
 
 
 @lru_cache(maxsize=8)
 def read_subckts(path):
-    with open(path) as handle:
-        return parse_subckts(handle.read(), source=path)
+    return drop_numbers(read_numbered(path))
 
 
 def parse_subckts(text, source="netlist"):
+    return drop_numbers(parse_numbered(text, source))
+
+
+def drop_numbers(numbered):
+    return {name: [line for _, line in rows] for name, rows in numbered.items()}
+
+
+def parse_numbered(text, source="netlist"):
+    """Subcircuits as lists of (file line number, line), continuations joined."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+"):
@@ -39,14 +61,14 @@ def parse_subckts(text, source="netlist"):
             if current is not None:
                 raise KitError(f"{source}: .subckt {words[1]} opens inside {current} at line {number}")
             current = words[1]
-            subckts[current] = [line]
+            subckts[current] = [(number, line)]
         elif keyword == ".ends":
             if current is None:
                 raise KitError(f"{source}: .ends without .subckt at line {number}")
-            subckts[current].append(".ends")
+            subckts[current].append((number, ".ends"))
             current = None
         elif current is not None:
-            subckts[current].append(line)
+            subckts[current].append((number, line))
     if current is not None:
         raise KitError(f"{source}: .subckt {current} has no .ends")
     return subckts
@@ -59,15 +81,25 @@ def subckt_ports(path, cell):
     return subckts[cell][0].split()[2:]
 
 
-def check_flavour(path, flavour):
-    # every device of the kit file must carry the flavour's own suffix
-    suffix = KIT_DEVICE_SUFFIX[flavour]
+# =============================================================================
+# Source checks
+# =============================================================================
+
+@lru_cache(maxsize=8)
+def file_models(path):
     models = set()
     for lines in read_subckts(path).values():
         for line in lines[1:]:
             words = line.split()
             if words[0][0] in "Mm":
                 models.add(device_model(words, path))
+    return frozenset(models)
+
+
+def check_flavour(path, flavour):
+    # every device of the kit file must carry the flavour's own suffix
+    suffix = KIT_DEVICE_SUFFIX[flavour]
+    models = set(file_models(path))
     wrong = sorted(m for m in models if DEVICE_MODEL.match(m)[2] != suffix)
     if wrong:
         raise KitError(f"{path}: flavour {flavour} netlist holds other devices: {', '.join(wrong)}")
@@ -81,8 +113,61 @@ def device_model(words, source):
     raise KitError(f"{source}: device line without an nmos_ or pmos_ model: {' '.join(words[:6])}")
 
 
+def is_number(text):
+    return NUMBER.fullmatch(text) is not None
+
+
+def element_nodes(words):
+    kind = words[0][0].lower()
+    if kind == "m":
+        return words[1:5]
+    if kind in "cr":
+        return words[1:3]
+    if kind == "x":
+        return words[1:-1]
+    return []
+
+
+def check_nodes(name, rows, source):
+    """Refuse an inner node that only one element or call touches."""
+    ports = {port.lower() for port in rows[0][1].split()[2:]}
+    counts = Counter()
+    spelling = {}
+    for _, line in rows[1:-1]:
+        for node in element_nodes(ANNOTATION.sub("", line).split()):
+            counts[node.lower()] += 1
+            spelling.setdefault(node.lower(), node)
+
+    lonely = [spelling[node] for node, count in counts.items()
+              if count == 1 and node not in ports and node != GROUND]
+    if lonely:
+        raise KitError(f"{source}: subcircuit {name} has nodes with one connection: {', '.join(lonely)}")
+
+
+def check_values(rows, source):
+    """Refuse a C or R value, or a key=value number, that is no SPICE number."""
+    for number, line in rows[1:-1]:
+        words = ANNOTATION.sub("", line).split()
+        kind = words[0][0].lower()
+        if kind not in "mcr":
+            continue
+
+        values = [word.split("=", 1)[1] for word in words[1:] if "=" in word]
+        if kind in "cr":
+            if len(words) < 4:
+                raise KitError(f"{source}: element without a value at line {number}: {line}")
+            values.append(words[3])
+        for value in values:
+            if not is_number(value):
+                raise KitError(f"{source}: value {value!r} is not a number at line {number}: {line}")
+
+
+# =============================================================================
+# Writing
+# =============================================================================
+
 def adapt_line(line, flavour):
-    line = re.sub(r"\s\$\S+", "", line)
+    line = ANNOTATION.sub("", line)
     words = line.split()
     if words[0][0] not in "Mm":
         return " ".join(words)
@@ -101,16 +186,16 @@ def adapt_line(line, flavour):
     return " ".join(kept)
 
 
-def adapt(path, cell, flavour, keep_devices=None):
+def adapt(path, cell, flavour):
     """Cell subcircuit and every PM_ subcircuit it calls, for ngspice."""
-    subckts = read_subckts(path)
+    subckts = read_numbered(path)
     if cell not in subckts:
         raise KitError(f"cell {cell} not found in {path}")
     check_flavour(path, flavour)
 
     body = subckts[cell]
     called = []
-    for line in body[1:]:
+    for _, line in body[1:]:
         words = line.split()
         if words[0][0] in "Xx":
             name = words[-1]
@@ -119,12 +204,12 @@ def adapt(path, cell, flavour, keep_devices=None):
             if name not in called:
                 called.append(name)
 
+    # kit text as read
+    for name in called + [cell]:
+        check_nodes(name, subckts[name], path)
+        check_values(subckts[name], path)
+
     out = [f"* {cell}, flavour {flavour}, adapted from {path.rsplit('/', 1)[-1]}"]
-    for name in called:
-        out += [adapt_line(line, flavour) for line in subckts[name]]
-    for line in body:
-        words = line.split()
-        if keep_devices is not None and words[0][0] in "Mm" and words[0] not in keep_devices:
-            continue
-        out.append(adapt_line(line, flavour))
+    for name in called + [cell]:
+        out += [adapt_line(line, flavour) for _, line in subckts[name]]
     return "\n".join(out) + "\n"

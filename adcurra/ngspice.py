@@ -2,14 +2,21 @@
 # ngspice.py    Deck rendering, ngspice runs, failure checks, cache
 # -----------------------------------------------------------------------------
 
+import contextlib
+import ctypes
 import hashlib
 import io
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import tempfile
+import zipfile
+import zlib
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import lru_cache, partial
 from importlib import resources
 from string import Template
 
@@ -36,11 +43,15 @@ def render(deck_name, **values):
         raise RunError(f"deck {deck_name} needs a value for {missing}") from None
 
 
-def control(lines):
-    return "\n".join(lines)
-
-
 # simulator identity
+@dataclass(frozen=True)
+class Simulator:
+    """An ngspice install: its binary, the spinit it must read, and their digest."""
+    binary: str
+    spinit: str
+    digest: str
+
+
 def simulator():
     path = shutil.which("ngspice")
     if not path:
@@ -66,19 +77,30 @@ def simulator_identity(binary, version, spinit):
 
 
 @lru_cache(maxsize=4)
-def _simulator_digest(binary):
-    version = subprocess.run([binary, "--version"], capture_output=True, text=True)
-    if version.returncode != 0 or "ngspice" not in version.stdout:
-        raise RunError(f"`ngspice --version` failed: {version.stdout}{version.stderr}")
+def _install(binary):
+    try:
+        version = subprocess.run([binary, "--version"], capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"`{binary} --version` failed: {error}") from None
+    printed = " ".join((version.stdout + version.stderr).split())
+    if version.returncode != 0:
+        raise RunError(f"`{binary} --version` exited with {version.returncode}: {printed}")
+    if "ngspice" not in version.stdout:
+        raise RunError(f"`{binary} --version` names no ngspice: {printed}")
+
     prefix = os.path.dirname(os.path.dirname(binary))
     spinit = os.path.join(prefix, "share", "ngspice", "scripts", "spinit")
     if not os.path.isfile(spinit):
         raise RunError(f"ngspice spinit not found at {spinit}")
-    return simulator_identity(binary, version.stdout, spinit)
+    return Simulator(binary, spinit, simulator_identity(binary, version.stdout, spinit))
+
+
+def simulator_install():
+    return _install(simulator())
 
 
 def simulator_digest():
-    return _simulator_digest(simulator())
+    return simulator_install().digest
 
 
 def _file_digest(path):
@@ -188,25 +210,37 @@ class Settings:
 
 
 def run(job, settings, simulator_id=None):
-    """Results of a run, from the cache where its key is known."""
+    """Results of a run, whether they came from the cache, and a note of a damaged entry removed."""
     # every run folder sits one level below settings.runs
     key = cache_key(job.deck, os.path.join(settings.runs, "run"), simulator_id)
-    cached = os.path.join(settings.cache, key[:2], key + ".npz")
-    if os.path.isfile(cached):
-        with np.load(cached) as data:
-            return _unpack(data), True
+    entry = os.path.join(settings.cache, key[:2], key + ".npz")
+    note = ""
+    if os.path.isfile(entry):
+        try:
+            return _unpack_dict(load_entry(entry, job.outputs)), True, note
+        except DamagedEntry as damage:
+            with contextlib.suppress(FileNotFoundError):
+                os.remove(entry)
+            note = f"removed damaged cache entry {entry}: {damage}"
 
-    folder = os.path.join(settings.runs, f"{job.kind}-{key[:16]}")
-    if os.path.isdir(folder):
-        shutil.rmtree(folder)
-    os.makedirs(folder)
+    results = _simulate(job, key, settings)
+    _store(entry, results)
+    return _unpack_dict(results), False, note
+
+
+def _simulate(job, key, settings):
+    found = simulator_install()
+
+    # A run folder of its own: another build may be running the same key in this folder right now.
+    os.makedirs(settings.runs, exist_ok=True)
+    folder = tempfile.mkdtemp(prefix=f"{job.kind}-{key[:16]}-", dir=settings.runs)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(job.deck)
 
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=folder)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.run([simulator(), "-b", "run.sp"], cwd=folder, env=env,
-                                 stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder,
+                                 env=run_environment(folder, found.spinit),
+                                 stdout=log, stderr=subprocess.STDOUT, preexec_fn=_death_signal())
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
     try:
@@ -218,17 +252,100 @@ def run(job, settings, simulator_id=None):
     except RunError as error:
         raise RunError(f"{job.kind} run in {folder}: {error}") from None
 
-    os.makedirs(os.path.dirname(cached), exist_ok=True)
-    partial = cached + f".{os.getpid()}.tmp.npz"
-    np.savez_compressed(partial, **results)
-    os.replace(partial, cached)
     if not settings.keep:
         shutil.rmtree(folder)
-    return _unpack_dict(results), False
+    return results
 
 
-def _unpack(data):
-    return _unpack_dict({name: data[name] for name in data.files})
+# run environment
+def run_environment(folder, spinit):
+    """Environment in which ngspice reads the hashed spinit and nothing else of the user's."""
+    # SPICE_SCRIPTS, SPICE_LIB_DIR and HOME/.spiceinit each feed ngspice an init file
+    env = {name: value for name, value in os.environ.items()
+           if not name.startswith(("SPICE_", "NGSPICE_"))}
+    env.update(OMP_NUM_THREADS="1", HOME=folder, SPICE_SCRIPTS=os.path.dirname(spinit))
+    return env
+
+
+PR_SET_PDEATHSIG = 1
+
+_libc = ctypes.CDLL(None, use_errno=True) if sys.platform.startswith("linux") else None
+
+
+def _death_signal():
+    if _libc is None:
+        return None
+    return partial(_die_with_parent, os.getpid())
+
+
+def _die_with_parent(parent):
+    # The kernel sends the signal when the thread that forked ngspice ends, not the process;
+    # run() waits on ngspice in that thread, so the two end together.
+    _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+
+    # parent gone before prctl took hold
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+# cache entries
+class DamagedEntry(Exception):
+    pass
+
+
+# what np.load raises on cut or garbled archives
+LOAD_ERRORS = (OSError, EOFError, ValueError, RuntimeError, MemoryError, zipfile.BadZipFile, zlib.error)
+ZIP_MAGIC   = (b"PK\x03\x04", b"PK\x05\x06")
+
+
+def load_entry(path, outputs):
+    """Flat results of a cache entry holding exactly the vectors and rows of outputs."""
+    # np.load takes a file without the zip magic for a pickle, and says so
+    try:
+        with open(path, "rb") as handle:
+            magic = handle.read(4)
+        if magic not in ZIP_MAGIC:
+            raise DamagedEntry("is not a zip archive")
+        archive = np.load(path)
+    except LOAD_ERRORS as error:
+        raise DamagedEntry(f"does not open: {_one_line(error)}") from None
+
+    with archive:
+        try:
+            flat = {name: archive[name] for name in archive.files}
+        except LOAD_ERRORS as error:
+            raise DamagedEntry(f"does not load: {_one_line(error)}") from None
+
+    expected = {f"{output}:{name}": rows for output, (names, rows) in outputs.items() for name in names}
+    if sorted(flat) != sorted(expected):
+        raise DamagedEntry(f"holds vectors {sorted(flat)}, expected {sorted(expected)}")
+    for name, values in flat.items():
+        if not isinstance(values, np.ndarray) or values.dtype.kind != "f":
+            raise DamagedEntry(f"{name} is not an array of floats")
+        if values.shape != (expected[name],):
+            raise DamagedEntry(f"{name} has shape {values.shape}, expected ({expected[name]},)")
+        if not np.all(np.isfinite(values)):
+            raise DamagedEntry(f"{name} holds NaN or infinity")
+    return flat
+
+
+def _one_line(error):
+    return " ".join(str(error).split()) or type(error).__name__
+
+
+def _store(entry, flat):
+    """Write through a temporary file so that a reader never sees half an entry."""
+    folder = os.path.dirname(entry)
+    os.makedirs(folder, exist_ok=True)
+    handle, partial_path = tempfile.mkstemp(prefix=os.path.basename(entry) + ".", suffix=".tmp", dir=folder)
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            np.savez_compressed(stream, **flat)
+        os.replace(partial_path, entry)
+    except BaseException:
+        with contextlib.suppress(FileNotFoundError):
+            os.remove(partial_path)
+        raise
 
 
 def _unpack_dict(flat):

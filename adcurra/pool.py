@@ -3,16 +3,43 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
+import signal
 
 from joblib import Parallel, delayed, parallel_config
 
 
+class PoolError(Exception):
+    pass
+
+
+class Terminated(Exception):
+    pass
+
+
+# SIGTERM
+def stop_on_sigterm():
+    """Turn SIGTERM into Terminated in the main thread; gives back the handler it replaced.
+
+    Inside a Parallel call joblib meets the exception, aborts, and loky kills
+    its workers with their children.
+    """
+    return signal.signal(signal.SIGTERM, _terminate)
+
+
+def _terminate(signum, frame):
+    # Ignore any later SIGTERM, which would otherwise cut short the abort that kills the workers.
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Terminated("stopped by SIGTERM")
+
+
+# workers
 def workers():
     value = os.environ.get("ADCURRA_JOBS", "")
     if not value:
         return len(os.sched_getaffinity(0))
-    if not value.isdigit() or int(value) < 1:
-        raise ValueError(f"ADCURRA_JOBS must be a positive count, not {value!r}")
+    if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
+        raise PoolError(f"ADCURRA_JOBS must be a positive count, not {value!r}")
     return int(value)
 
 
@@ -33,4 +60,4 @@ def pmap(function, items, backend="loky"):
                 return Parallel(n_jobs=-1)(delayed(function)(item) for item in items)
         finally:
             client.close()
-    raise ValueError(f"unknown backend {backend!r}; use loky or dask")
+    raise PoolError(f"unknown backend {backend!r}; use loky or dask")

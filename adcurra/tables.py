@@ -76,10 +76,6 @@ class _Axis:
         return index, (query - low) / (self.axis[index + 1] - low)
 
 
-def bilinear(x, y, values, xq, yq):
-    return Table2D(x, y, values).lookup(xq, yq)
-
-
 class TableSet:
     """Several tables on one grid, read together at the same points."""
 

@@ -195,19 +195,3 @@ def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
         low, high = listed["slew_lower_threshold_pct"][k], listed["slew_upper_threshold_pct"][k]
         figures.append((listed["output_threshold_pct"][k] - t_in[k], (high - low) if rising else (low - high)))
     return figures
-
-
-def pair_crossings(model, direct):
-    """Crossings of two runs paired in order; their counts must be equal."""
-    if len(model) != len(direct):
-        raise MeasureError(f"model crosses {len(model)} times, direct run {len(direct)} times")
-    for (tm, sm), (td, sd) in zip(model, direct):
-        if sm != sd:
-            raise MeasureError("model and direct run cross in opposite senses")
-    return [(tm, td) for (tm, _), (td, _) in zip(model, direct)]
-
-
-def within(value, reference, pct, floor):
-    """Error against a reference, allowed the larger of pct and floor."""
-    error = abs(value - reference)
-    return error <= max(abs(reference) * pct / 100.0, floor)

@@ -137,3 +137,149 @@ The reviewer found the equations and the sign of Cmi sound, and judged the CI
 sample far inside its budget. On case 6.3 the reviewer noted that the plan did
 not say which tables the solver reads while the input is flat. It keeps the
 tables of the last edge, and ``doc/method.rst`` now says so.
+
+4 Repair of the landed build
+============================
+
+A mutation pass over the tests and a bad-input pass over ``adcurra lib`` were
+made on the INVx2 build of issue 4. Each of the first seven changes below was
+applied to a copy of the package, and the whole suite still passed. For every
+row that names a change, the tests named were run on a copy with that change
+and failed there, and they pass on the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - change that no test held
+     - severity
+     - fix
+     - test
+   * - an AC miss no longer makes the arc a miss
+     - high
+     - the build's stages are plain functions (``truth_tables``,
+       ``models_from_runs``, ``ac_gate``, ``apply_fills``, ``choose``,
+       ``cell_entry``), run results and fills are keyed by cell, arc and kind
+     - ``test_build.py``: ``test_ac_gate_miss_leaves_the_arc_out``
+   * - lookup axes swapped in the AC comparison, or the smallest value taken
+       as the largest
+     - high
+     - none needed
+     - ``test_gates.py``: ``test_ac_check_reads_varying_tables_the_right_way``,
+       ``test_ac_check_bound_is_a_share_of_the_largest_magnitude``
+   * - NLDM tables transposed when assembled, or ``passed`` forced true
+     - high
+     - none needed
+     - ``test_gates.py``: ``test_refine_tables_follow_slews_down_and_loads_across``
+       (3 slews by 4 loads), ``test_refine_with_excess_left_fails``
+   * - centre probes removed, or the rule on when a centre miss counts
+     - medium
+     - none needed
+     - ``test_gates.py``: ``test_centre_miss_counts_only_where_no_grid_line_misses``
+   * - shortest output time constant taken from the largest Cout
+     - medium
+     - none needed
+     - ``test_gates.py``: ``test_step_count_follows_the_smallest_output_capacitance``
+   * - the ``ignored!`` log pattern removed
+     - high
+     - none needed
+     - ``test_gates.py``: ``test_line_ending_in_ignored_fails``
+   * - the lower input-span check removed
+     - medium
+     - none needed
+     - ``test_gates.py``: ``test_input_below_the_table_is_a_miss``
+   * - rise input written to ``cell_rise`` of an inverting arc
+     - high
+     - none needed
+     - ``test_build.py``: ``test_rise_input_fills_the_output_edge``
+   * - a fill miss no longer leaves its cell out, or a miss without a present
+       row no longer fails the build
+     - high
+     - none needed
+     - ``test_build.py``: ``test_fill_miss_leaves_only_its_cell_out``,
+       ``test_miss_without_a_row_fails_and_leaves_no_library``, ``test_choose``
+   * - limits: ngspice missing from PATH, a failing ``ngspice --version``, a
+       garbled ADCURRA_JOBS, a case needing exactly 100 000 solver steps
+     - low
+     - ADCURRA_JOBS is refused with ``PoolError`` and one line
+     - ``test_ngspice.py``, ``test_pool.py``: ``test_garbled_job_count_fails``,
+       ``test_solver.py``: ``test_single_case_at_the_step_limit``
+   * - dead code: ``netlist.adapt(keep_devices=...)``, ``ngspice.control``,
+       ``tables.bilinear``, the ``${sides}`` deck slots; dask not declared,
+       scipy and pandas declared and not imported
+     - low
+     - removed; dask is the ``dask`` extra that ``make`` installs, scipy and
+       pandas are no longer declared
+     - ``test_pool.py``: ``test_dask_backend_keeps_order_as_loky``
+
+The second table holds the bad-input cases. Each now ends in one line
+``adcurra: error: ...`` with exit status 1, or in a named miss in the build
+log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - case
+     - severity
+     - fix
+     - test
+   * - a cache entry cut to half its size or with garbage inside
+     - medium
+     - an entry must open and hold exactly the vectors and rows of its run;
+       a damaged entry is removed, named in the build log and run again
+     - ``test_ngspice.py``: ``test_damaged_entry_is_removed_and_run_again``,
+       ``test_entry_for_other_outputs_is_damaged``
+   * - SPICE_SCRIPTS pointing at a spinit that sets ``abstol=1e-7``
+     - high
+     - every SPICE_* and NGSPICE_* variable is dropped and SPICE_SCRIPTS
+       names the spinit that the simulator digest hashed
+     - ``test_ngspice.py``: ``test_stray_spinit_is_not_read`` (SPICE_SCRIPTS,
+       SPICE_LIB_DIR and HOME)
+   * - two builds at once in one checkout
+     - medium
+     - every run has a folder of its own; outputs are staged and moved in
+       file by file; the build log is appended to by a second build
+     - ``test_ngspice.py``: ``test_two_processes_run_one_job_at_once``,
+       ``test_build.py``: ``test_two_builds_at_once_both_pass_and_agree``
+   * - SIGTERM during the model runs
+     - medium
+     - SIGTERM raises ``Terminated`` in the main process, so joblib stops the
+       loky workers; ngspice gets SIGKILL when the worker that started it ends
+     - ``test_pool.py``: ``test_sigterm_ends_workers_and_their_runs``,
+       ``test_ngspice.py``: ``test_ngspice_ends_with_the_process_that_started_it``
+   * - corners ``["tt", "xx"]``, or a lib_dir that cannot be written
+     - medium
+     - every corner, cell, netlist and output folder is checked before the
+       first run
+     - ``test_build.py``: ``test_unknown_corner_fails_before_the_first_run``,
+       ``test_unwritable_lib_dir_fails_before_the_first_run``,
+       ``test_command_line_names_the_error_in_one_line``
+   * - a failed build, or one that leaves a cell out, kept the last good
+       library and a stale ``checks.json``
+     - high
+     - libraries and playback folders are written to a staging folder and
+       moved in only when the build passes; a failed build removes the
+       libraries of its configuration, and ``checks.json`` records
+       ``passed`` and the failures
+     - ``test_build.py``: ``test_cell_left_out_by_its_row_removes_the_older_library``,
+       ``test_miss_without_a_row_fails_and_leaves_no_library``,
+       ``test_run_failure_leaves_no_library_and_says_so``
+   * - an inner node of INVx2 left with one connection by a renamed
+       coupling-capacitor node
+     - high
+     - the adapter refuses a node that is not a port and has one connection,
+       naming the subcircuit and node; all 208 cells of each flavour file pass
+     - ``test_netlist.py``: ``test_kit_inverter_with_renamed_coupling_node_fails``,
+       ``test_one_connection_node_fails``, ``test_every_kit_cell_adapts``
+   * - a capacitor value with a garbled unit (``0.05463l7f``)
+     - medium
+     - every R and C value and every M parameter must be a SPICE number with
+       at most a scale factor; the file line is named
+     - ``test_netlist.py``: ``test_kit_inverter_with_garbled_value_fails``,
+       ``test_garbled_value_names_its_line``
+
+Two limits stay. A build killed with SIGKILL leaves its loky workers to finish
+the run they hold, and its staging folder ``.adcurra-build-*`` beside lib_dir.
+The value check is stricter than ngspice, which reads ``1pF`` as 1 pF; no kit
+value carries a unit after its scale factor.

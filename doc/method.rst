@@ -17,8 +17,10 @@ four quasi-static charge tables, all measured in ngspice on the kit's extracted
 The tables are kept apart for a rising and a falling input, and the solver reads
 the rise tables while the input rises and the fall tables while it falls. The
 NLDM Liberty tables are filled by integrating the same equations under the
-kit's straight ramp. Only INVx2 in the R, L and SL flavours is built so far; the
-other cells, parts and faults of the first release stand in ``signoff/pending``.
+kit's straight ramp. Only INVx2 in the R, L and SL flavours is built so far.
+The other cells, parts and faults of the first release, and the FF and SS
+corners, simultaneous inputs and wire-fed receivers of the next, stand in
+``signoff/pending``.
 
 The tables and their signs are listed below. Every table is held on one grid of
 99 by 99 points from -0.2 VDD to 1.2 VDD on both axes (10 mV at 0.7 V).
@@ -51,6 +53,14 @@ flavour's own suffix, which is held apart from the flavour table, so a wrong
 table entry passes the kit check and shows in the delays (the planted fault of
 section 8).
 
+The adapter refuses a subcircuit that it cannot copy faithfully, naming the
+subcircuit and node or the file line. A node that is not a port and has one
+connection (counted over M, C, R and X lines, case-insensitively) is refused,
+because a renamed coupling-capacitor node otherwise leaves Cin 9 % low with no
+simulator error. Every R and C value and every M parameter must be a SPICE
+number with at most a scale factor. All 208 cells of each flavour file pass
+both checks.
+
 Supply, temperature, units and thresholds come from the header of the kit's
 TT NLDM Liberty of the flavour, read with liberty-parser, and the index vectors
 of each cell from its own timing tables there. The table values of the kit
@@ -64,9 +74,20 @@ Each run kind has a SPICE deck template in ``adcurra/decks`` (``logic.sp``,
 ``dc.sp``, ``charge.sp``, ``ac.sp`` and ``tran.sp``). A sweep loops inside one
 ngspice session with ``alter``, so the models load once, and each run has its
 own folder, ``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A run fails on a
-non-zero exit, a log line holding ``Error``, ``aborted`` or ``timestep too
-small``, a missing output file, wrong vector names, a row count other than the
+non-zero exit, a log line holding ``Error``, ``aborted``, ``timestep too
+small``, ``not a valid ... line`` or ``ignored!`` (ngspice's warning for a
+netlist line that it skipped), a missing output file, wrong vector names, a row count other than the
 deck's fixed count, or a NaN. A failed run raises and is never cached.
+
+Each run gets a new folder of its own under ``build/runs`` and removes only
+that folder, so two builds can share a checkout and a cache. ngspice runs with
+every SPICE_* and NGSPICE_* variable removed, SPICE_SCRIPTS set to the folder
+of the ``spinit`` that the cache key hashed, and HOME set to the run folder,
+so no user init file changes a figure under a known key. ngspice is started
+with a parent-death signal, and SIGTERM to the command stops the loky workers,
+so no run outlives the build. A cache entry that does not open, or does not
+hold exactly the vectors and rows of its run, is removed, named in the build
+log and run again.
 
 The cache key is the SHA-256 of the deck text, the bytes of every file that a
 deck line names (model card, OSDI file, adapted netlist, table files), the
@@ -209,6 +230,14 @@ row open. A cell with such a row is still modelled and checked by the build but
 is not written. ``adcurra misses`` prints the rows that a signoff report asks
 for, and the developer commits them. A miss of the kit median is an accuracy
 gate and is printed as one that must be mended.
+
+The whole configuration is checked before the first run: every corner and
+cell, each adapted netlist and every output folder. Libraries and playback
+subcircuits are written to a staging folder beside ``lib_dir`` and moved into
+place only when the build passes. A build that fails removes the libraries
+and playback folders of its configuration, and ``build/NAME/checks.json``
+records ``passed`` with the failures, so no library that looks fresh is left
+by a failed build.
 
 The last three rows are made by ``adcurra verify`` (section 13) after the build.
 A cell left out by a present row is not judged by signoff again until the row

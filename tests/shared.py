@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# shared.py    Kit thresholds for synthetic tests
+# shared.py    Kit thresholds and error bound of synthetic tests
 # -----------------------------------------------------------------------------
 
 # ASAP7 library thresholds, as fractions of VDD
@@ -13,3 +13,9 @@ THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 0.9,
     "slew_upper_threshold_pct_fall": 0.9,
 }
+
+
+def within(value, reference, pct, floor):
+    """Error against a reference, allowed the larger of pct and floor."""
+    error = abs(value - reference)
+    return error <= max(abs(reference) * pct / 100.0, floor)

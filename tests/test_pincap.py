@@ -5,7 +5,8 @@
 import pytest
 
 from adcurra import build, csm, logic, ngspice, nldm, verify
-from adcurra.waveforms import measure, ramp, within
+from adcurra.waveforms import measure, ramp
+from shared import within
 
 CELL   = "INVx2_ASAP7_75t_R"
 SLEW   = 40e-12

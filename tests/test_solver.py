@@ -233,6 +233,24 @@ def test_overlong_case_is_a_miss():
     assert delay_and_slew(short, True)[0] == pytest.approx(20 * PS * math.log(2), rel=0.005, abs=0)
 
 
+# A ramp into tau = 20 ps has a window of its end + 3 x 40 ps. Ending 130 ps
+# short of 2 us it needs ceil(99999.5) = 100000 steps, the most allowed;
+# ending 110 ps short, ceil(100000.5) = 100001. The case at the limit
+# integrates every step, some 40 s of run time.
+@pytest.mark.parametrize("short, miss", [
+    (130 * PS, ""),
+    (110 * PS, "needs 100001 steps, over 100000"),
+])
+def test_single_case_at_the_step_limit(short, miss):
+    model = arc_model(linear_inverter(100 * US), cout=1 * FF)
+    wave = Wave([0.0, 2 * PS, 2e-6 - short], [0.0, 0.0, VDD])
+    outcome = solve(model, [Case(wave, 1 * FF)])[0]
+    assert outcome.miss == miss
+    if not miss:
+        assert len(outcome.t) == 100001
+        assert outcome.doublings == 0
+
+
 def test_non_positive_output_capacitance_fails():
     model = arc_model(linear_inverter(100 * US), cout=-2 * FF)
     with pytest.raises(SolverError, match="not positive"):

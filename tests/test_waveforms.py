@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from adcurra.waveforms import (START, MeasureError, Wave, crossings, edges, measure, pair_crossings, plateau,
-                               pulse, ramp, rc_edge, slow_tail, turns, within)
-from shared import THRESHOLDS
+from adcurra.waveforms import (START, MeasureError, Wave, crossings, edges, measure, plateau,
+                               pulse, ramp, rc_edge, slow_tail, turns)
+from shared import THRESHOLDS, within
 
 PS  = 1e-12
 VDD = 0.7
@@ -75,31 +75,6 @@ def test_crossings_of_hand_wave():
 def test_crossings_of_nan_wave_fail():
     with pytest.raises(MeasureError, match="NaN"):
         crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
-
-
-def test_pairs_in_order():
-    model = [(1.0, 1), (3.0, -1), (5.0, 1)]
-    direct = [(1.5, 1), (2.5, -1), (6.0, 1)]
-    assert pair_crossings(model, direct) == [(1.0, 1.5), (3.0, 2.5), (5.0, 6.0)]
-
-
-@pytest.mark.parametrize("model, direct", [
-    ([(1.0, 1), (3.0, -1), (5.0, 1)], [(1.5, 1)]),
-    ([(1.5, 1)], [(1.0, 1), (3.0, -1), (5.0, 1)]),
-    ([], [(1.5, 1)]),
-])
-def test_pairs_of_unequal_counts_fail(model, direct):
-    with pytest.raises(MeasureError, match="times"):
-        pair_crossings(model, direct)
-
-
-@pytest.mark.parametrize("model, direct", [
-    ([(1.0, 1), (3.0, -1)], [(1.0, 1), (3.0, 1)]),
-    ([(1.0, -1), (3.0, -1)], [(1.0, 1), (3.0, -1)]),
-])
-def test_pairs_of_opposite_senses_fail(model, direct):
-    with pytest.raises(MeasureError, match="opposite senses"):
-        pair_crossings(model, direct)
 
 
 # =============================================================================

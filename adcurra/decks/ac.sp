@@ -9,7 +9,6 @@ Vin1    i1 0 0 ac 1
 Vout1   o1 0 0
 Vin2    i2 0 0
 Vout2   o2 0 0 ac 1
-${sides}
 Xin  ${ports1} ${cell}
 Xout ${ports2} ${cell}
 

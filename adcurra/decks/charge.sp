@@ -9,7 +9,6 @@ Vramp1  r1 0 pwl(${slow})
 Vramp2  r2 0 pwl(${fast})
 Vhold1  h1 0 0
 Vhold2  h2 0 0
-${sides}
 Xslow ${ports1} ${cell}
 Xfast ${ports2} ${cell}
 

@@ -7,7 +7,6 @@
 Vsupply vdd 0 ${vdd}
 Vin     n_${pin} 0 0
 Vout    n_${out} 0 0
-${sides}
 Xdut ${ports} ${cell}
 
 .control

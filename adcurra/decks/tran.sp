@@ -7,7 +7,6 @@
 Vsupply vdd 0 ${vdd}
 Vin     n_${pin} 0 pwl(0 0 1 0)
 Cload   n_${out} 0 1f
-${sides}
 Xdut ${ports} ${cell}
 
 .control

@@ -20,8 +20,8 @@ build/release/verify and the report build/report/report.md, and the libraries
 are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It
 builds the CI sample of config/ci.toml afresh, runs its unseen-point checks,
 judges the sample by signoff/adcurra_ci.toml, writes the report for the R
-devices and prints signoff/pending, the list of every cell, part and fault of
-the release that is not built yet or not met.
+devices and prints signoff/pending, the list of every cell, corner, part and
+fault of this release and the next that is not built yet or not met.
 
 ## Tools
 
@@ -57,7 +57,16 @@ family from the results of `adcurra verify` and signoff's comparison with the
 kit's tables, so it runs after both. Its figures are shown and not gated. doc/devices.rst gives
 the method and the figures of a named run.
 
+`adcurra lib` checks the whole configuration and every output folder before
+its first run. It writes the libraries and playback subcircuits into a staging
+folder and moves them into place only when the build passes. A build that
+fails removes the libraries of its configuration, and build/NAME/checks.json
+says whether the last build passed. A failure that a user can act on ends in
+one line, `adcurra: error: ...`, with exit status 1.
+
 ADCURRA_JOBS sets the number of parallel ngspice runs (default: the cores this process may use)
-and ADCURRA_CACHE the result cache (default: build/cache). `adcurra misses`
+and ADCURRA_CACHE the result cache (default: build/cache). `--backend dask`
+needs the `dask` extra, which `make` installs, and runs on the dask.distributed
+scheduler that ADCURRA_DASK names (default: a cluster of local processes). `adcurra misses`
 prints the pending rows that a signoff report asks for, for the developer to
 commit.
