@@ -283,3 +283,89 @@ Two limits stay. A build killed with SIGKILL leaves its loky workers to finish
 the run they hold, and its staging folder ``.adcurra-build-*`` beside lib_dir.
 The value check is stricter than ngspice, which reads ``1pF`` as 1 pF; no kit
 value carries a unit after its scale factor.
+
+5 Review of the repair
+======================
+
+One reviewer who had no part in the repair was given the requirements (issue
+8) and the plan (the architecture and ``doc/method.rst`` as changed by the
+repair), and nothing else. The findings and what was done with each are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 43 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - RR-1
+     - high
+     - the method names no test for the gates of the first table above
+     - the first table of section 4 pairs each gate with its test
+   * - RR-2
+     - high
+     - a build killed by SIGKILL leaves the last good library and a
+       ``checks.json`` that says it passed
+     - ``checks.json`` is written as not passed before the first run, and the
+       libraries and playback folders of the configuration are removed then,
+       not at the end (``test_older_outputs_are_gone_before_the_first_run``)
+   * - RR-3
+     - high
+     - only run folders are safe for two builds at once; adapted netlists,
+       cache entries and ``checks.json`` are shared too
+     - every shared file is written to a temporary name and renamed, and the
+       staging folder has a name of its own; the libraries hold no date or
+       path, and two concurrent builds of the CI sample with one cache gave
+       libraries equal byte for byte to the committed ones
+   * - RR-4
+     - medium
+     - garbage inside a cache entry of the right shape would be replayed
+     - left as is: a change inside the archive fails its CRC-32 check on
+       loading, and an entry is written by temporary name and rename
+   * - RR-5
+     - medium
+     - the environment is filtered by a block list; LD_PRELOAD, the locale and
+       the binary's shared libraries are not in the key
+     - open; the key holds the binary, its version text and spinit, and
+       SPICE_*, NGSPICE_* and HOME are set for every run
+   * - RR-6
+     - medium
+     - teardown after SIGKILL of the build, and on a dask cluster, is not
+       stated
+     - open; ngspice ends with the worker that started it, but a loky worker
+       finishes the run that it holds when the build is killed, and runs on a
+       dask cluster are not cancelled
+   * - RR-7
+     - medium
+     - the ``ignored!`` pattern and the lower input-span check are not written
+       in the method
+     - section 3 of the method now lists ``ignored!``; the input-span miss is
+       in section 5
+   * - RR-8
+     - medium
+     - the checks before the first run are vague
+     - ngspice and its ``--version``, ADCURRA_JOBS, the cache and run folders,
+       the pending list, every corner, cell and netlist and every output
+       folder are checked and written to before the first run
+   * - RR-9
+     - medium
+     - what the move into place does to a folder is not said
+     - a playback folder takes the staged files and loses any other file; the
+       folder of a cell left out is removed
+   * - RR-10
+     - medium
+     - the one-connection rule cannot see a node renamed onto an existing net
+       or a deleted element
+     - open; no such damage is caught by the adapter
+   * - RR-11
+     - medium
+     - the value grammar is not written
+     - digits with an optional point and exponent, then at most one scale
+       factor (f, p, n, u, m, k, meg, g, t, mil); signs and units after the
+       scale factor are refused
+   * - RR-12
+     - medium
+     - the pending list is described as the first release only
+     - section 1 of the method and the README name the next release's rows

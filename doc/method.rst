@@ -159,7 +159,10 @@ linearly along the hold axis, and that reading is not compared with AC.
 The solver integrates many cases at once as one vector with the classical
 fourth-order Runge-Kutta rule and bilinear reading of the tables. Each case
 starts at its DC level and gets 1500 steps, or more where a step would exceed
-the shortest output time constant of the model at that load. A case that would
+the shortest output time constant of the model at that load (the smallest Cout
+of either edge plus the load, over the largest output conductance of the DC
+table). An input that goes below or above the table's input span is a named
+miss before any step is taken. A case that would
 need more than 100 000 steps is a named miss, and a batch that would hold more
 than 4 million samples is split by step count. The first window
 is the input's duration plus three charge times (largest Cout plus load, times
@@ -353,11 +356,11 @@ A second ``make lib`` with nothing changed starts no ngspice: its log reads
 12 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 13 min 4 s at commit e4f931b and ended in SIGNOFF
-PASS. The tests took 129 s, the CI sample build 112 s, ``adcurra verify`` of
+(``taskset -c 0,1``), took 12 min 52 s at commit 59080c5 and ended in SIGNOFF
+PASS. The tests took 170 s, the CI sample build 85 s, ``adcurra verify`` of
 the sample (one seed, 174 direct and 174 playback transients and 3 DC point
-runs) 121 s, signoff 313 s, of which its three fault copies took 305 s, and
-the report 18 s; the rest is the virtual environment. The limit is
+runs) 93 s, signoff about 330 s, of which its three fault copies took 322 s,
+and the report 20 s; the rest is the virtual environment. The limit is
 60 minutes with 30 % kept in hand, so 42 minutes. The plan's CI sample of 23
 arc models (one of each cell kind) is not built yet. From the unit costs above,
 with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
