@@ -248,8 +248,8 @@ def fill_jobs(cells):
     return jobs
 
 
-def fill(cells, backend):
-    jobs = fill_jobs(cells)
+def fill(cells, jobs, backend):
+    """Refined tables of each pin that fill_jobs names."""
     by_name = {c.name: c for c in cells}
     items = [(models, by_name[name].view.slews, by_name[name].view.loads, by_name[name].header.thresholds)
              for (name, _), models in jobs.items()]
@@ -362,21 +362,19 @@ class Outputs:
         return playback_folder(self.config, corner, cell, self.stage)
 
     def publish(self, passed):
-        """Staged outputs into place; a failed build leaves none of its outputs behind."""
-        passed = passed and self.stage is not None
-        for target in self.libraries:
-            staged = passed and os.path.join(self.stage, "lib", os.path.relpath(target, self.config.lib_dir))
-            if staged and os.path.isfile(staged):
-                os.makedirs(os.path.dirname(target), exist_ok=True)
-                os.replace(staged, target)
-            else:
-                _remove_file(target)
-        for target in self.folders:
-            staged = passed and os.path.join(self.stage, os.path.relpath(target, self.root))
-            if staged and os.path.isdir(staged):
-                _replace_files(staged, target)
-            else:
-                _remove_folder(target)
+        """Staged outputs into place, or none of this configuration's outputs left behind."""
+        if passed:
+            for target in self.libraries:
+                staged = os.path.join(self.stage, "lib", os.path.relpath(target, self.config.lib_dir))
+                if os.path.isfile(staged):
+                    os.makedirs(os.path.dirname(target), exist_ok=True)
+                    os.replace(staged, target)
+            for target in self.folders:
+                staged = os.path.join(self.stage, os.path.relpath(target, self.root))
+                if os.path.isdir(staged):
+                    _move_files(staged, target)
+        else:
+            self._remove()
         if self.stage is not None:
             shutil.rmtree(self.stage, ignore_errors=True)
 
@@ -390,14 +388,11 @@ def _writable(folder):
         raise BuildError(f"cannot write in {folder}: {error.strerror}") from None
 
 
-def _replace_files(staged, target):
+def _move_files(staged, target):
     """Each file moved in on its own, so that a second build writing the same folder cannot trip it."""
     os.makedirs(target, exist_ok=True)
-    names = set(os.listdir(staged))
-    for name in sorted(names):
+    for name in sorted(os.listdir(staged)):
         os.replace(os.path.join(staged, name), os.path.join(target, name))
-    for name in set(os.listdir(target)) - names:
-        _remove_file(os.path.join(target, name))
 
 
 # a second build may remove the same output first
@@ -458,7 +453,7 @@ def build(config, backend="loky", settings=None):
         for corner, cells in corners.items():
             arc_models(cells, settings, log, backend)
             jobs = fill_jobs(cells)
-            entries = apply_fills(cells, jobs, fill(cells, backend))
+            entries = apply_fills(cells, jobs, fill(cells, jobs, backend))
             written, missed = choose(cells, pending, config.signoff, corner, log)
             failures += missed
             for flavour, text in libraries(config, corner, written, entries, log).items():

@@ -6,14 +6,14 @@ import os
 import tempfile
 
 
-def write_atomic(path, text):
-    """Text written to a temporary file beside path, then renamed over it."""
+def write_atomic(path, data):
+    """Text or bytes written to a temporary file beside path, then renamed over it."""
     folder = os.path.dirname(path) or "."
     os.makedirs(folder, exist_ok=True)
     handle, partial = tempfile.mkstemp(prefix=f".{os.path.basename(path)}.", dir=folder)
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
+        with os.fdopen(handle, "wb" if isinstance(data, bytes) else "w") as stream:
+            stream.write(data)
         # mkstemp makes the file private; give it the mode open() would
         os.chmod(partial, 0o666 & ~_umask())
         os.replace(partial, path)

@@ -22,6 +22,8 @@ from string import Template
 
 import numpy as np
 
+from .files import write_atomic
+
 # ngspice drops a netlist line it cannot read with only a warning ending in "ignored!"
 FAILURES = [re.compile(p) for p in (r"Error", r"aborted", r"(?i:timestep too small)",
                                      r"not a valid .* line", r"ignored!")]
@@ -334,18 +336,10 @@ def _one_line(error):
 
 
 def _store(entry, flat):
-    """Write through a temporary file so that a reader never sees half an entry."""
-    folder = os.path.dirname(entry)
-    os.makedirs(folder, exist_ok=True)
-    handle, partial_path = tempfile.mkstemp(prefix=os.path.basename(entry) + ".", suffix=".tmp", dir=folder)
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            np.savez_compressed(stream, **flat)
-        os.replace(partial_path, entry)
-    except BaseException:
-        with contextlib.suppress(FileNotFoundError):
-            os.remove(partial_path)
-        raise
+    """Written whole through a temporary file, so that a reader never sees half an entry."""
+    buffer = io.BytesIO()
+    np.savez_compressed(buffer, **flat)
+    write_atomic(entry, buffer.getvalue())
 
 
 def _unpack_dict(flat):

@@ -352,8 +352,9 @@ listed below.
    * - RR-9
      - medium
      - what the move into place does to a folder is not said
-     - a playback folder takes the staged files and loses any other file; the
-       folder of a cell left out is removed
+     - every library and playback folder of the configuration is removed
+       before the first run, and a passing build moves its staged files into
+       place, so the folder of a cell left out stays removed
    * - RR-10
      - medium
      - the one-connection rule cannot see a node renamed onto an existing net

@@ -235,8 +235,8 @@ def stubbed(tmp_path, monkeypatch):
 
     monkeypatch.setattr(build, "plan", plan)
     monkeypatch.setattr(build, "arc_models", arc_models)
-    monkeypatch.setattr(build, "fill", lambda cells, backend: {
-        key: pin_tables(models[0].arc) for key, models in build.fill_jobs(cells).items()})
+    monkeypatch.setattr(build, "fill", lambda cells, jobs, backend: {
+        key: pin_tables(models[0].arc) for key, models in jobs.items()})
     monkeypatch.setattr(build, "libraries", libraries)
     monkeypatch.setattr(build.xspice, "write", playback)
     monkeypatch.setattr(build, "run_id", lambda config: "unit run")
@@ -319,13 +319,20 @@ def test_unwritable_lib_dir_fails_before_the_first_run(tmp_path, stubbed):
     assert checks(config)["passed"] is False
 
 
-def test_unknown_corner_fails_before_the_first_run(tmp_path, monkeypatch):
+@pytest.fixture
+def recorded(tmp_path, monkeypatch):
+    """The real checks before the first run, with the runs only recorded."""
     monkeypatch.chdir(tmp_path)
     os.makedirs("signoff")
     (tmp_path / "signoff" / "pending").write_text("")
     called = []
     monkeypatch.setattr(build, "arc_models", lambda *args: called.append(args))
     monkeypatch.setattr(build, "run_id", lambda config: "unit run")
+    return called
+
+
+def test_unknown_corner_fails_before_the_first_run(tmp_path, recorded):
+    called = recorded
     config = configuration(tmp_path, corners=["tt", "xx"])
     stale = old_library(config)
 
@@ -336,10 +343,7 @@ def test_unknown_corner_fails_before_the_first_run(tmp_path, monkeypatch):
     assert not os.path.exists(tmp_path / "build" / "netlists")
 
 
-def test_command_line_names_the_error_in_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
-    os.makedirs("signoff")
-    (tmp_path / "signoff" / "pending").write_text("")
+def test_command_line_names_the_error_in_one_line(tmp_path, recorded, capsys):
     (tmp_path / "xx.toml").write_text(textwrap.dedent("""\
         name = "unit"
         signoff = "adcurra_ci"
@@ -354,6 +358,7 @@ def test_command_line_names_the_error_in_one_line(tmp_path, monkeypatch, capsys)
     error = capsys.readouterr().err
     assert error.startswith("adcurra: error: unknown corner 'xx'")
     assert error.count("\n") == 1 and "Traceback" not in error
+    assert recorded == []
 
 
 def _build_in_child(config, queue):
@@ -402,14 +407,9 @@ def test_older_outputs_are_gone_before_the_first_run(tmp_path, stubbed, monkeypa
     ("ADCURRA_JOBS", "two", "adcurra: error: ADCURRA_JOBS must be a positive count, not 'two'"),
     ("PATH", "", "adcurra: error: ngspice is not on PATH"),
 ])
-def test_simulator_and_job_count_fail_before_the_first_run(tmp_path, monkeypatch, capsys, variable, value,
-                                                          message):
-    monkeypatch.chdir(tmp_path)
-    os.makedirs("signoff")
-    (tmp_path / "signoff" / "pending").write_text("")
-    called = []
-    monkeypatch.setattr(build, "arc_models", lambda *args: called.append(args))
-    monkeypatch.setattr(build, "run_id", lambda config: "unit run")
+def test_simulator_and_job_count_fail_before_the_first_run(tmp_path, monkeypatch, capsys, recorded, variable,
+                                                          value, message):
+    called = recorded
     monkeypatch.setattr(cli.configuration, "load", lambda path: configuration(tmp_path))
     monkeypatch.setenv(variable, str(tmp_path / "empty") if variable == "PATH" else value)
 
