@@ -8,7 +8,7 @@ PY      = $(VENV)/bin/python
 # the working tree's package comes first, also in signoff's fault copies
 RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
-.PHONY: lib ci-lib ci-verify report test check
+.PHONY: lib ci-lib ci-verify report bench test check
 
 $(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,9 @@ lib: $(VENV)/.done
 
 report: $(VENV)/.done
 	$(RUN) report
+
+bench: $(VENV)/.done
+	$(RUN) bench
 
 ci-lib: $(VENV)/.done
 	$(RUN) lib --config config/ci.toml

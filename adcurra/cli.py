@@ -6,6 +6,7 @@ import argparse
 import sys
 
 from . import config as configuration
+from .bench import BenchError
 from .build import BuildError, PendingError
 from .config import ConfigError
 from .csm import ModelError
@@ -24,6 +25,7 @@ COMMON_ERRORS = (ConfigError, KitError, ModelError, PoolError, RunError, SolverE
 BUILD_ERRORS  = COMMON_ERRORS + (BuildError, FillError, PendingError)
 REPORT_ERRORS = COMMON_ERRORS + (DeviceError, MeasureError, ReportError)
 VERIFY_ERRORS = COMMON_ERRORS + (MeasureError, PendingError, VerifyError)
+BENCH_ERRORS  = COMMON_ERRORS + (BenchError, MeasureError)
 
 
 def main(argv=None):
@@ -42,6 +44,9 @@ def main(argv=None):
     check.add_argument("--config", help="build configuration (default: the embedded release)")
     check.add_argument("--backend", default="loky", choices=("loky", "dask"))
 
+    bench = commands.add_parser("bench", help="time a chain of INVx2_R playback subcircuits against kit netlists")
+    bench.add_argument("--config", help="build configuration (default: the embedded release)")
+
     misses = commands.add_parser("misses", help="exclusions and pending rows from a signoff report")
     misses.add_argument("report", help="build/signoff/NAME/report.json")
 
@@ -57,6 +62,9 @@ def main(argv=None):
     if args.command == "verify":
         from . import verify
         return _guarded(lambda: verify.main(configuration.load(args.config), backend=args.backend), VERIFY_ERRORS)
+    if args.command == "bench":
+        from . import bench as bench_module
+        return _guarded(lambda: bench_module.main(configuration.load(args.config)), BENCH_ERRORS)
     if args.command == "misses":
         from .misses import main as misses_main
         return misses_main(args.report)

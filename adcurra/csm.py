@@ -278,14 +278,12 @@ class ArcModel:
         """Current and charge tables of the model equations, read by both writers."""
         return {"I": self.current, **self.charges[edge]}
 
-    def drive(self, edge):
-        """Current, Miller and output tables read together by the solver."""
-        if not hasattr(self, "_drive"):
-            self._drive = {}
-        if edge not in self._drive:
-            terms = self.terms(edge)
-            self._drive[edge] = TableSet([terms["I"], terms["Cm"], terms["Cout"]])
-        return self._drive[edge]
+    def drive(self):
+        """Current with the Miller and output tables of both edges, read together by the solver."""
+        if getattr(self, "_drive", None) is None:
+            rise, fall = self.terms("rise"), self.terms("fall")
+            self._drive = TableSet([rise["I"], rise["Cm"], rise["Cout"], fall["Cm"], fall["Cout"]])
+        return self._drive
 
     def __getstate__(self):
         state = dict(self.__dict__)

@@ -84,7 +84,35 @@ HEADER_ATTRIBUTES = (
 HEADER_GROUPS = ("operating_conditions", "input_voltage", "output_voltage")
 
 UNIT_SCALE = {"1ps": 1e-12, "1ns": 1e-9, "1V": 1.0, "1mV": 1e-3,
-              "1mA": 1e-3, "1uA": 1e-6, "ff": 1e-15, "pf": 1e-12}
+              "1mA": 1e-3, "1uA": 1e-6, "ff": 1e-15, "pf": 1e-12, "1kohm": 1e3, "1ohm": 1.0}
+
+
+@dataclass(frozen=True)
+class WireRC:
+    """The platform's signal wire, per micrometre."""
+    resistance:  float     # ohms
+    capacitance: float     # farads
+    source:      str
+
+
+WIRE_RC = re.compile(r"^\s*set_wire_rc\s+-signal\s+(.*?)\s*$", re.M)
+
+
+def parse_wire_rc(text, resistance_unit, capacitance_unit, source="setRC.tcl"):
+    """set_wire_rc -signal, whose values OpenROAD reads in the Liberty units per micrometre."""
+    found = WIRE_RC.findall(text)
+    if len(found) != 1:
+        raise KitError(f"{source}: {len(found)} set_wire_rc -signal lines, expected one")
+    words = found[0].split()
+    if len(words) != 4 or words[0::2] != ["-resistance", "-capacitance"]:
+        raise KitError(f"{source}: set_wire_rc -signal does not read as -resistance R -capacitance C: {found[0]}")
+    try:
+        resistance, capacitance = float(words[1]), float(words[3])
+    except ValueError:
+        raise KitError(f"{source}: set_wire_rc -signal values are not numbers: {found[0]}") from None
+    if not (resistance > 0 and capacitance > 0):
+        raise KitError(f"{source}: set_wire_rc -signal values must be positive: {found[0]}")
+    return WireRC(resistance * resistance_unit, capacitance * capacitance_unit, source)
 
 
 def split_cell_name(name):
@@ -329,6 +357,12 @@ class Kit:
     def header(self, flavour):
         path = self.liberty_files(flavour)[0]
         return parse_header(_read_text(path), source=path)
+
+    def wire_rc(self, flavour):
+        path = self._file(self.platform, "setRC.tcl")
+        header = self.header(flavour)
+        return parse_wire_rc(_read_text(path), _unit(header.attribute("pulling_resistance_unit")),
+                             header.cap_unit, source=path)
 
     def cell(self, name):
         kind, flavour = split_cell_name(name)

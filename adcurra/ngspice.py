@@ -202,6 +202,7 @@ class Run:
     deck:     str
     outputs:  dict = field(default_factory=dict)   # file -> (names, rows)
     failures: tuple = ()                           # further log messages that fail it
+    checks:   tuple = ()                           # callables of the run folder's base, before any run
 
 
 @dataclass
@@ -214,7 +215,10 @@ class Settings:
 def run(job, settings, simulator_id=None):
     """Results of a run, whether they came from the cache, and a note of a damaged entry removed."""
     # every run folder sits one level below settings.runs
-    key = cache_key(job.deck, os.path.join(settings.runs, "run"), simulator_id)
+    base = os.path.join(settings.runs, "run")
+    for check in job.checks:
+        check(base)
+    key = cache_key(job.deck, base, simulator_id)
     entry = os.path.join(settings.cache, key[:2], key + ".npz")
     note = ""
     if os.path.isfile(entry):

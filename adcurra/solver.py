@@ -14,6 +14,14 @@ DOUBLINGS    = 12
 SETTLE_SHARE = 0.01        # of VDD, from the final DC level
 WINDOW_SPAN  = 3.0         # charge times after the input ends, first window
 
+# Direction state: it moves toward 1 while the input rises and toward 0 while
+# it falls, by a factor e for every DIRECTION_VOLTS of input travel, and holds
+# while the input is flat. The charge tables are its blend of rise and fall.
+# Counting in volts, not seconds, keeps the playback's state as smooth as its
+# input, so that ngspice takes no extra steps at a turn.
+DIRECTION_VOLTS = 0.05
+DIRECTION_START = 0.5      # no edge seen yet, as at the operating point
+
 
 class SolverError(Exception):
     pass
@@ -96,25 +104,24 @@ def _input_samples(wave, times):
     return vin, dvin
 
 
-def _directions(dvin, first):
-    """True where the rise tables apply; a flat stretch keeps the last edge."""
-    rising = np.empty(dvin.shape, dtype=bool)
-    state = np.full(dvin.shape[0], first)
-    for k in range(dvin.shape[1]):
-        state = np.where(dvin[:, k] > 0, True, np.where(dvin[:, k] < 0, False, state))
-        rising[:, k] = state
-    return rising
+def directions(vin, start=DIRECTION_START):
+    """Direction state at every sample of vin [case, sample], exact along straight pieces."""
+    vin = np.atleast_2d(np.asarray(vin, dtype=float))
+    weight = np.empty(vin.shape)
+    state = np.full(vin.shape[0], float(start))
+    weight[:, 0] = state
+    for k in range(1, vin.shape[1]):
+        step = (vin[:, k] - vin[:, k - 1]) / DIRECTION_VOLTS
+        state = np.where(step > 0, 1.0 - (1.0 - state) * np.exp(-np.maximum(step, 0.0)),
+                         state * np.exp(np.minimum(step, 0.0)))
+        weight[:, k] = state
+    return weight
 
 
-def _slope(model, vin, vout, dvin, rising, load):
-    if rising.all():
-        current, cm, cout = model.drive("rise").lookup(vin, vout)
-    elif not rising.any():
-        current, cm, cout = model.drive("fall").lookup(vin, vout)
-    else:
-        up = model.drive("rise").lookup(vin, vout)
-        down = model.drive("fall").lookup(vin, vout)
-        current, cm, cout = np.where(rising[None, :], up, down)
+def _slope(model, vin, vout, dvin, weight, load):
+    current, cm_rise, cout_rise, cm_fall, cout_fall = model.drive().lookup(vin, vout)
+    cm = cm_fall + weight * (cm_rise - cm_fall)
+    cout = cout_fall + weight * (cout_rise - cout_fall)
     return (current + cm * dvin) / (cout + load)
 
 
@@ -139,12 +146,9 @@ def _integrate(model, cases, windows, steps):
     half = np.linspace(0.0, 1.0, 2 * n + 1)[None, :] * windows[:, None]
     vin = np.empty((count, 2 * n + 1))
     dvin = np.empty((count, 2 * n + 1))
-    first = np.empty(count, dtype=bool)
     for c, case in enumerate(cases):
         vin[c], dvin[c] = _input_samples(case.wave, half[c])
-        moving = np.nonzero(dvin[c])[0]
-        first[c] = dvin[c, moving[0]] > 0 if len(moving) else True
-    rising = _directions(dvin, first)
+    weight = directions(vin)
 
     y = _current(model).y
     dt = windows / n
@@ -154,10 +158,10 @@ def _integrate(model, cases, windows, steps):
     left = np.full(count, -1)
     for k in range(n):
         a, b, c = 2 * k, 2 * k + 1, 2 * k + 2
-        k1 = _slope(model, vin[:, a], v, dvin[:, a], rising[:, a], loads)
-        k2 = _slope(model, vin[:, b], v + 0.5 * dt * k1, dvin[:, b], rising[:, b], loads)
-        k3 = _slope(model, vin[:, b], v + 0.5 * dt * k2, dvin[:, b], rising[:, b], loads)
-        k4 = _slope(model, vin[:, c], v + dt * k3, dvin[:, c], rising[:, c], loads)
+        k1 = _slope(model, vin[:, a], v, dvin[:, a], weight[:, a], loads)
+        k2 = _slope(model, vin[:, b], v + 0.5 * dt * k1, dvin[:, b], weight[:, b], loads)
+        k3 = _slope(model, vin[:, b], v + 0.5 * dt * k2, dvin[:, b], weight[:, b], loads)
+        k4 = _slope(model, vin[:, c], v + dt * k3, dvin[:, c], weight[:, c], loads)
         v = v + dt / 6.0 * (k1 + 2 * k2 + 2 * k3 + k4)
         outside = ((v < y[0]) | (v > y[-1]) | ~np.isfinite(v)) & (left < 0)
         left[outside] = k + 1
@@ -166,21 +170,21 @@ def _integrate(model, cases, windows, steps):
 
     times = half[:, ::2]
     vin_full = vin[:, ::2]
-    charges = _input_charge(model, vin_full, vout, rising[:, ::2])
+    charges = _input_charge(model, vin_full, vout, weight[:, ::2])
     return [(times[c], vin_full[c], vout[c], float(charges[c]), int(left[c])) for c in range(count)]
 
 
-def _input_charge(model, vin, vout, rising):
+def _input_charge(model, vin, vout, weight):
     mid_in = 0.5 * (vin[:, 1:] + vin[:, :-1])
     mid_out = 0.5 * (vout[:, 1:] + vout[:, :-1])
+    mid_weight = 0.5 * (weight[:, 1:] + weight[:, :-1])
     step_in = np.diff(vin, axis=1)
     step_out = np.diff(vout, axis=1)
-    up = rising[:, 1:]
     total = np.zeros(vin.shape[0])
-    for edge, mask in (("rise", up), ("fall", ~up)):
+    for edge, share in (("rise", mid_weight), ("fall", 1.0 - mid_weight)):
         cin = _charge(model, edge, "Cin").lookup(mid_in, mid_out)
         cmi = _charge(model, edge, "Cmi").lookup(mid_in, mid_out)
-        total += np.where(mask, cin * step_in - cmi * step_out, 0.0).sum(axis=1)
+        total += (share * (cin * step_in - cmi * step_out)).sum(axis=1)
     return total
 
 

@@ -14,6 +14,7 @@ import numpy as np
 from . import solver, waveforms, xspice
 from .csm import CHARGES, _common, grid, holds, node, ports
 from .liberty import LibertyError, read_tables
+from .kit import KitError
 from .ngspice import Run, render
 from .solver import Case
 from .waveforms import MeasureError, edges
@@ -44,7 +45,16 @@ SETTLED_SHARE  = 0.01      # of VDD, from the final DC level at the window's end
 CHUNK          = 8         # cases a transient session
 DC_RANDOM      = 50        # DC points an arc, drawn over the whole table
 DC_LAST        = 4         # and in the last interval of each axis, and of both
-PLAYBACK_OPTIONS = "reltol=1e-5"
+# ngspice lowers trtol to 1 whenever an A device is in the deck; xtrtol=7
+# gives the playback the default trtol of the transistor runs
+PLAYBACK_OPTIONS = "reltol=1e-5 xtrtol=7"
+
+# driven inputs: a ramp through each source resistance and each length of the
+# platform's signal wire, a case a seed, an arc and an input edge
+RESISTANCES    = (100.0, 1e3, 5e3)        # ohms
+WIRE_LENGTHS   = (20.0, 150.0)            # micrometres
+WIRE_SEGMENTS  = 10
+DRIVEN_SETTLE  = 8.0       # time constants of the driver and pin added to the solver's window
 
 # cases a seed, an arc and an input edge; the plateau inside the band is reported, not gated
 COUNTS = {"ramp": 6, "rc": 6, "tail": 6, "plateau": 6, "pulse": 2, "band": 1}
@@ -97,6 +107,66 @@ def ac_check(model, ac):
     return checks
 
 
+# drivers of the input pin
+@dataclass(frozen=True)
+class Network:
+    """What lies between the input source and the pin: nothing, a resistor or a wire."""
+    kind:        str = "ideal"
+    resistance:  float = 0.0      # ohms, whole
+    capacitance: float = 0.0      # farads, whole wire
+    segments:    int = 0
+    length:      float = 0.0      # micrometres, wires
+
+    def __post_init__(self):
+        shapes = {"ideal": self.resistance == 0 and self.capacitance == 0 and self.segments == 0,
+                  "resistor": self.resistance > 0 and self.capacitance == 0 and self.segments == 0,
+                  "wire": self.resistance > 0 and self.capacitance > 0 and self.segments > 0}
+        if not shapes.get(self.kind, False):
+            raise VerifyError(f"{self.kind} network with {self.resistance:g} Ohm, {self.capacitance:g} F "
+                              f"and {self.segments} segments")
+
+    @property
+    def topology(self):
+        return (self.kind, self.segments)
+
+    @property
+    def source(self):
+        return "n_src" if self.kind != "ideal" else None
+
+    def text(self, pin):
+        """Deck lines from the source Vin to the node of pin; values are set by alter."""
+        node = f"n_{pin}".lower()
+        if self.kind == "ideal":
+            return f"Vin     {node} 0 pwl(0 0 1 0)"
+        lines = ["Vin     n_src 0 pwl(0 0 1 0)"]
+        if self.kind == "resistor":
+            return "\n".join(lines + [f"Rdrive  n_src {node} 1"])
+        nodes = ["n_src"] + [f"n_w{k}" for k in range(1, self.segments)] + [node]
+        for k in range(self.segments):
+            lines += [f"Rw{k + 1} {nodes[k]} {nodes[k + 1]} 1", f"Cw{k + 1} {nodes[k + 1]} 0 1f"]
+        return "\n".join(lines)
+
+    def alters(self):
+        if self.kind == "resistor":
+            return [f"alter Rdrive {self.resistance:.6e}"]
+        if self.kind == "wire":
+            r, c = self.resistance / self.segments, self.capacitance / self.segments
+            return [line for k in range(1, self.segments + 1)
+                    for line in (f"alter Rw{k} {r:.6e}", f"alter Cw{k} {c:.6e}")]
+        return []
+
+    def describe(self):
+        if self.kind == "resistor":
+            return f"{self.resistance:g} Ohm"
+        if self.kind == "wire":
+            return (f"{self.length:g} um wire ({self.resistance:.4g} Ohm, {self.capacitance * 1e15:.4g} fF, "
+                    f"{self.segments} segments)")
+        return "ideal source"
+
+
+IDEAL = Network()
+
+
 # direct transistor-level runs
 @dataclass
 class DirectCase:
@@ -104,6 +174,7 @@ class DirectCase:
     load:    float
     window:  float
     fastest: float = math.inf    # shortest edge of the case, input or output, seconds
+    network: Network = IDEAL
 
     def steps(self, least=DIRECT_STEPS):
         """Output rows and the simulator's largest step of this case."""
@@ -114,18 +185,33 @@ class DirectCase:
         return rows, tstep, min(tstep, self.fastest / EDGE_STEPS)
 
 
-def _transient(case, k, steps, names, reset=False):
+def _transient(case, k, steps, names):
     rows, tstep, tmax = case.steps(steps)
-    lines = ["reset"] if reset else []
-    lines += [f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}",
-              f"tran {tstep:.6e} {case.window:.6e} 0 {tmax:.6e}", "linearize",
+    lines = [f"alter @Vin[pwl] = [ {case.wave.pwl()} ]", f"alter Cload {case.load:.6e}"]
+    lines += case.network.alters()
+    lines += [f"tran {tstep:.6e} {case.window:.6e} 0 {tmax:.6e}", "linearize",
               f"wrdata tran{k}.txt " + " ".join(names[1:]), "destroy all"]
     return lines, rows + 1
 
 
+def _network(cases):
+    """The one driver topology of a session's cases."""
+    found = {case.network.topology for case in cases}
+    if len(found) != 1:
+        raise VerifyError(f"one session holds cases of {len(found)} driver topologies")
+    return cases[0].network
+
+
+def trace_names(arc, network, current=False):
+    names = ["time"] + ([f"v({network.source})"] if network.source else [])
+    names += [f"v({node(arc.pin)})", f"v({node(arc.out)})"]
+    return names + (["i(vin)"] if current else [])
+
+
 def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
     """One session of transients of the kit netlist, a case per load and input."""
-    names = ["time", f"v({node(arc.pin)})", f"v({node(arc.out)})", "i(vin)"]
+    network = _network(cases)
+    names = trace_names(arc, network, current=True)
     body, outputs = [], {}
     for k, case in enumerate(cases):
         lines, rows = _transient(case, k, steps, names)
@@ -133,7 +219,7 @@ def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
         outputs[f"tran{k}.txt"] = (names, rows)
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
     deck = render("tran.sp", **_common(setup, DIRECT_OPTIONS), pin=arc.pin, out=arc.out,
-                  ports=ports(setup, arc, nodes), body="\n".join(body))
+                  driver=network.text(arc.pin), ports=ports(setup, arc, nodes), body="\n".join(body))
     return Run("tran", deck, outputs)
 
 
@@ -147,21 +233,33 @@ def input_charge(result, arc):
 def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS):
     """One session of transients of the playback subcircuit; table_dir as the run folder sees it."""
     arc = model.arc
+    network = _network(cases)
     name = xspice.subckt_name(arc)
     text, _ = xspice.subcircuit(model, setup.cell, prefix=table_dir)
-    names = ["time", f"v({node(arc.pin)})", f"v({node(arc.out)})"]
+    names = trace_names(arc, network)
     body, outputs = [], {}
     for k, case in enumerate(cases):
-        # the ddt() of a B source carries its state into the next analysis, and the
-        # second run of one case came 1.7 ps early, so each case starts from a reset
-        lines, rows = _transient(case, k, steps, names, reset=True)
+        lines, rows = _transient(case, k, steps, names)
         body += lines
         outputs[f"tran{k}.txt"] = (names, rows)
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
     deck = render("playback.sp", cell=setup.cell.name, name=name, pin=arc.pin, out=arc.out,
-                  options=PLAYBACK_OPTIONS, subckt=text, vdd=f"{setup.vdd:.6g}", middle=f"{setup.vdd / 2:.6g}",
+                  options=PLAYBACK_OPTIONS, subckt=text, vdd=f"{setup.vdd:.6g}", driver=network.text(arc.pin),
                   ports=ports(setup, arc, nodes), body="\n".join(body))
-    return Run("playback", deck, outputs, failures=xspice.FAILURES)
+    return Run("playback", deck, outputs, failures=xspice.FAILURES, checks=(xspice.table_check(deck),))
+
+
+def outside_span(model, trace, names):
+    """Where a playback trace leaves the measured span of the tables, or an empty string."""
+    low, high = model.current.x[0], model.current.x[-1]
+    for name in names:
+        values = trace[name]
+        bad = np.nonzero((values < low) | (values > high))[0]
+        if len(bad):
+            k = bad[0]
+            return (f"playback {name} at {values[k]:.4f} V leaves the measured span {low:.4f} to {high:.4f} V "
+                    f"at {trace['time'][k] * 1e12:.2f} ps")
+    return ""
 
 
 # =============================================================================
@@ -302,6 +400,39 @@ def _place_turns(model, cases, thresholds):
         case.wave = waveforms.pulse(case.slew, hold, model.vdd, rising, lower, upper)
 
 
+@dataclass
+class Driven:
+    network: Network
+    edge:    str           # the source's edge
+    seed:    int
+    slew:    float         # of the source
+    load:    float
+    wave:    object        # waveforms.Wave of the source
+
+    gated = True
+    family = "driven"
+
+
+def wire_network(length, wire, segments=WIRE_SEGMENTS):
+    return Network("wire", length * wire.resistance, length * wire.capacitance, segments, length)
+
+
+def draw_driven(model, slews, loads, thresholds, seeds, wire):
+    """Ramps through every driver of the fixed lists, slew and load drawn off the grids."""
+    networks = [Network("resistor", r) for r in RESISTANCES] + [wire_network(l, wire) for l in WIRE_LENGTHS]
+    cases = []
+    for seed in seeds:
+        for edge in ("rise", "fall"):
+            rng = _stream(seed, f"{model.arc.label}/driven", edge)
+            lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
+            upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
+            for network in networks:
+                slew, load = draw_point(rng, slews, loads)
+                wave = waveforms.ramp(slew, model.vdd, edge == "rise", lower, upper)
+                cases.append(Driven(network, edge, seed, slew, load, wave))
+    return cases
+
+
 # =============================================================================
 # Errors
 # =============================================================================
@@ -412,6 +543,80 @@ def solver_cases(model, cases, thresholds):
 def transient_figures(data, arc, vdd, thresholds, result):
     return _figures(data["time"], data[f"v({node(arc.pin)})"], data[f"v({node(arc.out)})"], vdd, thresholds,
                     result.case, arc.inverting, result.final)
+
+
+@dataclass
+class DrivenResult:
+    case:     Driven
+    window:   float = math.nan
+    final:    float = math.nan
+    fastest:  float = math.nan
+    miss:     str = ""
+    direct:   list = None      # output (delay from the source, slew) of each edge
+    playback: list = None
+    pins:     dict = field(default_factory=dict)    # run -> pin (delay from the source, slew) of each edge
+    errors:   list = field(default_factory=list)
+
+    def judged(self, source):
+        return [e for e in self.errors if e.source == source]
+
+
+def pin_capacitance(model):
+    """Largest input capacitance of the tables, which bounds the pin's time constant."""
+    return max(float(model.table(edge, "Cin").values.max()) for edge in model.charges)
+
+
+def driven_cases(model, cases, thresholds):
+    """Window and settled level of each driven case, from the solver's response to the source's ramp."""
+    results = [DrivenResult(c) for c in cases]
+    if not cases:
+        return results
+    outcomes = solver.solve(model, [Case(c.wave, c.load) for c in cases])
+    pin = pin_capacitance(model)
+    for result, outcome in zip(results, outcomes):
+        if outcome.miss:
+            result.miss = f"solver: {outcome.miss}"
+            continue
+        network = result.case.network
+        tau = network.resistance * (network.capacitance + pin)
+        result.window = DIRECT_WINDOW * (outcome.window + DRIVEN_SETTLE * tau)
+        result.final = float(outcome.vout[-1])
+        result.fastest = result.case.slew
+        try:
+            figures = _figures(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, result.case,
+                               model.arc.inverting)
+        except MeasureError:
+            continue
+        result.fastest = min([result.case.slew] + [abs(slew) for _, slew in figures])
+    return results
+
+
+def driven_figures(data, model, thresholds, result, kind):
+    """Output and pin figures of one driven run, each timed from the source."""
+    arc = model.arc
+    pin, out = f"v({node(arc.pin)})", f"v({node(arc.out)})"
+    if kind == "playback":
+        outside = outside_span(model, data, (pin, out))
+        if outside:
+            raise MeasureError(outside)
+    rising = result.case.edge == "rise"
+    source = data[f"v({result.case.network.source})"]
+    figures = _figures(data["time"], source, data[out], model.vdd, thresholds, result.case, arc.inverting,
+                       result.final)
+    try:
+        pins = edges(data["time"], source, data[pin], model.vdd, thresholds, rising, rising)
+    except MeasureError as error:
+        pins = f"pin not measured: {error}"
+    return figures, pins
+
+
+def judge_driven(result):
+    if result.miss:
+        return
+    try:
+        result.errors = compare("playback", result.playback, result.direct)
+    except VerifyError as error:
+        result.miss = str(error)
 
 
 def judge(result):
@@ -534,6 +739,7 @@ class ArcChecks:
     threshold: float = math.nan
     failures: list = field(default_factory=list)    # text of each gated miss
     row:      str = ""              # the pending row that leaves the cell out
+    driven:   list = field(default_factory=list)    # DrivenResult
 
     @property
     def left_out(self):
@@ -552,6 +758,16 @@ def library_cells(lib_dir, corner):
 
 def _chunks(items, size=CHUNK):
     return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def _driven_chunks(results, size=CHUNK):
+    """Sessions of driven cases, each of one driver topology, in a fixed order."""
+    topologies = []
+    for result in results:
+        if result.case.network.topology not in topologies:
+            topologies.append(result.case.network.topology)
+    return [part for topology in topologies
+            for part in _chunks([r for r in results if r.case.network.topology == topology], size)]
 
 
 def check(config, backend="loky", settings=None, log=print, folder=None):
@@ -605,20 +821,53 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                     direct = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in part]
                     jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
                     jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir)
+
+                try:
+                    drawn = draw_driven(model, slews, loads, thresholds, config.seeds, kit.wire_rc(cell.view.flavour))
+                except (VerifyError, MeasureError, KitError) as error:
+                    item.failures.append(f"driven cases cannot be drawn: {error}")
+                    drawn = []
+                item.driven = driven_cases(model, drawn, thresholds)
+                driven = _driven_chunks([r for r in item.driven if not r.miss])
+                for k, part in enumerate(driven):
+                    cases_of_part = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest, r.case.network)
+                                     for r in part]
+                    jobs[(arc.label, "driven-direct", k)] = direct_run(cell.setup, arc, cases_of_part)
+                    jobs[(arc.label, "driven-playback", k)] = playback_run(cell.setup, model, cases_of_part,
+                                                                           table_dir)
+
                 points = dc_points(cell.setup.vdd, config.seeds[0], arc.label)
                 jobs[(arc.label, "dc", 0)] = dc_point_run(cell.setup, arc, points)
-                plans.append((cell, arc, model, item, runnable, points))
+                plans.append((cell, arc, model, item, runnable, driven, points))
                 checks.append(item)
 
         outputs = dict(zip(jobs, build.run_all(list(jobs.values()), settings, log, backend)))
-        for cell, arc, model, item, runnable, points in plans:
+        for cell, arc, model, item, runnable, driven, points in plans:
             vdd, thresholds = cell.setup.vdd, cell.header.thresholds
+            for k, part in enumerate(driven):
+                for kind in ("direct", "playback"):
+                    data = outputs[(arc.label, f"driven-{kind}", k)]
+                    for j, result in enumerate(part):
+                        try:
+                            figures, result.pins[kind] = driven_figures(data[f"tran{j}.txt"], model, thresholds,
+                                                                        result, kind)
+                        except MeasureError as error:
+                            result.miss = result.miss or f"{kind}: {error}"
+                            continue
+                        setattr(result, kind, figures)
+            for result in item.driven:
+                judge_driven(result)
+
             for k, part in enumerate(_chunks(runnable)):
                 for kind in ("direct", "playback"):
                     data = outputs[(arc.label, kind, k)]
                     for j, result in enumerate(part):
                         trace = data[f"tran{j}.txt"]
                         try:
+                            if kind == "playback":
+                                outside = outside_span(model, trace, (f"v({node(arc.pin)})", f"v({node(arc.out)})"))
+                                if outside:
+                                    raise MeasureError(outside)
                             figures = transient_figures(trace, arc, vdd, thresholds, result)
                         except MeasureError as error:
                             result.miss = result.miss or f"{kind}: {error}"
@@ -648,6 +897,9 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
 
 
 def _describe(case):
+    if isinstance(case, Driven):
+        return (f"driven {case.edge} through {case.network.describe()}, {case.slew * 1e12:.4g} ps, "
+                f"{case.load * 1e15:.4g} fF")
     text = f"{case.family} {case.edge}, {case.slew * 1e12:.4g} ps, {case.load * 1e15:.4g} fF"
     extra = {"ratio": "tail {:.3g} slews", "level": "level {:.4f} V", "hold": "hold {:.4g} ps"}
     for key, pattern in extra.items():
@@ -673,6 +925,16 @@ def _judge_arc(item):
                     item.failures.append(f"unseen {what} {source} {_describe(result.case)}: "
                                          f"{bad.error * 1e12:+.3f} ps ({bad.pct:.2f} %) against "
                                          f"{bad.reference * 1e12:.3f} ps")
+    for result in item.driven:
+        if result.miss:
+            item.failures.append(f"{_describe(result.case)}: {result.miss}")
+            continue
+        for what in ("delay", "slew"):
+            errors = [e for e in result.judged("playback") if e.what == what]
+            if not passes(errors):
+                bad = worst(errors)
+                item.failures.append(f"{what} playback {_describe(result.case)}: {bad.error * 1e12:+.3f} ps "
+                                     f"({bad.pct:.2f} %) against {bad.reference * 1e12:.3f} ps")
     if item.dc is not None and not item.dc.passed:
         vin, vout = item.dc.points[item.dc.worst]
         item.failures.append(f"DC current {item.dc.share:.3f} % of the peak at Vin {vin:.4f} V, "
@@ -717,12 +979,34 @@ def _case_record(result):
     return record
 
 
+def _pair_record(figures):
+    if figures is None or isinstance(figures, str):
+        return figures
+    return [[d * 1e12, s * 1e12] for d, s in figures]
+
+
+def _driven_record(result):
+    case, network = result.case, result.case.network
+    record = {"driver": network.kind, "resistance_ohm": network.resistance,
+              "wire_capacitance_fF": network.capacitance * 1e15, "length_um": network.length,
+              "segments": network.segments, "edge": case.edge, "seed": case.seed, "slew_ps": case.slew * 1e12,
+              "load_fF": case.load * 1e15, "miss": result.miss,
+              "direct_ps": _pair_record(result.direct), "playback_ps": _pair_record(result.playback),
+              "pin_direct_ps": _pair_record(result.pins.get("direct")),
+              "pin_playback_ps": _pair_record(result.pins.get("playback"))}
+    for what in ("delay", "slew"):
+        errors = [e for e in result.judged("playback") if e.what == what]
+        record[f"{what}_error"] = _error_record(worst(errors)) if errors else None
+    return record
+
+
 def records(checks):
     out = []
     for item in checks:
         entry = {"cell": item.cell, "arc": item.label, "gated": item.gated, "not_gated_because": item.why,
                  "switching_threshold_V": item.threshold, "failures": item.failures,
-                 "cases": [_case_record(r) for r in item.cases], "worst": {}}
+                 "cases": [_case_record(r) for r in item.cases], "worst": {},
+                 "driven": [_driven_record(r) for r in item.driven]}
         for family in COUNTS:
             for source in SOURCES:
                 for what in ("delay", "slew"):
@@ -768,6 +1052,16 @@ def summary(checks, identity, config):
                          for source in SOURCES for what in ("delay", "slew")]
                 lines.append(f"| {family} | {count} | " + " | ".join(cells) + " |")
             lines.append("")
+        if item.driven:
+            lines += ["Driven inputs: delay from the source's 50 % crossing to the output's, and the output "
+                      "slew, playback less the transistor run under the same driver. The pin's delay from the "
+                      "source and its slew are given for both runs.", "",
+                      "| driver | edge | slew ps | load fF | delay ps | error | slew ps | error | "
+                      "pin delay ps (direct, playback) | pin slew ps (direct, playback) |",
+                      "|---|---|---|---|---|---|---|---|---|---|"]
+            for result in item.driven:
+                lines.append(_driven_row(result))
+            lines.append("")
         if item.dc is not None:
             lines.append(f"DC current at {len(item.dc.points)} points off the grid: worst "
                          f"{item.dc.share:.3f} % of the peak {item.dc.peak * 1e6:.1f} uA "
@@ -785,6 +1079,25 @@ def summary(checks, identity, config):
                 lines.append(f"- not gated, {_describe(result.case)}: {result.miss}")
         lines.append("")
     return "\n".join(lines) + "\n"
+
+
+def _driven_row(result):
+    case = result.case
+    head = f"| {case.network.describe()} | {case.edge} | {case.slew * 1e12:.4g} | {case.load * 1e15:.4g} |"
+    if result.miss or not result.errors:
+        return head + f" miss: {result.miss} | | | | | |"
+    cells = []
+    for what in ("delay", "slew"):
+        bad = worst([e for e in result.judged("playback") if e.what == what])
+        cells += [f"{bad.reference * 1e12:.3f}", _cell(bad)]
+    for index in (0, 1):
+        pair = []
+        for kind in ("direct", "playback"):
+            pins = result.pins.get(kind)
+            pair.append("none" if not isinstance(pins, list) else
+                        "/".join(f"{edge[index] * 1e12:.3f}" for edge in pins))
+        cells.append(", ".join(pair))
+    return head + " " + " | ".join(cells) + " |"
 
 
 def save_worst(checks, folder):

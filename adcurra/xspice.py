@@ -2,13 +2,18 @@
 # xspice.py    Playback subcircuits of XSPICE table2D sources
 # -----------------------------------------------------------------------------
 
+import hashlib
 import os
+import re
+from functools import partial
 
 import numpy as np
 
 from .csm import CHARGES
 from .files import write_if_changed
-from .tables import Table2D
+from .ngspice import RunError
+from .solver import DIRECTION_START, DIRECTION_VOLTS
+from .tables import Table2D, TableError
 
 # table2D prints these for a table it cannot read or a point outside it, and
 # otherwise goes on with a zero or a stale output
@@ -18,11 +23,24 @@ FAILURES = ("exceeds table limits", "cannot open file", "Not enough", "Too many"
 # on the scale of the values and not against vntol
 CAP_SCALE = 1e15
 
-# direction of the input: the state node relaxes to 1 while the input rises
-# and to 0 while it falls, with this time constant, and holds while it is flat
-DIRECTION_TAU   = 0.05e-12
-DIRECTION_SLOPE = 1e6          # V/s, input slope taken as fully moving
-DIRECTION_CAP   = 1e-12
+# Each slope is the branch current of a unit copy of its node into SLOPE_CAP,
+# so that a charge current C dV/dt is a product that Newton differentiates.
+# A B source's ddt() enters the Newton matrix with no derivative at all.
+SLOPE_CAP = 1e-15
+
+# direction node, as the solver's direction state
+DIRECTION_CAP  = 1e-15
+DIRECTION_LEAK = 1e-15     # S to DIRECTION_START, sets the state at DC only
+
+# Newton's iterates of the operating point leave the measured span by volts,
+# and table2D gives them no value there. The files therefore carry a frame of
+# FRAME_POINTS points beyond each end of each axis, at steps doubling from two
+# grid steps, reaching about 20 V at a 10 mV grid. In the frame the current is
+# extended straight along Vout with the slope of the last interval and held
+# along Vin; the charges are held. No check state is allowed into the frame.
+FRAME_POINTS = 10
+
+TABLE_FILE = re.compile(r'\bfile\s*=\s*"?([^"\s)]+\.tbl)"?', re.I)
 
 
 class PlaybackError(Exception):
@@ -44,19 +62,84 @@ def table_text(table, title):
 
 
 def read_table_text(text, name="table"):
-    """The Table2D of a table2D file, [x, y]."""
+    """The Table2D of a table2D file, [x, y]; a count that disagrees with the header fails."""
     rows = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
     try:
         nx, ny = int(rows[0][0]), int(rows[1][0])
         x = np.array(rows[2], dtype=float)
         y = np.array(rows[3], dtype=float)
+        lengths = {len(row) for row in rows[4:]}
+        if len(rows[0]) != 1 or len(rows[1]) != 1 or len(lengths) > 1:
+            raise ValueError("rows of unequal length")
         values = np.array([[float(v) for v in row] for row in rows[4:]])
     except (IndexError, ValueError) as error:
         raise PlaybackError(f"{name}: table file does not parse: {error}") from None
     if len(x) != nx or len(y) != ny or values.shape != (ny, nx):
-        raise PlaybackError(f"{name}: table file holds {len(x)} x, {len(y)} y and {values.shape} values "
-                            f"for a {nx} by {ny} table")
-    return Table2D(x, y, values.T, name=name)
+        raise PlaybackError(f"{name}: table file holds {len(x)} x, {len(y)} y and {values.shape[0]} rows of "
+                            f"{values.shape[1] if values.ndim == 2 else 0} values for a {nx} by {ny} table")
+    try:
+        return Table2D(x, y, values.T, name=name)
+    except TableError as error:
+        raise PlaybackError(str(error)) from None
+
+
+def check_table_file(path):
+    """Fails with the file named when a table file is missing or does not match its header."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PlaybackError(f"table file {path}: {error.strerror}") from None
+    return read_table_text(text, name=f"table file {path}")
+
+
+def deck_tables(deck):
+    """Table files that the model lines of a deck name, in order."""
+    found = []
+    for line in deck.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        for match in TABLE_FILE.finditer(line):
+            if match[1] not in found:
+                found.append(match[1])
+    return found
+
+
+def table_check(deck):
+    """Check for ngspice.Run: every table file the deck names, read from the run folder."""
+    return partial(_check_deck_tables, deck)
+
+
+def _check_deck_tables(deck, base):
+    for file in deck_tables(deck):
+        try:
+            check_table_file(os.path.normpath(os.path.join(base, file)))
+        except PlaybackError as error:
+            raise RunError(str(error)) from None
+
+
+def frame_axis(axis, points=FRAME_POINTS):
+    step = axis[1] - axis[0]
+    reach = 2.0 * step * (2.0 ** np.arange(1, points + 1) - 1.0)
+    return np.concatenate([axis[0] - reach[::-1], axis, axis[-1] + reach])
+
+
+def framed(table, extend=False):
+    """The table with its frame; extend carries the current straight along Vout."""
+    x, y = table.x, table.y
+    fx, fy = frame_axis(x), frame_axis(y)
+    cx, cy = np.clip(fx, x[0], x[-1]), np.clip(fy, y[0], y[-1])
+    values = table.lookup(*np.meshgrid(cx, cy, indexing="ij"))
+    if extend:
+        ends = ((fy < y[0], y[0], y[1]), (fy > y[-1], y[-2], y[-1]))
+        for mask, low, high in ends:
+            slope = (table.lookup(cx, np.full_like(cx, high)) - table.lookup(cx, np.full_like(cx, low))) / (high - low)
+            edge = y[0] if low == y[0] else y[-1]
+            values[:, mask] += slope[:, None] * (fy[mask] - edge)[None, :]
+        # the cell must pull an output at either end of the span or beyond it back in
+        if np.any(values[:, fy <= y[0]] <= 0) or np.any(values[:, fy >= y[-1]] >= 0):
+            raise PlaybackError(f"{table.name}: the current does not pull an output outside the span back in")
+    return Table2D(fx, fy, values, name=table.name)
 
 
 # =============================================================================
@@ -86,51 +169,77 @@ def subcircuit(model, view, prefix=""):
     sense = f"%vd({pin} {ground}) %vd({out} {ground})"
     files = {}
 
-    def table_file(table, label):
+    def table_file(table, label, extend=False):
         file = f"{name}_{label}.tbl"
-        files[file] = table_text(table, f"{name} {label}: Vin on x, Vout on y")
+        files[file] = table_text(framed(table, extend), f"{name} {label}: Vin on x, Vout on y")
         return os.path.join(prefix, file) if prefix else file
 
     terms = {edge: model.terms(edge) for edge in ("rise", "fall")}
-    lines = [f"* {name}: current-source model of {arc.label}",
-             "* written by adcurra xspice.py from the cell's DC and charge runs",
-             "* start each analysis with reset, because ddt() keeps its state from the last,",
-             "* and set a .nodeset of the output near VDD/2 for the operating point",
-             f".subckt {name} {' '.join(view.ports)}",
-             "",
-             "* output current, driven into the output",
-             f"Acurrent {sense} %id({ground} {out}) {name}_I",
-             _model_line(f"{name}_I", table_file(terms["rise"]["I"], "I"))]
+    span = model.current.x
+    body = [f".subckt {name} {' '.join(view.ports)}",
+            "",
+            "* output current, driven into the output",
+            f"Acurrent {sense} %id({ground} {out}) {name}_I",
+            _model_line(f"{name}_I", table_file(terms["rise"]["I"], "I", extend=True))]
 
-    lines += ["", "* capacitances in fF, rise and fall tables apart"]
+    body += ["", "* capacitances in fF, rise and fall tables apart"]
     for edge in ("rise", "fall"):
         for charge in CHARGES:
             label = f"{charge}_{edge}"
-            lines += [f"A{label} {sense} %vd({label.lower()} {ground}) {name}_{label}",
-                      _model_line(f"{name}_{label}", table_file(terms[edge][charge], label), CAP_SCALE)]
+            body += [f"A{label} {sense} %vd({label.lower()} {ground}) {name}_{label}",
+                     _model_line(f"{name}_{label}", table_file(terms[edge][charge], label), CAP_SCALE)]
 
-    slope = f"ddt(V({pin},{ground}))"
-    rate = DIRECTION_CAP / DIRECTION_TAU
-    lines += ["", "* input direction: 1 after a rise, 0 after a fall, held while flat",
-              f"Bdirection {ground} direction I = {rate:.6g} * ("
-              f"max(0, min(1, {slope} / {DIRECTION_SLOPE:g})) * (1 - V(direction,{ground})) - "
-              f"max(0, min(1, -{slope} / {DIRECTION_SLOPE:g})) * V(direction,{ground}))",
-              f"Cdirection direction {ground} {DIRECTION_CAP:g}",
-              f"Rdirection direction {ground} 1e15"]
+    body += ["", f"* slopes: each branch current is -{SLOPE_CAP * CAP_SCALE:g} fF times the slope of its node",
+             f"Eslope_in slope_in {ground} {pin} {ground} 1",
+             f"Cslope_in slope_in {ground} {SLOPE_CAP:g}",
+             f"Eslope_out slope_out {ground} {out} {ground} 1",
+             f"Cslope_out slope_out {ground} {SLOPE_CAP:g}"]
+
+    # the slope current is SLOPE_CAP dVin/dt, and DIRECTION_CAP turns it back into volts
+    rate = DIRECTION_CAP / SLOPE_CAP / DIRECTION_VOLTS
+    state = f"V(direction,{ground})"
+    body += ["", f"* input direction: toward 1 while the input rises and 0 while it falls, e-fold each "
+                 f"{DIRECTION_VOLTS * 1e3:g} mV",
+             f"Bdirection {ground} direction I = {rate:.6g} * (max(0, -i(Eslope_in)) * (1 - {state}) - "
+             f"max(0, i(Eslope_in)) * {state}) + {DIRECTION_LEAK:g} * ({DIRECTION_START:g} - {state})",
+             f"Cdirection direction {ground} {DIRECTION_CAP:g}"]
 
     def blend(charge):
-        return (f"(V(direction,{ground}) * V({charge.lower()}_rise,{ground}) + "
-                f"(1 - V(direction,{ground})) * V({charge.lower()}_fall,{ground}))")
+        low = f"V({charge.lower()}_fall,{ground})"
+        return f"({low} + {state} * (V({charge.lower()}_rise,{ground}) - {low}))"
 
-    scale = f"{1.0 / CAP_SCALE:g}"
-    lines += ["", "* charge currents: Cm dVin/dt - Cout dVout/dt into the output,",
-              "* Cin dVin/dt - Cmi dVout/dt drawn from the input",
-              f"Boutput {ground} {out} I = {scale} * ({blend('Cm')} * {slope} - "
-              f"{blend('Cout')} * ddt(V({out},{ground})))",
-              f"Binput {pin} {ground} I = {scale} * ({blend('Cin')} * {slope} - "
-              f"{blend('Cmi')} * ddt(V({out},{ground})))",
-              f".ends {name}"]
-    return "\n".join(lines) + "\n", files
+    body += ["", "* charge currents: Cm dVin/dt - Cout dVout/dt into the output,",
+             "* Cin dVin/dt - Cmi dVout/dt drawn from the input",
+             f"Boutput {ground} {out} I = {blend('Cout')} * i(Eslope_out) - {blend('Cm')} * i(Eslope_in)",
+             f"Binput {pin} {ground} I = {blend('Cmi')} * i(Eslope_out) - {blend('Cin')} * i(Eslope_in)",
+             f".ends {name}"]
+
+    head = [f"* {name}: current-source model of {arc.label}",
+            "* written by adcurra xspice.py from the cell's DC and charge runs; needs no reset or .nodeset",
+            f"* measured span {span[0]:.6g} to {span[-1]:.6g} V on both axes; a state outside it is",
+            "* not measured, and the tables carry a frame only so that Newton keeps a value there",
+            "* ngspice lowers trtol to 1 for any A device; .options xtrtol=7 restores its default",
+            "* table2D reads a file cut at a row end without a message; check each against its line here:"]
+    for file, text in files.items():
+        rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4
+        head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
+    return "\n".join(head + body) + "\n", files
+
+
+def check_header(path):
+    """Every table that a written subcircuit lists, against its row count and digest."""
+    folder = os.path.dirname(path)
+    with open(path) as handle:
+        listed = re.findall(r"^\*\s+(\S+\.tbl)\s+(\d+) rows\s+sha256 ([0-9a-f]{64})$", handle.read(), re.M)
+    if not listed:
+        raise PlaybackError(f"{path} lists no table files")
+    for file, rows, digest in listed:
+        table = check_table_file(os.path.join(folder, file))
+        with open(os.path.join(folder, file), "rb") as handle:
+            found = hashlib.sha256(handle.read()).hexdigest()
+        if len(table.y) != int(rows) or found != digest:
+            raise PlaybackError(f"table file {os.path.join(folder, file)} is not the one {path} was written with")
+    return len(listed)
 
 
 def write(model, view, folder):
@@ -141,4 +250,3 @@ def write(model, view, folder):
     path = os.path.join(folder, f"{subckt_name(model.arc)}.sub")
     write_if_changed(path, text)
     return path
-

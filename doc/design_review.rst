@@ -370,3 +370,63 @@ listed below.
      - medium
      - the pending list is described as the first release only
      - section 1 of the method and the README name the next release's rows
+
+6 Repair of the playback subcircuit
+===================================
+
+The cases below were run on the landed playback subcircuit of INVx2_R, as a
+user who includes it in a deck would. Each now runs to its end or fails with
+one clear line. The fixes are those of ``doc/method.rst`` section 12, and the
+tests are in ``tests/test_driven.py`` unless another file is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - case
+     - fix
+     - test
+   * - input through 3 kOhm from a 20 ps ramp, 5 fF load: "Timestep too
+       small" at 14 fs, ngspice exits 0
+     - every charge current is a table capacitance times the branch current of
+       a unit copy of its node into 1 fF, so Newton sees Cin, Cout, Cm and Cmi
+     - ``test_driven_playback_against_the_transistor_cell`` (3 kOhm rising and
+       falling, 300 Ohm, 10 kOhm), within 0.5 ps of the transistor cell
+   * - input through 300 Ohm, or 3 kOhm with 0.1 fF at the pin: the same abort
+     - as above
+     - the same test, 300 Ohm, and 3 kOhm with 0.1 fF and with 1 fF at the pin
+   * - three ``tran`` in one session without ``reset``: the second 15 % early
+     - no element keeps a state between analyses
+     - ``test_three_runs_in_one_session_agree`` (to 1e-4 ps);
+       ``test_playback_deck_needs_no_reset_or_nodeset``
+   * - the current table cut in half: output parked, no message
+     - every playback run of the project reads each table file of its deck
+       first and fails with the file named; the ``.sub`` header lists each
+       file's row count and SHA-256 for a user's own check
+     - ``test_damaged_table_fails_the_run_with_the_file_named`` (cut at a row
+       end, cut inside a row, a wrong count in the header)
+   * - no ``.nodeset``, input falling: 27 "exceeds table limits" lines
+     - each table carries a frame of 10 points beyond the measured span, so
+       the operating point has a value wherever Newton goes, and a playback
+       state outside the measured span is a miss of its case
+     - the falling 3 kOhm case above; ``test_input_leaving_the_span_is_named``;
+       the frame tests of ``tests/test_playback.py``
+   * - 8 playback stages in a chain (also 2 and 3): "exceeds table limits",
+       "singular matrix", transient aborted
+     - the frame, the slope copies, and a direction state counted in volts of
+       input travel
+     - ``test_chain_of_playback_cells_against_kit_netlists`` (2 and 8 stages),
+       every stage within 5 % or 2 ps of the kit netlists
+   * - the same chain with 5 fF on every inner node: 82 022 time points
+     - as above
+     - the same test with 5 fF inner loads; ``adcurra bench`` for the time
+       points (``doc/method.rst`` section 14)
+   * - a sign error of the Cmi term passes every check
+     - ``adcurra verify`` drives every arc through 100 Ohm, 1 kOhm, 5 kOhm
+       and 20 and 150 um of signal wire
+     - ``test_cmi_sign_fault_fails_a_driven_delay`` applies
+       ``tests/faults/cmi_sign.patch`` to a copy; the same patch is a
+       ``[[fault]]`` of ``signoff/adcurra_ci.toml``
+   * - "Timestep too small" and "simulation(s) aborted" leave exit status 0
+     - both were failure words of every run already
+     - ``test_each_abort_fails_a_playback_log``

@@ -14,8 +14,9 @@ four quasi-static charge tables, all measured in ngspice on the kit's extracted
    (Cout + CL) dVout/dt = I(Vin, Vout) + Cm dVin/dt
    i_in                 = Cin dVin/dt - Cmi dVout/dt
 
-The tables are kept apart for a rising and a falling input, and the solver reads
-the rise tables while the input rises and the fall tables while it falls. The
+The tables are kept apart for a rising and a falling input, and the model reads
+the rise tables while the input rises and the fall tables while it falls,
+blended over the first tens of millivolts of each edge (section 5). The
 NLDM Liberty tables are filled by integrating the same equations under the
 kit's straight ramp. Only INVx2 in the R, L and SL flavours is built so far.
 The other cells, parts and faults of the first release, and the FF and SS
@@ -169,9 +170,11 @@ is the input's duration plus three charge times (largest Cout plus load, times
 VDD, over the drive current at mid-rail). A case that has not settled within
 1 % of VDD of its final DC level gets its window doubled, up to 12 times, and
 is then a named miss of the arc. A case whose output leaves the table is also a
-named miss. While the input is flat the solver keeps the tables of its last
-edge, and the playback subcircuits of section 12 follow the input's direction
-in the same way.
+named miss. The rise and fall charge tables are blended by a direction state
+of the input, which moves toward 1 while the input rises and toward 0 while it
+falls, by a factor e for every 50 mV of input travel, holds while the input is
+flat and starts at 0.5. The solver integrates it exactly along its straight
+input pieces, and the playback subcircuits of section 12 carry the same state.
 
 Delay and slew are measured between the library's thresholds with linear
 interpolation between samples. The NLDM fill requires one crossing of each
@@ -376,38 +379,100 @@ writes it with its table files into ``xspice/CORNER/CELL`` beside the library
 folder (``build/xspice/tt`` for the release). The table files use the table2D
 format of the ngspice manual, with Vin on the x axis and Vout on the y axis,
 and the model lines name them as bare file names, which ngspice opens from its
-working folder or from ``NGSPICE_INPUT_DIR``. The elements of the subcircuit
-are listed below.
+working folder or from ``NGSPICE_INPUT_DIR``. The subcircuit needs no
+``reset`` and no ``.nodeset`` in the user's deck. Its elements are listed
+below.
 
 ==================== =====================================================================
 element              content
 ==================== =====================================================================
 ``Acurrent``         table2D of I(Vin, Vout), a current driven into the output
 ``ACin_rise`` ...    table2D of each of Cin, Cm, Cout and Cmi, rise and fall apart, whose
-                     output is a node voltage in fF (gain 1e15), so that the solver's
-                     tolerances judge it on the scale of its values
-``Bdirection``       input direction, a node that relaxes to 1 while the input rises and
-                     to 0 while it falls, with a time constant of 0.05 ps, and holds
-                     while the input is flat
-``Boutput``          Cm dVin/dt - Cout dVout/dt into the output
-``Binput``           Cin dVin/dt - Cmi dVout/dt drawn from the input
+                     output is a node voltage in fF (gain 1e15)
+``Eslope_in``,       a unit copy of the input (output) voltage into a 1 fF capacitor; the
+``Eslope_out``       branch current of the copy is -1 fF times the node's slope
+``Bdirection``       direction state on a 1 fF node, the solver's rule of section 5
+``Boutput``          Cout x i(Eslope_out) - Cm x i(Eslope_in), which is
+                     Cm dVin/dt - Cout dVout/dt into the output
+``Binput``           Cmi x i(Eslope_out) - Cin x i(Eslope_in), which is
+                     Cin dVin/dt - Cmi dVout/dt drawn from the input
 ==================== =====================================================================
 
-The charge tables enter as the direction-weighted mix of the rise and fall
-tables. table2D returns the bilinear value of its table, as the solver does,
-and takes its derivatives from an ENO fit. Every model line sets verbose=1,
-and a playback run fails on the messages ``exceeds table limits``,
-``cannot open file``, ``Not enough`` and ``Too many``. A test reads a table
-whose corners all differ back through ngspice off the grid in both axes and
-inside the last interval, and garbled files and points outside the table fail
-their runs.
+12.1 Charge currents
+--------------------
 
-Two properties of ngspice shape the playback deck. The operating point, started
-from 0 V at the output, stepped the output out of the tables, so the deck sets
-``.nodeset`` of the output at VDD/2. The ``ddt()`` of a B source carries its
-state into the next analysis of the same session, and the second run of one
-case came out 1.7 ps early, so every case of a session starts with ``reset``.
-A user who runs the subcircuit needs the same two lines.
+Every charge current is a product of a capacitance node and a slope current.
+ngspice takes the derivative of a B source's ``ddt()`` with respect to its
+controlling voltages as zero when it builds the Newton matrix, so a pin whose
+capacitance came only from ``ddt()`` terms had no capacitance there. Written
+that way, INVx2_R aborted with "Timestep too small" within 20 fs behind any
+source resistance from 100 Ohm to 10 kOhm and in a chain of two, and ngspice
+exited 0. The slope copies move that derivative into real capacitors: the
+Newton matrix then holds Cin and Cout on the diagonals of the input and output
+and -Cmi and -Cm between them, the same pattern as a gate-drain capacitor, and
+the partial derivatives of each product with respect to its table inputs come
+from table2D. The equations are those of section 1 without change, so the
+solver and the playback remain one model. The 1 fF copies are far below
+ngspice's charge tolerance (``chgtol`` 1e-14 C), so they do not add steps of
+their own. Because no element keeps a state between analyses, three
+transients of one case in one session agree to 1e-4 ps
+(``tests/test_driven.py``), where the ``ddt()`` form gave -15 % on the second.
+
+12.2 Direction state
+--------------------
+
+The rise and fall charge tables are blended by a direction state w, as
+``w x rise + (1 - w) x fall``. It moves toward 1 while the input rises and
+toward 0 while it falls, by a factor e for every 50 mV of input travel, and
+holds while the input is flat. It starts at 0.5, which is also its operating
+point, held there by a 1e-15 S leak that has a time constant of one second.
+The solver integrates the same state exactly along its straight input pieces
+(``solver.directions``). Counting in volts keeps the state as smooth as the
+input, so ngspice takes no extra steps at a turn. The earlier state, which
+relaxed in 0.05 ps whenever the input slope passed 1e6 V/s, mixed the tables
+for about 0.2 ps after each turn while the solver switched at once. The blend
+moves the charge of a full swing by (Cin_rise - Cin_fall) x 0.5 x 50 mV, 2.5 aC
+for 0.1 fF between the edges (``tests/test_solver.py``). The committed CI
+libraries, rebuilt with it, moved by at most 1e-4 ps.
+
+12.3 Tables and their frame
+---------------------------
+
+Newton's iterates of an operating point leave the measured span by volts,
+where table2D gives no value: it prints "exceeds table limits" and leaves its
+output as it was. Without ``.nodeset`` a chain of eight stages failed its
+operating point that way. Each table file therefore carries a frame of 10
+points beyond both ends of both axes, at steps doubling from two grid steps
+(to about 20 V at the 10 mV grid). In the frame the current goes on straight
+along Vout with the slope of the last measured interval and is held along
+Vin, and the charges are held. The writer refuses a current that does not pull
+an output at either end of the span, or beyond it, back into the span. No
+check of the project lets a state into the frame: a playback trace of the
+input or output outside the measured span is a miss of its case, which names
+the node, its value and the time. Every model line sets verbose=1, and a
+playback run fails on ``exceeds table limits``, ``cannot open file``, ``Not
+enough`` and ``Too many``, and, like every run, on ``Error``, ``aborted`` and
+``timestep too small``, because ngspice exits 0 after each of them.
+
+table2D reads a file that is cut at the end of a row without a message and
+fills the missing rows with zeros. Every playback run of the project therefore
+reads each table file that its deck names before the run, and a file whose row
+or column count does not match its header, or that is cut, fails the run with
+the file named. The subcircuit's header lists each table with its row count
+and SHA-256, and ``xspice.check_header`` checks a folder against it. A guard
+inside the subcircuit, which read each table again at one point of its last
+row and raised an ngspice error on a mismatch, doubled the time to load the
+tables and was not kept, so a user's own deck is not protected against a cut
+file.
+
+12.4 Options
+------------
+
+ngspice lowers trtol to 1 for the whole deck when any A device is present. The
+project's playback decks set ``xtrtol=7``, which gives them ngspice's default
+trtol, the value that the transistor decks run with. A user's deck without it
+runs as well, and ngspice then holds the playback to a tighter truncation-error
+test than the transistors.
 
 13 Unseen-point checks
 ======================
@@ -497,3 +562,40 @@ windows of up to 16.6 ns at window / 2000; rerun at 16 000 steps, the direct
 run, the playback and the solver of the worst such case agree within 0.2 ps.
 For INVx2, at these seeds, the device-level tables therefore predict the
 response to RC, slow-tail, plateau and turning inputs as closely as to ramps.
+
+14 Driven inputs and chains
+===========================
+
+A playback subcircuit sits behind real drivers and wires, so ``adcurra
+verify`` also drives the input pin of every arc through a network and holds
+the playback to the transistor netlist under the same network. For every seed
+and input edge, each network below gets one straight ramp whose slew and load
+are drawn as for the unseen points of section 13, from a stream of their own.
+
+=================== =======================================================================
+network             content
+=================== =======================================================================
+source resistance   100 Ohm, 1 kOhm and 5 kOhm between the ramp source and the pin
+signal wire         20 um and 150 um of the platform's signal wire in 10 segments of R
+                    then C to ground, from ``set_wire_rc -signal`` in the platform's
+                    ``setRC.tcl`` (32.3 Ohm and 0.173 fF per um, in the kit Liberty's
+                    kOhm and fF)
+=================== =======================================================================
+
+The gated figures are the delay from the source's 50 % crossing to the
+output's and the output slew, within 5 % or 2 ps on the worst case, as every
+unseen check. The pin's delay from the source and its slew are reported beside
+them for both runs. Each run gets twice the solver's settled window for the
+source's own ramp plus eight time constants of the network's resistance into
+its capacitance and the largest Cin of the tables, and the outputs must end
+settled. A miss fails ``adcurra verify`` and CI, and the cell is then left out
+and listed with its error.
+
+``adcurra bench`` runs a chain of eight INVx2_R stages, a 20 ps ramp at its
+input and 5 fF at its end, as playback subcircuits and as kit netlists in the
+same ngspice, three times each, and writes the median time points, ngspice's
+transient analysis time and the wall time of each to ``build/NAME/bench``. It
+runs with ngspice's largest step at the print step of 0.2 ps, the setting on
+which the goal of fewer time points is judged, and again with a largest step
+of 2 ps. Tests run chains of 2 and 8 playback stages, and 8 stages with 5 fF
+on every inner node, against the kit netlists (5 % or 2 ps at every stage).

@@ -4,7 +4,7 @@
 
 import pytest
 
-from adcurra.kit import (Kit, KitError, parse_cell_indices, parse_header, parse_lef_macro,
+from adcurra.kit import (Kit, KitError, parse_cell_indices, parse_header, parse_lef_macro, parse_wire_rc,
                          split_cell_name)
 from conftest import case
 
@@ -226,3 +226,41 @@ def test_lef_macro():
 def test_bad_lef_macro_fails(cell, message):
     with pytest.raises(KitError, match=message):
         parse_lef_macro(read("kit_macros.lef"), cell, source="kit_macros.lef")
+
+
+# -----------------------------------------------------------------------------
+# Signal wire of the platform
+# -----------------------------------------------------------------------------
+
+WIRE_TEXT = """set_layer_rc -layer M2 -resistance 4.62311E-02 -capacitance 1.84542E-01
+set_wire_rc -signal -resistance 3.23151E-02 -capacitance 1.73323E-01
+set_wire_rc -clock -resistance 5.13971E-02 -capacitance 1.44549E-01
+"""
+
+
+def test_wire_rc_in_liberty_units():
+    # kOhm and fF per um, as the kit Liberty's pulling_resistance_unit and capacitive_load_unit
+    wire = parse_wire_rc(WIRE_TEXT, 1e3, 1e-15)
+    assert wire.resistance == pytest.approx(32.3151, rel=1e-12, abs=0)
+    assert wire.capacitance == pytest.approx(0.173323e-15, rel=1e-12, abs=0)
+
+
+def test_wire_rc_of_the_platform(kit):
+    wire = kit.wire_rc("R")
+    assert wire.resistance == pytest.approx(32.3151, rel=1e-12, abs=0)
+    assert wire.capacitance == pytest.approx(0.173323e-15, rel=1e-12, abs=0)
+    assert wire.source.endswith("platforms/asap7/setRC.tcl")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("set_wire_rc -clock -resistance 1 -capacitance 1\n", "0 set_wire_rc -signal lines"),
+    (WIRE_TEXT + WIRE_TEXT, "2 set_wire_rc -signal lines"),
+    ("set_wire_rc -signal -capacitance 1 -resistance 1\n", "does not read"),
+    ("set_wire_rc -signal -resistance 1\n", "does not read"),
+    ("set_wire_rc -signal -resistance x -capacitance 1\n", "not numbers"),
+    ("set_wire_rc -signal -resistance 0 -capacitance 1\n", "must be positive"),
+    ("set_wire_rc -signal -resistance 1 -capacitance -1\n", "must be positive"),
+])
+def test_garbled_wire_rc_fails(text, message):
+    with pytest.raises(KitError, match=message):
+        parse_wire_rc(text, 1e3, 1e-15)

@@ -240,11 +240,15 @@ def test_refine_reports_model_miss():
 
 
 def test_pin_capacitance_of_linear_charges():
-    # charge over swing: rise (0.6 + 0.25) fF, fall (0.5 + 0.15) fF, both positive
+    # charge over swing: rise (0.6 + 0.25) fF, fall (0.5 + 0.15) fF, both positive.
+    # The direction state starts at 0.5 and blends the other edge's Cin over the
+    # first tens of mV: 0.1 fF x 0.5 x 50 mV / 0.7 V = 3.6 aF less on the rise,
+    # more on the fall. Its Cmi share, while the output starts to move, is under 1 aF.
     model = linear_model(cout=1 * FF, cin=(0.6 * FF, 0.5 * FF), cmi=(0.25 * FF, 0.15 * FF))
     caps = pin_capacitance(model, 40 * PS, 2 * FF, THRESHOLDS)
-    assert caps["rise"] == pytest.approx(0.85 * FF, rel=0.005, abs=0)
-    assert caps["fall"] == pytest.approx(0.65 * FF, rel=0.005, abs=0)
+    start = 0.1 * FF * 0.5 * 0.05 / VDD
+    assert caps["rise"] == pytest.approx(0.85 * FF - start, rel=0, abs=0.001 * FF)
+    assert caps["fall"] == pytest.approx(0.65 * FF + start, rel=0, abs=0.001 * FF)
 
 
 def test_pin_capacitance_of_missed_case_fails():

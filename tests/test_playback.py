@@ -111,9 +111,72 @@ def test_each_table_message_fails_a_log(message):
         ngspice.check_log(f"Instance: a.x1.acurrent   Message: {message} here\n", 0, xspice.FAILURES)
 
 
-def test_garbled_table_text_fails():
+@pytest.mark.parametrize("text", [
+    "* nothing\n3\n2\n1 2\n1 2\n1 2 3\n1 2 3\n",
+    "2\n2\n0 1\n0 1\n1 2\n",
+    "2\n2\n0 1\n0 1\n1 2\n3 4\n5 6\n",
+    "2\n2\n0 1\n0 1\n1 2\n3\n",
+    "2\n2\n0 1\n0 1\n1 2\n3 x\n",
+    "2 2\n2\n0 1\n0 1\n1 2\n3 4\n",
+    "2\n2\n1 0\n0 1\n1 2\n3 4\n",
+    "",
+])
+def test_garbled_table_text_fails(text):
     with pytest.raises(xspice.PlaybackError):
-        xspice.read_table_text("* nothing\n3\n2\n1 2\n1 2\n1 2 3\n1 2 3\n")
+        xspice.read_table_text(text)
+
+
+def test_missing_table_file_fails_with_its_name(tmp_path):
+    with pytest.raises(xspice.PlaybackError, match=f"table file {tmp_path / 'none.tbl'}"):
+        xspice.check_table_file(str(tmp_path / "none.tbl"))
+
+
+def test_deck_tables_in_order():
+    deck = ('* file="skipped.tbl"\n.model a table2d (file="x/a.tbl")\n.model b table2d (verbose=1 file=b.tbl)\n'
+            '.model c table2d (file="x/a.tbl")\n.include models.pm\n')
+    assert xspice.deck_tables(deck) == ["x/a.tbl", "b.tbl"]
+
+
+# =============================================================================
+# Table frame
+# =============================================================================
+
+def test_frame_axis_doubles_from_two_steps():
+    axis = np.array([0.0, 0.01, 0.02])
+    framed = xspice.frame_axis(axis, points=3)
+    assert framed == pytest.approx([-0.14, -0.06, -0.02, 0.0, 0.01, 0.02, 0.04, 0.08, 0.16], rel=0, abs=1e-15)
+
+
+def test_frame_holds_charges_and_leaves_the_span_alone():
+    table = Table2D(X, Y, VALUES)
+    framed = xspice.framed(table)
+    inside = np.searchsorted(framed.x, X), np.searchsorted(framed.y, Y)
+    assert framed.values[np.ix_(*inside)] == pytest.approx(VALUES, rel=0, abs=0)
+    # beyond a corner the corner value is held, on both axes
+    assert framed.values[0, 0] == VALUES[0, 0] and framed.values[-1, -1] == VALUES[-1, -1]
+    assert framed.values[-1, inside[1][2]] == VALUES[-1, 2]
+
+
+def inverter_current():
+    # I = 1 mS (0.5 - Vout) - 0.2 mS Vin, which pulls any output outside the span back in
+    vin, vout = np.meshgrid(X, Y, indexing="ij")
+    return Table2D(X, Y, 1e-3 * (0.5 - vout) - 0.2e-3 * vin, name="I")
+
+
+def test_frame_carries_the_current_straight_along_vout():
+    framed = xspice.framed(inverter_current(), extend=True)
+    vin, vout = np.meshgrid(framed.x, framed.y, indexing="ij")
+    held = np.clip(vin, X[0], X[-1])
+    assert framed.values == pytest.approx(1e-3 * (0.5 - vout) - 0.2e-3 * held, rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [+0.95e-3, -0.95e-3])
+def test_frame_of_a_current_that_does_not_pull_back_fails(shift):
+    # shifted up, the current pushes an output above the span further up; down, below it further down
+    table = inverter_current()
+    bad = Table2D(table.x, table.y, table.values + shift, name="I")
+    with pytest.raises(xspice.PlaybackError, match="does not pull an output outside the span back in"):
+        xspice.framed(bad, extend=True)
 
 
 # =============================================================================
@@ -161,13 +224,16 @@ def test_playback_past_both_rails_stays_inside_tables(inverter):
 
 
 @pytest.mark.ngspice
-def test_input_leaving_the_tables_fails_the_run(inverter):
+def test_input_leaving_the_span_is_named(inverter):
+    # the frame keeps ngspice going past the measured span; the project's check names the node
     cell, model, settings, table_dir = inverter
     vdd = cell.setup.vdd
     wave = ramp(20e-12, 1.3 * vdd, True)
     case = verify.DirectCase(wave, min(cell.view.loads), 100e-12)
-    with pytest.raises(RunError, match="exceeds table limits"):
-        ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)
+    trace = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)[0]["tran0.txt"]
+    found = verify.outside_span(model, trace, ("v(n_a)", "v(n_y)"))
+    assert found.startswith("playback v(n_a) at 0.84") and "leaves the measured span" in found
+    assert verify.outside_span(model, trace, ("v(n_y)",)) == ""
 
 
 @pytest.mark.ngspice
@@ -181,8 +247,8 @@ def test_solver_against_playback_on_a_ramp(inverter):
     for wave, outcome, trace, rising in zip(waves, outcomes, traces, (True, False)):
         (model_delay, model_slew), = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, rising, not rising)
         (delay, slew), = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, rising, not rising)
-        assert model_delay == pytest.approx(delay, rel=0.005)
-        assert model_slew == pytest.approx(slew, rel=0.005)
+        assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
+        assert model_slew == pytest.approx(slew, rel=0.005, abs=0)
 
 
 @pytest.mark.ngspice
@@ -198,5 +264,5 @@ def test_solver_against_playback_on_a_turning_pulse(inverter):
     played = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, True, False)
     assert len(solved) == len(played) == 2
     for (model_delay, model_slew), (delay, slew) in zip(solved, played):
-        assert model_delay == pytest.approx(delay, rel=0.005)
-        assert model_slew == pytest.approx(slew, rel=0.005)
+        assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
+        assert model_slew == pytest.approx(slew, rel=0.005, abs=0)

@@ -10,7 +10,7 @@ import pytest
 
 from adcurra.csm import ArcModel, grid
 from adcurra.logic import Arc
-from adcurra.solver import Case, SolverError, equilibrium, solve
+from adcurra.solver import DIRECTION_START, DIRECTION_VOLTS, Case, SolverError, directions, equilibrium, solve
 from adcurra.tables import Table2D
 from adcurra.waveforms import Wave, crossings, measure, ramp
 from shared import THRESHOLDS
@@ -165,12 +165,47 @@ def test_miller_term_during_ramp():
 
 def test_input_charge_of_both_edges():
     # Input current Cin dVin/dt - Cmi dVout/dt. A rising input moves Vin by +VDD
-    # and Vout by -VDD: Q = (0.6 + 0.25) fF x 0.7 V = 0.595 fC. A falling input
-    # reads the fall tables: Q = -(0.5 + 0.15) fF x 0.7 V = -0.455 fC.
+    # and Vout by -VDD: Q = (0.6 + 0.25) fF x 0.7 V = 0.595 fC with the rise tables.
+    # The direction state starts at 0.5 and its distance to 1 falls by e for every
+    # 50 mV of travel, so the input term lacks (0.6 - 0.5) fF x 0.5 x 50 mV =
+    # 2.5 aC. The output moves 300 mV into the edge, when the state is within
+    # 1e-3 of 1. A falling input reads the fall tables: -(0.5 + 0.15) fF x 0.7 V
+    # = -0.455 fC, and the start adds -2.5 aC of the rise table's larger Cin.
     model = arc_model(linear_inverter(100 * US), cout=1 * FF, cin=(0.6 * FF, 0.5 * FF), cmi=(0.25 * FF, 0.15 * FF))
     rise, fall = solve(model, [Case(ramp(20 * PS, VDD, True), 1 * FF), Case(ramp(20 * PS, VDD, False), 1 * FF)])
-    assert rise.charge == pytest.approx(0.595 * FF, rel=0.005, abs=0)
-    assert fall.charge == pytest.approx(-0.455 * FF, rel=0.005, abs=0)
+    start = 0.1 * FF * 0.5 * 0.05
+    assert rise.charge == pytest.approx(0.595 * FF - start, rel=0, abs=0.0005 * FF)
+    assert fall.charge == pytest.approx(-0.455 * FF - start, rel=0, abs=0.0005 * FF)
+
+
+# =============================================================================
+# Direction state
+# =============================================================================
+
+def test_direction_state_by_hand():
+    # up 50 mV: 1 - 0.5/e; flat: held; down 100 mV: times e^-2; up 10 mV: 1 - (1 - w) e^-0.2
+    vin = np.array([[0.0, 0.05, 0.05, -0.05, -0.04]])
+    weight = directions(vin)[0]
+    first = 1.0 - 0.5 * math.exp(-1.0)
+    second = first * math.exp(-2.0)
+    third = 1.0 - (1.0 - second) * math.exp(-0.2)
+    assert DIRECTION_VOLTS == 0.05 and DIRECTION_START == 0.5
+    assert weight == pytest.approx([0.5, first, first, second, third], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_direction_state_mirrors_with_the_input(sign):
+    vin = sign * np.array([[0.0, 0.02, 0.07, 0.03]])
+    weight = directions(vin)[0]
+    mirrored = directions(-vin)[0]
+    assert weight + mirrored == pytest.approx(np.ones(4), rel=1e-12, abs=0)
+    assert (weight[1] > 0.5) == (sign > 0)
+
+
+def test_direction_state_of_each_case_apart():
+    vin = np.array([[0.0, 0.1], [0.0, -0.1], [0.0, 0.0]])
+    weight = directions(vin)[:, 1]
+    assert weight == pytest.approx([1 - 0.5 * math.exp(-2.0), 0.5 * math.exp(-2.0), 0.5], rel=1e-12, abs=0)
 
 
 def test_rise_and_fall_tables():

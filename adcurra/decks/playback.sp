@@ -3,10 +3,8 @@
 
 ${subckt}
 Vsupply vdd 0 ${vdd}
-Vin     n_${pin} 0 pwl(0 0 1 0)
+${driver}
 Cload   n_${out} 0 1f
-* from 0 V the operating-point search stepped the output out of the tables
-.nodeset v(n_${out})=${middle}
 Xcsm ${ports} ${name}
 
 .control

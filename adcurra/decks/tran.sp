@@ -5,7 +5,7 @@
 .options ${options}
 
 Vsupply vdd 0 ${vdd}
-Vin     n_${pin} 0 pwl(0 0 1 0)
+${driver}
 Cload   n_${out} 0 1f
 Xdut ${ports} ${cell}
 

@@ -1,0 +1,202 @@
+# -----------------------------------------------------------------------------
+# bench.py    Chain of playback cells against the kit netlists
+# -----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass
+
+from . import waveforms, xspice
+from .csm import _common, ports
+from .ngspice import Run, RunError, check_log, read_table, render, run_environment, simulator_install
+from .verify import PLAYBACK_OPTIONS
+
+CELL      = "INVx2_ASAP7_75t_R"
+STAGES    = 8
+SLEW      = 20e-12
+LOAD      = 5e-15
+TSTEP     = 0.2e-12        # print step, and ngspice's largest step unless one is given
+TSTOP     = 400e-12
+REPEATS   = 3
+LARGEST   = (None, 2e-12)  # largest steps of the two settings; the goal is judged on the first
+
+RUSAGE = {"points": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.M),
+          "analysis": re.compile(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)\s*$", re.M)}
+
+
+class BenchError(Exception):
+    pass
+
+
+def chain_run(setup, arc, stages, model=None, table_dir="", inner=0.0, slew=SLEW, load=LOAD,
+              tstep=TSTEP, tstop=TSTOP, largest=None, options=PLAYBACK_OPTIONS):
+    """A chain of the cell's arc, as kit netlists or, given a model, as playback subcircuits.
+
+    inner puts a capacitor of that value on every node between two stages.
+    """
+    if arc.side or not arc.inverting:
+        raise BenchError(f"{arc.label}: a chain needs a single-input inverting arc")
+    wave = waveforms.ramp(slew, setup.vdd, True)
+    lines = []
+    for k in range(stages):
+        if model is None:
+            lines.append(f"X{k} {ports(setup, arc, {arc.pin: f'n{k}', arc.out: f'n{k + 1}'})} {setup.cell.name}")
+        else:
+            lines.append(f"X{k} {ports(setup, arc, {arc.pin: f'n{k}', arc.out: f'n{k + 1}'})} "
+                         f"{xspice.subckt_name(arc)}")
+        if inner and k < stages - 1:
+            lines.append(f"Cinner{k + 1} n{k + 1} 0 {inner:.6e}")
+    common = _common(setup, options)
+    if model is None:
+        head = f".include {common['models']}\n.include {common['netlist']}\n.temp {common['temp']}"
+        pre, what, failures = f"pre_osdi {common['osdi']}", "kit netlists", ()
+    else:
+        head = xspice.subcircuit(model, setup.cell, prefix=table_dir)[0]
+        pre, what, failures = "", "playback subcircuits", xspice.FAILURES
+    names = ["time"] + [f"v(n{k})" for k in range(stages + 1)]
+    deck = render("chain.sp", cell=setup.cell.name, stages=stages, what=what, head=head, options=options,
+                  vdd=common["vdd"], pwl=wave.pwl(), chain="\n".join(lines), load=f"{load:.6e}", pre=pre,
+                  tstep=f"{tstep:.6e}", tstop=f"{tstop:.6e}" + (f" 0 {largest:.6e}" if largest else ""),
+                  nodes=" ".join(names[1:]))
+    rows = int(round(tstop / tstep)) + 1
+    checks = (xspice.table_check(deck),) if model is not None else ()
+    return Run("chain", deck, {"chain.txt": (names, rows)}, failures=failures, checks=checks)
+
+
+def rusage(text):
+    """Time points and transient analysis seconds that ngspice's rusage printed."""
+    found = {}
+    for name, pattern in RUSAGE.items():
+        values = pattern.findall(text)
+        if len(values) != 1:
+            raise BenchError(f"ngspice log holds {len(values)} lines of transient {name}, expected one")
+        found[name] = float(values[0])
+    return int(found["points"]), found["analysis"]
+
+
+def chain_figures(data, vdd, thresholds, stages):
+    """Delay from n0 to the last node and the last node's slew."""
+    out_rising = stages % 2 == 0
+    (delay, slew), = waveforms.edges(data["time"], data["v(n0)"], data[f"v(n{stages})"], vdd, thresholds,
+                                     True, out_rising)
+    return delay, slew
+
+
+@dataclass
+class Timing:
+    points:   int
+    analysis: float        # seconds, as ngspice counts them
+    wall:     float        # seconds of the whole ngspice process
+    delay:    float
+    slew:     float
+
+
+def time_run(job, settings, vdd, thresholds, stages):
+    """One uncached run in a folder of its own, timed from start to exit."""
+    base = os.path.join(settings.runs, "run")
+    for check in job.checks:
+        check(base)
+    found = simulator_install()
+    os.makedirs(settings.runs, exist_ok=True)
+    folder = tempfile.mkdtemp(prefix="bench-", dir=settings.runs)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(job.deck)
+    start = time.perf_counter()
+    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, env=run_environment(folder, found.spinit),
+                             capture_output=True, text=True)
+    wall = time.perf_counter() - start
+    text = process.stdout + process.stderr
+    try:
+        check_log(text, process.returncode, job.failures)
+        (name, (names, rows)), = job.outputs.items()
+        data = read_table(os.path.join(folder, name), names, rows)
+        points, analysis = rusage(text)
+    except (RunError, BenchError) as error:
+        raise BenchError(f"chain run in {folder}: {error}") from None
+    shutil.rmtree(folder)
+    return Timing(points, analysis, wall, *chain_figures(data, vdd, thresholds, stages))
+
+
+def median(timings):
+    return Timing(statistics.median(t.points for t in timings), statistics.median(t.analysis for t in timings),
+                  statistics.median(t.wall for t in timings), timings[0].delay, timings[0].slew)
+
+
+def _step_text(largest):
+    return "the print step" if largest is None else f"{largest * 1e12:g} ps"
+
+
+def summary(results, identity, stages, repeats):
+    """results: {largest step: {"transistor": Timing, "playback": Timing}}, the goal's setting first."""
+    reference = results[LARGEST[0]]["transistor"]
+    lines = [f"# Chain benchmark of {CELL}", "",
+             f"Run: {identity}. A chain of {stages} stages, a {SLEW * 1e12:g} ps ramp at its input and "
+             f"{LOAD * 1e15:g} fF at its end, run as kit netlists and as playback subcircuits in the same ngspice "
+             f"with `tran {TSTEP * 1e12:g}p {TSTOP * 1e12:g}p`, ngspice's largest step set as the table gives. "
+             f"Each figure is the median of {repeats} runs. The delay error is taken against the kit netlists "
+             f"at the largest step of {_step_text(LARGEST[0])}.", "",
+             "| chain | largest step | time points | transient analysis s | wall s | delay ps | delay error ps "
+             "| slew ps |",
+             "|---|---|---|---|---|---|---|---|"]
+    for largest, pair in results.items():
+        for label, item in (("kit netlists", pair["transistor"]), ("playback", pair["playback"])):
+            lines.append(f"| {label} | {_step_text(largest)} | {item.points:.0f} | {item.analysis:.3f} | "
+                         f"{item.wall:.3f} | {item.delay * 1e12:.3f} | "
+                         f"{(item.delay - reference.delay) * 1e12:+.3f} | {item.slew * 1e12:.3f} |")
+    chain, play = results[LARGEST[0]]["transistor"], results[LARGEST[0]]["playback"]
+    lines += ["", f"Playback over kit netlists at the largest step of {_step_text(LARGEST[0])}: time points "
+                  f"{play.points / chain.points:.3f}, transient analysis {play.analysis / chain.analysis:.3f}, "
+                  f"wall {play.wall / chain.wall:.3f}.",
+              "Goal, fewer time points than the kit netlists: " + ("met." if play.points < chain.points else
+                                                                  "missed."), ""]
+    return "\n".join(lines)
+
+
+def main(config, stages=STAGES, repeats=REPEATS, cell_name=CELL):
+    from . import build
+    from .kit import Kit
+
+    if cell_name not in config.cells:
+        raise BenchError(f"{cell_name} is not a cell of {config.source}")
+    folder = os.path.join(build.BUILD, config.name, "bench")
+    os.makedirs(folder, exist_ok=True)
+    log = build.Log(os.path.join(folder, "bench.log"))
+    identity = build.run_id(config)
+    settings = build.default_settings()
+    cell, = build.prepare(Kit(config.kit, "tt"), "tt", [cell_name])
+    build.arc_models([cell], settings, log, "loky")
+    arc, = cell.arcs
+    model = cell.models.get(arc.label)
+    if model is None:
+        raise BenchError(f"{arc.label}: no model: {cell.misses.get(arc.label, 'not built')}")
+    tables = os.path.join(folder, "tables")
+    xspice.write(model, cell.view, tables)
+    table_dir = os.path.relpath(tables, os.path.join(settings.runs, "run"))
+
+    thresholds = cell.header.thresholds
+    results = {}
+    for largest in LARGEST:
+        jobs = {"transistor": chain_run(cell.setup, arc, stages, largest=largest),
+                "playback": chain_run(cell.setup, arc, stages, model, table_dir, largest=largest)}
+        results[largest] = {}
+        for label, job in jobs.items():
+            timings = [time_run(job, settings, cell.setup.vdd, thresholds, stages) for _ in range(repeats)]
+            results[largest][label] = median(timings)
+            log(f"{label}, largest step {_step_text(largest)}: " +
+                ", ".join(f"{t.points} points {t.analysis:.3f} s analysis {t.wall:.3f} s wall" for t in timings))
+    text = summary(results, identity, stages, repeats)
+    with open(os.path.join(folder, "bench.md"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "bench.json"), "w") as handle:
+        json.dump({"run": identity, "stages": stages, "repeats": repeats,
+                   "settings": [{"largest_step_s": largest, **{label: vars(item) for label, item in pair.items()}}
+                                for largest, pair in results.items()]}, handle, indent=1, default=float)
+    for line in [line for line in text.splitlines() if line][-2:]:
+        log(line)
+    return True

@@ -38,15 +38,30 @@ The kit's Liberty headers and index vectors are read with liberty-parser.
     python -m adcurra lib [--config FILE] [--backend loky|dask]
     python -m adcurra verify [--config FILE] [--backend loky|dask]
     python -m adcurra report [--config FILE] [--backend loky|dask]
+    python -m adcurra bench [--config FILE]
     python -m adcurra misses build/signoff/NAME/report.json
 
 `adcurra verify` holds the playback subcircuits and the solver to direct
 transistor runs on unseen ramp, RC, slow-tail, plateau and pulse inputs drawn
-with the configuration's `seeds`, reads the current table against direct DC
-points off its grid and the written Liberty tables against direct runs at
-unseen ramp points. Any miss of an arc in the written library fails it.
-doc/method.rst sections 12 and 13 give the method and the figures of a named
-run.
+with the configuration's `seeds`, and the playback subcircuits to direct runs
+under the same source resistance or signal wire. It reads the current table
+against direct DC points off its grid and the written Liberty tables against
+direct runs at unseen ramp points. Any miss of an arc in the written library
+fails it. doc/method.rst sections 12 to 14 give the method and the figures of
+a named run.
+
+A playback subcircuit is used by including its `.sub` file and instancing it
+with the cell's ports. ngspice opens its table files from the working folder
+or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset`, and
+`.options xtrtol=7` gives it ngspice's default truncation-error test, which
+ngspice otherwise tightens for any deck that holds an XSPICE device.
+ngspice's table2D reads a table file cut at the end of a row without a
+message, so a copied folder should be checked against the row counts and
+SHA-256 sums that the `.sub` header lists.
+
+`adcurra bench` times a chain of eight INVx2_R playback subcircuits against
+the same chain of kit netlists in one ngspice and writes
+build/NAME/bench/bench.md; its figures are in doc/method.rst section 14.
 
 `adcurra report` sweeps the n and p finFETs of each flavour that the
 configuration's `devices` key names (default: the flavours of its cells), fits
