@@ -24,5 +24,25 @@ def settings(tmp_path):
     return Settings(cache=str(tmp_path / "cache"), runs=str(tmp_path / "runs"))
 
 
+@pytest.fixture(scope="session")
+def inverter_playback(kit, tmp_path_factory):
+    """INVx2_R model from its own runs, its playback folder and the settings that reach it."""
+    from adcurra import build, csm, logic, ngspice, xspice
+
+    name = "INVx2_ASAP7_75t_R"
+    root = tmp_path_factory.mktemp("playback")
+    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
+    cell = build.prepare(kit, "tt", [name], root=str(root))[0]
+    arc = logic.arcs(name, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
+    dc, charge_in, charge_out = build.run_all(
+        [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")],
+        settings, lambda text: None, "loky")
+    model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
+    tables = root / "xspice"
+    xspice.write(model, cell.view, str(tables))
+    table_dir = os.path.relpath(tables, root / "runs" / "run")
+    return cell, arc, model, settings, table_dir, tables
+
+
 def case(name):
     return os.path.join(CASES, name)

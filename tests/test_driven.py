@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from adcurra import bench, build, csm, logic, ngspice, verify, xspice
+from adcurra import bench, ngspice, verify, xspice
 from adcurra.ngspice import RunError
 from adcurra.waveforms import edges, ramp
 from adcurra.verify import Network, VerifyError
@@ -24,19 +24,8 @@ ROOT  = os.path.dirname(HERE)
 
 
 @pytest.fixture(scope="module")
-def inverter(kit, tmp_path_factory):
-    root = tmp_path_factory.mktemp("driven")
-    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
-    cell = build.prepare(kit, "tt", [CELL], root=str(root))[0]
-    arc = logic.arcs(CELL, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
-    dc, charge_in, charge_out = build.run_all(
-        [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")],
-        settings, lambda text: None, "loky")
-    model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
-    tables = root / "xspice"
-    xspice.write(model, cell.view, str(tables))
-    table_dir = os.path.relpath(tables, root / "runs" / "run")
-    return cell, arc, model, settings, table_dir, tables
+def inverter(inverter_playback):
+    return inverter_playback
 
 
 def _both(inverter, cases):

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from adcurra import build, csm, logic, ngspice, solver, verify, xspice
+from adcurra import ngspice, solver, verify, xspice
 from adcurra.ngspice import Run, RunError
 from adcurra.tables import Table2D
 from adcurra.waveforms import edges, pulse, ramp
@@ -184,18 +184,8 @@ def test_frame_of_a_current_that_does_not_pull_back_fails(shift):
 # =============================================================================
 
 @pytest.fixture(scope="module")
-def inverter(kit, tmp_path_factory):
-    root = tmp_path_factory.mktemp("playback")
-    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
-    cell = build.prepare(kit, "tt", [CELL], root=str(root))[0]
-    arc = logic.arcs(CELL, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
-    dc, charge_in, charge_out = build.run_all(
-        [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")],
-        settings, lambda text: None, "loky")
-    model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
-    tables = root / "xspice"
-    xspice.write(model, cell.view, str(tables))
-    table_dir = os.path.relpath(tables, root / "runs" / "run")
+def inverter(inverter_playback):
+    cell, _, model, settings, table_dir, _ = inverter_playback
     return cell, model, settings, table_dir
 
 
