@@ -24,7 +24,11 @@ LOAD      = 5e-15
 TSTEP     = 0.2e-12        # print step, and ngspice's largest step unless one is given
 TSTOP     = 400e-12
 REPEATS   = 3
-LARGEST   = (None, 2e-12)  # largest steps of the two settings; the goal is judged on the first
+# ngspice's largest step: the print step, 2 ps, and the whole window, which
+# leaves the step to ngspice's own control
+LARGEST   = (None, 2e-12, TSTOP)
+BOUND_PCT  = 5.0
+BOUND_TIME = 2e-12
 
 RUSAGE = {"points": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.M),
           "analysis": re.compile(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)\s*$", re.M)}
@@ -81,11 +85,13 @@ def rusage(text):
 
 
 def chain_figures(data, vdd, thresholds, stages):
-    """Delay from n0 to the last node and the last node's slew."""
-    out_rising = stages % 2 == 0
-    (delay, slew), = waveforms.edges(data["time"], data["v(n0)"], data[f"v(n{stages})"], vdd, thresholds,
-                                     True, out_rising)
-    return delay, slew
+    """Delay from n0 and slew of every stage's output, the last stage's last."""
+    figures = []
+    for k in range(1, stages + 1):
+        (delay, slew), = waveforms.edges(data["time"], data["v(n0)"], data[f"v(n{k})"], vdd, thresholds,
+                                         True, k % 2 == 0)
+        figures.append((delay, slew))
+    return figures
 
 
 @dataclass
@@ -93,8 +99,36 @@ class Timing:
     points:   int
     analysis: float        # seconds, as ngspice counts them
     wall:     float        # seconds of the whole ngspice process
-    delay:    float
-    slew:     float
+    stages:   list         # (delay from n0, slew) of every stage
+
+    @property
+    def delay(self):
+        return self.stages[-1][0]
+
+    @property
+    def slew(self):
+        return self.stages[-1][1]
+
+
+def worst_share(timing, reference):
+    """Largest error of any stage's delay or slew over the 5 % or 2 ps it is allowed."""
+    shares = []
+    for figures, references in zip(timing.stages, reference.stages):
+        for value, ref in zip(figures, references):
+            shares.append(abs(value - ref) / max(abs(ref) * BOUND_PCT / 100.0, BOUND_TIME))
+    if len(shares) != 2 * len(reference.stages):
+        raise BenchError(f"{len(timing.stages)} stages against {len(reference.stages)}")
+    return max(shares)
+
+
+def goal(results):
+    """Settings on which both chains meet the bound, and whether the playback took fewer points on each."""
+    reference = results[LARGEST[0]]["transistor"]
+    judged = [largest for largest, pair in results.items()
+              if all(worst_share(item, reference) <= 1.0 for item in pair.values())]
+    if not judged:
+        raise BenchError("no step setting keeps both chains within the bound")
+    return judged, all(results[l]["playback"].points < results[l]["transistor"].points for l in judged)
 
 
 def time_run(job, settings, vdd, thresholds, stages):
@@ -120,41 +154,51 @@ def time_run(job, settings, vdd, thresholds, stages):
     except (RunError, BenchError) as error:
         raise BenchError(f"chain run in {folder}: {error}") from None
     shutil.rmtree(folder)
-    return Timing(points, analysis, wall, *chain_figures(data, vdd, thresholds, stages))
+    return Timing(points, analysis, wall, chain_figures(data, vdd, thresholds, stages))
 
 
 def median(timings):
+    if any(t.stages != timings[0].stages for t in timings):
+        raise BenchError("repeated runs of one chain gave different figures")
     return Timing(statistics.median(t.points for t in timings), statistics.median(t.analysis for t in timings),
-                  statistics.median(t.wall for t in timings), timings[0].delay, timings[0].slew)
+                  statistics.median(t.wall for t in timings), timings[0].stages)
 
 
 def _step_text(largest):
-    return "the print step" if largest is None else f"{largest * 1e12:g} ps"
+    if largest is None:
+        return f"{TSTEP * 1e12:g} ps (print step)"
+    if largest >= TSTOP:
+        return "whole window"
+    return f"{largest * 1e12:g} ps"
 
 
 def summary(results, identity, stages, repeats):
-    """results: {largest step: {"transistor": Timing, "playback": Timing}}, the goal's setting first."""
+    """results: {largest step: {"transistor": Timing, "playback": Timing}}, the reference setting first."""
     reference = results[LARGEST[0]]["transistor"]
+    judged, met = goal(results)
     lines = [f"# Chain benchmark of {CELL}", "",
              f"Run: {identity}. A chain of {stages} stages, a {SLEW * 1e12:g} ps ramp at its input and "
              f"{LOAD * 1e15:g} fF at its end, run as kit netlists and as playback subcircuits in the same ngspice "
              f"with `tran {TSTEP * 1e12:g}p {TSTOP * 1e12:g}p`, ngspice's largest step set as the table gives. "
-             f"Each figure is the median of {repeats} runs. The delay error is taken against the kit netlists "
-             f"at the largest step of {_step_text(LARGEST[0])}.", "",
-             "| chain | largest step | time points | transient analysis s | wall s | delay ps | delay error ps "
-             "| slew ps |",
+             f"Each figure is the median of {repeats} runs. The error is the worst share of the 5 % or 2 ps bound "
+             f"over every stage's delay and slew, against the kit netlists at the largest step of "
+             f"{_step_text(LARGEST[0])}.", "",
+             "| chain | largest step | time points | transient analysis s | wall s | last delay ps | last slew ps "
+             "| worst share of the bound |",
              "|---|---|---|---|---|---|---|---|"]
     for largest, pair in results.items():
         for label, item in (("kit netlists", pair["transistor"]), ("playback", pair["playback"])):
             lines.append(f"| {label} | {_step_text(largest)} | {item.points:.0f} | {item.analysis:.3f} | "
-                         f"{item.wall:.3f} | {item.delay * 1e12:.3f} | "
-                         f"{(item.delay - reference.delay) * 1e12:+.3f} | {item.slew * 1e12:.3f} |")
-    chain, play = results[LARGEST[0]]["transistor"], results[LARGEST[0]]["playback"]
-    lines += ["", f"Playback over kit netlists at the largest step of {_step_text(LARGEST[0])}: time points "
-                  f"{play.points / chain.points:.3f}, transient analysis {play.analysis / chain.analysis:.3f}, "
-                  f"wall {play.wall / chain.wall:.3f}.",
-              "Goal, fewer time points than the kit netlists: " + ("met." if play.points < chain.points else
-                                                                  "missed."), ""]
+                         f"{item.wall:.3f} | {item.delay * 1e12:.3f} | {item.slew * 1e12:.3f} | "
+                         f"{worst_share(item, reference):.3f} |")
+    lines.append("")
+    for largest, pair in results.items():
+        chain, play = pair["transistor"], pair["playback"]
+        lines.append(f"Playback over kit netlists at a largest step of {_step_text(largest)}: time points "
+                     f"{play.points / chain.points:.3f}, transient analysis {play.analysis / chain.analysis:.3f}, "
+                     f"wall {play.wall / chain.wall:.3f}.")
+    lines += ["", "Goal, fewer time points than the kit netlists at every setting where both chains meet the "
+                  "bound (" + ", ".join(_step_text(l) for l in judged) + "): " + ("met." if met else "missed."), ""]
     return "\n".join(lines)
 
 
@@ -195,8 +239,9 @@ def main(config, stages=STAGES, repeats=REPEATS, cell_name=CELL):
         handle.write(text)
     with open(os.path.join(folder, "bench.json"), "w") as handle:
         json.dump({"run": identity, "stages": stages, "repeats": repeats,
+                   "goal_met": goal(results)[1],
                    "settings": [{"largest_step_s": largest, **{label: vars(item) for label, item in pair.items()}}
                                 for largest, pair in results.items()]}, handle, indent=1, default=float)
-    for line in [line for line in text.splitlines() if line][-2:]:
+    for line in [line for line in text.splitlines() if line][-len(LARGEST) - 1:]:
         log(line)
     return True

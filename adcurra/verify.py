@@ -56,6 +56,13 @@ WIRE_LENGTHS   = (20.0, 150.0)            # micrometres
 WIRE_SEGMENTS  = 10
 DRIVEN_SETTLE  = 8.0       # time constants of the driver and pin added to the solver's window
 
+# Fixed driven cases where the pin's own charge weighs most: a fast and a slow
+# ramp into a light load, behind 5 kOhm and 150 um. Drawn loads fall on light
+# loads too rarely for a sign error of the input's Miller term to show on delay.
+FIXED_SLEWS    = (27e-12, 290e-12)
+FIXED_LOAD     = 1.13      # times the lightest load of the cell's grid
+FIXED_DRIVERS  = (("resistor", 5e3), ("wire", 150.0))
+
 # cases a seed, an arc and an input edge; the plateau inside the band is reported, not gated
 COUNTS = {"ramp": 6, "rc": 6, "tail": 6, "plateau": 6, "pulse": 2, "band": 1}
 GATED  = ("ramp", "rc", "tail", "plateau", "pulse")
@@ -202,10 +209,18 @@ def _network(cases):
     return cases[0].network
 
 
-def trace_names(arc, network, current=False):
+# The direction node of the playback instance holds 2w - 1. ngspice converges
+# it only to reltol x 1 V + vntol (1.1e-5 V here), and -1.000006 V was seen,
+# so it may pass its range by ten times that; at 1e-4 the blend of the rise and
+# fall tables moves by 5e-5 of their difference.
+DIRECTION_TRACE    = "v(xcsm.direction)"
+DIRECTION_ROUNDING = 1e-4
+
+
+def trace_names(arc, network, current=False, direction=False):
     names = ["time"] + ([f"v({network.source})"] if network.source else [])
     names += [f"v({node(arc.pin)})", f"v({node(arc.out)})"]
-    return names + (["i(vin)"] if current else [])
+    return names + (["i(vin)"] if current else []) + ([DIRECTION_TRACE] if direction else [])
 
 
 def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
@@ -230,13 +245,13 @@ def input_charge(result, arc):
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t)))
 
 
-def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS):
+def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS, options=PLAYBACK_OPTIONS):
     """One session of transients of the playback subcircuit; table_dir as the run folder sees it."""
     arc = model.arc
     network = _network(cases)
     name = xspice.subckt_name(arc)
     text, _ = xspice.subcircuit(model, setup.cell, prefix=table_dir)
-    names = trace_names(arc, network)
+    names = trace_names(arc, network, direction=True)
     body, outputs = [], {}
     for k, case in enumerate(cases):
         lines, rows = _transient(case, k, steps, names)
@@ -244,20 +259,24 @@ def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS):
         outputs[f"tran{k}.txt"] = (names, rows)
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
     deck = render("playback.sp", cell=setup.cell.name, name=name, pin=arc.pin, out=arc.out,
-                  options=PLAYBACK_OPTIONS, subckt=text, vdd=f"{setup.vdd:.6g}", driver=network.text(arc.pin),
+                  options=options, subckt=text, vdd=f"{setup.vdd:.6g}", driver=network.text(arc.pin),
                   ports=ports(setup, arc, nodes), body="\n".join(body))
     return Run("playback", deck, outputs, failures=xspice.FAILURES, checks=(xspice.table_check(deck),))
 
 
 def outside_span(model, trace, names):
-    """Where a playback trace leaves the measured span of the tables, or an empty string."""
+    """Where a playback trace leaves the measured span of the tables, or its direction state
+    leaves -1 to 1; an empty string when neither does."""
     low, high = model.current.x[0], model.current.x[-1]
-    for name in names:
+    bounds = [(name, low, high, "the measured span") for name in names]
+    if DIRECTION_TRACE in trace:
+        bounds.append((DIRECTION_TRACE, -1.0 - DIRECTION_ROUNDING, 1.0 + DIRECTION_ROUNDING, "its range"))
+    for name, lowest, highest, what in bounds:
         values = trace[name]
-        bad = np.nonzero((values < low) | (values > high))[0]
+        bad = np.nonzero((values < lowest) | (values > highest))[0]
         if len(bad):
             k = bad[0]
-            return (f"playback {name} at {values[k]:.4f} V leaves the measured span {low:.4f} to {high:.4f} V "
+            return (f"playback {name} at {values[k]:.7g} V leaves {what} {lowest:.7g} to {highest:.7g} V "
                     f"at {trace['time'][k] * 1e12:.2f} ps")
     return ""
 
@@ -404,7 +423,7 @@ def _place_turns(model, cases, thresholds):
 class Driven:
     network: Network
     edge:    str           # the source's edge
-    seed:    int
+    seed:    int           # None for a fixed case
     slew:    float         # of the source
     load:    float
     wave:    object        # waveforms.Wave of the source
@@ -418,8 +437,15 @@ def wire_network(length, wire, segments=WIRE_SEGMENTS):
 
 
 def draw_driven(model, slews, loads, thresholds, seeds, wire):
-    """Ramps through every driver of the fixed lists, slew and load drawn off the grids."""
+    """Ramps through every driver of the lists, slew and load drawn off the grids, then the fixed cases."""
     networks = [Network("resistor", r) for r in RESISTANCES] + [wire_network(l, wire) for l in WIRE_LENGTHS]
+    fixed = [Network("resistor", value) if kind == "resistor" else wire_network(value, wire)
+             for kind, value in FIXED_DRIVERS]
+    load = FIXED_LOAD * min(loads)
+    for value, axis in [(slew, slews) for slew in FIXED_SLEWS] + [(load, loads)]:
+        if not off_grid(value, axis):
+            raise VerifyError(f"fixed driven point {value:.4g} lies on a grid value")
+
     cases = []
     for seed in seeds:
         for edge in ("rise", "fall"):
@@ -427,9 +453,16 @@ def draw_driven(model, slews, loads, thresholds, seeds, wire):
             lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
             upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
             for network in networks:
-                slew, load = draw_point(rng, slews, loads)
+                slew, drawn = draw_point(rng, slews, loads)
                 wave = waveforms.ramp(slew, model.vdd, edge == "rise", lower, upper)
-                cases.append(Driven(network, edge, seed, slew, load, wave))
+                cases.append(Driven(network, edge, seed, slew, drawn, wave))
+    for edge in ("rise", "fall"):
+        lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
+        upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
+        for network in fixed:
+            for slew in FIXED_SLEWS:
+                wave = waveforms.ramp(slew, model.vdd, edge == "rise", lower, upper)
+                cases.append(Driven(network, edge, None, slew, load, wave))
     return cases
 
 
@@ -899,7 +932,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
 def _describe(case):
     if isinstance(case, Driven):
         return (f"driven {case.edge} through {case.network.describe()}, {case.slew * 1e12:.4g} ps, "
-                f"{case.load * 1e15:.4g} fF")
+                f"{case.load * 1e15:.4g} fF" + (", fixed" if case.seed is None else ""))
     text = f"{case.family} {case.edge}, {case.slew * 1e12:.4g} ps, {case.load * 1e15:.4g} fF"
     extra = {"ratio": "tail {:.3g} slews", "level": "level {:.4f} V", "hold": "hold {:.4g} ps"}
     for key, pattern in extra.items():
@@ -1083,7 +1116,8 @@ def summary(checks, identity, config):
 
 def _driven_row(result):
     case = result.case
-    head = f"| {case.network.describe()} | {case.edge} | {case.slew * 1e12:.4g} | {case.load * 1e15:.4g} |"
+    head = (f"| {case.network.describe()}{' (fixed)' if case.seed is None else ''} | {case.edge} | "
+            f"{case.slew * 1e12:.4g} | {case.load * 1e15:.4g} |")
     if result.miss or not result.errors:
         return head + f" miss: {result.miss} | | | | | |"
     cells = []

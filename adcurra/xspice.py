@@ -28,9 +28,18 @@ CAP_SCALE = 1e15
 # A B source's ddt() enters the Newton matrix with no derivative at all.
 SLOPE_CAP = 1e-15
 
-# direction node, as the solver's direction state
-DIRECTION_CAP  = 1e-15
-DIRECTION_LEAK = 1e-15     # S to DIRECTION_START, sets the state at DC only
+# The direction node holds 2w - 1 of the solver's direction state w, so that
+# its operating point, a leak and any rshunt all pull it to w = 0.5. Its
+# capacitor is far below the slope copies', so that ngspice's truncation-error
+# test, which counts charge, leaves the step to the cell's own nodes.
+DIRECTION_CAP  = 1e-18
+DIRECTION_LEAK = 1e-21     # S, a time constant of 1000 s
+
+# Guards read each table file once more per deck at one point of its last two
+# rows and fail the transient with an ngspice error when the value differs
+# from the written one, which is what a file cut short gives.
+GUARD_SHARE = 0.25         # of the last row interval, below the last row
+GUARD_TOLERANCE = 1e-6     # relative
 
 # Newton's iterates of the operating point leave the measured span by volts,
 # and table2D gives them no value there. The files therefore carry a frame of
@@ -196,23 +205,30 @@ def subcircuit(model, view, prefix=""):
              f"Cslope_out slope_out {ground} {SLOPE_CAP:g}"]
 
     # the slope current is SLOPE_CAP dVin/dt, and DIRECTION_CAP turns it back into volts
+    if DIRECTION_START != 0.5:
+        raise PlaybackError("the direction node holds 2w - 1 and starts at w = 0.5")
     rate = DIRECTION_CAP / SLOPE_CAP / DIRECTION_VOLTS
     state = f"V(direction,{ground})"
-    body += ["", f"* input direction: toward 1 while the input rises and 0 while it falls, e-fold each "
-                 f"{DIRECTION_VOLTS * 1e3:g} mV",
+    body += ["", f"* input direction 2w - 1: w moves toward 1 while the input rises and 0 while it falls,",
+             f"* by e each {DIRECTION_VOLTS * 1e3:g} mV of input travel",
              f"Bdirection {ground} direction I = {rate:.6g} * (max(0, -i(Eslope_in)) * (1 - {state}) - "
-             f"max(0, i(Eslope_in)) * {state}) + {DIRECTION_LEAK:g} * ({DIRECTION_START:g} - {state})",
+             f"max(0, i(Eslope_in)) * (1 + {state})) - {DIRECTION_LEAK:g} * {state}",
              f"Cdirection direction {ground} {DIRECTION_CAP:g}"]
 
     def blend(charge):
-        low = f"V({charge.lower()}_fall,{ground})"
-        return f"({low} + {state} * (V({charge.lower()}_rise,{ground}) - {low}))"
+        low, high = f"V({charge.lower()}_fall,{ground})", f"V({charge.lower()}_rise,{ground})"
+        return f"(0.5 * ((1 + {state}) * {high} + (1 - {state}) * {low}))"
 
     body += ["", "* charge currents: Cm dVin/dt - Cout dVout/dt into the output,",
              "* Cin dVin/dt - Cmi dVout/dt drawn from the input",
              f"Boutput {ground} {out} I = {blend('Cout')} * i(Eslope_out) - {blend('Cm')} * i(Eslope_in)",
              f"Binput {pin} {ground} I = {blend('Cmi')} * i(Eslope_out) - {blend('Cin')} * i(Eslope_in)",
              f".ends {name}"]
+
+    guards = ["* table guards, one set a deck: a file cut short stops the transient with an error",
+              "* in the line Bguard_ of its table"]
+    for file, text in files.items():
+        guards += guard_lines(file, text, os.path.join(prefix, file) if prefix else file)
 
     head = [f"* {name}: current-source model of {arc.label}",
             "* written by adcurra xspice.py from the cell's DC and charge runs; needs no reset or .nodeset",
@@ -223,7 +239,26 @@ def subcircuit(model, view, prefix=""):
     for file, text in files.items():
         rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4
         head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
-    return "\n".join(head + body) + "\n", files
+    return "\n".join(head + guards + [""] + body) + "\n", files
+
+
+def guard_lines(file, text, path):
+    """Top-level lines that read table file path at one point and stop a transient on a mismatch."""
+    table = read_table_text(text, name=file)
+    stem = os.path.splitext(file)[0]
+    last = table.values[1:-1, -1]
+    column = 1 + int(np.argmax(np.abs(last)))
+    x = float(f"{table.x[column]:.9e}")
+    y = float(f"{table.y[-1] - GUARD_SHARE * (table.y[-1] - table.y[-2]):.9e}")
+    expected = float(table.lookup(np.array([x]), np.array([y]))[0])
+    if expected == 0:
+        raise PlaybackError(f"{file}: its last rows read zero where a guard would read them")
+    node = f"guard_{stem}"
+    return [f"Vguard_{stem}_x {node}_x 0 {x:.9e}",
+            f"Vguard_{stem}_y {node}_y 0 {y:.9e}",
+            f"Aguard_{stem} %vd({node}_x 0) %vd({node}_y 0) %vd({node} 0) {node}",
+            f'.model {node} table2d (offset=-1 gain={1.0 / expected:.12e} order=2 verbose=1 file="{path}")',
+            f"Bguard_{stem} {node}_check 0 V = time > 0 ? ln(1 - {1.0 / GUARD_TOLERANCE:g} * abs(V({node}))) : 0"]
 
 
 def check_header(path):

@@ -430,3 +430,69 @@ tests are in ``tests/test_driven.py`` unless another file is named.
    * - "Timestep too small" and "simulation(s) aborted" leave exit status 0
      - both were failure words of every run already
      - ``test_each_abort_fails_a_playback_log``
+
+7 Review of the playback repair
+===============================
+
+One reviewer who had no part in the repair was given the requirements (issue
+18), the plan and the proposed sections 5, 12 and 14 of ``doc/method.rst``,
+and nothing else. It ran ngspice trials of its own on a stand-in playback of
+INVx2_R built from the kit cell's DC table and AC charges. The findings and
+what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 43 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - DR18-1
+     - high
+     - a user's own deck still gets a figure from a table file cut at a row
+       end (the stand-in's output sat at 0.83 to 0.88 V, exit 0); a guard in
+       every instance costs load time, but one guard a deck does not
+     - each ``.sub`` file carries one guard a table at its top level, which
+       reads the file at one point of its last two rows and, in a transient,
+       stops the run with ``Error: ... out of range for ln`` in the line
+       ``Bguard_`` of that table (``test_damaged_table_stops_a_users_deck``,
+       ``test_intact_guards_stay_quiet``)
+   * - DR18-2
+     - high
+     - whether the Cmi sign fault fails a delay depends on the drawn loads;
+       behind 5 kOhm it showed only below 6 fF
+     - 8 fixed cases an arc, 27 and 290 ps ramps into 1.13 times the lightest
+       grid load behind 5 kOhm and 150 um, both edges; the patched CI sample
+       fails 16 delays, -10.5 ps (24 %) at 290 ps behind 5 kOhm on INVx2_R
+   * - DR18-3
+     - medium
+     - a largest step of 0.2 ps pins both chains to about 2000 points, so
+       the goal of fewer points says nothing; a bare count rewards a wrong run
+     - ``adcurra bench`` runs at 0.2 ps, 2 ps and the whole window, and the
+       goal is judged on every setting where both chains keep every stage
+       within 5 % or 2 ps of the kit netlists at 0.2 ps; each run is a
+       session of its own, so ``rusage`` counts one run
+   * - DR18-4
+     - low
+     - ``rshunt`` overrides the 1e-15 S hold of the direction state at 0.5
+     - the node holds 2w - 1, so a shunt, the leak and the operating point
+       all pull it to w = 0.5; under ``rshunt=1e12`` it drains with a 1 us
+       time constant (``test_direction_state_starts_at_one_half_under_rshunt``)
+   * - DR18-5
+     - low
+     - ``xtrtol=7`` made no difference in the reviewer's trials, and the
+       project tests with an option users will not set
+     - kept for the project's decks, because the slope copies' 1 fF charges
+       meet ngspice's truncation-error test; a driven case runs without it
+       (``test_driven_playback_without_xtrtol``)
+   * - DR18-6
+     - low
+     - only the input and output are held out of the frame; BUFx4's X and
+       the direction node are not
+     - the direction node is written by every playback run of ``adcurra
+       verify`` and must stay within -1 to 1; X is for the BUFx4 work item
+   * - DR18-7
+     - low
+     - section 14 gives no count of driven cases and no CI cost
+     - section 14 gives the counts, and section 11 the CI time on two cores

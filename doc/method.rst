@@ -224,6 +224,8 @@ signoff rebuilt                         1 % or 0.5 ps            fails CI
 playback and solver against direct      worst 5 % or 2 ps        fails CI; the cell is then left
 runs, unseen cases of five families                              out and listed with its error
 written tables at unseen ramp points    worst 5 % or 2 ps        as above
+playback against direct runs under the  worst 5 % or 2 ps        as above
+same source resistance or wire
 DC current off the grid                 2 % of the arc's peak    as above
 ======================================= ======================== =================================
 
@@ -245,7 +247,7 @@ and playback folders of its configuration, and ``build/NAME/checks.json``
 records ``passed`` with the failures, so no library that looks fresh is left
 by a failed build.
 
-The last three rows are made by ``adcurra verify`` (section 13) after the build.
+The last four rows are made by ``adcurra verify`` (sections 13 and 14) after the build.
 A cell left out by a present row is not judged by signoff again until the row
 is removed (``part:left-out-recheck``).
 
@@ -266,6 +268,8 @@ Miller table Cm set to zero       ``tests/faults/drop_miller.patch``            
                                                                                  ``unseen slew``
 Vin and Vout axes of the model    ``tests/faults/transpose_axes.patch``          ``make ci-lib``, which prints
 arrays swapped                                                                   ``no DC level``
+Cmi term of the playback's input  ``tests/faults/cmi_sign.patch``                ``make ci-verify``, which prints
+current of the wrong sign                                                        ``delay playback driven``
 ================================= ============================================== ================================
 
 Neither of the last two is caught on a delay item, so both keep their rows in
@@ -424,16 +428,25 @@ transients of one case in one session agree to 1e-4 ps
 The rise and fall charge tables are blended by a direction state w, as
 ``w x rise + (1 - w) x fall``. It moves toward 1 while the input rises and
 toward 0 while it falls, by a factor e for every 50 mV of input travel, and
-holds while the input is flat. It starts at 0.5, which is also its operating
-point, held there by a 1e-15 S leak that has a time constant of one second.
-The solver integrates the same state exactly along its straight input pieces
-(``solver.directions``). Counting in volts keeps the state as smooth as the
-input, so ngspice takes no extra steps at a turn. The earlier state, which
+holds while the input is flat. It starts at 0.5. The solver integrates the same
+state exactly along its straight input pieces (``solver.directions``). Counting
+in volts keeps the state as smooth as the input. The earlier state, which
 relaxed in 0.05 ps whenever the input slope passed 1e6 V/s, mixed the tables
 for about 0.2 ps after each turn while the solver switched at once. The blend
 moves the charge of a full swing by (Cin_rise - Cin_fall) x 0.5 x 50 mV, 2.5 aC
 for 0.1 fF between the edges (``tests/test_solver.py``). The committed CI
 libraries, rebuilt with it, moved by at most 1e-4 ps.
+
+The direction node holds 2w - 1, so that its operating point, a 1e-21 S leak
+and any ``rshunt`` of the user's deck all pull it to w = 0.5. Its capacitor is
+1e-18 F, so that ngspice's truncation-error test, which weighs charge, leaves
+the step to the slope copies and the user's own nodes. At 1 fF, in a trial
+outside the project's runs, the state's fast change at the start of each edge
+made ngspice reject and shorten steps. Under ``rshunt=1e12`` the state
+drains with a 1 us time constant (``tests/test_driven.py``), so a window of
+1 ns moves the blend by 1e-3 of the difference between the edges' tables. The
+1 fF of the slope copies is about a pin's own capacitance, so ngspice weighs
+the model's nodes about as it weighs the transistor cell's.
 
 12.3 Tables and their frame
 ---------------------------
@@ -455,15 +468,22 @@ enough`` and ``Too many``, and, like every run, on ``Error``, ``aborted`` and
 ``timestep too small``, because ngspice exits 0 after each of them.
 
 table2D reads a file that is cut at the end of a row without a message and
-fills the missing rows with zeros. Every playback run of the project therefore
-reads each table file that its deck names before the run, and a file whose row
-or column count does not match its header, or that is cut, fails the run with
-the file named. The subcircuit's header lists each table with its row count
-and SHA-256, and ``xspice.check_header`` checks a folder against it. A guard
-inside the subcircuit, which read each table again at one point of its last
-row and raised an ngspice error on a mismatch, doubled the time to load the
-tables and was not kept, so a user's own deck is not protected against a cut
-file.
+fills the missing rows with zeros. Each ``.sub`` file therefore carries, at its
+top level and outside the subcircuit, one guard a table: a second table2D of
+the same file at one point a quarter interval below its last row, in the column
+where that row is largest, with a gain of one over the written value and an
+offset of -1, and a B source that takes ``ln(1 - 1e6 |out|)`` once the
+transient has started. A file cut short reads zero there, and the transient
+stops with ``Error: -999999 out of range for ln`` in the line ``Bguard_`` of
+that table and "simulation(s) aborted". A file cut inside a row stops ngspice
+at once with table2D's "Not enough numbers". The guards are read once a deck,
+not once an instance, so they add 9 table reads to a deck of any size. The
+guard is quiet during the operating point, whose first iterates read the
+table at 0 V. Every playback run of the project also reads each table file
+that its deck names before the run, and a file whose row or column count does
+not match its header, or that is cut, fails the run in one line with the file
+named. The header lists each table with its row count and SHA-256, and
+``xspice.check_header`` checks a folder against it.
 
 12.4 Options
 ------------
@@ -582,9 +602,14 @@ signal wire         20 um and 150 um of the platform's signal wire in 10 segment
                     kOhm and fF)
 =================== =======================================================================
 
-The gated figures are the delay from the source's 50 % crossing to the
-output's and the output slew, within 5 % or 2 ps on the worst case, as every
-unseen check. The pin's delay from the source and its slew are reported beside
+Drawn loads fall on light loads too rarely for a sign error of the input's
+Miller term to show on delay, so each arc also gets 8 fixed cases: ramps of
+27 ps and 290 ps into 1.13 times the lightest load of its grid, behind 5 kOhm
+and behind 150 um of wire, on both edges. An arc therefore has 10 drawn cases
+a seed and the 8 fixed ones, 18 in the CI sample (one seed) and 28 in the
+release (two seeds). The gated figures are the delay from the source's 50 %
+crossing to the output's and the output slew, within 5 % or 2 ps on the worst
+case, as every unseen check. The pin's delay from the source and its slew are reported beside
 them for both runs. Each run gets twice the solver's settled window for the
 source's own ramp plus eight time constants of the network's resistance into
 its capacitance and the largest Cin of the tables, and the outputs must end
@@ -593,9 +618,13 @@ and listed with its error.
 
 ``adcurra bench`` runs a chain of eight INVx2_R stages, a 20 ps ramp at its
 input and 5 fF at its end, as playback subcircuits and as kit netlists in the
-same ngspice, three times each, and writes the median time points, ngspice's
-transient analysis time and the wall time of each to ``build/NAME/bench``. It
-runs with ngspice's largest step at the print step of 0.2 ps, the setting on
-which the goal of fewer time points is judged, and again with a largest step
-of 2 ps. Tests run chains of 2 and 8 playback stages, and 8 stages with 5 fF
-on every inner node, against the kit netlists (5 % or 2 ps at every stage).
+same ngspice, three times each and each run a session of its own, and writes
+the median time points, ngspice's transient analysis time and the wall time of
+each to ``build/NAME/bench``. ngspice's largest step is set three ways: to the
+print step of 0.2 ps, to 2 ps, and to the whole window, which leaves the step
+to ngspice's own control. The kit netlists at 0.2 ps are the reference. The
+goal of fewer time points is judged on every setting where both chains keep
+the delay and slew of every stage within 5 % or 2 ps of the reference, and a
+miss stands in ``signoff/pending`` as ``part:playback-time-points`` with its
+ratios. Tests run chains of 2 and 8 playback stages, and 8 stages with 5 fF on
+every inner node, against the kit netlists (5 % or 2 ps at every stage).

@@ -99,16 +99,29 @@ def test_driven_draw_covers_every_driver_and_edge(kit):
     from test_unseen import LOADS, SLEWS, inverter as linear_inverter
     model = linear_inverter()
     cases = verify.draw_driven(model, SLEWS, LOADS, THRESHOLDS, [1, 2], kit.wire_rc("R"))
-    assert len(cases) == 2 * 2 * (len(verify.RESISTANCES) + len(verify.WIRE_LENGTHS))
+    drawn = [c for c in cases if c.seed is not None]
+    fixed = [c for c in cases if c.seed is None]
+    assert len(drawn) == 2 * 2 * (len(verify.RESISTANCES) + len(verify.WIRE_LENGTHS))
+    assert len(fixed) == 2 * len(verify.FIXED_DRIVERS) * len(verify.FIXED_SLEWS) == 8
     drivers = {(c.network.kind, c.network.resistance if c.network.kind == "resistor" else c.network.length)
-               for c in cases}
+               for c in drawn}
     assert drivers == {("resistor", 100.0), ("resistor", 1e3), ("resistor", 5e3), ("wire", 20.0), ("wire", 150.0)}
+    assert {(c.network.kind, c.network.resistance if c.network.kind == "resistor" else c.network.length, c.edge,
+             c.slew) for c in fixed} == {(kind, value, edge, slew) for kind, value in verify.FIXED_DRIVERS
+                                         for edge in ("rise", "fall") for slew in verify.FIXED_SLEWS}
+    assert [c.load for c in fixed] == [pytest.approx(1.13 * LOADS[0], rel=1e-12, abs=0)] * 8
     for case in cases:
         assert verify.off_grid(case.slew, SLEWS) and verify.off_grid(case.load, LOADS)
         rising = case.edge == "rise"
         assert case.wave.v[0] == (0.0 if rising else 0.7) and case.wave.v[-1] == (0.7 if rising else 0.0)
     again = verify.draw_driven(model, SLEWS, LOADS, THRESHOLDS, [1, 2], kit.wire_rc("R"))
     assert [(c.slew, c.load) for c in again] == [(c.slew, c.load) for c in cases]
+
+
+def test_fixed_driven_point_on_a_grid_fails(kit):
+    from test_unseen import LOADS, SLEWS, inverter as linear_inverter
+    with pytest.raises(VerifyError, match="fixed driven point 2.7e-11 lies on a grid value"):
+        verify.draw_driven(linear_inverter(), SLEWS + [27 * PS], LOADS, THRESHOLDS, [1], kit.wire_rc("R"))
 
 
 # =============================================================================
@@ -199,6 +212,20 @@ def test_driven_playback_against_the_transistor_cell(inverter, network, rising):
 
 
 @pytest.mark.ngspice
+def test_driven_playback_without_xtrtol(inverter):
+    # a user's deck without xtrtol runs with ngspice's trtol of 1 for A devices
+    cell, arc, model, settings, table_dir, _ = inverter
+    case = _driven_case(Network("wire", 4847.0, 26 * FF, 10, 150.0), False)
+    direct = ngspice.run(verify.direct_run(cell.setup, arc, [case]), settings)[0]["tran0.txt"]
+    played = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir, options=verify.DIRECT_OPTIONS),
+                         settings)[0]["tran0.txt"]
+    assert "xtrtol" not in verify.DIRECT_OPTIONS
+    (delay, slew), = _figures(played, False)
+    (ref_delay, ref_slew), = _figures(direct, False)
+    assert within(delay, ref_delay, 5.0, 2 * PS) and within(slew, ref_slew, 5.0, 2 * PS)
+
+
+@pytest.mark.ngspice
 def test_three_runs_in_one_session_agree(inverter):
     # with ddt() the second run of one case in a session came 15 % early
     case = _driven_case(Network("resistor", 3e3), True)
@@ -245,6 +272,40 @@ def test_damaged_table_fails_the_run_with_the_file_named(inverter, tmp_path, kee
     assert str(failure.value).startswith(f"table file {current}: ")
     with pytest.raises(xspice.PlaybackError, match=f"{xspice.subckt_name(arc)}_I.tbl"):
         xspice.check_header(str(damaged / f"{xspice.subckt_name(arc)}.sub"))
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("keep, message", [
+    (lambda text: "\n".join(text.splitlines()[: len(text.splitlines()) // 2]) + "\n",
+     "in line bguard_invx2_asap7_75t_r_csm_a_y_i"),
+    (lambda text: text[: len(text) // 2], "Not enough numbers in y row"),
+])
+def test_damaged_table_stops_a_users_deck(inverter, tmp_path, keep, message):
+    # the project's own check of the table files is left out, as in a user's deck
+    cell, arc, model, settings, _, tables = inverter
+    damaged = tmp_path / "tables"
+    shutil.copytree(tables, damaged)
+    _cut(damaged / f"{xspice.subckt_name(arc)}_I.tbl", keep)
+    table_dir = os.path.relpath(damaged, os.path.join(settings.runs, "run"))
+    run = verify.playback_run(cell.setup, model, [_driven_case(Network("resistor", 3e3), True)], table_dir)
+    folder = tmp_path / "runs" / "run"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(run.deck.replace(table_dir, str(damaged)))
+    found = ngspice.simulator_install()
+    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             env=ngspice.run_environment(str(folder), found.spinit))
+    log = process.stdout + process.stderr
+    assert message in log
+    assert process.returncode != 0 or "tran simulation(s) aborted" in log
+    assert not (folder / "tran0.txt").exists() or len((folder / "tran0.txt").read_text().splitlines()) < 3
+
+
+@pytest.mark.ngspice
+def test_intact_guards_stay_quiet(inverter):
+    cell, arc, model, settings, table_dir, _ = inverter
+    run = verify.playback_run(cell.setup, model, [_driven_case(Network("resistor", 3e3), True)], table_dir)
+    assert run.deck.count("\nBguard_") == 9 and run.deck.count("ln(1 - 1e+06 * abs(") == 9
+    ngspice.run(run, settings)
 
 
 def test_written_subcircuit_lists_its_tables(inverter):
@@ -318,8 +379,8 @@ def cmi_sign(tmp_path_factory):
 
 @pytest.mark.ngspice
 def test_cmi_sign_fault_fails_a_driven_delay(inverter, cmi_sign, monkeypatch):
-    # The same draw as a verify case of INVx2_R: 113 ps through 5 kOhm into 2.9 fF.
-    case = _driven_case(Network("resistor", 5e3), True, load=2.928 * FF, slew=113.3 * PS, window=1000 * PS)
+    # a fixed driven case of adcurra verify: 290 ps through 5 kOhm into 1.13 times the lightest grid load
+    case = _driven_case(Network("resistor", 5e3), True, load=1.13 * 1.44 * FF, slew=290 * PS, window=1000 * PS)
     (direct,), (played,) = _both(inverter, [case])
     (ref_delay, _), = _figures(direct, True)
     (delay, _), = _figures(played, True)
@@ -330,7 +391,7 @@ def test_cmi_sign_fault_fails_a_driven_delay(inverter, cmi_sign, monkeypatch):
     faulty = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)[0]["tran0.txt"]
     (bad_delay, _), = _figures(faulty, True)
     assert not within(bad_delay, ref_delay, 5.0, 2 * PS)
-    assert bad_delay < ref_delay - 2 * PS
+    assert bad_delay < ref_delay - 5 * PS
 
 
 # =============================================================================
@@ -418,3 +479,80 @@ def test_driven_records_and_summary():
     text = verify.summary([item], "run", config)
     assert ("| 150 um wire (4847 Ohm, 26 fF, 10 segments) | fall | 40 | 3 | 50.000 | +1.000 ps (2.00 %) | 31.000 "
             "| -1.000 ps (3.23 %) | 70.000, 70.500 | 90.000, 90.200 |") in text
+
+
+def test_direction_state_outside_its_range_is_named():
+    from test_unseen import inverter as linear_inverter
+    trace = _trace()
+    for value, found in ((1.0 + 1.01e-4, True), (1.0 + 0.99e-4, False), (-1.0 - 1.01e-4, True), (-1.0 - 0.99e-4, False)):
+        trace["v(xcsm.direction)"] = np.where(trace["time"] > 50 * PS, value, 0.0)
+        text = verify.outside_span(linear_inverter(), trace, ("v(n_a)",))
+        assert bool(text) == found
+        if found:
+            assert text.startswith("playback v(xcsm.direction)") and "leaves its range" in text
+
+
+@pytest.mark.ngspice
+def test_direction_state_starts_at_one_half_under_rshunt(inverter):
+    # the node holds 2w - 1, so a shunt to ground pulls it to w = 0.5 as the leak does
+    cell, arc, model, settings, table_dir, _ = inverter
+    case = _driven_case(Network("resistor", 1e3), True)
+    played = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir,
+                                             options=verify.PLAYBACK_OPTIONS + " rshunt=1e12"),
+                         settings)[0]["tran0.txt"]
+    assert played["v(xcsm.direction)"][0] == pytest.approx(0.0, rel=0, abs=1e-9)
+    # after the edge (about 20 ps in) the shunt's 1e-12 S drains the 1e-18 F node with a 1 us time constant
+    tau = xspice.DIRECTION_CAP / 1e-12
+    assert played["v(xcsm.direction)"][-1] == pytest.approx(np.exp(-580 * PS / tau), rel=0, abs=5e-5)
+
+
+# =============================================================================
+# Benchmark figures
+# =============================================================================
+
+def _timing(points, *stages):
+    return bench.Timing(points, 0.1, 0.2, [(d * PS, s * PS) for d, s in stages])
+
+
+def test_worst_share_by_hand():
+    # 1 ps on a 10 ps delay is half the 2 ps floor; 6 ps on a 100 ps slew is 1.2 of its 5 ps
+    reference = _timing(100, (10, 20), (50, 100))
+    assert bench.worst_share(_timing(100, (11, 20), (50, 100)), reference) == pytest.approx(0.5, rel=1e-9, abs=0)
+    assert bench.worst_share(_timing(100, (10, 20), (50, 106)), reference) == pytest.approx(1.2, rel=1e-9, abs=0)
+    for first, second in (((11, 20), (50, 106)), ((10, 20.5), (50, 94))):
+        assert bench.worst_share(_timing(100, first, second), reference) == pytest.approx(1.2, rel=1e-9, abs=0)
+
+
+def test_worst_share_of_unequal_stage_counts_fails():
+    with pytest.raises(bench.BenchError):
+        bench.worst_share(_timing(100, (10, 20)), _timing(100, (10, 20), (50, 100)))
+
+
+@pytest.mark.parametrize("points, met", [((99, 100, 49, 50), True), ((100, 100, 49, 50), False),
+                                         ((99, 100, 51, 50), False)])
+def test_goal_on_every_setting_within_the_bound(points, met):
+    reference = _timing(points[1], (10, 20))
+    results = {None: {"transistor": reference, "playback": _timing(points[0], (10.5, 20))},
+               2e-12: {"transistor": _timing(points[3], (10, 20)), "playback": _timing(points[2], (10, 20))},
+               bench.TSTOP: {"transistor": _timing(10, (13, 20)), "playback": _timing(40, (10, 20))}}
+    judged, found = bench.goal(results)
+    assert judged == [None, 2e-12] and found == met
+
+
+def test_goal_with_no_setting_within_the_bound_fails():
+    reference = _timing(100, (10, 20))
+    results = {None: {"transistor": reference, "playback": _timing(90, (13, 20))}}
+    with pytest.raises(bench.BenchError, match="no step setting"):
+        bench.goal(results)
+
+
+def test_median_of_runs_that_differ_fails():
+    with pytest.raises(bench.BenchError, match="different figures"):
+        bench.median([_timing(100, (10, 20)), _timing(100, (10.001, 20))])
+
+
+def test_median_by_hand():
+    runs = [bench.Timing(p, a, w, [(10 * PS, 20 * PS)]) for p, a, w in ((100, 0.3, 1.0), (102, 0.1, 3.0),
+                                                                       (101, 0.2, 2.0))]
+    middle = bench.median(runs)
+    assert (middle.points, middle.analysis, middle.wall) == (101, 0.2, 2.0)
