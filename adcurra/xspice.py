@@ -38,15 +38,16 @@ DIRECTION_LEAK = 1e-21     # S, a time constant of 1000 s
 # Guards read each table file once more per deck at one point of its last two
 # rows and fail the transient with an ngspice error when the value differs
 # from the written one, which is what a file cut short gives.
-GUARD_SHARE = 0.25         # of the last row interval, below the last row
+GUARD_SHARE     = 0.25     # of the last row interval, below the last row
 GUARD_TOLERANCE = 1e-6     # relative
 
 # Newton's iterates of the operating point leave the measured span by volts,
 # and table2D gives them no value there. The files therefore carry a frame of
 # FRAME_POINTS points beyond each end of each axis, at steps doubling from two
-# grid steps, reaching about 20 V at a 10 mV grid. In the frame the current is
-# extended straight along Vout with the slope of the last interval and held
-# along Vin; the charges are held. No check state is allowed into the frame.
+# grid steps, reaching about 20 V at a 10 mV grid. In the frame the current
+# goes on straight along Vout with the slope of the last interval and is held
+# along Vin, and the charges are held. The project's checks fail on any state
+# in the frame.
 FRAME_POINTS = 10
 
 TABLE_FILE = re.compile(r'\bfile\s*=\s*"?([^"\s)]+\.tbl)"?', re.I)

@@ -549,7 +549,7 @@ The worst error of each family and flavour is given below, as the error in ps
 and its share of the direct run's figure, with the source and figure where it
 occurs. It comes from ``python -m adcurra verify`` on the embedded release
 (seeds 1 and 2, 24 ramp, RC, tail and plateau cases, 8 pulses and 4 band cases
-an arc) at commit 6796592fa1e7 on 2026-12-19 (configuration 74558579fee4). The
+an arc) at commit c0052b4063a1 on 2026-12-20 (configuration 74558579fee4). The
 solver and the playback agree with the direct runs to within a tenth of the
 bound on every gated case. The band row is the ill-conditioned plateau of
 section 5 of the plan, not gated.
@@ -557,12 +557,12 @@ section 5 of the plan, not gated.
 =========== ============================= ============================= =============================
 family      INVx2_R                       INVx2_L                       INVx2_SL
 =========== ============================= ============================= =============================
-ramp        +0.10 ps (0.28 %) pb. slew    +0.09 ps (0.14 %) pb. slew    +0.09 ps (0.23 %) pb. slew
-rc          +0.10 ps (0.26 %) pb. slew    +0.12 ps (0.35 %) pb. slew    +0.13 ps (0.46 %) pb. slew
-tail        +0.14 ps (0.41 %) sol. slew   +0.17 ps (0.41 %) pb. slew    +0.24 ps (0.39 %) pb. slew
-plateau     +0.12 ps (0.39 %) pb. slew    +0.50 ps (0.39 %) sol. slew   +0.14 ps (0.29 %) sol. slew
-pulse       +0.09 ps (0.31 %) pb. slew    +0.18 ps (0.38 %) pb. slew    +0.16 ps (0.22 %) pb. slew
-band        +4.74 ps (4.51 %) sol. slew   +0.38 ps (0.25 %) sol. slew   +0.09 ps (0.16 %) pb. slew
+ramp        +0.07 ps (0.18 %) pb. slew    +0.07 ps (0.12 %) pb. slew    +0.08 ps (0.19 %) pb. slew
+rc          +0.05 ps (0.14 %) pb. slew    +0.09 ps (0.26 %) pb. slew    +0.08 ps (0.29 %) pb. slew
+tail        +0.14 ps (0.41 %) sol. slew   +0.12 ps (0.29 %) pb. slew    +0.11 ps (0.35 %) sol. slew
+plateau     +0.10 ps (0.40 %) pb. slew    +0.50 ps (0.39 %) sol. slew   +0.14 ps (0.29 %) sol. slew
+pulse       +0.06 ps (0.21 %) pb. slew    +0.13 ps (0.28 %) pb. slew    +0.12 ps (0.17 %) pb. slew
+band        +4.74 ps (4.51 %) sol. slew   +0.37 ps (0.24 %) sol. slew   +0.09 ps (0.15 %) pb. slew
 =========== ============================= ============================= =============================
 
 In the table, pb. is the playback and sol. the solver. The same run gives the
@@ -628,3 +628,56 @@ the delay and slew of every stage within 5 % or 2 ps of the reference, and a
 miss stands in ``signoff/pending`` as ``part:playback-time-points`` with its
 ratios. Tests run chains of 2 and 8 playback stages, and 8 stages with 5 fF on
 every inner node, against the kit netlists (5 % or 2 ps at every stage).
+
+The driven figures below come from the same run of ``python -m adcurra verify``
+at commit c0052b4063a1 (28 driven cases an arc, none missed). Each cell gives
+the worst error over the drawn or the fixed cases, with its driver, edge, slew
+and load.
+
+=========== ======== =========================================== ===========================================
+arc         cases    delay, worst                                slew, worst
+=========== ======== =========================================== ===========================================
+INVx2_R     drawn    -0.021 ps (0.06 %), 5 kOhm, rise, 113 ps,   +0.075 ps (0.23 %), 5 kOhm, rise, 113 ps,
+                     2.93 fF                                     2.93 fF
+INVx2_R     fixed    -0.042 ps (0.10 %), 5 kOhm, rise, 290 ps    +0.124 ps (0.26 %), 150 um, rise, 290 ps
+INVx2_L     drawn    -0.012 ps (0.10 %), 5 kOhm, fall, 6.6 ps,   +0.081 ps (0.34 %), 150 um, rise, 38.7 ps,
+                     1.60 fF                                     1.56 fF
+INVx2_L     fixed    -0.017 ps (0.07 %), 5 kOhm, rise, 290 ps    +0.150 ps (0.30 %), 150 um, fall, 290 ps
+INVx2_SL    drawn    -0.009 ps (0.02 %), 1 kOhm, rise, 165 ps,   +0.062 ps (0.14 %), 150 um, rise, 7.2 ps,
+                     11.4 fF                                     6.46 fF
+INVx2_SL    fixed    -0.010 ps (0.06 %), 5 kOhm, rise, 290 ps    +0.151 ps (0.24 %), 150 um, rise, 290 ps
+=========== ======== =========================================== ===========================================
+
+The fixed cases run into 1.63 fF. The pin's delay from the source and its slew
+agree between the playback and the transistor runs to within 0.019 ps and
+0.079 ps over all 84 cases, so the model's input charge loads a driver as the
+transistor cell does.
+
+The chain benchmark below comes from ``python -m adcurra bench`` on the
+embedded release at commit c0052b4063a1 on 2026-12-20, on an otherwise idle
+machine of 8 cores. The worst share is that of the 5 % or 2 ps bound over every
+stage's delay and slew against the kit netlists at 0.2 ps.
+
+==================== ======== ====== =========== ======== =========== ===========
+chain                largest  time   transient   wall     last delay  worst share
+                     step     points analysis s  s        ps
+==================== ======== ====== =========== ======== =========== ===========
+kit netlists         0.2 ps   2020   2.004       2.165    56.016      0.000
+playback             0.2 ps   2014   0.467       1.249    56.045      0.025
+kit netlists         2 ps     222    0.143       0.275    56.281      0.183
+playback             2 ps     239    0.067       0.858    56.141      0.105
+kit netlists         window   64     0.056       0.143    56.367      1.169
+playback             window   91     0.037       0.816    56.086      0.159
+==================== ======== ====== =========== ======== =========== ===========
+
+Both chains meet the bound at 0.2 ps and at 2 ps, and at 2 ps the playback
+takes 1.077 times the kit netlists' time points, so the goal of fewer time
+points is missed and stands in ``signoff/pending``. When ngspice sets the step
+itself, the kit netlists take 64 points and leave the bound at 1.17 of it,
+while the playback takes 91 and stays at 0.16, because the 1 fF slope copies
+hold the model's own truncation error. The playback spends half the
+transistors' transient analysis time or less at every setting. Outside the
+analysis it spends about 0.65 s more than the kit netlists (wall less analysis
+time at 2 ps), in which it reads and sets up its 81 tables, 72 for the
+instances and 9 for the guards. Its wall time is therefore the larger for a
+chain that runs for less than about a second.
