@@ -19,9 +19,10 @@ from .report import ReportError
 from .solver import SolverError
 from .verify import VerifyError
 from .waveforms import MeasureError
+from .xspice import PlaybackError
 
 # failures that a user can act on; any other is a fault with a traceback
-COMMON_ERRORS = (ConfigError, KitError, ModelError, PoolError, RunError, SolverError, Terminated)
+COMMON_ERRORS = (ConfigError, KitError, ModelError, PlaybackError, PoolError, RunError, SolverError, Terminated)
 BUILD_ERRORS  = COMMON_ERRORS + (BuildError, FillError, PendingError)
 REPORT_ERRORS = COMMON_ERRORS + (DeviceError, MeasureError, ReportError)
 VERIFY_ERRORS = COMMON_ERRORS + (MeasureError, PendingError, VerifyError)

@@ -38,8 +38,9 @@ DIRECTION_LEAK = 1e-21     # S, a time constant of 1000 s
 # Guards read each table file once more per deck at one point of its last two
 # rows and fail the transient with an ngspice error when the value differs
 # from the written one, which is what a file cut short gives.
-GUARD_SHARE     = 0.25     # of the last row interval, below the last row
-GUARD_TOLERANCE = 1e-6     # relative
+GUARD_SHARE     = 0.25     # of a row interval, inside the guarded row
+GUARD_ROW_SHARE = 1e-3     # of the table's largest magnitude, least in the guarded row
+GUARD_TOLERANCE = 1e-6     # of the table's largest magnitude
 
 # Newton's iterates of the operating point leave the measured span by volts,
 # and table2D gives them no value there. The files therefore carry a frame of
@@ -236,29 +237,56 @@ def subcircuit(model, view, prefix=""):
             f"* measured span {span[0]:.6g} to {span[-1]:.6g} V on both axes; a state outside it is",
             "* not measured, and the tables carry a frame only so that Newton keeps a value there",
             "* ngspice lowers trtol to 1 for any A device; .options xtrtol=7 restores its default",
-            "* table2D reads a file cut at a row end without a message; check each against its line here:"]
+            "* table2D reads a file cut at a row end without a message, so the guards below stop a",
+            "* transient when one is cut short; the files, with their rows and SHA-256:"]
     for file, text in files.items():
         rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4
         head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
     return "\n".join(head + guards + [""] + body) + "\n", files
 
 
+def guard_point(table):
+    """Where a guard reads a table, the value there, and the table's largest magnitude.
+
+    The point lies on the last row that holds a value of GUARD_ROW_SHARE of the
+    largest or more, in that row's largest column, and a quarter interval inside
+    where that is the table's edge. A file cut anywhere before the end of that
+    row then reads another value. A table of zeros has no point, because no cut
+    can change it.
+    """
+    scale = float(np.abs(table.values).max())
+    if scale == 0:
+        return None
+    rows = np.nonzero(np.abs(table.values).max(axis=0) >= GUARD_ROW_SHARE * scale)[0]
+    row = int(rows[-1])
+    column = int(np.argmax(np.abs(table.values[:, row])))
+
+    def inside(axis, index):
+        if index == 0:
+            return axis[0] + GUARD_SHARE * (axis[1] - axis[0])
+        if index == len(axis) - 1:
+            return axis[-1] - GUARD_SHARE * (axis[-1] - axis[-2])
+        return axis[index]
+
+    x = float(f"{inside(table.x, column):.9e}")
+    y = float(f"{inside(table.y, row):.9e}")
+    return x, y, float(table.lookup(np.array([x]), np.array([y]))[0]), scale
+
+
 def guard_lines(file, text, path):
     """Top-level lines that read table file path at one point and stop a transient on a mismatch."""
     table = read_table_text(text, name=file)
+    point = guard_point(table)
+    if point is None:
+        return [f"* {file} holds only zeros, which no cut can change"]
+    x, y, expected, scale = point
     stem = os.path.splitext(file)[0]
-    last = table.values[1:-1, -1]
-    column = 1 + int(np.argmax(np.abs(last)))
-    x = float(f"{table.x[column]:.9e}")
-    y = float(f"{table.y[-1] - GUARD_SHARE * (table.y[-1] - table.y[-2]):.9e}")
-    expected = float(table.lookup(np.array([x]), np.array([y]))[0])
-    if expected == 0:
-        raise PlaybackError(f"{file}: its last rows read zero where a guard would read them")
     node = f"guard_{stem}"
     return [f"Vguard_{stem}_x {node}_x 0 {x:.9e}",
             f"Vguard_{stem}_y {node}_y 0 {y:.9e}",
             f"Aguard_{stem} %vd({node}_x 0) %vd({node}_y 0) %vd({node} 0) {node}",
-            f'.model {node} table2d (offset=-1 gain={1.0 / expected:.12e} order=2 verbose=1 file="{path}")',
+            f".model {node} table2d (offset={-expected / scale:.12e} gain={1.0 / scale:.12e} order=2 verbose=1 "
+            f'file="{path}")',
             f"Bguard_{stem} {node}_check 0 V = time > 0 ? ln(1 - {1.0 / GUARD_TOLERANCE:g} * abs(V({node}))) : 0"]
 
 

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -256,3 +257,57 @@ def test_solver_against_playback_on_a_turning_pulse(inverter):
     for (model_delay, model_slew), (delay, slew) in zip(solved, played):
         assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
         assert model_slew == pytest.approx(slew, rel=0.005, abs=0)
+
+
+# =============================================================================
+# Table guards
+# =============================================================================
+
+def test_guard_reads_the_last_row_of_weight():
+    # the last row (y = 0.9) is largest at x = 0.8, the table's edge, so the point moves a quarter inward
+    x, y, expected, scale = xspice.guard_point(Table2D(X, Y, VALUES))
+    assert x == pytest.approx(0.8 - 0.25 * 0.4, rel=0, abs=1e-12)
+    assert y == pytest.approx(0.9 - 0.25 * 0.6, rel=0, abs=1e-12)
+    assert expected == pytest.approx(float(Table2D(X, Y, VALUES).lookup(np.array([x]), np.array([y]))[0]),
+                                     rel=1e-12, abs=0)
+    assert scale == pytest.approx(np.abs(VALUES).max(), rel=1e-12, abs=0)
+
+
+def test_guard_skips_rows_of_zeros_at_the_end():
+    # rows past y = 0.1 are below 1e-3 of the largest value, so the guard reads the row at 0.1,
+    # 1.3 + 2.5 x + 0.7 x^2, largest at the table's edge x = 0.8 and read a quarter interval inward
+    values = VALUES.copy()
+    values[:, 2:] = 1e-4 * np.sign(values[:, 2:])
+    x, y, _, _ = xspice.guard_point(Table2D(X, Y, values))
+    assert y == pytest.approx(0.1, rel=0, abs=1e-12)
+    assert x == pytest.approx(0.7, rel=0, abs=1e-12)
+
+
+def test_guard_of_a_table_of_zeros_is_a_comment():
+    table = Table2D(X, Y, np.zeros_like(VALUES))
+    assert xspice.guard_point(table) is None
+    lines = xspice.guard_lines("t.tbl", xspice.table_text(table, "zeros"), "t.tbl")
+    assert lines == ["* t.tbl holds only zeros, which no cut can change"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cut", [None, 1, 3])
+def test_guard_through_ngspice(tmp_path, cut):
+    # a file cut after `cut` data rows stops the transient in the guard's line; the whole file runs quiet
+    text = xspice.table_text(Table2D(X, Y, VALUES), "test")
+    lines = text.splitlines()
+    if cut is not None:
+        data = [k for k, line in enumerate(lines) if line and not line.startswith("*")][4:]
+        text = "\n".join(lines[: data[cut - 1] + 1]) + "\n"
+    (tmp_path / "t.tbl").write_text(text)
+    guard = xspice.guard_lines("t.tbl", xspice.table_text(Table2D(X, Y, VALUES), "test"), str(tmp_path / "t.tbl"))
+    deck = "* guard\n" + "\n".join(guard) + "\nR1 a 0 1k\nV1 a 0 1\n.control\ntran 1p 10p\nquit\n.endc\n.end\n"
+    (tmp_path / "run.sp").write_text(deck)
+    found = ngspice.simulator_install()
+    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                             env=ngspice.run_environment(str(tmp_path), found.spinit))
+    log = process.stdout + process.stderr
+    if cut is None:
+        ngspice.check_log(log, process.returncode, xspice.FAILURES)
+    else:
+        assert "out of range for ln" in log and "in line bguard_t" in log and "aborted" in log

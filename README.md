@@ -56,8 +56,9 @@ or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset`, and
 `.options xtrtol=7` gives it ngspice's default truncation-error test, which
 ngspice otherwise tightens for any deck that holds an XSPICE device.
 ngspice's table2D reads a table file cut at the end of a row without a
-message, so a copied folder should be checked against the row counts and
-SHA-256 sums that the `.sub` header lists.
+message, so each `.sub` file carries one guard a table at its top level,
+which stops a transient with an ngspice error naming the table when its file
+is cut short. The `.sub` header also lists each file's row count and SHA-256.
 
 `adcurra bench` times a chain of eight INVx2_R playback subcircuits against
 the same chain of kit netlists in one ngspice and writes
