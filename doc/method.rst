@@ -272,8 +272,8 @@ Cmi term of the playback's input  ``tests/faults/cmi_sign.patch``               
 current of the wrong sign                                                        ``delay playback driven``
 ================================= ============================================== ================================
 
-Neither of the last two is caught on a delay item, so both keep their rows in
-``signoff/pending`` with the reason. Dropping the Miller term moves the INVx2
+The Miller and transposition faults are not caught on a delay item, so both
+keep their rows in ``signoff/pending`` with the reason. Dropping the Miller term moves the INVx2
 delays on the kit grid by at most 0.67 of the bound (5 ps into 11.52 fF on
 INVx2_R, 27.03 ps against 25.70 ps), and signoff's arcs check passes on the
 patched library. The unseen checks of the CI seed catch it on the output slew
@@ -283,6 +283,16 @@ inverter is positive over the whole output axis at an input of 0 V, so the
 model has no DC level to start from. The NLDM fill names that miss at every
 point, every cell is left out, and the build fails with no simulator error and
 no crash.
+
+The Cmi sign patch changes only the playback writer, so the solver, the
+Liberty tables and signoff's own runs do not see it. In the fault copy of
+``signoff run signoff/adcurra_ci.toml --only faults`` at commit c8dfb8ac318e on
+2026-12-20, ``make ci-verify`` failed 16 driven delays over the three INVx2
+flavours, 14 of them fixed cases. The largest on INVx2_R was the 290 ps rise
+behind 5 kOhm into 1.63 fF, -10.46 ps (24.3 %) against 43.03 ps, and the one
+drawn case of INVx2_R that failed was a 113 ps rise behind 5 kOhm into
+2.93 fF, -5.21 ps (14.5 %). Behind 150 um of wire only two fixed cases failed,
+at 5.3 % and 6.6 %, because the wire's 26 fF outweighs the pin.
 
 9 Results
 =========
@@ -470,10 +480,15 @@ enough`` and ``Too many``, and, like every run, on ``Error``, ``aborted`` and
 table2D reads a file that is cut at the end of a row without a message and
 fills the missing rows with zeros. Each ``.sub`` file therefore carries, at its
 top level and outside the subcircuit, one guard a table: a second table2D of
-the same file at one point a quarter interval below its last row, in the column
-where that row is largest, with a gain of one over the written value and an
-offset of -1, and a B source that takes ``ln(1 - 1e6 |out|)`` once the
-transient has started. A file cut short reads zero there, and the transient
+the same file at one point, scaled so that it reads the difference from the
+written value over the table's largest magnitude, and a B source that takes
+``ln(1 - 1e6 |out|)`` once the transient has started. The point lies on the
+last row that holds 1e-3 of the table's largest magnitude or more, in that
+row's largest column, a quarter interval inward where that is the table's
+edge, so a file cut anywhere before it reads another value and rows cut after
+it held less than 1e-3 of the largest. A table of zeros, such as Cm under the
+planted fault of section 8, gets no guard, because no cut can change it. A
+file cut short reads zero at the point, and the transient
 stops with ``Error: -999999 out of range for ln`` in the line ``Bguard_`` of
 that table and "simulation(s) aborted". A file cut inside a row stops ngspice
 at once with table2D's "Not enough numbers". The guards are read once a deck,
