@@ -373,16 +373,16 @@ A second ``make lib`` with nothing changed starts no ngspice: its log reads
 12 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 12 min 52 s at commit 59080c5 and ended in SIGNOFF
-PASS. The tests took 170 s, the CI sample build 85 s, ``adcurra verify`` of
-the sample (one seed, 174 direct and 174 playback transients and 3 DC point
-runs) 93 s, signoff about 330 s, of which its three fault copies took 322 s,
-and the report 20 s; the rest is the virtual environment. The limit is
-60 minutes with 30 % kept in hand, so 42 minutes. The plan's CI sample of 23
-arc models (one of each cell kind) is not built yet. From the unit costs above,
-with 1.5 times the cost for OAI22xp5, it would take roughly 25 CPU-minutes to
-build, before signoff and its fault copies; this is an estimate, not a
-measurement.
+(``taskset -c 0,1``), took 12 min 52 s at commit e73022170f79 and ended in
+SIGNOFF PASS with 4 of 4 faults caught. The tests took 152 s, the CI sample
+build 74 s, ``adcurra verify`` of the sample (one seed, 54 unseen and 18 driven
+cases an arc, each run directly and played back, and 3 DC point runs) 122 s,
+signoff about 366 s, of which its four fault copies took 363 s, and the report
+14 s; the rest is the virtual environment. The limit is 60 minutes with 30 %
+kept in hand, so 42 minutes. The plan's CI sample of 23 arc models (one of each
+cell kind) is not built yet. From the unit costs above, with 1.5 times the cost
+for OAI22xp5, it would take roughly 25 CPU-minutes to build, before signoff and
+its fault copies; this is an estimate, not a measurement.
 
 12 Playback subcircuits
 =======================
@@ -410,6 +410,8 @@ element              content
                      Cm dVin/dt - Cout dVout/dt into the output
 ``Binput``           Cmi x i(Eslope_out) - Cin x i(Eslope_in), which is
                      Cin dVin/dt - Cmi dVout/dt drawn from the input
+``Aguard_``,         at the top level of the file, outside the subcircuit: one guard a
+``Bguard_``          table file (section 12.3)
 ==================== =====================================================================
 
 12.1 Charge currents
