@@ -5,16 +5,12 @@
 import json
 import os
 import re
-import shutil
 import statistics
-import subprocess
-import tempfile
-import time
 from dataclasses import dataclass
 
 from . import waveforms, xspice
 from .csm import _common, ports
-from .ngspice import Run, RunError, check_log, read_table, render, run_environment, simulator_install
+from .ngspice import Run, RunError, check_inputs, execute, render
 from .verify import PLAYBACK_OPTIONS
 
 CELL      = "INVx2_ASAP7_75t_R"
@@ -133,28 +129,21 @@ def goal(results):
 
 def time_run(job, settings, vdd, thresholds, stages):
     """One uncached run in a folder of its own, timed from start to exit."""
-    base = os.path.join(settings.runs, "run")
-    for check in job.checks:
-        check(base)
-    found = simulator_install()
-    os.makedirs(settings.runs, exist_ok=True)
-    folder = tempfile.mkdtemp(prefix="bench-", dir=settings.runs)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(job.deck)
-    start = time.perf_counter()
-    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, env=run_environment(folder, found.spinit),
-                             capture_output=True, text=True)
-    wall = time.perf_counter() - start
-    text = process.stdout + process.stderr
+    check_inputs(job, settings)
+
+    def counts(text):
+        try:
+            rusage(text)
+        except BenchError as error:
+            raise RunError(str(error)) from None
+
     try:
-        check_log(text, process.returncode, job.failures)
-        (name, (names, rows)), = job.outputs.items()
-        data = read_table(os.path.join(folder, name), names, rows)
-        points, analysis = rusage(text)
-    except (RunError, BenchError) as error:
-        raise BenchError(f"chain run in {folder}: {error}") from None
-    shutil.rmtree(folder)
-    return Timing(points, analysis, wall, chain_figures(data, vdd, thresholds, stages))
+        results, text, wall = execute(job, settings, "bench", counts)
+    except RunError as error:
+        raise BenchError(str(error)) from None
+    (name, (names, _)), = job.outputs.items()
+    data = {vector: results[f"{name}:{vector}"] for vector in names}
+    return Timing(*rusage(text), wall, chain_figures(data, vdd, thresholds, stages))
 
 
 def median(timings):

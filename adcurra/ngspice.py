@@ -13,6 +13,7 @@ import signal
 import subprocess
 import sys
 import tempfile
+import time
 import zipfile
 import zlib
 from dataclasses import dataclass, field
@@ -214,10 +215,7 @@ class Settings:
 
 def run(job, settings, simulator_id=None):
     """Results of a run, whether they came from the cache, and a note of a damaged entry removed."""
-    # every run folder sits one level below settings.runs
-    base = os.path.join(settings.runs, "run")
-    for check in job.checks:
-        check(base)
+    base = check_inputs(job, settings)
     key = cache_key(job.deck, base, simulator_id)
     entry = os.path.join(settings.cache, key[:2], key + ".npz")
     note = ""
@@ -229,24 +227,39 @@ def run(job, settings, simulator_id=None):
                 os.remove(entry)
             note = f"removed damaged cache entry {entry}: {damage}"
 
-    results = _simulate(job, key, settings)
+    results, _, _ = execute(job, settings, key[:16])
     _store(entry, results)
     return _unpack_dict(results), False, note
 
 
-def _simulate(job, key, settings):
+def check_inputs(job, settings):
+    """The run's own checks of its input files; returns the folder that relative paths start from."""
+    # every run folder sits one level below settings.runs
+    base = os.path.join(settings.runs, "run")
+    for check in job.checks:
+        check(base)
+    return base
+
+
+def execute(job, settings, tag, extra=None):
+    """Flat results of one ngspice session, its log and its wall seconds; nothing is cached.
+
+    extra, given the log text, may raise RunError for a failure of its own.
+    """
     found = simulator_install()
 
     # A run folder of its own: another build may be running the same key in this folder right now.
     os.makedirs(settings.runs, exist_ok=True)
-    folder = tempfile.mkdtemp(prefix=f"{job.kind}-{key[:16]}-", dir=settings.runs)
+    folder = tempfile.mkdtemp(prefix=f"{job.kind}-{tag}-", dir=settings.runs)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(job.deck)
 
+    start = time.perf_counter()
     with open(os.path.join(folder, "run.log"), "w") as log:
         process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder,
                                  env=run_environment(folder, found.spinit),
                                  stdout=log, stderr=subprocess.STDOUT, preexec_fn=_death_signal())
+    seconds = time.perf_counter() - start
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
     try:
@@ -255,12 +268,14 @@ def _simulate(job, key, settings):
         for name, (names, rows) in job.outputs.items():
             for vector, values in read_table(os.path.join(folder, name), names, rows).items():
                 results[f"{name}:{vector}"] = values
+        if extra is not None:
+            extra(text)
     except RunError as error:
         raise RunError(f"{job.kind} run in {folder}: {error}") from None
 
     if not settings.keep:
         shutil.rmtree(folder)
-    return results
+    return results, text, seconds
 
 
 # run environment
