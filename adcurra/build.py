@@ -16,7 +16,7 @@ from functools import partial
 
 import numpy as np
 
-from . import csm, logic, netlist, nldm, verify, xspice
+from . import csm, logic, netlist, nldm, xspice
 from .files import write_if_changed, write_atomic
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
@@ -210,7 +210,7 @@ def models_from_runs(cells, results, log):
 def ac_gate(cell, model, ac, log):
     """Charge tables against AC on the hold grid; a miss keeps the model and leaves the cell out."""
     label = model.arc.label
-    checks = verify.ac_check(model, ac)
+    checks = csm.ac_check(model, ac)
     cell.checks[label] = {
         "signal_ratio": model.signal,
         "ac": {c.name: {"worst_fF": c.worst * 1e15, "largest_fF": c.largest * 1e15,

@@ -22,6 +22,7 @@ MODEL_OPTIONS  = "reltol=1e-6"
 RELTOL         = 1e-6
 ABSTOL         = 1e-12
 SIGNAL_RATIO   = 100.0
+AC_BOUND_PCT   = 5.0       # of the table's largest value, averaged rise and fall against AC
 
 # Samples taken within a step or two of the turn at the top read the current
 # while it settles to the new slope, 6 to 8 % off AC on INVx2_R. The ramps
@@ -260,6 +261,49 @@ def ac_tables(setup, results):
     data = results["ac.txt"]
     n = HOLD_POINTS
     return {name: data[name.lower()].reshape(n, n) for name in CHARGES}
+
+
+# AC check of the charge tables
+@dataclass
+class TableCheck:
+    name:     str
+    worst:    float        # largest difference, farads
+    largest:  float        # largest value of the averaged table, farads
+    at:       tuple        # (Vin, Vout) of the worst difference
+
+    @property
+    def share(self):
+        return 100.0 * self.worst / self.largest if self.largest > 0 else np.inf
+
+    @property
+    def passed(self):
+        return bool(self.share <= AC_BOUND_PCT)
+
+
+def worst_difference(table, reference, points):
+    """Largest |table - reference| and where it lies."""
+    table = np.asarray(table, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if table.shape != reference.shape or len(points) != reference.size:
+        raise ValueError("tables to compare must match in shape and in their points")
+    difference = np.abs(table - reference)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("tables to compare must be finite")
+    index = int(np.argmax(difference))
+    return float(difference.flat[index]), points[index]
+
+
+def ac_check(model, ac):
+    """Rise and fall charge tables, averaged, against AC on the hold grid."""
+    axis = holds(model.vdd)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
+    points = list(zip(vin.ravel(), vout.ravel()))
+    checks = []
+    for name in CHARGES:
+        average = 0.5 * (model.table("rise", name).lookup(vin, vout) + model.table("fall", name).lookup(vin, vout))
+        worst, at = worst_difference(average.ravel(), ac[name].ravel(), points)
+        checks.append(TableCheck(name, worst, float(np.abs(average).max()), at))
+    return checks
 
 
 # model

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def test_own_bounds_are_the_specification_s():
-    assert verify.AC_BOUND_PCT == 5.0
+    assert csm.AC_BOUND_PCT == 5.0
     assert nldm.SHARE_PCT == 1.5
     assert nldm.SHARE_TIME == 0.5e-12
     assert nldm.MAX_POINTS == 12

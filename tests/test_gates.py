@@ -14,7 +14,7 @@ from adcurra.ngspice import RunError, check_log
 from adcurra.nldm import Point, _misses_between, refine, simulate
 from adcurra.solver import Case, solve
 from adcurra.tables import Table2D
-from adcurra.verify import ac_check
+from adcurra.csm import ac_check
 from adcurra.waveforms import Wave, ramp
 from conftest import case
 from shared import THRESHOLDS

@@ -8,7 +8,7 @@ import pytest
 from adcurra import csm
 from adcurra.csm import CHARGES, ArcModel
 from adcurra.tables import Table2D
-from adcurra.verify import AC_BOUND_PCT, TableCheck, ac_check, worst_difference
+from adcurra.csm import AC_BOUND_PCT, TableCheck, ac_check, worst_difference
 
 VDD    = 0.7
 POINTS = [(0.0, 0.0), (0.0, 0.7), (0.7, 0.0)]
