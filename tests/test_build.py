@@ -2,6 +2,7 @@
 # test_build.py    Build stages and gates on synthetic models
 # -----------------------------------------------------------------------------
 
+import ast
 import json
 import multiprocessing
 import os
@@ -417,3 +418,17 @@ def test_simulator_and_job_count_fail_before_the_first_run(tmp_path, monkeypatch
     error = capsys.readouterr().err
     assert error == message + "\n"
     assert called == []
+
+
+def test_imports_run_from_verify_to_build_only():
+    source = os.path.join(os.path.dirname(build.__file__), "build.py")
+    with open(source) as handle:
+        tree = ast.parse(handle.read())
+    names = set()
+    for statement in ast.walk(tree):
+        if isinstance(statement, ast.ImportFrom):
+            names.add(statement.module or "")
+            names.update(alias.name for alias in statement.names)
+        elif isinstance(statement, ast.Import):
+            names.update(alias.name for alias in statement.names)
+    assert not names & {"verify", "report", "adcurra.verify", "adcurra.report"}
