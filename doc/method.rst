@@ -379,8 +379,8 @@ build 74 s, ``adcurra verify`` of the sample (one seed, 54 unseen and 18 driven
 cases an arc, each run directly and played back, and 3 DC point runs) 122 s,
 signoff about 366 s, of which its four fault copies took 363 s, and the report
 14 s; the rest is the virtual environment. The limit is 60 minutes with 30 %
-kept in hand, so 42 minutes. The plan's CI sample of 23 arc models (one of each
-cell kind) is not built yet. From the unit costs above, with 1.5 times the cost
+kept in hand, so 42 minutes. A CI sample of 23 arc models (one of each cell
+kind) is not built yet. From the unit costs above, with 1.5 times the cost
 for OAI22xp5, it would take roughly 25 CPU-minutes to build, before signoff and
 its fault copies; this is an estimate, not a measurement.
 
@@ -568,8 +568,8 @@ occurs. It comes from ``python -m adcurra verify`` on the embedded release
 (seeds 1 and 2, 24 ramp, RC, tail and plateau cases, 8 pulses and 4 band cases
 an arc) at commit c0052b4063a1 on 2026-12-20 (configuration 74558579fee4). The
 solver and the playback agree with the direct runs to within a tenth of the
-bound on every gated case. The band row is the ill-conditioned plateau of
-section 5 of the plan, not gated.
+bound on every gated case. The band row is the plateau held within 15 mV of
+the switching threshold, where the output is ill-conditioned, and is not gated.
 
 =========== ============================= ============================= =============================
 family      INVx2_R                       INVx2_L                       INVx2_SL

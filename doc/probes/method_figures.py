@@ -1,0 +1,97 @@
+# -----------------------------------------------------------------------------
+# method_figures.py    Probe runs behind figures of doc/method.rst
+# -----------------------------------------------------------------------------
+#
+# Run from the top of a clean clone, one mode a clone, because every mode
+# writes build/netlists/INVx2_ASAP7_75t_R.sp:
+#     .venv/bin/python doc/probes/method_figures.py base|margin|renamed|miller
+
+import re
+import sys
+
+import numpy as np
+
+from adcurra import build, csm, netlist, nldm
+from adcurra.kit import Kit
+from adcurra.tables import Table2D
+
+CELL = "INVx2_ASAP7_75t_R"
+
+
+def renamed_netlist(kit):
+    """Flavour netlist with cc_7 of the cell moved from N_A_4 to a node of its own."""
+    with open(kit.netlist("R")) as handle:
+        text = handle.read()
+    start = text.upper().index(f".SUBCKT {CELL.upper()}")
+    end = text.upper().index(".ENDS", start)
+    body = re.sub(r"^(cc_7\s+\S+\s+)N_A_4\b", r"\1N_A_4x", text[start:end], flags=re.M)
+    path = "build/renamed_R.sp"
+    with open(path, "w") as handle:
+        handle.write(text[:start] + body + text[end:])
+    return path
+
+
+def without_miller(terms):
+    def patched(self, edge):
+        found = terms(self, edge)
+        miller = found["Cm"]
+        found["Cm"] = Table2D(miller.x, miller.y, np.zeros_like(miller.values), name=miller.name)
+        return found
+    return patched
+
+
+def main(mode):
+    settings = build.default_settings()
+    kit = Kit("asap7", "tt")
+
+    # variants
+    if mode == "margin":
+        csm.MARGIN_STEPS, csm.TOP_HOLD_STEPS = 1, 0
+    elif mode == "renamed":
+        path = renamed_netlist(kit)
+        kit.netlist = lambda flavour: path
+        netlist.check_nodes = lambda *args: None
+    elif mode == "miller":
+        csm.ArcModel.terms = without_miller(csm.ArcModel.terms)
+    elif mode != "base":
+        raise SystemExit(f"unknown mode {mode}")
+
+    # model and its AC check
+    cells = build.prepare(kit, "tt", [CELL])
+    build.arc_models(cells, settings, lambda text: None, "loky")
+    cell = cells[0]
+    label, model = next(iter(cell.models.items()))
+    print(f"mode {mode}, misses {cell.misses}")
+    for name, entry in cell.checks[label]["ac"].items():
+        print(f"AC, average of the edges, {name}: {entry['share_pct']:.3f} % of {entry['largest_fF']:.4f} fF "
+              f"at {entry['at_V']}")
+
+    # each edge against AC inside the rails
+    job = build.model_jobs(cells)[(CELL, model.arc, "ac")]
+    ac = csm.ac_tables(cell.setup, build.run_all([job], settings, lambda text: None, "loky")[0])
+    axis = csm.holds(model.vdd)
+    inside = (axis >= -1e-9) & (axis <= model.vdd + 1e-9)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
+    for name in csm.CHARGES:
+        for edge in ("rise", "fall"):
+            table = model.table(edge, name).lookup(vin, vout)
+            largest = np.abs(table).max()
+            difference = (table - ac[name])[np.ix_(inside, inside)]
+            print(f"AC, {edge} tables, {name} inside the rails: {100 * difference.min() / largest:+.2f} to "
+                  f"{100 * difference.max() / largest:+.2f} % of the largest value")
+
+    # pin capacitance and delays on the kit grid
+    thresholds = cell.header.thresholds
+    slews, loads = list(cell.view.slews), list(cell.view.loads)
+    slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+    pin = nldm.pin_capacitance(model, slew, load, thresholds)
+    print(f"pin capacitance at {slew * 1e12:g} ps into {load * 1e15:.2f} fF: rise {pin['rise'] * 1e15:.6f} fF, "
+          f"fall {pin['fall'] * 1e15:.6f} fF")
+    points = [(edge, s, c) for edge in ("rise", "fall") for s in slews for c in loads]
+    for (edge, s, c), figure in zip(points, nldm.simulate(model, points, thresholds)):
+        print(f"delay {edge} {s * 1e12:g} ps {c * 1e15:.2f} fF: {figure.delay * 1e12:.3f} ps, "
+              f"slew {figure.slew * 1e12:.3f} ps")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
