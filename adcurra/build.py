@@ -70,9 +70,10 @@ def run_id(config):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-        commit += " with uncommitted changes" if dirty else ""
+        changes = subprocess.run(["git", "diff", "--no-ext-diff", "--binary", "HEAD"],
+                                 capture_output=True, check=True).stdout
+        if changes:
+            commit += f" with uncommitted changes (diff {hashlib.sha256(changes).hexdigest()[:12]})"
     except (OSError, subprocess.CalledProcessError):
         commit = "no git commit"
     digest = hashlib.sha256(repr(sorted(vars(config).items())).encode()).hexdigest()[:12]

@@ -25,8 +25,8 @@ SIGNAL_RATIO   = 100.0
 AC_BOUND_PCT   = 5.0       # of the table's largest value, averaged rise and fall against AC
 
 # Samples taken within a step or two of the turn at the top read the current
-# while it settles to the new slope, 6 to 8 % off AC on INVx2_R. The ramps
-# therefore run three steps past the span and pause at the top.
+# while it settles to the new slope, several percent off AC on INVx2_R. The
+# ramps therefore run three steps past the span and pause at the top.
 MARGIN_STEPS   = 3
 TOP_HOLD_STEPS = 8
 

@@ -2,13 +2,14 @@
 # report.py    Device fits and closed-form times beside INVx2
 # -----------------------------------------------------------------------------
 
+import csv
+import glob
+import hashlib
 import json
 import os
 from dataclasses import dataclass, field
 
 import numpy as np
-
-import csv
 
 from . import build, csm, devices, figures, logic, nldm, verify
 from .kit import Kit
@@ -21,6 +22,14 @@ FAR           = 1.25      # a ratio above this, or below its inverse, is far fro
 DIRECT_WINDOW = 2.0       # direct run window over the model's settled window
 SETTLED_SHARE = 0.01      # of VDD, direct output at the end of its window
 WINDOWS_SHOWN = ((0.3, 0.6), (0.4, 0.7), (0.5, 0.8), (0.5, 1.0))   # Vgs, shares of VDD
+
+# reference documents, cited by title and section
+NOTES         = "the lecture notes *CMOS Inverter Switching Characteristic*"
+SLIDES        = "the slides *CMOS Inverter: Dynamic Behavior (Performance)*"
+SLIDES_REQ    = "(Dis)charge Time and Equivalent R_on"
+
+# files of an earlier report that a new one removes first
+REPORT_FILES  = ("report.md", "report.json", "*.png")
 
 # estimates of each output edge, against the measured delay or slew
 ESTIMATES = {
@@ -158,18 +167,22 @@ class FlavourStudy:
     direct:     dict                # (edge, load) -> (delay, slew)
 
 
-def study(config, backend="loky", settings=None, log=None):
-    """Device fits and inverter figures of every flavour the configuration names."""
+def setting(config):
+    """The one corner of a report and its kit."""
     if not config.devices:
         raise ReportError(f"{config.source} names no device flavours")
-    settings = settings or Settings(cache=os.environ.get("ADCURRA_CACHE", os.path.join(build.BUILD, "cache")),
-                                    runs=os.path.join(build.BUILD, "runs"))
-    log = log or (lambda text: None)
     if len(config.corners) != 1:
         raise ReportError(f"{config.source} names corners {', '.join(config.corners)}; the report "
                           f"covers one corner a run")
-    corner = config.corners[0]
-    kit = Kit(config.kit, corner)
+    return config.corners[0], Kit(config.kit, config.corners[0])
+
+
+def study(config, backend="loky", settings=None, log=None):
+    """Device fits and inverter figures of every flavour the configuration names."""
+    corner, kit = setting(config)
+    settings = settings or Settings(cache=os.environ.get("ADCURRA_CACHE", os.path.join(build.BUILD, "cache")),
+                                    runs=os.path.join(build.BUILD, "runs"))
+    log = log or (lambda text: None)
 
     # device and model runs together, each result tied to its key
     setups, cells, jobs = {}, {}, {}
@@ -263,9 +276,9 @@ def _device_section(studies, folder, identity):
         "of its window. The last current column gives the fitted square law at Vgs = Vds = VDD over the sweep's "
         "current there. Voltages of the p device are magnitudes.",
         "",
-        "The fitted parameters and both forms of Req are listed below. Req simple is 1/(beta (VDD - Vt)) of "
-        "the switching notes, and Req averaged is the form with lambda of the slides (section "
-        "\"Equivalent R_on\"). Cgg is taken at Vgs = VDD/2 and Vds = 0.",
+        "The fitted parameters and both forms of Req are listed below. Req simple is 1/(beta (VDD - Vt)), "
+        f"the RC model of {NOTES} (section \"RC models\"), and Req averaged is the form with lambda of "
+        f"{SLIDES} (section \"{SLIDES_REQ}\"). Cgg is taken at Vgs = VDD/2 and Vds = 0.",
         "",
         "| flavour | device | beta (uA/V^2) | Vt (V) | lambda (1/V) | Req simple (kOhm) | Req averaged (kOhm) "
         "| residual, sqrt(Id) | residual, output slope | square law at VDD over sweep | Cgg, charge / AC (aF) |",
@@ -322,8 +335,9 @@ def _inverter_section(studies, folder, identity):
         "",
         "The closed-form times assume a step input and take C_L as the load of the grid alone. beta of each "
         "device is scaled by the fins of the inverter's pull-down or pull-up path. t_FALL, t_RISE, t_PHL and "
-        "t_PLH follow the switching notes (sections on fall time, rise time and t_PHL and t_PLH), and "
-        "0.69 Req CL takes each form of Req. The model and direct columns are the current-source model "
+        f"t_PLH follow {NOTES} (sections \"Fall time\", \"Rise time\" and \"t_PHL and t_PLH\"), and "
+        f"0.69 Req CL takes each form of Req, as in {SLIDES} (section \"{SLIDES_REQ}\"). "
+        "The model and direct columns are the current-source model "
         "and a transistor-level run of the kit netlist, both driven by a straight ramp at the fastest slew "
         "of the grid, measured at 50 % (delay) and 10 to 90 % (slew). None of these figures is gated.",
         "",
@@ -386,17 +400,29 @@ def ratio_table(item, edge):
 # Errors against direct runs and the kit's tables
 # =============================================================================
 
-def read_verify(config, root=build.BUILD):
+def read_verify(config, root=build.BUILD, identity=None):
+    """verify.json of a passing verify of the configuration, and of the commit of identity when given."""
     path = os.path.join(root, config.name, "verify", "verify.json")
+    again = f"run {verify.command('verify', config)}"
     try:
         with open(path) as handle:
             data = json.load(handle)
     except OSError:
-        raise ReportError(f"{path} is missing; run adcurra verify on {config.source} first") from None
-    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is missing; {again} first") from None
+    except ValueError as error:
         raise ReportError(f"{path} does not parse: {error}") from None
-    if data.get("config") != config.source or "arcs" not in data:
-        raise ReportError(f"{path} is of {data.get('config')}, not of {config.source}")
+    if not isinstance(data, dict):
+        raise ReportError(f"{path} holds no verify record; {again}")
+    if data.get("config") != config.source:
+        raise ReportError(f"{path} is of {data.get('config')}, not of {config.source}; {again}")
+    if data.get("passed") is not True:
+        raise ReportError(f"{path} records a verify that did not pass ({verify.first_line(data.get('failures'))})")
+    if identity is not None:
+        reason = verify.other_run(data.get("run"), identity)
+        if reason:
+            raise ReportError(f"{path}: {reason}; {again} at this commit, with the same uncommitted changes")
+    if not isinstance(data.get("arcs"), list):
+        raise ReportError(f"{path} holds no arcs; {again}")
     return path, data
 
 
@@ -414,6 +440,71 @@ def read_reference(config, corner, root=build.BUILD):
     except (KeyError, ValueError, TypeError) as error:
         raise ReportError(f"{path} has a row that does not read: {error}") from None
     return path, rows
+
+
+def _digest(path):
+    hasher = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            hasher.update(block)
+    return hasher.hexdigest()
+
+
+def judged_libraries(config, corner, root=build.BUILD):
+    """Fails unless signoff's last run judged every library of the configuration as it is now.
+
+    Hashes are compared, not file times, because a passing build replaces every
+    library with a new file even when its text is unchanged.
+    """
+    path = os.path.join(root, "signoff", config.signoff, "report.json")
+    again = f"run signoff on {config.signoff} again"
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError:
+        raise ReportError(f"{path} is missing, so the libraries that signoff judged are not known; "
+                          f"{again}") from None
+    except ValueError as error:
+        raise ReportError(f"{path} does not parse: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("inputs"), dict):
+        raise ReportError(f"{path} records no inputs; {again}")
+    if not isinstance(data.get("checks"), dict) or "reference" not in data["checks"]:
+        raise ReportError(f"{path}: the last signoff run of {config.signoff} left out its reference check; "
+                          f"{again}")
+    judged = {os.path.abspath(name): digest for name, digest in data["inputs"].items()}
+    flavours = sorted({cell.rsplit("_", 1)[-1] for cell in config.cells})
+    for flavour in flavours:
+        library = build.library_path(config, corner, flavour)
+        recorded = judged.get(os.path.abspath(library))
+        current = _digest(library) if os.path.isfile(library) else None
+        if recorded == current:
+            continue
+        if recorded is None:
+            raise ReportError(f"{library} is not among the inputs of the last signoff run ({path}); {again}")
+        if current is None:
+            raise ReportError(f"{library} is gone since signoff judged it ({path}); run "
+                              f"{verify.command('lib', config)} and signoff on {config.signoff} again")
+        raise ReportError(f"{library} has changed since signoff judged it, so the reference table is older "
+                          f"than the library ({path}); {again}")
+    return path
+
+
+def sources(config, corner, identity, root=build.BUILD):
+    """verify.json, signoff's reference rows and the check that they judge the present libraries."""
+    verify_path, data = read_verify(config, root, identity)
+    reference_path, reference = read_reference(config, corner, root)
+    judged_libraries(config, corner, root)
+    return verify_path, data, reference_path, reference
+
+
+def clear(folder):
+    """Figures and files of an earlier report removed, so that none stays beside this one."""
+    for pattern in REPORT_FILES:
+        for path in glob.glob(os.path.join(folder, pattern)):
+            try:
+                os.remove(path)
+            except FileNotFoundError:
+                pass
 
 
 def case_errors(arc, source):
@@ -442,10 +533,8 @@ def _spread(values):
             f"worst {values[np.argmax(np.abs(values))]:+.2f} %")
 
 
-def error_section(config, identity, folder, root=build.BUILD):
-    verify_path, data = read_verify(config, root)
-    corner = config.corners[0]
-    reference_path, reference = read_reference(config, corner, root)
+def error_section(identity, folder, inputs):
+    verify_path, data, reference_path, reference = inputs
     lines = ["## 3 Errors against direct runs and the kit", "",
              f"The playback and solver errors come from {verify_path} (run: {data['run']}), each "
              "gated unseen case and edge against a direct transistor-level run of the kit netlist. The "
@@ -514,9 +603,15 @@ def main(config, backend="loky", folder=None):
     identity = build.run_id(config)
     log(f"report from {config.source}: device flavours {', '.join(config.devices)}")
     log(f"run: {identity}")
+    clear(folder)
+
+    # configuration, then the runs read, before any simulation
+    corner, _ = setting(config)
+    inputs = sources(config, corner, identity)
+
     studies = study(config, backend, log=log)
     os.makedirs(folder, exist_ok=True)
-    errors = error_section(config, identity, folder)
+    errors = error_section(identity, folder, inputs)
     path = write(studies, identity, config, folder, errors)
     log(f"wrote {path}")
     return True

@@ -6,12 +6,14 @@ import glob
 import json
 import math
 import os
+import re
 import zlib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import solver, waveforms, xspice
+from .files import write_atomic
 from .csm import _common, grid, node, ports
 from .liberty import LibertyError, read_tables
 from .kit import KitError
@@ -689,7 +691,8 @@ def dc_check(model, points, result):
     if len(data["i(vout)"]) != len(points):
         raise VerifyError(f"{len(data['i(vout)'])} DC results for {len(points)} points")
     tolerance = 1e-6
-    if np.abs(data["v-sweep"] - vin).max() > tolerance or np.abs(data[f"v({node(model.arc.out)})"] - vout).max() > tolerance:
+    offset = np.max(np.abs([data["v-sweep"] - vin, data[f"v({node(model.arc.out)})"] - vout]))
+    if not offset <= tolerance:
         raise VerifyError("DC results are not at the drawn points")
     current = model.terms("rise")["I"]
     peak = float(np.abs(current.values).max())
@@ -1126,8 +1129,92 @@ def verdict(checks):
     return lines
 
 
+# =============================================================================
+# Build gate
+# =============================================================================
+
+RUN_STAMP = re.compile(r"commit (.+?), configuration ([0-9a-f]+), ")
+
+
+def run_stamp(identity):
+    """Commit, with the digest of any uncommitted changes, and configuration digest of a run identity."""
+    match = RUN_STAMP.match(identity) if isinstance(identity, str) else None
+    return (match[1], match[2]) if match else None
+
+
+def other_run(recorded, current):
+    """Why a recorded run is not of the current commit and configuration; empty when it is."""
+    theirs, ours = run_stamp(recorded), run_stamp(current)
+    if theirs is None:
+        return f"its run identity {recorded!r} does not read"
+    if ours is None:
+        return f"this run's identity {current!r} does not read"
+    if theirs[0] != ours[0]:
+        return f"it is of commit {theirs[0]}, and this run is at commit {ours[0]}"
+    if theirs[1] != ours[1]:
+        return f"it is of configuration {theirs[1]}, and this run has configuration {ours[1]}"
+    return ""
+
+
+def command(name, config):
+    """The adcurra command line that runs NAME on a configuration."""
+    return f"adcurra {name}" + ("" if config.source.startswith("embedded ") else f" --config {config.source}")
+
+
+def first_line(failures):
+    """The first recorded failure on one line, with a count of the rest."""
+    if not isinstance(failures, list) or not failures:
+        return "no failure recorded"
+    text = " ".join(str(failures[0]).split())
+    return text + (f", and {len(failures) - 1} more" if len(failures) > 1 else "")
+
+
+def build_gate(config, identity, root=None):
+    """Fails unless the last build of the configuration passed, at this commit."""
+    from . import build
+
+    path = os.path.join(root or build.BUILD, config.name, "checks.json")
+    again = f"run {command('lib', config)} first"
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError:
+        raise VerifyError(f"{path} is missing, so no build of {config.source} passed; {again}") from None
+    except ValueError as error:
+        raise VerifyError(f"{path} does not parse ({error}); {again}") from None
+    if not isinstance(data, dict):
+        raise VerifyError(f"{path} holds no build record; {again}")
+    if data.get("config") != config.source:
+        raise VerifyError(f"{path} is of {data.get('config')}, not of {config.source}; {again}")
+    if data.get("passed") is not True:
+        raise VerifyError(f"{path} records a build that did not pass ({first_line(data.get('failures'))}); "
+                          f"{again}")
+    reason = other_run(data.get("run"), identity)
+    if reason:
+        raise VerifyError(f"{path}: {reason}; {again}, because verify takes only a build of the same commit "
+                          f"with the same uncommitted changes")
+
+
+# =============================================================================
+# Command
+# =============================================================================
+
+def _write_record(path, record):
+    write_atomic(path, json.dumps(record, indent=1, default=float))
+
+
+def _clear(folder):
+    """Summary and worst-case traces of an earlier run removed before this one starts."""
+    for path in [os.path.join(folder, "verify.md")] + glob.glob(os.path.join(folder, "worst_*.npz")):
+        try:
+            os.remove(path)
+        except FileNotFoundError:
+            pass
+
+
 def main(config, backend="loky", folder=None):
     from . import build
+    from .kit import Kit
 
     folder = folder or os.path.join(build.BUILD, config.name, "verify")
     os.makedirs(folder, exist_ok=True)
@@ -1135,20 +1222,38 @@ def main(config, backend="loky", folder=None):
     identity = build.run_id(config)
     log(f"verify {config.source}: seeds {config.seeds}")
     log(f"run: {identity}")
-    checks = check(config, backend, log=log)
 
-    with open(os.path.join(folder, "verify.json"), "w") as handle:
-        json.dump({"run": identity, "config": config.source, "seeds": config.seeds,
-                   "bound": {"pct": BOUND_PCT, "ps": BOUND_TIME * 1e12, "dc_pct_of_peak": DC_BOUND_PCT},
-                   "arcs": records(checks)}, handle, indent=1, default=float)
-    with open(os.path.join(folder, "verify.md"), "w") as handle:
-        handle.write(summary(checks, identity, config))
-    save_worst(checks, folder)
+    # written as not passed first, so a killed run leaves no earlier pass behind
+    path = os.path.join(folder, "verify.json")
+    record = {"run": identity, "config": config.source, "seeds": config.seeds, "passed": False,
+              "failures": ["verify did not finish"]}
+    _write_record(path, record)
+    _clear(folder)
+
+    try:
+        # the kit is checked before the build, so a wrong kit name is the error shown
+        for corner in config.corners:
+            Kit(config.kit, corner)
+        build_gate(config, identity)
+        checks = check(config, backend, log=log)
+        record.update(bound={"pct": BOUND_PCT, "ps": BOUND_TIME * 1e12, "dc_pct_of_peak": DC_BOUND_PCT},
+                      arcs=records(checks))
+        with open(os.path.join(folder, "verify.md"), "w") as handle:
+            handle.write(summary(checks, identity, config))
+        save_worst(checks, folder)
+        lines = verdict(checks)
+    except BaseException as error:
+        record["failures"] = [f"{type(error).__name__}: {error}"]
+        _write_record(path, record)
+        log(f"verify failed: {error}")
+        raise
 
     failed = False
-    for failing, text in verdict(checks):
+    for failing, text in lines:
         failed = failed or failing
         log(text)
+    record.update(passed=not failed, failures=[text for failing, text in lines if failing])
+    _write_record(path, record)
     log(f"wrote {os.path.join(folder, 'verify.md')}")
     log("verify " + ("failed" if failed else "passed"))
     return not failed

@@ -20,15 +20,24 @@ Each device has three runs, each built from its own deck template in
 deck              run                                                     result
 ================= ======================================================= ==============================
 ``device_iv.sp``  nested ``dc`` sweep of Vgs and Vds, 0 to VDD, 10 mV     Id on a 71 by 71 grid
-``device_cv.sp``  gate ramped from 0 to VDD and back at 1 ns and 0.25 ns  Cgg for a rising and a falling
-                  (two instances), drain and source at 0                  gate
+``device_cv.sp``  gate ramped from -30 mV to VDD + 30 mV, held and        Cgg for a rising and a falling
+                  ramped back, in 1 ns and 0.25 ns a ramp (two            gate
+                  instances), drain and source at 0
 ``device_ac.sp``  100 MHz small-signal run at each Vgs, Vds = 0           Cgg
 ================= ======================================================= ==============================
 
 The charge runs follow the cell charge runs of ``doc/method.rst`` section 4.3.
-The two gate currents are subtracted at equal voltages, which cancels the gate
-tunnelling current, and a result is refused unless the rate-difference signal
-is at least 100 times the current tolerance.
+Samples near a turn read the gate current while it settles to the new slope,
+so the ramps run three sweep steps (30 mV) past each end of the 0 to VDD axis
+and pause at the top. The fast instance rises in 0.25 ns, is held at the top
+for eight of its 3.29 ps time steps (26.3 ps), falls in 0.25 ns and then rests
+at -30 mV until the run ends at 2.105 ns. The slow instance rises and falls in
+1 ns each and is held at the top four times as long (105.3 ps), so that it is
+the fast ramp stretched four times in time. The p device is given the same
+ramps with the sign reversed (30 mV down to -0.73 V). The two gate currents
+are subtracted at equal voltages, which cancels the gate tunnelling current,
+and a result is refused unless the rate-difference signal is at least 100
+times the current tolerance.
 
 2 Square-law fit
 ================
@@ -178,22 +187,42 @@ gated.
 6 Tests
 =======
 
-Each figure of the study is compared at one point with a second simulation or
-with a number worked from its formula, as listed below.
+Each figure of the study is compared with a second simulation of the R devices
+where one is practical, and otherwise with a number worked out in the test
+from its formula or from synthetic data. The comparisons are listed in the
+table below, with their tolerances and tests.
 
-============================================ ===========================================================
-figure                                       test
-============================================ ===========================================================
-Id of the sweep                              an ``op`` run at one bias of each device,
-                                             ``tests/test_device_runs.py``
-Cgg of the charge runs                       AC at Vgs = 0.35 V within 5 %, ``tests/test_device_runs.py``
-beta, Vt, lambda and the residuals           synthetic square-law data fitted back within 1 %, a point
-                                             raised at either end of a window, ``tests/test_devices.py``
-Req, t_FALL, t_PHL and 0.69 Req CL           numbers worked from each formula, n and p apart,
-                                             ``tests/test_devices.py``, ``tests/test_report.py``
-fins of INVx2                                the kit netlist, 6 and 6, ``tests/test_device_runs.py``
-ratios and their statements                  ``tests/test_report.py``
-============================================ ===========================================================
+================================= ================================================= ==============================================
+figure                            compared with                                     test
+================================= ================================================= ==============================================
+Id of the sweep                   an ``op`` run at Vgs = 0.37 V and Vds = 0.52 V,   ``test_sweep_point_matches_an_operating_point``
+                                  within 0.1 %
+Vt, beta and lambda               lines through ``op`` runs at the two ends of      ``test_fit_matches_lines_through_operating_points``
+                                  each fit window, within 15 mV, 10 % and 1 %
+square law at VDD over the sweep  an ``op`` run at Vgs = Vds = VDD, within 0.1 %    ``test_fit_matches_lines_through_operating_points``
+Cgg of the charge runs and of     each other at Vgs = 0.35 V within 5 %, and at     ``test_charge_run_matches_ac_at_one_bias``,
+the AC run                        every Vgs within 1 %, rise and fall apart and     ``test_charge_runs_give_positive_cgg_along_the_axis``
+                                  positive on the p device
+fit, residuals and window limits  synthetic square-law data fitted back within      ``test_fit_returns_the_square_law``,
+                                  1 %, a point raised at either end of a window,    ``test_residual_follows_the_worst_point``,
+                                  a window just inside and just past each limit     ``test_fit_window_limits``,
+                                                                                    ``test_beta_window_starting_exactly_at_vt_fails``
+Req simple and Req averaged       numbers worked from each formula, n and p apart   ``test_req_simple_worked_from_the_formula``,
+                                                                                    ``test_req_averaged_worked_from_the_formula``
+t_FALL, t_RISE, t_PHL, t_PLH      numbers worked from each formula, n and p apart   ``test_transition_time_worked_from_the_formula``,
+and 0.69 Req CL                                                                     ``test_propagation_delay_worked_from_the_formula``,
+                                                                                    ``test_rc_delay_worked_from_the_formula``,
+                                                                                    ``test_rc_delay_of_req_simple_worked_exactly``,
+                                                                                    ``test_output_fall_takes_the_n_device_and_rise_the_p_device``
+fins of INVx2                     the kit netlist, 6 and 6                          ``test_fins_of_the_kit_inverter``
+ratios and their statements       worked ratios and sentences                       ``tests/test_report.py``
+================================= ================================================= ==============================================
+
+The lines through two ``op`` runs are secants, while the fit is a least-squares
+line over every point of its window, so the test holds Vt and beta only to
+15 mV and 10 %. The tests with ``op`` and AC runs are in
+``tests/test_device_runs.py``, the last test of the closed-form times is in
+``tests/test_report.py`` and the other tests are in ``tests/test_devices.py``.
 
 The device runs of the R flavour and the report of INVx2_R run in CI (the
 ``devices`` key of ``config/ci.toml``). L and SL run in ``make lib``.

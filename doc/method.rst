@@ -57,8 +57,11 @@ section 8).
 The adapter refuses a subcircuit that it cannot copy faithfully, naming the
 subcircuit and node or the file line. A node that is not a port and has one
 connection (counted over M, C, R and X lines, case-insensitively) is refused,
-because a renamed coupling-capacitor node otherwise leaves Cin 9 % low with no
-simulator error. Every R and C value and every M parameter must be a SPICE
+because a renamed coupling-capacitor node otherwise passes with no simulator
+error. With that check taken out and ``cc_7`` of INVx2_R moved from N_A_4 to a
+node of its own, the pin capacitance came out 9.2 % low, 1.0655 fF against
+1.1740 fF (``doc/probes/method_figures.py`` modes ``renamed`` and ``base``,
+commit 8f5370c46433, 2026-12-20). Every R and C value and every M parameter must be a SPICE
 number with at most a scale factor. All 208 cells of each flavour file pass
 both checks.
 
@@ -122,9 +125,11 @@ levels, and the output is ramped likewise with the input held. The two currents
 are subtracted at equal voltages, so the DC current cancels, and divided by the
 difference of the rates. The ramps run three grid steps past each end of the
 span and pause for eight output steps at the top, because samples taken a step
-or two after the turn read the current while it settles to the new slope (6 to
-8 % off AC at the top of the span on INVx2_R with one step of margin and no
-pause, 0.9 % with three steps). The output step is one grid step of the fast
+or two after the turn read the current while it settles to the new slope. With
+one step of margin and no pause, the averaged tables of INVx2_R lay up to 3.7 %
+of their largest value from AC at the top of the span (Cmi), against at most
+0.50 % as built (``doc/probes/method_figures.py`` modes ``margin`` and ``base``,
+commit 8f5370c46433, 2026-12-20). The output step is one grid step of the fast
 ramp (2.40 ps at 0.7 V), so every sample lies on a grid voltage of both rates. The runs use ``reltol=1e-6``, and a model
 is refused unless the difference of the capacitive currents at the table's
 largest value is at least 100 times the current tolerance (reltol times the
@@ -149,9 +154,10 @@ An arc that misses is left out of the library.
 
 The average is compared because the rise and fall tables also hold a part that
 is odd in the ramp rate, which a small-signal run cannot see. On INVx2_R the Cm
-and Cout tables of each edge lie up to 3.5 % of their largest value from AC
-inside the rails, on opposite sides, while their average lies within 0.5 %. The
-comparison is made at the hold levels only. Between them the tables are read
+and Cout tables of each edge lie up to 3.4 % of their largest value from AC
+inside the rails, on opposite sides, while their average lies within 0.50 %
+(``doc/probes/method_figures.py`` mode ``base``, commit 8f5370c46433,
+2026-12-20). The comparison is made at the hold levels only. Between them the tables are read
 linearly along the hold axis, and that reading is not compared with AC.
 
 5 Solver
@@ -199,7 +205,9 @@ library with its cell.
 Pin capacitance is the input charge over the swing, integrated from i_in with a
 ramp at the middle slew of the grid into the middle load, and both edges are
 written. For a quasi-static model the charge over a whole swing does not depend
-on the path, and on INVx2_R the two differ by 0.003 %.
+on the path, and on INVx2_R the two differ by 0.003 % (1.173972 fF rising
+against 1.174006 fF falling at 40 ps into 11.52 fF, ``doc/probes/method_figures.py``
+mode ``base``, commit 8f5370c46433, 2026-12-20).
 
 7 Checks
 ========
@@ -273,12 +281,16 @@ current of the wrong sign                                                       
 ================================= ============================================== ================================
 
 The Miller and transposition faults are not caught on a delay item, so both
-keep their rows in ``signoff/pending`` with the reason. Dropping the Miller term moves the INVx2
-delays on the kit grid by at most 0.67 of the bound (5 ps into 11.52 fF on
-INVx2_R, 27.03 ps against 25.70 ps), and signoff's arcs check passes on the
-patched library. The unseen checks of the CI seed catch it on the output slew
-of two plateau inputs of INVx2_R, +2.76 ps (11.3 %) and +4.79 ps (9.8 %), in
-the playback and the solver alike (section 13). The transposed current of an
+keep their rows in ``signoff/pending`` with the reason. Dropping the Miller
+term moves the model's delays of INVx2_R on the kit grid by at most 0.67 of the
+bound, at a 5 ps falling input into 11.52 fF, 25.70 ps against 27.03 ps
+(``doc/probes/method_figures.py`` modes ``miller`` and ``base``, commit
+8f5370c46433, 2026-12-20), and signoff's arcs check passes on the patched
+library. In the fault copy of ``signoff run signoff/adcurra_ci.toml --only
+faults`` at commit c8dfb8ac318e on 2026-12-20, the unseen checks of the CI seed
+caught it on the output slew of two plateau inputs of INVx2_R, +2.75 ps
+(11.2 %) and +4.79 ps (9.8 %), in the playback and the solver alike
+(section 13). The transposed current of an
 inverter is positive over the whole output axis at an input of 0 V, so the
 model has no DC level to start from. The NLDM fill names that miss at every
 point, every cell is left out, and the build fails with no simulator error and
@@ -593,10 +605,13 @@ INVx2_L     0.022 % of 337.0 uA              delay -0.88 ps (0.74 %), slew +0.23
 INVx2_SL    0.024 % of 363.1 uA              delay -0.18 ps (0.58 %), slew +0.37 ps (0.55 %)
 =========== ================================ ==============================================
 
-Before the simulator step was bounded by the shortest edge of a case, the same
-seeds gave up to 2.6 ps (4.7 %) on slow-tail slews, all of it from integrating
-windows of up to 16.6 ns at window / 2000; rerun at 16 000 steps, the direct
-run, the playback and the solver of the worst such case agree within 0.2 ps.
+The simulator step is bounded by the shortest edge of a case because long
+windows at window / 2000 integrate a slow tail too coarsely. Without the bound,
+the direct runs of the 24 slow-tail cases of each INVx2 arc at seeds 1 and 2,
+drawn on the kit grid, came out up to 1.92 ps long on slew against the bounded
+runs (INVx2_SL, 54.84 ps against 52.92 ps in a 16.60 ns window, 2000 steps
+against 6273), and up to 0.72 ps on INVx2_L and 0.22 ps on INVx2_R
+(``doc/probes/method_figures.py`` mode ``steps``, commit COMMIT, 2026-12-20).
 For INVx2, at these seeds, the device-level tables therefore predict the
 response to RC, slow-tail, plateau and turning inputs as closely as to ramps.
 

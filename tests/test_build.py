@@ -6,6 +6,8 @@ import ast
 import json
 import multiprocessing
 import os
+import re
+import subprocess
 import textwrap
 import time
 from types import SimpleNamespace
@@ -13,7 +15,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from adcurra import build, cli, nldm
+from adcurra import build, cli, nldm, verify
 from adcurra.config import Config
 from adcurra.csm import CHARGES, ArcModel, grid, holds
 from adcurra.kit import CellView, KitError
@@ -270,6 +272,19 @@ def test_passing_build_moves_its_outputs_in(tmp_path, stubbed):
     assert not [n for n in os.listdir(tmp_path / "out") if n.startswith(".adcurra-build-")]
 
 
+def test_outputs_take_the_mode_of_the_umask(tmp_path, stubbed):
+    # outputs are written through temporary files, which start private
+    config = configuration(tmp_path)
+    mask = os.umask(0o022)
+    try:
+        assert build.build(config)
+    finally:
+        os.umask(mask)
+
+    for path in (build.library_path(config, "tt", "R"), os.path.join(build.BUILD, config.name, "checks.json")):
+        assert oct(os.stat(path).st_mode & 0o777) == oct(0o644), path
+
+
 def test_cell_left_out_by_its_row_removes_the_older_library(tmp_path, stubbed):
     config = configuration(tmp_path)
     stale = old_library(config)
@@ -362,6 +377,28 @@ def test_command_line_names_the_error_in_one_line(tmp_path, recorded, capsys):
     assert recorded == []
 
 
+@pytest.mark.parametrize("folder", ["cache", "runs"])
+def test_unwritable_cache_or_runs_folder_fails_before_the_first_run(tmp_path, monkeypatch, capsys, recorded,
+                                                                    folder):
+    # a file where the folder must go
+    if folder == "cache":
+        (tmp_path / "blocker").write_text("a file where a folder must go\n")
+        monkeypatch.setenv("ADCURRA_CACHE", str(tmp_path / "blocker" / "cache"))
+        path = str(tmp_path / "blocker" / "cache")
+    else:
+        monkeypatch.setenv("ADCURRA_CACHE", str(tmp_path / "cache"))
+        os.makedirs(tmp_path / "build")
+        (tmp_path / "build" / "runs").write_text("a file where a folder must go\n")
+        path = os.path.join("build", "runs")
+    monkeypatch.setattr(cli.configuration, "load", lambda name: configuration(tmp_path))
+
+    assert cli.main(["lib"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"adcurra: error: cannot write in {path}: ")
+    assert error.count("\n") == 1
+    assert recorded == []
+
+
 def _build_in_child(config, queue):
     queue.put(build.build(config))
 
@@ -432,3 +469,24 @@ def test_imports_run_from_verify_to_build_only():
         elif isinstance(statement, ast.Import):
             names.update(alias.name for alias in statement.names)
     assert not names & {"verify", "report", "adcurra.verify", "adcurra.report"}
+
+
+def test_run_id_names_the_uncommitted_changes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = SimpleNamespace(name="unit", cells=[CELL])
+    git = ["git", "-c", "user.name=unit", "-c", "user.email=unit@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "cell.sp").write_text("* first\n")
+    subprocess.run(git + ["add", "cell.sp"], check=True)
+    subprocess.run(git + ["commit", "-qm", "first"], check=True)
+
+    clean = build.run_id(config)
+    (tmp_path / "cell.sp").write_text("* second\n")
+    second = build.run_id(config)
+    (tmp_path / "cell.sp").write_text("* third\n")
+    third = build.run_id(config)
+
+    assert "uncommitted" not in clean
+    assert re.match(r"commit [0-9a-f]{12} with uncommitted changes \(diff [0-9a-f]{12}\), configuration", second)
+    assert verify.run_stamp(second) != verify.run_stamp(third)
+    assert verify.run_stamp(second)[1] == verify.run_stamp(third)[1]

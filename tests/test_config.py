@@ -28,6 +28,11 @@ def test_file():
                                 seeds=[1], devices=["R", "L"])
 
 
+def test_seed_zero_is_a_seed():
+    # seed 0 sits on the lower limit, just above the refused -1
+    assert load(case("config_seeds_zero.toml")).seeds == [0]
+
+
 def test_device_flavours_as_listed():
     assert load(case("config_devices_named.toml")).devices == ["SL"]
 

@@ -91,7 +91,7 @@ def test_charge_deck(aoi, kit, terminal, ramped, held):
     assert len(run.outputs) == 41
     values = [float(v) for v in re.findall(r"^alter Vhold1 dc=(\S+)$", run.deck, re.M)]
     assert values == pytest.approx(list(holds(VDD)), abs=1e-9)
-    assert values[0] == pytest.approx(-0.14) and values[-1] == pytest.approx(0.84)
+    assert values[0] == pytest.approx(-0.14, rel=1e-6, abs=0) and values[-1] == pytest.approx(0.84, rel=1e-6, abs=0)
 
 
 def test_charge_deck_needs_a_terminal(aoi):

@@ -36,7 +36,7 @@ def square_law(beta, vt, lam, step=STEP, leakage=0.0):
 
 
 def at(vgs, vds, gate, drain):
-    return np.flatnonzero(np.isclose(vgs, gate) & np.isclose(vds, drain))[0]
+    return np.flatnonzero(np.isclose(vgs, gate, atol=1e-9) & np.isclose(vds, drain, atol=1e-9))[0]
 
 
 # -----------------------------------------------------------------------------
@@ -51,8 +51,8 @@ def test_grid_does_not_depend_on_point_order():
     shuffled = sweep_from_points(vgs[order], vds[order], current[order])
 
     assert grid.current.shape == (71, 71)
-    assert grid.vgs[-1] == pytest.approx(VDD)
-    assert grid.current[50, 70] == pytest.approx(current[at(vgs, vds, 0.5, 0.7)])
+    assert grid.vgs[-1] == pytest.approx(VDD, rel=1e-6, abs=0)
+    assert grid.current[50, 70] == pytest.approx(current[at(vgs, vds, 0.5, 0.7)], rel=1e-6, abs=0)
     np.testing.assert_array_equal(shuffled.current, grid.current)
 
 
@@ -114,15 +114,15 @@ def test_columns_of_unequal_length_fail():
 def test_fit_returns_the_square_law(device):
     fitted = fit(sweep_from_points(*square_law(**device)), VDD)
 
-    assert fitted.beta == pytest.approx(device["beta"], rel=0.01)
-    assert fitted.vt == pytest.approx(device["vt"], rel=0.01)
-    assert fitted.lam == pytest.approx(device["lam"], rel=0.01)
-    assert fitted.beta_window == pytest.approx((0.28, 0.49))
-    assert fitted.lambda_window == pytest.approx((0.63, 0.70))
+    assert fitted.beta == pytest.approx(device["beta"], rel=0.01, abs=0)
+    assert fitted.vt == pytest.approx(device["vt"], rel=0.01, abs=0)
+    assert fitted.lam == pytest.approx(device["lam"], rel=0.01, abs=0)
+    assert fitted.beta_window == pytest.approx((0.28, 0.49), rel=1e-6, abs=0)
+    assert fitted.lambda_window == pytest.approx((0.63, 0.70), rel=1e-6, abs=0)
     assert (fitted.beta_points, fitted.lambda_points) == (22, 8)
     assert fitted.beta_residual < 1e-9
     assert fitted.lambda_residual < 1e-9
-    assert fitted.top_ratio == pytest.approx(1.0)
+    assert fitted.top_ratio == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_fitted_current_rebuilds_the_sweep():
@@ -130,7 +130,7 @@ def test_fitted_current_rebuilds_the_sweep():
     fitted = fit(sweep_from_points(vgs, vds, current), VDD)
 
     # idsat = 180e-6 / 2 * (0.7 - 0.25) ** 2 = 18.225 uA
-    assert fitted.idsat == pytest.approx(18.225e-6, rel=1e-6)
+    assert fitted.idsat == pytest.approx(18.225e-6, rel=1e-6, abs=0)
     np.testing.assert_allclose(fitted.current(vgs, vds), current, rtol=1e-6, atol=1e-12)
 
 
@@ -153,6 +153,30 @@ def sweep_named(name):
 
 FEWEST  = 0.28 + (MIN_POINTS - 1) * STEP
 TOO_FEW = 0.28 + (MIN_POINTS - 2) * STEP
+
+
+def _share_on(volts):
+    """Share of VDD whose product with VDD is exactly volts."""
+    share = volts / VDD
+    for _ in range(8):
+        if share * VDD == volts:
+            return share
+        share = np.nextafter(share, np.inf if share * VDD < volts else -np.inf)
+    raise AssertionError(f"no share of VDD lands on {volts!r} V")
+
+
+def test_beta_window_starting_exactly_at_vt_fails():
+    # Vt lies between two samples, so the window's first point still carries current
+    sweep = sweep_from_points(*square_law(beta=300e-6, vt=0.275, lam=0.30))
+    vt = devices.threshold_line(sweep, VDD, (0.276 / VDD, 0.49 / VDD)).vt
+    on = _share_on(vt)
+    above = np.nextafter(on, np.inf)
+    assert on * VDD == vt < above * VDD
+
+    line = devices.threshold_line(sweep, VDD, (above, 0.49 / VDD))
+    assert line.vt == vt
+    with pytest.raises(DeviceError, match="beta window starts at 0.275 V, at or below the fitted Vt"):
+        devices.threshold_line(sweep, VDD, (on, 0.49 / VDD))
 
 
 @pytest.mark.parametrize("name, beta_window, lambda_window, failure", [
@@ -200,9 +224,9 @@ def test_fit_window_limits(name, beta_window, lambda_window, failure):
             fit(sweep, VDD, **shares)
     else:
         fitted = fit(sweep, VDD, **shares)
-        assert fitted.beta_window == pytest.approx(beta_window)
-        assert fitted.lambda_window == pytest.approx(lambda_window)
-        assert fitted.vt == pytest.approx(N_DEVICE["vt"], rel=0.01)
+        assert fitted.beta_window == pytest.approx(beta_window, rel=1e-6, abs=0)
+        assert fitted.lambda_window == pytest.approx(lambda_window, rel=1e-6, abs=0)
+        assert fitted.vt == pytest.approx(N_DEVICE["vt"], rel=0.01, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -231,7 +255,7 @@ def test_residual_follows_the_worst_point(residual, low_point, high_point, low_r
     current[high] += high_raise * top
     fitted = fit(sweep_from_points(vgs, vds, current), VDD)
 
-    assert getattr(fitted, residual) == pytest.approx(max(low_raise, high_raise), rel=0.1)
+    assert getattr(fitted, residual) == pytest.approx(max(low_raise, high_raise), rel=0.1, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -250,8 +274,8 @@ def test_transition_time_worked_from_the_formula():
     fall = devices.transition_time(600e-6, 0.25, VDD, LOAD)
     rise = devices.transition_time(400e-6, 0.30, VDD, LOAD)
 
-    assert fall == pytest.approx(121.21965e-12, rel=1e-6)
-    assert rise == pytest.approx(218.40933e-12, rel=1e-6)
+    assert fall == pytest.approx(121.21965e-12, rel=1e-6, abs=0)
+    assert rise == pytest.approx(218.40933e-12, rel=1e-6, abs=0)
     assert rise > 1.1 * fall
 
 
@@ -263,16 +287,16 @@ def test_propagation_delay_worked_from_the_formula():
     fall = devices.propagation_delay(600e-6, 0.25, VDD, LOAD)
     rise = devices.propagation_delay(400e-6, 0.30, VDD, LOAD)
 
-    assert fall == pytest.approx(57.892453e-12, rel=1e-6)
-    assert rise == pytest.approx(109.45715e-12, rel=1e-6)
+    assert fall == pytest.approx(57.892453e-12, rel=1e-6, abs=0)
+    assert rise == pytest.approx(109.45715e-12, rel=1e-6, abs=0)
     assert rise > 1.1 * fall
 
 
 def test_req_simple_worked_from_the_formula():
     # R_n = 1 / (600e-6 * 0.45) = 3703.7037 ohm
     # R_p = 1 / (400e-6 * 0.40) = 6250 ohm
-    assert devices.req_simple(600e-6, 0.25, VDD) == pytest.approx(3703.7037, rel=1e-6)
-    assert devices.req_simple(400e-6, 0.30, VDD) == pytest.approx(6250.0, rel=1e-6)
+    assert devices.req_simple(600e-6, 0.25, VDD) == pytest.approx(3703.7037, rel=1e-6, abs=0)
+    assert devices.req_simple(400e-6, 0.30, VDD) == pytest.approx(6250.0, rel=1e-6, abs=0)
 
 
 def test_req_averaged_worked_from_the_formula():
@@ -286,15 +310,22 @@ def test_req_averaged_worked_from_the_formula():
     n = devices.req_averaged(600e-6, 0.25, 0.30, VDD)
     p = devices.req_averaged(400e-6, 0.30, 0.15, VDD)
 
-    assert n == pytest.approx(7368.3496, rel=1e-6)
-    assert p == pytest.approx(15094.152, rel=1e-6)
+    assert n == pytest.approx(7368.3496, rel=1e-6, abs=0)
+    assert p == pytest.approx(15094.152, rel=1e-6, abs=0)
     assert n > 1.1 * simple
 
 
 def test_rc_delay_worked_from_the_formula():
     # 0.69 * 2000 * 10e-15 = 13.8 ps and 0.69 * 3000 * 10e-15 = 20.7 ps
-    assert devices.rc_delay(2000.0, LOAD) == pytest.approx(13.8e-12, rel=1e-6)
-    assert devices.rc_delay(3000.0, LOAD) == pytest.approx(20.7e-12, rel=1e-6)
+    assert devices.rc_delay(2000.0, LOAD) == pytest.approx(13.8e-12, rel=1e-6, abs=0)
+    assert devices.rc_delay(3000.0, LOAD) == pytest.approx(20.7e-12, rel=1e-6, abs=0)
+
+
+def test_rc_delay_of_req_simple_worked_exactly():
+    # 0.69 * 10e-15 / (600e-6 * 0.45) = 0.69 / 27 ns = 23/900 ns = 25.5556 ps
+    delay = devices.rc_delay(devices.req_simple(600e-6, 0.25, VDD), LOAD)
+
+    assert delay == pytest.approx(23 / 900 * 1e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("formula, inside, past", [

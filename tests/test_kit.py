@@ -139,7 +139,7 @@ def test_header_sample():
         "slew_lower_threshold_pct_fall": 0.20,
         "slew_upper_threshold_pct_rise": 0.90,
         "slew_upper_threshold_pct_fall": 0.80,
-    })
+    }, rel=1e-6, abs=0)
 
     assert header.attribute("default_operating_conditions") == "PVT_0P75V_40C"
     assert [group.group_name for group in header.groups] == ["operating_conditions", "input_voltage"]

@@ -189,14 +189,14 @@ def test_read_table_off_the_grid(written, slew, load):
     ty = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
     by_hand = ((1 - tx) * (1 - ty) * values[i, j] + tx * (1 - ty) * values[i + 1, j]
                + (1 - tx) * ty * values[i, j + 1] + tx * ty * values[i + 1, j + 1]) * PS
-    assert float(table(slew, load)) == pytest.approx(by_hand, rel=1e-6)
+    assert float(table(slew, load)) == pytest.approx(by_hand, rel=1e-6, abs=0)
     # the rise table and the transposed reading differ here
     assert abs(float(written[CELL][1].tables["cell_rise"](slew, load)) - by_hand) > 0.1 * PS
 
 
 def test_read_units_scale_to_seconds_and_farads(written):
     table = written[CELL][0].tables["rise_transition"]
-    assert np.allclose(table.x, SLEWS, rtol=1e-6) and np.allclose(table.y, LOADS, rtol=1e-6)
+    assert np.allclose(table.x, SLEWS, rtol=1e-6, atol=0) and np.allclose(table.y, LOADS, rtol=1e-6, atol=0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -276,6 +276,17 @@ def test_identity_follows_spinit(install):
     assert _identity(binary, spinit) != before
 
 
+def test_identity_follows_osdi_file(install):
+    # the spinit text is the same both times, so only the OSDI file's own digest can tell them apart
+    binary, model, spinit = install
+    osdi = model.parent / "bsimcmg.osdi"
+    osdi.write_bytes(b"bsimcmg osdi")
+    spinit.write_text(spinit.read_text().replace("end\n", f" osdi {osdi}\nend\n", 1))
+    before = _identity(binary, spinit)
+    osdi.write_bytes(b"bsimcmg osdi, rebuilt")
+    assert _identity(binary, spinit) != before
+
+
 def test_identity_follows_code_model(install):
     binary, model, spinit = install
     before = _identity(binary, spinit)

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from adcurra import ngspice, solver, verify, xspice
+from adcurra import csm, ngspice, solver, verify, xspice
 from adcurra.ngspice import Run, RunError
 from adcurra.tables import Table2D
 from adcurra.waveforms import edges, pulse, ramp
@@ -257,6 +257,51 @@ def test_solver_against_playback_on_a_turning_pulse(inverter):
     for (model_delay, model_slew), (delay, slew) in zip(solved, played):
         assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
         assert model_slew == pytest.approx(slew, rel=0.005, abs=0)
+
+
+def _fall_charges_scaled(model, scale):
+    """A copy of the model whose fall charge tables are scale times the rise ones."""
+    fall = {name: Table2D(table.x, table.y, scale * table.values, name=f"{name} fall")
+            for name, table in model.charges["rise"].items()}
+    return csm.ArcModel(arc=model.arc, vdd=model.vdd, current=model.current,
+                        charges={"rise": model.charges["rise"], "fall": fall}, signal=model.signal)
+
+
+@pytest.mark.ngspice
+def test_playback_takes_the_rise_tables_for_a_rising_input(inverter, tmp_path):
+    # Fall tables twice the rise ones move the delay of the R inverter by about
+    # 6 % where the direction blend picks the wrong side.
+    cell, model, settings, _ = inverter
+    vdd = cell.setup.vdd
+    skewed = _fall_charges_scaled(model, 2.0)
+    xspice.write(skewed, cell.view, str(tmp_path))
+    table_dir = os.path.relpath(tmp_path, os.path.join(settings.runs, "run"))
+    waves = [ramp(40e-12, vdd, True), ramp(40e-12, vdd, False)]
+    outcomes = solver.solve(skewed, [solver.Case(w, 5.76e-15) for w in waves])
+    cases = [verify.DirectCase(w, 5.76e-15, 2 * o.window) for w, o in zip(waves, outcomes)]
+
+    result = ngspice.run(verify.playback_run(cell.setup, skewed, cases, table_dir), settings)[0]
+
+    for k, (outcome, rising) in enumerate(zip(outcomes, (True, False))):
+        trace = result[f"tran{k}.txt"]
+        (model_delay, _), = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, rising, not rising)
+        (delay, _), = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, rising, not rising)
+        assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
+
+
+@pytest.mark.ngspice
+def test_written_subcircuit_blends_rise_tables_on_the_rising_side(inverter, tmp_path):
+    # the direction node reads +1 for a rising input, so (1 + V(direction)) weights the rise tables
+    cell, model, _, _ = inverter
+    path = xspice.write(model, cell.view, str(tmp_path))
+    with open(path) as handle:
+        text = handle.read()
+
+    state = f"V(direction,{cell.view.ground})"
+    for charge in csm.CHARGES:
+        rise = f"V({charge.lower()}_rise,{cell.view.ground})"
+        fall = f"V({charge.lower()}_fall,{cell.view.ground})"
+        assert f"(0.5 * ((1 + {state}) * {rise} + (1 - {state}) * {fall}))" in text
 
 
 # =============================================================================

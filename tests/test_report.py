@@ -2,16 +2,21 @@
 # test_report.py    Report of device fits and closed-form times
 # -----------------------------------------------------------------------------
 
+import hashlib
 import json
+import os
+import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from adcurra import cli, devices, nldm, report
+from adcurra import build, cli, devices, figures, nldm, report, verify
 from adcurra.config import Config
 from adcurra.report import ReportError
 from adcurra.solver import Outcome
 
+from conftest import case
 from shared import THRESHOLDS
 
 VDD   = 0.7
@@ -61,19 +66,19 @@ def test_output_fall_takes_the_n_device_and_rise_the_p_device():
 
     # tau_n = 1e-15 / (2.4e-3 * 0.45) = 0.92593 ps
     # t_PHL = tau_n * (2 * 0.25 / 0.45 + ln((2.1 - 1.0) / 0.7)) = 0.92593 * (1.11111 + 0.45199) = 1.44723 ps
-    assert estimates.values[("fall", "t_PHL")][0] == pytest.approx(1.44723e-12, rel=1e-4)
+    assert estimates.values[("fall", "t_PHL")][0] == pytest.approx(1.44723e-12, rel=1e-4, abs=0)
     # tau_p = 1e-15 / (0.88e-3 * 0.48) = 2.36742 ps
     # t_PLH = tau_p * (2 * 0.22 / 0.48 + ln((2.1 - 0.88) / 0.7)) = 2.36742 * (0.91667 + 0.55553) = 3.48530 ps
-    assert estimates.values[("rise", "t_PLH")][0] == pytest.approx(3.48530e-12, rel=1e-4)
+    assert estimates.values[("rise", "t_PLH")][0] == pytest.approx(3.48530e-12, rel=1e-4, abs=0)
 
     assert estimates.values[("fall", "t_FALL")] == pytest.approx(
-        [devices.transition_time(n_beta, 0.25, VDD, c) for c in LOADS])
+        [devices.transition_time(n_beta, 0.25, VDD, c) for c in LOADS], rel=1e-6, abs=0)
     assert estimates.values[("rise", "t_RISE")] == pytest.approx(
-        [devices.transition_time(p_beta, 0.22, VDD, c) for c in LOADS])
+        [devices.transition_time(p_beta, 0.22, VDD, c) for c in LOADS], rel=1e-6, abs=0)
     assert estimates.values[("rise", "0.69 Req CL, averaged")][2] == pytest.approx(
-        0.69 * devices.req_averaged(p_beta, 0.22, 0.6, VDD) * LOADS[2])
+        0.69 * devices.req_averaged(p_beta, 0.22, 0.6, VDD) * LOADS[2], rel=1e-6, abs=0)
     assert estimates.values[("fall", "0.69 Req CL, simple")][1] == pytest.approx(
-        0.69 * LOADS[1] / (n_beta * 0.45))
+        0.69 * LOADS[1] / (n_beta * 0.45), rel=1e-6, abs=0)
 
 
 def test_closed_form_times_grow_with_load():
@@ -81,7 +86,7 @@ def test_closed_form_times_grow_with_load():
 
     for values in estimates.values.values():
         assert values[0] < values[1] < values[2]
-        assert values[2] == pytest.approx(16 * values[0])
+        assert values[2] == pytest.approx(16 * values[0], rel=1e-6, abs=0)
 
 
 # =============================================================================
@@ -105,7 +110,7 @@ def test_direct_figures_measure_each_case():
     figures = report.direct_figures(_Arc(), keys, {"tran0.txt": _tran(0.0, 7e-12)}, VDD, THRESHOLDS)
 
     # input and output ramps of equal length, the output 7 ps later; 10-90 % of 10 ps is 8 ps
-    assert figures[("fall", 1e-15)] == pytest.approx((7e-12, 8e-12), rel=1e-6)
+    assert figures[("fall", 1e-15)] == pytest.approx((7e-12, 8e-12), rel=1e-6, abs=0)
 
 
 def test_direct_run_that_has_not_settled_fails():
@@ -215,7 +220,7 @@ def test_ratio_table_divides_by_the_direct_run():
     # the direct delay is twice t_PLH and the direct slew three times it
     t_plh = item.estimates.values[("rise", "t_PLH")][0]
     t_rise = item.estimates.values[("rise", "t_RISE")][0]
-    assert first[0] == pytest.approx(1.0)
+    assert first[0] == pytest.approx(1.0, rel=1e-6, abs=0)
     assert first[1] == pytest.approx(0.5, abs=1e-3)
     assert first[4] == pytest.approx(t_rise / (3 * t_plh), abs=1e-3)
     assert first[5:] == pytest.approx([1.01, 1.0], abs=1e-3)
@@ -228,3 +233,249 @@ def test_window_cell_gives_vt_or_the_failure():
     # exact square law, Vt 0.25 V, so a window from 0.28 V fits it and one from 0.21 V starts below Vt
     assert report.window_cell(sweep, VDD, (0.4, 0.7)) == "Vt 0.250 V, residual 0.0 %"
     assert report.window_cell(sweep, VDD, (0.3, 0.6)).startswith("fails: drain current is not positive")
+
+
+# =============================================================================
+# Model figures at each input edge
+# =============================================================================
+
+def test_model_figures_take_the_input_edge_opposite_the_output(monkeypatch):
+    class Model:
+        vdd = VDD
+        arc = _Arc()
+        arc.inverting = True
+
+    # an inverter that answers a rising input 7 ps late and a falling one 13 ps late
+    def delayed(model, cases):
+        outcomes = []
+        for item in cases:
+            rising = item.wave.v[-1] > item.wave.v[0]
+            delay = 7e-12 if rising else 13e-12
+            t = np.linspace(0.0, item.wave.end + 50e-12, 4001)
+            vin = np.interp(t, item.wave.t, item.wave.v)
+            vout = VDD - np.interp(t - delay, item.wave.t, item.wave.v)
+            outcomes.append(Outcome(t, vin, vout, 0.0, float(t[-1]), 0))
+        return outcomes
+
+    monkeypatch.setattr(nldm, "solve", delayed)
+
+    measured = report.model_figures(Model(), 5e-12, [1e-15], THRESHOLDS)
+
+    assert measured[("fall", 1e-15)][:2] == pytest.approx((7e-12, 5e-12), rel=0, abs=0.01e-12)
+    assert measured[("rise", 1e-15)][:2] == pytest.approx((13e-12, 5e-12), rel=0, abs=0.01e-12)
+
+
+# =============================================================================
+# Errors of the histograms
+# =============================================================================
+
+def test_case_errors_are_the_model_less_the_direct_run():
+    arc = {"cases": [
+        {"gated": True, "miss": "", "direct_ps": [[10.0, 20.0]], "playback_ps": [[11.0, 18.0]],
+         "solver_ps": [[9.0, 25.0]]},
+        {"gated": False, "miss": "", "direct_ps": [[10.0, 20.0]], "playback_ps": [[30.0, 30.0]],
+         "solver_ps": [[30.0, 30.0]]},
+        {"gated": True, "miss": "direct: not settled", "direct_ps": None, "playback_ps": [[30.0, 30.0]],
+         "solver_ps": None},
+    ]}
+
+    # 11 ps against 10 ps is +10 %, 18 ps against 20 ps is -10 %
+    assert report.case_errors(arc, "playback") == (pytest.approx([10.0], rel=1e-9, abs=0),
+                                                   pytest.approx([-10.0], rel=1e-9, abs=0))
+    assert report.case_errors(arc, "solver") == (pytest.approx([-10.0], rel=1e-9, abs=0),
+                                                 pytest.approx([25.0], rel=1e-9, abs=0))
+
+
+def test_kit_errors_are_the_library_less_the_kit():
+    rows = [("cell_fall", 11.0, 10.0), ("cell_rise", 9.0, 10.0), ("fall_transition", 9.0, 10.0),
+            ("rise_transition", 12.0, 10.0)]
+
+    delay, slew = report.kit_errors(rows)
+
+    assert delay == pytest.approx([10.0, -10.0], rel=1e-9, abs=0)
+    assert slew == pytest.approx([-10.0, 20.0], rel=1e-9, abs=0)
+
+
+# =============================================================================
+# Runs the report reads
+# =============================================================================
+
+CELL    = "INVx2_ASAP7_75t_R"
+LIBRARY = os.path.join("build", "unit", "lib", "tt", "adcurra_asap7_R_tt.lib")
+VERIFY  = os.path.join("build", "unit", "verify", "verify.json")
+SIGNOFF = os.path.join("build", "signoff", "unit", "report.json")
+ARC_RECORD = {"cell": CELL, "arc": f"{CELL}/A->Y", "cases": [
+    {"gated": True, "miss": "", "direct_ps": [[10.0, 20.0]], "playback_ps": [[11.0, 18.0]], "solver_ps": [[9.0, 25.0]]},
+]}
+REFERENCE = ("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+             f"{CELL},A-Y,combinational,cell_fall,0 0,11.0,10.0\n"
+             f"{CELL},A-Y,combinational,fall_transition,0 0,9.0,10.0\n")
+
+
+def _write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def _signoff(inputs, checks=("reference",)):
+    _write(SIGNOFF, json.dumps({"inputs": inputs, "checks": {name: {"status": "pass"} for name in checks}}))
+
+
+@pytest.fixture
+def published(tmp_path, monkeypatch):
+    """A passing verify, signoff's reference rows and the library it judged, for config_unit.toml."""
+    monkeypatch.chdir(tmp_path)
+    state = SimpleNamespace(source=case("config_unit.toml"), studies=0, histograms={}, written=[])
+    _write(VERIFY, json.dumps({"run": RUN, "config": state.source, "passed": True, "failures": [],
+                               "arcs": [ARC_RECORD]}))
+    t = np.linspace(0.0, 50e-12, 11)
+    for family in verify.COUNTS:
+        np.savez(os.path.join(os.path.dirname(VERIFY), f"worst_{family}.npz"), direct_t=t, direct_vin=t * 0,
+                 direct_vout=t * 0, label=f"{CELL}/A->Y", describe=f"{family} rise", share=0.5)
+    _write(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv"), REFERENCE)
+    _write(LIBRARY, "library unit\n")
+    _signoff({LIBRARY: hashlib.sha256(b"library unit\n").hexdigest()})
+
+    def study(config, backend="loky", settings=None, log=None):
+        state.studies += 1
+        return [_study()]
+
+    def drawn(*args):
+        state.written.append(os.path.basename(args[-1]))
+        with open(args[-1], "wb") as handle:
+            handle.write(b"png")
+
+    def histograms(title, series, identity, path):
+        state.histograms[title] = series
+        drawn(path)
+
+    monkeypatch.setattr(report, "study", study)
+    monkeypatch.setattr(figures, "device_figure", drawn)
+    monkeypatch.setattr(figures, "inverter_figure", lambda item, identity, path, delays: drawn(path))
+    monkeypatch.setattr(figures, "worst_waveform", drawn)
+    monkeypatch.setattr(figures, "error_histograms", histograms)
+    monkeypatch.setattr(build, "run_id", lambda config: RUN)
+    return state
+
+
+def test_report_of_a_passing_verify_leaves_no_stale_figure(published):
+    folder = report.REPORT_DIR
+    _write(os.path.join(folder, "errors_NAND2xp5_ASAP7_75t_R_A_Y.png"), "figure of an earlier report")
+
+    assert cli.main(["report", "--config", published.source]) == 0
+
+    assert published.studies == 1
+    assert sorted(os.listdir(folder)) == sorted(published.written + ["report.log", "report.md", "report.json"])
+    assert "errors_NAND2xp5_ASAP7_75t_R_A_Y.png" not in os.listdir(folder)
+    assert "errors_INVx2_ASAP7_75t_R_A_Y.png" in published.written
+    # playback 11 ps against 10 ps is +10 %, Liberty 9 ps against the kit's 10 ps is -10 %
+    assert published.histograms == {f"{CELL}/A->Y": {
+        "playback against direct": (pytest.approx([10.0], rel=1e-9, abs=0), pytest.approx([-10.0], rel=1e-9, abs=0)),
+        "solver against direct": (pytest.approx([-10.0], rel=1e-9, abs=0), pytest.approx([25.0], rel=1e-9, abs=0)),
+        "Liberty against kit": (pytest.approx([10.0], rel=1e-9, abs=0), pytest.approx([-10.0], rel=1e-9, abs=0)),
+    }}
+
+
+def test_report_cites_the_references_by_title_and_section(published):
+    assert cli.main(["report", "--config", published.source]) == 0
+
+    with open(os.path.join(report.REPORT_DIR, "report.md")) as handle:
+        text = handle.read()
+    assert 'the lecture notes *CMOS Inverter Switching Characteristic* (section "RC models")' in text
+    assert ('the slides *CMOS Inverter: Dynamic Behavior (Performance)* (section '
+            '"(Dis)charge Time and Equivalent R_on")') in text
+    assert '(sections "Fall time", "Rise time" and "t_PHL and t_PLH")' in text
+    assert ".txt" not in text and "switching notes" not in text
+
+
+@pytest.mark.parametrize("record, message", [
+    (None, "verify.json is missing; run adcurra verify --config {source} first"),
+    ("{\"run\": ", "verify.json does not parse"),
+    ([], "verify.json holds no verify record"),
+    ({"passed": False, "failures": ["FAIL INVx2_ASAP7_75t_R/A->Y DC current"]},
+     "records a verify that did not pass (FAIL INVx2_ASAP7_75t_R/A->Y DC current)"),
+    ({"passed": None, "failures": ["verify did not finish"]}, "did not pass (verify did not finish)"),
+    ({"config": "config/ci.toml"}, "verify.json is of config/ci.toml, not of {source}"),
+    ({"run": RUN.replace("0123456789ab", "0123456789ac")},
+     "it is of commit 0123456789ac, and this run is at commit 0123456789ab; run adcurra verify"),
+    ({"run": RUN.replace("0123456789ab", "0123456789ab with uncommitted changes")},
+     "it is of commit 0123456789ab with uncommitted changes, and this run is at commit 0123456789ab;"),
+    ({"run": RUN.replace("feedfacecafe", "feedfacecafd")},
+     "it is of configuration feedfacecafd, and this run has configuration feedfacecafe;"),
+    ({"arcs": None}, "verify.json holds no arcs"),
+])
+def test_report_without_a_passing_verify_here_fails_in_one_line(published, capsys, record, message):
+    _write(os.path.join(report.REPORT_DIR, "report.md"), "report of an earlier run\n")
+    if record is None:
+        os.remove(VERIFY)
+    elif isinstance(record, str):
+        _write(VERIFY, record)
+    elif isinstance(record, list):
+        _write(VERIFY, json.dumps(record))
+    else:
+        with open(VERIFY) as handle:
+            data = json.load(handle)
+        data.update(record)
+        _write(VERIFY, json.dumps(data))
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and message.format(source=published.source) in error
+    assert len(error.strip().splitlines()) == 1
+    assert published.studies == 0
+    assert not os.path.exists(os.path.join(report.REPORT_DIR, "report.md"))
+
+
+def test_reference_older_than_the_library_fails_in_one_line(published, capsys):
+    # one byte more than the library that signoff judged
+    _write(LIBRARY, "library unit\n\n")
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ")
+    assert (f"{LIBRARY} has changed since signoff judged it, so the reference table is older than the library "
+            f"({SIGNOFF}); run signoff on unit again") in error
+    assert len(error.strip().splitlines()) == 1
+    assert published.studies == 0
+
+
+def test_library_written_again_unchanged_keeps_the_reference(published):
+    # a passing build replaces the file, newer than the reference, with the same text
+    _write(LIBRARY, "library unit\n")
+    later = os.path.getmtime(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv")) + 60
+    os.utime(LIBRARY, (later, later))
+
+    assert report.judged_libraries(_unit(), "tt") == SIGNOFF
+
+
+def _unit():
+    return Config(name="unit", signoff="unit", kit="asap7", corners=["tt"], lib_dir="build/unit/lib",
+                  cells=[CELL], source="unit.toml", devices=["R"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no signoff report", f"{SIGNOFF} is missing, so the libraries that signoff judged are not known"),
+    ("garbled signoff report", f"{SIGNOFF} does not parse"),
+    ("no inputs", f"{SIGNOFF} records no inputs"),
+    ("no reference check", "the last signoff run of unit left out its reference check"),
+    ("other library judged", f"{LIBRARY} is not among the inputs of the last signoff run"),
+    ("library removed", f"{LIBRARY} is gone since signoff judged it"),
+])
+def test_reference_of_other_libraries_fails(published, change, message):
+    digest = hashlib.sha256(b"library unit\n").hexdigest()
+    if change == "no signoff report":
+        os.remove(SIGNOFF)
+    elif change == "garbled signoff report":
+        _write(SIGNOFF, '{"inputs": {')
+    elif change == "no inputs":
+        _write(SIGNOFF, json.dumps({"checks": {"reference": {}}}))
+    elif change == "no reference check":
+        _signoff({LIBRARY: digest}, checks=("faults",))
+    elif change == "other library judged":
+        _signoff({LIBRARY.replace("_R_", "_L_"): digest})
+    else:
+        os.remove(LIBRARY)
+
+    with pytest.raises(ReportError, match=re.escape(message)):
+        report.judged_libraries(_unit(), "tt")

@@ -3,15 +3,16 @@
 # -----------------------------------------------------------------------------
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from adcurra import waveforms
+from adcurra import build, verify, waveforms
 from adcurra.csm import ArcModel, grid
 from adcurra.liberty import ReadGroup
 from adcurra.logic import Arc
-from adcurra.solver import Case, solve
+from adcurra.solver import Case, Outcome, solve
 from adcurra.tables import Table2D
 from adcurra.verify import (BAND, COUNTS, DC_LAST, DC_RANDOM, HOLD_RANGE, PLATEAU_SPAN, SLEW_RANGE, TAIL_RATIO,
                             ArcChecks, CaseResult, DcCheck, Error, Unseen, VerifyError, _judge_arc, allowed,
@@ -151,6 +152,17 @@ def test_passes_on_its_worst_error():
     assert passes([good, good]) is True
     assert passes([good, bad]) is False
     assert passes([bad, good]) is False
+
+
+# these errors come to exactly their bound in binary, so share is 1.0 and not a rounding away from it
+@pytest.mark.parametrize("value, reference", [
+    (78.75e-12, 75e-12), (71.25e-12, 75e-12),
+    (4e-12, 2e-12), (0.0, 2e-12), (2e-12, 0.0), (-2e-12, 0.0),
+])
+def test_error_exactly_at_its_bound_passes(value, reference):
+    error = Error("delay", "solver", value, reference)
+    assert error.share == 1.0
+    assert passes([error]) is True
 
 
 # =============================================================================
@@ -293,6 +305,12 @@ def test_off_grid_clearance(value, off):
     assert off_grid(value, [0.5, 1.0, 2.0]) is off
 
 
+# 1 % of 100 is exactly 1.0, so these lie at the clearance itself
+@pytest.mark.parametrize("value", [101.0, 99.0])
+def test_off_grid_at_exactly_the_clearance_is_on_the_grid(value):
+    assert off_grid(value, [50.0, 100.0, 200.0]) is False
+
+
 def test_draw_point_keeps_clear_of_grid():
     rng = np.random.default_rng(7)
     slews, loads = np.array(DENSE_SLEWS), np.array(DENSE_LOADS)
@@ -421,6 +439,19 @@ def test_draw_repeats_for_seed(drawn):
     assert listing(again) == listing(cases)
     assert [c.slew for c in other] != [c.slew for c in cases]
     assert [c.load for c in other] != [c.load for c in cases]
+
+
+def test_band_is_half_its_width_either_side_of_the_threshold():
+    cases, threshold = draw(inverter(), SLEWS, LOADS, THRESHOLDS, [1, 2], counts={"band": 20, "plateau": 40})
+    band = [abs(c.params["level"] - threshold) for c in cases if c.family == "band"]
+    plateau = [abs(c.params["level"] - threshold) for c in cases if c.family == "plateau"]
+    assert len(band) == 80 and len(plateau) == 160
+
+    assert max(band) <= BAND / 2
+    assert min(plateau) > BAND / 2
+
+    # plateaus reach in to the band's own edge
+    assert any(distance < BAND for distance in plateau)
 
 
 # =============================================================================
@@ -552,4 +583,310 @@ def test_verdict_of_a_miss(gated, row, fails):
 
 def test_verdict_of_a_clean_arc_missing_from_the_library_fails():
     item = ArcChecks(ARC.cell, ARC.label, False, "missing from the written library with no present row", [])
+    assert verdict([item]) == [(True, f"FAIL {ARC.label} missing from the written library with no present row")]
+
+
+# =============================================================================
+# Solver figures of the unseen cases
+# =============================================================================
+
+def falling(out_span=20 * PS, end=0.0):
+    """Input rises over 10 ps from 5 ps (8 ps slew); output falls over out_span from 15 ps to end."""
+    t = np.linspace(0.0, 200 * PS, 20001)
+    vin = np.clip((t - 5 * PS) / (10 * PS), 0.0, 1.0) * VDD
+    vout = VDD - np.clip((t - 15 * PS) / out_span, 0.0, 1.0) * (VDD - end)
+    return t, vin, vout
+
+
+def outcome(t, vin, vout, window=150 * PS, miss=""):
+    return Outcome(t, vin, vout, 0.0, window, 0, miss)
+
+
+def unseen_ramp():
+    return Unseen("ramp", "rise", 1, 8 * PS, 2 * FF, waveforms.ramp(8 * PS, VDD, True))
+
+
+def solved(monkeypatch, outcomes, cases):
+    monkeypatch.setattr(verify.solver, "solve", lambda model, listed: outcomes)
+    return verify.solver_cases(inverter(), cases, THRESHOLDS)
+
+
+def test_solver_case_figures(monkeypatch):
+    # output 50 % at 25 ps against the input's 10 ps; slew 0.8 x 20 ps
+    result, = solved(monkeypatch, [outcome(*falling())], [unseen_ramp()])
+    assert result.miss == ""
+    (delay, slew), = result.solver
+    assert delay == pytest.approx(15 * PS, rel=0, abs=0.01 * PS)
+    assert slew == pytest.approx(16 * PS, rel=0, abs=0.01 * PS)
+
+
+def test_solver_case_window_and_final_level(monkeypatch):
+    t, vin, vout = falling(end=0.004)
+    result, = solved(monkeypatch, [outcome(t, vin, vout, window=150 * PS)], [unseen_ramp()])
+    assert result.window == pytest.approx(verify.DIRECT_WINDOW * 150 * PS, rel=1e-12, abs=0)
+    assert result.final == vout[-1] and abs(result.final - 0.004) < 1e-9
+    assert result.traces["solver"][2] is vout
+
+
+@pytest.mark.parametrize("out_span, fastest", [
+    (20 * PS, 8 * PS),      # input 8 ps, output 16 ps
+    (5 * PS, 4 * PS),       # input 8 ps, output 4 ps
+])
+def test_solver_case_fastest_edge_is_the_least(monkeypatch, out_span, fastest):
+    result, = solved(monkeypatch, [outcome(*falling(out_span))], [unseen_ramp()])
+    assert result.fastest == pytest.approx(fastest, rel=0, abs=0.01 * PS)
+
+
+def test_solver_miss_and_measure_error_stay_with_their_cases(monkeypatch):
+    t, vin, vout = falling()
+    flat = np.full_like(t, VDD)
+    outcomes = [outcome(t, vin, vout, miss="not settled within 1 % after 12 doublings"),
+                outcome(t, vin, flat),
+                outcome(t, vin, vout)]
+    missed, unmeasured, good = solved(monkeypatch, outcomes, [unseen_ramp() for _ in outcomes])
+
+    assert missed.miss == "solver: not settled within 1 % after 12 doublings"
+    assert missed.solver is None and missed.traces == {}
+    assert math.isnan(missed.window) and math.isnan(missed.final) and math.isnan(missed.fastest)
+
+    assert unmeasured.miss.startswith("solver: output crosses")
+    assert unmeasured.solver is None and math.isnan(unmeasured.fastest)
+    assert unmeasured.window == pytest.approx(verify.DIRECT_WINDOW * 150 * PS, rel=1e-12, abs=0)
+    assert "solver" in unmeasured.traces
+
+    assert good.miss == "" and len(good.solver) == 1
+
+
+def test_solver_cases_of_nothing():
+    assert verify.solver_cases(inverter(), [], THRESHOLDS) == []
+
+
+@pytest.mark.parametrize("out_span, fastest", [(20 * PS, 8 * PS), (5 * PS, 4 * PS)])
+def test_driven_fastest_edge_is_the_least(monkeypatch, out_span, fastest):
+    case = verify.Driven(verify.Network("resistor", 1e3), "rise", 1, 8 * PS, 2 * FF,
+                         waveforms.ramp(8 * PS, VDD, True))
+    monkeypatch.setattr(verify.solver, "solve", lambda model, listed: [outcome(*falling(out_span))])
+    result, = verify.driven_cases(inverter(), [case], THRESHOLDS)
+    assert result.fastest == pytest.approx(fastest, rel=0, abs=0.01 * PS)
+
+
+# the bound is 1 % of VDD (7 mV) either side of the solver's final level
+@pytest.mark.parametrize("offset, settled", [
+    (0.0101, False), (-0.0101, False), (0.02, False), (0.0099, True), (-0.0099, True),
+])
+def test_run_must_end_at_the_solver_final_level(offset, settled):
+    final = 0.035
+    t, vin, vout = falling(end=final + offset * VDD)
+    trace = {"time": t, "v(n_a)": vin, "v(n_y)": vout}
+    result = verify.CaseResult(unseen_ramp(), final=final)
+    if settled:
+        assert len(verify.transient_figures(trace, ARC, VDD, THRESHOLDS, result)) == 1
+    else:
+        with pytest.raises(waveforms.MeasureError, match="not settled"):
+            verify.transient_figures(trace, ARC, VDD, THRESHOLDS, result)
+
+
+# =============================================================================
+# DC check of the point runs
+# =============================================================================
+
+def skewed_current(vin, vout):
+    return 100 * US * (VDD / 2 - vout) - 30 * US * vin
+
+
+def skewed(current=skewed_current):
+    """A current table that changes when Vin and Vout are swapped."""
+    vin, vout = np.meshgrid(AXIS, AXIS, indexing="ij")
+    table = Table2D(AXIS, AXIS, current(vin, vout) * np.ones(vin.shape), name="I")
+    return ArcModel(ARC, VDD, table, inverter().charges, signal=1e3)
+
+
+# largest current of the grid, at Vin = Vout = 0.84 V
+SKEWED_PEAK = 74.2 * UA
+
+
+def dc_results(errors_pct=(0.0, 0.0, 0.0), column=None, shift=0.0, points=DC_POINTS):
+    vin, vout = np.array(points).T
+    data = {"v-sweep": vin, "v(n_y)": vout,
+            "i(vout)": skewed_current(vin, vout) + np.array(errors_pct) / 100 * SKEWED_PEAK}
+    if column:
+        data[column] = data[column] + shift
+    return {"dcpoints.txt": data}
+
+
+def test_dc_check_reads_the_table_at_vin_then_vout():
+    vin, vout = np.array(DC_POINTS).T
+    check = verify.dc_check(skewed(), DC_POINTS, dc_results())
+    assert check.table == pytest.approx(skewed_current(vin, vout), rel=0, abs=1e-12)
+    assert check.peak == pytest.approx(SKEWED_PEAK, rel=1e-9, abs=0)
+    assert check.passed is True
+
+
+@pytest.mark.parametrize("error, passed", [(2.001, False), (1.999, True), (-2.001, False), (-1.999, True)])
+def test_dc_check_bound_of_the_peak(error, passed):
+    check = verify.dc_check(skewed(), DC_POINTS, dc_results((0.5, error, -0.25)))
+    assert check.passed is passed
+    assert check.share == pytest.approx(abs(error), rel=1e-6, abs=0)
+    assert verify.DC_BOUND_PCT == 2.0
+
+
+@pytest.mark.parametrize("errors, index", [((-3.0, 1.0, 0.5), 0), ((0.5, 1.0, -3.0), 2)])
+def test_dc_check_worst_point_in_either_order(errors, index):
+    check = verify.dc_check(skewed(), DC_POINTS, dc_results(errors))
+    assert check.worst == index
+    assert check.points[check.worst] == DC_POINTS[index]
+    assert check.share == pytest.approx(3.0, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rows", [2, 4])
+def test_dc_check_of_wrong_row_count_fails(rows):
+    points = [(0.1 + 0.1 * k, 0.2) for k in range(rows)]
+    with pytest.raises(VerifyError, match=f"{rows} DC results for 3 points"):
+        verify.dc_check(skewed(), DC_POINTS, dc_results(errors_pct=np.zeros(rows), points=points))
+
+
+@pytest.mark.parametrize("column", ["v-sweep", "v(n_y)"])
+@pytest.mark.parametrize("shift, placed", [
+    (1.01e-6, False), (-1.01e-6, False), (0.01, False), (0.99e-6, True), (-0.99e-6, True),
+])
+def test_dc_check_of_results_off_the_drawn_points(column, shift, placed):
+    results = dc_results(column=column, shift=shift)
+    if placed:
+        assert verify.dc_check(skewed(), DC_POINTS, results).passed is True
+    else:
+        with pytest.raises(VerifyError, match="not at the drawn points"):
+            verify.dc_check(skewed(), DC_POINTS, results)
+
+
+@pytest.mark.parametrize("column", ["v-sweep", "v(n_y)"])
+def test_dc_check_of_garbled_point_fails(column):
+    results = dc_results()
+    results["dcpoints.txt"][column][1] = math.nan
+    with pytest.raises(VerifyError, match="not at the drawn points"):
+        verify.dc_check(skewed(), DC_POINTS, results)
+
+
+def test_dc_check_of_zero_current_table_fails():
+    with pytest.raises(VerifyError, match="current table is zero"):
+        verify.dc_check(skewed(lambda vin, vout: 0.0), DC_POINTS, dc_results())
+
+
+def test_dc_check_of_garbled_current_fails():
+    results = dc_results()
+    results["dcpoints.txt"]["i(vout)"][1] = math.nan
+    assert verify.dc_check(skewed(), DC_POINTS, results).passed is False
+
+
+# =============================================================================
+# Checks of a configuration
+# =============================================================================
+
+ROW = "adcurra:liberty:INVx2_ASAP7_75t_R/tt/present"
+
+# both cases give the written cell_fall and fall_transition at the ramp's point
+READ_FIGURES = [(READING * SCALES["cell_fall"], READING * SCALES["fall_transition"])]
+
+
+def other_group(pin="B", when=""):
+    group = written_group()
+    return ReadGroup(group.cell, pin, when, group.tables)
+
+
+def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None):
+    """verify.check of the inverter's arc with builds, drawings and runs stubbed; its ArcChecks."""
+    arc_model = inverter()
+    cell = build.CellState(ARC.cell, SimpleNamespace(slews=SLEWS, loads=LOADS, flavour="R"),
+                           SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[ARC],
+                           models={ARC.label: arc_model} if model else {}, misses=misses or {})
+    cases = [Unseen("ramp", "rise", 1, SLEW, LOAD, waveforms.ramp(SLEW, VDD, True)),
+             Unseen("rc", "rise", 1, 15 * PS, 1.5 * FF, waveforms.rc_edge(15 * PS, VDD, True))]
+    trace = {"time": np.array([0.0, 100 * PS]), "v(n_a)": np.zeros(2), "v(n_y)": np.zeros(2)}
+
+    def solver_cases(model, drawn, thresholds):
+        return [CaseResult(c, window=200 * PS, final=0.0, fastest=c.slew, solver=READ_FIGURES) for c in drawn]
+
+    def run_all(jobs, settings, log, backend):
+        vin, vout = np.array(DC_POINTS).T
+        dc = {"dcpoints.txt": {"v-sweep": vin, "v(n_y)": vout, "i(vout)": arc_model.current(vin, vout)}}
+        return [dc if job == "dc" else {f"tran{k}.txt": trace for k in range(job)} for job in jobs]
+
+    # no kit, library, drawing or ngspice run
+    monkeypatch.setattr("adcurra.kit.Kit", lambda name, corner: SimpleNamespace(wire_rc=lambda flavour: None))
+    monkeypatch.setattr(build, "prepare", lambda kit, corner, names: [cell])
+    monkeypatch.setattr(build, "arc_models", lambda cells, settings, log, backend: cells)
+    monkeypatch.setattr(build, "read_pending", lambda: pending or {})
+    monkeypatch.setattr(build, "run_all", run_all)
+    monkeypatch.setattr(verify, "library_cells", lambda lib_dir, corner: written)
+    monkeypatch.setattr(verify.xspice, "write", lambda model, view, folder: None)
+    monkeypatch.setattr(verify, "draw", lambda model, slews, loads, thresholds, seeds: (cases, 0.35))
+    monkeypatch.setattr(verify, "solver_cases", solver_cases)
+    monkeypatch.setattr(verify, "draw_driven", lambda model, slews, loads, thresholds, seeds, wire: [])
+    monkeypatch.setattr(verify, "direct_run", lambda setup, arc, listed: len(listed))
+    monkeypatch.setattr(verify, "playback_run", lambda setup, model, listed, table_dir: len(listed))
+    monkeypatch.setattr(verify, "dc_points", lambda vdd, seed, label: DC_POINTS)
+    monkeypatch.setattr(verify, "dc_point_run", lambda setup, arc, points: "dc")
+    monkeypatch.setattr(verify, "transient_figures", lambda data, arc, vdd, thresholds, result: READ_FIGURES)
+
+    config = SimpleNamespace(corners=["tt"], kit="nokit", cells=[ARC.cell], lib_dir=str(tmp_path / "lib"),
+                             signoff="adcurra", seeds=[1])
+    settings = SimpleNamespace(runs=str(tmp_path / "runs"))
+    item, = verify.check(config, "sequential", settings=settings, log=lambda text: None)
+    return item
+
+
+def test_check_reads_the_written_tables_at_ramp_cases_only(monkeypatch, tmp_path):
+    item = run_check(monkeypatch, tmp_path, {ARC.cell: [written_group()]})
+
+    assert item.gated and item.failures == []
+    assert [r.case.family for r in item.cases] == ["ramp", "rc"]
+    assert [r.case.family for r, _ in item.liberty] == ["ramp"]
+    (_, errors), = item.liberty
+    assert [e.error for e in errors] == pytest.approx([0.0, 0.0], rel=0, abs=1e-6 * PS)
+    assert item.dc.passed and verdict([item]) == []
+
+
+@pytest.mark.parametrize("groups, count", [
+    ([], 0),
+    ([other_group()], 0),
+    ([other_group("A", "B")], 0),
+    ([written_group(), written_group()], 2),
+])
+def test_check_needs_one_timing_group_of_the_arc(monkeypatch, tmp_path, groups, count):
+    item = run_check(monkeypatch, tmp_path, {ARC.cell: groups})
+
+    assert item.gated
+    assert item.failures[0] == f"{count} timing groups of pin A with when '' in the written library"
+    if count:
+        assert len(item.failures) == 1 and len(item.liberty) == 1
+    else:
+        assert item.failures[1:] == ["liberty: no ramp case to read the written tables at"]
+    assert verdict([item])[0][0] is True
+
+
+@pytest.mark.parametrize("misses, text", [
+    ({ARC.label: "charge run: garbled"}, "no model: charge run: garbled"),
+    ({}, "no model: not built"),
+])
+def test_check_of_an_arc_without_a_model_fails(monkeypatch, tmp_path, misses, text):
+    item = run_check(monkeypatch, tmp_path, {ARC.cell: [written_group()]}, model=False, misses=misses)
+    assert item.failures == [text]
+    assert item.cases == [] and item.dc is None
+    assert verdict([item]) == [(True, f"FAIL {ARC.label} {text}")]
+
+
+def test_check_of_a_cell_left_out_by_a_row(monkeypatch, tmp_path):
+    item = run_check(monkeypatch, tmp_path, {}, pending={ROW: "drive too weak"})
+
+    assert not item.gated and item.left_out
+    assert item.row == f"{ROW}: drive too weak"
+    assert item.why == f"left out of the library by {ROW}: drive too weak"
+    assert item.failures == [] and item.liberty == []
+    assert len(item.cases[0].errors) == 4
+    assert verdict([item]) == []
+
+
+def test_check_of_a_cell_missing_with_no_row_fails(monkeypatch, tmp_path):
+    item = run_check(monkeypatch, tmp_path, {"DFFHQNx1_ASAP7_75t_R": [written_group()]})
+
+    assert not item.gated and not item.left_out
     assert verdict([item]) == [(True, f"FAIL {ARC.label} missing from the written library with no present row")]

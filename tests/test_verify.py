@@ -1,11 +1,18 @@
 # -----------------------------------------------------------------------------
-# test_verify.py    Charge table checks against AC capacitances
+# test_verify.py    Charge table checks and the verify command
 # -----------------------------------------------------------------------------
+
+import json
+import os
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from adcurra import csm
+from adcurra import build, cli, csm, verify
+from adcurra.config import Config
+from adcurra.verify import ArcChecks, VerifyError
+from conftest import case
 from adcurra.csm import CHARGES, ArcModel
 from adcurra.tables import Table2D
 from adcurra.csm import AC_BOUND_PCT, TableCheck, ac_check, worst_difference
@@ -128,3 +135,186 @@ def test_ac_check_reports_point_of_worst_difference(model, ac, sign):
     assert not checks["Cout"].passed
     assert checks["Cout"].worst == pytest.approx(0.2 * average, rel=1e-9, abs=0)
     assert checks["Cout"].at == pytest.approx((hold[30], hold[5]), rel=1e-9, abs=0)
+
+
+# =============================================================================
+# Command
+# =============================================================================
+
+RUN   = "commit 0123456789ab, configuration feedfacecafe, 2026-12-19 10:00 UTC"
+CELL  = "INVx2_ASAP7_75t_R"
+LABEL = f"{CELL}/A->Y"
+
+
+def unit_config(source="unit.toml"):
+    return Config(name="unit", signoff="unit", kit="asap7", corners=["tt"], lib_dir="build/unit/lib",
+                  cells=[CELL], source=source, seeds=[1])
+
+
+def write_checks(unit, changes=None):
+    record = {"config": unit.source, "run": RUN, "passed": True, "failures": [], "corners": {}}
+    record.update(changes or {})
+    path = os.path.join(build.BUILD, unit.name, "checks.json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        json.dump(record, handle)
+
+
+def verify_record(config):
+    with open(os.path.join(build.BUILD, config.name, "verify", "verify.json")) as handle:
+        return json.load(handle)
+
+
+def failing_arc():
+    item = ArcChecks(CELL, LABEL, True, "", [])
+    item.failures.append("DC current 2.100 % of the peak")
+    return item
+
+
+def left_out_arc():
+    row = f"unit:liberty:{CELL}/tt/present: a reason"
+    item = ArcChecks(CELL, f"{CELL}/B->Y", False, f"left out of the library by {row}", [], row=row)
+    item.failures.append("unseen delay playback: +3 ps")
+    return item
+
+
+@pytest.fixture
+def stubbed(tmp_path, monkeypatch):
+    """verify main() without ngspice; check() returns state.checks and writes the playback folder first."""
+    monkeypatch.chdir(tmp_path)
+    state = SimpleNamespace(checks=[], calls=0, during=None)
+
+    def check(config, backend="loky", settings=None, log=print, folder=None):
+        state.calls += 1
+        os.makedirs(build.playback_folder(config, "tt", CELL), exist_ok=True)
+        if state.during:
+            state.during()
+        return state.checks
+
+    monkeypatch.setattr(verify, "check", check)
+    monkeypatch.setattr(build, "run_id", lambda config: RUN)
+    return state
+
+
+@pytest.mark.parametrize("order", ["failing last", "failing first"])
+def test_main_fails_on_a_failing_arc_in_either_order(stubbed, order):
+    config = unit_config()
+    write_checks(config)
+    stubbed.checks = [left_out_arc(), failing_arc()]
+    if order == "failing first":
+        stubbed.checks.reverse()
+
+    assert verify.main(config) is False
+    record = verify_record(config)
+    assert record["passed"] is False
+    assert record["failures"] == [f"FAIL {LABEL} DC current 2.100 % of the peak"]
+    assert [arc["arc"] for arc in record["arcs"]] == [item.label for item in stubbed.checks]
+
+
+def test_main_passes_when_only_a_left_out_arc_misses(stubbed):
+    config = unit_config()
+    write_checks(config)
+    stubbed.checks = [left_out_arc()]
+
+    assert verify.main(config) is True
+    record = verify_record(config)
+    assert record["passed"] is True
+    assert record["failures"] == []
+    assert record["run"] == RUN and record["config"] == "unit.toml" and record["seeds"] == [1]
+    assert record["bound"] == {"pct": 5.0, "ps": 2.0, "dc_pct_of_peak": 2.0}
+    assert record["arcs"][0]["failures"] == ["unseen delay playback: +3 ps"]
+    assert os.path.isfile(os.path.join(build.BUILD, "unit", "verify", "verify.md"))
+
+
+def test_verify_killed_halfway_leaves_no_pass(stubbed):
+    config = unit_config()
+    write_checks(config)
+    folder = os.path.join(build.BUILD, "unit", "verify")
+    os.makedirs(folder)
+    for name, text in (("verify.json", json.dumps({"config": "unit.toml", "run": RUN, "passed": True})),
+                       ("verify.md", "older summary\n"), ("worst_ramp.npz", "older traces\n")):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    seen = []
+
+    def killed():
+        seen.append(verify_record(config))
+        seen.append(sorted(os.listdir(folder)))
+        raise KeyboardInterrupt
+
+    stubbed.during = killed
+
+    with pytest.raises(KeyboardInterrupt):
+        verify.main(config)
+    assert seen[0]["passed"] is False and seen[0]["failures"] == ["verify did not finish"]
+    assert seen[1] == ["verify.json", "verify.log"]
+    record = verify_record(config)
+    assert record["passed"] is False and record["failures"] == ["KeyboardInterrupt: "]
+    assert record["run"] == RUN
+
+
+@pytest.mark.parametrize("changes, message", [
+    (None,                                   "checks.json is missing, so no build of"),
+    ({"passed": False, "failures": ["INVx2_ASAP7_75t_R/tt misses", "another"]},
+     "records a build that did not pass (INVx2_ASAP7_75t_R/tt misses, and 1 more)"),
+    ({"passed": "true"},                     "records a build that did not pass (no failure recorded)"),
+    ({"config": "config/ci.toml"},          "checks.json is of config/ci.toml, not of"),
+    ({"run": RUN.replace("0123456789ab", "0123456789ac")},
+     "it is of commit 0123456789ac, and this run is at commit 0123456789ab;"),
+    ({"run": RUN.replace("0123456789ab", "0123456789ab with uncommitted changes")},
+     "it is of commit 0123456789ab with uncommitted changes, and this run is at commit 0123456789ab;"),
+    ({"run": RUN.replace("feedfacecafe", "feedfacecafd")},
+     "it is of configuration feedfacecafd, and this run has configuration feedfacecafe;"),
+    ({"run": "unit run"},                    "its run identity 'unit run' does not read"),
+])
+def test_build_that_did_not_pass_here_stops_verify_in_one_line(stubbed, capsys, changes, message):
+    source = case("config_unit.toml")
+    config = unit_config(source)
+    if changes is not None:
+        write_checks(config, changes)
+
+    assert cli.main(["verify", "--config", source]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and message in error
+    assert f"run adcurra lib --config {source} first" in error
+    assert len(error.strip().splitlines()) == 1
+    assert stubbed.calls == 0
+    assert not os.path.exists(build.playback_folder(config, "tt", CELL))
+    record = verify_record(config)
+    assert record["passed"] is False and message in record["failures"][0]
+
+
+def test_garbled_checks_stop_verify(stubbed):
+    config = unit_config()
+    path = os.path.join(build.BUILD, "unit", "checks.json")
+    os.makedirs(os.path.dirname(path))
+    with open(path, "w") as handle:
+        handle.write('{"config": "unit.toml", "passed": tr')
+
+    with pytest.raises(VerifyError, match="checks.json does not parse"):
+        verify.main(config)
+    assert stubbed.calls == 0
+
+
+def test_build_of_this_commit_lets_verify_run(stubbed):
+    config = unit_config()
+    write_checks(config, {"run": RUN.replace("10:00", "09:12")})
+
+    assert verify.main(config) is True
+    assert stubbed.calls == 1
+    assert os.path.isdir(build.playback_folder(config, "tt", CELL))
+
+
+@pytest.mark.parametrize("recorded, current, reason", [
+    ("commit abc, configuration 0a1b, 2026-12-19 10:00 UTC", "commit abc, configuration 0a1b, 2026-12-20 11:00 UTC",
+     ""),
+    ("commit no git commit, configuration 0a1b, 2026-12-19", "commit no git commit, configuration 0a1b, 2026-12-20",
+     ""),
+    ("commit abc with uncommitted changes, configuration 0a1b, x", "commit abc, configuration 0a1b, x",
+     "it is of commit abc with uncommitted changes, and this run is at commit abc"),
+    ("commit abc, configuration 0a1b, x", "commit abc with uncommitted changes, configuration 0a1b, x",
+     "it is of commit abc, and this run is at commit abc with uncommitted changes"),
+    (None, "commit abc, configuration 0a1b, x", "its run identity None does not read"),
+])
+def test_runs_match_on_commit_mark_and_configuration(recorded, current, reason):
+    assert verify.other_run(recorded, current) == reason

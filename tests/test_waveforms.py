@@ -72,6 +72,16 @@ def test_crossings_of_hand_wave():
     assert [time for time, _ in found] == pytest.approx([0.5, 1.0 + 2.0 / 3.0, 2.0 + 1.0 / 3.0], rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("volts, found", [
+    ([0.0, 0.5, 0.5, 1.0], [(1.0, 1)]),
+    ([1.0, 0.5, 0.5, 0.0], [(2.0, -1)]),
+])
+def test_crossings_of_a_sample_on_the_level(volts, found):
+    # a sample exactly on the level counts as above it, so a rising wave crosses
+    # where it arrives on the level and a falling one where it leaves it
+    assert crossings([0.0, 1.0, 2.0, 3.0], volts, 0.5) == found
+
+
 def test_crossings_of_nan_wave_fail():
     with pytest.raises(MeasureError, match="NaN"):
         crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
@@ -139,6 +149,16 @@ def test_measure_of_output_coming_back_fails():
     vin = _line([10, 30], [0.0, VDD])
     vout = _line([20, 40, 60], [VDD, 0.0, 0.6 * VDD])
     with pytest.raises(MeasureError):
+        measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
+
+
+def test_measure_of_two_whole_edges_fails():
+    # a pulse in and a pulse out give two good edges, where measure wants one
+    vin = _line(*PULSE_IN)
+    vout = _line([20, 40, 72, 97], [VDD, 0.0, 0.0, VDD])
+    assert len(edges(TIME, vin, vout, VDD, THRESHOLDS, True, False)) == 2
+
+    with pytest.raises(MeasureError, match="input crosses its delay threshold 2 times, expected once"):
         measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
 
 

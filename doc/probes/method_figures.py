@@ -4,18 +4,22 @@
 #
 # Run from the top of a clean clone, one mode a clone, because every mode
 # writes build/netlists/INVx2_ASAP7_75t_R.sp:
-#     .venv/bin/python doc/probes/method_figures.py base|margin|renamed|miller
+#     PYTHONPATH=. .venv/bin/python doc/probes/method_figures.py MODE
+# with MODE one of base, margin, renamed, miller (INVx2_R) or steps (INVx2
+# of every flavour).
 
 import re
 import sys
 
 import numpy as np
 
-from adcurra import build, csm, netlist, nldm
+from adcurra import build, csm, netlist, nldm, verify
 from adcurra.kit import Kit
 from adcurra.tables import Table2D
 
-CELL = "INVx2_ASAP7_75t_R"
+CELL  = "INVx2_ASAP7_75t_R"
+CELLS = ("INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_SL")
+SEEDS = [1, 2]
 
 
 def renamed_netlist(kit):
@@ -40,9 +44,46 @@ def without_miller(terms):
     return patched
 
 
+def steps(kit, settings):
+    """Slow-tail cases run directly at window / 2000 and with the step bounded by the fastest edge."""
+    cells = build.prepare(kit, "tt", list(CELLS))
+    build.arc_models(cells, settings, lambda text: None, "loky")
+    jobs, plans = [], []
+    for cell in cells:
+        thresholds = cell.header.thresholds
+        for model in cell.models.values():
+            cases, _ = verify.draw(model, list(cell.view.slews), list(cell.view.loads), thresholds, SEEDS)
+            tails = [r for r in verify.solver_cases(model, [c for c in cases if c.family == "tail"], thresholds)
+                     if not r.miss]
+            bounded = [verify.DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in tails]
+            plain = [verify.DirectCase(r.case.wave, r.case.load, r.window) for r in tails]
+            jobs += [verify.direct_run(cell.setup, model.arc, bounded, 2000),
+                     verify.direct_run(cell.setup, model.arc, plain, 2000)]
+            plans.append((cell, model, tails, bounded))
+    outputs = build.run_all(jobs, settings, lambda text: None, "loky")
+    for k, (cell, model, tails, bounded) in enumerate(plans):
+        worst = (0.0, None)
+        for j, result in enumerate(tails):
+            figures = {}
+            for name, data in (("bounded", outputs[2 * k]), ("plain", outputs[2 * k + 1])):
+                figures[name] = verify.transient_figures(data[f"tran{j}.txt"], model.arc, model.vdd,
+                                                         cell.header.thresholds, result)
+            for (delay, slew), (plain_delay, plain_slew) in zip(figures["bounded"], figures["plain"]):
+                for what, a, b in (("delay", delay, plain_delay), ("slew", slew, plain_slew)):
+                    if abs(b - a) > abs(worst[0]):
+                        worst = (b - a, f"{what} {a * 1e12:.3f} ps bounded, {b * 1e12:.3f} ps at window / 2000, "
+                                        f"window {result.window * 1e9:.2f} ns, "
+                                        f"steps {bounded[j].steps()[0]} against 2000")
+        print(f"{model.arc.label}: {len(tails)} tail cases, largest difference {worst[0] * 1e12:+.3f} ps: "
+              f"{worst[1]}")
+
+
 def main(mode):
     settings = build.default_settings()
     kit = Kit("asap7", "tt")
+    if mode == "steps":
+        steps(kit, settings)
+        return
 
     # variants
     if mode == "margin":
