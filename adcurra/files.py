@@ -2,6 +2,7 @@
 # files.py    Output files written whole or not at all
 # -----------------------------------------------------------------------------
 
+import hashlib
 import os
 import tempfile
 
@@ -36,3 +37,12 @@ def write_if_changed(path, text):
             if handle.read() == text:
                 return
     write_atomic(path, text)
+
+
+def file_digest(path):
+    """SHA-256 of a file's bytes."""
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.digest()

@@ -23,7 +23,7 @@ from string import Template
 
 import numpy as np
 
-from .files import write_atomic
+from .files import file_digest, write_atomic
 
 # ngspice drops a netlist line it cannot read with only a warning ending in "ignored!"
 FAILURES = [re.compile(p) for p in (r"Error", r"aborted", r"(?i:timestep too small)",
@@ -65,9 +65,9 @@ def simulator():
 def simulator_identity(binary, version, spinit):
     """Digest of the binary, its whole version text, spinit and what spinit loads."""
     digest = hashlib.sha256()
-    digest.update(_file_digest(binary))
+    digest.update(file_digest(binary))
     digest.update(version.encode())
-    digest.update(_file_digest(spinit))
+    digest.update(file_digest(spinit))
     with open(spinit) as handle:
         for line in handle:
             words = line.split()
@@ -75,7 +75,7 @@ def simulator_identity(binary, version, spinit):
                 # spinit names OSDI files that it skips unless osdi_enabled is set
                 digest.update(words[1].encode())
                 if os.path.isfile(words[1]):
-                    digest.update(_file_digest(words[1]))
+                    digest.update(file_digest(words[1]))
     return digest.hexdigest()
 
 
@@ -106,14 +106,6 @@ def simulator_digest():
     return simulator_install().digest
 
 
-def _file_digest(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.digest()
-
-
 NAMED_FILE = [
     re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I),
     re.compile(r"^\s*(?:pre_)?osdi\s+\"?([^\"\s]+)\"?", re.I),
@@ -142,7 +134,7 @@ def cache_key(deck, base=".", simulator_id=None):
         if not os.path.isfile(full):
             raise RunError(f"deck names a missing file: {path}")
         digest.update(path.encode())
-        digest.update(_file_digest(full))
+        digest.update(file_digest(full))
     digest.update((simulator_id or simulator_digest()).encode())
     return digest.hexdigest()
 

@@ -4,7 +4,6 @@
 
 import csv
 import glob
-import hashlib
 import json
 import os
 from dataclasses import dataclass, field
@@ -13,6 +12,7 @@ import numpy as np
 
 from . import build, csm, devices, figures, logic, nldm, verify
 from .kit import Kit
+from .files import file_digest
 from .ngspice import Settings
 from .waveforms import measure
 
@@ -400,27 +400,14 @@ def ratio_table(item, edge):
 # Errors against direct runs and the kit's tables
 # =============================================================================
 
-def read_verify(config, root=build.BUILD, identity=None):
-    """verify.json of a passing verify of the configuration, and of the commit of identity when given."""
+def read_verify(config, identity, root=build.BUILD):
+    """verify.json of a passing verify of the configuration at this run's commit."""
     path = os.path.join(root, config.name, "verify", "verify.json")
-    again = f"run {verify.command('verify', config)}"
+    again = f"run {verify.command('verify', config)} first"
     try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError:
-        raise ReportError(f"{path} is missing; {again} first") from None
-    except ValueError as error:
-        raise ReportError(f"{path} does not parse: {error}") from None
-    if not isinstance(data, dict):
-        raise ReportError(f"{path} holds no verify record; {again}")
-    if data.get("config") != config.source:
-        raise ReportError(f"{path} is of {data.get('config')}, not of {config.source}; {again}")
-    if data.get("passed") is not True:
-        raise ReportError(f"{path} records a verify that did not pass ({verify.first_line(data.get('failures'))})")
-    if identity is not None:
-        reason = verify.other_run(data.get("run"), identity)
-        if reason:
-            raise ReportError(f"{path}: {reason}; {again} at this commit, with the same uncommitted changes")
+        data = verify.passed_record(path, config, identity, "verify", again)
+    except verify.VerifyError as error:
+        raise ReportError(str(error)) from None
     if not isinstance(data.get("arcs"), list):
         raise ReportError(f"{path} holds no arcs; {again}")
     return path, data
@@ -440,14 +427,6 @@ def read_reference(config, corner, root=build.BUILD):
     except (KeyError, ValueError, TypeError) as error:
         raise ReportError(f"{path} has a row that does not read: {error}") from None
     return path, rows
-
-
-def _digest(path):
-    hasher = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            hasher.update(block)
-    return hasher.hexdigest()
 
 
 def judged_libraries(config, corner, root=build.BUILD):
@@ -476,7 +455,7 @@ def judged_libraries(config, corner, root=build.BUILD):
     for flavour in flavours:
         library = build.library_path(config, corner, flavour)
         recorded = judged.get(os.path.abspath(library))
-        current = _digest(library) if os.path.isfile(library) else None
+        current = file_digest(library).hex() if os.path.isfile(library) else None
         if recorded == current:
             continue
         if recorded is None:
@@ -491,7 +470,7 @@ def judged_libraries(config, corner, root=build.BUILD):
 
 def sources(config, corner, identity, root=build.BUILD):
     """verify.json, signoff's reference rows and the check that they judge the present libraries."""
-    verify_path, data = read_verify(config, root, identity)
+    verify_path, data = read_verify(config, identity, root)
     reference_path, reference = read_reference(config, corner, root)
     judged_libraries(config, corner, root)
     return verify_path, data, reference_path, reference

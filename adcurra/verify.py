@@ -1169,30 +1169,35 @@ def first_line(failures):
     return text + (f", and {len(failures) - 1} more" if len(failures) > 1 else "")
 
 
+def passed_record(path, config, identity, what, again):
+    """The record at path of a passing run of the configuration at this run's commit; fails in one line."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError:
+        raise VerifyError(f"{path} is missing, so no {what} of {config.source} passed; {again}") from None
+    except ValueError as error:
+        raise VerifyError(f"{path} does not parse ({error}); {again}") from None
+    if not isinstance(data, dict):
+        raise VerifyError(f"{path} holds no {what} record; {again}")
+    if data.get("config") != config.source:
+        raise VerifyError(f"{path} is of {data.get('config')}, not of {config.source}; {again}")
+    if data.get("passed") is not True:
+        raise VerifyError(f"{path} records a {what} that did not pass ({first_line(data.get('failures'))}); "
+                          f"{again}")
+    reason = other_run(data.get("run"), identity)
+    if reason:
+        raise VerifyError(f"{path}: {reason}; {again}, because only a {what} of the same commit with the same "
+                          f"uncommitted changes is read")
+    return data
+
+
 def build_gate(config, identity, root=None):
     """Fails unless the last build of the configuration passed, at this commit."""
     from . import build
 
     path = os.path.join(root or build.BUILD, config.name, "checks.json")
-    again = f"run {command('lib', config)} first"
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError:
-        raise VerifyError(f"{path} is missing, so no build of {config.source} passed; {again}") from None
-    except ValueError as error:
-        raise VerifyError(f"{path} does not parse ({error}); {again}") from None
-    if not isinstance(data, dict):
-        raise VerifyError(f"{path} holds no build record; {again}")
-    if data.get("config") != config.source:
-        raise VerifyError(f"{path} is of {data.get('config')}, not of {config.source}; {again}")
-    if data.get("passed") is not True:
-        raise VerifyError(f"{path} records a build that did not pass ({first_line(data.get('failures'))}); "
-                          f"{again}")
-    reason = other_run(data.get("run"), identity)
-    if reason:
-        raise VerifyError(f"{path}: {reason}; {again}, because verify takes only a build of the same commit "
-                          f"with the same uncommitted changes")
+    passed_record(path, config, identity, "build", f"run {command('lib', config)} first")
 
 
 # =============================================================================

@@ -496,3 +496,178 @@ what was done with each are listed below.
      - low
      - section 14 gives no count of driven cases and no CI cost
      - section 14 gives the counts, and section 11 the CI time on two cores
+
+8 Repair of the tests and of verify's gates
+===========================================
+
+DR-24 (high) found that ``pytest.approx(x, rel=r)`` keeps its default absolute
+tolerance of 1e-12, which is 1 ps or 1 pF in the project's SI values, so a
+comparison of a time or a capacitance passed whatever ``rel`` said. Every
+``pytest.approx`` in ``tests/`` now states ``abs`` in the quantity's unit
+(``abs=0`` where only ``rel`` is meant), every numpy ``allclose`` and
+``isclose`` states ``atol``, and ``tests/test_tolerances.py`` fails on a call
+that does not, naming file and line. No test failed on the product once the
+floors were stated, and no bound was widened. The p-device Cgg of the charge
+run now matches AC with ``rel=0.05, abs=0`` and is positive, and the
+turning-pulse test of ``tests/test_playback.py`` passes with ``abs=0`` against
+its 0.5 % bound.
+
+A mutation pass on main at 13a94e1 had left the edits below passing every
+test. Each edit was applied again, one at a time, to a scratch copy of the
+current package, and the tests named were run there. Each of them fails on the
+copy and passes on the product. The code had moved since the pass, so two rows
+name the edit that stands for the original today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 40 53
+
+   * - id
+     - edit
+     - test that fails on it
+   * - W1
+     - ``waveforms.crossings``: ``s >= 0`` to ``s > 0``
+     - ``test_waveforms.py``: ``test_crossings_of_a_sample_on_the_level``
+   * - W4
+     - ``waveforms.measure``: ``len(figures) != 1`` to ``< 1``
+     - ``test_waveforms.py``: ``test_measure_of_two_whole_edges_fails``
+   * - V1
+     - ``verify.passes``: ``share <= 1.0`` to ``< 1.0``
+     - ``test_unseen.py``: ``test_error_exactly_at_its_bound_passes``
+   * - V3
+     - ``verify.off_grid``: ``>`` to ``>=``
+     - ``test_unseen.py``: ``test_off_grid_at_exactly_the_clearance_is_on_the_grid``
+   * - V5
+     - ``verify.dc_check``: point tolerance 1e-6 to 1e-1
+     - ``test_unseen.py``: ``test_dc_check_of_results_off_the_drawn_points``
+   * - V6
+     - ``verify.dc_check``: ``current(vin, vout)`` to ``current(vout, vin)``
+     - ``test_unseen.py``: ``test_dc_check_reads_the_table_at_vin_then_vout``
+   * - V7
+     - ``verify._figures``: ``final is not None`` to ``is None``
+     - ``test_unseen.py``: the ``solver_cases`` tests and
+       ``test_run_must_end_at_the_solver_final_level``
+   * - V7b
+     - ``verify._figures``: settled bound ``SETTLED_SHARE * vdd`` to ``vdd``
+     - ``test_unseen.py``: ``test_run_must_end_at_the_solver_final_level``
+       (1.01 % and 2 % of VDD)
+   * - V8
+     - ``verify.solver_cases`` and ``driven_cases``: ``fastest = min(...)``
+       to ``max(...)``
+     - ``test_unseen.py``: ``test_solver_case_fastest_edge_is_the_least``,
+       ``test_driven_fastest_edge_is_the_least`` (both orders)
+   * - V10
+     - ``verify.check``: ``len(groups) != 1`` to ``> 1``
+     - ``test_unseen.py``: ``test_check_needs_one_timing_group_of_the_arc``
+   * - V11
+     - ``verify.check``: written tables read at the rc cases, not the ramps
+     - ``test_unseen.py``: ``test_check_reads_the_written_tables_at_ramp_cases_only``
+   * - V12
+     - ``verify.main``: ``failed = failed or failing`` to ``failed = failing``
+     - ``test_verify.py``: ``test_main_fails_on_a_failing_arc_in_either_order``
+   * - V13
+     - ``verify.draw``: band of +-BAND/2 to +-BAND
+     - ``test_unseen.py``: ``test_band_is_half_its_width_either_side_of_the_threshold``
+   * - X1
+     - ``xspice.blend``: rise and fall tables swapped
+     - ``test_playback.py``: ``test_playback_takes_the_rise_tables_for_a_rising_input``,
+       ``test_written_subcircuit_blends_rise_tables_on_the_rising_side``
+   * - X2
+     - ``DIRECTION_TAU`` is gone since the direction state is counted in volts
+       of input travel (section 6). The edit that stands for it today is
+       ``solver.DIRECTION_VOLTS`` 0.05 V to 5 V, which the playback shares.
+     - ``test_solver.py``: ``test_input_charge_of_both_edges``
+   * - X3
+     - sign of the Cmi term of the playback's input current
+       (``tests/faults/cmi_sign.patch``)
+     - ``test_driven.py``: ``test_cmi_sign_fault_fails_a_driven_delay``; the
+       same patch is a ``[[fault]]`` of ``signoff/adcurra_ci.toml``
+   * - D4
+     - ``devices.threshold_line``: ``span[0] <= vt`` to ``<``
+     - ``test_devices.py``: ``test_beta_window_starting_exactly_at_vt_fails``
+   * - D5
+     - ``devices.gate_capacitance``: the sign of the p device dropped
+     - ``test_device_runs.py``: ``test_charge_run_matches_ac_at_one_bias[p]``,
+       ``test_charge_runs_give_positive_cgg_along_the_axis[p]``
+   * - D7
+     - ``devices.RC_DELAY`` times 1.0001
+     - ``test_devices.py``: ``test_rc_delay_of_req_simple_worked_exactly``
+   * - R2
+     - ``report.case_errors`` or ``kit_errors``: the sign of the delay or
+       slew error flipped
+     - ``test_report.py``: ``test_case_errors_are_the_model_less_the_direct_run``,
+       ``test_kit_errors_are_the_library_less_the_kit``
+   * - R3
+     - ``report.read_verify``: the configuration check dropped
+     - ``test_report.py``: ``test_report_without_a_passing_verify_here_fails_in_one_line``
+       (verify.json of another configuration)
+   * - R4
+     - ``report.model_figures``: the model run at the output's edge instead
+       of the input's
+     - ``test_report.py``: ``test_model_figures_take_the_input_edge_opposite_the_output``
+   * - N2
+     - ``ngspice``: the OSDI files that the spinit names left out of the
+       simulator digest
+     - ``test_ngspice.py``: ``test_identity_follows_osdi_file``
+   * - F1
+     - ``files``: the ``chmod`` dropped, so outputs are 0600
+     - ``test_build.py``: ``test_outputs_take_the_mode_of_the_umask``
+   * - C1
+     - ``config``: seed 0 refused
+     - ``test_config.py``: ``test_seed_zero_is_a_seed``
+   * - B1
+     - ``build.plan``: the writability check of the cache and runs folders
+       dropped
+     - ``test_build.py``: ``test_unwritable_cache_or_runs_folder_fails_before_the_first_run``
+
+The bad-input pass found that the report trusted whatever the last verify had
+left. The cases and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - case
+     - fix
+     - test
+   * - a killed or failed verify left an older passing ``verify.json``
+     - ``verify.json`` is written as not passed when verify starts and gets
+       ``passed`` and the failure lines at the end; the earlier ``verify.md``
+       and worst-case traces are removed first
+     - ``test_verify.py``
+   * - verify wrote playback folders after a failed build
+     - verify starts only when ``checks.json`` of its configuration records a
+       passing build of the same commit, configuration and uncommitted
+       changes; otherwise it fails in one line and writes no playback folder
+     - ``test_verify.py``
+   * - two runs at one commit with different uncommitted changes counted as
+       the same run
+     - the run identity carries a digest of ``git diff HEAD`` when the tree
+       differs from its commit
+     - ``test_build.py``: ``test_run_id_names_the_uncommitted_changes``
+   * - the report drew errors from a missing, failed or foreign
+       ``verify.json``, or from signoff's table of an older library
+     - the report fails in one line unless ``verify.json`` records a pass of
+       its configuration and run, and unless signoff's last run recorded the
+       SHA-256 of every library of the configuration as it is now; hashes are
+       compared, not file times, because a passing build writes every library
+       anew even when its text is unchanged
+     - ``test_report.py``
+   * - figures of an earlier report stayed beside a new one
+     - the report removes ``report.md``, ``report.json`` and every PNG of its
+       folder before it starts
+     - ``test_report.py``
+   * - a NaN in the voltage columns of the DC point results passed the
+       position check, because ``NaN > tolerance`` is false
+     - the check asks that the largest offset is at most the tolerance
+     - ``test_unseen.py``: ``test_dc_check_of_garbled_point_fails``
+
+Two limits stay. Files that git does not track are not part of the run
+identity's digest. Signoff records no hash of ``reference.<corner>.csv``
+itself, so the report relies on signoff emptying its folder on every run and
+on the reference check being listed in that run.
+
+The build no longer imports ``verify``. The AC check of the charge tables
+(``ac_check``, ``TableCheck``, ``worst_difference``) moved to ``csm.py``, the
+module of the tables it checks, and ``test_build.py``:
+``test_imports_run_from_verify_to_build_only`` holds that.

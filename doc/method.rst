@@ -255,7 +255,15 @@ and playback folders of its configuration, and ``build/NAME/checks.json``
 records ``passed`` with the failures, so no library that looks fresh is left
 by a failed build.
 
-The last four rows are made by ``adcurra verify`` (sections 13 and 14) after the build.
+The last four rows are made by ``adcurra verify`` (sections 13 and 14) after
+the build. Verify starts only when ``checks.json`` records a passing build of
+the same configuration, commit and uncommitted changes (the run identity
+carries a digest of ``git diff HEAD``), so it writes no playback folder for a
+failed build. Its ``verify.json`` is written as not passed before the first run
+and records the verdict at the end. ``adcurra report`` reads only a passing
+``verify.json`` of its own configuration and run, and signoff's reference table
+only when signoff's last run recorded the SHA-256 of every library of the
+configuration as it is now.
 A cell left out by a present row is not judged by signoff again until the row
 is removed (``part:left-out-recheck``).
 
@@ -309,10 +317,22 @@ at 5.3 % and 6.6 %, because the wire's 26 fF outweighs the pin.
 9 Results
 =========
 
-The figures below come from the run ``make lib`` at commit d70742ee727c on
-2026-12-19 (configuration b475c0a5378e, the embedded release of three INVx2
-cells), with signoff 1.6c judging ``build/lib/tt``. The fault row comes from
-``signoff run signoff/adcurra_ci.toml`` at the same commit.
+The figures below come from the steps of ``make lib`` (``adcurra lib``,
+``adcurra verify``, ``signoff run signoff/adcurra.toml`` and ``adcurra
+report``) run on a clean clone at commit 467bf6fb4fc0 on 2026-12-20
+(configuration 74558579fee4, the embedded release of three INVx2 cells), with
+signoff 1.6c judging ``build/lib/tt``. The build, verify and report passed.
+The same figures came from the run at commit d70742ee727c on 2026-12-19. The
+fault row comes from ``signoff run signoff/adcurra_ci.toml`` at commit
+d70742ee727c.
+
+``make lib`` ends in SIGNOFF OPEN, not SIGNOFF PASS, and so does not sign the
+release off. Signoff's liberty check lists the 15 other cells of the first
+release (NAND2xp5, NOR2x1, AOI21xp5, OAI22xp5 and BUFx4 in three flavours),
+which are not built yet and are missing from the libraries, so each of them
+fails and stands open on its present row in ``signoff/pending``. The lock,
+logic, arcs and reference checks passed on the three INVx2 cells, and signoff
+ran no fault on the release configuration, which lists none.
 
 The project's own checks of each arc are listed first.
 
@@ -611,7 +631,7 @@ the direct runs of the 24 slow-tail cases of each INVx2 arc at seeds 1 and 2,
 drawn on the kit grid, came out up to 1.92 ps long on slew against the bounded
 runs (INVx2_SL, 54.84 ps against 52.92 ps in a 16.60 ns window, 2000 steps
 against 6273), and up to 0.72 ps on INVx2_L and 0.22 ps on INVx2_R
-(``doc/probes/method_figures.py`` mode ``steps``, commit COMMIT, 2026-12-20).
+(``doc/probes/method_figures.py`` mode ``steps``, commit 467bf6fb4fc0, 2026-12-20).
 For INVx2, at these seeds, the device-level tables therefore predict the
 response to RC, slow-tail, plateau and turning inputs as closely as to ramps.
 

@@ -390,7 +390,7 @@ def test_report_cites_the_references_by_title_and_section(published):
 
 
 @pytest.mark.parametrize("record, message", [
-    (None, "verify.json is missing; run adcurra verify --config {source} first"),
+    (None, "verify.json is missing, so no verify of {source} passed; run adcurra verify --config {source} first"),
     ("{\"run\": ", "verify.json does not parse"),
     ([], "verify.json holds no verify record"),
     ({"passed": False, "failures": ["FAIL INVx2_ASAP7_75t_R/A->Y DC current"]},

@@ -29,7 +29,10 @@ The project needs the machine's ngspice (45, with the OSDI loader), the ASAP7
 kit under $PDK_ROOT/asap7 and the ASAP7 platform under $FLOW_HOME/platforms/asap7,
 and the sign-off command `signoff`, which runs OpenSTA, Yosys and its own ngspice
 runs. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF
-OPEN means that every failing item stands in signoff/pending.
+OPEN means that every failing item stands in signoff/pending. `make lib` ends in
+SIGNOFF OPEN until every cell of the release is built, because signoff's
+liberty check fails on each cell that is missing from the libraries and
+finds it open in signoff/pending (doc/method.rst section 9).
 
 The kit's Liberty headers and index vectors are read with liberty-parser.
 
@@ -48,7 +51,10 @@ under the same source resistance or signal wire. It reads the current table
 against direct DC points off its grid and the written Liberty tables against
 direct runs at unseen ramp points. Any miss of an arc in the written library
 fails it. doc/method.rst sections 12 to 14 give the method and the figures of
-a named run.
+a named run. Verify starts only after a passing `adcurra lib` of the same
+configuration, commit and uncommitted changes, as build/NAME/checks.json
+records them. It writes build/NAME/verify/verify.json as not passed before its
+first run and records the verdict at the end.
 
 A playback subcircuit is used by including its `.sub` file and instancing it
 with the cell's ports. ngspice opens its table files from the working folder
@@ -70,7 +76,11 @@ the square law and writes build/report/report.md with its PNG figures. The
 report sets the closed-form switching times beside the INVx2 model and direct
 transistor runs, and draws error histograms and the worst case of each input
 family from the results of `adcurra verify` and signoff's comparison with the
-kit's tables, so it runs after both. Its figures are shown and not gated. doc/devices.rst gives
+kit's tables, so it runs after both. It fails in one line when verify.json
+does not record a pass of the same configuration and run, or when signoff's
+last run did not judge the libraries as they are now (signoff records the
+SHA-256 of each library it reads). It removes the figures of an earlier report
+first. Its figures are shown and not gated. doc/devices.rst gives
 the method and the figures of a named run.
 
 `adcurra lib` checks the whole configuration and every output folder before
