@@ -322,7 +322,7 @@ def fit(sweep, vdd, beta_window=BETA_WINDOW, lambda_window=LAMBDA_WINDOW):
 # =============================================================================
 
 def req_simple(beta, vt, vdd):
-    """R = 1/(beta (VDD - Vt)), the RC model of the switching notes."""
+    """R = 1/(beta (VDD - Vt)), CMOS Inverter Switching Characteristic, section "RC models"."""
     return 1.0 / (beta * (vdd - vt))
 
 

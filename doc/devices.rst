@@ -42,8 +42,8 @@ times the current tolerance.
 2 Square-law fit
 ================
 
-The fit takes the square law of the reference notes with channel-length
-modulation,
+The fit takes the square law of CMOS Inverter Switching Characteristic
+(section "Fall time") with channel-length modulation,
 
 .. code-block:: text
 

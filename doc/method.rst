@@ -376,7 +376,8 @@ load 11.52 fF): 1.17398 fF rising and 1.17401 fF falling from the model against
 
 ``adcurra report`` sweeps one n and one p finFET of each flavour that the
 configuration's ``devices`` key names, fits the square law, and sets the
-closed-form switching times of the reference notes beside the INVx2 model and
+closed-form switching times of CMOS Inverter Switching Characteristic
+(sections "Fall time", "Rise time" and "t_PHL and t_PLH") beside the INVx2 model and
 direct transistor runs. It writes ``build/report/report.md`` with its PNG
 figures. Its figures are shown and not gated, and a run that fails stops the
 report with one error line. The method and the figures of a named run are
