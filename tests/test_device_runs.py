@@ -88,14 +88,17 @@ def test_fit_matches_lines_through_operating_points(kit, settings, polarity):
 # Gate capacitance, charge runs against AC
 # =============================================================================
 
-@pytest.mark.ngspice
-@pytest.mark.parametrize("polarity", ["n", "p"])
-def test_charge_run_matches_ac_at_one_bias(kit, settings, polarity):
+def _gate(kit, settings, polarity):
     setup = _setups(kit)[polarity]
     cv = run(devices.cv_run(setup), settings)[0]
     ac = run(devices.ac_run(setup), settings)[0]
+    return devices.gate_capacitance(setup, cv, ac)
 
-    gate = devices.gate_capacitance(setup, cv, ac)
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_charge_run_matches_ac_at_one_bias(kit, settings, polarity):
+    gate = _gate(kit, settings, polarity)
     k = int(np.argmin(np.abs(gate.vgs - 0.35)))
 
     assert gate.vgs[k] == pytest.approx(0.35, rel=1e-6, abs=0)
@@ -110,12 +113,7 @@ def test_charge_run_matches_ac_at_one_bias(kit, settings, polarity):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_charge_runs_give_positive_cgg_along_the_axis(kit, settings, polarity):
-    # R measured within 0.06 % of AC at every Vgs, on both devices
-    setup = _setups(kit)[polarity]
-    cv = run(devices.cv_run(setup), settings)[0]
-    ac = run(devices.ac_run(setup), settings)[0]
-
-    gate = devices.gate_capacitance(setup, cv, ac)
+    gate = _gate(kit, settings, polarity)
 
     assert np.all(gate.ac > 10e-18)
     for edge in (gate.rise, gate.fall):
