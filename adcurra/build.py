@@ -17,7 +17,7 @@ from functools import partial
 import numpy as np
 
 from . import csm, logic, netlist, nldm, xspice
-from .files import write_if_changed, write_atomic
+from .files import file_digest, write_if_changed, write_atomic
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
 from .ngspice import Settings, run, simulator_digest
@@ -65,19 +65,45 @@ class Log:
         self.handle.flush()
 
 
-def run_id(config):
-    """Commit, configuration hash and date that name the figures of a build."""
+PACKAGE = os.path.dirname(os.path.abspath(__file__))
+
+
+def code_digest(package=PACKAGE, pending=PENDING):
+    """SHA-256 of every file of the package and of the pending list, which steer every run."""
+    digest = hashlib.sha256()
+    for folder, names, files in os.walk(package):
+        names[:] = sorted(n for n in names if n != "__pycache__")
+        for name in sorted(files):
+            path = os.path.join(folder, name)
+            digest.update(os.path.relpath(path, package).encode() + b"\0" + file_digest(path))
+    digest.update(b"pending\0" + (file_digest(pending) if os.path.isfile(pending) else b"none"))
+    return digest.hexdigest()[:12]
+
+
+def _commit(package=PACKAGE):
+    """Commit of the checkout that holds the package, as a label for people; none outside one."""
+    top = os.path.dirname(package)
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "diff", "--no-ext-diff", "--binary", "HEAD"],
-                                 capture_output=True, check=True).stdout
-        if changes:
-            commit += f" with uncommitted changes (diff {hashlib.sha256(changes).hexdigest()[:12]})"
+        found = subprocess.run(["git", "-C", top, "rev-parse", "--show-toplevel", "--short=12", "HEAD"],
+                               capture_output=True, text=True, check=True).stdout.split()
+        if len(found) != 2 or os.path.realpath(found[0]) != os.path.realpath(top):
+            return "no git commit"
+        changes = subprocess.run(["git", "-C", top, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        commit = "no git commit"
+        return "no git commit"
+    return found[1] + (" with uncommitted changes" if changes else "")
+
+
+def run_id(config):
+    """Commit, code and configuration digests and date that name the figures of a run.
+
+    The code digest, not the commit, tells two runs apart: it is the same
+    in a checkout, an unpacked archive or a fault copy of the same files.
+    """
     digest = hashlib.sha256(repr(sorted(vars(config).items())).encode()).hexdigest()[:12]
-    return f"commit {commit}, configuration {digest}, {time.strftime('%Y-%m-%d %H:%M %Z')}"
+    return (f"commit {_commit()}, code {code_digest()}, configuration {digest}, "
+            f"{time.strftime('%Y-%m-%d %H:%M %Z')}")
 
 
 class PendingError(Exception):
@@ -343,7 +369,7 @@ class Outputs:
         leaves no library of an earlier build that could pass for its own.
         """
         for folder in [self.config.lib_dir] + sorted({os.path.dirname(f) for f in self.folders}):
-            _writable(folder)
+            writable(folder)
         try:
             self.stage = tempfile.mkdtemp(prefix=".adcurra-build-", dir=self.root)
         except OSError as error:
@@ -363,24 +389,33 @@ class Outputs:
         return playback_folder(self.config, corner, cell, self.stage)
 
     def publish(self, passed):
-        """Staged outputs into place, or none of this configuration's outputs left behind."""
+        """Staged outputs into place, or none of this configuration's outputs left behind.
+
+        Returns the SHA-256 of every file moved in, by its path, so that the
+        later steps can tell that they read what this build wrote.
+        """
+        published = {}
         if passed:
             for target in self.libraries:
                 staged = os.path.join(self.stage, "lib", os.path.relpath(target, self.config.lib_dir))
                 if os.path.isfile(staged):
+                    published[target] = file_digest(staged).hex()
                     os.makedirs(os.path.dirname(target), exist_ok=True)
                     os.replace(staged, target)
             for target in self.folders:
                 staged = os.path.join(self.stage, os.path.relpath(target, self.root))
                 if os.path.isdir(staged):
+                    for name in sorted(os.listdir(staged)):
+                        published[os.path.join(target, name)] = file_digest(os.path.join(staged, name)).hex()
                     _move_files(staged, target)
         else:
             self._remove()
         if self.stage is not None:
             shutil.rmtree(self.stage, ignore_errors=True)
+        return published
 
 
-def _writable(folder):
+def writable(folder):
     try:
         os.makedirs(folder, exist_ok=True)
         with tempfile.TemporaryFile(dir=folder):
@@ -426,7 +461,7 @@ def plan(config, settings, root=BUILD):
     simulator_digest()
     workers()
     for folder in (settings.cache, settings.runs):
-        _writable(folder)
+        writable(folder)
     pending = read_pending()
     kits = {corner: Kit(config.kit, corner) for corner in config.corners}
     cells = {corner: prepare(kit, corner, config.cells, root) for corner, kit in kits.items()}
@@ -437,7 +472,7 @@ def build(config, backend="loky", settings=None):
     settings = settings or default_settings()
     report_dir = os.path.join(BUILD, config.name)
     checks_path = os.path.join(report_dir, "checks.json")
-    _writable(report_dir)
+    writable(report_dir)
     log = Log(os.path.join(report_dir, "build.log"))
     log(f"build {config.name} from {config.source}: {len(config.cells)} cells, corners {', '.join(config.corners)}")
     identity = run_id(config)
@@ -478,8 +513,8 @@ def build(config, backend="loky", settings=None):
 
     for text in failures:
         log(f"FAIL {text}")
-    outputs.publish(not failures)
-    summary.update(passed=not failures, failures=failures)
+    published = outputs.publish(not failures)
+    summary.update(passed=not failures, failures=failures, outputs=published)
     _write_checks(checks_path, summary)
     if failures:
         log(f"no library of {config.source} is left in {config.lib_dir}")

@@ -24,8 +24,8 @@ from .xspice import PlaybackError
 # failures that a user can act on; any other is a fault with a traceback
 COMMON_ERRORS = (ConfigError, KitError, ModelError, PlaybackError, PoolError, RunError, SolverError, Terminated)
 BUILD_ERRORS  = COMMON_ERRORS + (BuildError, FillError, PendingError)
-REPORT_ERRORS = COMMON_ERRORS + (DeviceError, MeasureError, ReportError)
-VERIFY_ERRORS = COMMON_ERRORS + (MeasureError, PendingError, VerifyError)
+REPORT_ERRORS = COMMON_ERRORS + (BuildError, DeviceError, MeasureError, ReportError)
+VERIFY_ERRORS = COMMON_ERRORS + (BuildError, MeasureError, PendingError, VerifyError)
 BENCH_ERRORS  = COMMON_ERRORS + (BenchError, MeasureError)
 
 

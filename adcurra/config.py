@@ -2,6 +2,7 @@
 # config.py    Build configuration files
 # -----------------------------------------------------------------------------
 
+import os
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
@@ -29,6 +30,13 @@ class Config:
     devices: list = None    # flavours of the device study; default: those of the cells
 
 
+def _source(path):
+    """One name for a file however it was given: relative to the working folder when inside it."""
+    full = os.path.realpath(path)
+    relative = os.path.relpath(full)
+    return full if relative == os.pardir or relative.startswith(os.pardir + os.sep) else relative
+
+
 def load(path=None):
     if path is None:
         text = resources.files("adcurra").joinpath("release.toml").read_text()
@@ -39,7 +47,7 @@ def load(path=None):
                 text = handle.read()
         except OSError as error:
             raise ConfigError(f"cannot read {path}: {error.strerror}") from None
-        source = path
+        source = _source(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -6,6 +6,7 @@ import csv
 import glob
 import json
 import os
+import zipfile
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,7 +17,6 @@ from .files import file_digest
 from .ngspice import Settings
 from .waveforms import measure
 
-REPORT_DIR    = os.path.join(build.BUILD, "report")
 INVERTER      = "INVx2_ASAP7_75t_{flavour}"
 FAR           = 1.25      # a ratio above this, or below its inverse, is far from 1
 DIRECT_WINDOW = 2.0       # direct run window over the model's settled window
@@ -238,8 +238,13 @@ def study(config, backend="loky", settings=None, log=None):
     return studies
 
 
-def write(studies, identity, config, folder=REPORT_DIR, sections=()):
+def report_folder(config):
+    return os.path.join(build.BUILD, config.name, "report")
+
+
+def write(studies, identity, config, folder=None, sections=()):
     """report.md and report.json; sections are further lines of markdown put at the end."""
+    folder = folder or report_folder(config)
     os.makedirs(folder, exist_ok=True)
     lines = [
         "# Adcurra report",
@@ -429,8 +434,8 @@ def read_reference(config, corner, root=build.BUILD):
     return path, rows
 
 
-def judged_libraries(config, corner, root=build.BUILD):
-    """Fails unless signoff's last run judged every library of the configuration as it is now.
+def judged_libraries(config, corner, outputs, root=build.BUILD):
+    """Fails unless signoff's last run judged exactly the libraries that verify checked, as they are now.
 
     Hashes are compared, not file times, because a passing build replaces every
     library with a new file even when its text is unchanged.
@@ -447,32 +452,46 @@ def judged_libraries(config, corner, root=build.BUILD):
         raise ReportError(f"{path} does not parse: {error}") from None
     if not isinstance(data, dict) or not isinstance(data.get("inputs"), dict):
         raise ReportError(f"{path} records no inputs; {again}")
-    if not isinstance(data.get("checks"), dict) or "reference" not in data["checks"]:
+    reference = data.get("checks", {}).get("reference") if isinstance(data.get("checks"), dict) else None
+    if not isinstance(reference, dict):
         raise ReportError(f"{path}: the last signoff run of {config.signoff} left out its reference check; "
                           f"{again}")
-    judged = {os.path.abspath(name): digest for name, digest in data["inputs"].items()}
-    flavours = sorted({cell.rsplit("_", 1)[-1] for cell in config.cells})
-    for flavour in flavours:
-        library = build.library_path(config, corner, flavour)
-        recorded = judged.get(os.path.abspath(library))
-        current = file_digest(library).hex() if os.path.isfile(library) else None
-        if recorded == current:
-            continue
-        if recorded is None:
-            raise ReportError(f"{library} is not among the inputs of the last signoff run ({path}); {again}")
-        if current is None:
-            raise ReportError(f"{library} is gone since signoff judged it ({path}); run "
-                              f"{verify.command('lib', config)} and signoff on {config.signoff} again")
-        raise ReportError(f"{library} has changed since signoff judged it, so the reference table is older "
-                          f"than the library ({path}); {again}")
+    if reference.get("status") != "pass":
+        raise ReportError(f"{path}: signoff's reference check ended {reference.get('status')!r}, not 'pass', "
+                          f"so its table is not drawn")
+
+    folder = os.path.abspath(os.path.join(config.lib_dir, corner))
+    judged = {os.path.abspath(name): digest for name, digest in data["inputs"].items()
+              if name.endswith(".lib") and os.path.dirname(os.path.abspath(name)) == folder}
+    checked = {os.path.abspath(name): digest for name, digest in outputs.items()
+               if name.endswith(".lib") and os.path.dirname(os.path.abspath(name)) == folder}
+    for library, digest in sorted(checked.items()):
+        name = os.path.relpath(library)
+        if library not in judged:
+            raise ReportError(f"{name} is not among the inputs of the last signoff run ({path}); {again}")
+        if judged[library] != digest:
+            raise ReportError(f"{name} has changed since signoff judged it, so the reference table is older "
+                              f"than the library ({path}); {again}")
+    extra = sorted(set(judged) - set(checked))
+    if extra:
+        raise ReportError(f"signoff judged {os.path.relpath(extra[0])}, which the build of {config.source} did "
+                          f"not write ({path}); {again}")
     return path
 
 
 def sources(config, corner, identity, root=build.BUILD):
     """verify.json, signoff's reference rows and the check that they judge the present libraries."""
     verify_path, data = read_verify(config, identity, root)
+    try:
+        again = f"run {verify.command('lib', config)} and verify again"
+        outputs = verify.unchanged_outputs(verify_path, data, again)
+    except verify.VerifyError as error:
+        raise ReportError(str(error)) from None
+    judged_libraries(config, corner, outputs, root)
     reference_path, reference = read_reference(config, corner, root)
-    judged_libraries(config, corner, root)
+    for arc in data["arcs"]:
+        if arc.get("gated") and arc.get("cell") not in reference:
+            raise ReportError(f"{reference_path} has no row of {arc.get('cell')}, which is in the library")
     return verify_path, data, reference_path, reference
 
 
@@ -541,10 +560,13 @@ def error_section(identity, folder, inputs):
         path = os.path.join(source, f"worst_{family}.npz")
         if not os.path.isfile(path):
             raise ReportError(f"{path} is missing; adcurra verify writes it")
-        with np.load(path) as saved:
-            traces = {s: (saved[f"{s}_t"], saved[f"{s}_vin"], saved[f"{s}_vout"])
-                      for s in ("direct", "playback", "solver") if f"{s}_t" in saved.files}
-            label, describe, share = str(saved["label"]), str(saved["describe"]), float(saved["share"])
+        try:
+            with np.load(path) as saved:
+                traces = {s: (saved[f"{s}_t"], saved[f"{s}_vin"], saved[f"{s}_vout"])
+                          for s in ("direct", "playback", "solver") if f"{s}_t" in saved.files}
+                label, describe, share = str(saved["label"]), str(saved["describe"]), float(saved["share"])
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise ReportError(f"{path} does not read ({error}); run adcurra verify again") from None
         name = f"worst_{family}.png"
         figures.worst_waveform(family, traces, label, describe, identity, os.path.join(folder, name))
         lines += [f"![Worst {family} case]({name})", "",
@@ -577,7 +599,8 @@ def _record(item):
 
 
 def main(config, backend="loky", folder=None):
-    folder = folder or REPORT_DIR
+    folder = folder or report_folder(config)
+    build.writable(folder)
     log = build.Log(os.path.join(folder, "report.log"))
     identity = build.run_id(config)
     log(f"report from {config.source}: device flavours {', '.join(config.devices)}")

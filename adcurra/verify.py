@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import solver, waveforms, xspice
-from .files import write_atomic
+from .files import file_digest, write_atomic
 from .csm import _common, grid, node, ports
 from .liberty import LibertyError, read_tables
 from .kit import KitError
@@ -763,12 +763,19 @@ def _driven_chunks(results, size=CHUNK):
             for part in _chunks([r for r in results if r.case.network.topology == topology], size)]
 
 
-def check(config, backend="loky", settings=None, log=print, folder=None):
-    """Unseen-point, DC and written-table checks of every arc; returns the arcs' checks."""
+def check(config, backend="loky", settings=None, log=print, folder=None, published=None):
+    """Unseen-point, DC and written-table checks of every arc; returns the arcs' checks.
+
+    A cell in the written library is played back from the subcircuits that the
+    build published (named in published, path to SHA-256); any other cell from
+    tables written into the verify folder, so that nothing is published here.
+    """
     from . import build
     from .kit import Kit
 
     settings = settings or build.default_settings()
+    folder = folder or os.path.join(build.BUILD, config.name, "verify")
+    shipped_folders = {os.path.dirname(name) for name in (published or {})}
     checks = []
     for corner in config.corners:
         kit = Kit(config.kit, corner)
@@ -793,8 +800,15 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                     item.failures.append(f"no model: {cell.misses.get(arc.label, 'not built')}")
                     checks.append(item)
                     continue
-                folder_of_tables = build.playback_folder(config, corner, cell.name)
-                xspice.write(model, cell.view, folder_of_tables)
+                item = ArcChecks(cell.name, arc.label, gated, why, [], row=row)
+                shipped = build.playback_folder(config, corner, cell.name)
+                if gated and shipped in shipped_folders:
+                    folder_of_tables = shipped
+                else:
+                    if gated and published is not None:
+                        item.failures.append(f"the build published no playback folder {shipped}")
+                    folder_of_tables = os.path.join(folder, "xspice", corner, cell.name)
+                    xspice.write(model, cell.view, folder_of_tables)
                 table_dir = os.path.relpath(folder_of_tables, os.path.join(settings.runs, "run"))
                 thresholds = cell.header.thresholds
                 slews = list(cell.view.slews)
@@ -802,7 +816,6 @@ def check(config, backend="loky", settings=None, log=print, folder=None):
                 for group in written.get(cell.name, []):
                     slews += list(group.tables["cell_rise"].x)
                     loads += list(group.tables["cell_rise"].y)
-                item = ArcChecks(cell.name, arc.label, gated, why, [], row=row)
                 try:
                     cases, item.threshold = draw(model, slews, loads, thresholds, config.seeds)
                 except (solver.SolverError, VerifyError, MeasureError) as error:
@@ -1133,26 +1146,27 @@ def verdict(checks):
 # Build gate
 # =============================================================================
 
-RUN_STAMP = re.compile(r"commit (.+?), configuration ([0-9a-f]+), ")
+RUN_STAMP = re.compile(r"commit (.+?), code ([0-9a-f]+), configuration ([0-9a-f]+), ")
 
 
 def run_stamp(identity):
-    """Commit, with the digest of any uncommitted changes, and configuration digest of a run identity."""
+    """Commit label, code digest and configuration digest of a run identity."""
     match = RUN_STAMP.match(identity) if isinstance(identity, str) else None
-    return (match[1], match[2]) if match else None
+    return (match[1], match[2], match[3]) if match else None
 
 
 def other_run(recorded, current):
-    """Why a recorded run is not of the current commit and configuration; empty when it is."""
+    """Why a recorded run is not of the current code and configuration; empty when it is."""
     theirs, ours = run_stamp(recorded), run_stamp(current)
     if theirs is None:
         return f"its run identity {recorded!r} does not read"
     if ours is None:
         return f"this run's identity {current!r} does not read"
-    if theirs[0] != ours[0]:
-        return f"it is of commit {theirs[0]}, and this run is at commit {ours[0]}"
     if theirs[1] != ours[1]:
-        return f"it is of configuration {theirs[1]}, and this run has configuration {ours[1]}"
+        return (f"it is of code {theirs[1]} (commit {theirs[0]}), and this run has code {ours[1]} "
+                f"(commit {ours[0]})")
+    if theirs[2] != ours[2]:
+        return f"it is of configuration {theirs[2]}, and this run has configuration {ours[2]}"
     return ""
 
 
@@ -1187,17 +1201,32 @@ def passed_record(path, config, identity, what, again):
                           f"{again}")
     reason = other_run(data.get("run"), identity)
     if reason:
-        raise VerifyError(f"{path}: {reason}; {again}, because only a {what} of the same commit with the same "
-                          f"uncommitted changes is read")
+        raise VerifyError(f"{path}: {reason}; {again}, because only a {what} of the same code is read")
     return data
 
 
+def unchanged_outputs(path, data, again):
+    """The files that a record names by SHA-256, each as it is now; fails in one line otherwise."""
+    outputs = data.get("outputs")
+    if not isinstance(outputs, dict):
+        raise VerifyError(f"{path} names no outputs; {again}")
+    for name, digest in sorted(outputs.items()):
+        try:
+            current = file_digest(name).hex()
+        except OSError:
+            raise VerifyError(f"{name} is gone since {path} was written; {again}") from None
+        if current != digest:
+            raise VerifyError(f"{name} has changed since {path} was written; {again}")
+    return outputs
+
+
 def build_gate(config, identity, root=None):
-    """Fails unless the last build of the configuration passed, at this commit."""
+    """Outputs of the last build of the configuration, which must have passed with this code."""
     from . import build
 
     path = os.path.join(root or build.BUILD, config.name, "checks.json")
-    passed_record(path, config, identity, "build", f"run {command('lib', config)} first")
+    again = f"run {command('lib', config)} first"
+    return unchanged_outputs(path, passed_record(path, config, identity, "build", again), again)
 
 
 # =============================================================================
@@ -1222,7 +1251,9 @@ def main(config, backend="loky", folder=None):
     from .kit import Kit
 
     folder = folder or os.path.join(build.BUILD, config.name, "verify")
-    os.makedirs(folder, exist_ok=True)
+    settings = build.default_settings()
+    for place in (folder, settings.cache, settings.runs, os.path.join(build.BUILD, "netlists")):
+        build.writable(place)
     log = build.Log(os.path.join(folder, "verify.log"))
     identity = build.run_id(config)
     log(f"verify {config.source}: seeds {config.seeds}")
@@ -1239,8 +1270,8 @@ def main(config, backend="loky", folder=None):
         # the kit is checked before the build, so a wrong kit name is the error shown
         for corner in config.corners:
             Kit(config.kit, corner)
-        build_gate(config, identity)
-        checks = check(config, backend, log=log)
+        record["outputs"] = build_gate(config, identity)
+        checks = check(config, backend, settings, log=log, folder=folder, published=record["outputs"])
         record.update(bound={"pct": BOUND_PCT, "ps": BOUND_TIME * 1e12, "dc_pct_of_peak": DC_BOUND_PCT},
                       arcs=records(checks))
         with open(os.path.join(folder, "verify.md"), "w") as handle:

@@ -637,37 +637,122 @@ left. The cases and their fixes are listed below.
      - ``test_verify.py``
    * - verify wrote playback folders after a failed build
      - verify starts only when ``checks.json`` of its configuration records a
-       passing build of the same commit, configuration and uncommitted
-       changes; otherwise it fails in one line and writes no playback folder
+       passing build of the same code and configuration (section 9); otherwise
+       it fails in one line, and it never writes into a published folder
      - ``test_verify.py``
-   * - two runs at one commit with different uncommitted changes counted as
-       the same run
-     - the run identity carries a digest of ``git diff HEAD`` when the tree
-       differs from its commit
-     - ``test_build.py``: ``test_run_id_names_the_uncommitted_changes``
    * - the report drew errors from a missing, failed or foreign
        ``verify.json``, or from signoff's table of an older library
      - the report fails in one line unless ``verify.json`` records a pass of
-       its configuration and run, and unless signoff's last run recorded the
-       SHA-256 of every library of the configuration as it is now; hashes are
-       compared, not file times, because a passing build writes every library
-       anew even when its text is unchanged
+       its code and configuration, and unless signoff's last run recorded the
+       SHA-256 of exactly the libraries that verify checked (section 9);
+       hashes are compared, not file times, because a passing build writes
+       every library anew even when its text is unchanged
      - ``test_report.py``
    * - figures of an earlier report stayed beside a new one
      - the report removes ``report.md``, ``report.json`` and every PNG of its
-       folder before it starts
+       folder, ``build/NAME/report``, before it starts
      - ``test_report.py``
    * - a NaN in the voltage columns of the DC point results passed the
        position check, because ``NaN > tolerance`` is false
      - the check asks that the largest offset is at most the tolerance
      - ``test_unseen.py``: ``test_dc_check_of_garbled_point_fails``
 
-Two limits stay. Files that git does not track are not part of the run
-identity's digest. Signoff records no hash of ``reference.<corner>.csv``
+One limit stays. Signoff records no hash of ``reference.<corner>.csv``
 itself, so the report relies on signoff emptying its folder on every run and
-on the reference check being listed in that run.
+on a passing reference check being listed in that run.
 
 The build no longer imports ``verify``. The AC check of the charge tables
 (``ac_check``, ``TableCheck``, ``worst_difference``) moved to ``csm.py``, the
 module of the tables it checks, and ``test_build.py``:
 ``test_imports_run_from_verify_to_build_only`` holds that.
+
+9 Review of the repair of the tests and gates
+=============================================
+
+One reviewer who had no part in the repair was given the requirements (issue
+19) and the plan (the architecture, section 7 of ``doc/method.rst``, the
+README and section 8 above), and nothing else. It reproduced the cases marked
+as run in copies of the project and worked out the others by reading the
+code. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 44 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - DR19-1
+     - high
+     - The run identity hung on git (run). An unpacked archive recorded
+       "no git commit" before and after an edit of the package, so verify
+       took a build of other code. Inside another checkout the identity took
+       that checkout's commit. In a checkout that git refuses for its owner,
+       the main tree recorded "no git commit" while signoff's copy read the
+       commit, so the clean ``make ci-verify`` of the command faults was
+       refused.
+     - Runs are matched on a code digest of every file of the package and
+       ``signoff/pending``, and on the configuration digest. The commit is a
+       label, read with ``git -C`` at the folder above the package and only
+       when that folder is the top of its checkout.
+       ``test_build.py``: ``test_code_digest_follows_every_file_the_runs_read``,
+       ``test_code_digest_is_the_same_in_a_copy_without_git``,
+       ``test_package_inside_another_checkout_has_no_commit``
+   * - DR19-2
+     - high
+     - Verify's verdict was not tied to the libraries it checked, so a build
+       after a change of kit or simulator, or an edited library, passed on to
+       the report with the old verdict.
+     - ``checks.json`` records the SHA-256 of every library and playback file
+       that the build published. Verify refuses unless each is unchanged and
+       copies them into ``verify.json``, and the report asks the same of
+       ``verify.json`` and that signoff judged exactly those libraries.
+       ``test_verify.py``: ``test_library_changed_since_the_build_stops_verify``;
+       ``test_report.py``: ``test_library_changed_since_verify_fails_in_one_line``,
+       ``test_reference_older_than_the_library_fails_in_one_line``
+   * - DR19-3
+     - medium
+     - A library left in ``lib_dir`` by an older build, or by another
+       configuration that shares the folder, was judged by signoff and drawn
+       in the report.
+     - The report fails when signoff judged a library in the folder that the
+       build did not write (``test_reference_of_other_libraries_fails``,
+       "older library beside"). Verify refuses a library that another
+       configuration wrote over, through its hash. The build still removes
+       only its own configuration's libraries.
+   * - DR19-4
+     - medium
+     - Verify wrote the playback folder of every modelled cell into the
+       published place, also for a cell left out of the library, and tested
+       its own copy.
+     - Verify plays back the published subcircuits of a cell in the library
+       and writes the tables of any other cell under
+       ``build/NAME/verify/xspice`` (``test_unseen.py``:
+       ``test_check_plays_back_what_the_build_published``,
+       ``test_check_writes_other_tables_in_its_own_folder``).
+   * - DR19-5
+     - medium
+     - ``--config ./config/ci.toml`` after ``--config config/ci.toml`` was
+       refused (run), because the configuration's name entered its digest
+       as given.
+     - A configuration file is named relative to the working folder when it
+       lies inside it, and by its whole path otherwise
+       (``test_config.py``: ``test_file_has_one_name_however_it_is_given``).
+       A change of ``seeds`` or ``devices`` still asks for a new build, which
+       takes its runs from the cache.
+   * - DR19-6
+     - low
+     - An unwritable verify or report folder ended in a traceback, a damaged
+       ``worst_*.npz`` in ``BadZipFile``; the report drew a reference that had
+       not passed and showed a cell missing from it as "none"; every
+       configuration shared ``build/report``, so a refused CI report removed
+       the release report.
+     - Both folders are checked before the first run and end in one line;
+       a trace file that does not read is named; the reference check must
+       have passed and every cell in the library must have rows; the report
+       is written to ``build/NAME/report``.
+       ``test_verify.py``: ``test_unwritable_verify_folder_fails_in_one_line``;
+       ``test_report.py``: ``test_unwritable_report_folder_fails_in_one_line``,
+       ``test_damaged_worst_case_traces_fail_in_one_line``,
+       ``test_gated_cell_without_reference_rows_fails``

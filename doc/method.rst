@@ -256,14 +256,18 @@ records ``passed`` with the failures, so no library that looks fresh is left
 by a failed build.
 
 The last four rows are made by ``adcurra verify`` (sections 13 and 14) after
-the build. Verify starts only when ``checks.json`` records a passing build of
-the same configuration, commit and uncommitted changes (the run identity
-carries a digest of ``git diff HEAD``), so it writes no playback folder for a
-failed build. Its ``verify.json`` is written as not passed before the first run
-and records the verdict at the end. ``adcurra report`` reads only a passing
-``verify.json`` of its own configuration and run, and signoff's reference table
-only when signoff's last run recorded the SHA-256 of every library of the
-configuration as it is now.
+the build. A run is named by its commit, a code digest (every file of the
+package and ``signoff/pending``) and a configuration digest, and runs are
+matched on the two digests. Verify starts only when ``checks.json`` records a
+passing build of the same code and configuration and every file that the build
+published still has the SHA-256 recorded there. It plays back the published
+subcircuits and writes the tables of a left-out cell into its own folder, so it
+publishes nothing. Its ``verify.json`` is written as not passed before the
+first run and records the verdict and the files it checked at the end.
+``adcurra report`` reads only a passing ``verify.json`` of its own code and
+configuration whose files are unchanged, and signoff's reference table only
+when its reference check passed and its last run recorded the SHA-256 of
+exactly those libraries.
 A cell left out by a present row is not judged by signoff again until the row
 is removed (``part:left-out-recheck``).
 
@@ -378,7 +382,7 @@ load 11.52 fF): 1.17398 fF rising and 1.17401 fF falling from the model against
 configuration's ``devices`` key names, fits the square law, and sets the
 closed-form switching times of CMOS Inverter Switching Characteristic
 (sections "Fall time", "Rise time" and "t_PHL and t_PLH") beside the INVx2 model and
-direct transistor runs. It writes ``build/report/report.md`` with its PNG
+direct transistor runs. It writes ``build/NAME/report/report.md`` with its PNG
 figures. Its figures are shown and not gated, and a run that fails stops the
 report with one error line. The method and the figures of a named run are
 given in ``doc/devices.rst``.

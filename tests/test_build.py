@@ -471,22 +471,75 @@ def test_imports_run_from_verify_to_build_only():
     assert not names & {"verify", "report", "adcurra.verify", "adcurra.report"}
 
 
-def test_run_id_names_the_uncommitted_changes(tmp_path, monkeypatch):
+def _package(root):
+    package = root / "adcurra"
+    (package / "decks").mkdir(parents=True)
+    (package / "build.py").write_text("STEP = 1\n")
+    (package / "decks" / "tran.sp").write_text("* deck\n")
+    (root / "signoff").mkdir()
+    (root / "signoff" / "pending").write_text("# rows\n")
+    return package
+
+
+def test_code_digest_follows_every_file_the_runs_read(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    config = SimpleNamespace(name="unit", cells=[CELL])
-    git = ["git", "-c", "user.name=unit", "-c", "user.email=unit@localhost"]
+    package = _package(tmp_path)
+    first = build.code_digest(str(package))
+
+    (tmp_path / "README.md").write_text("a document\n")
+    (package / "__pycache__").mkdir()
+    (package / "__pycache__" / "build.cpython-311.pyc").write_bytes(b"\0")
+    assert build.code_digest(str(package)) == first
+
+    changes = [(package / "build.py", "STEP = 2\n"), (package / "decks" / "tran.sp", "* deck 2\n"),
+               (package / "kit.py", "added and untracked\n"), (tmp_path / "signoff" / "pending", "row  why\n")]
+    seen = {first}
+    for path, text in changes:
+        path.write_text(text)
+        digest = build.code_digest(str(package))
+        assert digest not in seen
+        seen.add(digest)
+
+
+def test_code_digest_is_the_same_in_a_copy_without_git(tmp_path, monkeypatch):
+    checkout, archive = tmp_path / "checkout", tmp_path / "archive"
+    for root in (checkout, archive):
+        root.mkdir()
+        _package(root)
+    git = ["git", "-C", str(checkout), "-c", "user.name=unit", "-c", "user.email=unit@localhost"]
     subprocess.run(git + ["init", "-q"], check=True)
-    (tmp_path / "cell.sp").write_text("* first\n")
-    subprocess.run(git + ["add", "cell.sp"], check=True)
+    subprocess.run(git + ["add", "."], check=True)
     subprocess.run(git + ["commit", "-qm", "first"], check=True)
 
-    clean = build.run_id(config)
-    (tmp_path / "cell.sp").write_text("* second\n")
-    second = build.run_id(config)
-    (tmp_path / "cell.sp").write_text("* third\n")
-    third = build.run_id(config)
+    digests = []
+    for root in (checkout, archive):
+        monkeypatch.chdir(root)
+        digests.append(build.code_digest(str(root / "adcurra")))
+    assert digests[0] == digests[1]
 
-    assert "uncommitted" not in clean
-    assert re.match(r"commit [0-9a-f]{12} with uncommitted changes \(diff [0-9a-f]{12}\), configuration", second)
-    assert verify.run_stamp(second) != verify.run_stamp(third)
-    assert verify.run_stamp(second)[1] == verify.run_stamp(third)[1]
+    assert re.fullmatch(r"[0-9a-f]{12}", build._commit(str(checkout / "adcurra")))
+    (checkout / "adcurra" / "build.py").write_text("STEP = 3\n")
+    assert build._commit(str(checkout / "adcurra")).endswith(" with uncommitted changes")
+    assert build._commit(str(archive / "adcurra")) == "no git commit"
+
+
+def test_package_inside_another_checkout_has_no_commit(tmp_path):
+    outer = tmp_path
+    git = ["git", "-C", str(outer), "-c", "user.name=unit", "-c", "user.email=unit@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (outer / "notes.txt").write_text("outer\n")
+    subprocess.run(git + ["add", "notes.txt"], check=True)
+    subprocess.run(git + ["commit", "-qm", "outer"], check=True)
+    inner = outer / "unpacked"
+    inner.mkdir()
+    package = _package(inner)
+
+    assert build._commit(str(package)) == "no git commit"
+
+
+def test_run_id_reads_as_verify_reads_it(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    identity = build.run_id(SimpleNamespace(name="unit", cells=[CELL]))
+
+    commit, code, configuration = verify.run_stamp(identity)
+    assert code == build.code_digest() and re.fullmatch(r"[0-9a-f]{12}", configuration)

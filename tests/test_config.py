@@ -2,6 +2,9 @@
 # test_config.py    Build configuration files
 # -----------------------------------------------------------------------------
 
+import os
+import shutil
+
 import pytest
 
 from adcurra.config import Config, ConfigError, load
@@ -24,8 +27,30 @@ def test_file():
     path = case("config_good.toml")
 
     assert load(path) == Config(name="pair", signoff="pair", kit="asap7", corners=["tt"], lib_dir="build/pair/lib",
-                                cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=path,
+                                cells=["INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L"], source=os.path.relpath(path),
                                 seeds=[1], devices=["R", "L"])
+
+
+def test_file_has_one_name_however_it_is_given(tmp_path, monkeypatch):
+    folder = tmp_path / "config"
+    folder.mkdir()
+    shutil.copy(case("config_good.toml"), folder / "good.toml")
+    monkeypatch.chdir(tmp_path)
+
+    names = {load(path).source for path in ("config/good.toml", "./config/good.toml", str(folder / "good.toml"),
+                                             "config/../config/good.toml")}
+    assert names == {os.path.join("config", "good.toml")}
+    monkeypatch.chdir(tmp_path.parent)
+    assert load(str(folder / "good.toml")).source == os.path.join(tmp_path.name, "config", "good.toml")
+
+
+def test_file_outside_the_working_folder_keeps_its_whole_path(tmp_path, monkeypatch):
+    inside = tmp_path / "work"
+    inside.mkdir()
+    monkeypatch.chdir(inside)
+    shutil.copy(case("config_good.toml"), tmp_path / "good.toml")
+
+    assert load("../good.toml").source == str((tmp_path / "good.toml").resolve())
 
 
 def test_seed_zero_is_a_seed():

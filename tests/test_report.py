@@ -21,7 +21,7 @@ from shared import THRESHOLDS
 
 VDD   = 0.7
 LOADS = [1e-15, 4e-15, 16e-15]
-RUN   = "commit 0123456789ab, configuration feedfacecafe, 2026-12-19 10:00 UTC"
+RUN   = "commit 0123456789ab, code 5eed5eed5eed, configuration feedfacecafe, 2026-12-19 10:00 UTC"
 
 
 def _fit(beta, vt, lam):
@@ -172,7 +172,7 @@ def test_configuration_of_two_corners_fails():
 
 
 def test_command_with_an_unknown_flavour_fails_in_one_line(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
+    monkeypatch.chdir(tmp_path)
     path = tmp_path / "config.toml"
     path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "asap7"\ncorners = ["tt"]\n'
                     'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\ndevices = ["XL"]\n')
@@ -184,14 +184,14 @@ def test_command_with_an_unknown_flavour_fails_in_one_line(tmp_path, capsys, mon
 
 
 def test_command_with_the_kit_nokit_fails_in_one_line(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(report, "REPORT_DIR", str(tmp_path / "report"))
+    monkeypatch.chdir(tmp_path)
     path = tmp_path / "config.toml"
     path.write_text('name = "unit"\nsignoff = "adcurra"\nkit = "nokit"\ncorners = ["tt"]\n'
                     'lib_dir = "build/unit/lib"\nseeds = [1]\ncells = ["INVx2_ASAP7_75t_R"]\n')
 
     assert cli.main(["report", "--config", str(path)]) == 1
     assert "adcurra: error: unknown kit 'nokit'" in capsys.readouterr().err
-    assert (tmp_path / "report" / "report.log").is_file()
+    assert (tmp_path / "build" / "unit" / "report" / "report.log").is_file()
 
 
 # =============================================================================
@@ -304,7 +304,9 @@ CELL    = "INVx2_ASAP7_75t_R"
 LIBRARY = os.path.join("build", "unit", "lib", "tt", "adcurra_asap7_R_tt.lib")
 VERIFY  = os.path.join("build", "unit", "verify", "verify.json")
 SIGNOFF = os.path.join("build", "signoff", "unit", "report.json")
-ARC_RECORD = {"cell": CELL, "arc": f"{CELL}/A->Y", "cases": [
+REPORT  = os.path.join("build", "unit", "report")
+LIB_DIGEST = hashlib.sha256(b"library unit\n").hexdigest()
+ARC_RECORD = {"cell": CELL, "arc": f"{CELL}/A->Y", "gated": True, "cases": [
     {"gated": True, "miss": "", "direct_ps": [[10.0, 20.0]], "playback_ps": [[11.0, 18.0]], "solver_ps": [[9.0, 25.0]]},
 ]}
 REFERENCE = ("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -328,14 +330,14 @@ def published(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     state = SimpleNamespace(source=case("config_unit.toml"), studies=0, histograms={}, written=[])
     _write(VERIFY, json.dumps({"run": RUN, "config": state.source, "passed": True, "failures": [],
-                               "arcs": [ARC_RECORD]}))
+                               "outputs": {LIBRARY: LIB_DIGEST}, "arcs": [ARC_RECORD]}))
     t = np.linspace(0.0, 50e-12, 11)
     for family in verify.COUNTS:
         np.savez(os.path.join(os.path.dirname(VERIFY), f"worst_{family}.npz"), direct_t=t, direct_vin=t * 0,
                  direct_vout=t * 0, label=f"{CELL}/A->Y", describe=f"{family} rise", share=0.5)
     _write(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv"), REFERENCE)
     _write(LIBRARY, "library unit\n")
-    _signoff({LIBRARY: hashlib.sha256(b"library unit\n").hexdigest()})
+    _signoff({LIBRARY: LIB_DIGEST})
 
     def study(config, backend="loky", settings=None, log=None):
         state.studies += 1
@@ -360,7 +362,7 @@ def published(tmp_path, monkeypatch):
 
 
 def test_report_of_a_passing_verify_leaves_no_stale_figure(published):
-    folder = report.REPORT_DIR
+    folder = REPORT
     _write(os.path.join(folder, "errors_NAND2xp5_ASAP7_75t_R_A_Y.png"), "figure of an earlier report")
 
     assert cli.main(["report", "--config", published.source]) == 0
@@ -380,7 +382,7 @@ def test_report_of_a_passing_verify_leaves_no_stale_figure(published):
 def test_report_cites_the_references_by_title_and_section(published):
     assert cli.main(["report", "--config", published.source]) == 0
 
-    with open(os.path.join(report.REPORT_DIR, "report.md")) as handle:
+    with open(os.path.join(REPORT, "report.md")) as handle:
         text = handle.read()
     assert 'the lecture notes *CMOS Inverter Switching Characteristic* (section "RC models")' in text
     assert ('the slides *CMOS Inverter: Dynamic Behavior (Performance)* (section '
@@ -397,16 +399,19 @@ def test_report_cites_the_references_by_title_and_section(published):
      "records a verify that did not pass (FAIL INVx2_ASAP7_75t_R/A->Y DC current)"),
     ({"passed": None, "failures": ["verify did not finish"]}, "did not pass (verify did not finish)"),
     ({"config": "config/ci.toml"}, "verify.json is of config/ci.toml, not of {source}"),
-    ({"run": RUN.replace("0123456789ab", "0123456789ac")},
-     "it is of commit 0123456789ac, and this run is at commit 0123456789ab; run adcurra verify"),
-    ({"run": RUN.replace("0123456789ab", "0123456789ab with uncommitted changes")},
-     "it is of commit 0123456789ab with uncommitted changes, and this run is at commit 0123456789ab;"),
+    ({"run": RUN.replace("5eed5eed5eed", "5eed5eed5eec")},
+     "it is of code 5eed5eed5eec (commit 0123456789ab), and this run has code 5eed5eed5eed (commit 0123456789ab); "
+     "run adcurra verify"),
     ({"run": RUN.replace("feedfacecafe", "feedfacecafd")},
      "it is of configuration feedfacecafd, and this run has configuration feedfacecafe;"),
     ({"arcs": None}, "verify.json holds no arcs"),
+    ({"outputs": None}, "verify.json names no outputs"),
+    ({"outputs": {LIBRARY: "0" * 64}}, f"{LIBRARY} has changed since {VERIFY} was written"),
+    ({"outputs": {LIBRARY.replace("_R_", "_L_"): LIB_DIGEST}},
+     f"{LIBRARY.replace('_R_', '_L_')} is gone since {VERIFY} was written"),
 ])
 def test_report_without_a_passing_verify_here_fails_in_one_line(published, capsys, record, message):
-    _write(os.path.join(report.REPORT_DIR, "report.md"), "report of an earlier run\n")
+    _write(os.path.join(REPORT, "report.md"), "report of an earlier run\n")
     if record is None:
         os.remove(VERIFY)
     elif isinstance(record, str):
@@ -424,12 +429,16 @@ def test_report_without_a_passing_verify_here_fails_in_one_line(published, capsy
     assert error.startswith("adcurra: error: ") and message.format(source=published.source) in error
     assert len(error.strip().splitlines()) == 1
     assert published.studies == 0
-    assert not os.path.exists(os.path.join(report.REPORT_DIR, "report.md"))
+    assert not os.path.exists(os.path.join(REPORT, "report.md"))
 
 
 def test_reference_older_than_the_library_fails_in_one_line(published, capsys):
-    # one byte more than the library that signoff judged
+    # built and verified again with one byte more, and not yet judged by signoff
     _write(LIBRARY, "library unit\n\n")
+    with open(VERIFY) as handle:
+        data = json.load(handle)
+    data["outputs"] = {LIBRARY: hashlib.sha256(b"library unit\n\n").hexdigest()}
+    _write(VERIFY, json.dumps(data))
 
     assert cli.main(["report", "--config", published.source]) == 1
     error = capsys.readouterr().err
@@ -440,13 +449,54 @@ def test_reference_older_than_the_library_fails_in_one_line(published, capsys):
     assert published.studies == 0
 
 
+def test_library_changed_since_verify_fails_in_one_line(published, capsys):
+    _write(LIBRARY, "library unit\n\n")
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert f"{LIBRARY} has changed since {VERIFY} was written" in error
+    assert len(error.strip().splitlines()) == 1
+
+
 def test_library_written_again_unchanged_keeps_the_reference(published):
     # a passing build replaces the file, newer than the reference, with the same text
     _write(LIBRARY, "library unit\n")
     later = os.path.getmtime(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv")) + 60
     os.utime(LIBRARY, (later, later))
 
-    assert report.judged_libraries(_unit(), "tt") == SIGNOFF
+    assert report.judged_libraries(_unit(), "tt", {LIBRARY: LIB_DIGEST}) == SIGNOFF
+
+
+def test_gated_cell_without_reference_rows_fails(published, capsys):
+    _write(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv"),
+           REFERENCE.replace(CELL, "INVx2_ASAP7_75t_L"))
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert f"has no row of {CELL}, which is in the library" in error
+    assert len(error.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("damage", [b"", b"PK\x03\x04 cut short"])
+def test_damaged_worst_case_traces_fail_in_one_line(published, capsys, damage):
+    with open(os.path.join(os.path.dirname(VERIFY), "worst_tail.npz"), "wb") as handle:
+        handle.write(damage)
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and "worst_tail.npz does not read" in error
+    assert len(error.strip().splitlines()) == 1
+
+
+def test_unwritable_report_folder_fails_in_one_line(published, capsys):
+    os.makedirs(os.path.join("build", "unit"), exist_ok=True)
+    with open(os.path.join("build", "unit", "report"), "w") as handle:
+        handle.write("a file where the report folder belongs\n")
+
+    assert cli.main(["report", "--config", published.source]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: cannot write in build/unit/report")
+    assert len(error.strip().splitlines()) == 1
 
 
 def _unit():
@@ -459,11 +509,13 @@ def _unit():
     ("garbled signoff report", f"{SIGNOFF} does not parse"),
     ("no inputs", f"{SIGNOFF} records no inputs"),
     ("no reference check", "the last signoff run of unit left out its reference check"),
+    ("reference check failed", "signoff's reference check ended 'fail', not 'pass'"),
     ("other library judged", f"{LIBRARY} is not among the inputs of the last signoff run"),
-    ("library removed", f"{LIBRARY} is gone since signoff judged it"),
+    ("older library beside", "signoff judged build/unit/lib/tt/adcurra_asap7_L_tt.lib, which the build of"),
+    ("library not written", f"signoff judged {LIBRARY}, which the build of unit.toml did not write"),
 ])
 def test_reference_of_other_libraries_fails(published, change, message):
-    digest = hashlib.sha256(b"library unit\n").hexdigest()
+    outputs = {LIBRARY: LIB_DIGEST}
     if change == "no signoff report":
         os.remove(SIGNOFF)
     elif change == "garbled signoff report":
@@ -471,11 +523,15 @@ def test_reference_of_other_libraries_fails(published, change, message):
     elif change == "no inputs":
         _write(SIGNOFF, json.dumps({"checks": {"reference": {}}}))
     elif change == "no reference check":
-        _signoff({LIBRARY: digest}, checks=("faults",))
+        _signoff({LIBRARY: LIB_DIGEST}, checks=("faults",))
+    elif change == "reference check failed":
+        _write(SIGNOFF, json.dumps({"inputs": {LIBRARY: LIB_DIGEST}, "checks": {"reference": {"status": "fail"}}}))
     elif change == "other library judged":
-        _signoff({LIBRARY.replace("_R_", "_L_"): digest})
+        _signoff({LIBRARY.replace("_R_", "_L_"): LIB_DIGEST})
+    elif change == "older library beside":
+        _signoff({LIBRARY: LIB_DIGEST, LIBRARY.replace("_R_", "_L_"): LIB_DIGEST})
     else:
-        os.remove(LIBRARY)
+        outputs = {}
 
     with pytest.raises(ReportError, match=re.escape(message)):
-        report.judged_libraries(_unit(), "tt")
+        report.judged_libraries(_unit(), "tt", outputs)

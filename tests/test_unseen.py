@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 from types import SimpleNamespace
 
 import numpy as np
@@ -792,8 +793,13 @@ def other_group(pin="B", when=""):
     return ReadGroup(group.cell, pin, when, group.tables)
 
 
-def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None):
-    """verify.check of the inverter's arc with builds, drawings and runs stubbed; its ArcChecks."""
+def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None, published=None, seen=None):
+    """verify.check of the inverter's arc with builds, drawings and runs stubbed; its ArcChecks.
+
+    seen, when given, collects the folders written and the table folders played back.
+    """
+    seen = {} if seen is None else seen
+    settings = SimpleNamespace(runs=str(tmp_path / "runs"))
     arc_model = inverter()
     cell = build.CellState(ARC.cell, SimpleNamespace(slews=SLEWS, loads=LOADS, flavour="R"),
                            SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[ARC],
@@ -817,21 +823,53 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     monkeypatch.setattr(build, "read_pending", lambda: pending or {})
     monkeypatch.setattr(build, "run_all", run_all)
     monkeypatch.setattr(verify, "library_cells", lambda lib_dir, corner: written)
-    monkeypatch.setattr(verify.xspice, "write", lambda model, view, folder: None)
+    monkeypatch.setattr(verify.xspice, "write", lambda model, view, folder: seen.setdefault("written", []).append(folder))
     monkeypatch.setattr(verify, "draw", lambda model, slews, loads, thresholds, seeds: (cases, 0.35))
     monkeypatch.setattr(verify, "solver_cases", solver_cases)
     monkeypatch.setattr(verify, "draw_driven", lambda model, slews, loads, thresholds, seeds, wire: [])
     monkeypatch.setattr(verify, "direct_run", lambda setup, arc, listed: len(listed))
-    monkeypatch.setattr(verify, "playback_run", lambda setup, model, listed, table_dir: len(listed))
+    def playback_run(setup, model, listed, table_dir):
+        seen.setdefault("played", set()).add(os.path.normpath(os.path.join(settings.runs, "run", table_dir)))
+        return len(listed)
+
+    monkeypatch.setattr(verify, "playback_run", playback_run)
     monkeypatch.setattr(verify, "dc_points", lambda vdd, seed, label: DC_POINTS)
     monkeypatch.setattr(verify, "dc_point_run", lambda setup, arc, points: "dc")
     monkeypatch.setattr(verify, "transient_figures", lambda data, arc, vdd, thresholds, result: READ_FIGURES)
 
     config = SimpleNamespace(corners=["tt"], kit="nokit", cells=[ARC.cell], lib_dir=str(tmp_path / "lib"),
                              signoff="adcurra", seeds=[1])
-    settings = SimpleNamespace(runs=str(tmp_path / "runs"))
-    item, = verify.check(config, "sequential", settings=settings, log=lambda text: None)
+    item, = verify.check(config, "sequential", settings=settings, log=lambda text: None,
+                         folder=str(tmp_path / "verify"), published=published)
     return item
+
+
+def test_check_plays_back_what_the_build_published(monkeypatch, tmp_path):
+    shipped = str(tmp_path / "xspice" / "tt" / ARC.cell)
+    published = {os.path.join(shipped, "INVx2_ASAP7_75t_R_A_Y.sub"): "0" * 64}
+    seen = {}
+
+    item = run_check(monkeypatch, tmp_path, {ARC.cell: [written_group()]}, published=published, seen=seen)
+
+    assert item.failures == []
+    assert "written" not in seen
+    assert seen["played"] == {shipped}
+
+
+@pytest.mark.parametrize("written, published, failure", [
+    ({}, {}, ""),
+    ({ARC.cell: [written_group()]}, {}, "the build published no playback folder"),
+    ({ARC.cell: [written_group()]}, None, ""),
+])
+def test_check_writes_other_tables_in_its_own_folder(monkeypatch, tmp_path, written, published, failure):
+    own = str(tmp_path / "verify" / "xspice" / "tt" / ARC.cell)
+    seen = {}
+
+    item = run_check(monkeypatch, tmp_path, written, published=published, seen=seen)
+
+    assert seen["written"] == [own] and seen["played"] == {own}
+    assert any(failure in text for text in item.failures) if failure else not any(
+        "published" in text for text in item.failures)
 
 
 def test_check_reads_the_written_tables_at_ramp_cases_only(monkeypatch, tmp_path):

@@ -2,8 +2,10 @@
 # test_verify.py    Charge table checks and the verify command
 # -----------------------------------------------------------------------------
 
+import hashlib
 import json
 import os
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -11,11 +13,10 @@ import pytest
 
 from adcurra import build, cli, csm, verify
 from adcurra.config import Config
+from adcurra.csm import AC_BOUND_PCT, CHARGES, ArcModel, TableCheck, ac_check, worst_difference
+from adcurra.tables import Table2D
 from adcurra.verify import ArcChecks, VerifyError
 from conftest import case
-from adcurra.csm import CHARGES, ArcModel
-from adcurra.tables import Table2D
-from adcurra.csm import AC_BOUND_PCT, TableCheck, ac_check, worst_difference
 
 VDD    = 0.7
 POINTS = [(0.0, 0.0), (0.0, 0.7), (0.7, 0.0)]
@@ -141,7 +142,7 @@ def test_ac_check_reports_point_of_worst_difference(model, ac, sign):
 # Command
 # =============================================================================
 
-RUN   = "commit 0123456789ab, configuration feedfacecafe, 2026-12-19 10:00 UTC"
+RUN   = "commit 0123456789ab, code 5eed5eed5eed, configuration feedfacecafe, 2026-12-19 10:00 UTC"
 CELL  = "INVx2_ASAP7_75t_R"
 LABEL = f"{CELL}/A->Y"
 
@@ -152,7 +153,7 @@ def unit_config(source="unit.toml"):
 
 
 def write_checks(unit, changes=None):
-    record = {"config": unit.source, "run": RUN, "passed": True, "failures": [], "corners": {}}
+    record = {"config": unit.source, "run": RUN, "passed": True, "failures": [], "corners": {}, "outputs": {}}
     record.update(changes or {})
     path = os.path.join(build.BUILD, unit.name, "checks.json")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -180,13 +181,13 @@ def left_out_arc():
 
 @pytest.fixture
 def stubbed(tmp_path, monkeypatch):
-    """verify main() without ngspice; check() returns state.checks and writes the playback folder first."""
+    """verify main() without ngspice; check() returns state.checks and keeps the outputs it was given."""
     monkeypatch.chdir(tmp_path)
-    state = SimpleNamespace(checks=[], calls=0, during=None)
+    state = SimpleNamespace(checks=[], calls=0, during=None, published=None)
 
-    def check(config, backend="loky", settings=None, log=print, folder=None):
+    def check(config, backend="loky", settings=None, log=print, folder=None, published=None):
         state.calls += 1
-        os.makedirs(build.playback_folder(config, "tt", CELL), exist_ok=True)
+        state.published = published
         if state.during:
             state.during()
         return state.checks
@@ -259,13 +260,14 @@ def test_verify_killed_halfway_leaves_no_pass(stubbed):
      "records a build that did not pass (INVx2_ASAP7_75t_R/tt misses, and 1 more)"),
     ({"passed": "true"},                     "records a build that did not pass (no failure recorded)"),
     ({"config": "config/ci.toml"},          "checks.json is of config/ci.toml, not of"),
-    ({"run": RUN.replace("0123456789ab", "0123456789ac")},
-     "it is of commit 0123456789ac, and this run is at commit 0123456789ab;"),
-    ({"run": RUN.replace("0123456789ab", "0123456789ab with uncommitted changes")},
-     "it is of commit 0123456789ab with uncommitted changes, and this run is at commit 0123456789ab;"),
+    ({"run": RUN.replace("5eed5eed5eed", "5eed5eed5eec")},
+     "it is of code 5eed5eed5eec (commit 0123456789ab), and this run has code 5eed5eed5eed (commit 0123456789ab);"),
     ({"run": RUN.replace("feedfacecafe", "feedfacecafd")},
      "it is of configuration feedfacecafd, and this run has configuration feedfacecafe;"),
     ({"run": "unit run"},                    "its run identity 'unit run' does not read"),
+    ({"outputs": None},                      "checks.json names no outputs"),
+    ({"outputs": {"build/unit/lib/tt/adcurra_asap7_R_tt.lib": "0" * 64}},
+     "build/unit/lib/tt/adcurra_asap7_R_tt.lib is gone since"),
 ])
 def test_build_that_did_not_pass_here_stops_verify_in_one_line(stubbed, capsys, changes, message):
     source = case("config_unit.toml")
@@ -296,25 +298,63 @@ def test_garbled_checks_stop_verify(stubbed):
     assert stubbed.calls == 0
 
 
-def test_build_of_this_commit_lets_verify_run(stubbed):
+@pytest.mark.parametrize("run", [RUN.replace("10:00", "09:12"),
+                                 RUN.replace("0123456789ab", "0123456789ab with uncommitted changes"),
+                                 RUN.replace("0123456789ab", "no git commit")])
+def test_build_of_this_code_lets_verify_run(stubbed, run):
     config = unit_config()
-    write_checks(config, {"run": RUN.replace("10:00", "09:12")})
+    library = "build/unit/lib/tt/adcurra_asap7_R_tt.lib"
+    os.makedirs(os.path.dirname(library))
+    with open(library, "w") as handle:
+        handle.write("library (adcurra_asap7_R_tt) { }\n")
+    outputs = {library: hashlib.sha256(b"library (adcurra_asap7_R_tt) { }\n").hexdigest()}
+    write_checks(config, {"run": run, "outputs": outputs})
 
     assert verify.main(config) is True
-    assert stubbed.calls == 1
-    assert os.path.isdir(build.playback_folder(config, "tt", CELL))
+    assert stubbed.calls == 1 and stubbed.published == outputs
+    assert verify_record(config)["outputs"] == outputs
+    assert not os.path.exists(build.playback_folder(config, "tt", CELL))
+
+
+def test_library_changed_since_the_build_stops_verify(stubbed):
+    config = unit_config()
+    library = "build/unit/lib/tt/adcurra_asap7_R_tt.lib"
+    os.makedirs(os.path.dirname(library))
+    with open(library, "w") as handle:
+        handle.write("library (adcurra_asap7_R_tt) { edited }\n")
+    write_checks(config, {"outputs": {library: hashlib.sha256(b"library (adcurra_asap7_R_tt) { }\n").hexdigest()}})
+
+    with pytest.raises(VerifyError, match=re.escape(f"{library} has changed since")):
+        verify.main(config)
+    assert stubbed.calls == 0
 
 
 @pytest.mark.parametrize("recorded, current, reason", [
-    ("commit abc, configuration 0a1b, 2026-12-19 10:00 UTC", "commit abc, configuration 0a1b, 2026-12-20 11:00 UTC",
-     ""),
-    ("commit no git commit, configuration 0a1b, 2026-12-19", "commit no git commit, configuration 0a1b, 2026-12-20",
-     ""),
-    ("commit abc with uncommitted changes, configuration 0a1b, x", "commit abc, configuration 0a1b, x",
-     "it is of commit abc with uncommitted changes, and this run is at commit abc"),
-    ("commit abc, configuration 0a1b, x", "commit abc with uncommitted changes, configuration 0a1b, x",
-     "it is of commit abc, and this run is at commit abc with uncommitted changes"),
-    (None, "commit abc, configuration 0a1b, x", "its run identity None does not read"),
+    ("commit abc, code c0de, configuration 0a1b, 2026-12-19 10:00 UTC",
+     "commit abd, code c0de, configuration 0a1b, 2026-12-20 11:00 UTC", ""),
+    ("commit no git commit, code c0de, configuration 0a1b, 2026-12-19",
+     "commit abc with uncommitted changes, code c0de, configuration 0a1b, 2026-12-20", ""),
+    ("commit abc, code c0df, configuration 0a1b, x", "commit abc, code c0de, configuration 0a1b, x",
+     "it is of code c0df (commit abc), and this run has code c0de (commit abc)"),
+    ("commit abc, code c0de, configuration 0a1b, x", "commit abc, code c0df, configuration 0a1b, x",
+     "it is of code c0de (commit abc), and this run has code c0df (commit abc)"),
+    ("commit abc, code c0de, configuration 0a1c, x", "commit abc, code c0de, configuration 0a1b, x",
+     "it is of configuration 0a1c, and this run has configuration 0a1b"),
+    ("commit abc, configuration 0a1b, x", "commit abc, code c0de, configuration 0a1b, x",
+     "its run identity 'commit abc, configuration 0a1b, x' does not read"),
+    (None, "commit abc, code c0de, configuration 0a1b, x", "its run identity None does not read"),
 ])
-def test_runs_match_on_commit_mark_and_configuration(recorded, current, reason):
+def test_runs_match_on_code_and_configuration(recorded, current, reason):
     assert verify.other_run(recorded, current) == reason
+
+
+def test_unwritable_verify_folder_fails_in_one_line(stubbed, capsys):
+    source = case("config_unit.toml")
+    write_checks(unit_config(source))
+    with open(os.path.join(build.BUILD, "unit", "verify"), "w") as handle:
+        handle.write("a file where the verify folder belongs\n")
+
+    assert cli.main(["verify", "--config", source]) == 1
+    error = capsys.readouterr().err
+    assert error == f"adcurra: error: cannot write in {os.path.join(build.BUILD, 'unit', 'verify')}: File exists\n"
+    assert stubbed.calls == 0

@@ -16,7 +16,7 @@ Two commands, each of which makes its own virtual environment in .venv:
 
 `make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib, the playback
 subcircuits under build/xspice/tt, the unseen-point checks under
-build/release/verify and the report build/report/report.md, and the libraries
+build/release/verify and the report build/release/report/report.md, and the libraries
 are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It
 builds the CI sample of config/ci.toml afresh, runs its unseen-point checks,
 judges the sample by signoff/adcurra_ci.toml, writes the report for the R
@@ -51,10 +51,19 @@ under the same source resistance or signal wire. It reads the current table
 against direct DC points off its grid and the written Liberty tables against
 direct runs at unseen ramp points. Any miss of an arc in the written library
 fails it. doc/method.rst sections 12 to 14 give the method and the figures of
-a named run. Verify starts only after a passing `adcurra lib` of the same
-configuration, commit and uncommitted changes, as build/NAME/checks.json
-records them. It writes build/NAME/verify/verify.json as not passed before its
-first run and records the verdict at the end.
+a named run.
+
+Each command names its run by the commit, a digest of every file of the
+package and of signoff/pending (the code digest), and a digest of the
+configuration. Runs are matched on the two digests, so a checkout, an
+unpacked archive and signoff's fault copies of the same files agree, and the
+commit is only a label. Verify starts only after a passing `adcurra lib` of
+the same code and configuration, as build/NAME/checks.json records them, and
+only while every library and playback file that the build published still has
+the SHA-256 recorded there. It plays back the subcircuits that the build
+published and writes the tables of cells left out of the library under
+build/NAME/verify/xspice. It writes build/NAME/verify/verify.json as not
+passed before its first run and records the verdict at the end.
 
 A playback subcircuit is used by including its `.sub` file and instancing it
 with the cell's ports. ngspice opens its table files from the working folder
@@ -72,15 +81,17 @@ build/NAME/bench/bench.md; its figures are in doc/method.rst section 14.
 
 `adcurra report` sweeps the n and p finFETs of each flavour that the
 configuration's `devices` key names (default: the flavours of its cells), fits
-the square law and writes build/report/report.md with its PNG figures. The
+the square law and writes build/NAME/report/report.md with its PNG figures. The
 report sets the closed-form switching times beside the INVx2 model and direct
 transistor runs, and draws error histograms and the worst case of each input
 family from the results of `adcurra verify` and signoff's comparison with the
-kit's tables, so it runs after both. It fails in one line when verify.json
-does not record a pass of the same configuration and run, or when signoff's
-last run did not judge the libraries as they are now (signoff records the
-SHA-256 of each library it reads). It removes the figures of an earlier report
-first. Its figures are shown and not gated. doc/devices.rst gives
+kit's tables, so it runs after both. It removes the files of an earlier
+report in its folder first. It fails in one line when verify.json does not
+record a pass of the same code and configuration, when a file that verify
+checked has changed since, when signoff's last run did not judge exactly the
+libraries that verify checked as they are now (signoff records the SHA-256 of
+each library it reads), when signoff's reference check did not pass, or when a
+cell in the library has no row in signoff's reference table. Its figures are shown and not gated. doc/devices.rst gives
 the method and the figures of a named run.
 
 `adcurra lib` checks the whole configuration and every output folder before
