@@ -469,7 +469,8 @@ solver and the playback remain one model. The 1 fF copies are far below
 ngspice's charge tolerance (``chgtol`` 1e-14 C), so they do not add steps of
 their own. Because no element keeps a state between analyses, three
 transients of one case in one session agree to 1e-4 ps
-(``tests/test_driven.py``), where the ``ddt()`` form gave -15 % on the second.
+(``tests/test_driven.py``), where the ``ddt()`` form gave the second 15 % early
+(the cases of ``doc/design_review.rst`` section 6).
 
 12.2 Direction state
 --------------------
@@ -484,7 +485,7 @@ relaxed in 0.05 ps whenever the input slope passed 1e6 V/s, mixed the tables
 for about 0.2 ps after each turn while the solver switched at once. The blend
 moves the charge of a full swing by (Cin_rise - Cin_fall) x 0.5 x 50 mV, 2.5 aC
 for 0.1 fF between the edges (``tests/test_solver.py``). The committed CI
-libraries, rebuilt with it, moved by at most 1e-4 ps.
+libraries, rebuilt with it at commit 155ca15, moved by at most 1e-4 ps.
 
 The direction node holds 2w - 1, so that its operating point, a 1e-21 S leak
 and any ``rshunt`` of the user's deck all pull it to w = 0.5. Its capacitor is
