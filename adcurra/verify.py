@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import shutil
 import zlib
 from dataclasses import dataclass, field
 
@@ -1238,12 +1239,13 @@ def _write_record(path, record):
 
 
 def _clear(folder):
-    """Summary and worst-case traces of an earlier run removed before this one starts."""
+    """Summary, worst-case traces and tables of an earlier run removed before this one starts."""
     for path in [os.path.join(folder, "verify.md")] + glob.glob(os.path.join(folder, "worst_*.npz")):
         try:
             os.remove(path)
         except FileNotFoundError:
             pass
+    shutil.rmtree(os.path.join(folder, "xspice"), ignore_errors=True)
 
 
 def main(config, backend="loky", folder=None):

@@ -232,8 +232,10 @@ def test_verify_killed_halfway_leaves_no_pass(stubbed):
     write_checks(config)
     folder = os.path.join(build.BUILD, "unit", "verify")
     os.makedirs(folder)
+    os.makedirs(os.path.join(folder, "xspice", "tt", CELL))
     for name, text in (("verify.json", json.dumps({"config": "unit.toml", "run": RUN, "passed": True})),
-                       ("verify.md", "older summary\n"), ("worst_ramp.npz", "older traces\n")):
+                       ("verify.md", "older summary\n"), ("worst_ramp.npz", "older traces\n"),
+                       (os.path.join("xspice", "tt", CELL, "INVx2_ASAP7_75t_R_A_Y.sub"), "older tables\n")):
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(text)
     seen = []
