@@ -410,12 +410,12 @@ A second ``make lib`` with nothing changed starts no ngspice: its log reads
 12 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 12 min 52 s at commit e73022170f79 and ended in
-SIGNOFF PASS with 4 of 4 faults caught. The tests took 152 s, the CI sample
-build 74 s, ``adcurra verify`` of the sample (one seed, 54 unseen and 18 driven
-cases an arc, each run directly and played back, and 3 DC point runs) 122 s,
-signoff about 366 s, of which its four fault copies took 363 s, and the report
-14 s; the rest is the virtual environment. The limit is 60 minutes with 30 %
+(``taskset -c 0,1``), took 13 min 58 s at commit 92d8cb64f314 and ended in
+SIGNOFF PASS with 4 of 4 faults caught. The tests took 167 s, the CI sample
+build 61 s, ``adcurra verify`` of the sample (one seed, 54 unseen and 18 driven
+cases an arc, each run directly and played back, and 3 DC point runs) 139 s,
+signoff about 404 s, of which its four fault copies took 399 s, and the report
+15 s; the rest is the virtual environment. The limit is 60 minutes with 30 %
 kept in hand, so 42 minutes. A CI sample of 23 arc models (one of each cell
 kind) is not built yet. From the unit costs above, with 1.5 times the cost
 for OAI22xp5, it would take roughly 25 CPU-minutes to build, before signoff and
