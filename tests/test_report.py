@@ -121,12 +121,13 @@ def test_direct_run_that_has_not_settled_fails():
     report.direct_figures(_Arc(), keys, {"tran0.txt": _tran(0.0069, 7e-12)}, VDD, THRESHOLDS)
 
 
-def test_model_miss_fails_the_report(monkeypatch):
-    class Model:
-        vdd = VDD
-        arc = _Arc()
-        arc.inverting = True
+def _inverter():
+    arc = _Arc()
+    arc.inverting = True
+    return SimpleNamespace(vdd=VDD, arc=arc)
 
+
+def test_model_miss_fails_the_report(monkeypatch):
     def missing(model, cases):
         return [Outcome(np.array([]), np.array([]), np.array([]), np.nan, np.nan, 12, miss="not settled")
                 for _ in cases]
@@ -134,7 +135,7 @@ def test_model_miss_fails_the_report(monkeypatch):
     monkeypatch.setattr(nldm, "solve", missing)
 
     with pytest.raises(ReportError, match="model misses at 1.00 fF, output fall: not settled"):
-        report.model_figures(Model(), 5e-12, [1e-15], THRESHOLDS)
+        report.model_figures(_inverter(), 5e-12, [1e-15], THRESHOLDS)
 
 
 # =============================================================================
@@ -240,11 +241,6 @@ def test_window_cell_gives_vt_or_the_failure():
 # =============================================================================
 
 def test_model_figures_take_the_input_edge_opposite_the_output(monkeypatch):
-    class Model:
-        vdd = VDD
-        arc = _Arc()
-        arc.inverting = True
-
     # an inverter that answers a rising input 7 ps late and a falling one 13 ps late
     def delayed(model, cases):
         outcomes = []
@@ -259,7 +255,7 @@ def test_model_figures_take_the_input_edge_opposite_the_output(monkeypatch):
 
     monkeypatch.setattr(nldm, "solve", delayed)
 
-    measured = report.model_figures(Model(), 5e-12, [1e-15], THRESHOLDS)
+    measured = report.model_figures(_inverter(), 5e-12, [1e-15], THRESHOLDS)
 
     assert measured[("fall", 1e-15)][:2] == pytest.approx((7e-12, 5e-12), rel=0, abs=0.01e-12)
     assert measured[("rise", 1e-15)][:2] == pytest.approx((13e-12, 5e-12), rel=0, abs=0.01e-12)
