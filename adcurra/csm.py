@@ -18,9 +18,28 @@ HOLD_POINTS    = 41
 # charge runs
 SLOW_RAMP      = 1.0e-9
 FAST_RAMP      = 0.25e-9
-MODEL_OPTIONS  = "reltol=1e-6"
+# Convergence, the same for every run of a kit netlist. At ngspice's default
+# tolerances Newton's iteration does not settle at some bias points of the
+# stack cells, where an inner node touches only devices that are off or at
+# zero drain voltage, and ngspice falls through gmin and source stepping to
+# its transient operating-point search. That search reports success on a
+# state that need not be a DC solution: at NOR2x1_R, Vin 0.30 V, Vout 0.69 V
+# it gave 0.82 uA against 0.086 uA from a converged Newton solve. So every
+# deck bounds the search (optran 1 1 1 1p 10p 0) and a run that needs it
+# fails (ngspice.FAILURES). The settings below let Newton converge in every
+# run kind of the cells built so far: currents to 0.1 nA (1e-6 of the
+# smallest peak current of a built arc), node voltages to 10 uV, up to 300
+# iterations a point, and 1 TOhm from every node to ground (rshunt, at most
+# 0.85 pA a node). doc/method.rst section 15 gives the runs that chose them.
 RELTOL         = 1e-6
-ABSTOL         = 1e-12
+ABSTOL         = 1e-10
+CONVERGENCE    = "abstol=1e-10 vntol=1e-5 itl1=300 itl2=300 rshunt=1e12"
+MODEL_OPTIONS  = "reltol=1e-6 " + CONVERGENCE
+
+# The two sweep orders of one current table must give one table: this far
+# apart, at most, in amperes and as a share of the current.
+DC_ORDER_ABS   = 1e-9
+DC_ORDER_REL   = 1e-5
 SIGNAL_RATIO   = 100.0
 AC_BOUND_PCT   = 5.0       # of the table's largest value, averaged rise and fall against AC
 
@@ -106,28 +125,52 @@ def logic_run(setup):
 
 # DC current
 def dc_run(setup, arc):
+    """The current table swept twice, Vin fastest and then Vout fastest, in one session."""
     axis = grid(setup.vdd)
     step = axis[1] - axis[0]
     nodes = {arc.pin: node(arc.pin), arc.out: node(arc.out)}
-    deck = render("dc.sp", **_common(setup), pin=arc.pin, out=arc.out, ports=ports(setup, arc, nodes),
+    deck = render("dc.sp", **_common(setup), pin=arc.pin, out=arc.out,
+                  ports=ports(setup, arc, nodes),
                   lo=_volts(axis[0]), hi=_volts(axis[-1] + step / 2), step=_volts(step))
     names = ["v-sweep", f"v({node(arc.out)})", "i(vout)", "i(vin)"]
-    return Run("dc", deck, {"dc.txt": (names, GRID_POINTS ** 2)})
+    again = ["v-sweep", f"v({node(arc.pin)})", "i(vout)", "i(vin)"]
+    return Run("dc", deck, {"dc.txt": (names, GRID_POINTS ** 2), "dc2.txt": (again, GRID_POINTS ** 2)})
 
 
-def current_table(setup, results):
-    data = results["dc.txt"]
-    axis = grid(setup.vdd)
+def _sweep(data, axis, vdd, fast):
+    """Output current of one sweep, [fast source, slow source]."""
     n = len(axis)
     if any(len(values) != n * n for values in data.values()):
         raise ModelError(f"DC sweep holds {len(data['v-sweep'])} points, the table grid {n * n}")
-    vin = data["v-sweep"].reshape(n, n)
-    vout = data[[k for k in data if k.startswith("v(")][0]].reshape(n, n)
-    tolerance = 1e-6 * setup.vdd
-    if (np.abs(vin - axis[None, :]).max() > tolerance or np.abs(vout - axis[:, None]).max() > tolerance):
-        raise ModelError("DC sweep points are off the table grid")
-    # ngspice sweeps the first source fastest; the table is [Vin, Vout]
-    return Table2D(axis, axis, data["i(vout)"].reshape(n, n).T, name="I")
+    fast_v = data["v-sweep"].reshape(n, n)
+    slow_v = data[[k for k in data if k.startswith("v(")][0]].reshape(n, n)
+    tolerance = 1e-6 * vdd
+    if np.abs(fast_v - axis[None, :]).max() > tolerance or np.abs(slow_v - axis[:, None]).max() > tolerance:
+        raise ModelError(f"DC sweep points with {fast} fastest are off the table grid")
+    # ngspice sweeps the first source fastest
+    return data["i(vout)"].reshape(n, n).T
+
+
+def current_table(setup, results):
+    """Current table [Vin, Vout] from the sweep with Vin fastest, checked against the other order.
+
+    The two sweeps reach each point from different neighbours, so a point at
+    which ngspice settled on something other than the one DC solution shows
+    as a difference between them.
+    """
+    axis = grid(setup.vdd)
+    first = _sweep(results["dc.txt"], axis, setup.vdd, "Vin")
+    if "dc2.txt" not in results:
+        raise ModelError("DC results hold no sweep with Vout fastest")
+    second = _sweep(results["dc2.txt"], axis, setup.vdd, "Vout").T
+    apart = np.abs(first - second)
+    allowed = DC_ORDER_ABS + DC_ORDER_REL * np.maximum(np.abs(first), np.abs(second))
+    if not np.all(apart <= allowed):
+        i, j = np.unravel_index(np.argmax(apart - allowed), apart.shape)
+        raise ModelError(f"DC sweeps in the two orders differ by {apart[i, j] * 1e9:.3g} nA "
+                         f"at Vin {axis[i]:.3f} V, Vout {axis[j]:.3f} V ({first[i, j] * 1e6:.6g} uA "
+                         f"against {second[i, j] * 1e6:.6g} uA)")
+    return Table2D(axis, axis, first, name="I")
 
 
 # charge runs

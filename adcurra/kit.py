@@ -339,6 +339,11 @@ class Kit:
     def netlist(self, flavour):
         return self._file(self.root, "netlist", self.flavour(flavour).netlist)
 
+    def schematic(self, flavour):
+        """The kit's netlist without parasitics, beside the extracted one."""
+        name = os.path.splitext(self.flavour(flavour).netlist)[0] + ".cdl"
+        return self._file(self.root, "netlist", name)
+
     def liberty_files(self, flavour):
         tag = self.flavour(flavour).lib_tag
         pattern = os.path.join(self.platform, "lib", "NLDM", f"*_{tag}_{self.corner.lib_tag}_*.lib*")

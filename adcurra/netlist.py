@@ -213,3 +213,49 @@ def adapt(path, cell, flavour):
     for name in called + [cell]:
         out += [adapt_line(line, flavour) for _, line in subckts[name]]
     return "\n".join(out) + "\n"
+
+
+# =============================================================================
+# Series stacks
+# =============================================================================
+
+def stack_sides(text, cell, rails, outputs, source="schematic netlist"):
+    """Where the devices of each input sit in their series stacks, from a netlist without parasitics.
+
+    A device whose channel joins an output to an inner net sits next to the
+    output, one that joins a rail to an inner net next to the rail, and one
+    that joins an output to a rail is in no stack. Returns, by input, the
+    sides of all its devices in a sorted tuple: ("output",), ("rail",),
+    ("none",), or more than one where its devices differ.
+    """
+    subckts = parse_subckts(text, source)
+    if cell not in subckts:
+        raise KitError(f"cell {cell} not found in {source}")
+    rows = subckts[cell]
+    ports = [p.lower() for p in rows[0].split()[2:]]
+    rails = {r.lower() for r in rails}
+    outputs = {o.lower() for o in outputs}
+    sides = {}
+    for line in rows[1:]:
+        words = line.split()
+        if words[0][0] not in "Mm":
+            continue
+        if len(words) < 5:
+            raise KitError(f"{source}: {cell}: device line with fewer than four nodes: {line}")
+        drain, gate, source_node = (w.lower() for w in words[1:4])
+        if gate not in ports or gate in rails or gate in outputs:
+            continue
+        ends = {drain, source_node}
+        if ends & outputs and ends & rails:
+            side = "none"
+        elif ends & outputs and not ends <= set(ports):
+            side = "output"
+        elif ends & rails and not ends <= set(ports):
+            side = "rail"
+        elif not ends & set(ports):
+            side = "inner"
+        else:
+            raise KitError(f"{source}: {cell}: device {words[0]} joins {drain} and {source_node}, "
+                           f"which this reading cannot place")
+        sides.setdefault(gate, set()).add(side)
+    return {pin: tuple(sorted(found)) for pin, found in sides.items()}

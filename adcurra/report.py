@@ -556,7 +556,7 @@ def error_section(identity, folder, inputs):
               "Each plot holds the case with the largest error over its bound among every arc, direct run, "
               "playback and solver together.", ""]
     source = os.path.dirname(verify_path)
-    for family in verify.COUNTS:
+    for family in verify.FAMILIES:
         path = os.path.join(source, f"worst_{family}.npz")
         if not os.path.isfile(path):
             raise ReportError(f"{path} is missing; adcurra verify writes it")

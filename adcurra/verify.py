@@ -13,9 +13,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import solver, waveforms, xspice
+from . import netlist, solver, waveforms, xspice
 from .files import file_digest, write_atomic
-from .csm import _common, grid, node, ports
+from .csm import CONVERGENCE, _common, grid, node, ports
 from .liberty import LibertyError, read_tables
 from .kit import KitError
 from .ngspice import Run, render
@@ -23,7 +23,7 @@ from .solver import Case
 from .waveforms import MeasureError, edges
 
 DIRECT_STEPS   = 2000      # output steps of each direct transient
-DIRECT_OPTIONS = "reltol=1e-5"
+DIRECT_OPTIONS = "reltol=1e-5 " + CONVERGENCE
 
 # With a step of window / 2000 a slow-tail case of a 16.6 ns window was
 # integrated at 8 ps steps and its output slew came 2 ps long; the step is
@@ -67,7 +67,12 @@ FIXED_DRIVERS  = (("resistor", 5e3), ("wire", 150.0))
 
 # cases a seed, an arc and an input edge; the plateau inside the band is reported, not gated
 COUNTS = {"ramp": 6, "rc": 6, "tail": 6, "plateau": 6, "pulse": 2, "band": 1}
-GATED  = ("ramp", "rc", "tail", "plateau", "pulse")
+
+# and one fixed case an arc and input edge: the fastest ramp of the drawn span
+# into the lightest load of the grid, where an inner node of a stack lags most
+FAST_SLEW = SLEW_RANGE[0]
+FAMILIES  = tuple(COUNTS) + ("fast",)
+GATED     = ("ramp", "rc", "tail", "plateau", "pulse", "fast")
 
 
 class VerifyError(Exception):
@@ -249,7 +254,7 @@ def outside_span(model, trace, names):
 class Unseen:
     family: str
     edge:   str            # the input's first edge
-    seed:   int
+    seed:   int            # None for a fixed case
     slew:   float
     load:   float
     wave:   object         # waveforms.Wave
@@ -340,6 +345,10 @@ def draw(model, slews, loads, thresholds, seeds, counts=COUNTS):
                     else:
                         raise VerifyError(f"unknown waveform family {family}")
                     cases.append(Unseen(family, edge, seed, slew, load, wave, params))
+    for edge in ("rise", "fall"):
+        wave = waveforms.ramp(FAST_SLEW, vdd, edge == "rise", thresholds[f"slew_lower_threshold_pct_{edge}"],
+                              thresholds[f"slew_upper_threshold_pct_{edge}"])
+        cases.append(Unseen("fast", edge, None, FAST_SLEW, min(loads), wave))
     _place_turns(model, cases, thresholds)
     return cases, threshold
 
@@ -734,11 +743,27 @@ class ArcChecks:
     failures: list = field(default_factory=list)    # text of each gated miss
     row:      str = ""              # the pending row that leaves the cell out
     driven:   list = field(default_factory=list)    # DrivenResult
+    stack:    str = ""              # where the input's devices sit in their series stack
 
     @property
     def left_out(self):
         """Left out of the library by a present row: measured, reported and not gated."""
         return not self.gated and bool(self.row)
+
+
+STACK_TEXT = {"output": "next to the output", "rail": "next to the rail", "inner": "inside the stack"}
+
+
+def stack_sides(kit, view):
+    """Where each input's devices sit in their series stacks, by input, from the kit's schematic netlist."""
+    with open(kit.schematic(view.flavour)) as handle:
+        found = netlist.stack_sides(handle.read(), view.name, [view.supply, view.ground], view.outputs,
+                                    kit.schematic(view.flavour))
+    sides = {}
+    for pin in view.inputs:
+        places = [STACK_TEXT[p] for p in found.get(pin.lower(), ()) if p != "none"]
+        sides[pin] = " and ".join(places) if places else "in no stack"
+    return sides
 
 
 def library_cells(lib_dir, corner):
@@ -791,6 +816,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
         jobs, plans = {}, []
         for cell in cells:
             row = build.left_out(pending, config.signoff, cell.name, corner)
+            sides = stack_sides(kit, cell.view)
             for arc in cell.arcs:
                 model = cell.models.get(arc.label)
                 gated = cell.name in written
@@ -801,7 +827,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     item.failures.append(f"no model: {cell.misses.get(arc.label, 'not built')}")
                     checks.append(item)
                     continue
-                item = ArcChecks(cell.name, arc.label, gated, why, [], row=row)
+                item = ArcChecks(cell.name, arc.label, gated, why, [], row=row, stack=sides.get(arc.pin, ""))
                 shipped = build.playback_folder(config, corner, cell.name)
                 if gated and shipped in shipped_folders:
                     folder_of_tables = shipped
@@ -885,9 +911,12 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
             for result in item.cases:
                 judge(result)
             item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])
-            groups = [g for g in written.get(cell.name, []) if g.related_pin == arc.pin and g.when == arc.when]
+            # a pin with one arc has one timing group, written without when
+            single = sum(1 for a in cell.arcs if a.pin == arc.pin) == 1
+            when = "" if single else arc.when
+            groups = [g for g in written.get(cell.name, []) if g.related_pin == arc.pin and g.when == when]
             if item.gated and len(groups) != 1:
-                item.failures.append(f"{len(groups)} timing groups of pin {arc.pin} with when {arc.when!r} "
+                item.failures.append(f"{len(groups)} timing groups of pin {arc.pin} with when {when!r} "
                                      f"in the written library")
             for result in item.cases:
                 if result.case.family != "ramp" or not groups or result.direct is None:
@@ -1010,11 +1039,12 @@ def _driven_record(result):
 def records(checks):
     out = []
     for item in checks:
-        entry = {"cell": item.cell, "arc": item.label, "gated": item.gated, "not_gated_because": item.why,
+        entry = {"cell": item.cell, "arc": item.label, "stack": item.stack, "gated": item.gated,
+                 "not_gated_because": item.why,
                  "switching_threshold_V": item.threshold, "failures": item.failures,
                  "cases": [_case_record(r) for r in item.cases], "worst": {},
                  "driven": [_driven_record(r) for r in item.driven]}
-        for family in COUNTS:
+        for family in FAMILIES:
             for source in SOURCES:
                 for what in ("delay", "slew"):
                     entry["worst"][f"{family}/{source}/{what}"] = _error_record(
@@ -1047,13 +1077,16 @@ def summary(checks, identity, config):
              f"within {BAND / 2 * 1e3:g} mV of the switching threshold and are reported, not gated.", ""]
     for item in checks:
         lines += [f"## {item.label}", ""]
+        if item.stack:
+            lines += [f"Input {item.label.split('/')[1].split('->')[0]}: {item.stack} "
+                      f"(its devices in the kit's schematic netlist).", ""]
         if not item.gated:
             lines += [f"Not gated: {item.why}.", ""]
         if item.cases:
             lines += [f"Switching threshold {item.threshold:.4f} V.", "",
                       "| family | cases | playback delay | playback slew | solver delay | solver slew |",
                       "|---|---|---|---|---|---|"]
-            for family in COUNTS:
+            for family in FAMILIES:
                 count = sum(1 for r in item.cases if r.case.family == family)
                 cells = [_cell(family_worst(item, family, source, what))
                          for source in SOURCES for what in ("delay", "slew")]
@@ -1110,7 +1143,7 @@ def _driven_row(result):
 
 def save_worst(checks, folder):
     """Traces of the worst case of each family over every arc, for the report's figures."""
-    for family in COUNTS:
+    for family in FAMILIES:
         best = None
         for item in checks:
             for result in item.cases:

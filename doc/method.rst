@@ -79,9 +79,24 @@ Each run kind has a SPICE deck template in ``adcurra/decks`` (``logic.sp``,
 ngspice session with ``alter``, so the models load once, and each run has its
 own folder, ``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A run fails on a
 non-zero exit, a log line holding ``Error``, ``aborted``, ``timestep too
-small``, ``not a valid ... line`` or ``ignored!`` (ngspice's warning for a
-netlist line that it skipped), a missing output file, wrong vector names, a row count other than the
-deck's fixed count, or a NaN. A failed run raises and is never cached.
+small``, ``not a valid ... line``, ``ignored!`` (ngspice's warning for a
+netlist line that it skipped) or ``Transient op started``, a missing output
+file, wrong vector names, a row count other than the deck's fixed count, or a
+NaN. A failed run raises and is never cached.
+
+Every run of a kit netlist adds ``abstol=1e-10 vntol=1e-5 itl1=300 itl2=300
+rshunt=1e12`` to its ``reltol`` (1e-6 for the model's runs, 1e-5 for the
+direct transients of ``adcurra verify``), and every deck
+bounds ngspice's transient operating-point search to ten 1 ps steps
+(``optran 1 1 1 1p 10p 0``), so that no run can hang in it. ngspice tries
+that search only after Newton's iteration, gmin stepping and source stepping
+have failed, and its answer need not be a DC solution, so a run that needed
+it fails with its folder named. A run that cannot converge therefore ends by
+ngspice's own iteration and stepping counts. Section 15 gives the runs that
+chose these settings. The DC current deck sweeps the table twice in one
+session, Vin fastest and then Vout fastest, and the two tables must agree
+within 1 nA plus 1e-5 of the current at every point, or the arc has no
+model.
 
 Each run gets a new folder of its own under ``build/runs`` and removes only
 that folder, so two builds can share a checkout and a cache. ngspice runs with

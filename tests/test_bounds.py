@@ -17,7 +17,8 @@ def test_own_bounds_are_the_specification_s():
     assert nldm.SHARE_TIME == 0.5e-12
     assert nldm.MAX_POINTS == 12
     assert csm.SIGNAL_RATIO == 100.0
-    assert csm.RELTOL == 1e-6 and "reltol=1e-6" in csm.MODEL_OPTIONS
+    assert csm.RELTOL == 1e-6 and "reltol=1e-6 " in csm.MODEL_OPTIONS
+    assert csm.ABSTOL == 1e-10 and " abstol=1e-10 " in csm.MODEL_OPTIONS
     assert solver.DOUBLINGS == 12
     assert solver.SETTLE_SHARE == 0.01
 

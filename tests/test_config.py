@@ -19,7 +19,8 @@ def test_embedded_release():
     assert config.signoff == "adcurra"
     assert config.kit == "asap7"
     assert config.corners == ["tt"]
-    assert config.cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_SL"]
+    assert config.cells == [f"{kind}_ASAP7_75t_{flavour}" for kind in ("INVx2", "NAND2xp5", "NOR2x1")
+                            for flavour in ("R", "L", "SL")]
     assert config.devices == ["R", "L", "SL"]
 
 

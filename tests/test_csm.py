@@ -47,12 +47,13 @@ def instance(deck, name):
     return line.split()[1:]
 
 
-def common_lines(deck, kit):
+def common_lines(deck, kit, options=".options reltol=1e-6 abstol=1e-10 vntol=1e-5 itl1=300 itl2=300 rshunt=1e12"):
     lines = deck.splitlines()
     assert f".include {kit.models}" in lines
     assert f"pre_osdi {kit.osdi}" in lines
     assert "set num_threads=1" in lines
-    assert ".options reltol=1e-6" in lines
+    assert "optran 1 1 1 1p 10p 0" in lines
+    assert options in lines
     assert deck.count("quit") == 1 and deck.count(".control") == 1
 
 
@@ -63,15 +64,16 @@ def test_dc_deck(aoi, kit):
     assert setup.cell.ports == ["VSS", "VDD", "A2", "A1", "B", "Y"]
     assert instance(run.deck, "Xdut") == ["0", "vdd", "vdd", "n_a1", "0", "n_y", setup.cell.name]
 
-    # one sweep over both axes, -0.14 V to 0.84 V in 10 mV steps
-    sweep = next(line for line in run.deck.splitlines() if line.startswith("dc "))
-    words = sweep.split()
-    assert words[1] == "Vin" and words[5] == "Vout"
-    for lo, hi, step in (words[2:5], words[6:9]):
-        assert float(lo) == pytest.approx(-0.14, abs=1e-12)
-        assert float(step) == pytest.approx(0.01, rel=1e-9, abs=0)
-        assert int((float(hi) - float(lo)) / float(step)) + 1 == 99
-    assert run.outputs["dc.txt"][1] == 99 * 99
+    # two sweeps over both axes, -0.14 V to 0.84 V in 10 mV steps, Vin fastest first
+    sweeps = [line.split() for line in run.deck.splitlines() if line.startswith("dc ")]
+    assert [(words[1], words[5]) for words in sweeps] == [("Vin", "Vout"), ("Vout", "Vin")]
+    for words in sweeps:
+        for lo, hi, step in (words[2:5], words[6:9]):
+            assert float(lo) == pytest.approx(-0.14, abs=1e-12)
+            assert float(step) == pytest.approx(0.01, rel=1e-9, abs=0)
+            assert int((float(hi) - float(lo)) / float(step)) + 1 == 99
+    assert run.outputs["dc.txt"] == (["v-sweep", "v(n_y)", "i(vout)", "i(vin)"], 99 * 99)
+    assert run.outputs["dc2.txt"] == (["v-sweep", "v(n_a1)", "i(vout)", "i(vin)"], 99 * 99)
 
 
 @pytest.mark.parametrize("terminal, ramped, held", [("in", "A1", "Y"), ("out", "Y", "A1")])
@@ -279,21 +281,26 @@ def test_tables_keep_their_axes():
 # Signal ratio and DC table
 # =============================================================================
 
-def dc_results(current, shift_in=0.0, shift_out=0.0, rows=99 * 99):
-    """dc.txt columns; ngspice sweeps Vin fastest."""
+def dc_results(current, shift_in=0.0, shift_out=0.0, rows=99 * 99, again=None):
+    """dc.txt (Vin fastest) and dc2.txt (Vout fastest) columns; again is the second sweep's current."""
+    again = again or current
     vin = np.tile(AXIS, 99)[:rows] + shift_in
     vout = np.repeat(AXIS, 99)[:rows] + shift_out
+    vout2 = np.tile(AXIS, 99)[:rows] + shift_out
+    vin2 = np.repeat(AXIS, 99)[:rows] + shift_in
     return {"dc.txt": {"v-sweep": vin, "v(n_y)": vout, "i(vout)": current(vin, vout),
-                       "i(vin)": np.zeros(rows)}}
+                       "i(vin)": np.zeros(rows)},
+            "dc2.txt": {"v-sweep": vout2, "v(n_a)": vin2, "i(vout)": again(vin2, vout2),
+                        "i(vin)": np.zeros(rows)}}
 
 
 # The ramps run from -0.17 V to 0.87 V, so the rates are 1.04 V/ns and
 # 4.16 V/ns, 3.12 V/ns apart. The smallest table is Cgd = 0.2 fF, so the signal
 # is 3.12 V/ns x 0.2 fF = 624 nA. The largest current is in the output-ramped
 # run, I0 + (Cgd + Cdb) x 4.16 V/ns = I0 + 4.576 uA, and the ratio is
-#   624 nA / (1e-6 x (I0 + 4.576 uA) + 1 pA)
+#   624 nA / (1e-6 x (I0 + 4.576 uA) + 0.1 nA)
 def offset_for(ratio):
-    return (624e-9 / ratio - 1e-12) / 1e-6 - 4.576e-6
+    return (624e-9 / ratio - 1e-10) / 1e-6 - 4.576e-6
 
 
 @pytest.mark.parametrize("ratio", [99.0, 101.0])
@@ -334,6 +341,54 @@ def test_current_table_off_grid(shift_in, shift_out, good):
     else:
         with pytest.raises(ModelError, match="off the table grid"):
             csm.current_table(SETUP, dc)
+
+
+def _one_point_apart(difference, vin0, vout0):
+    """The second sweep's current, off the first by difference at one grid point."""
+    def current(vin, vout):
+        return 100 * US * (VDD - vin) - 250 * US * vout
+    def again(vin, vout):
+        hit = (np.abs(vin - vin0) < 1e-9) & (np.abs(vout - vout0) < 1e-9)
+        return current(vin, vout) + difference * hit
+    return current, again
+
+
+# At Vin = AXIS[20] = 0.06 V, Vout = AXIS[70] = 0.56 V the current is
+#   100u x (0.7 - 0.06) - 250u x 0.56 = -76 uA,
+# so the pair may differ by 1 nA + 1e-5 x 76 uA = 1.76 nA.
+@pytest.mark.parametrize("difference, good", [(1.70e-9, True), (1.82e-9, False),
+                                               (-1.70e-9, True), (-1.82e-9, False)])
+def test_current_sweeps_of_both_orders_must_agree(difference, good):
+    vin0, vout0 = AXIS[20], AXIS[70]
+    current, again = _one_point_apart(difference, vin0, vout0)
+    assert current(vin0, vout0) == pytest.approx(-76e-6, rel=0, abs=1e-12)
+    dc = dc_results(current, again=again)
+    if good:
+        assert csm.current_table(SETUP, dc).values[20, 70] == pytest.approx(current(vin0, vout0), rel=0, abs=1e-15)
+    else:
+        with pytest.raises(ModelError, match=f"differ by 1.82 nA at Vin {vin0:.3f} V, Vout {vout0:.3f} V"):
+            csm.current_table(SETUP, dc)
+
+
+def test_current_sweeps_name_the_worst_point_in_either_order():
+    # two points apart, by 5 nA and by 3 nA, given in both orders
+    for first, second in (((10, 80), (60, 30)), ((60, 30), (10, 80))):
+        def current(vin, vout):
+            return 0.0 * vin
+        def again(vin, vout, first=first, second=second):
+            values = 0.0 * vin
+            for (i, j), amount in ((first, 5e-9), (second, 3e-9)):
+                values = values + amount * ((np.abs(vin - AXIS[i]) < 1e-9) & (np.abs(vout - AXIS[j]) < 1e-9))
+            return values
+        with pytest.raises(ModelError, match=f"differ by 5 nA at Vin {AXIS[first[0]]:.3f} V"):
+            csm.current_table(SETUP, dc_results(current, again=again))
+
+
+def test_dc_results_without_the_second_order_fail():
+    dc = dc_results(lambda vin, vout: 0.0 * vin)
+    del dc["dc2.txt"]
+    with pytest.raises(ModelError, match="no sweep with Vout fastest"):
+        csm.current_table(SETUP, dc)
 
 
 def test_short_dc_sweep_fails():

@@ -379,6 +379,34 @@ def test_run_with_dropped_instance_line_fails(settings):
         ngspice.run(_job(deck), settings)
 
 
+def test_run_without_dc_solution_ends_with_a_named_failure(settings):
+    # ngspice's own counts end it: no time limit is set here or in the product
+    job = Run("nosolution", _text("ngspice_no_solution.sp"), {"nosolution.txt": (["v-sweep", "v(n)"], 5)})
+    with pytest.raises(RunError, match="nosolution run in .*ngspice log: .*(Transient op|operating point)"):
+        ngspice.run(job, settings)
+    assert _cache_files(settings) == []
+
+
+def test_run_settled_by_the_transient_search_fails(settings):
+    job = Run("searched", _text("ngspice_transient_op.sp"), {"op.txt": (["v(out)"], 1)})
+    with pytest.raises(RunError, match="searched run in .*ngspice log: Note: Transient op started"):
+        ngspice.run(job, settings)
+    assert _cache_files(settings) == []
+
+
+def test_every_deck_bounds_the_transient_search():
+    folder = os.path.join(ROOT, "adcurra", "decks")
+    decks = sorted(name for name in os.listdir(folder) if name.endswith(".sp"))
+    assert len(decks) == 11
+    for name in decks:
+        with open(os.path.join(folder, name)) as handle:
+            lines = handle.read().splitlines()
+        control = lines.index(".control")
+        analysis = next(k for k, line in enumerate(lines) if line.split()[:1] in (["dc"], ["op"], ["tran"], ["ac"])
+                        or line == "${body}")
+        assert "optran 1 1 1 1p 10p 0" in lines[control:analysis], name
+
+
 # =============================================================================
 # Damaged cache entries
 # =============================================================================

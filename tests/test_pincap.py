@@ -49,3 +49,79 @@ def test_model_against_direct_run(kit, settings, tmp_path):
         delay, _ = measure(result["time"], vin, vout, vdd, thresholds, rising, not rising)
         assert figure.miss == "", edge
         assert within(figure.delay, delay, 3.5, 1.5e-12), f"{edge}: model {figure.delay:.4e} s, direct {delay:.4e} s"
+
+
+STACKED = "NAND2xp5_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def stacked(kit, tmp_path_factory):
+    """NAND2xp5_R arc A to Y (A next to the rail, B at 1): model, pin capacitance and direct input charges.
+
+    The direct runs drive pin A with B at 1, pin A with B at 0 (the output
+    stays high) and pin B with A at 1, each at the rise and the fall ramp.
+    """
+    root = tmp_path_factory.mktemp("stacked")
+    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
+    cell = build.prepare(kit, "tt", [STACKED], root=str(root))[0]
+    setup, thresholds, vdd = cell.setup, cell.header.thresholds, cell.setup.vdd
+    arcs = {a.pin: a for a in logic.arcs(STACKED, logic.FUNCTIONS["NAND2xp5"], cell.view.inputs,
+                                         cell.view.outputs[0])}
+    arc = arcs["A"]
+    assert dict(arc.side) == {"B": 1}
+    dc, charge_in, charge_out = build.run_all([csm.dc_run(setup, arc), csm.charge_run(setup, arc, "in"),
+                                               csm.charge_run(setup, arc, "out")], settings, lambda text: None,
+                                              "loky")
+    model = csm.build(setup, arc, dc, charge_in, charge_out)
+    caps = nldm.pin_capacitance(model, SLEW, LOAD, thresholds)
+
+    waves = [ramp(SLEW, vdd, rising, thresholds[f"slew_lower_threshold_pct_{edge}"],
+                  thresholds[f"slew_upper_threshold_pct_{edge}"]) for edge, rising in EDGES]
+    cases = [verify.DirectCase(w, LOAD, WINDOW) for w in waves]
+    driven = {"A": arc, "A, B at 0": logic.Arc(STACKED, "A", "Y", (("B", 0),), arc.sense), "B": arcs["B"]}
+    runs = dict(zip(driven, build.run_all([verify.direct_run(setup, a, cases) for a in driven.values()],
+                                          settings, lambda text: None, "loky")))
+    charges = {}
+    for k, (edge, rising) in enumerate(EDGES):
+        swing = vdd if rising else -vdd
+        for name, run in runs.items():
+            result = run[f"tran{k}.txt"]
+            vout = result[f"v({csm.node(arc.out)})"]
+            settled = 0.0 if rising else vdd
+            if name != "A, B at 0":
+                # the output must have settled, or the charge would lack part of Cmi dVout
+                assert abs(vout[-1] - settled) < 0.01 * vdd, (name, edge)
+            charges[(name, edge)] = verify.input_charge(result, driven[name]) / swing
+    return caps, charges
+
+
+# At slew 40 ps and 11.52 fF, as measured when this test was written on
+# 2026-12-20: model 0.497 and 0.476 fF, direct A 0.489 and 0.479 fF, A with
+# B at 0 0.391 and 0.381 fF, B driven 0.515 and 0.515 fF, rise and fall.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stacked_input_charge_against_direct_run(stacked, edge):
+    """Pin capacitance of NAND2xp5_R pin A against the input charge of a direct run over its swing.
+
+    The direct run with the side input B at the other rail and twice the
+    model's figure must both lie outside the bound, so that a swapped side
+    input or a factor of 2 cannot pass.
+    """
+    caps, charges = stacked
+    assert caps[edge] == pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
+    assert caps[edge] != pytest.approx(charges[("A, B at 0", edge)], rel=0.05, abs=0)
+    assert 2 * caps[edge] != pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
+
+
+# A listed miss (doc/design_review.rst, DR9-6): driving pin B instead of pin A
+# moves the input charge by 3.7 % on the rise, inside the 5 % bound, so this
+# comparison does not catch a swapped pin on that edge.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(reason="listed miss DR9-6: a swapped pin is 3.7 % away on the "
+                                                        "rise, inside the 5 % bound", strict=False)),
+    "fall",
+])
+def test_stacked_input_charge_tells_a_swapped_pin(stacked, edge):
+    caps, charges = stacked
+    assert caps[edge] != pytest.approx(charges[("B", edge)], rel=0.05, abs=0)

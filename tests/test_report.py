@@ -328,7 +328,7 @@ def published(tmp_path, monkeypatch):
     _write(VERIFY, json.dumps({"run": RUN, "config": state.source, "passed": True, "failures": [],
                                "outputs": {LIBRARY: LIB_DIGEST}, "arcs": [ARC_RECORD]}))
     t = np.linspace(0.0, 50e-12, 11)
-    for family in verify.COUNTS:
+    for family in verify.FAMILIES:
         np.savez(os.path.join(os.path.dirname(VERIFY), f"worst_{family}.npz"), direct_t=t, direct_vin=t * 0,
                  direct_vout=t * 0, label=f"{CELL}/A->Y", describe=f"{family} rise", share=0.5)
     _write(os.path.join("build", "signoff", "unit", "models", "reference.tt.csv"), REFERENCE)

@@ -367,13 +367,28 @@ def test_draw_counts(drawn):
     for edge in ("rise", "fall"):
         for family, count in COUNTS.items():
             assert sum(1 for c in cases if c.edge == edge and c.family == family) == count
-    assert len(cases) == 2 * sum(COUNTS.values())
+        assert sum(1 for c in cases if c.edge == edge and c.family == "fast") == 1
+    assert len(cases) == 2 * sum(COUNTS.values()) + 2
     assert [c.gated for c in cases] == [c.family != "band" for c in cases]
+
+
+def test_fast_cases_are_the_fastest_ramp_into_the_lightest_load(drawn):
+    cases, _ = drawn
+    fast = [c for c in cases if c.family == "fast"]
+    assert [c.edge for c in fast] == ["rise", "fall"]
+    for case in fast:
+        assert case.seed is None
+        assert case.slew == pytest.approx(5e-12, rel=0, abs=1e-18)
+        assert case.load == pytest.approx(LOADS[0], rel=0, abs=1e-21)
+        # the ramp's 10-90 % share of the wave spans the slew
+        assert case.wave.v[0] == pytest.approx(0.0 if case.edge == "rise" else VDD, abs=1e-9)
 
 
 def test_draw_points_off_grid(drawn):
     cases, _ = drawn
     for case in cases:
+        if case.family == "fast":
+            continue
         assert SLEW_RANGE[0] <= case.slew <= SLEW_RANGE[1]
         assert LOADS[0] <= case.load <= LOADS[-1]
         assert off_grid(case.slew, SLEWS) and off_grid(case.load, LOADS)
@@ -385,7 +400,7 @@ def test_draw_waves_follow_parameters(drawn):
     for case in cases:
         rising = case.edge == "rise"
         params = case.params
-        if case.family == "ramp":
+        if case.family in ("ramp", "fast"):
             expected = waveforms.ramp(case.slew, VDD, rising)
         elif case.family == "rc":
             expected = waveforms.rc_edge(case.slew, VDD, rising)
@@ -793,7 +808,8 @@ def other_group(pin="B", when=""):
     return ReadGroup(group.cell, pin, when, group.tables)
 
 
-def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None, published=None, seen=None):
+def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None, published=None, seen=None,
+              arc=ARC):
     """verify.check of the inverter's arc with builds, drawings and runs stubbed; its ArcChecks.
 
     seen, when given, collects the folders written and the table folders played back.
@@ -801,9 +817,9 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     seen = {} if seen is None else seen
     settings = SimpleNamespace(runs=str(tmp_path / "runs"))
     arc_model = inverter()
-    cell = build.CellState(ARC.cell, SimpleNamespace(slews=SLEWS, loads=LOADS, flavour="R"),
-                           SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[ARC],
-                           models={ARC.label: arc_model} if model else {}, misses=misses or {})
+    cell = build.CellState(arc.cell, SimpleNamespace(slews=SLEWS, loads=LOADS, flavour="R"),
+                           SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[arc],
+                           models={arc.label: arc_model} if model else {}, misses=misses or {})
     cases = [Unseen("ramp", "rise", 1, SLEW, LOAD, waveforms.ramp(SLEW, VDD, True)),
              Unseen("rc", "rise", 1, 15 * PS, 1.5 * FF, waveforms.rc_edge(15 * PS, VDD, True))]
     trace = {"time": np.array([0.0, 100 * PS]), "v(n_a)": np.zeros(2), "v(n_y)": np.zeros(2)}
@@ -823,6 +839,7 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     monkeypatch.setattr(build, "read_pending", lambda: pending or {})
     monkeypatch.setattr(build, "run_all", run_all)
     monkeypatch.setattr(verify, "library_cells", lambda lib_dir, corner: written)
+    monkeypatch.setattr(verify, "stack_sides", lambda kit, view: {"A": "in no stack"})
     monkeypatch.setattr(verify.xspice, "write", lambda model, view, folder: seen.setdefault("written", []).append(folder))
     monkeypatch.setattr(verify, "draw", lambda model, slews, loads, thresholds, seeds: (cases, 0.35))
     monkeypatch.setattr(verify, "solver_cases", solver_cases)
@@ -837,7 +854,7 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     monkeypatch.setattr(verify, "dc_point_run", lambda setup, arc, points: "dc")
     monkeypatch.setattr(verify, "transient_figures", lambda data, arc, vdd, thresholds, result: READ_FIGURES)
 
-    config = SimpleNamespace(corners=["tt"], kit="nokit", cells=[ARC.cell], lib_dir=str(tmp_path / "lib"),
+    config = SimpleNamespace(corners=["tt"], kit="nokit", cells=[arc.cell], lib_dir=str(tmp_path / "lib"),
                              signoff="adcurra", seeds=[1])
     item, = verify.check(config, "sequential", settings=settings, log=lambda text: None,
                          folder=str(tmp_path / "verify"), published=published)
@@ -899,6 +916,21 @@ def test_check_needs_one_timing_group_of_the_arc(monkeypatch, tmp_path, groups, 
     else:
         assert item.failures[1:] == ["liberty: no ramp case to read the written tables at"]
     assert verdict([item])[0][0] is True
+
+
+# a pin with one arc, here with its side input B at 1, is written with one
+# timing group and no when; a group with when is not that group
+@pytest.mark.parametrize("when, count", [("", 1), ("B", 0)])
+def test_check_finds_the_one_group_of_a_pin_with_one_arc(monkeypatch, tmp_path, when, count):
+    arc = Arc("INVx2_ASAP7_75t_R", "A", "Y", (("B", 1),))
+    group = written_group()
+    group.when = when
+    item = run_check(monkeypatch, tmp_path, {arc.cell: [group]}, arc=arc)
+    assert item.gated
+    if count:
+        assert item.failures == [] and len(item.liberty) == 1
+    else:
+        assert item.failures[0] == "0 timing groups of pin A with when '' in the written library"
 
 
 @pytest.mark.parametrize("misses, text", [

@@ -10,6 +10,7 @@ Cload   n${stages} 0 ${load}
 .control
 ${pre}
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 tran ${tstep} ${tstop}

@@ -15,6 +15,7 @@ Xfast ${ports2} ${cell}
 .control
 pre_osdi ${osdi}
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 ${body}

@@ -1,4 +1,4 @@
-* ${cell}: DC output current, ${pin} swept against ${out}
+* ${cell}: DC output current, ${pin} swept against ${out}, in both orders
 .include ${models}
 .include ${netlist}
 .temp ${temp}
@@ -12,10 +12,14 @@ Xdut ${ports} ${cell}
 .control
 pre_osdi ${osdi}
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 dc Vin ${lo} ${hi} ${step} Vout ${lo} ${hi} ${step}
 wrdata dc.txt v(n_${out}) i(Vout) i(Vin)
+destroy all
+dc Vout ${lo} ${hi} ${step} Vin ${lo} ${hi} ${step}
+wrdata dc2.txt v(n_${pin}) i(Vout) i(Vin)
 quit
 .endc
 .end

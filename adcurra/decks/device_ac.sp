@@ -9,6 +9,7 @@ Ndut   0 g 0 0 ${device} L=${length} nfin=${fins}
 .control
 pre_osdi ${osdi}
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 set appendwrite

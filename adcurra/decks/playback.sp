@@ -9,6 +9,7 @@ Xcsm ${ports} ${name}
 
 .control
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 ${body}

@@ -12,6 +12,7 @@ Xdut ${ports} ${cell}
 .control
 pre_osdi ${osdi}
 set num_threads=1
+optran 1 1 1 1p 10p 0
 set wr_vecnames
 set wr_singlescale
 ${body}
