@@ -338,3 +338,40 @@ def test_continued_value_names_the_first_line():
 
 def test_annotations_are_no_values():
     check_values(".subckt A d g\nr1 d g 1 $X=0.0l5 $layer=M1\n.ends\n")
+
+
+# =============================================================================
+# Series stacks
+# =============================================================================
+
+def _sides(cell):
+    with open(case("schematic_stacks.cdl")) as handle:
+        return netlist.stack_sides(handle.read(), cell, ["VDD", "VSS"], ["Y"])
+
+
+@pytest.mark.parametrize("cell, sides", [
+    ("INV_T", {"a": ("none",)}),
+    # the nMOS of A sits between VSS and net16, that of B between net16 and Y
+    ("NAND2_T", {"a": ("none", "rail"), "b": ("none", "output")}),
+    ("NAND3_T", {"a": ("none", "rail"), "b": ("inner", "none"), "c": ("none", "output")}),
+])
+def test_stack_sides(cell, sides):
+    assert _sides(cell) == sides
+
+
+def test_stack_sides_of_the_kit_nand2_and_nor2(kit):
+    with open(kit.schematic("R")) as handle:
+        text = handle.read()
+    for cell in ("NAND2xp5_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"):
+        sides = netlist.stack_sides(text, cell, ["VDD", "VSS"], ["Y"])
+        assert sides == {"a": ("none", "rail"), "b": ("none", "output")}, cell
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("SHORT_T", "device MM0 joins vdd and vss, which this reading cannot place"),
+    ("CUT_T", "device line with fewer than four nodes"),
+    ("NAND9_T", "cell NAND9_T not found"),
+])
+def test_stack_sides_of_unreadable_cells_fail(cell, message):
+    with pytest.raises(KitError, match=message):
+        _sides(cell)

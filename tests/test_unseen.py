@@ -19,6 +19,7 @@ from adcurra.verify import (BAND, COUNTS, DC_LAST, DC_RANDOM, HOLD_RANGE, PLATEA
                             ArcChecks, CaseResult, DcCheck, Error, Unseen, VerifyError, _judge_arc, allowed,
                             compare, dc_points, draw, draw_point, liberty_errors, off_grid, passes,
                             switching_threshold, verdict, worst)
+from conftest import case
 from shared import THRESHOLDS
 
 PS   = 1e-12
@@ -960,3 +961,13 @@ def test_check_of_a_cell_missing_with_no_row_fails(monkeypatch, tmp_path):
 
     assert not item.gated and not item.left_out
     assert verdict([item]) == [(True, f"FAIL {ARC.label} missing from the written library with no present row")]
+
+
+def test_stack_sides_name_each_input_of_a_cell():
+    kit = SimpleNamespace(schematic=lambda flavour: case("schematic_stacks.cdl"))
+    view = SimpleNamespace(name="NAND3_T", flavour="R", supply="VDD", ground="VSS", outputs=["Y"],
+                           inputs=["A", "B", "C"])
+    assert verify.stack_sides(kit, view) == {"A": "next to the rail", "B": "inside the stack",
+                                             "C": "next to the output"}
+    view = SimpleNamespace(name="INV_T", flavour="R", supply="VDD", ground="VSS", outputs=["Y"], inputs=["A"])
+    assert verify.stack_sides(kit, view) == {"A": "in no stack"}
