@@ -756,3 +756,85 @@ code. The findings and what was done with each are listed below.
        ``test_report.py``: ``test_unwritable_report_folder_fails_in_one_line``,
        ``test_damaged_worst_case_traces_fail_in_one_line``,
        ``test_gated_cell_without_reference_rows_fails``
+
+10 Stacked inputs: NAND2xp5 and NOR2x1
+======================================
+
+Building the first stack cells (issue 9) found the cases below. Each names
+its failing case, what was done and the test that holds it. The work changes
+the method inside the plan's design (every deck carries a stated convergence
+strategy, section 3 of the architecture) and adds no part, so no reviewer was
+asked; the cases were found by running the release and its probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 44 40
+
+   * - no.
+     - severity
+     - case
+     - what was done
+   * - DR9-1
+     - high
+     - The nested DC sweep of NOR2x1_R hung in ngspice's transient
+       operating-point search. With the search bounded it ended, but 83
+       points came from the search and were not DC solutions: the two sweep
+       orders were 12.2 uA apart (8.15 % of the peak), and at Vin 0.30 V,
+       Vout 0.69 V the search gave 0.82 uA against 0.086 uA from Newton's
+       iteration (``doc/probes/convergence.py``).
+     - Every run of a kit netlist adds ``abstol=1e-10 vntol=1e-5 itl1=300
+       itl2=300 rshunt=1e12`` to its ``reltol``; every deck bounds the search
+       to ten 1 ps steps, and a run that needed it fails
+       (``doc/method.rst`` section 15). ``test_ngspice.py``:
+       ``test_run_settled_by_the_transient_search_fails``,
+       ``test_run_without_dc_solution_ends_with_a_named_failure``,
+       ``test_every_deck_bounds_the_transient_search``
+   * - DR9-2
+     - high
+     - A current table built from points that were not DC solutions had no
+       check at its own points; verify's DC check reads 62 points off the
+       grid, to 2 % of the peak.
+     - The DC deck sweeps both orders in one session and the table is
+       refused unless they agree within 1 nA plus 1e-5 of the current at
+       every point (``test_csm.py``:
+       ``test_current_sweeps_of_both_orders_must_agree``,
+       ``test_current_sweeps_name_the_worst_point_in_either_order``,
+       ``test_dc_results_without_the_second_order_fail``)
+   * - DR9-3
+     - medium
+     - Runs with two instances of NAND2xp5_R at one bias (the charge runs)
+       needed the search where one instance converged, and the AC run of
+       NOR2x1_R at 6 of 1681 points, although the DC options were set.
+     - The same convergence options hold for every run kind, verify's
+       direct transients included. ``test_csm.py`` checks the options line
+       of every deck kind and ``test_bounds.py`` the tolerances. The release
+       build of the nine cells is the evidence that no run needs the search;
+       no unit test holds that.
+   * - DR9-4
+     - medium
+     - Verify looked for a timing group with ``when "B"`` for NAND2xp5's pin
+       A, but the build writes the one group of a pin with one arc without
+       ``when``, so every stack cell in a library would have failed verify.
+     - A pin with one arc is matched to the group without ``when``
+       (``test_unseen.py``:
+       ``test_check_finds_the_one_group_of_a_pin_with_one_arc``).
+   * - DR9-5
+     - high, open
+     - The arc of the input next to the rail misses the AC check in all six
+       cells (17.7 to 66.7 % of a table's largest value), and in
+       NAND2xp5_R, NOR2x1_R and NOR2x1_L also the unseen or driven bound
+       (up to 9.76 % on a plateau input). The inner node lags its DC value on
+       the edge that turns the rail device on, and the lag enters the charge
+       tables (``doc/method.rst`` section 16, ``doc/probes/stack_inner_node.py``).
+     - The six cells are left out with their measured errors in
+       ``signoff/pending``. A model with the inner node as a second state is
+       not built; the AC gate is unchanged.
+   * - DR9-6
+     - low, listed miss
+     - The one-point check of a stacked arc's input charge catches a factor
+       of 2 and the side input at the wrong rail, but not a swapped pin:
+       driving B instead of A moves the charge of NAND2xp5_R by 3.7 % on the
+       rise, inside the 5 % bound.
+     - Kept as a failing case that does not fail CI
+       (``test_pincap.py``: ``test_stacked_input_charge_tells_a_swapped_pin``,
+       rise edge, marked as an expected failure; the fall edge passes).

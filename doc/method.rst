@@ -338,31 +338,50 @@ at 5.3 % and 6.6 %, because the wire's 26 fF outweighs the pin.
 
 The figures below come from the steps of ``make lib`` (``adcurra lib``,
 ``adcurra verify``, ``signoff run signoff/adcurra.toml`` and ``adcurra
-report``) run on a clean clone at commit 467bf6fb4fc0 on 2026-12-20
-(configuration 74558579fee4, the embedded release of three INVx2 cells), with
-signoff 1.6c judging ``build/lib/tt``. The build, verify and report passed.
-The same figures came from the run at commit d70742ee727c on 2026-12-19. The
-fault row comes from ``signoff run signoff/adcurra_ci.toml`` at commit
-d70742ee727c.
+report``) run on a clean clone at commit 280cf797fed7 on 2026-12-20 (code
+eee42954d5bd, configuration 11034f43604f, the embedded release of INVx2,
+NAND2xp5 and NOR2x1 in three flavours), with signoff 1.6c judging
+``build/lib/tt``. The build, verify and report passed. The fault row comes
+from ``signoff run signoff/adcurra_ci.toml`` at commit d70742ee727c.
 
 ``make lib`` ends in SIGNOFF OPEN, not SIGNOFF PASS, and so does not sign the
-release off. Signoff's liberty check lists the 15 other cells of the first
-release (NAND2xp5, NOR2x1, AOI21xp5, OAI22xp5 and BUFx4 in three flavours),
-which are not built yet and are missing from the libraries, so each of them
-fails and stands open on its present row in ``signoff/pending``. The lock,
-logic, arcs and reference checks passed on the three INVx2 cells, and signoff
-ran no fault on the release configuration, which lists none.
+release off. Signoff's liberty check lists 15 cells that are missing from the
+libraries, and each of them stands open on its present row in
+``signoff/pending``: AOI21xp5, OAI22xp5 and BUFx4 in three flavours, which are
+not built yet, and NAND2xp5 and NOR2x1 in three flavours, which are built and
+left out because the arc of their input next to the rail misses (section
+16). The lock, logic, arcs and reference checks passed on the three INVx2
+cells, and signoff ran no fault on the release configuration, which lists
+none.
 
-The project's own checks of each arc are listed first.
+The project's own checks of each arc are listed first. The pin capacitance is
+written, and so given, only for a cell in the library.
 
-=================== ============== ======== ======== ======== ======== ============ ==================
-arc                 charge signal  AC Cin   AC Cm    AC Cout  AC Cmi   NLDM axes    pin capacitance,
-                    over tolerance                                                  rise / fall
-=================== ============== ======== ======== ======== ======== ============ ==================
-INVx2_R A to Y      4197           0.22 %   0.50 %   0.41 %   0.26 %   12 by 12     1.1740 / 1.1740 fF
-INVx2_L A to Y      3848           0.21 %   0.34 %   0.43 %   0.28 %   10 by 12     1.2200 / 1.2200 fF
-INVx2_SL A to Y     3624           0.20 %   0.36 %   0.43 %   0.29 %   11 by 12     1.2661 / 1.2661 fF
-=================== ============== ======== ======== ======== ======== ============ ==================
+========================= ============== ======== ======== ======== ======== ============ ==================
+arc                       charge signal  AC Cin   AC Cm    AC Cout  AC Cmi   NLDM axes    pin capacitance,
+                          over tolerance                                                  rise / fall
+========================= ============== ======== ======== ======== ======== ============ ==================
+INVx2_R A to Y            3192           0.22 %   0.50 %   0.41 %   0.26 %   12 by 12     1.1740 / 1.1740 fF
+INVx2_L A to Y            2982           0.21 %   0.34 %   0.43 %   0.28 %   10 by 12     1.2200 / 1.2200 fF
+INVx2_SL A to Y           2855           0.20 %   0.36 %   0.43 %   0.29 %   11 by 12     1.2661 / 1.2661 fF
+NAND2xp5_R A to Y, B 1    2087           37.77 %  66.74 %  17.52 %  27.26 %  12 by 10     left out
+NAND2xp5_R B to Y, A 1    4227           0.20 %   0.30 %   0.25 %   0.20 %   12 by 11     left out
+NAND2xp5_L A to Y, B 1    1969           34.33 %  63.54 %  17.33 %  26.41 %  10 by 11     left out
+NAND2xp5_L B to Y, A 1    3990           0.19 %   0.22 %   0.25 %   0.22 %   12 by 11     left out
+NAND2xp5_SL A to Y, B 1   1897           36.06 %  63.53 %  17.41 %  24.68 %  9 by 10      left out
+NAND2xp5_SL B to Y, A 1   3847           0.18 %   0.22 %   0.24 %   0.23 %   11 by 11     left out
+NOR2x1_R A to Y, B 0      3936           22.19 %  47.80 %  51.24 %  57.71 %  7 by 7,      left out
+                                                                             misses
+NOR2x1_R B to Y, A 0      6682           0.14 %   0.17 %   0.20 %   0.21 %   12 by 11     left out
+NOR2x1_L A to Y, B 0      3673           20.81 %  43.95 %  52.30 %  59.16 %  11 by 11     left out
+NOR2x1_L B to Y, A 0      6224           0.12 %   0.20 %   0.20 %   0.21 %   12 by 12     left out
+NOR2x1_SL A to Y, B 0     3522           17.69 %  37.79 %  46.76 %  52.34 %  9 by 9       left out
+NOR2x1_SL B to Y, A 0     5948           0.13 %   0.20 %   0.22 %   0.19 %   12 by 10     left out
+========================= ============== ======== ======== ======== ======== ============ ==================
+
+The fill of NOR2x1_R's arc A to Y also misses: at a 5 ps falling input into
+0.72 fF its output leaves the table's span at 5.5 ps, carried past 1.2 VDD by
+a Miller table of the fall edge that reaches 2.28 fF (section 16).
 
 The AC columns give the worst difference over the hold grid as a share of each
 table's largest value (bound 5 %).
@@ -420,21 +439,26 @@ AC comparison runs, 41 by 41           14.4 s
 NLDM fill and pin capacitance          about 18 s
 ====================================== ========
 
-A second ``make lib`` with nothing changed starts no ngspice: its log reads
-``ngspice: 3 runs, 0 started, 3 from cache`` and ``ngspice: 12 runs, 0 started,
-12 from cache``.
+A second ``make lib`` with nothing changed starts no ngspice: the build of the
+nine-cell release at commit 280cf797fed7, over a cache that held its runs,
+logged ``ngspice: 9 runs, 0 started, 9 from cache`` and ``ngspice: 60 runs, 0
+started, 60 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 13 min 58 s at commit 92d8cb64f314 and ended in
-SIGNOFF PASS with 4 of 4 faults caught. The tests took 167 s, the CI sample
-build 61 s, ``adcurra verify`` of the sample (one seed, 54 unseen and 18 driven
-cases an arc, each run directly and played back, and 3 DC point runs) 139 s,
-signoff about 404 s, of which its four fault copies took 399 s, and the report
-15 s; the rest is the virtual environment. The limit is 60 minutes with 30 %
-kept in hand, so 42 minutes. A CI sample of 23 arc models (one of each cell
-kind) is not built yet. From the unit costs above, with 1.5 times the cost
-for OAI22xp5, it would take roughly 25 CPU-minutes to build, before signoff and
-its fault copies; this is an estimate, not a measurement.
+(``taskset -c 0,1``), took 25 min 12 s at commit 280cf797fed7 and ended in
+SIGNOFF OPEN, with 4 of 4 faults caught and liberty open on the rows of
+NAND2xp5_L and NOR2x1_SL, which are left out (section 16). The CI sample now
+holds seven arcs (INVx2 in three flavours, NAND2xp5_L and NOR2x1_SL). The tests
+took 181 s, the CI sample build 160 s, ``adcurra verify`` of the sample (one
+seed, 29 unseen cases an arc and input edge, one fast case an arc and input
+edge, 18 driven cases an arc, each run directly and played back, and 7 DC
+point runs) 311 s, signoff 790 s, of which its four fault copies took 783 s,
+and the report 16 s; the rest is the virtual environment. The limit is 60
+minutes with 30 % kept in hand, so 42 minutes. At commit 92d8cb64f314, with
+the three INVx2 arcs alone, the same run took 13 min 58 s. A CI sample of one
+of each cell kind (23 arc models) is not built yet; from the costs above, a
+stack arc with its verify and fault copies adds about 2 minutes on two cores,
+an estimate and not a measurement.
 
 12 Playback subcircuits
 =======================
@@ -754,3 +778,159 @@ analysis it spends about 0.65 s more than the kit netlists (wall less analysis
 time at 2 ps), in which it reads and sets up its 81 tables, 72 for the
 instances and 9 for the guards. Its wall time is therefore the larger for a
 chain that runs for less than about a second.
+
+15 Convergence
+==============
+
+The stack cells did not converge with the tolerances that suit INVx2. The
+nested DC sweep of NOR2x1_R did not finish in 30 minutes on one core (a run
+made before this work): from about Vin 0.35 V gmin and source stepping failed
+at most points and ngspice fell into its transient operating-point search,
+whose default of 100 ns steps up to 10 us ran on at each point. Bounding that
+search (``optran 1 1 1 1p 10p 0``) ends every run, but its answers are not DC
+solutions. ``doc/probes/convergence.py`` at commit 280cf797fed7 runs the DC
+deck of NOR2x1_R, arc A to Y, both sweep orders in one session:
+
+=========================== ================= ==================== ==================== ====================
+options                     points reached by orders apart, most   points apart by      Vin 0.30 V,
+                            the search                             more than 1 nA       Vout 0.69 V
+=========================== ================= ==================== ==================== ====================
+``reltol=1e-6`` alone       83                12.2 uA (8.15 % of   47                   0.8216 uA, after the
+                                              the peak 149.8 uA)                        search
+the project's options       0                 0.112 nA             0                    0.08552 uA, by
+                                                                                        Newton's iteration
+=========================== ================= ==================== ==================== ====================
+
+The project's options add ``abstol=1e-10 vntol=1e-5 itl1=300 itl2=300
+rshunt=1e12`` to the ``reltol`` of every run of a kit netlist (section 3):
+currents to 0.1 nA (1e-6 of the smallest peak current of a built arc), node
+voltages to 10 uV, up to 300 Newton iterations a point, and 1 TOhm from every
+node to ground, at most 0.85 pA a node. Each was added for a run that needed
+the search without it, seen while the release was first built and not kept as
+a probe: the truth-table run of NOR2x1_R with both inputs high, where the
+inner node of the pMOS stack touches only devices that are off, needed
+``rshunt``; the input-ramped charge run of NAND2xp5_R, arc A to Y, needed the
+search at its holds from 0.644 to 0.816 V, where two instances at one bias
+did not converge although one did, until ``vntol`` was added; and the AC run
+of NOR2x1_R needed it at 6 of its 1681 points until ``abstol`` was raised for
+it too. With these options no run of the nine cells of the release needs the
+search, and a run that does fails with its folder named.
+
+The options do not move the INVx2 tables: the libraries written at commit
+280cf797fed7 differ from those committed under ``lib/`` (written at commit
+155ca15 with ``reltol=1e-6`` alone) by at most 0.001 ps, the last digit
+written, and 0.001 %, and the AC figures of the INVx2 arcs in section 9 are
+those of the earlier run to the last digit given.
+
+Three tests hold the strategy: a deck with no DC solution ends by ngspice's own
+counts with a named failure, a run whose operating point came from the search
+fails, and every deck template bounds the search before its first analysis
+(``tests/test_ngspice.py``). The two sweep orders of each current table must
+agree within 1 nA plus 1e-5 of the current (``tests/test_csm.py``).
+
+16 Series stacks and the inner node
+===================================
+
+NAND2xp5 and NOR2x1 have a series stack: two nMOS devices between Y and VSS
+in NAND2xp5, two pMOS devices between VDD and Y in NOR2x1. The node between
+them is not a state of the model. The kit's schematic netlist (the ``.cdl``
+beside the extracted one) places the device of A next to the rail and that of
+B next to the output in both cells, and ``adcurra verify`` names the place of
+each arc's input in ``verify.md``.
+
+The charge tables see the inner node only through the two terminal currents
+of the charge runs, as if it were always at its DC value for the present Vin
+and Vout. It is not, in one direction of one arc. When the input next to the
+rail turns its device on (A rising in NAND2xp5, A falling in NOR2x1), the
+inner node starts where the other device left it, next to the far rail, and
+must swing to its new DC value through a device that is only starting to
+conduct. It lags, and the lag enters the two-rate difference of the charge
+runs as if it were charge. ``doc/probes/stack_inner_node.py`` at commit
+280cf797fed7 builds the tables of NAND2xp5_R and NOR2x1_R with the ramps of the
+charge runs at three pairs of durations:
+
+====================== ============ ======= ================ ================== ======== ======== ========
+arc                    ramps, ns    table   worst share of   at Vin, Vout       rise     fall     AC
+                                            largest value                       table    table
+====================== ============ ======= ================ ================== ======== ======== ========
+NAND2xp5_R A to Y      1 and 0.25   Cm      66.74 %          0.350, 0.840 V     1.378 fF 0.273 fF 0.275 fF
+NAND2xp5_R A to Y      4 and 1      Cm      66.30 %          0.301, 0.840 V     1.243 fF 0.262 fF 0.254 fF
+NAND2xp5_R A to Y      10 and 2.5   Cm      62.80 %          0.252, 0.742 V     1.049 fF 0.236 fF 0.239 fF
+NAND2xp5_R B to Y      1 and 0.25   Cm      0.30 %           0.179, -0.140 V    0.179 fF 0.168 fF 0.174 fF
+NOR2x1_R A to Y        1 and 0.25   Cmi     57.71 %          0.816, 0.350 V     0.247 fF 0.997 fF 0.263 fF
+NOR2x1_R A to Y        4 and 1      Cmi     64.38 %          0.816, 0.301 V     0.255 fF 1.260 fF 0.270 fF
+NOR2x1_R A to Y        10 and 2.5   Cmi     64.81 %          0.816, 0.277 V     0.261 fF 1.298 fF 0.274 fF
+NOR2x1_R B to Y        1 and 0.25   Cmi     0.21 %           0.546, 0.791 V     0.285 fF 0.283 fF 0.283 fF
+====================== ============ ======= ================ ================== ======== ======== ========
+
+Four things point at the inner node. Only the arc of the input next to the
+rail misses; the arc of the input next to the output agrees with AC within
+0.30 %, as INVx2 does. Only the table of the edge on which the rail device
+turns on leaves AC: the rise table of NAND2xp5 and the fall table of NOR2x1,
+by 0.73 to 1.10 fF, while the other edge's table stays within 0.016 fF of AC
+there.
+The worst point moves with the ramp rate, from Vin 0.350 V to 0.301 V and
+0.252 V in NAND2xp5 as the ramps slow, as the point where a time constant
+that grows as the device turns off matches the ramp would, and not as a
+capacitance would. An AC run at NAND2xp5_R's worst point (made while this
+section was written, not kept as a probe) gave the same Cin and Cm to 0.3 %
+from 100 kHz to 10 GHz, so the AC side is quasi-static there. Slower ramps do not
+close the miss, and they take the arcs next to the output from 0.30 % to
+2.81 % of AC, because the capacitive current falls against the DC current.
+
+The unseen and driven checks of ``adcurra verify`` (seeds 1 and 2, 29 cases
+an arc, input edge and seed, one 5 ps ramp into the lightest load of the grid
+an arc and input edge,
+both played back and solved, and 18 driven cases an arc) give, for every arc
+of the two cells, the worst error of the gated families by its share of the
+bound, the fast case and the worst driven case (run at commit 280cf797fed7,
+``build/release/verify/verify.json``). Each error is the model less the direct
+run of the kit netlist; the bound is 5 % or 2 ps.
+
+===================== ================== =========== ========================= ========================= ======================================= =======================
+arc                   input              AC worst    worst delay               worst slew                5 ps into lightest load, delay and slew worst driven
+===================== ================== =========== ========================= ========================= ======================================= =======================
+NAND2xp5_R/A to Y/B1  next to the rail   Cm 66.74 %  +1.09 ps (4.20 %) plateau -2.06 ps (6.66 %) plateau +0.19 ps (2.59 %), +0.01 ps (0.12 %)    -4.56 ps (10.59 %) slew
+NAND2xp5_R/B to Y/A1  next to the output Cm 0.30 %   -0.04 ps (0.14 %) tail    +0.15 ps (0.71 %) tail    -0.01 ps (0.14 %), +0.01 ps (0.14 %)    +0.13 ps (0.27 %) slew
+NAND2xp5_L/A to Y/B1  next to the rail   Cm 63.54 %  +0.24 ps (1.10 %) pulse   -0.45 ps (1.05 %) pulse   +0.05 ps (0.76 %), -0.04 ps (0.50 %)    -0.87 ps (1.83 %) slew
+NAND2xp5_L/B to Y/A1  next to the output Cout 0.25 % +0.04 ps (0.20 %) plateau +0.18 ps (0.39 %) tail    -0.01 ps (0.13 %), +0.01 ps (0.14 %)    +0.15 ps (0.31 %) slew
+NAND2xp5_SL/A to Y/B1 next to the rail   Cm 63.53 %  +0.16 ps (0.56 %) rc      +0.15 ps (0.83 %) ramp    +0.04 ps (0.68 %), -0.07 ps (1.08 %)    +0.15 ps (0.40 %) slew
+NAND2xp5_SL/B to Y/A1 next to the output Cout 0.24 % -0.05 ps (0.22 %) plateau +0.09 ps (0.27 %) tail    +0.01 ps (0.13 %), +0.01 ps (0.14 %)    +0.14 ps (0.21 %) slew
+NOR2x1_R/A to Y/B0    next to the rail   Cmi 57.71 % -6.46 ps (9.76 %) plateau +4.45 ps (9.85 %) plateau +0.33 ps (3.63 %), +0.02 ps (0.23 %)    +1.75 ps (4.49 %) delay
+NOR2x1_R/B to Y/A0    next to the output Cmi 0.21 %  +0.16 ps (0.24 %) rc      +0.16 ps (0.26 %) plateau -0.02 ps (0.24 %), +0.02 ps (0.20 %)    +0.14 ps (0.29 %) slew
+NOR2x1_L/A to Y/B0    next to the rail   Cmi 59.16 % -2.14 ps (5.89 %) plateau +2.42 ps (6.00 %) plateau +0.25 ps (3.37 %), -0.04 ps (0.43 %)    -1.30 ps (2.43 %) slew
+NOR2x1_L/B to Y/A0    next to the output Cmi 0.21 %  -0.12 ps (0.19 %) plateau +0.89 ps (0.85 %) plateau +0.01 ps (0.15 %), +0.01 ps (0.21 %)    +0.16 ps (0.30 %) slew
+NOR2x1_SL/A to Y/B0   next to the rail   Cmi 52.34 % -0.78 ps (2.22 %) plateau +0.62 ps (3.23 %) rc      -0.26 ps (4.20 %), -0.09 ps (1.11 %)    -0.34 ps (2.49 %) delay
+NOR2x1_SL/B to Y/A0   next to the output Cout 0.22 % -0.07 ps (0.26 %) plateau +0.17 ps (0.45 %) plateau +0.02 ps (0.28 %), -0.01 ps (0.14 %)    +0.09 ps (0.30 %) slew
+===================== ================== =========== ========================= ========================= ======================================= =======================
+
+Every arc of an input next to the output is within 0.9 ps and 0.9 % on every
+gated and driven case, as INVx2's arcs are. The arcs of an input next to the rail miss the AC check in
+every cell, and in NAND2xp5_R, NOR2x1_R and NOR2x1_L they also miss the timing
+bound, on plateau inputs and behind 5 kOhm, where the input parks the rail
+device partly on while the inner node drifts; NOR2x1_SL's solver cannot time
+two of its plateau cases, whose output crosses its threshold three times.
+The fast 5 ps input into the lightest load, where the inner node lags most
+behind the input, stays within 4.2 % and 0.33 ps on every arc. The one-state
+model is therefore not enough for the arc of an input next to the rail. The
+six cells are left out of the library with their measured errors in
+``signoff/pending``, and the arcs next to the output, which pass, are not
+written without their cells. A model with the inner node as a second state,
+built as planned for BUFx4's node X, was not built here, so it is not shown
+that it closes the miss.
+
+The pin capacitance of a stacked input was compared with a direct run once:
+NAND2xp5_R pin A (next to the rail, B at 1) at slew 40 ps and 11.52 fF,
+0.4966 fF rising and 0.4760 fF falling from the model against 0.4888 and
+0.4792 fF from the input charge of the direct run over its swing
+(``tests/test_pincap.py``). The same pin driven with B at 0, where the output
+stays high, takes 0.3914 and 0.3810 fF, outside the 5 % bound, so a swapped
+side input is caught; driving pin B instead takes 0.5148 fF rising, 3.7 % from
+the model and inside the bound, so a swapped pin is not caught on the rise
+edge, a listed miss (``doc/design_review.rst``, DR9-6).
+
+The kit median of signoff's reference check covers only the cells in the
+library, so NAND2xp5 and NOR2x1 have none. For the INVx2 cells, ``adcurra
+report`` gives the median of the written tables against the kit's: delay
++1.68 %, +1.26 % and +0.44 %, slew -1.46 %, -1.38 % and -1.46 %, for R, L
+and SL.

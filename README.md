@@ -30,9 +30,12 @@ kit under $PDK_ROOT/asap7 and the ASAP7 platform under $FLOW_HOME/platforms/asap
 and the sign-off command `signoff`, which runs OpenSTA, Yosys and its own ngspice
 runs. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF
 OPEN means that every failing item stands in signoff/pending. `make lib` ends in
-SIGNOFF OPEN until every cell of the release is built, because signoff's
-liberty check fails on each cell that is missing from the libraries and
-finds it open in signoff/pending (doc/method.rst section 9).
+SIGNOFF OPEN until every cell of the release is built and passes the project's
+own checks, because signoff's liberty check fails on each cell that is missing
+from the libraries, not built yet or left out on a measured miss, and finds it
+open in signoff/pending (doc/method.rst sections 9 and 16). The CI sample
+holds NAND2xp5_L and NOR2x1_SL, which are left out on such a miss, so `make
+check` ends in SIGNOFF OPEN too.
 
 The kit's Liberty headers and index vectors are read with liberty-parser.
 
