@@ -807,9 +807,13 @@ asked; the cases were found by running the release and its probes.
        NOR2x1_R at 6 of 1681 points, although the DC options were set.
      - The same convergence options hold for every run kind, verify's
        direct transients included. ``test_csm.py`` checks the options line
-       of every deck kind and ``test_bounds.py`` the tolerances. The release
-       build of the nine cells is the evidence that no run needs the search;
-       no unit test holds that.
+       of every deck kind and ``test_bounds.py`` the tolerances.
+       ``test_csm.py``: ``test_truth_table_of_stack_cells_converges`` fails
+       without ``rshunt``, and the NAND2xp5_R fixture of ``test_pincap.py``,
+       which runs the DC and both charge runs of arc A, fails without
+       ``vntol`` (both tried on a copy). No test runs an AC deck of a stack
+       cell; that no run of the nine cells needs the search is shown by the
+       release build.
    * - DR9-4
      - medium
      - Verify looked for a timing group with ``when "B"`` for NAND2xp5's pin

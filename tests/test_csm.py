@@ -394,3 +394,21 @@ def test_dc_results_without_the_second_order_fail():
 def test_short_dc_sweep_fails():
     with pytest.raises(ModelError, match="DC sweep holds 9800 points"):
         csm.current_table(SETUP, dc_results(lambda vin, vout: 0.0 * vin, rows=99 * 99 - 1))
+
+
+# =============================================================================
+# Convergence on the stack cells
+# =============================================================================
+
+# With both inputs high, the inner node of NOR2x1_R's pMOS stack touches only
+# devices that are off; without rshunt its truth-table run needed the
+# transient search, which fails a run (doc/method.rst section 15).
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kind", ["NOR2x1", "NAND2xp5"])
+def test_truth_table_of_stack_cells_converges(kit, settings, tmp_path, kind):
+    from adcurra import build, logic, ngspice
+    name = f"{kind}_ASAP7_75t_R"
+    cell = build.prepare(kit, "tt", [name], root=str(tmp_path))[0]
+    levels = ngspice.run(csm.logic_run(cell.setup), settings)[0]["logic.txt"]["v(n_y)"]
+    logic.check_truth(levels, logic.FUNCTIONS[kind], cell.view.inputs, cell.setup.vdd, name)
+    assert len(levels) == 4
