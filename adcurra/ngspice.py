@@ -30,7 +30,8 @@ from .files import file_digest, write_atomic
 # stepping and source stepping have failed, reports success on a state that
 # need not be a DC solution (NOR2x1_R at Vin 0.30 V, Vout 0.69 V: 0.82 uA
 # against 0.086 uA converged), so a run that needed it fails. Every deck bounds
-# that search to ten 1 ps steps (optran 1 1 1 1p 10p 0), so that no run hangs in it.
+# that search to 10 ps (optran 1 1 1 1p 10p 0; ngspice takes 50 steps of 0.2 ps), so
+# that no run hangs in it.
 FAILURES = [re.compile(p) for p in (r"Error", r"aborted", r"(?i:timestep too small)",
                                      r"not a valid .* line", r"ignored!", r"Transient op started")]
 

@@ -1088,9 +1088,11 @@ def summary(checks, identity, config):
                       "|---|---|---|---|---|---|"]
             for family in FAMILIES:
                 count = sum(1 for r in item.cases if r.case.family == family)
+                missed = sum(1 for r in item.cases if r.case.family == family and r.miss)
                 cells = [_cell(family_worst(item, family, source, what))
                          for source in SOURCES for what in ("delay", "slew")]
-                lines.append(f"| {family} | {count} | " + " | ".join(cells) + " |")
+                text = f"{count}, {missed} not timed" if missed else f"{count}"
+                lines.append(f"| {family} | {text} | " + " | ".join(cells) + " |")
             lines.append("")
         if item.driven:
             lines += ["Driven inputs: delay from the source's 50 % crossing to the output's, and the output "

@@ -760,11 +760,9 @@ code. The findings and what was done with each are listed below.
 10 Stacked inputs: NAND2xp5 and NOR2x1
 ======================================
 
-Building the first stack cells (issue 9) found the cases below. Each names
-its failing case, what was done and the test that holds it. The work changes
-the method inside the plan's design (every deck carries a stated convergence
-strategy, section 3 of the architecture) and adds no part, so no reviewer was
-asked; the cases were found by running the release and its probes.
+Building the first stack cells (issue 9) found the cases below, by running
+the release and its probes. Each names its failing case, what was done and
+the test that holds it. Section 11 gives the review of this work.
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +782,7 @@ asked; the cases were found by running the release and its probes.
        iteration (``doc/probes/convergence.py``).
      - Every run of a kit netlist adds ``abstol=1e-10 vntol=1e-5 itl1=300
        itl2=300 rshunt=1e12`` to its ``reltol``; every deck bounds the search
-       to ten 1 ps steps, and a run that needed it fails
+       to 10 ps, and a run that needed it fails
        (``doc/method.rst`` section 15). ``test_ngspice.py``:
        ``test_run_settled_by_the_transient_search_fails``,
        ``test_run_without_dc_solution_ends_with_a_named_failure``,
@@ -827,12 +825,15 @@ asked; the cases were found by running the release and its probes.
      - The arc of the input next to the rail misses the AC check in all six
        cells (17.7 to 66.7 % of a table's largest value), and in
        NAND2xp5_R, NOR2x1_R and NOR2x1_L also the unseen or driven bound
-       (up to 9.76 % on a plateau input). The inner node lags its DC value on
-       the edge that turns the rail device on, and the lag enters the charge
-       tables (``doc/method.rst`` section 16, ``doc/probes/stack_inner_node.py``).
+       (up to 10.59 %). The charge runs ramp over the whole span, and the lag
+       of the inner node built up over the ramp is read as charge. A short
+       ramp started from DC 50 mV before the worst point comes within
+       0.020 fF of AC (``doc/method.rst`` section 16,
+       ``doc/probes/stack_inner_node.py``).
      - The six cells are left out with their measured errors in
-       ``signoff/pending``. A model with the inner node as a second state is
-       not built; the AC gate is unchanged.
+       ``signoff/pending``; the AC gate is unchanged. Charge runs in segments
+       started from DC were tried and not built, because operating points at
+       some segment starts did not converge (section 16).
    * - DR9-6
      - low, listed miss
      - The one-point check of a stacked arc's input charge catches a factor
@@ -841,4 +842,107 @@ asked; the cases were found by running the release and its probes.
        rise, inside the 5 % bound.
      - Kept as a failing case that does not fail CI
        (``test_pincap.py``: ``test_stacked_input_charge_tells_a_swapped_pin``,
-       rise edge, marked as an expected failure; the fall edge passes).
+       rise edge, marked as a strict expected failure, so that it fails CI
+       once it passes; the fall edge passes).
+
+11 Review of the stacked-input work
+===================================
+
+One reviewer who had no part in the work was given the requirements (issue
+9) and the plan (the architecture, the README, sections 3, 9, 11, 15 and 16 of
+``doc/method.rst``, section 10 above and ``signoff/pending``) with the code at
+commit e2a39c7, and nothing else. It rebuilt the release in a scratch copy,
+which gave every AC figure of sections 9 and 16 and the probe table of section
+15 again, ran the other cases marked as run in copies, and worked out the
+rest by reading. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 44 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - DR9R-1
+     - high
+     - The conclusion that the one-state model cannot serve the arcs next to
+       the rail did not follow (run). Ramps started from DC shortly before
+       the worst point match AC, and with the AC tables in place of the
+       charge tables NAND2xp5_R's arc A passed every gated check, while
+       NOR2x1_R's still missed.
+     - The probe gained the short ramps (0.284 to 0.290 fF against 0.275 fF,
+       and 0.283 fF against 0.263 fF). Section 16, DR9-5 and the pending rows
+       now put the miss on the whole-span extraction. Segmented charge runs
+       were tried and stopped on operating points that did not converge;
+       they are not built, so the six cells stay out.
+   * - DR9R-2
+     - medium
+     - Section 16 put NOR2x1's miss on the edge where the rail device turns
+       on, but its worst table comes from the output-ramped run with the
+       rail device off (read and run).
+     - Section 16 names the run and edge of each cell's miss.
+   * - DR9R-3
+     - medium
+     - The fast case was said to stay within 4.2 % on every arc, but
+       NOR2x1_R's falling fast case cannot be timed, and ``verify.md`` showed
+       only the timed case's figure (run).
+     - Section 16 and the NOR2x1_R row name that case. ``verify.md`` counts
+       the cases of a family that were not timed
+       (``test_unseen.py``: ``test_summary_counts_the_cases_that_were_not_timed``).
+   * - DR9R-4
+     - medium
+     - The test of a deck without a DC solution passed with the bound
+       removed too (run).
+     - It now also asserts ngspice's note that the search ran to 10 ps in
+       steps of 0.2 ps, which appears only with the deck's bound. That no
+       deck lacks the bound is held by
+       ``test_every_deck_bounds_the_transient_search``.
+   * - DR9R-5
+     - medium
+     - The match of a pin with two arcs to its timing group had no test
+       (mutation to ``when = ""`` passed).
+     - ``test_unseen.py``:
+       ``test_check_finds_the_group_of_each_arc_of_a_pin_with_two``, which
+       fails on that mutation.
+   * - DR9R-6
+     - low
+     - The search's bound was described as ten 1 ps steps; ngspice takes 50
+       steps of 0.2 ps to 10 ps.
+     - Corrected in ``ngspice.py``, section 3 and DR9-1.
+   * - DR9R-7
+     - low
+     - The chain of ``adcurra bench`` runs kit netlists without the
+       convergence options.
+     - Section 3 says so; the chain holds INVx2 only.
+   * - DR9R-8
+     - low
+     - Counts of cases in sections 11 and 16 were wrong (27, not 29, a
+       seed; 28 driven cases in the two-seed release).
+     - Corrected.
+   * - DR9R-9
+     - low
+     - The pending rows and section 16 quoted the playback and the solver
+       figure of one case.
+     - Both now quote the worse of the two, as section 16's table does.
+   * - DR9R-10
+     - low
+     - The listed miss DR9-6 passed either way.
+     - It is a strict expected failure.
+   * - DR9R-11
+     - low
+     - The fault row of section 9 came from a run before the stack cells.
+     - It now names the CI run at e2a39c7; the figure is unchanged.
+   * - DR9R-12
+     - low
+     - The issue asks for figures per family and per arc; section 16 gives
+       the worst over families, and no kit median is given for the stack
+       cells.
+     - ``verify.md`` of the release gives each family of every arc, and
+       section 16 says so. Signoff gives no kit median for a cell outside
+       the library, so none is given.
+   * - DR9R-13
+     - low
+     - ``abstol`` also enters ngspice's truncation-error control, which the
+       docs did not say (read).
+     - Section 15 says so. The INVx2 tables moved by at most 0.001 ps.

@@ -84,11 +84,13 @@ netlist line that it skipped) or ``Transient op started``, a missing output
 file, wrong vector names, a row count other than the deck's fixed count, or a
 NaN. A failed run raises and is never cached.
 
-Every run of a kit netlist adds ``abstol=1e-10 vntol=1e-5 itl1=300 itl2=300
-rshunt=1e12`` to its ``reltol`` (1e-6 for the model's runs, 1e-5 for the
-direct transients of ``adcurra verify``), and every deck
-bounds ngspice's transient operating-point search to ten 1 ps steps
-(``optran 1 1 1 1p 10p 0``), so that no run can hang in it. ngspice tries
+Every run of a kit netlist in ``adcurra lib`` and ``adcurra verify`` adds
+``abstol=1e-10 vntol=1e-5 itl1=300 itl2=300 rshunt=1e12`` to its ``reltol``
+(1e-6 for the model's runs, 1e-5 for the direct transients of ``adcurra
+verify``). The chain of ``adcurra bench`` runs INVx2 netlists with the
+playback's options and does not. Every deck bounds ngspice's transient
+operating-point search to 10 ps (``optran 1 1 1 1p 10p 0``, which ngspice
+takes in 50 steps of 0.2 ps), so that no run can hang in it. ngspice tries
 that search only after Newton's iteration, gmin stepping and source stepping
 have failed, and its answer need not be a DC solution, so a run that needed
 it fails with its folder named. A run that cannot converge therefore ends by
@@ -342,7 +344,9 @@ report``) run on a clean clone at commit 280cf797fed7 on 2026-12-20 (code
 eee42954d5bd, configuration 11034f43604f, the embedded release of INVx2,
 NAND2xp5 and NOR2x1 in three flavours), with signoff 1.6c judging
 ``build/lib/tt``. The build, verify and report passed. The fault row comes
-from ``signoff run signoff/adcurra_ci.toml`` at commit d70742ee727c.
+from ``signoff run signoff/adcurra_ci.toml`` in ``.ci/run`` at commit
+e2a39c7, whose CI sample holds NAND2xp5_L and NOR2x1_SL as well, both left
+out.
 
 ``make lib`` ends in SIGNOFF OPEN, not SIGNOFF PASS, and so does not sign the
 release off. Signoff's liberty check lists 15 cells that are missing from the
@@ -380,8 +384,10 @@ NOR2x1_SL B to Y, A 0     5948           0.13 %   0.20 %   0.22 %   0.19 %   12 
 ========================= ============== ======== ======== ======== ======== ============ ==================
 
 The fill of NOR2x1_R's arc A to Y also misses: at a 5 ps falling input into
-0.72 fF its output leaves the table's span at 5.5 ps, carried past 1.2 VDD by
-a Miller table of the fall edge that reaches 2.28 fF (section 16).
+0.72 fF its output leaves the table's span at 5.5 ps. The fall edge's Miller
+table of that arc reaches 2.28 fF (section 16), but a review run with the AC
+tables in its place left the span too, at 5.7 ps, so that table is not the
+whole cause.
 
 The AC columns give the worst difference over the hold grid as a share of each
 table's largest value (bound 5 %).
@@ -450,7 +456,7 @@ SIGNOFF OPEN, with 4 of 4 faults caught and liberty open on the rows of
 NAND2xp5_L and NOR2x1_SL, which are left out (section 16). The CI sample now
 holds seven arcs (INVx2 in three flavours, NAND2xp5_L and NOR2x1_SL). The tests
 took 181 s, the CI sample build 160 s, ``adcurra verify`` of the sample (one
-seed, 29 unseen cases an arc and input edge, one fast case an arc and input
+seed, 27 unseen cases an arc and input edge, one fast case an arc and input
 edge, 18 driven cases an arc, each run directly and played back, and 7 DC
 point runs) 311 s, signoff 790 s, of which its four fault copies took 783 s,
 and the report 16 s; the rest is the virtual environment. The limit is 60
@@ -805,7 +811,9 @@ The project's options add ``abstol=1e-10 vntol=1e-5 itl1=300 itl2=300
 rshunt=1e12`` to the ``reltol`` of every run of a kit netlist (section 3):
 currents to 0.1 nA (1e-6 of the smallest peak current of a built arc), node
 voltages to 10 uV, up to 300 Newton iterations a point, and 1 TOhm from every
-node to ground, at most 0.85 pA a node. Each was added for a run that needed
+node to ground, at most 0.85 pA a node. ``abstol`` also enters the bound on a
+capacitor current in ngspice's truncation-error step control, which the runs'
+fixed largest step of one output step keeps from lengthening the steps much. Each was added for a run that needed
 the search without it, seen while the release was first built and not kept as
 a probe: the truth-table run of NOR2x1_R with both inputs high, where the
 inner node of the pMOS stack touches only devices that are off, needed
@@ -839,15 +847,15 @@ B next to the output in both cells, and ``adcurra verify`` names the place of
 each arc's input in ``verify.md``.
 
 The charge tables see the inner node only through the two terminal currents
-of the charge runs, as if it were always at its DC value for the present Vin
-and Vout. It is not, in one direction of one arc. When the input next to the
-rail turns its device on (A rising in NAND2xp5, A falling in NOR2x1), the
-inner node starts where the other device left it, next to the far rail, and
-must swing to its new DC value through a device that is only starting to
-conduct. It lags, and the lag enters the two-rate difference of the charge
-runs as if it were charge. ``doc/probes/stack_inner_node.py`` at commit
-280cf797fed7 builds the tables of NAND2xp5_R and NOR2x1_R with the ramps of the
-charge runs at three pairs of durations:
+of the charge runs, and the rate difference of those currents is a charge
+only if the inner node is at its DC value for the present Vin and Vout. In
+the arc of the input next to the rail it is not. Each charge run ramps its
+terminal over the whole span, so wherever the inner node follows that
+terminal through a device that barely conducts, it falls behind, and the lag
+built up over the ramp is read as charge at the point where the device
+starts to conduct. ``doc/probes/stack_inner_node.py`` at commit 280cf797fed7
+builds the tables of NAND2xp5_R and NOR2x1_R with the ramps of the charge runs
+at three pairs of durations:
 
 ====================== ============ ======= ================ ================== ======== ======== ========
 arc                    ramps, ns    table   worst share of   at Vin, Vout       rise     fall     AC
@@ -863,25 +871,54 @@ NOR2x1_R A to Y        10 and 2.5   Cmi     64.81 %          0.816, 0.277 V     
 NOR2x1_R B to Y        1 and 0.25   Cmi     0.21 %           0.546, 0.791 V     0.285 fF 0.283 fF 0.283 fF
 ====================== ============ ======= ================ ================== ======== ======== ========
 
-Four things point at the inner node. Only the arc of the input next to the
-rail misses; the arc of the input next to the output agrees with AC within
-0.30 %, as INVx2 does. Only the table of the edge on which the rail device
-turns on leaves AC: the rise table of NAND2xp5 and the fall table of NOR2x1,
-by 0.73 to 1.10 fF, while the other edge's table stays within 0.016 fF of AC
-there.
-The worst point moves with the ramp rate, from Vin 0.350 V to 0.301 V and
-0.252 V in NAND2xp5 as the ramps slow, as the point where a time constant
-that grows as the device turns off matches the ramp would, and not as a
-capacitance would. An AC run at NAND2xp5_R's worst point (made while this
-section was written, not kept as a probe) gave the same Cin and Cm to 0.3 %
-from 100 kHz to 10 GHz, so the AC side is quasi-static there. Slower ramps do not
-close the miss, and they take the arcs next to the output from 0.30 % to
-2.81 % of AC, because the capacitive current falls against the DC current.
+Only the arc of the input next to the rail misses. The arc of the input next
+to the output agrees with AC within 0.30 %, as INVx2 does. Only one edge's
+table leaves AC, by 0.73 to 1.10 fF, while the other edge's table stays
+within 0.016 fF of AC there. In NAND2xp5 that is the rise table of the
+input-ramped run, where A turns its device on while the inner node is still
+high. In NOR2x1 it is the fall table's Cmi, from the output-ramped run with A
+held above VDD and its device off, where the inner node follows Y up through
+B. The worst point moves with the ramp rate, from Vin 0.350 V to 0.301 V and
+0.252 V in NAND2xp5 as the ramps slow, as a lag behind a time constant that
+grows as the device turns off would, and not as a capacitance would. An AC run
+at NAND2xp5_R's worst point (made while this section was written, not kept as
+a probe) gave the same Cin and Cm to 0.3 % from 100 kHz to 10 GHz, so the AC
+side is quasi-static there. Slower ramps do not close the miss, and they take
+the arcs next to the output from 0.30 % to 2.81 % of AC, because the
+capacitive current falls against the DC current.
 
-The unseen and driven checks of ``adcurra verify`` (seeds 1 and 2, 29 cases
+A ramp that starts from the DC operating point shortly before the worst point
+carries no such lag. The same probe runs one short two-rate ramp at each worst
+point, started from DC 50, 100 and 150 mV before it:
+
+========================= ======= ================= ================= ============ ========
+arc                       table   point, Vin, Vout  ramp starts       quotient     AC
+========================= ======= ================= ================= ============ ========
+NAND2xp5_R A to Y         Cm      0.350, 0.840 V    50 mV before      0.2890 fF    0.2746 fF
+NAND2xp5_R A to Y         Cm      0.350, 0.840 V    100 mV before     0.2838 fF    0.2746 fF
+NAND2xp5_R A to Y         Cm      0.350, 0.840 V    150 mV before     0.2899 fF    0.2746 fF
+NOR2x1_R A to Y           Cmi     0.816, 0.350 V    50 mV before      0.2829 fF    0.2630 fF
+NOR2x1_R A to Y           Cmi     0.816, 0.350 V    100 mV before     0.3264 fF    0.2630 fF
+NOR2x1_R A to Y           Cmi     0.816, 0.350 V    150 mV before     0.3917 fF    0.2630 fF
+========================= ======= ================= ================= ============ ========
+
+Against 1.378 fF and 0.997 fF from the whole-span tables, the short ramps
+of NAND2xp5_R come within 0.015 fF of AC at every lead, and that of NOR2x1_R
+within 0.020 fF from 50 mV, while its lag grows again with a longer lead.
+These differences lie within the 5 % of a table's largest value that the AC
+check allows. The miss is therefore made by the way
+the charges are extracted, through the inner node's lag, and not by the AC
+reference. Charge runs in segments of ten grid points, each started from DC
+five grid steps before its first point, were tried while this section was
+written and are not built. Their operating points did not all converge: the
+output-ramped run of NAND2xp5_R needed the transient search at its segment
+start of Y at 0.87 V with A at -0.1155 V, and ``gmin=1e-11``, which cleared
+that point, moved the failure to one point of the arc's AC run.
+
+The unseen and driven checks of ``adcurra verify`` (seeds 1 and 2, 27 cases
 an arc, input edge and seed, one 5 ps ramp into the lightest load of the grid
 an arc and input edge,
-both played back and solved, and 18 driven cases an arc) give, for every arc
+both played back and solved, and 28 driven cases an arc) give, for every arc
 of the two cells, the worst error of the gated families by its share of the
 bound, the fast case and the worst driven case (run at commit 280cf797fed7,
 ``build/release/verify/verify.json``). Each error is the model less the direct
@@ -905,19 +942,29 @@ NOR2x1_SL/B to Y/A0   next to the output Cout 0.22 % -0.07 ps (0.26 %) plateau +
 ===================== ================== =========== ========================= ========================= ======================================= =======================
 
 Every arc of an input next to the output is within 0.9 ps and 0.9 % on every
-gated and driven case, as INVx2's arcs are. The arcs of an input next to the rail miss the AC check in
-every cell, and in NAND2xp5_R, NOR2x1_R and NOR2x1_L they also miss the timing
-bound, on plateau inputs and behind 5 kOhm, where the input parks the rail
-device partly on while the inner node drifts; NOR2x1_SL's solver cannot time
-two of its plateau cases, whose output crosses its threshold three times.
-The fast 5 ps input into the lightest load, where the inner node lags most
-behind the input, stays within 4.2 % and 0.33 ps on every arc. The one-state
-model is therefore not enough for the arc of an input next to the rail. The
-six cells are left out of the library with their measured errors in
+gated and driven case, as INVx2's arcs are. The arcs of an input next to the
+rail miss the AC check in every cell, and in NAND2xp5_R, NOR2x1_R and NOR2x1_L
+they also miss the timing bound, on plateau inputs and behind 5 kOhm, where
+the input parks the rail device partly on while the inner node drifts.
+NOR2x1_SL's solver cannot time two of its plateau cases, whose output crosses
+its threshold three times, and NOR2x1_R's cannot time the 5 ps falling input
+into the lightest load, whose output leaves the table's span at 5.5 ps, so
+that case has no direct run to compare with. The other fast cases
+stay within 4.2 % and 0.33 ps. ``verify.md`` gives each family's worst case
+of every arc, and counts the cases that could not be timed.
+
+The six cells are left out of the library with their measured errors in
 ``signoff/pending``, and the arcs next to the output, which pass, are not
-written without their cells. A model with the inner node as a second state,
-built as planned for BUFx4's node X, was not built here, so it is not shown
-that it closes the miss.
+written without their cells. What would close the miss is not known from
+these runs alone. A review run on a scratch copy of the project, whose charge
+tables were replaced by the AC tables (not kept, and not a method, because AC
+is the check of those tables), passed every gated check of NAND2xp5_R's arc
+A, while NOR2x1_R's arc A still missed, with an RC-input slew error of
++3.29 ps (12.4 %), a plateau delay error of -7.85 ps (11.9 %) and the fill at
+5 ps into 0.72 fF. So quasi-static charge tables are likely to be enough for
+NAND2xp5, and NOR2x1_R's arc A needs more than the one-state model, such as
+the inner node as a second state, as planned for BUFx4's node X. Neither is
+built.
 
 The pin capacitance of a stacked input was compared with a direct run once:
 NAND2xp5_R pin A (next to the rail, B at 1) at slew 40 ps and 11.52 fF,

@@ -386,6 +386,13 @@ def test_run_without_dc_solution_ends_with_a_named_failure(settings):
         ngspice.run(job, settings)
     assert _cache_files(settings) == []
 
+    # the search ran with the bound of the deck, 50 steps of 0.2 ps up to 10 ps
+    folder, = os.listdir(settings.runs)
+    with open(os.path.join(settings.runs, folder, "run.log")) as handle:
+        log = handle.read()
+    assert "Optran step size set to 2.000000e-13, (stepsize = finaltime / 50)" in log
+    assert "Transient op failed" in log
+
 
 def test_run_settled_by_the_transient_search_fails(settings):
     job = Run("searched", _text("ngspice_transient_op.sp"), {"op.txt": (["v(out)"], 1)})

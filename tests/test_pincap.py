@@ -119,7 +119,7 @@ def test_stacked_input_charge_against_direct_run(stacked, edge):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("edge", [
     pytest.param("rise", marks=pytest.mark.xfail(reason="listed miss DR9-6: a swapped pin is 3.7 % away on the "
-                                                        "rise, inside the 5 % bound", strict=False)),
+                                                        "rise, inside the 5 % bound", strict=True)),
     "fall",
 ])
 def test_stacked_input_charge_tells_a_swapped_pin(stacked, edge):

@@ -810,7 +810,7 @@ def other_group(pin="B", when=""):
 
 
 def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=None, published=None, seen=None,
-              arc=ARC):
+              arc=ARC, others=()):
     """verify.check of the inverter's arc with builds, drawings and runs stubbed; its ArcChecks.
 
     seen, when given, collects the folders written and the table folders played back.
@@ -819,7 +819,7 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     settings = SimpleNamespace(runs=str(tmp_path / "runs"))
     arc_model = inverter()
     cell = build.CellState(arc.cell, SimpleNamespace(slews=SLEWS, loads=LOADS, flavour="R"),
-                           SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[arc],
+                           SimpleNamespace(vdd=VDD), SimpleNamespace(thresholds=THRESHOLDS), arcs=[arc, *others],
                            models={arc.label: arc_model} if model else {}, misses=misses or {})
     cases = [Unseen("ramp", "rise", 1, SLEW, LOAD, waveforms.ramp(SLEW, VDD, True)),
              Unseen("rc", "rise", 1, 15 * PS, 1.5 * FF, waveforms.rc_edge(15 * PS, VDD, True))]
@@ -857,8 +857,9 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
 
     config = SimpleNamespace(corners=["tt"], kit="nokit", cells=[arc.cell], lib_dir=str(tmp_path / "lib"),
                              signoff="adcurra", seeds=[1])
-    item, = verify.check(config, "sequential", settings=settings, log=lambda text: None,
-                         folder=str(tmp_path / "verify"), published=published)
+    item, *rest = verify.check(config, "sequential", settings=settings, log=lambda text: None,
+                               folder=str(tmp_path / "verify"), published=published)
+    assert len(rest) == len(others)
     return item
 
 
@@ -934,6 +935,24 @@ def test_check_finds_the_one_group_of_a_pin_with_one_arc(monkeypatch, tmp_path, 
         assert item.failures[0] == "0 timing groups of pin A with when '' in the written library"
 
 
+# a pin with two arcs has a group with when for each, here B and !B, besides
+# the slowest group without when
+@pytest.mark.parametrize("whens, count", [(["B", "!B", ""], 1), (["!B", ""], 0), (["B", "B", ""], 2)])
+def test_check_finds_the_group_of_each_arc_of_a_pin_with_two(monkeypatch, tmp_path, whens, count):
+    arc = Arc("INVx2_ASAP7_75t_R", "A", "Y", (("B", 1),))
+    other = Arc("INVx2_ASAP7_75t_R", "A", "Y", (("B", 0),))
+    groups = []
+    for when in whens:
+        group = written_group()
+        group.when = when
+        groups.append(group)
+    item = run_check(monkeypatch, tmp_path, {arc.cell: groups}, arc=arc, others=[other])
+    if count == 1:
+        assert item.failures == [] and len(item.liberty) == 1
+    else:
+        assert item.failures[0] == f"{count} timing groups of pin A with when 'B' in the written library"
+
+
 @pytest.mark.parametrize("misses, text", [
     ({ARC.label: "charge run: garbled"}, "no model: charge run: garbled"),
     ({}, "no model: not built"),
@@ -971,3 +990,17 @@ def test_stack_sides_name_each_input_of_a_cell():
                                              "C": "next to the output"}
     view = SimpleNamespace(name="INV_T", flavour="R", supply="VDD", ground="VSS", outputs=["Y"], inputs=["A"])
     assert verify.stack_sides(kit, view) == {"A": "in no stack"}
+
+
+def test_summary_counts_the_cases_that_were_not_timed():
+    # two fast cases, the fall case missed: its row names it beside the rise case's figures
+    timed = CaseResult(Unseen("fast", "rise", None, 5 * PS, LOADS[0], waveforms.ramp(5 * PS, VDD, True)),
+                       direct=[(20 * PS, 30 * PS)], playback=[(20.5 * PS, 30 * PS)], solver=[(20.4 * PS, 30 * PS)])
+    verify.judge(timed)
+    missed = CaseResult(Unseen("fast", "fall", None, 5 * PS, LOADS[0], waveforms.ramp(5 * PS, VDD, False)),
+                        miss="solver: output leaves the table at 5.5 ps")
+    item = verify.ArcChecks(ARC.cell, ARC.label, True, "", [timed, missed], threshold=0.35)
+    text = verify.summary([item], "run", SimpleNamespace(source="unit", seeds=[1]))
+    row = next(line for line in text.splitlines() if line.startswith("| fast |"))
+    assert row.startswith("| fast | 2, 1 not timed | +0.500 ps (2.50 %) |")
+    assert "| ramp | 0 | none |" in text
