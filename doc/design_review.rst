@@ -832,8 +832,9 @@ the test that holds it. Section 11 gives the review of this work.
        ``doc/probes/stack_inner_node.py``).
      - The six cells are left out with their measured errors in
        ``signoff/pending``; the AC gate is unchanged. Charge runs in segments
-       started from DC were tried and not built, because operating points at
-       some segment starts did not converge (section 16).
+       started from DC were tried and not built: operating points at some
+       segment starts did not converge, and segments that converged still
+       missed AC by up to 40 % (section 16).
    * - DR9-6
      - low, listed miss
      - The one-point check of a stacked arc's input charge catches a factor
@@ -874,8 +875,10 @@ rest by reading. The findings and what was done with each are listed below.
      - The probe gained the short ramps (0.284 to 0.290 fF against 0.275 fF,
        and 0.283 fF against 0.263 fF). Section 16, DR9-5 and the pending rows
        now put the miss on the whole-span extraction. Segmented charge runs
-       were tried and stopped on operating points that did not converge;
-       they are not built, so the six cells stay out.
+       were tried: some operating points at segment starts did not
+       converge, and segments whose points all converged still missed AC by
+       up to 40 %, because where the rail device is off the inner node lags
+       even over a segment. They are not built, so the six cells stay out.
    * - DR9R-2
      - medium
      - Section 16 put NOR2x1's miss on the edge where the rail device turns

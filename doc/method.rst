@@ -908,12 +908,22 @@ within 0.020 fF from 50 mV, while its lag grows again with a longer lead.
 These differences lie within the 5 % of a table's largest value that the AC
 check allows. The miss is therefore made by the way
 the charges are extracted, through the inner node's lag, and not by the AC
-reference. Charge runs in segments of ten grid points, each started from DC
-five grid steps before its first point, were tried while this section was
-written and are not built. Their operating points did not all converge: the
-output-ramped run of NAND2xp5_R needed the transient search at its segment
-start of Y at 0.87 V with A at -0.1155 V, and ``gmin=1e-11``, which cleared
-that point, moved the failure to one point of the arc's AC run.
+reference. Charge runs in segments, each started from DC a few grid steps
+before its first point, were tried while this section was written and are
+not built, for two reasons seen in those runs (not kept as a probe):
+
+* Not every segment's operating point converges. The output-ramped run of
+  NAND2xp5_R needed the transient search at a start of Y at 0.87 V with A at
+  -0.1155 V. ``gmin=1e-11`` cleared that point but moved the failure to one
+  point of the arc's AC run. Starts kept on the grid, with a fresh
+  ``reset`` before each segment, converged for segments of ten points but
+  not for segments of five (Y at 0.77 V, A at -0.091 V).
+* Segments of ten points with a lead of five steps, all of whose operating
+  points converged, still missed AC in NAND2xp5_R's arc A (Cm 35.96 % at
+  Vin 0.13 V, Vout 0.84 V, and Cmi 30.26 %) and NOR2x1_R's (Cm 40.36 %),
+  while INVx2_R stayed within 0.37 %. Where the rail device is off, the
+  inner node's time constant is longer than a segment, so even 100 mV of
+  ramp leaves it behind its DC value.
 
 The unseen and driven checks of ``adcurra verify`` (seeds 1 and 2, 27 cases
 an arc, input edge and seed, one 5 ps ramp into the lightest load of the grid
