@@ -403,8 +403,13 @@ class Kit:
 
 @lru_cache(maxsize=64)
 def _read_text(path):
-    if path.endswith(".gz"):
-        with gzip.open(path, "rt") as handle:
-            return handle.read()
-    with open(path) as handle:
-        return handle.read()
+    """Text of a kit file; one that is missing, unreadable or not UTF-8 fails in one line."""
+    try:
+        with (gzip.open(path, "rb") if path.endswith(".gz") else open(path, "rb")) as handle:
+            data = handle.read()
+    except (OSError, EOFError) as error:
+        raise KitError(f"kit file {path}: {getattr(error, 'strerror', None) or error}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise KitError(f"kit file {path}: byte {error.start} is not UTF-8") from None

@@ -258,7 +258,8 @@ def execute(job, settings, tag, extra=None):
                                  env=run_environment(folder, found.spinit),
                                  stdout=log, stderr=subprocess.STDOUT, preexec_fn=_death_signal())
     seconds = time.perf_counter() - start
-    with open(os.path.join(folder, "run.log")) as handle:
+    # batch ngspice prints raw memory in some device listings, so bytes that are not UTF-8 are replaced
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
         text = handle.read()
     try:
         check_log(text, process.returncode, job.failures)

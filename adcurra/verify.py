@@ -377,11 +377,9 @@ def _place_turns(model, cases, thresholds):
                               f"{case.load * 1e15:.4g} fF: {outcome.miss}")
         rising = case.edge == "rise"
         out_rising = rising != model.arc.inverting
-        (_, slew), = edges(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, rising, out_rising)
-        out_edge = "rise" if out_rising else "fall"
-        final = thresholds[f"slew_{'upper' if out_rising else 'lower'}_threshold_pct_{out_edge}"] * model.vdd
-        last = waveforms.turns(outcome.t, outcome.vout, final, final, out_rising, "output")[0]
-        hold = max(0.0, last + case.params["share"] * slew - case.wave.end)
+        edge, = edges(outcome.t, outcome.vin, outcome.vout, model.vdd, thresholds, rising, out_rising)
+        last = edge.crossings[f"slew_{'upper' if out_rising else 'lower'}_threshold_pct"][-1]
+        hold = max(0.0, last + case.params["share"] * edge.slew - case.wave.end)
         case.params["hold"] = hold
         lower = thresholds[f"slew_lower_threshold_pct_{case.edge}"]
         upper = thresholds[f"slew_upper_threshold_pct_{case.edge}"]
@@ -439,6 +437,10 @@ def draw_driven(model, slews, loads, thresholds, seeds, wire):
 # Errors
 # =============================================================================
 
+# a crossing is judged only in an edge where the output crosses a level more than once
+JUDGED = ("delay", "slew", "crossing")
+
+
 def allowed(reference, pct=BOUND_PCT, floor=BOUND_TIME):
     return max(abs(reference) * pct / 100.0, floor)
 
@@ -465,18 +467,47 @@ class Error:
         return 100.0 * abs(self.error) / abs(self.reference) if self.reference else math.inf
 
 
+def _crossing_errors(source, k, edge, ref):
+    """Each crossing of a level that either run crosses more than once in edge k, paired in order.
+
+    Each crossing is timed from its own run's input crossing, so the bound is
+    that of a delay to the level.
+    """
+    found = []
+    for name in waveforms.OUTPUT_LEVELS:
+        times, ref_times = edge.crossings.get(name, ()), ref.crossings.get(name, ())
+        if len(times) <= 1 and len(ref_times) <= 1:
+            continue
+        if len(times) != len(ref_times):
+            raise VerifyError(f"{source} crosses its {name.replace('_pct', '')} {len(times)} times in edge "
+                              f"{k + 1}, the direct run {len(ref_times)} times")
+        for time, ref_time in zip(times, ref_times):
+            value, reference = time - edge.start, ref_time - ref.start
+            if not (np.isfinite(value) and np.isfinite(reference)):
+                raise VerifyError(f"{source} crossing is not a number")
+            found.append(Error("crossing", source, float(value), float(reference)))
+    return found
+
+
 def compare(source, figures, reference):
-    """Errors of every edge of one source; edge counts must agree."""
+    """Errors of every edge of one source; edge counts must agree.
+
+    Where both sides carry the output's crossings (waveforms.Edge), a level
+    crossed more than once is judged crossing by crossing as well.
+    """
     if reference is None:
         raise VerifyError("no direct-run result to compare with")
     if len(figures) != len(reference):
         raise VerifyError(f"{source} gives {len(figures)} edges, the direct run {len(reference)}")
     found = []
-    for (delay, slew), (ref_delay, ref_slew) in zip(figures, reference):
-        for what, value, ref in (("delay", delay, ref_delay), ("slew", slew, ref_slew)):
-            if not (np.isfinite(value) and np.isfinite(ref)):
+    for k, (edge, ref) in enumerate(zip(figures, reference)):
+        (delay, slew), (ref_delay, ref_slew) = edge, ref
+        for what, value, reference_value in (("delay", delay, ref_delay), ("slew", slew, ref_slew)):
+            if not (np.isfinite(value) and np.isfinite(reference_value)):
                 raise VerifyError(f"{source} {what} is not a number")
-            found.append(Error(what, source, float(value), float(ref)))
+            found.append(Error(what, source, float(value), float(reference_value)))
+        if isinstance(edge, waveforms.Edge) and isinstance(ref, waveforms.Edge):
+            found += _crossing_errors(source, k, edge, ref)
     return found
 
 
@@ -954,8 +985,10 @@ def _judge_arc(item):
             item.failures.append(f"unseen {_describe(result.case)}: {result.miss}")
             continue
         for source in ("playback", "solver"):
-            for what in ("delay", "slew"):
+            for what in JUDGED:
                 errors = [e for e in result.judged(source) if e.what == what]
+                if what == "crossing" and not errors:
+                    continue
                 if not passes(errors):
                     bad = worst(errors)
                     item.failures.append(f"unseen {what} {source} {_describe(result.case)}: "
@@ -965,8 +998,10 @@ def _judge_arc(item):
         if result.miss:
             item.failures.append(f"{_describe(result.case)}: {result.miss}")
             continue
-        for what in ("delay", "slew"):
+        for what in JUDGED:
             errors = [e for e in result.judged("playback") if e.what == what]
+            if what == "crossing" and not errors:
+                continue
             if not passes(errors):
                 bad = worst(errors)
                 item.failures.append(f"{what} playback {_describe(result.case)}: {bad.error * 1e12:+.3f} ps "
@@ -1012,7 +1047,19 @@ def _case_record(result):
     for source in ("direct",) + SOURCES:
         figures = getattr(result, source)
         record[f"{source}_ps"] = None if figures is None else [[d * 1e12, s * 1e12] for d, s in figures]
+        repeated = _repeated_record(figures)
+        if repeated:
+            record[f"{source}_crossings_ps"] = repeated
     return record
+
+
+def _repeated_record(figures):
+    """Crossings of every level crossed more than once, by edge, in ps from the input's crossing."""
+    if not isinstance(figures, list):
+        return None
+    found = [{name: [(time - edge.start) * 1e12 for time in edge.crossings[name]] for name in edge.repeated()}
+             for edge in figures if isinstance(edge, waveforms.Edge)]
+    return found if any(found) else None
 
 
 def _pair_record(figures):
@@ -1104,6 +1151,14 @@ def summary(checks, identity, config):
             for result in item.driven:
                 lines.append(_driven_row(result))
             lines.append("")
+        repeated = [r for r in list(item.cases) + list(item.driven)
+                    if isinstance(r.direct, list) and any(isinstance(e, waveforms.Edge) and e.repeated()
+                                                          for e in r.direct)]
+        if repeated:
+            crossing = [e for r in repeated for e in r.errors if e.what == "crossing"]
+            lines.append(f"Cases whose direct output crosses a level more than once in an edge: {len(repeated)}, "
+                         f"every crossing paired in order, worst crossing "
+                         f"{_cell(worst(crossing)) if crossing else 'not judged'}.")
         if item.dc is not None:
             lines.append(f"DC current at {len(item.dc.points)} points off the grid: worst "
                          f"{item.dc.share:.3f} % of the peak {item.dc.peak * 1e6:.1f} uA "
@@ -1283,16 +1338,33 @@ def _clear(folder):
     shutil.rmtree(os.path.join(folder, "xspice"), ignore_errors=True)
 
 
+def pre_checks(config, folder, settings, identity):
+    """Outputs of the build; fails in one line before anything of an earlier run is touched."""
+    from . import build
+    from .kit import Kit, split_cell_name
+
+    for place in (folder, settings.cache, settings.runs, os.path.join(build.BUILD, "netlists")):
+        build.writable(place)
+
+    # the kit is checked before the build, so a wrong kit name is the error shown
+    flavours = sorted({split_cell_name(name)[1] for name in config.cells})
+    for corner in config.corners:
+        kit = Kit(config.kit, corner)
+        for flavour in flavours:
+            kit.wire_rc(flavour)
+
+    return build_gate(config, identity)
+
+
 def main(config, backend="loky", folder=None):
     from . import build
-    from .kit import Kit
 
     folder = folder or os.path.join(build.BUILD, config.name, "verify")
     settings = build.default_settings()
-    for place in (folder, settings.cache, settings.runs, os.path.join(build.BUILD, "netlists")):
-        build.writable(place)
-    log = build.Log(os.path.join(folder, "verify.log"))
     identity = build.run_id(config)
+    outputs = pre_checks(config, folder, settings, identity)
+
+    log = build.Log(os.path.join(folder, "verify.log"))
     log(f"verify {config.source}: seeds {config.seeds}")
     log(f"run: {identity}")
 
@@ -1304,10 +1376,7 @@ def main(config, backend="loky", folder=None):
     _clear(folder)
 
     try:
-        # the kit is checked before the build, so a wrong kit name is the error shown
-        for corner in config.corners:
-            Kit(config.kit, corner)
-        record["outputs"] = build_gate(config, identity)
+        record["outputs"] = outputs
         checks = check(config, backend, settings, log=log, folder=folder, published=record["outputs"])
         record.update(bound={"pct": BOUND_PCT, "ps": BOUND_TIME * 1e12, "dc_pct_of_peak": DC_BOUND_PCT},
                       arcs=records(checks))

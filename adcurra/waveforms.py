@@ -117,6 +117,9 @@ def pulse(slew, hold, vdd, rising, lower=0.1, upper=0.9, start=START):
 
 
 # measurement
+OUTPUT_LEVELS = ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+
+
 def crossings(t, v, level):
     """Times where v crosses level, each with +1 rising or -1 falling."""
     t = np.asarray(t, dtype=float)
@@ -167,11 +170,60 @@ def turns(t, v, rise_level, fall_level, first_rising, what):
     return [time for time, _ in _turns(t, v, rise_level, fall_level, first_rising, what)]
 
 
+class Edge(tuple):
+    """Delay and slew of one output edge, unpacked as (delay, slew).
+
+    start is the input's crossing of its delay threshold, and crossings holds,
+    for each output level by its threshold name, every time at which the
+    output crossed that level in this edge, in order.
+    """
+
+    def __new__(cls, delay, slew, start=0.0, crossings=None):
+        edge = super().__new__(cls, (delay, slew))
+        edge.start = start
+        edge.crossings = crossings or {}
+        return edge
+
+    def __getnewargs__(self):
+        return (self[0], self[1], self.start, self.crossings)
+
+    @property
+    def delay(self):
+        return self[0]
+
+    @property
+    def slew(self):
+        return self[1]
+
+    def repeated(self):
+        """Names of the levels that the output crosses more than once in this edge."""
+        return [name for name, times in self.crossings.items() if len(times) > 1]
+
+
+def _split(times, starts):
+    """Crossings of one level split into one run an input edge, each of odd length.
+
+    A run ends on a crossing in its own edge's sense, the latest one before the
+    input's next crossing, or its first crossing where none comes before it.
+    """
+    runs, first = [], 0
+    for k in range(1, len(starts)):
+        latest = len(times) - 1 - (len(starts) - k)
+        ends = [end for end in range(first, latest + 1, 2) if times[end] < starts[k]]
+        end = ends[-1] if ends else first
+        runs.append(times[first:end + 1])
+        first = end + 1
+    runs.append(times[first:])
+    return runs
+
+
 def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
     """Delay and slew of every output edge in order, the input's first edge as given.
 
-    The input and the output cross their delay thresholds in turns, and each
-    slew threshold is crossed once in each output edge.
+    Each output level is crossed once in each edge, or an odd number of times
+    where the output turns back across it. Delay and slew are then taken at
+    the last crossing of each level in the edge, after which the output stays
+    past it, and every crossing is kept for pairing with another run.
     """
     def levels(name):
         return thresholds[f"{name}_rise"] * vdd, thresholds[f"{name}_fall"] * vdd
@@ -180,18 +232,20 @@ def edges(t, vin, vout, vdd, thresholds, in_rising, out_rising):
     t_in = turns(t, vin, *input_levels, in_rising, "input")
     if not t_in:
         raise MeasureError("the input never crosses its delay threshold")
-    listed = {}
-    for name in ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+    runs = {}
+    for name in OUTPUT_LEVELS:
         found = _turns(t, vout, *levels(name), out_rising, "output")
-        if len(found) != len(t_in):
+        if len(found) < len(t_in) or (len(found) - len(t_in)) % 2:
             raise MeasureError(f"output crosses {_levels_text(*levels(name))} {len(found)} times "
                                f"({_senses(found)}), the input crosses {_levels_text(*input_levels)} "
                                f"{len(t_in)} times")
-        listed[name] = [time for time, _ in found]
+        runs[name] = _split([time for time, _ in found], t_in)
 
     figures = []
-    for k in range(len(t_in)):
+    for k, start in enumerate(t_in):
         rising = out_rising == (k % 2 == 0)
-        low, high = listed["slew_lower_threshold_pct"][k], listed["slew_upper_threshold_pct"][k]
-        figures.append((listed["output_threshold_pct"][k] - t_in[k], (high - low) if rising else (low - high)))
+        crossings = {name: tuple(runs[name][k]) for name in OUTPUT_LEVELS}
+        low, high = crossings["slew_lower_threshold_pct"][-1], crossings["slew_upper_threshold_pct"][-1]
+        delay = crossings["output_threshold_pct"][-1] - start
+        figures.append(Edge(delay, (high - low) if rising else (low - high), start, crossings))
     return figures

@@ -12,7 +12,7 @@ import numpy as np
 from .csm import CHARGES
 from .files import write_if_changed
 from .ngspice import RunError
-from .solver import DIRECTION_START, DIRECTION_VOLTS
+from .solver import DIRECTION_LEAK_TIME, DIRECTION_START, DIRECTION_VOLTS
 from .tables import Table2D, TableError
 
 # table2D prints these for a table it cannot read or a point outside it, and
@@ -33,23 +33,37 @@ SLOPE_CAP = 1e-15
 # capacitor is far below the slope copies', so that ngspice's truncation-error
 # test, which counts charge, leaves the step to the cell's own nodes.
 DIRECTION_CAP  = 1e-18
-DIRECTION_LEAK = 1e-21     # S, a time constant of 1000 s
+DIRECTION_LEAK = DIRECTION_CAP / DIRECTION_LEAK_TIME     # S, 1e-12 at 1 us
 
 # Guards read each table file once more per deck at one point of its last two
-# rows and fail the transient with an ngspice error when the value differs
-# from the written one, which is what a file cut short gives.
+# rows and stop the operating point, a DC sweep or a transient with an ngspice
+# error when the value differs from the written one, which is what a file cut
+# short gives.
 GUARD_SHARE     = 0.25     # of a row interval, inside the guarded row
 GUARD_ROW_SHARE = 1e-3     # of the table's largest magnitude, least in the guarded row
 GUARD_TOLERANCE = 1e-6     # of the table's largest magnitude
 
+# An operating point starts every XSPICE input at 0 V and limits each Newton
+# step of it to a quarter of its value or 0.1 V, whichever is larger. A guard's
+# inputs therefore take some twenty iterates to reach a point near 20 V, and the
+# guard reads other points of its table on the way. Two mult devices see the
+# same inputs under the same limit and hold GUARD_REACH_GAIN times the squared
+# distance still to go, and the check opens once both are below
+# GUARD_REACH_OPEN. The gain keeps Newton from converging on the iterate where
+# the inputs arrive, so the check is evaluated at the point at least once.
+GUARD_REACH_GAIN = 1e6     # V per V squared
+GUARD_REACH_OPEN = 1e-4    # V, a distance of 10 uV
+
 # Newton's iterates of the operating point leave the measured span by volts,
 # and table2D gives them no value there. The files therefore carry a frame of
 # FRAME_POINTS points beyond each end of each axis, at steps doubling from two
-# grid steps, reaching about 20 V at a 10 mV grid. In the frame the current
-# goes on straight along Vout with the slope of the last interval and is held
-# along Vin, and the charges are held. The project's checks fail on any state
-# in the frame.
-FRAME_POINTS = 10
+# grid steps, reaching about 84 kV at a 10 mV grid. A kit BUFx2 behind 40 um of
+# wire drove a playback receiver's input to 38 kV in the iterates of ngspice's
+# gmin stepping, and a frame of 20 V then left the operating point unsolved. In
+# the frame the current goes on straight along Vout with the slope of the last
+# interval and is held along Vin, and the charges are held. The project's
+# checks fail on any state in the frame.
+FRAME_POINTS = 22
 
 TABLE_FILE = re.compile(r'\bfile\s*=\s*"?([^"\s)]+\.tbl)"?', re.I)
 
@@ -94,13 +108,24 @@ def read_table_text(text, name="table"):
         raise PlaybackError(str(error)) from None
 
 
-def check_table_file(path):
-    """Fails with the file named when a table file is missing or does not match its header."""
+def _file_bytes(path, kind):
     try:
-        with open(path) as handle:
-            text = handle.read()
+        with open(path, "rb") as handle:
+            return handle.read()
     except OSError as error:
-        raise PlaybackError(f"table file {path}: {error.strerror}") from None
+        raise PlaybackError(f"{kind} {path}: {error.strerror}") from None
+
+
+def _file_text(data, path, kind):
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise PlaybackError(f"{kind} {path}: byte {error.start} is not UTF-8") from None
+
+
+def check_table_file(path):
+    """Fails with the file named when a table file is missing, unreadable or does not match its header."""
+    text = _file_text(_file_bytes(path, "table file"), path, "table file")
     return read_table_text(text, name=f"table file {path}")
 
 
@@ -227,7 +252,7 @@ def subcircuit(model, view, prefix=""):
              f"Binput {pin} {ground} I = {blend('Cmi')} * i(Eslope_out) - {blend('Cin')} * i(Eslope_in)",
              f".ends {name}"]
 
-    guards = ["* table guards, one set a deck: a file cut short stops the transient with an error",
+    guards = ["* table guards, one set a deck: a file cut short stops the run with an error",
               "* in the line Bguard_ of its table"]
     for file, text in files.items():
         guards += guard_lines(file, text, os.path.join(prefix, file) if prefix else file)
@@ -237,8 +262,12 @@ def subcircuit(model, view, prefix=""):
             f"* measured span {span[0]:.6g} to {span[-1]:.6g} V on both axes; a state outside it is",
             "* not measured, and the tables carry a frame only so that Newton keeps a value there",
             "* ngspice lowers trtol to 1 for any A device; .options xtrtol=7 restores its default",
-            "* table2D reads a file cut at a row end without a message, so the guards below stop a",
-            "* transient when one is cut short; the files, with their rows and SHA-256:"]
+            "* table2D reads a file cut at a row end without a message, so the guards below stop the",
+            "* operating point, a DC sweep or a transient with an error when one is cut short",
+            "* a table edited within its range after writing is read as written, and no guard sees it;",
+            "* only xspice.check_header, against the SHA-256 below, and adcurra's own runs, against the",
+            "* SHA-256 that the build recorded, find it",
+            "* the files, with their rows and SHA-256:"]
     for file, text in files.items():
         rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4
         head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
@@ -274,7 +303,7 @@ def guard_point(table):
 
 
 def guard_lines(file, text, path):
-    """Top-level lines that read table file path at one point and stop a transient on a mismatch."""
+    """Top-level lines that read table file path at one point and stop the run on a mismatch."""
     table = read_table_text(text, name=file)
     point = guard_point(table)
     if point is None:
@@ -282,27 +311,40 @@ def guard_lines(file, text, path):
     x, y, expected, scale = point
     stem = os.path.splitext(file)[0]
     node = f"guard_{stem}"
-    return [f"Vguard_{stem}_x {node}_x 0 {x:.9e}",
-            f"Vguard_{stem}_y {node}_y 0 {y:.9e}",
-            f"Aguard_{stem} %vd({node}_x 0) %vd({node}_y 0) %vd({node} 0) {node}",
-            f".model {node} table2d (offset={-expected / scale:.12e} gain={1.0 / scale:.12e} order=2 verbose=1 "
-            f'file="{path}")',
-            f"Bguard_{stem} {node}_check 0 V = time > 0 ? ln(1 - {1.0 / GUARD_TOLERANCE:g} * abs(V({node}))) : 0"]
+
+    # constant B sources, because source stepping scales a V source
+    lines = [f"Bpoint_{stem}_x {node}_x 0 V = {x:.9e}",
+             f"Bpoint_{stem}_y {node}_y 0 V = {y:.9e}",
+             f"Aguard_{stem} %vd({node}_x 0) %vd({node}_y 0) %vd({node} 0) {node}",
+             f".model {node} table2d (offset={-expected / scale:.12e} gain={1.0 / scale:.12e} order=2 verbose=1 "
+             f'file="{path}")']
+
+    # distance still to go on each axis
+    for axis, value in (("x", x), ("y", y)):
+        lines += [f"Areach_{stem}_{axis} [%vd({node}_{axis} 0) %vd({node}_{axis} 0)] %vd({node}_reach_{axis} 0) "
+                  f"{node}_reach_{axis}",
+                  f".model {node}_reach_{axis} mult (in_offset=[{-value:.9e} {-value:.9e}] "
+                  f"out_gain={GUARD_REACH_GAIN:g})"]
+
+    reached = " && ".join(f"abs(V({node}_reach_{axis})) < {GUARD_REACH_OPEN:g}" for axis in ("x", "y"))
+    lines.append(f"Bguard_{stem} {node}_check 0 V = {reached} ? "
+                 f"ln(1 - {1.0 / GUARD_TOLERANCE:g} * abs(V({node}))) : 0")
+    return lines
 
 
 def check_header(path):
     """Every table that a written subcircuit lists, against its row count and digest."""
     folder = os.path.dirname(path)
-    with open(path) as handle:
-        listed = re.findall(r"^\*\s+(\S+\.tbl)\s+(\d+) rows\s+sha256 ([0-9a-f]{64})$", handle.read(), re.M)
+    text = _file_text(_file_bytes(path, "subcircuit"), path, "subcircuit")
+    listed = re.findall(r"^\*\s+(\S+\.tbl)\s+(\d+) rows\s+sha256 ([0-9a-f]{64})$", text, re.M)
     if not listed:
         raise PlaybackError(f"{path} lists no table files")
     for file, rows, digest in listed:
-        table = check_table_file(os.path.join(folder, file))
-        with open(os.path.join(folder, file), "rb") as handle:
-            found = hashlib.sha256(handle.read()).hexdigest()
-        if len(table.y) != int(rows) or found != digest:
-            raise PlaybackError(f"table file {os.path.join(folder, file)} is not the one {path} was written with")
+        table_path = os.path.join(folder, file)
+        data = _file_bytes(table_path, "table file")
+        table = read_table_text(_file_text(data, table_path, "table file"), name=f"table file {table_path}")
+        if len(table.y) != int(rows) or hashlib.sha256(data).hexdigest() != digest:
+            raise PlaybackError(f"table file {table_path} is not the one {path} was written with")
     return len(listed)
 
 

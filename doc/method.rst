@@ -200,9 +200,25 @@ flat and starts at 0.5. The solver integrates it exactly along its straight
 input pieces, and the playback subcircuits of section 12 carry the same state.
 
 Delay and slew are measured between the library's thresholds with linear
-interpolation between samples. The NLDM fill requires one crossing of each
-threshold in the output's direction. Where two runs are compared, their
-crossings are paired in order and their counts must be equal.
+interpolation between samples. The input must cross its delay threshold once
+for each edge, and the output must cross each of its three levels (delay,
+lower and upper slew threshold) once in each edge or an odd number of times,
+ending on the far side. An output that turns back across a level, as a plateau
+input can make it do near a slew threshold, is measured at its last crossing
+of each level in the edge, after which it stays past the level. The delay is
+then the time from the input's crossing to the output's last crossing of its
+delay level, and the slew the time between the last crossings of the two slew
+levels. Where the input has more than one edge (a pulse), the crossings of one
+level are split into one odd run for each edge, and each run ends on the
+latest crossing in its edge's sense that comes before the input's next
+crossing.
+
+Where two runs are compared, edge counts must be equal. In an edge where
+either run crosses a level more than once, the crossings of that level are
+paired in order, their counts must be equal, and every pair is judged as a
+delay to that level (time from the run's own input crossing) within 5 % or
+2 ps, beside the delay and slew of the edge. A case whose counts differ cannot
+be judged and misses. The NLDM fill measures the kit's ramps in the same way.
 
 6 Liberty
 =========
@@ -532,16 +548,20 @@ moves the charge of a full swing by (Cin_rise - Cin_fall) x 0.5 x 50 mV, 2.5 aC
 for 0.1 fF between the edges (``tests/test_solver.py``). The committed CI
 libraries, rebuilt with it at commit 155ca15, moved by at most 1e-4 ps.
 
-The direction node holds 2w - 1, so that its operating point, a 1e-21 S leak
-and any ``rshunt`` of the user's deck all pull it to w = 0.5. Its capacitor is
+The direction node holds 2w - 1, so that its operating point, its leak and
+any ``rshunt`` of the user's deck all pull it to w = 0.5. Its capacitor is
 1e-18 F, so that ngspice's truncation-error test, which weighs charge, leaves
 the step to the slope copies and the user's own nodes. At 1 fF, in a trial
 outside the project's runs, the state's fast change at the start of each edge
-made ngspice reject and shorten steps. Under ``rshunt=1e12`` the state
-drains with a 1 us time constant (``tests/test_driven.py``), so a window of
-1 ns moves the blend by 1e-3 of the difference between the edges' tables. The
-1 fF of the slope copies is about a pin's own capacitance, so ngspice weighs
-the model's nodes about as it weighs the transistor cell's.
+made ngspice reject and shorten steps. The leak is 1e-12 S, a time constant
+of 1 us, and the solver relaxes its state toward 0.5 with the same time
+constant, so a window of 1 ns moves the blend by 1e-3 of the difference
+between the edges' tables in both. A leak of 1e-21 S, used before, left the
+node a singular row of ngspice's matrix at DC, and source stepping failed on
+it (section 12.5). Under ``rshunt=1e12`` the state drains with 0.5 us
+(``tests/test_driven.py``). The 1 fF of the slope copies is about a pin's own
+capacitance, so ngspice weighs the model's nodes about as it weighs the
+transistor cell's.
 
 12.3 Tables and their frame
 ---------------------------
@@ -549,9 +569,11 @@ the model's nodes about as it weighs the transistor cell's.
 Newton's iterates of an operating point leave the measured span by volts,
 where table2D gives no value: it prints "exceeds table limits" and leaves its
 output as it was. Without ``.nodeset`` a chain of eight stages failed its
-operating point that way. Each table file therefore carries a frame of 10
+operating point that way. Each table file therefore carries a frame of 22
 points beyond both ends of both axes, at steps doubling from two grid steps
-(to about 20 V at the 10 mV grid). In the frame the current goes on straight
+(to about 84 kV at the 10 mV grid). A frame of 10 points (about 20 V) was too
+short for the iterates of a driver in front of the playback (section 12.5). In
+the frame the current goes on straight
 along Vout with the slope of the last measured interval and is held along
 Vin, and the charges are held. The writer refuses a current that does not pull
 an output at either end of the span, or beyond it, back into the span. No
@@ -567,7 +589,7 @@ fills the missing rows with zeros. Each ``.sub`` file therefore carries, at its
 top level and outside the subcircuit, one guard a table: a second table2D of
 the same file at one point, scaled so that it reads the difference from the
 written value over the table's largest magnitude, and a B source that takes
-``ln(1 - 1e6 |out|)`` once the transient has started. The point lies on the
+``ln(1 - 1e6 |out|)`` once the guard's inputs have reached the point. The point lies on the
 last row that holds 1e-3 of the table's largest magnitude or more, in that
 row's largest column, a quarter interval inward where that is the table's
 edge, so a file cut anywhere before it reads another value and rows cut after
@@ -577,9 +599,20 @@ file cut short reads zero at the point, and the transient
 stops with ``Error: -999999 out of range for ln`` in the line ``Bguard_`` of
 that table and "simulation(s) aborted". A file cut inside a row stops ngspice
 at once with table2D's "Not enough numbers". The guards are read once a deck,
-not once an instance, so they add 9 table reads to a deck of any size. The
-guard is quiet during the operating point, whose first iterates read the
-table at 0 V. Every playback run of the project also reads each table file
+not once an instance, so they add 9 table reads to a deck of any size.
+
+The guard also stops an operating point and a DC sweep, under ngspice's gmin
+and source stepping as well. In an operating point every XSPICE input starts
+at 0 V and each Newton step of it is limited to a quarter of its value or
+0.1 V, so a guard's inputs take many iterates to reach its point and the
+guard reads other points of its table on the way. Two ``mult`` devices see
+the same inputs under the same limit and hold 1e6 times the squared distance
+still to go, and the check opens once both are below 1e-4 V. Because the
+distance enters squared with that gain, Newton cannot converge on the iterate
+where the inputs arrive, so the check is evaluated at the point at least
+once. The point's voltages come from constant B sources, because source
+stepping scales a V source. A table that is edited within its range after it
+is written is read by ngspice as written, and no guard sees it. Every playback run of the project also reads each table file
 that its deck names before the run, and a file whose row or column count does
 not match its header, or that is cut, fails the run in one line with the file
 named. The header lists each table with its row count and SHA-256, and

@@ -246,6 +246,10 @@ def test_playback_deck_needs_no_reset_or_nodeset(inverter):
     assert not [line for line in lines if "ddt(" in line]
 
 
+# points an axis of a written table at 0.7 V: the measured grid and its frame on both sides
+SIDE = 99 + 2 * xspice.FRAME_POINTS
+
+
 def _cut(path, keep):
     with open(path) as handle:
         text = handle.read()
@@ -257,7 +261,7 @@ def _cut(path, keep):
 @pytest.mark.parametrize("keep, message", [
     (lambda text: "\n".join(text.splitlines()[: len(text.splitlines()) // 2]) + "\n", "rows of"),
     (lambda text: text[: len(text) // 2], "table file"),
-    (lambda text: text.replace("119", "118", 1), "for a 118 by 119 table"),
+    (lambda text: text.replace(f"\n{SIDE}\n", f"\n{SIDE - 1}\n", 1), f"for a {SIDE - 1} by {SIDE} table"),
 ])
 def test_damaged_table_fails_the_run_with_the_file_named(inverter, tmp_path, keep, message):
     cell, arc, model, settings, _, tables = inverter
@@ -293,6 +297,7 @@ def test_damaged_table_stops_a_users_deck(inverter, tmp_path, keep, message):
     (folder / "run.sp").write_text(run.deck.replace(table_dir, str(damaged)))
     found = ngspice.simulator_install()
     process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             errors="replace",
                              env=ngspice.run_environment(str(folder), found.spinit))
     log = process.stdout + process.stderr
     assert message in log
@@ -501,8 +506,10 @@ def test_direction_state_starts_at_one_half_under_rshunt(inverter):
                                              options=verify.PLAYBACK_OPTIONS + " rshunt=1e12"),
                          settings)[0]["tran0.txt"]
     assert played["v(xcsm.direction)"][0] == pytest.approx(0.0, rel=0, abs=1e-9)
-    # after the edge (about 20 ps in) the shunt's 1e-12 S drains the 1e-18 F node with a 1 us time constant
-    tau = xspice.DIRECTION_CAP / 1e-12
+    # after the edge (about 20 ps in) the leak's 1e-12 S and the shunt's 1e-12 S drain
+    # the 1e-18 F node with a time constant of 0.5 us
+    assert xspice.DIRECTION_LEAK == pytest.approx(1e-12, rel=1e-12, abs=0)
+    tau = xspice.DIRECTION_CAP / (xspice.DIRECTION_LEAK + 1e-12)
     assert played["v(xcsm.direction)"][-1] == pytest.approx(np.exp(-580 * PS / tau), rel=0, abs=5e-5)
 
 

@@ -2,6 +2,9 @@
 # test_kit.py    Kit lookup, Liberty header, indices and LEF macros
 # -----------------------------------------------------------------------------
 
+import os
+import shutil
+
 import pytest
 
 from adcurra.kit import (Kit, KitError, parse_cell_indices, parse_header, parse_lef_macro, parse_wire_rc,
@@ -264,3 +267,23 @@ def test_wire_rc_of_the_platform(kit):
 def test_garbled_wire_rc_fails(text, message):
     with pytest.raises(KitError, match=message):
         parse_wire_rc(text, 1e3, 1e-15)
+
+
+# the platform's Liberty files are linked in, and setRC.tcl is the case file or absent
+@pytest.mark.parametrize("wire, message", [
+    (None,                 "kit file missing: {path}"),
+    ("wire_rc_latin1.tcl", "kit file {path}: byte 18 is not UTF-8"),
+])
+def test_unreadable_wire_file_fails_in_one_line(kit, tmp_path, wire, message):
+    platform = tmp_path / "platforms" / "asap7"
+    platform.mkdir(parents=True)
+    (platform / "lib").symlink_to(os.path.join(kit.platform, "lib"))
+    if wire:
+        shutil.copyfile(case(wire), platform / "setRC.tcl")
+    local = Kit("asap7", "tt", flow_home=str(tmp_path))
+
+    with pytest.raises(KitError) as failure:
+        local.wire_rc("R")
+
+    assert str(failure.value) == message.format(path=platform / "setRC.tcl")
+    assert failure.value.__context__ is None or failure.value.__suppress_context__

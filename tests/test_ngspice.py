@@ -714,6 +714,20 @@ def test_version_naming_no_ngspice_fails(tmp_path, monkeypatch):
         ngspice.simulator_digest()
 
 
+@pytest.mark.parametrize("deck, failure", [("* stand-in run\n.end\n", None),
+                                           ("* stand-in run, fail here\n.end\n", "Error: stand-in failure")])
+def test_log_with_a_byte_that_is_not_utf8_is_read(tmp_path, monkeypatch, deck, failure):
+    binary = fake_install(tmp_path, "fake_ngspice_raw")
+    monkeypatch.setenv("PATH", f"{binary.parent}{os.pathsep}{os.environ['PATH']}")
+    job = ngspice.Run("raw", deck, {"out.txt": (["x"], 1)})
+    settings = ngspice.Settings(cache=str(tmp_path / "cache"), runs=str(tmp_path / "runs"))
+    if failure is None:
+        assert ngspice.run(job, settings)[0]["out.txt"]["x"] == pytest.approx([1.0], rel=0, abs=0)
+    else:
+        with pytest.raises(RunError, match=failure):
+            ngspice.run(job, settings)
+
+
 # =============================================================================
 # Process ends
 # =============================================================================

@@ -5,6 +5,7 @@
 import pytest
 
 from adcurra import build, csm, logic, ngspice, nldm, verify
+from adcurra.tables import Table2D
 from adcurra.waveforms import measure, ramp
 from shared import within
 
@@ -56,7 +57,8 @@ STACKED = "NAND2xp5_ASAP7_75t_R"
 
 @pytest.fixture(scope="module")
 def stacked(kit, tmp_path_factory):
-    """NAND2xp5_R arc A to Y (A next to the rail, B at 1): model, pin capacitance and direct input charges.
+    """NAND2xp5_R arc A to Y (A next to the rail, B at 1): pin capacitance, direct input charges and the
+    pin capacitance of a copy of the model with Cin doubled on both edges and Cmi kept.
 
     The direct runs drive pin A with B at 1, pin A with B at 0 (the output
     stays high) and pin B with A at 1, each at the rise and the fall ramp.
@@ -74,6 +76,11 @@ def stacked(kit, tmp_path_factory):
                                               "loky")
     model = csm.build(setup, arc, dc, charge_in, charge_out)
     caps = nldm.pin_capacitance(model, SLEW, LOAD, thresholds)
+    twice = {edge: {**tables, "Cin": Table2D(tables["Cin"].x, tables["Cin"].y, 2 * tables["Cin"].values,
+                                             name=f"Cin {edge}")}
+             for edge, tables in model.charges.items()}
+    doubled = csm.ArcModel(arc=model.arc, vdd=model.vdd, current=model.current, charges=twice, signal=model.signal)
+    doubled_caps = nldm.pin_capacitance(doubled, SLEW, LOAD, thresholds)
 
     waves = [ramp(SLEW, vdd, rising, thresholds[f"slew_lower_threshold_pct_{edge}"],
                   thresholds[f"slew_upper_threshold_pct_{edge}"]) for edge, rising in EDGES]
@@ -92,25 +99,26 @@ def stacked(kit, tmp_path_factory):
                 # the output must have settled, or the charge would lack part of Cmi dVout
                 assert abs(vout[-1] - settled) < 0.01 * vdd, (name, edge)
             charges[(name, edge)] = verify.input_charge(result, driven[name]) / swing
-    return caps, charges
+    return caps, charges, doubled_caps
 
 
 # At slew 40 ps and 11.52 fF, as measured when this test was written on
 # 2026-12-20: model 0.497 and 0.476 fF, direct A 0.489 and 0.479 fF, A with
-# B at 0 0.391 and 0.381 fF, B driven 0.515 and 0.515 fF, rise and fall.
+# B at 0 0.391 and 0.381 fF, B driven 0.515 and 0.515 fF, rise and fall. The
+# copy with Cin doubled read 0.921 and 0.853 fF in a run of this test on 73fed65.
 @pytest.mark.ngspice
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_stacked_input_charge_against_direct_run(stacked, edge):
     """Pin capacitance of NAND2xp5_R pin A against the input charge of a direct run over its swing.
 
-    The direct run with the side input B at the other rail and twice the
-    model's figure must both lie outside the bound, so that a swapped side
-    input or a factor of 2 cannot pass.
+    The direct run with the side input B at the other rail, and the pin
+    capacitance of the model with its own Cin doubled, must both lie outside
+    the bound, so that a swapped side input or a factor of 2 in Cin cannot pass.
     """
-    caps, charges = stacked
+    caps, charges, doubled = stacked
     assert caps[edge] == pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
     assert caps[edge] != pytest.approx(charges[("A, B at 0", edge)], rel=0.05, abs=0)
-    assert 2 * caps[edge] != pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
+    assert doubled[edge] != pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
 
 
 # A listed miss (doc/design_review.rst, DR9-6): driving pin B instead of pin A
@@ -123,5 +131,5 @@ def test_stacked_input_charge_against_direct_run(stacked, edge):
     "fall",
 ])
 def test_stacked_input_charge_tells_a_swapped_pin(stacked, edge):
-    caps, charges = stacked
+    caps, charges, _ = stacked
     assert caps[edge] != pytest.approx(charges[("B", edge)], rel=0.05, abs=0)

@@ -3,16 +3,21 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
+import shutil
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from adcurra import csm, ngspice, solver, verify, xspice
+from adcurra.logic import Arc
 from adcurra.ngspice import Run, RunError
 from adcurra.tables import Table2D
 from adcurra.waveforms import edges, pulse, ramp
 
+from conftest import case
 from shared import THRESHOLDS
 
 CELL = "INVx2_ASAP7_75t_R"
@@ -304,6 +309,133 @@ def test_written_subcircuit_blends_rise_tables_on_the_rising_side(inverter, tmp_
         assert f"(0.5 * ((1 + {state}) * {rise} + (1 - {state}) * {fall}))" in text
 
 
+@pytest.mark.ngspice
+def test_direction_node_follows_the_solver_state_on_a_turning_pulse(inverter, tmp_path):
+    # With fall tables twice the rise ones a wrong rate of the direction node moved
+    # a delay by 0.12 % at most, inside the delay check, so the node itself is held
+    # to the solver's state on the played input. A rate ten times too fast turns the
+    # state in 5 mV of travel, where the solver's takes 50 mV.
+    cell, model, settings, _ = inverter
+    vdd = cell.setup.vdd
+    skewed = _fall_charges_scaled(model, 2.0)
+    xspice.write(skewed, cell.view, str(tmp_path))
+    table_dir = os.path.relpath(tmp_path, os.path.join(settings.runs, "run"))
+    wave = pulse(20e-12, 25e-12, vdd, True)
+    outcome, = solver.solve(skewed, [solver.Case(wave, 5.76e-15)])
+    case = verify.DirectCase(wave, 5.76e-15, 2 * outcome.window)
+
+    trace = ngspice.run(verify.playback_run(cell.setup, skewed, [case], table_dir), settings)[0]["tran0.txt"]
+
+    state = 2.0 * solver.directions(trace["v(n_a)"], trace["time"])[0] - 1.0
+    assert np.abs(trace[verify.DIRECTION_TRACE] - state).max() < 0.02
+    # the state went all the way over on both edges
+    assert trace[verify.DIRECTION_TRACE].max() > 0.99 and trace[verify.DIRECTION_TRACE][-1] < -0.99
+    solved = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, True, False)
+    played = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, True, False)
+    for (model_delay, _), (delay, _) in zip(solved, played):
+        assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
+
+
+def test_direction_state_relaxes_toward_its_start():
+    # 0.7 V of rise in 10 ps takes the state to 1 - 0.5 exp(-14), and 10 ps of leak takes
+    # exp(-1e-5) off its distance from 0.5; held 1 us more, that distance falls by e
+    vin = np.array([[0.0, 0.7, 0.7]])
+    times = np.array([[0.0, 10e-12, 10e-12 + solver.DIRECTION_LEAK_TIME]])
+    state = solver.directions(vin, times)[0]
+    assert state[1] == pytest.approx(0.5 + (0.5 - 0.5 * np.exp(-14.0)) * np.exp(-1e-5), rel=0, abs=1e-12)
+    assert state[2] == pytest.approx(0.5 + (state[1] - 0.5) / np.e, rel=0, abs=1e-12)
+    assert solver.directions(vin)[0][2] == pytest.approx(1.0 - 0.5 * np.exp(-14.0), rel=0, abs=1e-12)
+
+
+# drivers in front of a playback receiver: the kit's BUFx2 through the signal wire
+RECEIVER_WIRE   = 40.0      # um
+RECEIVER_SPLITS = 10
+
+RECEIVER_DECK = """* playback receiver behind a kit {driver} through {length:g} um of signal wire
+.include {models}
+.include {driver}.sp
+.include {receiver}
+Vdd vdd 0 {vdd}
+Vin in 0 pwl(0 {start} 10p {start} 40p {end})
+Xdriver {driver_ports}
+{wire}
+Xreceiver {receiver_ports}
+Cload y 0 2f
+
+.control
+pre_osdi {osdi}
+tran 0.1p 300p
+meas tran delay trig v(in) val={half} cross=1 targ v(y) val={half} cross=1
+quit
+.endc
+.end
+"""
+
+
+def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
+    """Log, exit status and delay of a user's deck with default options: the kit's BUFx2 of the
+    flavour drives 40 um of signal wire into the INVx2_R receiver, played back or of the kit."""
+    from adcurra import netlist
+    cell, arc, _, _, _, tables = inverter_playback
+    shutil.copytree(tables, folder)
+    driver = f"BUFx2_ASAP7_75t_{flavour}"
+    (folder / f"{driver}.sp").write_text(netlist.adapt(kit.netlist(flavour), driver, flavour))
+    wire = kit.wire_rc(flavour)
+    resistance = wire.resistance * RECEIVER_WIRE / RECEIVER_SPLITS
+    capacitance = wire.capacitance * RECEIVER_WIRE / RECEIVER_SPLITS
+    nodes = ["w0"] + [f"w{k}" for k in range(1, RECEIVER_SPLITS)] + ["a"]
+    lines = [line for k in range(RECEIVER_SPLITS)
+             for line in (f"Rw{k} {nodes[k]} {nodes[k + 1]} {resistance:.6g}", f"Cw{k} {nodes[k + 1]} 0 {capacitance:.6g}")]
+    name = xspice.subckt_name(arc)
+    receiver = folder / (f"{name}.sub" if not transistor else "receiver.sp")
+    if transistor:
+        receiver.write_text((tables.parent / "netlists" / f"{cell.name}.sp").read_text())
+    ports = {cell.view.ground: "0", cell.view.supply: "vdd", arc.pin: "a", arc.out: "y"}
+    vdd = cell.setup.vdd
+    deck = RECEIVER_DECK.format(
+        driver=driver, length=RECEIVER_WIRE, models=kit.models, receiver=receiver.name, vdd=vdd,
+        start=0.0 if rising else vdd, end=vdd if rising else 0.0, half=vdd / 2, osdi=kit.osdi,
+        driver_ports=" ".join({"VSS": "0", "VDD": "vdd", "A": "in", "Y": "w0"}[p] for p in ("VSS", "VDD", "A", "Y"))
+        + f" {driver}", wire="\n".join(lines),
+        receiver_ports=" ".join(ports[p] for p in cell.view.ports) + " " + (cell.name if transistor else name))
+    (folder / "run.sp").write_text(deck)
+    found = ngspice.simulator_install()
+    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             errors="replace",
+                             env=ngspice.run_environment(str(folder), found.spinit), timeout=300)
+    log = process.stdout + process.stderr
+    delay = re.search(r"^delay\s+=\s+(\S+)", log, re.M)
+    return log, process.returncode, float(delay[1]) if delay else None
+
+
+# seen in a user's deck before the frame reached past Newton's iterates and the
+# direction node had a conductance at DC
+OPERATING_POINT_FAILURES = ("gmin stepping failed", "source stepping failed", "Transient op", "singular matrix",
+                            "exceeds table limits", "rror", "aborted")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("flavour", ["L", "R"])
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_receiver_behind_a_kit_driver_and_wire_finds_its_operating_point(kit, inverter_playback, tmp_path,
+                                                                          flavour, rising):
+    log, returncode, delay = _receiver_run(kit, inverter_playback, tmp_path / "playback", flavour, rising, False)
+    assert returncode == 0 and not [text for text in OPERATING_POINT_FAILURES if text in log]
+    assert delay is not None and delay > 0
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_receiver_behind_a_kit_driver_and_wire_against_the_transistor_cell(kit, inverter_playback, tmp_path,
+                                                                           rising):
+    # BUFx2_R, whose net the transistor receiver solves at ngspice's defaults; behind
+    # BUFx2_L its rising case found no operating point within 600 s
+    _, _, played = _receiver_run(kit, inverter_playback, tmp_path / "playback", "R", rising, False)
+    log, returncode, direct = _receiver_run(kit, inverter_playback, tmp_path / "transistor", "R", rising, True)
+    assert returncode == 0 and direct is not None, log[-2000:]
+    assert played == pytest.approx(direct, rel=0.05, abs=2e-12)
+
+
 # =============================================================================
 # Table guards
 # =============================================================================
@@ -335,6 +467,64 @@ def test_guard_of_a_table_of_zeros_is_a_comment():
     assert lines == ["* t.tbl holds only zeros, which no cut can change"]
 
 
+# noopiter goes straight to gmin stepping, and gminsteps=0 then on to source stepping
+STEPPING = ["", "noopiter", "noopiter gminsteps=0"]
+ANALYSES = {"op": ".op", "dc": ".dc Vin 0 0.7 0.35\n.print dc v(y)"}
+
+# v(y) as batch ngspice prints it, at the operating point or the sweep's first row
+FIGURES = {"op": r"^\s*y\s+(\S+)\s*$", "dc": r"^0\s+\S+\s+(\S+)\s*$"}
+
+
+def _user_deck(inverter_playback, folder, analysis, options, cut):
+    """Log and exit status of a user's deck that drives a copy of the INVx2 playback through 5 kOhm."""
+    cell, arc, _, _, _, tables = inverter_playback
+    name = xspice.subckt_name(arc)
+    shutil.copytree(tables, folder)
+    if cut:
+        current = folder / f"{name}_I.tbl"
+        current.write_text("".join(current.read_text().splitlines(keepends=True)[:70]))
+    nodes = {cell.view.ground: "0", cell.view.supply: "vdd", arc.pin: "a", arc.out: "y"}
+    (folder / "run.sp").write_text(
+        f"* user deck\n.include {name}.sub\nVdd vdd 0 {cell.setup.vdd}\nVin source 0 0\nRsource source a 5k\n"
+        f"X1 {' '.join(nodes[port] for port in cell.view.ports)} {name}\nCload y 0 2f\n"
+        f".options xtrtol=7 {options}\n{ANALYSES[analysis]}\n.end\n")
+    found = ngspice.simulator_install()
+    process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             errors="replace",
+                             env=ngspice.run_environment(str(folder), found.spinit))
+    return process.stdout + process.stderr, process.returncode
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options", STEPPING)
+@pytest.mark.parametrize("analysis", ANALYSES)
+def test_guard_stops_a_cut_table_outside_a_transient(inverter_playback, tmp_path, analysis, options):
+    # head -n 70 leaves 60 of the 143 rows of the I table; with 119 rows and no guard the output sat at 0.36 V
+    name = xspice.subckt_name(inverter_playback[1]).lower()
+    log, returncode = _user_deck(inverter_playback, tmp_path / "tables", analysis, options, cut=True)
+    assert "out of range for ln" in log and f"in line bguard_{name}_i\n" in log
+    assert returncode != 0 and not re.search(FIGURES[analysis], log, re.M)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options", STEPPING)
+@pytest.mark.parametrize("analysis", ANALYSES)
+def test_guard_of_intact_tables_is_quiet_outside_a_transient(inverter_playback, tmp_path, analysis, options):
+    vdd = inverter_playback[0].setup.vdd
+    log, returncode = _user_deck(inverter_playback, tmp_path / "tables", analysis, options, cut=False)
+    ngspice.check_log(log, returncode, xspice.FAILURES)
+    found = re.search(FIGURES[analysis], log, re.M)
+    assert float(found[1]) == pytest.approx(vdd, rel=0, abs=1e-3)
+
+
+def test_written_header_states_what_the_guards_cover(inverter_playback):
+    _, arc, _, _, _, tables = inverter_playback
+    lines = (tables / f"{xspice.subckt_name(arc)}.sub").read_text().splitlines()
+    head = " ".join(line[2:] for line in lines if line.startswith("* "))
+    assert "the guards below stop the operating point, a DC sweep or a transient with an error" in head
+    assert "a table edited within its range after writing is read as written, and no guard sees it" in head
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cut", [None, 1, 3])
 def test_guard_through_ngspice(tmp_path, cut):
@@ -350,9 +540,107 @@ def test_guard_through_ngspice(tmp_path, cut):
     (tmp_path / "run.sp").write_text(deck)
     found = ngspice.simulator_install()
     process = subprocess.run([found.binary, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                             errors="replace",
                              env=ngspice.run_environment(str(tmp_path), found.spinit))
     log = process.stdout + process.stderr
     if cut is None:
         ngspice.check_log(log, process.returncode, xspice.FAILURES)
     else:
         assert "out of range for ln" in log and "in line bguard_t" in log and "aborted" in log
+
+
+# A last row just over 1e-3 of the largest magnitude is guarded, a quarter
+# interval inside the edge. Just under it, the guard moves up to the row at 0.3.
+@pytest.mark.parametrize("share, row", [(1.001e-3, 0.9 - 0.25 * 0.6), (0.999e-3, 0.3)])
+def test_guard_row_at_its_share_of_the_largest(share, row):
+    values = VALUES.copy()
+    scale = np.abs(values[:, :3]).max()
+    values[:, 3] *= share * scale / np.abs(values[:, 3]).max()
+
+    x, y, _, found = xspice.guard_point(Table2D(X, Y, values))
+
+    assert found == pytest.approx(scale, rel=1e-12, abs=0)
+    assert y == pytest.approx(row, rel=0, abs=1e-12)
+    assert x == pytest.approx(0.7, rel=0, abs=1e-12)
+
+
+# =============================================================================
+# Subcircuit header
+# =============================================================================
+
+def _written(tmp_path):
+    """Subcircuit of a synthetic inverter model and its tables, written into tmp_path."""
+    charges = {edge: {name: Table2D(X, Y, 1e-15 * VALUES, name=f"{name} {edge}") for name in csm.CHARGES}
+               for edge in ("rise", "fall")}
+    model = csm.ArcModel(arc=Arc(CELL, "A", "Y"), vdd=0.7, current=inverter_current(), charges=charges, signal=1e3)
+    view = SimpleNamespace(ports=["A", "VDD", "VSS", "Y"], ground="VSS")
+    return xspice.write(model, view, str(tmp_path))
+
+
+def _rewrite(path, change):
+    with open(path) as handle:
+        text = handle.read()
+    changed = change(text)
+    assert changed != text
+    with open(path, "w") as handle:
+        handle.write(changed)
+
+
+def _nudge_last_value(text):
+    lines = text.splitlines()
+    words = lines[-1].split()
+    words[0] = f"{float(words[0]) * 1.001:.9e}"
+    return "\n".join(lines[:-1] + [" ".join(words)]) + "\n"
+
+
+def test_header_of_intact_tables_passes(tmp_path):
+    assert xspice.check_header(_written(tmp_path)) == 1 + 2 * len(csm.CHARGES)
+
+
+def test_table_edited_in_value_fails_the_header(tmp_path):
+    # the row count stays, so only the digest tells
+    path = _written(tmp_path)
+    table = os.path.splitext(path)[0] + "_I.tbl"
+    rows = len(xspice.check_table_file(table).y)
+    _rewrite(table, _nudge_last_value)
+    assert len(xspice.check_table_file(table).y) == rows
+    with pytest.raises(xspice.PlaybackError, match=re.escape(table)):
+        xspice.check_header(path)
+
+
+def test_header_row_count_of_an_intact_table_fails(tmp_path):
+    path = _written(tmp_path)
+    file = os.path.basename(os.path.splitext(path)[0]) + "_I.tbl"
+    _rewrite(path, lambda text: re.sub(rf"({re.escape(file)}\s+)(\d+)( rows)",
+                                       lambda found: f"{found[1]}{int(found[2]) + 1}{found[3]}", text, count=1))
+    with pytest.raises(xspice.PlaybackError, match=re.escape(file)):
+        xspice.check_header(path)
+
+
+def test_header_that_lists_no_tables_fails(tmp_path):
+    path = _written(tmp_path)
+    _rewrite(path, lambda text: "".join(line for line in text.splitlines(keepends=True)
+                                        if not re.search(r"\.tbl\s+\d+ rows", line)))
+    with pytest.raises(xspice.PlaybackError, match=re.escape(path)):
+        xspice.check_header(path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("playback_absent.sub",        "subcircuit {path}: No such file or directory"),
+    ("playback_latin1.sub",        "subcircuit {path}: byte 75 is not UTF-8"),
+    ("playback_missing_table.sub", "table file {folder}/playback_missing_I.tbl: No such file or directory"),
+])
+def test_header_check_of_an_unreadable_file_fails_in_one_line(name, message):
+    path = case(name)
+    with pytest.raises(xspice.PlaybackError) as failure:
+        xspice.check_header(path)
+    assert str(failure.value) == message.format(path=path, folder=os.path.dirname(path))
+    assert failure.value.__context__ is None or failure.value.__suppress_context__
+
+
+def test_header_check_of_a_folder_fails_in_one_line(tmp_path):
+    path = tmp_path / f"{CELL}_csm_A_Y.sub"
+    path.mkdir()
+    with pytest.raises(xspice.PlaybackError) as failure:
+        xspice.check_header(str(path))
+    assert str(failure.value) == f"subcircuit {path}: Is a directory"

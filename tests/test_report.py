@@ -531,3 +531,9 @@ def test_reference_of_other_libraries_fails(published, change, message):
 
     with pytest.raises(ReportError, match=re.escape(message)):
         report.judged_libraries(_unit(), "tt", outputs)
+
+
+def test_reference_check_left_open_fails(published):
+    _write(SIGNOFF, json.dumps({"inputs": {LIBRARY: LIB_DIGEST}, "checks": {"reference": {"status": "open"}}}))
+    with pytest.raises(ReportError, match=re.escape("signoff's reference check ended 'open', not 'pass'")):
+        report.judged_libraries(_unit(), "tt", {LIBRARY: LIB_DIGEST})

@@ -132,12 +132,14 @@ def test_step_into_linear_inverter():
     assert delay == pytest.approx(tau * math.log(2), rel=0.005, abs=0)
     assert slew == pytest.approx(tau * math.log(9), rel=0.005, abs=0)
 
-    # twice the load: tau = 35 ps, delay 24.26 ps, well outside 0.5 % of 13.863 ps
+    # Twice the load gives tau = 35 ps and a delay of 24.26 ps. The second case
+    # must match the same case solved alone, because a batch must not mix its loads.
     tau_double = (cout + 2 * load) / conductance
     delay_double, slew_double = delay_and_slew(outcomes[1], True)
+    alone = delay_and_slew(solve(model, [Case(ramp(STEP, VDD, True), 2 * load)])[0], True)
+    assert (delay_double, slew_double) == pytest.approx(alone, rel=0, abs=0.001 * PS)
     assert delay_double == pytest.approx(tau_double * math.log(2), rel=0.005, abs=0)
     assert slew_double == pytest.approx(tau_double * math.log(9), rel=0.005, abs=0)
-    assert delay_double != pytest.approx(tau * math.log(2), rel=0.005, abs=0)
 
 
 def test_miller_term_during_ramp():

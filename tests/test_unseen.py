@@ -130,6 +130,112 @@ def test_compare_of_garbled_figures_fails(figures, reference):
         compare("playback", figures, reference)
 
 
+def _edge(start_ps, lower_ps, delay_ps=30.0, upper_ps=22.0):
+    """A falling output edge whose 10 % level is crossed at each time of lower_ps, in ps."""
+    start = start_ps * PS
+    crossings = {"output_threshold_pct": (start + delay_ps * PS,),
+                 "slew_upper_threshold_pct": (start + upper_ps * PS,),
+                 "slew_lower_threshold_pct": tuple(start + t * PS for t in lower_ps)}
+    return waveforms.Edge(delay_ps * PS, (lower_ps[-1] - upper_ps) * PS, start, crossings)
+
+
+def test_compare_pairs_every_crossing_of_a_level_crossed_three_times():
+    # each crossing is timed from its own run's input crossing, 20 ps here and 25 ps in the direct run
+    figures = [_edge(20, [37.84 - 20, 45.93 - 20, 47.14 - 20])]
+    reference = [_edge(25, [37.69 - 20, 46.00 - 20, 47.02 - 20])]
+
+    found = [e for e in compare("solver", figures, reference) if e.what == "crossing"]
+
+    assert [e.value / PS for e in found] == pytest.approx([17.84, 25.93, 27.14], rel=0, abs=1e-9)
+    assert [e.reference / PS for e in found] == pytest.approx([17.69, 26.00, 27.02], rel=0, abs=1e-9)
+    assert passes(found)
+
+
+@pytest.mark.parametrize("middle, passed", [(25.0 + 2.01, False), (25.0 + 1.99, True), (25.0 - 2.01, False)])
+def test_one_crossing_past_the_bound_misses_while_delay_and_slew_agree(middle, passed):
+    # the middle crossing, at 25 ps after the input's, is 2 ps out at most (5 % of 25 ps is 1.25 ps)
+    figures = [_edge(0, [18.0, middle, 27.0])]
+    reference = [_edge(0, [18.0, 25.0, 27.0])]
+
+    found = compare("playback", figures, reference)
+
+    assert passes([e for e in found if e.what != "crossing"])
+    assert passes(found) is passed
+    item = ArcChecks("INVx2_ASAP7_75t_SL", ARC.label, False, "not written", [])
+    result = CaseResult(Unseen("plateau", "rise", 1, 6.273 * PS, 1.505 * FF, None),
+                        errors=found + compare("solver", reference, reference))
+    item.cases = [result]
+    _judge_arc(item)
+    assert bool(item.failures) is not passed
+    assert all(text.startswith("unseen crossing playback plateau rise") for text in item.failures)
+
+
+@pytest.mark.parametrize("counts", [(3, 1), (1, 3), (5, 3)])
+def test_compare_of_unequal_crossing_counts_fails(counts):
+    times = {1: [27.0], 3: [18.0, 25.0, 27.0], 5: [18.0, 19.0, 20.0, 25.0, 27.0]}
+    figures, reference = [_edge(0, times[counts[0]])], [_edge(0, times[counts[1]])]
+    with pytest.raises(VerifyError, match=f"crosses its slew_lower_threshold {counts[0]} times in edge 1, "
+                                          f"the direct run {counts[1]} times"):
+        compare("solver", figures, reference)
+
+
+def test_compare_of_table_figures_judges_no_crossing():
+    # a table holds delay and slew only, so the direct run's three crossings are not paired with it
+    found = compare("liberty", [(30 * PS, 5 * PS)], [_edge(0, [18.0, 25.0, 27.0])])
+    assert [e.what for e in found] == ["delay", "slew"]
+
+
+def test_compare_of_crossings_with_a_nan_fails():
+    with pytest.raises(VerifyError, match="crossing is not a number"):
+        compare("solver", [_edge(0, [18.0, math.nan, 27.0])], [_edge(0, [18.0, 25.0, 27.0])])
+
+
+@pytest.fixture(scope="module")
+def three_crossings(kit, tmp_path_factory):
+    """The plateau case of tests/cases that crosses 0.07 V three times: solver, direct and playback results."""
+    import tomllib
+    from adcurra import csm, logic, ngspice, xspice
+
+    with open(case("plateau_three_crossings.toml"), "rb") as handle:
+        drawn = tomllib.load(handle)
+    root = tmp_path_factory.mktemp("crossings")
+    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
+    cell = build.prepare(kit, "tt", [drawn["cell"]], root=str(root))[0]
+    arc = logic.arcs(cell.name, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
+    runs = [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")]
+    model = csm.build(cell.setup, arc, *build.run_all(runs, settings, lambda text: None, "loky"))
+    xspice.write(model, cell.view, str(root / "xspice"))
+    table_dir = os.path.relpath(root / "xspice", root / "runs" / "run")
+
+    thresholds, vdd = cell.header.thresholds, cell.setup.vdd
+    wave = waveforms.plateau(drawn["slew"], drawn["level"], drawn["hold"], vdd, True,
+                             thresholds["slew_lower_threshold_pct_rise"], thresholds["slew_upper_threshold_pct_rise"])
+    result, = verify.solver_cases(model, [Unseen("plateau", drawn["edge"], drawn["seed"], drawn["slew"], drawn["load"],
+                                                 wave, {"level": drawn["level"], "hold": drawn["hold"]})], thresholds)
+    direct = [verify.DirectCase(wave, drawn["load"], result.window, result.fastest)]
+    for kind, run in (("direct", verify.direct_run(cell.setup, arc, direct)),
+                      ("playback", verify.playback_run(cell.setup, model, direct, table_dir))):
+        trace = ngspice.run(run, settings)[0]["tran0.txt"]
+        setattr(result, kind, verify.transient_figures(trace, arc, vdd, thresholds, result))
+    verify.judge(result)
+    return result
+
+
+@pytest.mark.ngspice
+def test_plateau_crossing_a_slew_level_three_times_is_judged_and_holds(three_crossings):
+    # the issue's run gave 37.69, 46.00 and 47.02 ps for the direct run
+    result = three_crossings
+    assert result.miss == ""
+    for source in ("direct", "playback", "solver"):
+        edge, = getattr(result, source)
+        assert edge.repeated() == ["slew_lower_threshold_pct"], source
+        assert len(edge.crossings["slew_lower_threshold_pct"]) == 3, source
+    for source in ("playback", "solver"):
+        crossing = [e for e in result.judged(source) if e.what == "crossing"]
+        assert len(crossing) == 3
+        assert passes(result.judged(source)), [(e.what, e.error / PS) for e in result.judged(source)]
+
+
 # =============================================================================
 # Worst error
 # =============================================================================
@@ -603,6 +709,16 @@ def test_verdict_of_a_clean_arc_missing_from_the_library_fails():
     assert verdict([item]) == [(True, f"FAIL {ARC.label} missing from the written library with no present row")]
 
 
+# a row leaves out only an arc that is not gated
+@pytest.mark.parametrize("gated, left_out", [(True, False), (False, True)])
+def test_row_leaves_out_only_an_arc_not_gated(gated, left_out):
+    row = "adcurra:liberty:INVx2_ASAP7_75t_R/tt/present: reason"
+    item = ArcChecks(ARC.cell, ARC.label, gated, "" if gated else f"left out of the library by {row}", [], row=row)
+    item.failures.append("unseen delay playback: +3 ps")
+    assert item.left_out is left_out
+    assert [failing for failing, _ in verdict([item])] == [not left_out]
+
+
 # =============================================================================
 # Solver figures of the unseen cases
 # =============================================================================
@@ -685,6 +801,17 @@ def test_driven_fastest_edge_is_the_least(monkeypatch, out_span, fastest):
     monkeypatch.setattr(verify.solver, "solve", lambda model, listed: [outcome(*falling(out_span))])
     result, = verify.driven_cases(inverter(), [case], THRESHOLDS)
     assert result.fastest == pytest.approx(fastest, rel=0, abs=0.01 * PS)
+
+
+# each edge's Cin peaks at one corner, at 0.9 fF on one edge and 0.6 fF on the other
+@pytest.mark.parametrize("rise, fall", [(0.9 * FF, 0.6 * FF), (0.6 * FF, 0.9 * FF)])
+def test_pin_capacitance_is_the_largest_of_both_edges(rise, fall):
+    model = inverter()
+    for edge, peak in (("rise", rise), ("fall", fall)):
+        values = np.full((len(AXIS), len(AXIS)), 0.5 * peak)
+        values[-1, -1] = peak
+        model.charges[edge]["Cin"] = Table2D(AXIS, AXIS, values, name=f"Cin {edge}")
+    assert verify.pin_capacitance(model) == pytest.approx(0.9 * FF, rel=0, abs=1e-6 * FF)
 
 
 # the bound is 1 % of VDD (7 mV) either side of the solver's final level
@@ -895,6 +1022,7 @@ def test_check_reads_the_written_tables_at_ramp_cases_only(monkeypatch, tmp_path
     item = run_check(monkeypatch, tmp_path, {ARC.cell: [written_group()]})
 
     assert item.gated and item.failures == []
+    assert item.stack == "in no stack"
     assert [r.case.family for r in item.cases] == ["ramp", "rc"]
     assert [r.case.family for r, _ in item.liberty] == ["ramp"]
     (_, errors), = item.liberty
@@ -990,6 +1118,15 @@ def test_stack_sides_name_each_input_of_a_cell():
                                              "C": "next to the output"}
     view = SimpleNamespace(name="INV_T", flavour="R", supply="VDD", ground="VSS", outputs=["Y"], inputs=["A"])
     assert verify.stack_sides(kit, view) == {"A": "in no stack"}
+
+
+def test_stack_sides_join_both_places_of_an_input():
+    # the nMOS of A1 sits next to the output and its pMOS next to the rail
+    kit = SimpleNamespace(schematic=lambda flavour: case("schematic_two_places.cdl"))
+    view = SimpleNamespace(name="AOI21_T", flavour="R", supply="VDD", ground="VSS", outputs=["Y"],
+                           inputs=["A1", "A2", "B"])
+    assert verify.stack_sides(kit, view) == {"A1": "next to the output and next to the rail",
+                                             "A2": "next to the rail", "B": "next to the output"}
 
 
 def test_summary_counts_the_cases_that_were_not_timed():

@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import re
+import shutil
 from types import SimpleNamespace
 
 import numpy as np
@@ -284,8 +285,7 @@ def test_build_that_did_not_pass_here_stops_verify_in_one_line(stubbed, capsys, 
     assert len(error.strip().splitlines()) == 1
     assert stubbed.calls == 0
     assert not os.path.exists(build.playback_folder(config, "tt", CELL))
-    record = verify_record(config)
-    assert record["passed"] is False and message in record["failures"][0]
+    assert not os.path.exists(os.path.join(build.BUILD, "unit", "verify", "verify.json"))
 
 
 def test_garbled_checks_stop_verify(stubbed):
@@ -348,6 +348,59 @@ def test_library_changed_since_the_build_stops_verify(stubbed):
 ])
 def test_runs_match_on_code_and_configuration(recorded, current, reason):
     assert verify.other_run(recorded, current) == reason
+
+
+def _earlier_pass(config):
+    """Files of an earlier passing verify of the configuration, by path."""
+    folder = os.path.join(build.BUILD, config.name, "verify")
+    files = {"verify.json": json.dumps({"config": config.source, "run": RUN, "passed": True, "failures": []}),
+             "verify.md": "earlier summary\n", "verify.log": "earlier log\n", "worst_ramp.npz": "earlier traces\n",
+             os.path.join("xspice", "tt", CELL, f"{CELL}_csm_A_Y.sub"): "earlier tables\n"}
+    for name, text in files.items():
+        path = os.path.join(folder, name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(text)
+    return {os.path.join(folder, name): text for name, text in files.items()}
+
+
+def _left_as_they_were(files):
+    for path, text in files.items():
+        with open(path) as handle:
+            assert handle.read() == text, path
+
+
+@pytest.mark.parametrize("refusal", ["unknown kit", "PDK_ROOT unset", "no wire file", "Latin-1 wire file",
+                                     "no build"])
+def test_refused_start_leaves_an_earlier_pass(stubbed, capsys, monkeypatch, tmp_path, refusal):
+    source = case("config_unit_nokit.toml" if refusal == "unknown kit" else "config_unit.toml")
+    config = unit_config(source)
+    if refusal != "no build":
+        write_checks(config)
+    earlier = _earlier_pass(config)
+    if refusal == "PDK_ROOT unset":
+        monkeypatch.delenv("PDK_ROOT")
+    wire = tmp_path / "flow" / "platforms" / "asap7" / "setRC.tcl"
+    if "wire file" in refusal:
+        # a platform that holds the kit's Liberty files and no setRC.tcl or a Latin-1 one
+        wire.parent.mkdir(parents=True)
+        (wire.parent / "lib").symlink_to(os.path.join(os.environ["FLOW_HOME"], "platforms", "asap7", "lib"))
+        if refusal == "Latin-1 wire file":
+            shutil.copyfile(case("wire_rc_latin1.tcl"), wire)
+        monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    message = {"unknown kit":       "unknown kit 'nokit'; this project knows asap7",
+               "PDK_ROOT unset":    "kit 'asap7' not found at asap7 (set PDK_ROOT and FLOW_HOME)",
+               "no wire file":      f"kit file missing: {wire}",
+               "Latin-1 wire file": f"kit file {wire}: byte 18 is not UTF-8",
+               "no build":          "checks.json is missing, so no build of"}[refusal]
+
+    assert cli.main(["verify", "--config", source]) == 1
+
+    error = capsys.readouterr().err
+    assert error.startswith("adcurra: error: ") and message in error
+    assert len(error.strip().splitlines()) == 1
+    assert stubbed.calls == 0
+    _left_as_they_were(earlier)
 
 
 def test_unwritable_verify_folder_fails_in_one_line(stubbed, capsys):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from adcurra.waveforms import (START, MeasureError, Wave, crossings, edges, measure, plateau,
+from adcurra.waveforms import (OUTPUT_LEVELS, START, MeasureError, Wave, _split, crossings, edges, measure, plateau,
                                pulse, ramp, rc_edge, slow_tail, turns)
 from shared import THRESHOLDS, within
 
@@ -136,12 +136,84 @@ def test_measure_of_wrong_output_edge_fails():
         measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=True)
 
 
-def test_measure_of_output_falling_twice_fails():
-    # falls through 50 %, climbs back to VDD, then falls again
+def test_measure_of_output_falling_twice_takes_the_last_crossings():
+    # falls to 0 by 30 ps, climbs back to VDD by 40 ps, then falls again by 60 ps
+    # 50 %: down 25, up 35, down 50 ps; 90 %: 21, 39, 42 ps; 10 %: 29, 31, 58 ps
     vin = _line([10, 30], [0.0, VDD])
     vout = _line([20, 30, 40, 60], [VDD, 0.0, VDD, 0.0])
-    with pytest.raises(MeasureError, match=r"output crosses 0.35 V 3 times \(down, up, down\)"):
-        measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
+
+    edge = measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
+
+    assert edge.delay == pytest.approx(30 * PS, rel=1e-9, abs=0)
+    assert edge.slew == pytest.approx(16 * PS, rel=1e-9, abs=0)
+    assert edge.start == pytest.approx(20 * PS, rel=1e-9, abs=0)
+    assert sorted(edge.repeated()) == sorted(OUTPUT_LEVELS)
+    assert edge.crossings["output_threshold_pct"] == pytest.approx([25 * PS, 35 * PS, 50 * PS], rel=1e-9, abs=0)
+    assert edge.crossings["slew_upper_threshold_pct"] == pytest.approx([21 * PS, 39 * PS, 42 * PS], rel=1e-9,
+                                                                       abs=0)
+    assert edge.crossings["slew_lower_threshold_pct"] == pytest.approx([29 * PS, 31 * PS, 58 * PS], rel=1e-9,
+                                                                       abs=0)
+
+
+def test_output_parked_under_its_slew_level_crosses_it_three_times():
+    # The shape of an unseen plateau case of INVx2_SL: the output parks 4 mV under
+    # 0.07 V, a kick lifts it to 0.075 V and it falls to ground. 0.07 V is crossed
+    # down at 20 + 10 x 0.63 / 0.634 = 29.937 ps, up at 40 + 2 x 4 / 9 = 40.889 ps and
+    # down at 42 + 8 x 5 / 75 = 42.533 ps; 0.63 V at 20 + 10 x 0.07 / 0.634 = 21.104 ps and
+    # 0.35 V at 20 + 10 x 0.35 / 0.634 = 25.521 ps.
+    vin = _line([10, 30], [0.0, VDD])
+    vout = _line([20, 30, 40, 42, 50], [VDD, 0.066, 0.066, 0.075, 0.0])
+
+    edge = measure(TIME, vin, vout, VDD, THRESHOLDS, in_rising=True, out_rising=False)
+
+    assert edge.repeated() == ["slew_lower_threshold_pct"]
+    assert edge.crossings["slew_lower_threshold_pct"] == pytest.approx(
+        [(20 + 10 * 0.63 / 0.634) * PS, (40 + 8 / 9) * PS, (42 + 8 / 15) * PS], rel=0, abs=1e-6 * PS)
+    assert edge.delay == pytest.approx((10 * 0.35 / 0.634) * PS, rel=0, abs=1e-6 * PS)
+    assert edge.slew == pytest.approx((42 + 8 / 15 - 20 - 10 * 0.07 / 0.634) * PS, rel=0, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("vout, message", [
+    # turns back up through 50 % and stays there
+    (([20, 30, 40], [VDD, 0.0, VDD]), r"output crosses 0.35 V 2 times \(down, up\)"),
+    # crosses 10 % down, back up, and settles above it
+    (([20, 30, 40], [VDD, 0.0, 0.1]), r"output crosses 0.07 V 2 times \(down, up\)"),
+])
+def test_output_ending_on_the_wrong_side_of_a_level_fails(vout, message):
+    vin = _line([10, 30], [0.0, VDD])
+    with pytest.raises(MeasureError, match=message):
+        measure(TIME, vin, _line(*vout), VDD, THRESHOLDS, in_rising=True, out_rising=False)
+
+
+@pytest.mark.parametrize("times, starts, runs", [
+    # a turn back before the input's next crossing stays with the first edge
+    ([1, 2, 3, 4], [0, 3.5], [[1, 2, 3], [4]]),
+    # a turn back after it goes to the second edge
+    ([1, 2, 3, 4], [0, 2.5], [[1], [2, 3, 4]]),
+    # the first edge's own crossing after the input's next one still ends that edge
+    ([5, 6, 7, 8], [0, 2], [[5], [6, 7, 8]]),
+    # one crossing an edge needs no time at all
+    ([1, 9], [5, 6], [[1], [9]]),
+    # three edges, the middle one turning back twice
+    ([1, 2, 3, 4, 5, 6, 7], [0, 1.5, 6.5], [[1], [2, 3, 4, 5, 6], [7]]),
+])
+def test_split_gives_each_input_edge_an_odd_run(times, starts, runs):
+    assert _split(times, starts) == runs
+
+
+def test_edges_of_pulse_with_a_turn_in_its_first_edge():
+    # output down over 20..40 ps, a bump through 10 % at 44..48 ps, then up over 72..97 ps:
+    # 10 % crossings down 38, up 44.8, down 47.2 and up 74.5 ps, the input's return at 72 ps
+    vin = _line(*PULSE_IN)
+    vout = _line([20, 40, 44, 46, 48, 72, 97], [VDD, 0.0, 0.0, 0.1, 0.0, 0.0, VDD])
+
+    fall, rise = edges(TIME, vin, vout, VDD, THRESHOLDS, True, False)
+
+    assert fall.crossings["slew_lower_threshold_pct"] == pytest.approx([38 * PS, 45.4 * PS, 46.6 * PS], rel=0,
+                                                                       abs=1e-6 * PS)
+    assert rise.crossings["slew_lower_threshold_pct"] == pytest.approx([74.5 * PS], rel=0, abs=1e-6 * PS)
+    assert fall.slew == pytest.approx((46.6 - 22) * PS, rel=0, abs=1e-6 * PS)
+    assert rise == pytest.approx((14.5 * PS, 20 * PS), rel=0, abs=1e-6 * PS)
 
 
 def test_measure_of_output_coming_back_fails():

@@ -74,9 +74,15 @@ or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset`, and
 `.options xtrtol=7` gives it ngspice's default truncation-error test, which
 ngspice otherwise tightens for any deck that holds an XSPICE device.
 ngspice's table2D reads a table file cut at the end of a row without a
-message, so each `.sub` file carries one guard a table at its top level,
-which stops a transient with an ngspice error naming the table when its file
-is cut short. The `.sub` header also lists each file's row count and SHA-256.
+message, so each `.sub` file carries one guard a table at its top level. The
+guard stops an operating point, a DC sweep or a transient, also under
+ngspice's gmin and source stepping, with an ngspice error in the line
+`Bguard_` of the table whose file is cut short. A table edited within its
+range after it was written is read by ngspice as written, and no guard sees
+it. The `.sub` header lists each file's row count and SHA-256, and in a
+user's folder only `xspice.check_header` finds such an edit. `adcurra verify`
+and `adcurra report` refuse it too, because they check every published file
+against the SHA-256 that the build recorded.
 
 `adcurra bench` times a chain of eight INVx2_R playback subcircuits against
 the same chain of kit netlists in one ngspice and writes
