@@ -45,7 +45,7 @@ GUARD_TOLERANCE = 1e-6     # of the table's largest magnitude
 
 # An operating point starts every XSPICE input at 0 V and limits each Newton
 # step of it to a quarter of its value or 0.1 V, whichever is larger. A guard's
-# inputs therefore take some twenty iterates to reach a point near 20 V, and the
+# inputs therefore take some sixty iterates to reach a point near 70 kV, and the
 # guard reads other points of its table on the way. Two mult devices see the
 # same inputs under the same limit and hold GUARD_REACH_GAIN times the squared
 # distance still to go, and the check opens once both are below

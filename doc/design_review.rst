@@ -406,7 +406,7 @@ tests are in ``tests/test_driven.py`` unless another file is named.
      - ``test_damaged_table_fails_the_run_with_the_file_named`` (cut at a row
        end, cut inside a row, a wrong count in the header)
    * - no ``.nodeset``, input falling: 27 "exceeds table limits" lines
-     - each table carries a frame of 10 points beyond the measured span, so
+     - each table carries a frame beyond the measured span (10 points, 22 since section 12), so
        the operating point has a value wherever Newton goes, and a playback
        state outside the measured span is a miss of its case
      - the falling 3 kOhm case above; ``test_input_leaving_the_span_is_named``;
@@ -454,10 +454,11 @@ what was done with each are listed below.
        end (the stand-in's output sat at 0.83 to 0.88 V, exit 0); a guard in
        every instance costs load time, but one guard a deck does not
      - each ``.sub`` file carries one guard a table at its top level, which
-       reads the file at one point of its last two rows and, in a transient,
-       stops the run with ``Error: ... out of range for ln`` in the line
-       ``Bguard_`` of that table (``test_damaged_table_stops_a_users_deck``,
-       ``test_intact_guards_stay_quiet``)
+       reads the file at one point of its last two rows and stops the run
+       with ``Error: ... out of range for ln`` in the line ``Bguard_`` of that
+       table (``test_damaged_table_stops_a_users_deck``,
+       ``test_intact_guards_stay_quiet``); it acted in a transient only until
+       the repair of section 12 (S1)
    * - DR18-2
      - high
      - whether the Cmi sign fault fails a delay depends on the drawn loads;
@@ -477,8 +478,9 @@ what was done with each are listed below.
      - low
      - ``rshunt`` overrides the 1e-15 S hold of the direction state at 0.5
      - the node holds 2w - 1, so a shunt, the leak and the operating point
-       all pull it to w = 0.5; under ``rshunt=1e12`` it drains with a 1 us
-       time constant (``test_direction_state_starts_at_one_half_under_rshunt``)
+       all pull it to w = 0.5; its leak is 1e-12 S since section 12 (RU-2), and
+       under ``rshunt=1e12`` it drains with a time constant of 0.5 us
+       (``test_direction_state_starts_at_one_half_under_rshunt``)
    * - DR18-5
      - low
      - ``xtrtol=7`` made no difference in the reviewer's trials, and the
@@ -949,3 +951,171 @@ rest by reading. The findings and what was done with each are listed below.
      - ``abstol`` also enters ngspice's truncation-error control, which the
        docs did not say (read).
      - Section 15 says so. The INVx2 tables moved by at most 0.001 ps.
+
+12 Repair: crossings, operating point, surviving edits and guards
+=================================================================
+
+The cases below were run on main at 73fed65 as a new user would. Each is
+listed with what the project does now and the test or run that holds it.
+
+12.1 Cases of real use
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - no.
+     - case
+     - what was done
+   * - RU-1
+     - A verify run of the CI sample with seeds 27183 and 61803 failed on
+       INVx2_SL, arc A to Y, plateau rise (6.273 ps, 1.505 fF, level
+       0.3820 V, hold 39.42 ps): "output crosses 0.07 V 3 times". The direct
+       run crosses three times too.
+     - An output may cross a level an odd number of times in an edge. Delay
+       and slew are taken at the last crossing of each level, and every
+       crossing of a level crossed more than once is paired in order with the
+       direct run's, with equal counts, and judged as a delay to that level
+       (``doc/method.rst`` section 5). The case is in
+       ``tests/cases/plateau_three_crossings.toml`` and is judged and holds
+       (``test_unseen.py``:
+       ``test_plateau_crossing_a_slew_level_three_times_is_judged_and_holds``).
+       The seeds' run is ``config/ci_seeds.toml``, with its figures in
+       ``doc/method.rst`` section 13.1. Under the same seeds NOR2x1_SL's
+       arc B has two plateau cases whose outputs cross 0.63 V three times in
+       both runs, which pass on every crossing, and one that cannot be judged
+       because the model crosses three times and the direct run once. Its
+       pending rows say so.
+   * - RU-2
+     - A playback receiver behind a kit BUFx2_L through 40 um of signal wire
+       found no operating point at ngspice's default options, with Newton's
+       iterates beyond the 20 V frame.
+     - The frame grows to 22 points (about 84 kV), and the direction node's
+       leak to 1e-12 S, a time constant of 1 us, which the solver applies
+       too. Source stepping had stopped on a singular matrix at that node.
+       With both, 54 of 54 decks of ``doc/probes/receiver_operating_point.py``
+       run clean (``doc/method.rst`` section 12.5), each change alone being
+       needed by a test: ``test_playback.py``:
+       ``test_receiver_behind_a_kit_driver_and_wire_finds_its_operating_point``
+       (BUFx2_L and BUFx2_R, both edges) and
+       ``test_receiver_behind_a_kit_driver_and_wire_against_the_transistor_cell``.
+       The transistor INVx2_R behind BUFx2_L, rising, found no operating point
+       within 120 s in that probe.
+
+12.2 Edits that passed every test
+---------------------------------
+
+Each edit was applied alone to a scratch copy of the product at 73fed65 with
+today's tests, and the test named fails on the copy and passes on the product.
+None was found equivalent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - no.
+     - edit
+     - test that fails on it
+   * - M1
+     - ``xspice.subcircuit``: direction rate times 10
+     - ``test_playback.py``:
+       ``test_direction_node_follows_the_solver_state_on_a_turning_pulse``,
+       which holds the playback's direction node to the solver's state on a
+       turning pulse with fall tables twice the rise ones, within 0.02. The
+       delays moved by 0.12 % at most under the edit, inside their check.
+   * - M2
+     - ``xspice.check_header``: ``or`` to ``and``
+     - ``test_playback.py``: ``test_table_edited_in_value_fails_the_header``
+       and ``test_header_row_count_of_an_intact_table_fails``
+   * - M3
+     - ``GUARD_ROW_SHARE`` 1e-3 to 0.5
+     - ``test_playback.py``: ``test_guard_row_at_its_share_of_the_largest``
+       (a last row at 1.001e-3 of the largest is guarded, one at 0.999e-3 is
+       not)
+   * - M4
+     - ``xspice.check_header`` accepts a ``.sub`` that lists no tables
+     - ``test_playback.py``: ``test_header_that_lists_no_tables_fails``
+   * - M5
+     - ``verify.pin_capacitance``: ``max`` to ``min``
+     - ``test_unseen.py``: ``test_pin_capacitance_is_the_largest_of_both_edges``
+       (both orders)
+   * - M6
+     - ``ArcChecks.left_out`` ignores ``gated``
+     - ``test_unseen.py``: ``test_row_leaves_out_only_an_arc_not_gated``
+   * - M7
+     - ``verify.check``: stack side dropped
+     - ``test_unseen.py``: ``test_check_reads_the_written_tables_at_ramp_cases_only``,
+       which now asserts each arc's stack text
+   * - M8
+     - ``verify.stack_sides``: two places to the first
+     - ``test_unseen.py``: ``test_stack_sides_join_both_places_of_an_input``
+       (``tests/cases/schematic_two_places.cdl``, an AOI21 whose A1 sits next
+       to the output in one stack and next to the rail in the other)
+   * - M9
+     - ``report.judged_libraries``: ``!= "pass"`` to ``== "fail"``
+     - ``test_report.py``: ``test_reference_check_left_open_fails``
+   * - A1
+     - ``test_pincap.py``: ``2 * caps != approx(...)`` could not fail
+     - Replaced by the pin capacitance of a copy of the model with its own
+       Cin doubled (0.921 and 0.853 fF against 0.489 and 0.479 fF direct),
+       which must lie outside the bound. It fails when the pin capacitance
+       does not follow the model's Cin table.
+   * - A2
+     - ``test_solver.py``: ``delay_double != approx(...)`` could not fail
+     - Replaced by the batched case against the same case solved alone,
+       within 0.001 ps. It fails when a batch gives every case the first
+       case's load.
+
+12.3 Silent figures and tracebacks
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - no.
+     - case
+     - what was done
+   * - S1
+     - INVx2_R's I table cut at a row end, ``.op`` deck: 0.360 V, exit 0
+     - The guard acts in an operating point and a DC sweep too, under gmin
+       and source stepping (``doc/method.rst`` section 12.3):
+       ``test_playback.py``: ``test_guard_stops_a_cut_table_outside_a_transient``
+       and ``test_guard_of_intact_tables_is_quiet_outside_a_transient``
+   * - S2
+     - the same cut, ``.dc`` deck: two rows printed, then aborted, exit 0
+     - as S1
+   * - S3
+     - I rows scaled by 1.5 after writing, ``.tran``: read as written
+     - Stated in the ``.sub`` header and README; ``xspice.check_header``
+       finds it, and verify and the report refuse it by the SHA-256 that the
+       build recorded (``test_written_header_states_what_the_guards_cover``,
+       ``test_library_changed_since_the_build_stops_verify``)
+   * - S4
+     - ``xspice.check_header`` on a missing ``.sub``: traceback
+     - one ``PlaybackError`` line naming the file, also for a folder, a
+       ``.sub`` that is not UTF-8 and a missing table
+       (``test_header_check_of_an_unreadable_file_fails_in_one_line``,
+       ``test_header_check_of_a_folder_fails_in_one_line``)
+   * - S5
+     - setRC.tcl with a byte that is not UTF-8: traceback from verify
+     - every kit file is read as bytes and fails in one ``KitError`` line
+       naming the file and the byte (``test_kit.py``:
+       ``test_unreadable_wire_file_fails_in_one_line``)
+   * - S6
+     - setRC.tcl missing: every case ran, then three FAIL lines
+     - ``verify.pre_checks`` reads the signal wire of every flavour of the
+       configuration before the first run (``test_verify.py``:
+       ``test_refused_start_leaves_an_earlier_pass``)
+   * - S7
+     - ``adcurra verify`` with PDK_ROOT unset removed a passing verify.json
+     - every pre-check runs before verify.json is rewritten and before
+       anything is removed; an earlier pass and its files are left byte for
+       byte (same test, five causes)
+
+Running the guard tests under load showed that batch ngspice prints raw memory
+as a table2d's ``locdata`` in an operating-point listing. The project reads
+every run log with bytes that are not UTF-8 replaced
+(``test_ngspice.py``: ``test_log_with_a_byte_that_is_not_utf8_is_read``), and
+the tests that run ngspice directly do the same.

@@ -627,6 +627,42 @@ trtol, the value that the transistor decks run with. A user's deck without it
 runs as well, and ngspice then holds the playback to a tighter truncation-error
 test than the transistors.
 
+12.5 Operating point behind a driver and wire
+---------------------------------------------
+
+A playback receiver must find its operating point in a user's deck wherever
+the transistor cell finds its own. ``doc/probes/receiver_operating_point.py``
+places the INVx2 playback of each flavour, and the INVx2 kit netlist, behind the
+kit's BUFx2 of each flavour through 20, 40 and 150 um of the platform's signal
+wire in 10 sections, with a rising and a falling receiver input and ngspice's
+default options, 54 decks for each receiver. It writes the playback once as it
+is and once with the frame of 10 points and the 1e-21 S direction leak that it
+had before. A deck counts as failed when gmin and source stepping both fail
+and ngspice falls back to its transient search, and as timed out when it has
+not ended within 120 s. The run at commit 21a789c on 2026-12-20 gave the counts
+below.
+
+=================== ======= ======================= ====== =========
+receiver            clean   "exceeds table limits"  failed timed out
+=================== ======= ======================= ====== =========
+playback, before    20      31                      2      1
+playback, now       54      0                       0      0
+INVx2 kit netlist   53      0                       0      1
+=================== ======= ======================= ====== =========
+
+The failures were BUFx2_R into the R and L receivers through 40 um, rising,
+where source stepping stopped on a singular matrix at the direction node,
+whose only conductance at DC was the 1e-21 S leak. The decks with table2D's
+messages had Newton's iterates of the driver's output at up to 38 kV on the
+receiver's input, beyond the 20 V frame, where table2D gives no value. The kit
+netlist timed out behind BUFx2_L through 40 um, rising, which is the deck that
+the playback failed in a user's trial before this change. Where both ran, the
+playback's delay from the driver's input to the receiver's output was within
+0.087 ps of the kit netlist's. Every playback and transistor deck that ran
+needed ngspice's gmin stepping, which the driver brings. The playback needs no
+option of its own, and ``tests/test_playback.py`` holds the BUFx2_L and BUFx2_R
+decks through 40 um, both edges, against the transistor cell where it solves.
+
 13 Unseen-point checks
 ======================
 
@@ -660,11 +696,12 @@ The switching threshold is the input level at which the DC transfer curve of
 the cell's own current table crosses the output delay threshold. The solver
 runs every case first, and the direct run and the playback get twice its
 settled window, 2000 output steps and reltol 1e-5, eight cases a session. All
-three are measured by the same code: the input and the output cross their delay
-thresholds in turns, each slew threshold once an output edge, and the edges of
-a pulse are paired in order with equal counts. The direct output must end within
-1 % of VDD of the solver's final level. A case that cannot be measured, or that
-gives a different count of edges, misses.
+three are measured by the same code (section 5): the edges of a pulse are
+paired in order with equal counts, and the crossings of a level that the
+output crosses more than once are paired in order and judged one by one. The
+direct output must end within 1 % of VDD of the solver's final level. A case
+that cannot be measured, or that gives a different count of edges or of
+crossings, misses.
 
 The gate is the worst error of every gated case, edge, figure and source
 (playback and solver), which must be within 5 % or 2 ps, whichever is larger.
@@ -708,6 +745,42 @@ INVx2_R     0.016 % of 299.5 uA              delay -0.32 ps (0.50 %), slew +1.54
 INVx2_L     0.022 % of 337.0 uA              delay -0.88 ps (0.74 %), slew +0.23 ps (0.68 %)
 INVx2_SL    0.024 % of 363.1 uA              delay -0.18 ps (0.58 %), slew +0.37 ps (0.55 %)
 =========== ================================ ==============================================
+
+13.1 Seeds that CI does not use
+-------------------------------
+
+``config/ci_seeds.toml`` is the CI sample drawn with seeds 27183 and 61803,
+which no configuration of the project uses otherwise (110 unseen and 28 driven
+cases an arc). Its run at commit 414fcc972c62 (code b9fc381a493a, the tree
+differing from the commit only in ``doc/``, configuration 6e0c6bbc00bf) on
+2026-12-20 passed. The table gives, for each arc, the cases whose output
+crosses a level more than once in both runs, the worst error of their paired
+crossings, and the worst error of any gated family as a share of the bound.
+
+====================== ======== =============== ================== ===================
+arc                    gated    repeated        worst crossing     worst share, family
+====================== ======== =============== ================== ===================
+INVx2_R A to Y         yes      0               none               0.10, tail slew
+INVx2_L A to Y         yes      0               none               0.09, plateau slew
+INVx2_SL A to Y        yes      1               +0.150 ps (0.36 %) 0.09, plateau slew
+NAND2xp5_L A to Y, B 1 left out 0               none               0.19, pulse slew
+NAND2xp5_L B to Y, A 1 left out 0               none               0.09, tail slew
+NOR2x1_SL A to Y, B 0  left out 0               none               0.47, plateau delay
+NOR2x1_SL B to Y, A 0  left out 2, 1 not judged -1.042 ps (0.57 %) 0.10, plateau slew
+====================== ======== =============== ================== ===================
+
+The INVx2_SL case is the plateau rise of ``tests/cases/plateau_three_crossings.toml``,
+whose output falls through 0.07 V, parks 4.4 mV under it, is kicked over it
+when the input resumes and falls again. The direct run crosses at 31.77,
+40.08 and 41.10 ps after the input's 50 % crossing, the playback at 31.91,
+39.99 and 41.24 ps and the solver at 31.91, 39.98 and 41.25 ps. The case of
+NOR2x1_SL's arc B that is not judged is a plateau rise of 20.58 ps into 1 fF,
+held 83.94 ps at 0.2947 V, where the DC output lies within a few millivolts of
+the upper slew threshold (0.63 V). The model parks under it and crosses it
+three times, the direct run stays over it and crosses it once, so the counts
+differ and the case misses. This is the ill-conditioning that the band of
+section 13 keeps away from the delay threshold, here at a slew threshold,
+which no band covers. Its pending rows name the case.
 
 The simulator step is bounded by the shortest edge of a case because long
 windows at window / 2000 integrate a slow tail too coarsely. Without the bound,
