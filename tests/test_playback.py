@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from string import Template
 from types import SimpleNamespace
 
 import numpy as np
@@ -272,23 +273,26 @@ def _fall_charges_scaled(model, scale):
                         charges={"rise": model.charges["rise"], "fall": fall}, signal=model.signal)
 
 
+def _play_skewed(inverter, folder, waves, load=5.76e-15):
+    """Solver outcomes and playback traces of a copy of the model whose fall tables are twice the rise ones."""
+    cell, model, settings, _ = inverter
+    skewed = _fall_charges_scaled(model, 2.0)
+    xspice.write(skewed, cell.view, str(folder))
+    table_dir = os.path.relpath(folder, os.path.join(settings.runs, "run"))
+    outcomes = solver.solve(skewed, [solver.Case(w, load) for w in waves])
+    cases = [verify.DirectCase(w, load, 2 * o.window) for w, o in zip(waves, outcomes)]
+    result = ngspice.run(verify.playback_run(cell.setup, skewed, cases, table_dir), settings)[0]
+    return outcomes, [result[f"tran{k}.txt"] for k in range(len(waves))]
+
+
 @pytest.mark.ngspice
 def test_playback_takes_the_rise_tables_for_a_rising_input(inverter, tmp_path):
     # Fall tables twice the rise ones move the delay of the R inverter by about
     # 6 % where the direction blend picks the wrong side.
-    cell, model, settings, _ = inverter
-    vdd = cell.setup.vdd
-    skewed = _fall_charges_scaled(model, 2.0)
-    xspice.write(skewed, cell.view, str(tmp_path))
-    table_dir = os.path.relpath(tmp_path, os.path.join(settings.runs, "run"))
-    waves = [ramp(40e-12, vdd, True), ramp(40e-12, vdd, False)]
-    outcomes = solver.solve(skewed, [solver.Case(w, 5.76e-15) for w in waves])
-    cases = [verify.DirectCase(w, 5.76e-15, 2 * o.window) for w, o in zip(waves, outcomes)]
+    vdd = inverter[0].setup.vdd
+    outcomes, traces = _play_skewed(inverter, tmp_path, [ramp(40e-12, vdd, True), ramp(40e-12, vdd, False)])
 
-    result = ngspice.run(verify.playback_run(cell.setup, skewed, cases, table_dir), settings)[0]
-
-    for k, (outcome, rising) in enumerate(zip(outcomes, (True, False))):
-        trace = result[f"tran{k}.txt"]
+    for outcome, trace, rising in zip(outcomes, traces, (True, False)):
         (model_delay, _), = edges(outcome.t, outcome.vin, outcome.vout, vdd, THRESHOLDS, rising, not rising)
         (delay, _), = edges(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, THRESHOLDS, rising, not rising)
         assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
@@ -315,16 +319,8 @@ def test_direction_node_follows_the_solver_state_on_a_turning_pulse(inverter, tm
     # a delay by 0.12 % at most, inside the delay check, so the node itself is held
     # to the solver's state on the played input. A rate ten times too fast turns the
     # state in 5 mV of travel, where the solver's takes 50 mV.
-    cell, model, settings, _ = inverter
-    vdd = cell.setup.vdd
-    skewed = _fall_charges_scaled(model, 2.0)
-    xspice.write(skewed, cell.view, str(tmp_path))
-    table_dir = os.path.relpath(tmp_path, os.path.join(settings.runs, "run"))
-    wave = pulse(20e-12, 25e-12, vdd, True)
-    outcome, = solver.solve(skewed, [solver.Case(wave, 5.76e-15)])
-    case = verify.DirectCase(wave, 5.76e-15, 2 * outcome.window)
-
-    trace = ngspice.run(verify.playback_run(cell.setup, skewed, [case], table_dir), settings)[0]["tran0.txt"]
+    vdd = inverter[0].setup.vdd
+    (outcome,), (trace,) = _play_skewed(inverter, tmp_path, [pulse(20e-12, 25e-12, vdd, True)])
 
     state = 2.0 * solver.directions(trace["v(n_a)"], trace["time"])[0] - 1.0
     assert np.abs(trace[verify.DIRECTION_TRACE] - state).max() < 0.02
@@ -351,25 +347,6 @@ def test_direction_state_relaxes_toward_its_start():
 RECEIVER_WIRE   = 40.0      # um
 RECEIVER_SPLITS = 10
 
-RECEIVER_DECK = """* playback receiver behind a kit {driver} through {length:g} um of signal wire
-.include {models}
-.include {driver}.sp
-.include {receiver}
-Vdd vdd 0 {vdd}
-Vin in 0 pwl(0 {start} 10p {start} 40p {end})
-Xdriver {driver_ports}
-{wire}
-Xreceiver {receiver_ports}
-Cload y 0 2f
-
-.control
-pre_osdi {osdi}
-tran 0.1p 300p
-meas tran delay trig v(in) val={half} cross=1 targ v(y) val={half} cross=1
-quit
-.endc
-.end
-"""
 
 
 def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
@@ -384,20 +361,21 @@ def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
     resistance = wire.resistance * RECEIVER_WIRE / RECEIVER_SPLITS
     capacitance = wire.capacitance * RECEIVER_WIRE / RECEIVER_SPLITS
     nodes = ["w0"] + [f"w{k}" for k in range(1, RECEIVER_SPLITS)] + ["a"]
-    lines = [line for k in range(RECEIVER_SPLITS)
-             for line in (f"Rw{k} {nodes[k]} {nodes[k + 1]} {resistance:.6g}", f"Cw{k} {nodes[k + 1]} 0 {capacitance:.6g}")]
+    lines = [line for k in range(RECEIVER_SPLITS) for line in
+             (f"Rw{k} {nodes[k]} {nodes[k + 1]} {resistance:.6g}", f"Cw{k} {nodes[k + 1]} 0 {capacitance:.6g}")]
     name = xspice.subckt_name(arc)
     receiver = folder / (f"{name}.sub" if not transistor else "receiver.sp")
     if transistor:
         receiver.write_text((tables.parent / "netlists" / f"{cell.name}.sp").read_text())
     ports = {cell.view.ground: "0", cell.view.supply: "vdd", arc.pin: "a", arc.out: "y"}
     vdd = cell.setup.vdd
-    deck = RECEIVER_DECK.format(
-        driver=driver, length=RECEIVER_WIRE, models=kit.models, receiver=receiver.name, vdd=vdd,
-        start=0.0 if rising else vdd, end=vdd if rising else 0.0, half=vdd / 2, osdi=kit.osdi,
-        driver_ports=" ".join({"VSS": "0", "VDD": "vdd", "A": "in", "Y": "w0"}[p] for p in ("VSS", "VDD", "A", "Y"))
-        + f" {driver}", wire="\n".join(lines),
-        receiver_ports=" ".join(ports[p] for p in cell.view.ports) + " " + (cell.name if transistor else name))
+    with open(case("user_receiver.sp")) as handle:
+        deck = Template(handle.read()).substitute(
+            receiver=cell.name if transistor else name, driver=driver, length=f"{RECEIVER_WIRE:g}",
+            models=kit.models, driver_file=f"{driver}.sp", receiver_file=receiver.name, vdd=vdd,
+            start=0.0 if rising else vdd, end=vdd if rising else 0.0, wire="\n".join(lines),
+            ports=" ".join(ports[p] for p in cell.view.ports) + " " + (cell.name if transistor else name),
+            load="2f", osdi=kit.osdi, half=vdd / 2)
     (folder / "run.sp").write_text(deck)
     found = ngspice.simulator_install()
     process = subprocess.run([found.binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

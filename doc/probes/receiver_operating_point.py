@@ -5,7 +5,8 @@
 # Places the INVx2 playback of each flavour, and the INVx2 kit netlist for
 # comparison, behind the kit's BUFx2 of each flavour through 20, 40 and
 # 150 um of the platform's signal wire in 10 sections, and runs a user's deck
-# with ngspice's default options for a rising and a falling receiver input.
+# with ngspice's default options (tests/cases/user_receiver.sp) for a rising
+# and a falling receiver input.
 # The playback is written twice, by the writer as it is and with the frame
 # and direction leak that it had before (10 frame points, 1e-21 S). For each
 # it counts the decks whose operating point failed (gmin and source stepping
@@ -22,6 +23,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from string import Template
 
 from adcurra import build, csm, logic, netlist, xspice
 from adcurra.kit import Kit
@@ -34,26 +36,7 @@ LOAD     = 2e-15
 TIMEOUT  = 120                      # s, a deck that has not ended by then has no operating point
 WORKERS  = 4
 FOLDER   = os.path.join("build", "probes", "receiver")
-
-DECK = """* receiver behind a kit BUFx2 through {length:g} um of signal wire
-.include {models}
-.include {driver_file}
-.include {receiver}
-Vdd vdd 0 {vdd}
-Vin in 0 pwl(0 {start} 10p {start} 40p {end})
-Xdriver 0 vdd in w0 {driver}
-{wire}
-Xreceiver {ports}
-Cload y 0 {load:g}
-
-.control
-pre_osdi {osdi}
-tran 0.1p 300p
-meas tran delay trig v(in) val={half} cross=1 targ v(y) val={half} cross=1
-quit
-.endc
-.end
-"""
+DECK     = os.path.join("tests", "cases", "user_receiver.sp")
 
 
 def write_models(kit, folder):
@@ -127,12 +110,13 @@ def main():
             else:
                 shutil.copytree(os.path.join(FOLDER, kind), folder)
                 include, subckt = f"{xspice.subckt_name(arc)}.sub", xspice.subckt_name(arc)
-            text = DECK.format(length=length, models=kit.models, driver=f"BUFx2_ASAP7_75t_{driver}",
-                               driver_file=os.path.abspath(os.path.join(FOLDER, f"BUFx2_ASAP7_75t_{driver}.sp")),
-                               receiver=include, vdd=vdd,
-                start=0.0 if rising else vdd, end=vdd if rising else 0.0, wire="\n".join(lines),
-                ports=" ".join(pins[p] for p in cell.view.ports) + f" {subckt}", load=LOAD, osdi=kit.osdi,
-                half=vdd / 2)
+            with open(DECK) as handle:
+                text = Template(handle.read()).substitute(
+                    receiver=subckt, driver=f"BUFx2_ASAP7_75t_{driver}", length=f"{length:g}", models=kit.models,
+                    driver_file=os.path.abspath(os.path.join(FOLDER, f"BUFx2_ASAP7_75t_{driver}.sp")),
+                    receiver_file=include, vdd=vdd, start=0.0 if rising else vdd, end=vdd if rising else 0.0,
+                    wire="\n".join(lines), ports=" ".join(pins[p] for p in cell.view.ports) + f" {subckt}",
+                    load=f"{LOAD:g}", osdi=kit.osdi, half=vdd / 2)
             jobs.append(((kind, driver, receiver, length, rising), folder, text))
 
     with ThreadPoolExecutor(WORKERS) as pool:
