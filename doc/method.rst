@@ -1062,8 +1062,12 @@ gated and driven case, as INVx2's arcs are. The arcs of an input next to the
 rail miss the AC check in every cell, and in NAND2xp5_R, NOR2x1_R and NOR2x1_L
 they also miss the timing bound, on plateau inputs and behind 5 kOhm, where
 the input parks the rail device partly on while the inner node drifts.
-NOR2x1_SL's solver cannot time two of its plateau cases, whose output crosses
-its threshold three times, and NOR2x1_R's cannot time the 5 ps falling input
+NOR2x1_SL's solver could not time two of its plateau cases in that run,
+whose outputs cross a slew threshold three times. Since crossings are paired
+(section 5), the release at commit 1aa731544c15 judges one of them, which
+passes on every crossing, and cannot judge the other, a plateau fall of
+86.89 ps into 1.923 fF held at 0.4154 V, because the model crosses 0.07 V
+three times and the direct run once. NOR2x1_R's solver cannot time the 5 ps falling input
 into the lightest load, whose output leaves the table's span at 5.5 ps, so
 that case has no direct run to compare with. The other fast cases
 stay within 4.2 % and 0.33 ps. ``verify.md`` gives each family's worst case
