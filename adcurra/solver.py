@@ -22,11 +22,6 @@ WINDOW_SPAN  = 3.0         # charge times after the input ends, first window
 DIRECTION_VOLTS = 0.05
 DIRECTION_START = 0.5      # no edge seen yet, as at the operating point
 
-# The state also relaxes toward DIRECTION_START with this time constant, so
-# that the playback's direction node has a conductance at DC. Without it the
-# node is a singular row of ngspice's matrix in source stepping.
-DIRECTION_LEAK_TIME = 1e-6     # s
-
 
 class SolverError(Exception):
     pass
@@ -109,24 +104,16 @@ def _input_samples(wave, times):
     return vin, dvin
 
 
-def directions(vin, times=None, start=DIRECTION_START):
-    """Direction state at every sample of vin [case, sample], exact along straight pieces.
-
-    With the sample times [case, sample] the relaxation toward the start is
-    applied after each step's travel.
-    """
+def directions(vin, start=DIRECTION_START):
+    """Direction state at every sample of vin [case, sample], exact along straight pieces."""
     vin = np.atleast_2d(np.asarray(vin, dtype=float))
     weight = np.empty(vin.shape)
     state = np.full(vin.shape[0], float(start))
     weight[:, 0] = state
-    if times is not None:
-        decay = np.exp(-np.diff(np.broadcast_to(times, vin.shape), axis=1) / DIRECTION_LEAK_TIME)
     for k in range(1, vin.shape[1]):
         step = (vin[:, k] - vin[:, k - 1]) / DIRECTION_VOLTS
         state = np.where(step > 0, 1.0 - (1.0 - state) * np.exp(-np.maximum(step, 0.0)),
                          state * np.exp(np.minimum(step, 0.0)))
-        if times is not None:
-            state = start + (state - start) * decay[:, k - 1]
         weight[:, k] = state
     return weight
 
@@ -161,7 +148,7 @@ def _integrate(model, cases, windows, steps):
     dvin = np.empty((count, 2 * n + 1))
     for c, case in enumerate(cases):
         vin[c], dvin[c] = _input_samples(case.wave, half[c])
-    weight = directions(vin, half)
+    weight = directions(vin)
 
     y = _current(model).y
     dt = windows / n

@@ -18,7 +18,7 @@ from .files import file_digest, write_atomic
 from .csm import CONVERGENCE, _common, grid, node, ports
 from .liberty import LibertyError, read_tables
 from .kit import KitError
-from .ngspice import Run, render
+from .ngspice import Run, render, simulator_install
 from .solver import Case
 from .waveforms import MeasureError, edges
 
@@ -1345,6 +1345,7 @@ def pre_checks(config, folder, settings, identity):
 
     for place in (folder, settings.cache, settings.runs, os.path.join(build.BUILD, "netlists")):
         build.writable(place)
+    simulator_install()
 
     # the kit is checked before the build, so a wrong kit name is the error shown
     flavours = sorted({split_cell_name(name)[1] for name in config.cells})

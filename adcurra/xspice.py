@@ -12,7 +12,7 @@ import numpy as np
 from .csm import CHARGES
 from .files import write_if_changed
 from .ngspice import RunError
-from .solver import DIRECTION_LEAK_TIME, DIRECTION_START, DIRECTION_VOLTS
+from .solver import DIRECTION_START, DIRECTION_VOLTS
 from .tables import Table2D, TableError
 
 # table2D prints these for a table it cannot read or a point outside it, and
@@ -33,7 +33,14 @@ SLOPE_CAP = 1e-15
 # capacitor is far below the slope copies', so that ngspice's truncation-error
 # test, which counts charge, leaves the step to the cell's own nodes.
 DIRECTION_CAP  = 1e-18
-DIRECTION_LEAK = DIRECTION_CAP / DIRECTION_LEAK_TIME     # S, 1e-12 at 1 us
+DIRECTION_LEAK = 1e-21     # S, a time constant of 1000 s
+
+# At DC the leak is DIRECTION_DC instead, because at 1e-21 S the node was a
+# singular row of ngspice's matrix and source stepping failed on it. In a
+# transient the node keeps 1e-21 S: at 1e-12 S it left +-1 while the input
+# was flat, and a settled deck took five times the iterations of the transistor
+# cell.
+DIRECTION_DC   = 1e-12     # S
 
 # Guards read each table file once more per deck at one point of its last two
 # rows and stop the operating point, a DC sweep or a transient with an ngspice
@@ -239,7 +246,8 @@ def subcircuit(model, view, prefix=""):
     body += ["", f"* input direction 2w - 1: w moves toward 1 while the input rises and 0 while it falls,",
              f"* by e each {DIRECTION_VOLTS * 1e3:g} mV of input travel",
              f"Bdirection {ground} direction I = {rate:.6g} * (max(0, -i(Eslope_in)) * (1 - {state}) - "
-             f"max(0, i(Eslope_in)) * (1 + {state})) - {DIRECTION_LEAK:g} * {state}",
+             f"max(0, i(Eslope_in)) * (1 + {state})) - "
+             f"(time > 0 ? {DIRECTION_LEAK:g} : {DIRECTION_DC:g}) * {state}",
              f"Cdirection direction {ground} {DIRECTION_CAP:g}"]
 
     def blend(charge):
@@ -264,9 +272,9 @@ def subcircuit(model, view, prefix=""):
             "* ngspice lowers trtol to 1 for any A device; .options xtrtol=7 restores its default",
             "* table2D reads a file cut at a row end without a message, so the guards below stop the",
             "* operating point, a DC sweep or a transient with an error when one is cut short",
-            "* a table edited within its range after writing is read as written, and no guard sees it;",
-            "* only xspice.check_header, against the SHA-256 below, and adcurra's own runs, against the",
-            "* SHA-256 that the build recorded, find it",
+            "* a table edited within its range after writing is read as written, and a guard sees the",
+            "* edit only at its own point; xspice.check_header, against the SHA-256 below, and adcurra's",
+            "* own runs, against the SHA-256 that the build recorded, find it",
             "* the files, with their rows and SHA-256:"]
     for file, text in files.items():
         rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4

@@ -553,15 +553,19 @@ any ``rshunt`` of the user's deck all pull it to w = 0.5. Its capacitor is
 1e-18 F, so that ngspice's truncation-error test, which weighs charge, leaves
 the step to the slope copies and the user's own nodes. At 1 fF, in a trial
 outside the project's runs, the state's fast change at the start of each edge
-made ngspice reject and shorten steps. The leak is 1e-12 S, a time constant
-of 1 us, and the solver relaxes its state toward 0.5 with the same time
-constant, so a window of 1 ns moves the blend by 1e-3 of the difference
-between the edges' tables in both. A leak of 1e-21 S, used before, left the
-node a singular row of ngspice's matrix at DC, and source stepping failed on
-it (section 12.5). Under ``rshunt=1e12`` the state drains with 0.5 us
-(``tests/test_driven.py``). The 1 fF of the slope copies is about a pin's own
-capacitance, so ngspice weighs the model's nodes about as it weighs the
-transistor cell's.
+made ngspice reject and shorten steps. In a transient its leak is 1e-21 S, a
+time constant of 1000 s, so it holds its direction while the input is flat, as
+the solver's state does. At DC (time 0, the operating point and DC sweeps) the
+leak is 1e-12 S, because at 1e-21 S the node was a singular row of ngspice's
+matrix and source stepping failed on it (section 12.5). A leak of 1e-12 S in
+the transient too, tried first, let the state leave -1 while the input was
+flat, and a kit BUFx2_R driving 10 um of wire into the INVx2_R playback, input
+falling, then took 13315 time points against 4676 for the transistor cell
+(``test_receiver_behind_a_kit_driver_and_short_wire_takes_about_the_transistor_steps``
+bounds the ratio at 1.5). Under ``rshunt=1e12`` the state drains with a 1 us
+time constant (``tests/test_driven.py``). The 1 fF of the slope copies is about
+a pin's own capacitance, so ngspice weighs the model's nodes about as it weighs
+the transistor cell's.
 
 12.3 Tables and their frame
 ---------------------------
@@ -612,7 +616,8 @@ distance enters squared with that gain, Newton cannot converge on the iterate
 where the inputs arrive, so the check is evaluated at the point at least
 once. The point's voltages come from constant B sources, because source
 stepping scales a V source. A table that is edited within its range after it
-is written is read by ngspice as written, and no guard sees it. Every playback run of the project also reads each table file
+is written is read by ngspice as written, and a guard sees the edit only where
+it changes the guard's own point. Every playback run of the project also reads each table file
 that its deck names before the run, and a file whose row or column count does
 not match its header, or that is cut, fails the run in one line with the file
 named. The header lists each table with its row count and SHA-256, and

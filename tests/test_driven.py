@@ -506,10 +506,8 @@ def test_direction_state_starts_at_one_half_under_rshunt(inverter):
                                              options=verify.PLAYBACK_OPTIONS + " rshunt=1e12"),
                          settings)[0]["tran0.txt"]
     assert played["v(xcsm.direction)"][0] == pytest.approx(0.0, rel=0, abs=1e-9)
-    # after the edge (about 20 ps in) the leak's 1e-12 S and the shunt's 1e-12 S drain
-    # the 1e-18 F node with a time constant of 0.5 us
-    assert xspice.DIRECTION_LEAK == pytest.approx(1e-12, rel=1e-12, abs=0)
-    tau = xspice.DIRECTION_CAP / (xspice.DIRECTION_LEAK + 1e-12)
+    # after the edge (about 20 ps in) the shunt's 1e-12 S drains the 1e-18 F node with a 1 us time constant
+    tau = xspice.DIRECTION_CAP / 1e-12
     assert played["v(xcsm.direction)"][-1] == pytest.approx(np.exp(-580 * PS / tau), rel=0, abs=5e-5)
 
 

@@ -322,7 +322,7 @@ def test_direction_node_follows_the_solver_state_on_a_turning_pulse(inverter, tm
     vdd = inverter[0].setup.vdd
     (outcome,), (trace,) = _play_skewed(inverter, tmp_path, [pulse(20e-12, 25e-12, vdd, True)])
 
-    state = 2.0 * solver.directions(trace["v(n_a)"], trace["time"])[0] - 1.0
+    state = 2.0 * solver.directions(trace["v(n_a)"])[0] - 1.0
     assert np.abs(trace[verify.DIRECTION_TRACE] - state).max() < 0.02
     # the state went all the way over on both edges
     assert trace[verify.DIRECTION_TRACE].max() > 0.99 and trace[verify.DIRECTION_TRACE][-1] < -0.99
@@ -332,15 +332,16 @@ def test_direction_node_follows_the_solver_state_on_a_turning_pulse(inverter, tm
         assert model_delay == pytest.approx(delay, rel=0.005, abs=0)
 
 
-def test_direction_state_relaxes_toward_its_start():
-    # 0.7 V of rise in 10 ps takes the state to 1 - 0.5 exp(-14), and 10 ps of leak takes
-    # exp(-1e-5) off its distance from 0.5; held 1 us more, that distance falls by e
-    vin = np.array([[0.0, 0.7, 0.7]])
-    times = np.array([[0.0, 10e-12, 10e-12 + solver.DIRECTION_LEAK_TIME]])
-    state = solver.directions(vin, times)[0]
-    assert state[1] == pytest.approx(0.5 + (0.5 - 0.5 * np.exp(-14.0)) * np.exp(-1e-5), rel=0, abs=1e-12)
-    assert state[2] == pytest.approx(0.5 + (state[1] - 0.5) / np.e, rel=0, abs=1e-12)
-    assert solver.directions(vin)[0][2] == pytest.approx(1.0 - 0.5 * np.exp(-14.0), rel=0, abs=1e-12)
+@pytest.mark.ngspice
+def test_direction_node_holds_while_the_input_is_flat(inverter):
+    # The node's 1e-21 S leak moves it by 2e-12 in 2 ns; the 1e-12 S that it has at
+    # DC would move it by 2e-3, and the solver's state does not move at all.
+    cell, model, settings, table_dir = inverter
+    wave = ramp(20e-12, cell.setup.vdd, True)
+    case = verify.DirectCase(wave, 5.76e-15, 2e-9)
+    trace = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)[0]["tran0.txt"]
+    held = trace[verify.DIRECTION_TRACE][trace["time"] > 100e-12]
+    assert held.min() > 0.99 and held.max() - held.min() < 1e-5
 
 
 # drivers in front of a playback receiver: the kit's BUFx2 through the signal wire
@@ -349,17 +350,17 @@ RECEIVER_SPLITS = 10
 
 
 
-def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
-    """Log, exit status and delay of a user's deck with default options: the kit's BUFx2 of the
-    flavour drives 40 um of signal wire into the INVx2_R receiver, played back or of the kit."""
+def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor, length=RECEIVER_WIRE):
+    """Log, exit status, delay and time points of a user's deck with default options: the kit's BUFx2
+    of the flavour drives signal wire into the INVx2_R receiver, played back or of the kit."""
     from adcurra import netlist
     cell, arc, _, _, _, tables = inverter_playback
     shutil.copytree(tables, folder)
     driver = f"BUFx2_ASAP7_75t_{flavour}"
     (folder / f"{driver}.sp").write_text(netlist.adapt(kit.netlist(flavour), driver, flavour))
     wire = kit.wire_rc(flavour)
-    resistance = wire.resistance * RECEIVER_WIRE / RECEIVER_SPLITS
-    capacitance = wire.capacitance * RECEIVER_WIRE / RECEIVER_SPLITS
+    resistance = wire.resistance * length / RECEIVER_SPLITS
+    capacitance = wire.capacitance * length / RECEIVER_SPLITS
     nodes = ["w0"] + [f"w{k}" for k in range(1, RECEIVER_SPLITS)] + ["a"]
     lines = [line for k in range(RECEIVER_SPLITS) for line in
              (f"Rw{k} {nodes[k]} {nodes[k + 1]} {resistance:.6g}", f"Cw{k} {nodes[k + 1]} 0 {capacitance:.6g}")]
@@ -371,7 +372,7 @@ def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
     vdd = cell.setup.vdd
     with open(case("user_receiver.sp")) as handle:
         deck = Template(handle.read()).substitute(
-            receiver=cell.name if transistor else name, driver=driver, length=f"{RECEIVER_WIRE:g}",
+            receiver=cell.name if transistor else name, driver=driver, length=f"{length:g}",
             models=kit.models, driver_file=f"{driver}.sp", receiver_file=receiver.name, vdd=vdd,
             start=0.0 if rising else vdd, end=vdd if rising else 0.0, wire="\n".join(lines),
             ports=" ".join(ports[p] for p in cell.view.ports) + " " + (cell.name if transistor else name),
@@ -383,7 +384,8 @@ def _receiver_run(kit, inverter_playback, folder, flavour, rising, transistor):
                              env=ngspice.run_environment(str(folder), found.spinit), timeout=300)
     log = process.stdout + process.stderr
     delay = re.search(r"^delay\s+=\s+(\S+)", log, re.M)
-    return log, process.returncode, float(delay[1]) if delay else None
+    points = re.search(r"^Transient timepoints\s+=\s+(\d+)", log, re.M)
+    return log, process.returncode, float(delay[1]) if delay else None, int(points[1]) if points else None
 
 
 # seen in a user's deck before the frame reached past Newton's iterates and the
@@ -397,7 +399,7 @@ OPERATING_POINT_FAILURES = ("gmin stepping failed", "source stepping failed", "T
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 def test_receiver_behind_a_kit_driver_and_wire_finds_its_operating_point(kit, inverter_playback, tmp_path,
                                                                           flavour, rising):
-    log, returncode, delay = _receiver_run(kit, inverter_playback, tmp_path / "playback", flavour, rising, False)
+    log, returncode, delay, _ = _receiver_run(kit, inverter_playback, tmp_path / "playback", flavour, rising, False)
     assert returncode == 0 and not [text for text in OPERATING_POINT_FAILURES if text in log]
     assert delay is not None and delay > 0
 
@@ -408,10 +410,25 @@ def test_receiver_behind_a_kit_driver_and_wire_against_the_transistor_cell(kit, 
                                                                            rising):
     # BUFx2_R, whose net the transistor receiver solves at ngspice's defaults; behind
     # BUFx2_L its rising case found no operating point within 600 s
-    _, _, played = _receiver_run(kit, inverter_playback, tmp_path / "playback", "R", rising, False)
-    log, returncode, direct = _receiver_run(kit, inverter_playback, tmp_path / "transistor", "R", rising, True)
+    _, _, played, _ = _receiver_run(kit, inverter_playback, tmp_path / "playback", "R", rising, False)
+    log, returncode, direct, _ = _receiver_run(kit, inverter_playback, tmp_path / "transistor", "R", rising, True)
     assert returncode == 0 and direct is not None, log[-2000:]
     assert played == pytest.approx(direct, rel=0.05, abs=2e-12)
+
+
+# time points of the playback over the transistor cell's in the same settled deck
+RECEIVER_POINTS_RATIO = 1.5
+
+
+@pytest.mark.ngspice
+def test_receiver_behind_a_kit_driver_and_short_wire_takes_about_the_transistor_steps(kit, inverter_playback,
+                                                                                       tmp_path):
+    # BUFx2_R through 10 um, receiver input falling: the playback took 5051 time points
+    # against 4676 for the transistor cell, and 13315 with a leak of 1e-12 S in a transient
+    _, _, _, played = _receiver_run(kit, inverter_playback, tmp_path / "playback", "R", False, False, length=10.0)
+    _, _, _, direct = _receiver_run(kit, inverter_playback, tmp_path / "transistor", "R", False, True, length=10.0)
+    assert played is not None and direct is not None
+    assert played <= RECEIVER_POINTS_RATIO * direct
 
 
 # =============================================================================
@@ -500,7 +517,8 @@ def test_written_header_states_what_the_guards_cover(inverter_playback):
     lines = (tables / f"{xspice.subckt_name(arc)}.sub").read_text().splitlines()
     head = " ".join(line[2:] for line in lines if line.startswith("* "))
     assert "the guards below stop the operating point, a DC sweep or a transient with an error" in head
-    assert "a table edited within its range after writing is read as written, and no guard sees it" in head
+    assert ("a table edited within its range after writing is read as written, and a guard sees the edit "
+            "only at its own point") in head
 
 
 @pytest.mark.ngspice

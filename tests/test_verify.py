@@ -371,7 +371,7 @@ def _left_as_they_were(files):
 
 
 @pytest.mark.parametrize("refusal", ["unknown kit", "PDK_ROOT unset", "no wire file", "Latin-1 wire file",
-                                     "no build"])
+                                     "no build", "no ngspice"])
 def test_refused_start_leaves_an_earlier_pass(stubbed, capsys, monkeypatch, tmp_path, refusal):
     source = case("config_unit_nokit.toml" if refusal == "unknown kit" else "config_unit.toml")
     config = unit_config(source)
@@ -380,6 +380,9 @@ def test_refused_start_leaves_an_earlier_pass(stubbed, capsys, monkeypatch, tmp_
     earlier = _earlier_pass(config)
     if refusal == "PDK_ROOT unset":
         monkeypatch.delenv("PDK_ROOT")
+    if refusal == "no ngspice":
+        (tmp_path / "empty").mkdir()
+        monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     wire = tmp_path / "flow" / "platforms" / "asap7" / "setRC.tcl"
     if "wire file" in refusal:
         # a platform that holds the kit's Liberty files and no setRC.tcl or a Latin-1 one
@@ -392,7 +395,8 @@ def test_refused_start_leaves_an_earlier_pass(stubbed, capsys, monkeypatch, tmp_
                "PDK_ROOT unset":    "kit 'asap7' not found at asap7 (set PDK_ROOT and FLOW_HOME)",
                "no wire file":      f"kit file missing: {wire}",
                "Latin-1 wire file": f"kit file {wire}: byte 18 is not UTF-8",
-               "no build":          "checks.json is missing, so no build of"}[refusal]
+               "no build":          "checks.json is missing, so no build of",
+               "no ngspice":        "ngspice is not on PATH"}[refusal]
 
     assert cli.main(["verify", "--config", source]) == 1
 

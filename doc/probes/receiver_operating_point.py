@@ -7,14 +7,15 @@
 # 150 um of the platform's signal wire in 10 sections, and runs a user's deck
 # with ngspice's default options (tests/cases/user_receiver.sp) for a rising
 # and a falling receiver input.
-# The playback is written twice, by the writer as it is and with the frame
-# and direction leak that it had before (10 frame points, 1e-21 S). For each
-# it counts the decks whose operating point failed (gmin and source stepping
-# both failed), the decks with table2D's "exceeds table limits" messages, and
-# the decks that ran clean, and it prints the worst delay difference against
-# the kit netlist where both ran. A deck that runs longer than TIMEOUT seconds
-# is counted as without an operating point. The models come from the release's
-# cached runs. Run from the top of a clean clone:
+# The playback is written twice, by the writer as it is and with the frame of
+# 10 points and the direction leak of 1e-21 S at DC that the writer had at
+# 73fed65; both sets carry today's guards. For each it counts the decks whose
+# operating point was not found (ngspice fell back to its transient search, or
+# the run ended without the delay), the decks that ran with table2D's "exceeds
+# table limits" messages, and the decks that ran clean, and it prints the worst
+# delay difference against the kit netlist where both ran. A deck that runs
+# longer than TIMEOUT seconds is counted as timed out. The models come from the
+# release's cached runs. Run from the top of a clean clone:
 #     PYTHONPATH=. .venv/bin/python doc/probes/receiver_operating_point.py
 
 import itertools
@@ -53,13 +54,13 @@ def write_models(kit, folder):
         model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
         xspice.write(model, cell.view, os.path.join(folder, "now"))
 
-        # the frame and leak as they were
-        frame, leak = xspice.frame_axis.__defaults__, xspice.DIRECTION_LEAK
-        xspice.frame_axis.__defaults__, xspice.DIRECTION_LEAK = (10,), 1e-21
+        # the frame and DC leak as they were
+        frame, leak = xspice.frame_axis.__defaults__, xspice.DIRECTION_DC
+        xspice.frame_axis.__defaults__, xspice.DIRECTION_DC = (10,), 1e-21
         try:
             xspice.write(model, cell.view, os.path.join(folder, "before"))
         finally:
-            xspice.frame_axis.__defaults__, xspice.DIRECTION_LEAK = frame, leak
+            xspice.frame_axis.__defaults__, xspice.DIRECTION_DC = frame, leak
         written[flavour] = (cell, arc)
     return written
 
@@ -76,8 +77,8 @@ def run_deck(folder, text):
         return "timeout", None
     log = done.stdout + done.stderr
     delay = re.search(r"^delay\s+=\s+(\S+)", log, re.M)
-    if "source stepping failed" in log or "Transient op" in log or not delay:
-        return "failed", None
+    if "Transient op started" in log or not delay:
+        return "no operating point", None
     if "exceeds table limits" in log:
         return "exceeds", float(delay[1])
     return "clean", float(delay[1])
@@ -125,9 +126,10 @@ def main():
     for kind in ("before", "now", "kit"):
         states = [state for key, (state, _) in outcomes.items() if key[0] == kind]
         print(f"{kind:7s} {len(states)} decks: " + ", ".join(f"{states.count(s)} {s}"
-                                                             for s in ("clean", "exceeds", "failed", "timeout")))
+                                                             for s in ("clean", "exceeds", "no operating point",
+                                                                       "timeout")))
         for key, (state, _) in sorted(outcomes.items()):
-            if key[0] == kind and state in ("failed", "timeout"):
+            if key[0] == kind and state in ("no operating point", "timeout"):
                 print(f"        {state}: driver {key[1]}, receiver {key[2]}, {key[3]:g} um, "
                       f"{'rising' if key[4] else 'falling'}")
     apart = [(abs(outcomes[("now",) + key[1:]][1] - delay), key[1:]) for key, (state, delay) in outcomes.items()

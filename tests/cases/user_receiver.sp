@@ -14,6 +14,7 @@ Cload     y 0 ${load}
 pre_osdi ${osdi}
 tran 0.1p 300p
 meas tran delay trig v(in) val=${half} cross=1 targ v(y) val=${half} cross=1
+rusage tranpoints
 quit
 .endc
 .end

@@ -78,8 +78,8 @@ message, so each `.sub` file carries one guard a table at its top level. The
 guard stops an operating point, a DC sweep or a transient, also under
 ngspice's gmin and source stepping, with an ngspice error in the line
 `Bguard_` of the table whose file is cut short. A table edited within its
-range after it was written is read by ngspice as written, and no guard sees
-it. The `.sub` header lists each file's row count and SHA-256, and in a
+range after it was written is read by ngspice as written, and a guard sees
+the edit only where it changes the guard's own point. The `.sub` header lists each file's row count and SHA-256, and in a
 user's folder only `xspice.check_header` finds such an edit. `adcurra verify`
 and `adcurra report` refuse it too, because they check every published file
 against the SHA-256 that the build recorded.
