@@ -1119,3 +1119,110 @@ as a table2d's ``locdata`` in an operating-point listing. The project reads
 every run log with bytes that are not UTF-8 replaced
 (``test_ngspice.py``: ``test_log_with_a_byte_that_is_not_utf8_is_read``), and
 the tests that run ngspice directly do the same.
+
+13 Review of the repair
+=======================
+
+One fresh reviewer was given the issue, the plan and the change, and worked
+each case by runs on a scratch copy, with the 300 user's decks of its own
+probe (five kit drivers, 10 to 2000 um of wire, three receivers, both edges,
+``.op``, ``.dc`` and transients). Its findings and what was done with each are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 43 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - R25-1
+     - high
+     - The 1e-12 S leak of the direction node, then acting in a transient
+       too, let the state leave -1 while the input was flat. A kit BUFx2_R
+       driving 10 um into the INVx2_R playback, input falling, took 304 772
+       iterations and 13 315 time points, against 62 643 and 4676 for the
+       transistor cell (run).
+     - The leak is 1e-12 S at DC and 1e-21 S in a transient, as before the
+       repair, and the solver's state holds while the input is flat again.
+       The same deck takes 75 312 iterations and 5051 points.
+       ``test_receiver_behind_a_kit_driver_and_short_wire_takes_about_the_transistor_steps``
+       bounds the points at 1.5 times the transistor cell's, and
+       ``test_direction_node_holds_while_the_input_is_flat`` holds the state
+       within 1e-5 over 2 ns; both fail with the leak in the transient. The
+       BUFx2_R decks that failed their operating point with 1e-21 S at DC
+       still fail without the DC leak
+       (``test_receiver_behind_a_kit_driver_and_wire_finds_its_operating_point``).
+   * - R25-2
+     - medium
+     - BUFx2_R through 2000 um into a rising R or L receiver: the playback
+       finds its operating point by gmin stepping and then takes 847 120
+       iterations and 34 175 points, with steps of about 0.002 fs while
+       nothing moves in the first 10 ps; the transistor cell takes 11 369.
+       73fed65's writer found no operating point there.
+     - Open. Without the guards the same deck takes 11 328 iterations, so
+       the guard devices, whose points lie near 73 kV in the frame, are the
+       cause (run). Guard points inside the measured span were tried and
+       left: under gmin stepping a guard of an intact Cmi table read a
+       value 1e-6 of its scale off while its inputs were still arriving,
+       and stopped the run. The case is named in the closing note.
+   * - R25-3
+     - medium
+     - The equal-count rule fails a good model on a plateau that grazes a
+       slew level: the INVx2_SL case held at 0.37895 V gives a direct run
+       that dips through 0.07 V for 0.4 ps, while the model crosses once;
+       delay and slew agree within 0.05 and 0.14 ps.
+     - Kept as the plan states it, and listed: ``tests/cases/plateau_grazing.toml``
+       and ``test_plateau_grazing_a_slew_level_is_judged_and_holds``, a
+       strict expected failure. The same cause misses the NOR2x1_SL cases of
+       its pending rows. A band around the input levels at which the DC
+       output meets each slew threshold, as section 5 of the plan keeps one
+       around the delay threshold, would keep gated plateaus out of it; that
+       is a change of the plan and is left to its owner.
+   * - R25-4
+     - low
+     - ``waveforms._split`` groups a pulse's crossings by the input's next
+       crossing, so a kick 0.2 ps either side of it moves a crossing between
+       edges and the counts of two runs differ (synthetic run).
+     - Open. Verify turns its pulses back after the output's last slew
+       crossing, so no drawn case reaches it. Named in the closing note.
+   * - R25-5
+     - low
+     - The NLDM fill now takes the last crossing of an output that turns
+       back on a ramp instead of refusing the point.
+     - Kept: the fill and the checks share one definition (``doc/method.rst``
+       section 5), and signoff's arcs check simulates the table points again.
+   * - R25-6
+     - low
+     - The 22-point frame has costs: an operating point of one playback takes
+       62 Newton iterations against 25 with 10 points, and three INVx2 folders
+       grow from 6.1 to 8.8 MB; 14 points already passed the receiver tests.
+     - Kept at 22, because iterates of 38 kV were measured on a receiver's
+       input (section 12, RU-2). The costs are stated in ``doc/method.rst``
+       section 12.3.
+   * - R25-7
+     - low
+     - "No guard sees" an in-range edit is untrue where the edit falls on a
+       guard's point (run).
+     - The ``.sub`` header, README and ``doc/method.rst`` say that a guard sees
+       such an edit only at its own point.
+   * - R25-8
+     - low
+     - The probe's earlier set carries today's guards, and the probe counted
+       "source stepping failed" as a failure although ngspice can go on.
+     - The probe names the set exactly and counts a deck as without an
+       operating point only when ngspice falls back to its transient search
+       or no delay is measured.
+   * - R25-9
+     - low
+     - Without ngspice on PATH, verify rewrote a passing verify.json before
+       it stopped.
+     - ``verify.pre_checks`` looks for ngspice first
+       (``test_refused_start_leaves_an_earlier_pass``, case ``no ngspice``).
+   * - R25-10
+     - low
+     - The NOR2x1_SL rows said that arc B passes and then named a case of
+       arc B that cannot be judged.
+     - They say that arc B passes every case at the release's seeds, and
+       name the case of the seeds 27183 and 61803.

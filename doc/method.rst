@@ -576,7 +576,12 @@ output as it was. Without ``.nodeset`` a chain of eight stages failed its
 operating point that way. Each table file therefore carries a frame of 22
 points beyond both ends of both axes, at steps doubling from two grid steps
 (to about 84 kV at the 10 mV grid). A frame of 10 points (about 20 V) was too
-short for the iterates of a driver in front of the playback (section 12.5). In
+short for the iterates of a driver in front of the playback (section 12.5). The
+longer frame has its costs: the table files of the three INVx2 arcs take 9.1 MB
+against 6.3 MB, written by ``adcurra.xspice`` at commit 1f24c55, and in the
+review of ``doc/design_review.rst`` section 13 an operating point of one
+playback took 62 Newton iterations against 25, because the guards' inputs
+travel further. In
 the frame the current goes on straight
 along Vout with the slope of the last measured interval and is held along
 Vin, and the charges are held. The writer refuses a current that does not pull
@@ -641,32 +646,40 @@ places the INVx2 playback of each flavour, and the INVx2 kit netlist, behind the
 kit's BUFx2 of each flavour through 20, 40 and 150 um of the platform's signal
 wire in 10 sections, with a rising and a falling receiver input and ngspice's
 default options, 54 decks for each receiver. It writes the playback once as it
-is and once with the frame of 10 points and the 1e-21 S direction leak that it
-had before. A deck counts as failed when gmin and source stepping both fail
-and ngspice falls back to its transient search, and as timed out when it has
-not ended within 120 s. The run at commit 21a789c on 2026-12-20 gave the counts
-below.
+is and once with the frame of 10 points and the direction leak of 1e-21 S at
+DC that it had at commit 73fed65, both with today's guards. A deck counts as
+without an operating point when ngspice falls back to its transient search or
+ends without the delay, and as timed out when it has not ended within 120 s.
+The run at commit 1f24c55 on 2026-12-20 gave the counts below.
 
-=================== ======= ======================= ====== =========
-receiver            clean   "exceeds table limits"  failed timed out
-=================== ======= ======================= ====== =========
-playback, before    20      31                      2      1
-playback, now       54      0                       0      0
-INVx2 kit netlist   53      0                       0      1
-=================== ======= ======================= ====== =========
+=================== ======= ======================= ================== =========
+receiver            clean   "exceeds table limits"  no operating point timed out
+=================== ======= ======================= ================== =========
+playback, before    20      31                      3                  0
+playback, now       54      0                       0                  0
+INVx2 kit netlist   53      0                       0                  1
+=================== ======= ======================= ================== =========
 
-The failures were BUFx2_R into the R and L receivers through 40 um, rising,
-where source stepping stopped on a singular matrix at the direction node,
-whose only conductance at DC was the 1e-21 S leak. The decks with table2D's
-messages had Newton's iterates of the driver's output at up to 38 kV on the
-receiver's input, beyond the 20 V frame, where table2D gives no value. The kit
-netlist timed out behind BUFx2_L through 40 um, rising, which is the deck that
-the playback failed in a user's trial before this change. Where both ran, the
-playback's delay from the driver's input to the receiver's output was within
-0.087 ps of the kit netlist's. Every playback and transistor deck that ran
-needed ngspice's gmin stepping, which the driver brings. The playback needs no
-option of its own, and ``tests/test_playback.py`` holds the BUFx2_L and BUFx2_R
-decks through 40 um, both edges, against the transistor cell where it solves.
+The decks without an operating point were BUFx2_R into the R and L receivers
+through 40 um and BUFx2_L into the R receiver through 20 um, all rising, where
+source stepping stopped on a singular matrix at the direction node, whose only
+conductance at DC was the 1e-21 S leak. The decks with table2D's messages had
+Newton's iterates of the driver's output beyond the 20 V frame on the
+receiver's input; up to 38 kV was seen in a trial with the leak at 1e-12 S. The
+kit netlist timed out behind BUFx2_L through 40 um, rising, the deck in which
+a user's playback had found no operating point before this change. Where both
+ran, the playback's delay from the driver's input to the receiver's output was
+within 0.087 ps of the kit netlist's. Every deck that ran needed ngspice's gmin
+stepping, which the driver brings. The playback needs no option of its own,
+and ``tests/test_playback.py`` holds the BUFx2_L and BUFx2_R decks through
+40 um, both edges, and the transistor cell where it solves.
+
+The playback still costs more than the transistor cell behind a long wire:
+in the deck of ``tests/cases/user_receiver.sp`` with the writer at commit
+1f24c55, BUFx2_R through 2000 um into a rising R receiver took 847 120
+iterations against 11 369 for the kit netlist, with steps of about 0.002 fs in the first 10 ps while nothing
+moves. Without the guards it took 11 328, so the guards, whose points lie near
+73 kV in the frame, cause it (``doc/design_review.rst`` section 13, R25-2).
 
 13 Unseen-point checks
 ======================

@@ -191,27 +191,35 @@ def test_compare_of_crossings_with_a_nan_fails():
 
 
 @pytest.fixture(scope="module")
-def three_crossings(kit, tmp_path_factory):
-    """The plateau case of tests/cases that crosses 0.07 V three times: solver, direct and playback results."""
-    import tomllib
+def inverter_sl(kit, tmp_path_factory):
+    """INVx2_SL model from its own runs, its playback tables and the settings that reach them."""
     from adcurra import csm, logic, ngspice, xspice
 
-    with open(case("plateau_three_crossings.toml"), "rb") as handle:
-        drawn = tomllib.load(handle)
     root = tmp_path_factory.mktemp("crossings")
     settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
-    cell = build.prepare(kit, "tt", [drawn["cell"]], root=str(root))[0]
+    cell = build.prepare(kit, "tt", ["INVx2_ASAP7_75t_SL"], root=str(root))[0]
     arc = logic.arcs(cell.name, logic.FUNCTIONS["INVx2"], cell.view.inputs, cell.view.outputs[0])[0]
     runs = [csm.dc_run(cell.setup, arc), csm.charge_run(cell.setup, arc, "in"), csm.charge_run(cell.setup, arc, "out")]
     model = csm.build(cell.setup, arc, *build.run_all(runs, settings, lambda text: None, "loky"))
     xspice.write(model, cell.view, str(root / "xspice"))
-    table_dir = os.path.relpath(root / "xspice", root / "runs" / "run")
+    return cell, arc, model, settings, os.path.relpath(root / "xspice", root / "runs" / "run")
 
+
+def _judged(inverter_sl, name):
+    """Solver, direct and playback figures of the plateau case of tests/cases/name, judged."""
+    import tomllib
+    from adcurra import ngspice
+
+    cell, arc, model, settings, table_dir = inverter_sl
+    with open(case(name), "rb") as handle:
+        drawn = tomllib.load(handle)
+    assert drawn["cell"] == cell.name
     thresholds, vdd = cell.header.thresholds, cell.setup.vdd
     wave = waveforms.plateau(drawn["slew"], drawn["level"], drawn["hold"], vdd, True,
                              thresholds["slew_lower_threshold_pct_rise"], thresholds["slew_upper_threshold_pct_rise"])
-    result, = verify.solver_cases(model, [Unseen("plateau", drawn["edge"], drawn["seed"], drawn["slew"], drawn["load"],
-                                                 wave, {"level": drawn["level"], "hold": drawn["hold"]})], thresholds)
+    unseen = Unseen("plateau", drawn["edge"], drawn["seed"], drawn["slew"], drawn["load"], wave,
+                    {"level": drawn["level"], "hold": drawn["hold"]})
+    result, = verify.solver_cases(model, [unseen], thresholds)
     direct = [verify.DirectCase(wave, drawn["load"], result.window, result.fastest)]
     for kind, run in (("direct", verify.direct_run(cell.setup, arc, direct)),
                       ("playback", verify.playback_run(cell.setup, model, direct, table_dir))):
@@ -222,9 +230,9 @@ def three_crossings(kit, tmp_path_factory):
 
 
 @pytest.mark.ngspice
-def test_plateau_crossing_a_slew_level_three_times_is_judged_and_holds(three_crossings):
+def test_plateau_crossing_a_slew_level_three_times_is_judged_and_holds(inverter_sl):
     # the issue's run gave 37.69, 46.00 and 47.02 ps for the direct run
-    result = three_crossings
+    result = _judged(inverter_sl, "plateau_three_crossings.toml")
     assert result.miss == ""
     for source in ("direct", "playback", "solver"):
         edge, = getattr(result, source)
@@ -234,6 +242,18 @@ def test_plateau_crossing_a_slew_level_three_times_is_judged_and_holds(three_cro
         crossing = [e for e in result.judged(source) if e.what == "crossing"]
         assert len(crossing) == 3
         assert passes(result.judged(source)), [(e.what, e.error / PS) for e in result.judged(source)]
+
+
+# A listed miss (doc/design_review.rst, R25-3): held 3 mV lower, the direct run dips
+# through 0.07 V for 0.4 ps and the model does not, so the crossing counts differ and
+# the case misses, although delay and slew agree within 0.05 and 0.14 ps.
+@pytest.mark.ngspice
+@pytest.mark.xfail(reason="listed miss R25-3: a plateau that grazes a slew level gives unequal crossing counts",
+                   strict=True)
+def test_plateau_grazing_a_slew_level_is_judged_and_holds(inverter_sl):
+    result = _judged(inverter_sl, "plateau_grazing.toml")
+    assert result.miss == ""
+    assert passes(result.judged("playback")) and passes(result.judged("solver"))
 
 
 # =============================================================================
@@ -1141,3 +1161,25 @@ def test_summary_counts_the_cases_that_were_not_timed():
     row = next(line for line in text.splitlines() if line.startswith("| fast |"))
     assert row.startswith("| fast | 2, 1 not timed | +0.500 ps (2.50 %) |")
     assert "| ramp | 0 | none |" in text
+
+
+def test_summary_and_record_of_a_case_crossing_a_level_three_times():
+    # the direct run and the playback cross 0.07 V three times, the solver's middle crossing is 0.5 ps late
+    wave = waveforms.ramp(20 * PS, VDD, True)
+    result = CaseResult(Unseen("plateau", "rise", 1, 20 * PS, LOADS[0], wave),
+                        direct=[_edge(0, [18.0, 25.0, 27.0])], playback=[_edge(0, [18.0, 25.2, 27.0])],
+                        solver=[_edge(0, [18.0, 25.5, 27.0])])
+    plain = CaseResult(Unseen("ramp", "rise", 1, 20 * PS, LOADS[0], wave), direct=[_edge(0, [27.0])],
+                       playback=[_edge(0, [27.0])], solver=[_edge(0, [27.1])])
+    for case_result in (result, plain):
+        verify.judge(case_result)
+    item = verify.ArcChecks(ARC.cell, ARC.label, True, "", [plain, result], threshold=0.35)
+
+    text = verify.summary([item], "run", SimpleNamespace(source="unit", seeds=[1]))
+    record = verify._case_record(result)
+
+    assert ("Cases whose direct output crosses a level more than once in an edge: 1, every crossing paired in "
+            "order, worst crossing +0.500 ps (2.00 %).") in text
+    assert record["solver_crossings_ps"] == [{"slew_lower_threshold_pct": pytest.approx([18.0, 25.5, 27.0],
+                                                                                          rel=0, abs=1e-9)}]
+    assert "solver_crossings_ps" not in verify._case_record(plain)
