@@ -769,9 +769,11 @@ INVx2_SL    0.024 % of 363.1 uA              delay -0.18 ps (0.58 %), slew +0.37
 
 ``config/ci_seeds.toml`` is the CI sample drawn with seeds 27183 and 61803,
 which no configuration of the project uses otherwise (110 unseen and 28 driven
-cases an arc). Its run at commit 414fcc972c62 (code b9fc381a493a, the tree
-differing from the commit only in ``doc/``, configuration 6e0c6bbc00bf) on
-2026-12-20 passed. The table gives, for each arc, the cases whose output
+cases an arc). Its runs at commit 414fcc972c62 (code b9fc381a493a, the tree
+differing from the commit only in ``doc/``) and at commit 1f24c558155e (code
+6ac87411943d, the tree differing only in ``tests/``), both of configuration
+6e0c6bbc00bf on 2026-12-20, passed and gave the figures below to the last
+digit shown. The table gives, for each arc, the cases whose output
 crosses a level more than once in both runs, the worst error of their paired
 crossings, and the worst error of any gated family as a share of the bound.
 
