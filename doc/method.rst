@@ -467,20 +467,23 @@ logged ``ngspice: 9 runs, 0 started, 9 from cache`` and ``ngspice: 60 runs, 0
 started, 60 from cache``.
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 25 min 12 s at commit 280cf797fed7 and ended in
+(``taskset -c 0,1``), took 30 min 59 s at commit 1cc8b5fecf95 and ended in
 SIGNOFF OPEN, with 4 of 4 faults caught and liberty open on the rows of
-NAND2xp5_L and NOR2x1_SL, which are left out (section 16). The CI sample now
-holds seven arcs (INVx2 in three flavours, NAND2xp5_L and NOR2x1_SL). The tests
-took 181 s, the CI sample build 160 s, ``adcurra verify`` of the sample (one
-seed, 27 unseen cases an arc and input edge, one fast case an arc and input
-edge, 18 driven cases an arc, each run directly and played back, and 7 DC
-point runs) 311 s, signoff 790 s, of which its four fault copies took 783 s,
-and the report 16 s; the rest is the virtual environment. The limit is 60
-minutes with 30 % kept in hand, so 42 minutes. At commit 92d8cb64f314, with
-the three INVx2 arcs alone, the same run took 13 min 58 s. A CI sample of one
-of each cell kind (23 arc models) is not built yet; from the costs above, a
-stack arc with its verify and fault copies adds about 2 minutes on two cores,
-an estimate and not a measurement.
+NAND2xp5_L and NOR2x1_SL, which are left out (section 16). The CI sample holds
+seven arcs (INVx2 in three flavours, NAND2xp5_L and NOR2x1_SL). The tests took
+308 s, the CI sample build 186 s, ``adcurra verify`` of the sample (one seed, 27
+unseen cases an arc and input edge, one fast case an arc and input edge, 18
+driven cases an arc, each run directly and played back, and 7 DC point runs)
+425 s, signoff 860 s, of which its four fault copies took 854 s, and the report
+14 s; the rest is the virtual environment. At commit 280cf797fed7 the same run
+took 25 min 12 s, with tests of 181 s and fault copies of 783 s; the tests of
+the repair of ``doc/design_review.rst`` section 12 (users' decks behind kit
+drivers, guards in ``.op`` and ``.dc``, the plateau cases of ``tests/cases``)
+add most of the difference. CI must end within 60 minutes on the machine that
+runs it with half of that in hand, so within 30 minutes. That machine has 8
+cores, and the run on it is given in the closing record of each change; a
+shared machine under load was seen to take twice its quiet time. A CI sample
+of one of each cell kind (23 arc models) is not built yet.
 
 12 Playback subcircuits
 =======================
