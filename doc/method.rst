@@ -481,8 +481,9 @@ the repair of ``doc/design_review.rst`` section 12 (users' decks behind kit
 drivers, guards in ``.op`` and ``.dc``, the plateau cases of ``tests/cases``)
 add most of the difference. CI must end within 60 minutes on the machine that
 runs it with half of that in hand, so within 30 minutes. That machine has 8
-cores, and the run on it is given in the closing record of each change; a
-shared machine under load was seen to take twice its quiet time. A CI sample
+cores, on which the same run at commit 1aa731544c15 took 19 min 38 s while a
+review's runs used three of them; a shared machine under load was seen to take
+twice its quiet time. A CI sample
 of one of each cell kind (23 arc models) is not built yet.
 
 12 Playback subcircuits
