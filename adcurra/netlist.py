@@ -4,6 +4,7 @@
 
 import re
 from collections import Counter
+from dataclasses import dataclass
 from functools import lru_cache
 
 from .kit import FLAVOURS, KIT_DEVICE_SUFFIX, KitError
@@ -186,8 +187,12 @@ def adapt_line(line, flavour):
     return " ".join(kept)
 
 
-def adapt(path, cell, flavour):
-    """Cell subcircuit and every PM_ subcircuit it calls, for ngspice."""
+def adapt(path, cell, flavour, inner=()):
+    """Cell subcircuit and every PM_ subcircuit it calls, for ngspice.
+
+    The sub-nodes of inner (InnerNet records or node names) are added to the
+    cell's ports after the kit's own, in the order given.
+    """
     subckts = read_numbered(path)
     if cell not in subckts:
         raise KitError(f"cell {cell} not found in {path}")
@@ -208,11 +213,34 @@ def adapt(path, cell, flavour):
     for name in called + [cell]:
         check_nodes(name, subckts[name], path)
         check_values(subckts[name], path)
+    extra = port_nodes(body, cell, inner, path)
 
     out = [f"* {cell}, flavour {flavour}, adapted from {path.rsplit('/', 1)[-1]}"]
     for name in called + [cell]:
-        out += [adapt_line(line, flavour) for _, line in subckts[name]]
+        lines = [adapt_line(line, flavour) for _, line in subckts[name]]
+        if name == cell and extra:
+            lines[0] = " ".join([lines[0]] + extra)
+        out += lines
     return "\n".join(out) + "\n"
+
+
+def port_nodes(rows, cell, inner, source):
+    """Node names of inner, each checked to be a node of the cell and no port yet."""
+    ports = {port.lower() for port in rows[0][1].split()[2:]}
+    nodes = set()
+    for _, line in rows[1:-1]:
+        nodes.update(node.lower() for node in element_nodes(ANNOTATION.sub("", line).split()))
+
+    extra = []
+    for net in inner:
+        node = getattr(net, "node", net)
+        if node.lower() in ports:
+            raise KitError(f"{source}: {cell}: node {node} is already a port")
+        if node.lower() not in nodes:
+            raise KitError(f"{source}: {cell} has no node {node} to bring out as a port")
+        ports.add(node.lower())
+        extra.append(node)
+    return extra
 
 
 # =============================================================================
@@ -259,3 +287,165 @@ def stack_sides(text, cell, rails, outputs, source="schematic netlist"):
                            f"which this reading cannot place")
         sides.setdefault(gate, set()).add(side)
     return {pin: tuple(sorted(found)) for pin, found in sides.items()}
+
+
+# =============================================================================
+# Inner nets
+# =============================================================================
+
+@dataclass(frozen=True)
+class InnerNet:
+    name:    str      # schematic net
+    node:    str      # sub-node in the extracted cell
+    devices: tuple    # sorted (type, gate pin) pairs
+
+
+def device_type(words, source):
+    return DEVICE_MODEL.match(device_model(words, source))[1]
+
+
+def device_key(pair):
+    return pair[0], pair[1] or ""
+
+
+def inner_nets(subckts, cell, source="schematic netlist"):
+    """Inner nets of a cell's series stacks, from a netlist without parasitics.
+
+    An inner net is no port, touches no gate and joins the channels of two or
+    more devices. Returns, by net in the order of first use, the sorted
+    (type, gate pin) pairs of its devices, with type nmos or pmos and gate
+    pin None for a device gated by a net that is no port.
+    """
+    if cell not in subckts:
+        raise KitError(f"cell {cell} not found in {source}")
+    lines = subckts[cell]
+    ports = {port.lower(): port for port in lines[0].split()[2:]}
+
+    gates = set()
+    devices = {}
+    spelling = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0] not in "Mm":
+            continue
+        if len(words) < 5:
+            raise KitError(f"{source}: {cell}: device line with fewer than four nodes: {line}")
+        pair = (device_type(words, source), ports.get(words[2].lower()))
+        gates.add(words[2].lower())
+        for node in dict.fromkeys((words[1], words[3])):
+            spelling.setdefault(node.lower(), node)
+            devices.setdefault(node.lower(), []).append(pair)
+
+    return {spelling[net]: tuple(sorted(set(pairs), key=device_key))
+            for net, pairs in devices.items()
+            if net not in ports and net not in gates and len(pairs) >= 2}
+
+
+class Nets:
+    """Nets of an extracted cell, each PM_ call joining all its nodes but the first (vss)."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, nodes):
+        roots = [self.find(node) for node in nodes]
+        for root in roots[1:]:
+            self.parent[root] = roots[0]
+
+
+def match_inner_nets(rows, cell, nets, source="netlist"):
+    """The extracted net and sub-node of each schematic inner net of a cell.
+
+    rows is the cell as parse_numbered gives it and nets the result of
+    inner_nets. An extracted net matches when it holds no port and the
+    channels on it belong to devices with the same (type, gate pin) pairs,
+    a gate pin being named by its PM_ call or a direct connection. The
+    sub-node of a net joined by PM_ calls is the first node of its first call,
+    after vss, that is a drain or source of one of its devices, and that of a
+    bare node is the node itself. Returns InnerNet records in the order of
+    nets.
+    """
+    ports = {port.lower() for port in rows[0][1].split()[2:]}
+
+    # devices and PM_ calls
+    joined = Nets()
+    devices = []
+    calls = []
+    spelling = {}
+    for number, line in rows[1:-1]:
+        words = ANNOTATION.sub("", line).split()
+        for node in element_nodes(words):
+            spelling.setdefault(node.lower(), node)
+        if words[0][0] in "Mm":
+            if len(words) < 5:
+                raise KitError(f"{source}: {cell}: device line with fewer than four nodes at line {number}")
+            devices.append((device_type(words, source), [word.lower() for word in words[1:4]]))
+        elif words[0][0] in "Xx" and words[-1].startswith("PM_"):
+            nodes = [word.lower() for word in words[2:-1]]
+            if nodes:
+                joined.join(nodes)
+                calls.append((words[-1], nodes))
+
+    # gate pins and channels by net
+    pins = {}
+    for node in spelling.keys() & ports:
+        pins.setdefault(joined.find(node), set()).add(node)
+    channels = {}
+    for kind, (drain, gate, source_node) in devices:
+        gate_pins = sorted(pins.get(joined.find(gate), ()))
+        if len(gate_pins) > 1:
+            raise KitError(f"{source}: {cell}: gate {spelling[gate]} is joined to the pins "
+                           f"{', '.join(spelling[pin] for pin in gate_pins)}")
+        pair = (kind, gate_pins[0] if gate_pins else None)
+        for node in dict.fromkeys((drain, source_node)):
+            net = channels.setdefault(joined.find(node), {"pairs": set(), "nodes": set()})
+            net["pairs"].add(pair)
+            net["nodes"].add(node)
+
+    def label(net):
+        for name, nodes in calls:
+            if joined.find(nodes[0]) == net:
+                return name
+        return spelling[net]
+
+    # one extracted net for each schematic net
+    found = {}
+    records = []
+    for name, pairs in nets.items():
+        wanted = {(kind, pin.lower() if pin else None) for kind, pin in pairs}
+        matches = [net for net, seen in channels.items() if net not in pins and seen["pairs"] == wanted]
+        if not matches:
+            raise KitError(f"{source}: {cell}: schematic net {name} matches no extracted net")
+        if len(matches) > 1:
+            raise KitError(f"{source}: {cell}: schematic net {name} matches {len(matches)} extracted nets: "
+                           f"{', '.join(sorted(label(net) for net in matches))}")
+        net = matches[0]
+        if net in found:
+            raise KitError(f"{source}: {cell}: extracted net {label(net)} matches schematic nets "
+                           f"{found[net]} and {name}")
+        found[net] = name
+
+        ends = channels[net]["nodes"]
+        node = next((node for _, nodes in calls for node in nodes if node in ends), net)
+        records.append(InnerNet(name, spelling[node], pairs))
+    return records
+
+
+def inner_ports(path, schematic, cell):
+    """Inner nets of a kit cell with their sub-nodes, from its extracted and schematic netlists."""
+    try:
+        nets = inner_nets(read_subckts(schematic), cell, schematic)
+        subckts = read_numbered(path)
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"kit netlist {getattr(error, 'filename', None) or path}: "
+                       f"{getattr(error, 'strerror', None) or error}") from None
+    if cell not in subckts:
+        raise KitError(f"cell {cell} not found in {path}")
+    return match_inner_nets(subckts[cell], cell, nets, path)

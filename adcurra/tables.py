@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# tables.py    Two-axis tables with bilinear lookup
+# tables.py    Grid tables with bilinear and trilinear lookup
 # -----------------------------------------------------------------------------
 
 import numpy as np
@@ -103,3 +103,98 @@ class TableSet:
         tx = tx[:, None]
         ty = ty[:, None]
         return (terms[:, 0] + tx * terms[:, 1] + ty * terms[:, 2] + (tx * ty) * terms[:, 3]).T
+
+
+class Table3D:
+    """Values on a three-axis grid, read by trilinear interpolation."""
+
+    def __init__(self, x, y, z, values, name="table"):
+        self.name = name
+        self.x = np.asarray(x, dtype=float)
+        self.y = np.asarray(y, dtype=float)
+        self.z = np.asarray(z, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        axes = (self.x, self.y, self.z)
+        if any(axis.ndim != 1 or len(axis) < 2 for axis in axes):
+            raise TableError(f"{name}: each axis needs at least two points")
+        if any(np.any(np.diff(axis) <= 0) for axis in axes):
+            raise TableError(f"{name}: axes must rise strictly")
+        shape = tuple(len(axis) for axis in axes)
+        if self.values.shape != shape:
+            raise TableError(f"{name}: values are {self.values.shape}, axes want {shape}")
+        if not np.all(np.isfinite(self.values)):
+            raise TableError(f"{name}: values hold NaN or infinity")
+        self._flat = np.ascontiguousarray(self.values).ravel()
+        self._axes = tuple(_Axis(axis) for axis in axes)
+        self._corners = _corner_offsets(shape)
+
+    def inside(self, xq, yq, zq):
+        inside = True
+        for axis, query in zip((self.x, self.y, self.z), (xq, yq, zq)):
+            query = np.asarray(query, dtype=float)
+            inside = inside & (query >= axis[0]) & (query <= axis[-1])
+        return inside
+
+    def lookup(self, xq, yq, zq):
+        """Values at the query points; points outside are read at the edge."""
+        index, fractions = _cells(self._axes, xq, yq, zq)
+        corners = [self._flat.take(index + offset) for offset in self._corners]
+        return _trilinear(corners, *fractions)
+
+    def __call__(self, xq, yq, zq):
+        if not np.all(self.inside(xq, yq, zq)):
+            raise TableError(f"{self.name}: point outside the table")
+        return self.lookup(xq, yq, zq)
+
+
+class TableSet3D:
+    """Several three-axis tables on one grid, read together at the same points."""
+
+    def __init__(self, tables):
+        first = tables[0]
+        for table in tables[1:]:
+            if not all(np.array_equal(a, b) for a, b in zip((table.x, table.y, table.z), (first.x, first.y, first.z))):
+                raise TableError(f"{table.name} is not on the grid of {first.name}")
+        self.x, self.y, self.z = first.x, first.y, first.z
+        self.names = [t.name for t in tables]
+        self._axes = first._axes
+        self._corners = first._corners
+
+        # a row of every table at each grid node, [node, table]
+        values = np.stack([t.values for t in tables], axis=-1)
+        self._values = np.ascontiguousarray(values.reshape(-1, len(tables)))
+
+    def lookup(self, xq, yq, zq):
+        """Array [table, point] of trilinear values, edges held outside."""
+        index, fractions = _cells(self._axes, xq, yq, zq)
+        index = np.atleast_1d(index)
+        corners = [self._values.take(index + offset, axis=0) for offset in self._corners]
+        return _trilinear(corners, *(np.atleast_1d(t)[:, None] for t in fractions)).T
+
+
+def _corner_offsets(shape):
+    """Flat offsets of a cell's eight corners, x in the high bit and z in the low."""
+    _, ny, nz = shape
+    return np.array([dx * ny * nz + dy * nz + dz for dx in (0, 1) for dy in (0, 1) for dz in (0, 1)])
+
+
+def _cells(axes, xq, yq, zq):
+    """Flat index of the cell of each point, and its fractions along x, y and z."""
+    (i, tx), (j, ty), (k, tz) = (axis.cell(query) for axis, query in zip(axes, (xq, yq, zq)))
+    ny, nz = len(axes[1].axis), len(axes[2].axis)
+    return np.asarray((i * ny + j) * nz + k), (np.asarray(tx), np.asarray(ty), np.asarray(tz))
+
+
+def _trilinear(corners, tx, ty, tz):
+    """Eight corner arrays in the order of _corner_offsets, halved along x, then y, then z."""
+    faces = [_between(corners[n], corners[n + 4], tx) for n in range(4)]
+    edges = [_between(faces[n], faces[n + 2], ty) for n in range(2)]
+    return _between(edges[0], edges[1], tz)
+
+
+def _between(low, high, fraction):
+    # in place on the fresh arrays of take, which halves the time of a set
+    high -= low
+    high *= fraction
+    high += low
+    return high
