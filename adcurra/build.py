@@ -16,7 +16,7 @@ from functools import partial
 
 import numpy as np
 
-from . import csm, logic, netlist, nldm, xspice
+from . import csm, kinds, logic, netlist, nldm, xspice
 from .files import file_digest, write_if_changed, write_atomic
 from .kit import Kit, KitError, split_cell_name
 from .liberty import CellEntry, OutputPin, TimingGroup, library_text, slowest
@@ -37,6 +37,7 @@ class CellState:
     view:    object
     setup:   object
     header:  object
+    kind:    object = None                        # the kinds module that builds it
     arcs:    list = field(default_factory=list)
     models:  dict = field(default_factory=dict)
     misses:  dict = field(default_factory=dict)    # arc label -> reason
@@ -148,8 +149,8 @@ def library_path(config, corner, flavour, lib_dir=None):
     return os.path.join(lib_dir or config.lib_dir, corner, f"adcurra_{config.kit}_{flavour}_{corner}.lib")
 
 
-def _netlist_path(cell, root=BUILD):
-    return os.path.join(root, "netlists", f"{cell}.sp")
+def _netlist_path(cell, root=BUILD, suffix=""):
+    return os.path.join(root, "netlists", f"{cell}{suffix}.sp")
 
 
 def prepare(kit, corner, names, root=BUILD):
@@ -165,10 +166,18 @@ def prepare(kit, corner, names, root=BUILD):
             headers[flavour] = kit.header(flavour)
         header = headers[flavour]
         write_if_changed(_netlist_path(name, root), netlist.adapt(kit.netlist(flavour), name, flavour))
+        kind = kinds.claim(kinds.structure(kit.schematic(flavour), name))
+        inner, inner_netlist = (), ""
+        if kind is kinds.stack:
+            nets = netlist.inner_ports(kit.netlist(flavour), kit.schematic(flavour), name)
+            inner = tuple(net.node for net in nets)
+            write_if_changed(_netlist_path(name, root, ".inner"),
+                             netlist.adapt(kit.netlist(flavour), name, flavour, inner=nets))
+            inner_netlist = os.path.join("..", "..", "netlists", f"{name}.inner.sp")
         setup = csm.Setup(cell=view, models=kit.models, osdi=kit.osdi,
                           netlist=os.path.join("..", "..", "netlists", f"{name}.sp"),
-                          vdd=header.vdd, temp=header.temp)
-        cells.append(CellState(name, view, setup, header))
+                          vdd=header.vdd, temp=header.temp, inner_netlist=inner_netlist, inner=inner)
+        cells.append(CellState(name, view, setup, header, kind))
     return cells
 
 
@@ -206,18 +215,13 @@ def truth_tables(cells, results, log):
         log(f"{cell.name}: truth table agrees with {function!r}, {len(cell.arcs)} arcs")
 
 
-RUN_KINDS = ("dc", "in", "out", "ac")
-
-
 def model_jobs(cells):
-    """The four runs of every arc, keyed by cell, arc and run kind."""
+    """The runs of every arc that its cell's model kind names, keyed by cell, arc and run name."""
     jobs = {}
     for cell in cells:
         for arc in cell.arcs:
-            jobs[(cell.name, arc, "dc")] = csm.dc_run(cell.setup, arc)
-            jobs[(cell.name, arc, "in")] = csm.charge_run(cell.setup, arc, "in")
-            jobs[(cell.name, arc, "out")] = csm.charge_run(cell.setup, arc, "out")
-            jobs[(cell.name, arc, "ac")] = csm.ac_run(cell.setup, arc)
+            for name, job in cell.kind.runs(cell, arc).items():
+                jobs[(cell.name, arc, name)] = job
     return jobs
 
 
@@ -225,29 +229,8 @@ def models_from_runs(cells, results, log):
     """Model of every arc from its named run results, each checked against AC."""
     for cell in cells:
         for arc in cell.arcs:
-            dc, charge_in, charge_out, ac = (results[(cell.name, arc, kind)] for kind in RUN_KINDS)
-            try:
-                model = csm.build(cell.setup, arc, dc, charge_in, charge_out)
-            except csm.ModelError as error:
-                cell.misses[arc.label] = str(error)
-                continue
-            ac_gate(cell, model, csm.ac_tables(cell.setup, ac), log)
-
-
-def ac_gate(cell, model, ac, log):
-    """Charge tables against AC on the hold grid; a miss keeps the model and leaves the cell out."""
-    label = model.arc.label
-    checks = csm.ac_check(model, ac)
-    cell.checks[label] = {
-        "signal_ratio": model.signal,
-        "ac": {c.name: {"worst_fF": c.worst * 1e15, "largest_fF": c.largest * 1e15,
-                        "share_pct": c.share, "at_V": list(map(float, c.at))} for c in checks},
-    }
-    bad = [c for c in checks if not c.passed]
-    if bad:
-        cell.misses[label] = "AC: " + ", ".join(f"{c.name} {c.share:.2f} % of its largest value" for c in bad)
-    cell.models[label] = model
-    log(f"{label}: AC worst " + ", ".join(f"{c.name} {c.share:.2f} %" for c in checks))
+            named = {key[2]: value for key, value in results.items() if key[0] == cell.name and key[1] == arc}
+            cell.kind.build(cell, arc, named, log)
 
 
 def arc_models(cells, settings, log, backend):

@@ -8,6 +8,7 @@ import numpy as np
 
 from .logic import vectors
 from .ngspice import Run, render
+from .solver import SolverError
 from .tables import Table2D, TableSet
 
 # sweep span and grids, in shares of VDD
@@ -66,6 +67,8 @@ class Setup:
     netlist: str         # as the deck names it
     vdd:     float
     temp:    float
+    inner_netlist: str = ""     # with the inner nodes brought out as ports, as the deck names it
+    inner:   tuple = ()         # those ports, after the kit's own
 
 
 def grid(vdd):
@@ -376,6 +379,86 @@ class ArcModel:
         state = dict(self.__dict__)
         state.pop("_drive", None)
         return state
+
+    # solver interface; every table is read through terms(), as the writers read them
+    kind = "one-state"
+
+    @property
+    def state_names(self):
+        return ("output",)
+
+    def _current(self):
+        return self.terms("rise")["I"]
+
+    def spans(self):
+        y = self._current().y
+        return [(y[0], y[-1])]
+
+    def input_span(self):
+        x = self._current().x
+        return x[0], x[-1]
+
+    def equilibrium(self, vin):
+        """Output voltage where the DC current is zero at this input, as a one-state vector."""
+        return np.array([output_level(self._current(), vin, self.arc.label)])
+
+    def rates(self, vin, dvin, weight, x, loads):
+        current, cm_rise, cout_rise, cm_fall, cout_fall = self.drive().lookup(vin, x[0])
+        cm = cm_fall + weight * (cm_rise - cm_fall)
+        cout = cout_fall + weight * (cout_rise - cout_fall)
+        return ((current + cm * dvin) / (cout + loads))[None, :]
+
+    def time_constant(self, load):
+        """Shortest output time constant, to bound the step."""
+        table = self._current()
+        conductance = np.abs(np.diff(table.values, axis=1) / np.diff(table.y)[None, :]).max()
+        smallest = min(self.terms(e)["Cout"].values.min() for e in self.charges)
+        capacitance = smallest + load
+        if capacitance <= 0:
+            raise SolverError(f"{self.arc.label}: output capacitance {capacitance:.3g} F is not positive")
+        return capacitance / max(conductance, 1e-15)
+
+    def charge_time(self, vin, load):
+        drive = abs(float(self._current().lookup(vin, 0.5 * self.vdd)))
+        largest = max(self.terms(e)["Cout"].values.max() for e in self.charges)
+        return (largest + load) * self.vdd / max(drive, 1e-12)
+
+    def input_charge(self, vin, states, weight):
+        """Charge drawn by the input over each case's samples, [case]."""
+        vout = states[0]
+        mid_in = 0.5 * (vin[:, 1:] + vin[:, :-1])
+        mid_out = 0.5 * (vout[:, 1:] + vout[:, :-1])
+        mid_weight = 0.5 * (weight[:, 1:] + weight[:, :-1])
+        step_in = np.diff(vin, axis=1)
+        step_out = np.diff(vout, axis=1)
+        total = np.zeros(vin.shape[0])
+        for edge, share in (("rise", mid_weight), ("fall", 1.0 - mid_weight)):
+            cin = self.terms(edge)["Cin"].lookup(mid_in, mid_out)
+            cmi = self.terms(edge)["Cmi"].lookup(mid_in, mid_out)
+            total += (share * (cin * step_in - cmi * step_out)).sum(axis=1)
+        return total
+
+
+def output_level(table, vin, label):
+    """Output voltage where a current table [Vin, Vout] falls through zero at this input."""
+    axis = table.y
+    current = table.lookup(np.full_like(axis, vin), axis)
+    sign = np.sign(current)
+    index = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(index) == 0:
+        raise SolverError(f"{label}: no DC level at input {vin:.3f} V")
+    roots = []
+    for i in index:
+        if current[i] == current[i + 1]:
+            roots.append(axis[i])
+        else:
+            roots.append(axis[i] + (axis[i + 1] - axis[i]) * current[i] / (current[i] - current[i + 1]))
+    # the cell settles where its current falls through zero
+    # a zero on a grid node ends one interval and starts the next, and is one level
+    stable = sorted({r for r, i in zip(roots, index) if current[i] >= current[i + 1]})
+    if len(stable) != 1:
+        raise SolverError(f"{label}: {len(stable)} stable DC levels at input {vin:.3f} V")
+    return float(stable[0])
 
 
 def build(setup, arc, dc, charge_in, charge_out):

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# solver.py    Batched integration of the current-source model
+# solver.py    Batched implicit integration of arc models
 # -----------------------------------------------------------------------------
 
 import math
@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-STEPS        = 1500        # per case and window, at least one per time constant
+STEPS        = 1500        # per case and window, at least one per output time constant
 MAX_STEPS    = 100_000
 MAX_SAMPLES  = 4_000_000   # steps times cases held at once; a larger batch is split
 DOUBLINGS    = 12
@@ -21,6 +21,12 @@ WINDOW_SPAN  = 3.0         # charge times after the input ends, first window
 # input, so that ngspice takes no extra steps at a turn.
 DIRECTION_VOLTS = 0.05
 DIRECTION_START = 0.5      # no edge seen yet, as at the operating point
+
+# Two-stage Rosenbrock step (ROS2), second order for any Jacobian estimate and
+# L-stable with the true one. An inner node of a series stack settles in
+# 0.16 ps where its devices conduct, so an explicit step would have to follow it.
+GAMMA        = 1.0 + 1.0 / math.sqrt(2.0)
+JACOBIAN_DV  = 1e-6        # V, difference step of the Jacobian estimate
 
 
 class SolverError(Exception):
@@ -42,66 +48,17 @@ class Outcome:
     window:    float
     doublings: int
     miss:      str = ""
+    states:    np.ndarray = None    # every state [state, sample], the output first
 
 
-def _current(model):
-    # one DC table serves both edges
-    return model.terms("rise")["I"]
-
-
-def _charge(model, edge, name):
-    return model.terms(edge)[name]
-
-
-# DC level
 def equilibrium(model, vin):
-    """Output voltage where the DC current is zero at this input."""
-    table = _current(model)
-    axis = table.y
-    current = table.lookup(np.full_like(axis, vin), axis)
-    sign = np.sign(current)
-    index = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
-    if len(index) == 0:
-        raise SolverError(f"{model.arc.label}: no DC level at input {vin:.3f} V")
-    roots = []
-    for i in index:
-        if current[i] == current[i + 1]:
-            roots.append(axis[i])
-        else:
-            roots.append(axis[i] + (axis[i + 1] - axis[i]) * current[i] / (current[i] - current[i + 1]))
-    # the cell settles where its current falls through zero
-    stable = [r for r, i in zip(roots, index) if current[i] >= current[i + 1]]
-    if len(stable) != 1:
-        raise SolverError(f"{model.arc.label}: {len(stable)} stable DC levels at input {vin:.3f} V")
-    return float(stable[0])
-
-
-def _time_constant(model, load):
-    """Shortest output time constant, to bound the step."""
-    table = _current(model)
-    conductance = np.abs(np.diff(table.values, axis=1) / np.diff(table.y)[None, :]).max()
-    smallest = min(_charge(model, e, "Cout").values.min() for e in model.charges)
-    capacitance = smallest + load
-    if capacitance <= 0:
-        raise SolverError(f"{model.arc.label}: output capacitance {capacitance:.3g} F is not positive")
-    return capacitance / max(conductance, 1e-15)
+    """Output voltage of the DC solution at this input."""
+    return float(model.equilibrium(vin)[0])
 
 
 def _first_window(model, case):
     vin_end = float(case.wave.v[-1])
-    drive = abs(float(_current(model).lookup(vin_end, 0.5 * model.vdd)))
-    largest = max(_charge(model, e, "Cout").values.max() for e in model.charges)
-    charge_time = (largest + case.load) * model.vdd / max(drive, 1e-12)
-    return case.wave.end + WINDOW_SPAN * charge_time
-
-
-def _input_samples(wave, times):
-    vin = np.interp(times, wave.t, wave.v)
-    slopes = np.diff(wave.v) / np.diff(wave.t)
-    segment = np.searchsorted(wave.t, times, side="right") - 1
-    inside = (segment >= 0) & (segment < len(slopes))
-    dvin = np.where(inside, slopes[np.clip(segment, 0, len(slopes) - 1)], 0.0)
-    return vin, dvin
+    return case.wave.end + WINDOW_SPAN * model.charge_time(vin_end, case.load)
 
 
 def directions(vin, start=DIRECTION_START):
@@ -118,18 +75,49 @@ def directions(vin, start=DIRECTION_START):
     return weight
 
 
-def _slope(model, vin, vout, dvin, weight, load):
-    current, cm_rise, cout_rise, cm_fall, cout_fall = model.drive().lookup(vin, vout)
-    cm = cm_fall + weight * (cm_rise - cm_fall)
-    cout = cout_fall + weight * (cout_rise - cout_fall)
-    return (current + cm * dvin) / (cout + load)
+# step
+def _jacobian(model, vin, dvin, weight, x, loads, rates):
+    """Forward-difference estimate of d(rates)/dx, [case, state, state]."""
+    count, cases = x.shape
+    jacobian = np.empty((cases, count, count))
+    for s in range(count):
+        moved = x.copy()
+        moved[s] += JACOBIAN_DV
+        jacobian[:, :, s] = ((model.rates(vin, dvin, weight, moved, loads) - rates) / JACOBIAN_DV).T
+    return jacobian
+
+
+def _rosenbrock(model, a, c, x, loads, dt):
+    """One ROS2 step of every case from sample a to sample c; a and c are (vin, dvin, weight)."""
+    if hasattr(model, "rates_jacobian"):
+        rates, jacobian = model.rates_jacobian(*a, x, loads)
+    else:
+        rates = model.rates(*a, x, loads)
+        jacobian = _jacobian(model, *a, x, loads, rates)
+    count = x.shape[0]
+    matrix = np.eye(count)[None, :, :] - (GAMMA * dt)[:, None, None] * jacobian
+    k1 = _solve(matrix, rates)
+    later = model.rates(*c, x + dt * k1, loads)
+    k2 = _solve(matrix, later - 2.0 * k1)
+    return x + dt * (1.5 * k1 + 0.5 * k2)
+
+
+def _solve(matrix, rhs):
+    """matrix [case, n, n] solved against rhs [n, case], in closed form for one and two states."""
+    if matrix.shape[1] == 1:
+        return rhs / matrix[:, 0, 0][None, :]
+    if matrix.shape[1] == 2:
+        a, b, c, d = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
+        determinant = a * d - b * c
+        return np.array([d * rhs[0] - b * rhs[1], a * rhs[1] - c * rhs[0]]) / determinant
+    return np.linalg.solve(matrix, rhs.T[:, :, None])[:, :, 0].T
 
 
 def _integrate(model, cases, windows, steps):
-    """Per case (t, vin, vout, charge, left step), or the step count it would need."""
+    """Per case (t, vin, states, charge, left step, left state), or the step count it would need."""
     count = len(cases)
     loads = np.array([c.load for c in cases])
-    tau = np.array([_time_constant(model, c.load) for c in cases])
+    tau = np.array([model.time_constant(c.load) for c in cases])
     needed = np.maximum(steps, np.ceil(windows / tau)).astype(int)
     if count == 1 and needed[0] > MAX_STEPS:
         return [int(needed[0])]
@@ -143,62 +131,53 @@ def _integrate(model, cases, windows, steps):
                 records[index] = record
         return records
 
-    half = np.linspace(0.0, 1.0, 2 * n + 1)[None, :] * windows[:, None]
-    vin = np.empty((count, 2 * n + 1))
-    dvin = np.empty((count, 2 * n + 1))
-    for c, case in enumerate(cases):
-        vin[c], dvin[c] = _input_samples(case.wave, half[c])
+    times = np.linspace(0.0, 1.0, n + 1)[None, :] * windows[:, None]
+    vin = np.array([np.interp(times[c], case.wave.t, case.wave.v) for c, case in enumerate(cases)])
     weight = directions(vin)
 
-    y = _current(model).y
+    spans = np.asarray(model.spans(), dtype=float)
     dt = windows / n
-    vout = np.empty((count, n + 1))
-    v = np.array([equilibrium(model, case.wave.v[0]) for case in cases])
-    vout[:, 0] = v
+    x = np.array([model.equilibrium(case.wave.v[0]) for case in cases]).T
+    states = np.empty((x.shape[0], count, n + 1))
+    states[:, :, 0] = x
     left = np.full(count, -1)
+    which = np.full(count, -1)
     for k in range(n):
-        a, b, c = 2 * k, 2 * k + 1, 2 * k + 2
-        k1 = _slope(model, vin[:, a], v, dvin[:, a], weight[:, a], loads)
-        k2 = _slope(model, vin[:, b], v + 0.5 * dt * k1, dvin[:, b], weight[:, b], loads)
-        k3 = _slope(model, vin[:, b], v + 0.5 * dt * k2, dvin[:, b], weight[:, b], loads)
-        k4 = _slope(model, vin[:, c], v + dt * k3, dvin[:, c], weight[:, c], loads)
-        v = v + dt / 6.0 * (k1 + 2 * k2 + 2 * k3 + k4)
-        outside = ((v < y[0]) | (v > y[-1]) | ~np.isfinite(v)) & (left < 0)
-        left[outside] = k + 1
-        v = np.where(left >= 0, np.clip(np.nan_to_num(v), y[0], y[-1]), v)
-        vout[:, k + 1] = v
+        # the input's mean slope over the step, so that a corner inside it moves no charge
+        slope = (vin[:, k + 1] - vin[:, k]) / dt
+        a = (vin[:, k], slope, weight[:, k])
+        c = (vin[:, k + 1], slope, weight[:, k + 1])
+        x = _rosenbrock(model, a, c, x, loads, dt)
+        outside = (x < spans[:, :1]) | (x > spans[:, 1:]) | ~np.isfinite(x)
+        fresh = outside.any(axis=0) & (left < 0)
+        left[fresh] = k + 1
+        which[fresh] = np.argmax(outside[:, fresh], axis=0)
+        held = left >= 0
+        x = np.where(held[None, :], np.clip(np.nan_to_num(x), spans[:, :1], spans[:, 1:]), x)
+        states[:, :, k + 1] = x
 
-    times = half[:, ::2]
-    vin_full = vin[:, ::2]
-    charges = _input_charge(model, vin_full, vout, weight[:, ::2])
-    return [(times[c], vin_full[c], vout[c], float(charges[c]), int(left[c])) for c in range(count)]
-
-
-def _input_charge(model, vin, vout, weight):
-    mid_in = 0.5 * (vin[:, 1:] + vin[:, :-1])
-    mid_out = 0.5 * (vout[:, 1:] + vout[:, :-1])
-    mid_weight = 0.5 * (weight[:, 1:] + weight[:, :-1])
-    step_in = np.diff(vin, axis=1)
-    step_out = np.diff(vout, axis=1)
-    total = np.zeros(vin.shape[0])
-    for edge, share in (("rise", mid_weight), ("fall", 1.0 - mid_weight)):
-        cin = _charge(model, edge, "Cin").lookup(mid_in, mid_out)
-        cmi = _charge(model, edge, "Cmi").lookup(mid_in, mid_out)
-        total += (share * (cin * step_in - cmi * step_out)).sum(axis=1)
-    return total
+    charges = model.input_charge(vin, states, weight)
+    return [(times[c], vin[c], states[:, c], float(charges[c]), int(left[c]), int(which[c]))
+            for c in range(count)]
 
 
 def _unfit(model, case):
     """Why a case cannot be integrated at all, or an empty string."""
-    x = _current(model).x
-    if case.wave.v.min() < x[0] or case.wave.v.max() > x[-1]:
+    low, high = model.input_span()
+    if case.wave.v.min() < low or case.wave.v.max() > high:
         return "input waveform leaves the table span"
     try:
-        equilibrium(model, case.wave.v[0])
-        equilibrium(model, case.wave.v[-1])
+        model.equilibrium(case.wave.v[0])
+        model.equilibrium(case.wave.v[-1])
     except SolverError as error:
         return str(error)
     return ""
+
+
+def _left(model, which, time):
+    if which == 0:
+        return f"output leaves the table at {time * 1e12:.1f} ps"
+    return f"state {model.state_names[which]} leaves its measured span at {time * 1e12:.1f} ps"
 
 
 def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
@@ -228,11 +207,11 @@ def solve(model, cases, steps=STEPS, doublings=DOUBLINGS):
                 outcomes[i] = Outcome(np.array([]), np.array([]), np.array([]), math.nan, windows[i],
                                       attempt, miss=f"needs {record} steps, over {MAX_STEPS}")
                 continue
-            t, vin, vout, charge, left = record
-            outcome = Outcome(t, vin, vout, charge, windows[i], attempt)
+            t, vin, states, charge, left, which = record
+            outcome = Outcome(t, vin, states[0], charge, windows[i], attempt, states=states)
             if left >= 0:
-                outcome.miss = f"output leaves the table at {t[left] * 1e12:.1f} ps"
-            elif abs(vout[-1] - targets[i]) > SETTLE_SHARE * model.vdd:
+                outcome.miss = _left(model, which, t[left])
+            elif abs(states[0, -1] - targets[i]) > SETTLE_SHARE * model.vdd:
                 outcome.miss = f"not settled within 1 % after {attempt} doublings"
                 again.append(i)
             outcomes[i] = outcome

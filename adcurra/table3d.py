@@ -91,8 +91,10 @@ def framed3d(table, extend_axis=None, least_slope=0.0, points=FRAME_POINTS, grow
     """The table with its frame, held outside the span on every axis but extend_axis.
 
     Along extend_axis the value goes on straight from each end with the slope
-    of the last interval, or with min(slope, -least_slope) where least_slope is
-    above zero.
+    of the last interval. Where least_slope is above zero the slope is made at
+    least that restoring, and steep enough that the first frame point already
+    pulls back in by least_slope times its distance, even where the face does
+    not.
     """
     axes = (table.x, table.y, table.z)
     frames = [frame_axis3(axis, points, growth) for axis in axes]
@@ -106,10 +108,14 @@ def framed3d(table, extend_axis=None, least_slope=0.0, points=FRAME_POINTS, grow
     below, above = frame < axis[0], frame > axis[-1]
     shape = [1, 1, 1]
     shape[extend_axis] = len(frame)
-    for mask, low, high, edge in ((below, axis[0], axis[1], axis[0]), (above, axis[-2], axis[-1], axis[-1])):
+    for mask, low, high, edge, sign in ((below, axis[0], axis[1], axis[0], 1.0),
+                                        (above, axis[-2], axis[-1], axis[-1], -1.0)):
         slope = (_slab(table, held, extend_axis, high) - _slab(table, held, extend_axis, low)) / (high - low)
         if least_slope > 0:
-            slope = np.minimum(slope, -least_slope)
+            # steep enough to restore from the first frame point on, whatever the sign at the face
+            first = np.min(np.abs(frame[mask] - edge))
+            face = _slab(table, held, extend_axis, edge)
+            slope = np.minimum(np.minimum(slope, -least_slope), sign * face / first - least_slope)
         values += slope * np.where(mask, frame - edge, 0.0).reshape(shape)
 
     # the frame must pull a node outside the span back in

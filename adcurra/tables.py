@@ -172,6 +172,32 @@ class TableSet3D:
         return _trilinear(corners, *(np.atleast_1d(t)[:, None] for t in fractions)).T
 
 
+def lookup_slopes(table_set, xq, yq, zq):
+    """Trilinear values of a TableSet3D and their slopes along y and z, each [table, point].
+
+    The slopes are those of the cell that holds each point, which is what
+    Newton's iteration sees of a piecewise-linear table.
+    """
+    axes = table_set._axes
+    (i, tx), (j, ty), (k, tz) = (axis.cell(np.atleast_1d(np.asarray(q, dtype=float)))
+                                 for axis, q in zip(axes, (xq, yq, zq)))
+    ny, nz = len(axes[1].axis), len(axes[2].axis)
+    index = (i * ny + j) * nz + k
+    c = [table_set._values.take(index + offset, axis=0).T for offset in table_set._corners]
+    width_y = np.diff(axes[1].axis)[j]
+    width_z = np.diff(axes[2].axis)[k]
+
+    def mix(a, b, t):
+        return a + t * (b - a)
+
+    # corners c[4 dx + 2 dy + dz]
+    x00, x01, x10, x11 = (mix(c[n], c[n + 4], tx) for n in (0, 1, 2, 3))
+    values = mix(mix(x00, x10, ty), mix(x01, x11, ty), tz)
+    slope_y = mix(x10 - x00, x11 - x01, tz) / width_y
+    slope_z = mix(x01 - x00, x11 - x10, ty) / width_z
+    return values, slope_y, slope_z
+
+
 def _corner_offsets(shape):
     """Flat offsets of a cell's eight corners, x in the high bit and z in the low."""
     _, ny, nz = shape

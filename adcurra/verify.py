@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import netlist, solver, waveforms, xspice
+from .kinds import stack
 from .files import file_digest, write_atomic
 from .csm import CONVERGENCE, _common, grid, node, ports
 from .liberty import LibertyError, read_tables
@@ -182,10 +183,18 @@ DIRECTION_TRACE    = "v(xcsm.direction)"
 DIRECTION_ROUNDING = 1e-4
 
 
-def trace_names(arc, network, current=False, direction=False):
+def trace_names(arc, network, current=False, states=()):
+    """Traced vectors of a run; states are the playback's own nodes, such as its direction."""
     names = ["time"] + ([f"v({network.source})"] if network.source else [])
     names += [f"v({node(arc.pin)})", f"v({node(arc.out)})"]
-    return names + (["i(vin)"] if current else []) + ([DIRECTION_TRACE] if direction else [])
+    return names + (["i(vin)"] if current else []) + list(states)
+
+
+def playback_bounds(model):
+    """The playback's own traced states with their ranges: (name, lowest, highest, what)."""
+    if getattr(model, "kind", "one-state") == "one-state":
+        return [(DIRECTION_TRACE, -1.0 - DIRECTION_ROUNDING, 1.0 + DIRECTION_ROUNDING, "its range")]
+    return model.playback_bounds()
 
 
 def direct_run(setup, arc, cases, steps=DIRECT_STEPS):
@@ -215,8 +224,8 @@ def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS, options=PLA
     arc = model.arc
     network = _network(cases)
     name = xspice.subckt_name(arc)
-    text, _ = xspice.subcircuit(model, setup.cell, prefix=table_dir)
-    names = trace_names(arc, network, direction=True)
+    text, _ = xspice.model_subcircuit(model, setup.cell, prefix=table_dir)
+    names = trace_names(arc, network, states=[bound[0] for bound in playback_bounds(model)])
     body, outputs = [], {}
     for k, case in enumerate(cases):
         lines, rows = _transient(case, k, steps, names)
@@ -230,12 +239,11 @@ def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS, options=PLA
 
 
 def outside_span(model, trace, names):
-    """Where a playback trace leaves the measured span of the tables, or its direction state
-    leaves -1 to 1; an empty string when neither does."""
-    low, high = model.current.x[0], model.current.x[-1]
+    """Where a playback trace leaves the measured span of the tables, or a state of the playback
+    its own range; an empty string when none does."""
+    low, high = model.input_span()
     bounds = [(name, low, high, "the measured span") for name in names]
-    if DIRECTION_TRACE in trace:
-        bounds.append((DIRECTION_TRACE, -1.0 - DIRECTION_ROUNDING, 1.0 + DIRECTION_ROUNDING, "its range"))
+    bounds += [bound for bound in playback_bounds(model) if bound[0] in trace]
     for name, lowest, highest, what in bounds:
         values = trace[name]
         bad = np.nonzero((values < lowest) | (values > highest))[0]
@@ -570,6 +578,8 @@ def solver_cases(model, cases, thresholds):
         else:
             result.fastest = min([result.case.slew] + [abs(slew) for _, slew in result.solver])
         result.traces["solver"] = (outcome.t, outcome.vin, outcome.vout)
+        if outcome.states is not None and len(outcome.states) > 1:
+            result.traces["inner"] = outcome.states[1]
     return results
 
 
@@ -596,6 +606,8 @@ class DrivenResult:
 
 def pin_capacitance(model):
     """Largest input capacitance of the tables, which bounds the pin's time constant."""
+    if getattr(model, "kind", "one-state") != "one-state":
+        return model.largest_input_capacitance()
     return max(float(model.table(edge, "Cin").values.max()) for edge in model.charges)
 
 
@@ -667,11 +679,13 @@ def judge(result):
 # DC points off the grid
 # =============================================================================
 
-def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST):
+def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST, model=None):
     """Points off every grid line, some inside the last interval of each axis."""
+    rng = np.random.default_rng([seed, zlib.crc32(f"{label}/dc".encode())])
+    if _stack(model):
+        return stack.dc_points(vdd, rng, random, last)
     axis = grid(vdd)
     step = axis[1] - axis[0]
-    rng = np.random.default_rng([seed, zlib.crc32(f"{label}/dc".encode())])
 
     def value(low, high):
         for _ in range(1000):
@@ -689,6 +703,10 @@ def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST):
     return points
 
 
+def _stack(model):
+    return getattr(model, "kind", "one-state") == stack.NAME
+
+
 def dc_point_run(setup, arc, points):
     body = []
     for vin, vout in points:
@@ -703,10 +721,12 @@ def dc_point_run(setup, arc, points):
 
 @dataclass
 class DcCheck:
-    points:  list
+    points:  list            # voltages of each compared value
     table:   np.ndarray
     direct:  np.ndarray
     peak:    float
+    names:   list = None     # the current of each value, where a model has more than one
+    axes:    tuple = ("Vin", "Vout")
 
     @property
     def errors(self):
@@ -724,8 +744,18 @@ class DcCheck:
     def passed(self):
         return bool(self.share <= DC_BOUND_PCT)
 
+    def place(self, k):
+        text = ", ".join(f"{axis} {value:.4f} V" for axis, value in zip(self.axes, self.points[k]))
+        return f"{self.names[k]} at {text}" if self.names else f"at {text}"
+
 
 def dc_check(model, points, result):
+    if _stack(model):
+        try:
+            found, names, table, direct, peak = stack.dc_compare(model, points, result)
+        except stack.ModelError as error:
+            raise VerifyError(str(error)) from None
+        return DcCheck(found, table, direct, peak, names, ("Vin", "Vout", "Vn"))
     data = result["dcpoints.txt"]
     vin = np.array([p[0] for p in points])
     vout = np.array([p[1] for p in points])
@@ -775,6 +805,14 @@ class ArcChecks:
     row:      str = ""              # the pending row that leaves the cell out
     driven:   list = field(default_factory=list)    # DrivenResult
     stack:    str = ""              # where the input's devices sit in their series stack
+    one_state: object = None        # OneState: the one-state model on the same cases, reported
+    inner:    list = None           # lowest and highest inner node of every played-back and solved case
+
+    def widen(self, values):
+        values = np.asarray(values, dtype=float)
+        if values.size:
+            low, high = float(values.min()), float(values.max())
+            self.inner = [low, high] if self.inner is None else [min(self.inner[0], low), max(self.inner[1], high)]
 
     @property
     def left_out(self):
@@ -881,10 +919,20 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     cases = []
                 item.cases = solver_cases(model, cases, thresholds)
                 runnable = [r for r in item.cases if not r.miss]
-                for k, part in enumerate(_chunks(runnable)):
+                size = session_size(model, len(runnable))
+                single = getattr(model, "one_state", None)
+                if single is not None:
+                    item.one_state = OneState(single)
+                    one_dir = os.path.join(folder, "xspice", corner, cell.name, "one-state")
+                    xspice.write(single, cell.view, one_dir)
+                    one_dir = os.path.relpath(one_dir, os.path.join(settings.runs, "run"))
+                parts = _chunks(runnable, size)
+                for k, part in enumerate(parts):
                     direct = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in part]
                     jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
                     jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir)
+                    if single is not None:
+                        jobs[(arc.label, "one-state-playback", k)] = playback_run(cell.setup, single, direct, one_dir)
 
                 try:
                     drawn = draw_driven(model, slews, loads, thresholds, config.seeds, kit.wire_rc(cell.view.flavour))
@@ -892,26 +940,32 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     item.failures.append(f"driven cases cannot be drawn: {error}")
                     drawn = []
                 item.driven = driven_cases(model, drawn, thresholds)
-                driven = _driven_chunks([r for r in item.driven if not r.miss])
+                driven = _driven_chunks([r for r in item.driven if not r.miss], size)
                 for k, part in enumerate(driven):
                     cases_of_part = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest, r.case.network)
                                      for r in part]
                     jobs[(arc.label, "driven-direct", k)] = direct_run(cell.setup, arc, cases_of_part)
                     jobs[(arc.label, "driven-playback", k)] = playback_run(cell.setup, model, cases_of_part,
                                                                            table_dir)
+                    if single is not None:
+                        jobs[(arc.label, "one-state-driven", k)] = playback_run(cell.setup, single, cases_of_part,
+                                                                                one_dir)
 
-                points = dc_points(cell.setup.vdd, config.seeds[0], arc.label)
-                jobs[(arc.label, "dc", 0)] = dc_point_run(cell.setup, arc, points)
-                plans.append((cell, arc, model, item, runnable, driven, points))
+                points = dc_points(cell.setup.vdd, config.seeds[0], arc.label, model=model)
+                jobs[(arc.label, "dc", 0)] = (stack.dc_point_run(cell.setup, arc, points) if _stack(model)
+                                              else dc_point_run(cell.setup, arc, points))
+                plans.append((cell, arc, model, item, parts, driven, points))
                 checks.append(item)
 
         outputs = dict(zip(jobs, build.run_all(list(jobs.values()), settings, log, backend)))
-        for cell, arc, model, item, runnable, driven, points in plans:
+        for cell, arc, model, item, parts, driven, points in plans:
             vdd, thresholds = cell.setup.vdd, cell.header.thresholds
             for k, part in enumerate(driven):
                 for kind in ("direct", "playback"):
                     data = outputs[(arc.label, f"driven-{kind}", k)]
                     for j, result in enumerate(part):
+                        for name, *_ in playback_bounds(model) if kind == "playback" and _stack(model) else ():
+                            item.widen(data[f"tran{j}.txt"][name])
                         try:
                             figures, result.pins[kind] = driven_figures(data[f"tran{j}.txt"], model, thresholds,
                                                                         result, kind)
@@ -922,11 +976,13 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
             for result in item.driven:
                 judge_driven(result)
 
-            for k, part in enumerate(_chunks(runnable)):
+            for k, part in enumerate(parts):
                 for kind in ("direct", "playback"):
                     data = outputs[(arc.label, kind, k)]
                     for j, result in enumerate(part):
                         trace = data[f"tran{j}.txt"]
+                        for name, *_ in playback_bounds(model) if kind == "playback" and _stack(model) else ():
+                            item.widen(trace[name])
                         try:
                             if kind == "playback":
                                 outside = outside_span(model, trace, (f"v({node(arc.pin)})", f"v({node(arc.out)})"))
@@ -941,6 +997,10 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                                                trace[f"v({node(arc.out)})"])
             for result in item.cases:
                 judge(result)
+                if "inner" in result.traces:
+                    item.widen(result.traces["inner"])
+            if item.one_state is not None:
+                item.one_state.judge(item, parts, driven, outputs, arc, thresholds)
             item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])
             # a pin with one arc has one timing group, written without when
             single = sum(1 for a in cell.arcs if a.pin == arc.pin) == 1
@@ -961,6 +1021,81 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                 item.liberty.append((result, errors))
             _judge_arc(item)
     return checks
+
+
+def session_size(model, count):
+    """Cases a transient session: every case of a stack arc in one, so that its tables load once."""
+    return max(1, count) if _stack(model) else CHUNK
+
+
+@dataclass
+class OneState:
+    """Today's one-state model of a stack arc on the two-state model's own cases, reported and never gated."""
+    model:   object
+    cases:   list = field(default_factory=list)     # CaseResult
+    driven:  list = field(default_factory=list)     # DrivenResult
+
+    def judge(self, item, parts, driven, outputs, arc, thresholds):
+        vdd = self.model.vdd
+        outcomes = solver.solve(self.model, [Case(r.case.wave, r.case.load) for r in item.cases])
+        by_case = {}
+        for result, outcome in zip(item.cases, outcomes):
+            mine = CaseResult(result.case, window=result.window, final=result.final, fastest=result.fastest,
+                              direct=result.direct)
+            if outcome.miss:
+                mine.miss = f"solver: {outcome.miss}"
+            else:
+                try:
+                    mine.solver = _figures(outcome.t, outcome.vin, outcome.vout, vdd, thresholds, result.case,
+                                           arc.inverting)
+                except MeasureError as error:
+                    mine.miss = f"solver: {error}"
+            by_case[id(result)] = mine
+            self.cases.append(mine)
+        for k, part in enumerate(parts):
+            data = outputs[(arc.label, "one-state-playback", k)]
+            for j, result in enumerate(part):
+                mine = by_case[id(result)]
+                trace = data[f"tran{j}.txt"]
+                try:
+                    outside = outside_span(self.model, trace, (f"v({node(arc.pin)})", f"v({node(arc.out)})"))
+                    if outside:
+                        raise MeasureError(outside)
+                    mine.playback = transient_figures(trace, arc, vdd, thresholds, result)
+                except MeasureError as error:
+                    mine.miss = mine.miss or f"playback: {error}"
+        for mine in self.cases:
+            for source in SOURCES:
+                figures = getattr(mine, source)
+                if figures is None or mine.direct is None:
+                    continue
+                try:
+                    mine.errors += compare(source, figures, mine.direct)
+                except VerifyError as error:
+                    mine.miss = mine.miss or str(error)
+
+        for k, part in enumerate(driven):
+            data = outputs[(arc.label, "one-state-driven", k)]
+            for j, result in enumerate(part):
+                mine = DrivenResult(result.case, window=result.window, final=result.final, fastest=result.fastest,
+                                    direct=result.direct)
+                try:
+                    mine.playback, _ = driven_figures(data[f"tran{j}.txt"], self.model, thresholds, mine, "playback")
+                    mine.errors = compare("playback", mine.playback, mine.direct)
+                except (MeasureError, VerifyError) as error:
+                    mine.miss = str(error)
+                self.driven.append(mine)
+
+    def worst(self, family, source, what):
+        errors = [e for r in self.cases if r.case.family == family for e in r.judged(source) if e.what == what]
+        return worst(errors) if errors else None
+
+    def driven_worst(self, what):
+        errors = [e for r in self.driven for e in r.judged("playback") if e.what == what]
+        return worst(errors) if errors else None
+
+    def untimed(self, family, source):
+        return sum(1 for r in self.cases if r.case.family == family and not r.judged(source))
 
 
 def _describe(case):
@@ -1007,9 +1142,8 @@ def _judge_arc(item):
                 item.failures.append(f"{what} playback {_describe(result.case)}: {bad.error * 1e12:+.3f} ps "
                                      f"({bad.pct:.2f} %) against {bad.reference * 1e12:.3f} ps")
     if item.dc is not None and not item.dc.passed:
-        vin, vout = item.dc.points[item.dc.worst]
-        item.failures.append(f"DC current {item.dc.share:.3f} % of the peak at Vin {vin:.4f} V, "
-                             f"Vout {vout:.4f} V, over {DC_BOUND_PCT:g} %")
+        item.failures.append(f"DC current {item.dc.share:.3f} % of the peak {item.dc.place(item.dc.worst)}, "
+                             f"over {DC_BOUND_PCT:g} %")
     for result, errors in item.liberty:
         if not passes(errors):
             bad = worst(errors)
@@ -1097,9 +1231,21 @@ def records(checks):
                     entry["worst"][f"{family}/{source}/{what}"] = _error_record(
                         family_worst(item, family, source, what))
         if item.dc is not None:
-            vin, vout = item.dc.points[item.dc.worst]
             entry["dc"] = {"points": len(item.dc.points), "worst_pct_of_peak": item.dc.share,
-                           "at_V": [vin, vout], "peak_uA": item.dc.peak * 1e6}
+                           "at": item.dc.place(item.dc.worst), "at_V": list(map(float, item.dc.points[item.dc.worst])),
+                           "peak_uA": item.dc.peak * 1e6}
+        if item.inner is not None:
+            entry["inner_node_V"] = item.inner
+        if item.one_state is not None:
+            entry["one_state"] = {"worst": {f"{family}/{source}/{what}": _error_record(
+                                                item.one_state.worst(family, source, what))
+                                            for family in FAMILIES for source in SOURCES
+                                            for what in ("delay", "slew")},
+                                  "not_timed": {f"{family}/{source}": item.one_state.untimed(family, source)
+                                                for family in FAMILIES for source in SOURCES},
+                                  "driven": {what: _error_record(item.one_state.driven_worst(what))
+                                             for what in ("delay", "slew")},
+                                  "driven_not_timed": sum(1 for r in item.one_state.driven if not r.errors)}
         liberty = [e for _, errors in item.liberty for e in errors]
         entry["liberty"] = {"points": len(item.liberty),
                             "delay": _error_record(worst([e for e in liberty if e.what == "delay"])
@@ -1159,6 +1305,11 @@ def summary(checks, identity, config):
             lines.append(f"Cases whose direct output crosses a level more than once in an edge: {len(repeated)}, "
                          f"every crossing paired in order, worst crossing "
                          f"{_cell(worst(crossing)) if crossing else 'not judged'}.")
+        if item.inner is not None:
+            lines += [f"Inner node from {item.inner[0]:.4f} V to {item.inner[1]:.4f} V over every played-back "
+                      f"and solved case; a case that leaves its measured span misses.", ""]
+        if item.one_state is not None:
+            lines += one_state_lines(item)
         if item.dc is not None:
             lines.append(f"DC current at {len(item.dc.points)} points off the grid: worst "
                          f"{item.dc.share:.3f} % of the peak {item.dc.peak * 1e6:.1f} uA "
@@ -1176,6 +1327,36 @@ def summary(checks, identity, config):
                 lines.append(f"- not gated, {_describe(result.case)}: {result.miss}")
         lines.append("")
     return "\n".join(lines) + "\n"
+
+
+def one_state_lines(item):
+    """The one-state model beside the two-state model, on the same cases and direct runs."""
+    single = item.one_state
+    lines = ["The same cases with the inner node left out of the state (today's one-state model, built and "
+             "checked but not written), against the same direct runs. Reported, not gated.", "",
+             "| family | model | playback delay | playback slew | solver delay | solver slew | not timed |",
+             "|---|---|---|---|---|---|---|"]
+    for family in FAMILIES:
+        if not any(r.case.family == family for r in item.cases):
+            continue
+        two = [_cell(family_worst(item, family, source, what)) for source in SOURCES for what in ("delay", "slew")]
+        one = [_cell(single.worst(family, source, what)) for source in SOURCES for what in ("delay", "slew")]
+        missed_two = sum(1 for r in item.cases if r.case.family == family and r.miss)
+        missed_one = max(single.untimed(family, source) for source in SOURCES)
+        lines.append(f"| {family} | two-state | " + " | ".join(two) + f" | {missed_two} |")
+        lines.append(f"| {family} | one-state | " + " | ".join(one) + f" | {missed_one} |")
+    if single.driven:
+        two = []
+        for what in ("delay", "slew"):
+            errors = [e for r in item.driven for e in r.judged("playback") if e.what == what]
+            two.append(_cell(worst(errors) if errors else None))
+        one = [_cell(single.driven_worst(what)) for what in ("delay", "slew")]
+        lines.append(f"| driven | two-state | {two[0]} | {two[1]} | | | "
+                     f"{sum(1 for r in item.driven if r.miss)} |")
+        lines.append(f"| driven | one-state | {one[0]} | {one[1]} | | | "
+                     f"{sum(1 for r in single.driven if not r.errors)} |")
+    lines.append("")
+    return lines
 
 
 def _driven_row(result):

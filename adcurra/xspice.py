@@ -72,7 +72,7 @@ GUARD_REACH_OPEN = 1e-4    # V, a distance of 10 uV
 # checks fail on any state in the frame.
 FRAME_POINTS = 22
 
-TABLE_FILE = re.compile(r'\bfile\s*=\s*"?([^"\s)]+\.tbl)"?', re.I)
+TABLE_FILE = re.compile(r'\bfile\s*=\s*"?([^"\s)]+\.(?:tbl|t3d))"?', re.I)
 
 
 class PlaybackError(Exception):
@@ -133,6 +133,14 @@ def _file_text(data, path, kind):
 def check_table_file(path):
     """Fails with the file named when a table file is missing, unreadable or does not match its header."""
     text = _file_text(_file_bytes(path, "table file"), path, "table file")
+    return read_any_table(text, path)
+
+
+def read_any_table(text, path):
+    """A table2D file (.tbl) or a table3D file (.t3d)."""
+    if path.endswith(".t3d"):
+        from .table3d import read_table3d_text
+        return read_table3d_text(text, name=f"table file {path}")
     return read_table_text(text, name=f"table file {path}")
 
 
@@ -282,6 +290,13 @@ def subcircuit(model, view, prefix=""):
     return "\n".join(head + guards + [""] + body) + "\n", files
 
 
+def model_subcircuit(model, view, prefix=""):
+    """Subcircuit of any model kind; the one-state model is written here."""
+    if getattr(model, "kind", "one-state") == "one-state":
+        return subcircuit(model, view, prefix)
+    return model.subcircuit(view, prefix)
+
+
 def guard_point(table):
     """Where a guard reads a table, the value there, and the table's largest magnitude.
 
@@ -344,21 +359,22 @@ def check_header(path):
     """Every table that a written subcircuit lists, against its row count and digest."""
     folder = os.path.dirname(path)
     text = _file_text(_file_bytes(path, "subcircuit"), path, "subcircuit")
-    listed = re.findall(r"^\*\s+(\S+\.tbl)\s+(\d+) rows\s+sha256 ([0-9a-f]{64})$", text, re.M)
+    listed = re.findall(r"^\*\s+(\S+\.(?:tbl|t3d))\s+(\d+) rows\s+sha256 ([0-9a-f]{64})$", text, re.M)
     if not listed:
         raise PlaybackError(f"{path} lists no table files")
     for file, rows, digest in listed:
         table_path = os.path.join(folder, file)
         data = _file_bytes(table_path, "table file")
-        table = read_table_text(_file_text(data, table_path, "table file"), name=f"table file {table_path}")
-        if len(table.y) != int(rows) or hashlib.sha256(data).hexdigest() != digest:
+        table = read_any_table(_file_text(data, table_path, "table file"), table_path)
+        count = len(table.y) * (len(table.z) if hasattr(table, "z") else 1)
+        if count != int(rows) or hashlib.sha256(data).hexdigest() != digest:
             raise PlaybackError(f"table file {table_path} is not the one {path} was written with")
     return len(listed)
 
 
 def write(model, view, folder):
     """Subcircuit and tables into folder, the tables named beside it."""
-    text, files = subcircuit(model, view)
+    text, files = model_subcircuit(model, view)
     for file, content in files.items():
         write_if_changed(os.path.join(folder, file), content)
     path = os.path.join(folder, f"{subckt_name(model.arc)}.sub")

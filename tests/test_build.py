@@ -15,7 +15,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from adcurra import build, cli, nldm, verify
+from adcurra import build, cli, csm, nldm, verify
+from adcurra.kinds import onestate
 from adcurra.config import Config
 from adcurra.csm import CHARGES, ArcModel, grid, holds
 from adcurra.kit import CellView, KitError
@@ -67,13 +68,17 @@ def quiet(text):
     pass
 
 
+def ac_gate(state, arc_model, ac, log):
+    onestate.record(state, arc_model, csm.ac_check(arc_model, ac), log)
+
+
 # -----------------------------------------------------------------------------
 # AC gate
 # -----------------------------------------------------------------------------
 
 def test_ac_gate_passes_agreeing_tables():
     state = cell()
-    build.ac_gate(state, model(), ac_of(model()), quiet)
+    ac_gate(state, model(), ac_of(model()), quiet)
 
     assert ARC.label in state.models
     assert state.misses == {}
@@ -88,7 +93,7 @@ def test_ac_gate_miss_leaves_the_arc_out(name, share, missed):
     largest = np.abs(0.5 * (arc_model.table("rise", name).values + arc_model.table("fall", name).values)).max()
     ac[name][3, 30] += share / 100.0 * largest
     state = cell()
-    build.ac_gate(state, arc_model, ac, quiet)
+    ac_gate(state, arc_model, ac, quiet)
 
     assert (ARC.label in state.misses) == missed
     if missed:

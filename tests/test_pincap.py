@@ -2,10 +2,14 @@
 # test_pincap.py    INVx2 pin capacitance and delay against direct runs
 # -----------------------------------------------------------------------------
 
+import os
+
+import numpy as np
 import pytest
 
-from adcurra import build, csm, logic, ngspice, nldm, verify
-from adcurra.tables import Table2D
+from adcurra import build, csm, logic, ngspice, nldm, solver, verify, xspice
+from adcurra.kinds import stack
+from adcurra.tables import Table2D, Table3D
 from adcurra.waveforms import measure, ramp
 from shared import within
 
@@ -57,29 +61,29 @@ STACKED = "NAND2xp5_ASAP7_75t_R"
 
 @pytest.fixture(scope="module")
 def stacked(kit, tmp_path_factory):
-    """NAND2xp5_R arc A to Y (A next to the rail, B at 1): pin capacitance, direct input charges and the
-    pin capacitance of a copy of the model with Cin doubled on both edges and Cmi kept.
+    """NAND2xp5_R arc A to Y (A next to the rail, B at 1), two-state model: pin capacitance, direct input
+    charges, the pin capacitance of a copy of the model with K_AA doubled and the model itself.
 
     The direct runs drive pin A with B at 1, pin A with B at 0 (the output
     stays high) and pin B with A at 1, each at the rise and the fall ramp.
+    Runs are cached in the build's own cache, which holds the same decks.
     """
     root = tmp_path_factory.mktemp("stacked")
-    settings = ngspice.Settings(cache=str(root / "cache"), runs=str(root / "runs"))
+    settings = ngspice.Settings(cache=build.default_settings().cache, runs=str(root / "runs"))
     cell = build.prepare(kit, "tt", [STACKED], root=str(root))[0]
+    assert cell.kind is stack
     setup, thresholds, vdd = cell.setup, cell.header.thresholds, cell.setup.vdd
     arcs = {a.pin: a for a in logic.arcs(STACKED, logic.FUNCTIONS["NAND2xp5"], cell.view.inputs,
                                          cell.view.outputs[0])}
     arc = arcs["A"]
     assert dict(arc.side) == {"B": 1}
-    dc, charge_in, charge_out = build.run_all([csm.dc_run(setup, arc), csm.charge_run(setup, arc, "in"),
-                                               csm.charge_run(setup, arc, "out")], settings, lambda text: None,
-                                              "loky")
-    model = csm.build(setup, arc, dc, charge_in, charge_out)
+    jobs = stack.runs(cell, arc)
+    results = dict(zip(jobs, build.run_all(list(jobs.values()), settings, lambda text: None, "loky")))
+    model, _ = stack.model(cell, arc, results)
     caps = nldm.pin_capacitance(model, SLEW, LOAD, thresholds)
-    twice = {edge: {**tables, "Cin": Table2D(tables["Cin"].x, tables["Cin"].y, 2 * tables["Cin"].values,
-                                             name=f"Cin {edge}")}
-             for edge, tables in model.charges.items()}
-    doubled = csm.ArcModel(arc=model.arc, vdd=model.vdd, current=model.current, charges=twice, signal=model.signal)
+    twice = dict(model.charges)
+    twice["AA"] = Table3D(twice["AA"].x, twice["AA"].y, twice["AA"].z, 2 * twice["AA"].values, name="K_AA")
+    doubled = stack.StackModel(model.arc, model.vdd, model.current_y, model.current_n, twice, model.signal)
     doubled_caps = nldm.pin_capacitance(doubled, SLEW, LOAD, thresholds)
 
     waves = [ramp(SLEW, vdd, rising, thresholds[f"slew_lower_threshold_pct_{edge}"],
@@ -96,10 +100,10 @@ def stacked(kit, tmp_path_factory):
             vout = result[f"v({csm.node(arc.out)})"]
             settled = 0.0 if rising else vdd
             if name != "A, B at 0":
-                # the output must have settled, or the charge would lack part of Cmi dVout
+                # the output must have settled, or the charge would lack part of K_AY dVout
                 assert abs(vout[-1] - settled) < 0.01 * vdd, (name, edge)
             charges[(name, edge)] = verify.input_charge(result, driven[name]) / swing
-    return caps, charges, doubled_caps
+    return caps, charges, doubled_caps, (cell, model, settings, root)
 
 
 # At slew 40 ps and 11.52 fF, as measured when this test was written on
@@ -115,7 +119,7 @@ def test_stacked_input_charge_against_direct_run(stacked, edge):
     capacitance of the model with its own Cin doubled, must both lie outside
     the bound, so that a swapped side input or a factor of 2 in Cin cannot pass.
     """
-    caps, charges, doubled = stacked
+    caps, charges, doubled, _ = stacked
     assert caps[edge] == pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
     assert caps[edge] != pytest.approx(charges[("A, B at 0", edge)], rel=0.05, abs=0)
     assert doubled[edge] != pytest.approx(charges[("A", edge)], rel=0.05, abs=0)
@@ -131,5 +135,30 @@ def test_stacked_input_charge_against_direct_run(stacked, edge):
     "fall",
 ])
 def test_stacked_input_charge_tells_a_swapped_pin(stacked, edge):
-    caps, charges, _ = stacked
+    caps, charges, _, _ = stacked
     assert caps[edge] != pytest.approx(charges[("B", edge)], rel=0.05, abs=0)
+
+
+# One ramp case of each edge, the stack model's solver against its own playback.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge, rising", EDGES)
+def test_stacked_solver_against_playback(stacked, edge, rising):
+    _, _, _, (cell, model, settings, root) = stacked
+    vdd, thresholds = cell.setup.vdd, cell.header.thresholds
+    folder = root / "xspice"
+    xspice.write(model, cell.view, str(folder))
+    table_dir = os.path.relpath(folder, os.path.join(settings.runs, "run"))
+    wave = ramp(SLEW, vdd, rising, thresholds[f"slew_lower_threshold_pct_{edge}"],
+                thresholds[f"slew_upper_threshold_pct_{edge}"])
+    outcome = solver.solve(model, [solver.Case(wave, LOAD)])[0]
+    assert outcome.miss == ""
+    case = verify.DirectCase(wave, LOAD, 2 * outcome.window)
+    trace = ngspice.run(verify.playback_run(cell.setup, model, [case], table_dir), settings)[0]["tran0.txt"]
+    assert verify.outside_span(model, trace, ("v(n_a)", "v(n_y)")) == ""
+    solved = measure(outcome.t, outcome.vin, outcome.vout, vdd, thresholds, rising, not rising)
+    played = measure(trace["time"], trace["v(n_a)"], trace["v(n_y)"], vdd, thresholds, rising, not rising)
+    assert solved[0] == pytest.approx(played[0], rel=0.005, abs=0)
+    assert solved[1] == pytest.approx(played[1], rel=0.005, abs=0)
+    # the inner node of the playback follows the solver's
+    inner = np.interp(outcome.t, trace["time"], trace["v(xcsm.inner)"])
+    assert np.abs(inner - outcome.states[1]).max() < 0.02 * vdd
