@@ -807,6 +807,7 @@ class ArcChecks:
     stack:    str = ""              # where the input's devices sit in their series stack
     one_state: object = None        # OneState: the one-state model on the same cases, reported
     inner:    list = None           # lowest and highest inner node of every played-back and solved case
+    rest:     list = field(default_factory=list)    # rest states of the model and the kit cell, reported
 
     def widen(self, values):
         values = np.asarray(values, dtype=float)
@@ -954,6 +955,8 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                 points = dc_points(cell.setup.vdd, config.seeds[0], arc.label, model=model)
                 jobs[(arc.label, "dc", 0)] = (stack.dc_point_run(cell.setup, arc, points) if _stack(model)
                                               else dc_point_run(cell.setup, arc, points))
+                if _stack(model):
+                    jobs[(arc.label, "rest", 0)] = stack.rest_run(cell.setup, arc)
                 plans.append((cell, arc, model, item, parts, driven, points))
                 checks.append(item)
 
@@ -1002,6 +1005,11 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
             if item.one_state is not None:
                 item.one_state.judge(item, parts, driven, outputs, arc, thresholds)
             item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])
+            if _stack(model):
+                try:
+                    item.rest = stack.rest_states(model, cell.setup, outputs[(arc.label, "rest", 0)])
+                except solver.SolverError as error:
+                    item.failures.append(f"no rest state of the model: {error}")
             # a pin with one arc has one timing group, written without when
             single = sum(1 for a in cell.arcs if a.pin == arc.pin) == 1
             when = "" if single else arc.when
@@ -1236,6 +1244,9 @@ def records(checks):
                            "peak_uA": item.dc.peak * 1e6}
         if item.inner is not None:
             entry["inner_node_V"] = item.inner
+        if item.rest:
+            entry["rest_state_V"] = [dict(zip(("vin", "model_vout", "model_vn", "kit_vout", "kit_vn"), row))
+                                     for row in item.rest]
         if item.one_state is not None:
             entry["one_state"] = {"worst": {f"{family}/{source}/{what}": _error_record(
                                                 item.one_state.worst(family, source, what))
@@ -1308,6 +1319,11 @@ def summary(checks, identity, config):
         if item.inner is not None:
             lines += [f"Inner node from {item.inner[0]:.4f} V to {item.inner[1]:.4f} V over every played-back "
                       f"and solved case; a case that leaves its measured span misses.", ""]
+        for vin, model_vout, model_vn, kit_vout, kit_vn in item.rest:
+            lines.append(f"Rest state at input {vin:.3f} V: output {model_vout:.4f} V and inner node {model_vn:.4f} V "
+                         f"in the model, {kit_vout:.4f} V and {kit_vn:.4f} V in the kit cell (reported, not gated).")
+        if item.rest:
+            lines.append("")
         if item.one_state is not None:
             lines += one_state_lines(item)
         if item.dc is not None:

@@ -1226,3 +1226,179 @@ listed below.
        arc B that cannot be judged.
      - They say that arc B passes every case at the release's seeds, and
        name the case of the seeds 27183 and 61803.
+
+14 Inner nodes of series stacks
+===============================
+
+The fifth round of the plan's review (DR-25 to DR-28) was made before the
+inner node of a series stack became a state of the model. The table gives
+each finding with its failing case, what the project does about it and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 35 48
+
+   * - no.
+     - severity
+     - finding and failing case
+     - what was done, and what covers it
+   * - DR-25
+     - high
+     - A node that a side state leaves held only by leakage lags whether or
+       not the input's device is in its stack: AOI21xp5_R arc B with A1 = 1
+       and A2 = 0 missed AC by 12.2 % of Cout's largest value, and 8 of
+       OAI22xp5_R's 12 arc models missed too.
+     - Every inner node of a cell is a state of every arc of it. The stack
+       kind (``adcurra/kinds/stack.py``) claims a cell with exactly one inner
+       net, NAND2xp5 and NOR2x1, and holds that node in both arcs of each. A
+       cell with more inner nets, or with a stage output such as BUFx4's, is
+       refused by the build with the nets named, until the device-group split
+       of the next work item is built
+       (``test_kit_cells_no_kind_claims_are_refused``,
+       ``test_kit_cells_take_their_kind``). AOI21xp5 and OAI22xp5 stay in
+       ``signoff/pending`` as not built yet.
+   * - DR-26
+     - high
+     - Charge runs held one session a point at 29 levels an axis, an AC
+       check at every grid point and 74 playback cases an arc, each reading
+       11 table3D files, would take about 840 CPU-minutes for the CI sample.
+     - The holds of one level of the first held terminal share a session
+       (21 or 23 transients), the charge tables have 21 by 21 by 23 points
+       (about 50 mV), AC is checked at a lattice of 512 points in the middle
+       of charge-table cells, and every playback case of a stack arc runs in
+       one session. The one-core cost of each run kind and the CI time are
+       in ``doc/method.rst`` sections 11 and 16.
+   * - DR-27
+     - low
+     - The inner nets of AOI21xp5 and OAI22xp5 are bare nodes (noxref_6,
+       noxref_8), and the schematic names do not appear in the extracted
+       netlist, so a rule that looks for a PM_ subcircuit finds nothing.
+     - The adapter finds each inner net by connectivity
+       (``netlist.inner_ports``): the schematic net shared by the channels of
+       two or more devices and touched by no gate is matched to the extracted
+       net whose devices have the same types and gate pins, and either a PM_
+       port or a bare node is brought out. ``tests/test_inner.py`` checks the
+       four stack cells in every flavour.
+   * - DR-28
+     - low
+     - A 5 ps RC edge took NAND2xp5_R's inner node to 1.186 VDD at TT and
+       1.201 VDD at SS, past a span of 1.2 VDD.
+     - The inner node's span is -0.3 to 1.3 VDD. A solved case whose inner
+       node leaves it is a named miss (``test_stack.py``), and so is a
+       played-back one (``verify.outside_span``). ``adcurra verify`` reports
+       the lowest and highest inner node over every case of a stack arc
+       (``doc/method.rst`` section 16). The SS corner is not built yet, so
+       the span is checked at TT only; the corner rows of
+       ``signoff/pending`` hold the rest.
+
+15 Review of the inner-node plan
+================================
+
+One fresh reviewer was given the work item and the plan (the architecture
+and the specification's limits) before the stack kind was built, and ran its
+own probes in ngspice on a scratch folder. Its findings, and what was done
+with each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 43 40
+
+   * - no.
+     - severity
+     - finding
+     - what was done
+   * - R26-1
+     - high
+     - table3D reads its file again at every analysis of every instance,
+       0.22 s for a 70^3 file, so the tables of a session do not load once.
+     - Measured and counted in the cost: a stack playback transient takes
+       about 2 s, most of it in reading 11 files (``doc/method.rst``
+       section 11). The charge tables are 21 by 21 by 23 points, and the
+       frame adds 12 points to an axis instead of the 44 of the 2-D files.
+   * - R26-2
+     - high
+     - Charge runs held at 29 levels an axis cost 19 to 22 CPU-minutes an
+       arc, and the wrong-flavour fault copy rebuilds the stack cells.
+     - The charge grid is 21 by 21 by 23 with a breakpoint at every sample
+       time, about 3.6 CPU-minutes an arc. The CI time with both stack cells
+       and every fault copy is measured in ``doc/method.rst`` section 11.
+       Tables of two axes are not built.
+   * - R26-3
+     - high
+     - "exceeds table limits" fires on Newton iterates of an operating
+       point that converges inside the span.
+     - The table3D files carry a frame reaching about 220 kV, as the 2-D
+       files do, and the project's own span checks read the output vectors.
+       No playback run of ``adcurra verify`` failed on the message.
+   * - R26-4
+     - medium
+     - A plain operating point of NOR2x1_R did not finish in 60 s, and the
+       transient search started the output at 0.6745 V.
+     - The project's runs use the convergence settings of ``doc/method.rst``
+       section 15 and fail on the transient search. The rest state of the
+       kit cell is read at both input rails for every stack arc and reported
+       beside the model's.
+   * - R26-5
+     - medium
+     - A trapezoidal step makes the inner node ring.
+     - The solver takes an L-stable two-stage Rosenbrock step
+       (``test_stiff_inner_node_at_default_steps`` in
+       ``tests/test_stack.py``).
+   * - R26-6
+     - medium
+     - AC points on grid nodes cannot see interpolation error.
+     - The AC lattice lies in the middle of charge-table cells, the last
+       interval of every axis among them
+       (``test_ac_points_lie_inside_charge_cells_and_reach_the_last``).
+   * - R26-7
+     - medium
+     - The charge runs and AC share one sign convention, so a shared slip
+       passes.
+     - Both are run on a linear network of known K with a one-way coupling
+       (``tests/test_stack_reference.py``); every K of both ramp directions
+       and of AC is within 0.01 fF of the hand values.
+   * - R26-8
+     - medium
+     - The fault patches change ``csm.py`` only and never fault the stack
+       kind.
+     - Open. The specification's faults stay as they are, and which item
+       catches each with the stack cells in the CI sample is recorded in
+       ``doc/method.rst`` section 8. A fault of the stack kind's own module
+       is not planted; named in the closing note.
+   * - R26-9
+     - low
+     - table3D's AC gains are wrong in ngspice 45, and its slopes are off
+       where the grid spacing changes.
+     - The subcircuit header says that an ``.ac`` through it is not its
+       small-signal response, and no run of the project makes one. The
+       3-D interpolation test uses a table whose 27 values all differ.
+   * - R26-10
+     - low
+     - The DC check, at 2 % of the peak current, cannot see the picoamperes
+       that set a weakly held inner node at rest; 0.19 V of offset moved a
+       delay by 2.1 %.
+     - The rest state of the model and of the kit cell are reported for
+       every stack arc at both input rails. It is not gated, because the
+       specification gives no bound for it; the timing checks start every
+       case from it.
+   * - R26-11
+     - low
+     - "A cell with an inner node takes the stack kind" would claim AOI21xp5
+       and OAI22xp5.
+     - The stack kind claims exactly one inner net, and the rest are refused
+       by name (DR-25).
+   * - R26-12
+     - low
+     - NOR2x1's inner net joins four device fingers, and its sub-nodes differ
+       by about 0.005 VDD during a 5 ps edge.
+     - The sub-node is the first drain or source of the net's first PM_ call
+       (N_M2_s in NOR2x1, N_M0_d in NAND2xp5), named in
+       ``netlist.match_inner_nets`` and read by the rest-state run.
+   * - R26-13
+     - low
+     - The one-state comparison counts cases it cannot time, and runs on a
+       new solver.
+     - Cases not timed are counted apart in ``verify.md``. The new solver's
+       one-state delays are within 0.12 ps of the old explicit step's on the
+       CI cells (``doc/method.rst`` section 5).

@@ -75,7 +75,8 @@ kit LEF.
 ======
 
 Each run kind has a SPICE deck template in ``adcurra/decks`` (``logic.sp``,
-``dc.sp``, ``charge.sp``, ``ac.sp`` and ``tran.sp``). A sweep loops inside one
+``dc.sp``, ``charge.sp``, ``ac.sp`` and ``tran.sp``, and for the inner node of a
+stack ``dc3.sp``, ``charge3.sp``, ``ac3.sp`` and ``rest.sp``). A sweep loops inside one
 ngspice session with ``alter``, so the models load once, and each run has its
 own folder, ``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A run fails on a
 non-zero exit, a log line holding ``Error``, ``aborted``, ``timestep too
@@ -119,6 +120,15 @@ copies) reuses every cached run that its patch does not touch.
 
 4 Arc model
 ===========
+
+The model kind of a cell follows from its schematic netlist: a cell whose
+nets are all ports takes the one-state model of this section, with the output
+as its state, and a cell with exactly one inner net of a series stack, and no
+other internal net, takes the stack model of section 16, with the inner node
+as a second state. Each kind is one module of ``adcurra/kinds``, which names
+its runs for an arc and builds the model from their named results. A cell
+that no kind claims (BUFx4 with its stage output, AOI21xp5 and OAI22xp5 with
+two and three inner nets) is refused by the build with its nets named.
 
 4.1 Truth table and arcs
 ------------------------
@@ -180,24 +190,45 @@ linearly along the hold axis, and that reading is not compared with AC.
 5 Solver
 ========
 
-The solver integrates many cases at once as one vector with the classical
-fourth-order Runge-Kutta rule and bilinear reading of the tables. Each case
-starts at its DC level and gets 1500 steps, or more where a step would exceed
-the shortest output time constant of the model at that load (the smallest Cout
-of either edge plus the load, over the largest output conductance of the DC
-table). An input that goes below or above the table's input span is a named
-miss before any step is taken. A case that would
-need more than 100 000 steps is a named miss, and a batch that would hold more
-than 4 million samples is split by step count. The first window
-is the input's duration plus three charge times (largest Cout plus load, times
-VDD, over the drive current at mid-rail). A case that has not settled within
-1 % of VDD of its final DC level gets its window doubled, up to 12 times, and
-is then a named miss of the arc. A case whose output leaves the table is also a
-named miss. The rise and fall charge tables are blended by a direction state
+The solver integrates many cases at once as one vector with a two-stage
+Rosenbrock step (ROS2, gamma = 1 + 1/sqrt(2)), which is second order for any
+estimate of the Jacobian and L-stable with the true one. One implementation
+serves every model kind through the same small interface (its states, their
+measured spans, the DC solution at an input, the rates of the states and the
+input charge). The one-state model estimates its Jacobian by a forward
+difference, and the stack model of section 16 takes M^-1 dI/dx from the slopes
+of its current tables, because the inner node's time constant falls to about
+0.1 ps where its devices conduct and an explicit step would have to follow it.
+The input enters each step by its mean slope over the step, so that a corner
+of the input inside a step moves no charge. Tables are read bilinearly (one
+state) or trilinearly (two states). Each case starts at its DC solution and
+gets 1500 steps, or more where a step would exceed the shortest output time
+constant of the model at that load (the smallest output capacitance plus the
+load, over the largest output conductance of the DC table). An input that goes
+below or above the table's input span is a named miss before any step is
+taken. A case that would need more than 100 000 steps is a named miss, and a
+batch that would hold more than 4 million samples is split by step count. The
+first window is the input's duration plus three charge times (largest output
+capacitance plus load, times VDD, over the drive current at mid-rail). A case
+that has not settled within 1 % of VDD of its final DC level gets its window
+doubled, up to 12 times, and is then a named miss of the arc. A case whose
+output or inner node leaves its measured span is also a named miss. The rise
+and fall charge tables of the one-state model are blended by a direction state
 of the input, which moves toward 1 while the input rises and toward 0 while it
 falls, by a factor e for every 50 mV of input travel, holds while the input is
 flat and starts at 0.5. The solver integrates it exactly along its straight
 input pieces, and the playback subcircuits of section 12 carry the same state.
+
+The Rosenbrock step replaced the classical fourth-order Runge-Kutta rule of
+earlier builds. On the one-state models of INVx2_R, NAND2xp5_L and NOR2x1_SL
+(five arcs), at 24 ramps an arc (5, 20, 80 and 300 ps, the lightest, fourth
+and heaviest load of the grid, both edges), the delays of the two steps differ
+by at most 0.11 ps, the slews by 0.012 ps and the input charges by 0.001 %.
+On NOR2x1_SL's arc A, twelve such cases at 12 000 steps a window moved the
+Rosenbrock delays by at most 0.03 ps from those at the default steps, and the
+Runge-Kutta delays by up to 0.08 ps. Both comparisons were made while this
+section was written, at commit 6fec313e26e5 against a copy of the earlier
+solver, and are not kept as probes.
 
 Delay and slew are measured between the library's thresholds with linear
 interpolation between samples. The input must cross its delay threshold once

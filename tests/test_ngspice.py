@@ -404,7 +404,7 @@ def test_run_settled_by_the_transient_search_fails(settings):
 def test_every_deck_bounds_the_transient_search():
     folder = os.path.join(ROOT, "adcurra", "decks")
     decks = sorted(name for name in os.listdir(folder) if name.endswith(".sp"))
-    assert len(decks) == 11
+    assert len(decks) == 15
     for name in decks:
         with open(os.path.join(folder, name)) as handle:
             lines = handle.read().splitlines()

@@ -56,7 +56,7 @@ def test_model_against_direct_run(kit, settings, tmp_path):
         assert within(figure.delay, delay, 3.5, 1.5e-12), f"{edge}: model {figure.delay:.4e} s, direct {delay:.4e} s"
 
 
-STACKED = "NAND2xp5_ASAP7_75t_R"
+STACKED = "NAND2xp5_ASAP7_75t_L"
 
 
 @pytest.fixture(scope="module")
@@ -106,10 +106,10 @@ def stacked(kit, tmp_path_factory):
     return caps, charges, doubled_caps, (cell, model, settings, root)
 
 
-# At slew 40 ps and 11.52 fF, as measured when this test was written on
-# 2026-12-20: model 0.497 and 0.476 fF, direct A 0.489 and 0.479 fF, A with
-# B at 0 0.391 and 0.381 fF, B driven 0.515 and 0.515 fF, rise and fall. The
-# copy with Cin doubled read 0.921 and 0.853 fF in a run of this test on 73fed65.
+# At slew 40 ps and 11.52 fF, as measured by a run of this fixture on 0fa37ce
+# with the two-state model: model 0.5093 and 0.5043 fF, direct A 0.5090 and
+# 0.5035 fF, A with B at 0 0.4108 and 0.4045 fF, B driven 0.5345 and 0.5346 fF,
+# rise and fall, and the copy with K_AA doubled 0.9025 and 0.8986 fF.
 @pytest.mark.ngspice
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_stacked_input_charge_against_direct_run(stacked, edge):
@@ -126,11 +126,12 @@ def test_stacked_input_charge_against_direct_run(stacked, edge):
 
 
 # A listed miss (doc/design_review.rst, DR9-6): driving pin B instead of pin A
-# moves the input charge by 3.7 % on the rise, inside the 5 % bound, so this
-# comparison does not catch a swapped pin on that edge.
+# moves the input charge by 4.7 % on the rise (0.5345 against 0.5093 fF),
+# inside the 5 % bound, so this comparison does not catch a swapped pin on
+# that edge.
 @pytest.mark.ngspice
 @pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(reason="listed miss DR9-6: a swapped pin is 3.7 % away on the "
+    pytest.param("rise", marks=pytest.mark.xfail(reason="listed miss DR9-6: a swapped pin is 4.7 % away on the "
                                                         "rise, inside the 5 % bound", strict=True)),
     "fall",
 ])

@@ -43,7 +43,9 @@ def dc_results(shift=None):
             current_y, current_n = synthetic_currents(a, y, level)
             if shift and shift[0] == order:
                 _, i, j, k, amount = shift
-                mask = (np.isclose(a, vin[i]) & np.isclose(y, vout[j]) & np.isclose(level, vn[k]))
+                # the grids are 20 mV apart, so 1 uV picks one point
+                mask = (np.isclose(a, vin[i], rtol=0, atol=1e-6) & np.isclose(y, vout[j], rtol=0, atol=1e-6)
+                        & np.isclose(level, vn[k], rtol=0, atol=1e-6))
                 current_y = current_y + amount * mask
             slow_name = "v(n_y)" if order == "in" else "v(n_a)"
             results[f"dc-{order}-{block // stack.DC_LEVELS}"] = {"dc.txt": {
@@ -189,7 +191,7 @@ def test_dc_compare_reads_both_currents():
     found, names, table, direct, peak = stack.dc_compare(model, points, result)
     assert names == ["I_Y", "I_Y", "I_N", "I_N"]
     assert np.abs(table - direct).max() < 1e-12 * 1e-5 + 1e-17
-    assert peak == pytest.approx(np.abs(current_y).max(), rel=1e-12)
+    assert peak == pytest.approx(np.abs(current_y).max(), rel=1e-12, abs=1e-18)
 
     result["dcpoints.txt"]["v(n_inner)"] = np.array([0.31, -0.11])
     with pytest.raises(ModelError, match="not at the drawn points"):
@@ -212,7 +214,7 @@ def test_model_survives_pickling():
     x = np.array([[0.3, 0.2], [0.1, 0.5]])
     rates = model.rates(np.array([0.2, 0.4]), np.zeros(2), np.zeros(2), x, np.array([1e-15, 2e-15]))
     assert again.rates(np.array([0.2, 0.4]), np.zeros(2), np.zeros(2), x, np.array([1e-15, 2e-15])) == \
-        pytest.approx(rates, rel=1e-15)
+        pytest.approx(rates, rel=1e-15, abs=0)
 
 
 # =============================================================================

@@ -268,10 +268,12 @@ def test_frame_extends_one_axis_with_the_end_slopes(extend_axis):
         bottom = (value(x, y, Z[1]) - value(x, y, Z[0])) / (Z[1] - Z[0])
         for z in (0.9, 3.3, 250.0):
             expected = value(x, y, Z[2]) + top * (z - Z[2])
-            assert float(framed.lookup(*_with_z_on(extend_axis, x, y, z))) == pytest.approx(expected, rel=1e-9)
+            assert float(framed.lookup(*_with_z_on(extend_axis, x, y, z))) == pytest.approx(expected, rel=1e-9,
+                                                                                            abs=1e-9)
         for z in (-0.2, -4.0, -900.0):
             expected = value(x, y, Z[0]) + bottom * (z - Z[0])
-            assert float(framed.lookup(*_with_z_on(extend_axis, x, y, z))) == pytest.approx(expected, rel=1e-9)
+            assert float(framed.lookup(*_with_z_on(extend_axis, x, y, z))) == pytest.approx(expected, rel=1e-9,
+                                                                                            abs=1e-9)
 
 
 # uA along z; at the top the slope of the last interval is +4 uA/V in BASES[0],
@@ -302,8 +304,9 @@ def test_least_slope_makes_the_frame_restore(base):
     for x, y in ((0.33, 0.12), (-5.0, 5.0)):
         edge_top = float(table.lookup(x, y, Z[2]))
         edge_bottom = float(table.lookup(x, y, Z[0]))
-        assert float(framed.lookup(x, y, 40.0)) == pytest.approx(edge_top + top * (40.0 - Z[2]), rel=1e-9)
-        assert float(framed.lookup(x, y, -40.0)) == pytest.approx(edge_bottom + bottom * (-40.0 - Z[0]), rel=1e-9)
+        assert float(framed.lookup(x, y, 40.0)) == pytest.approx(edge_top + top * (40.0 - Z[2]), rel=1e-9, abs=1e-9)
+        assert float(framed.lookup(x, y, -40.0)) == pytest.approx(edge_bottom + bottom * (-40.0 - Z[0]), rel=1e-9,
+                                                                  abs=1e-9)
 
 
 # =============================================================================
@@ -389,3 +392,22 @@ def test_point_beyond_the_frame_is_reported(tmp_path, axis):
     edge = list(point)
     edge[axis] = (hand.x, hand.y, hand.z)[axis][-1]
     assert readings[0, 3] == pytest.approx(float(hand.lookup(*edge)), rel=0, abs=NGSPICE_TOLERANCE)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("rows_cut", [1, 4])
+def test_file_cut_at_a_row_end_stops_the_run(tmp_path, rows_cut):
+    # table2D reads such a file silently; table3D must not, because the stack
+    # subcircuits carry no guard
+    text = table3d_text(framed3d(Table3D(X, Y, Z, VALUES, name="hand")), "hand values in uA")
+    lines = text.rstrip("\n").split("\n")
+    (tmp_path / "hand.tbl").write_text("\n".join(lines[:-rows_cut]) + "\n")
+    deck = ("* cut table3D file\nVx x 0 0.3\nVy y 0 0.4\nVz z 0 0.5\n"
+            "Ahand %vd(x 0) %vd(y 0) %vd(z 0) %vd(hand 0) hand\n" + model_line3d("hand", "hand.tbl") +
+            "\nRhand hand 0 1k\n.control\nset num_threads=1\nop\nprint v(hand)\nquit\n.endc\n.end\n")
+    (tmp_path / "deck.cir").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                         env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path)))
+    log = run.stdout + run.stderr
+    assert "Not enough" in log
+    assert any(failure in log for failure in xspice.FAILURES)

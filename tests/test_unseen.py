@@ -998,7 +998,7 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
         return len(listed)
 
     monkeypatch.setattr(verify, "playback_run", playback_run)
-    monkeypatch.setattr(verify, "dc_points", lambda vdd, seed, label: DC_POINTS)
+    monkeypatch.setattr(verify, "dc_points", lambda vdd, seed, label, model=None: DC_POINTS)
     monkeypatch.setattr(verify, "dc_point_run", lambda setup, arc, points: "dc")
     monkeypatch.setattr(verify, "transient_figures", lambda data, arc, vdd, thresholds, result: READ_FIGURES)
 

@@ -672,3 +672,31 @@ def dc_compare(model, points, result):
     direct = np.concatenate([data["i(vout)"], data["i(vinner)"]])
     names = ["I_Y"] * len(points) + ["I_N"] * len(points)
     return list(points) * 2, names, table, direct, peak
+
+
+# =============================================================================
+# Rest state
+# =============================================================================
+
+def rest_run(setup, arc):
+    """The kit cell's own DC state at each rail of the input, output free and the inner node read inside it."""
+    pin, out = node(arc.pin), node(arc.out)
+    inner = f"v(xdut.{setup.inner[0].lower()})"
+    body = []
+    for level in (0.0, setup.vdd):
+        body += [f"dc Vin {_volts(level)} {_volts(level)} 1", f"wrdata rest.txt v({out}) {inner}", "destroy all"]
+    deck = render("rest.sp", **_common(setup), pin=arc.pin, out=arc.out, ports=ports(setup, arc, {arc.pin: pin, arc.out: out}),
+                  body="\n".join(body))
+    return Run("rest", deck, {"rest.txt": (["v-sweep", f"v({out})", inner], 2)})
+
+
+def rest_states(model, setup, result):
+    """(Vin, model Vout, model Vn, kit Vout, kit Vn) at each rail of the input."""
+    data = result["rest.txt"]
+    inner = f"v(xdut.{setup.inner[0].lower()})"
+    rows = []
+    for k, vin in enumerate(data["v-sweep"]):
+        vout, vn = model.equilibrium(float(vin))
+        rows.append((float(vin), float(vout), float(vn), float(data[f"v({node(model.arc.out)})"][k]),
+                     float(data[inner][k])))
+    return rows

@@ -1,11 +1,13 @@
 # Adcurra
 
 Adcurra characterises ASAP7 standard cells as current-source models. For each
-timing arc it measures the DC output current I(Vin, Vout) and quasi-static
-charge tables in ngspice on the kit's own extracted netlist, integrates
-C dVout/dt = I(Vin, Vout) for any input waveform, and fills NLDM Liberty tables
-from the same model for OpenSTA and Yosys. The method, its checks and the
-measured errors are given in doc/method.rst.
+timing arc it measures DC currents and quasi-static charge tables in ngspice on
+the kit's own extracted netlist, integrates them for any input waveform, and
+fills NLDM Liberty tables from the same model for OpenSTA and Yosys. A cell
+without an inner node (INVx2) has the output as its one state, with tables
+over (Vin, Vout). A cell with one series stack (NAND2xp5, NOR2x1) also holds
+the stack's inner node as a state, with tables over (Vin, Vout, Vn). The
+method, its checks and the measured errors are given in doc/method.rst.
 
 ## Set-up
 
@@ -33,9 +35,9 @@ OPEN means that every failing item stands in signoff/pending. `make lib` ends in
 SIGNOFF OPEN until every cell of the release is built and passes the project's
 own checks, because signoff's liberty check fails on each cell that is missing
 from the libraries, not built yet or left out on a measured miss, and finds it
-open in signoff/pending (doc/method.rst sections 9 and 16). The CI sample
-holds NAND2xp5_L and NOR2x1_SL, which are left out on such a miss, so `make
-check` ends in SIGNOFF OPEN too.
+open in signoff/pending (doc/method.rst sections 9 and 16). Every cell of
+the CI sample is built, so `make check` ends in SIGNOFF PASS on the sample's
+own signoff configuration.
 
 The kit's Liberty headers and index vectors are read with liberty-parser.
 
@@ -73,8 +75,14 @@ with the cell's ports. ngspice opens its table files from the working folder
 or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset`, and
 `.options xtrtol=7` gives it ngspice's default truncation-error test, which
 ngspice otherwise tightens for any deck that holds an XSPICE device.
+The tables of a one-state arc are table2D files (`.tbl`) and those of a
+stack arc table3D files (`.t3d`), whose inner node is a node of the
+subcircuit, not a port. ngspice's table3D stops a run with "Not enough data"
+on a file cut short, and its AC gains are wrong in ngspice 45, so an `.ac`
+through a stack subcircuit is not its small-signal response.
 ngspice's table2D reads a table file cut at the end of a row without a
-message, so each `.sub` file carries one guard a table at its top level. The
+message, so each `.sub` file of a one-state arc carries one guard a table at
+its top level. The
 guard stops an operating point, a DC sweep or a transient, also under
 ngspice's gmin and source stepping, with an ngspice error in the line
 `Bguard_` of the table whose file is cut short. A table edited within its
