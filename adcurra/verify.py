@@ -546,6 +546,7 @@ class CaseResult:
     final:    float = math.nan     # the solver's last output level, which the runs must reach
     fastest:  float = math.nan     # shortest input or solver output edge, seconds
     traces:   dict = field(default_factory=dict)    # source -> (t, vin, vout)
+    inner:    np.ndarray = None    # the solver's inner node, for a model that has one
 
     def judged(self, source):
         return [e for e in self.errors if e.source == source]
@@ -579,7 +580,7 @@ def solver_cases(model, cases, thresholds):
             result.fastest = min([result.case.slew] + [abs(slew) for _, slew in result.solver])
         result.traces["solver"] = (outcome.t, outcome.vin, outcome.vout)
         if outcome.states is not None and len(outcome.states) > 1:
-            result.traces["inner"] = outcome.states[1]
+            result.inner = outcome.states[1]
     return results
 
 
@@ -960,6 +961,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                 plans.append((cell, arc, model, item, parts, driven, points))
                 checks.append(item)
 
+        log(f"cases drawn and solved for {len(plans)} arcs")
         outputs = dict(zip(jobs, build.run_all(list(jobs.values()), settings, log, backend)))
         for cell, arc, model, item, parts, driven, points in plans:
             vdd, thresholds = cell.setup.vdd, cell.header.thresholds
@@ -1000,8 +1002,8 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                                                trace[f"v({node(arc.out)})"])
             for result in item.cases:
                 judge(result)
-                if "inner" in result.traces:
-                    item.widen(result.traces["inner"])
+                if result.inner is not None:
+                    item.widen(result.inner)
             if item.one_state is not None:
                 item.one_state.judge(item, parts, driven, outputs, arc, thresholds)
             item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])

@@ -1,0 +1,74 @@
+# -----------------------------------------------------------------------------
+# stack_figures.py    Two-state and one-state figures of every stack arc
+# -----------------------------------------------------------------------------
+#
+# Reads build/NAME/verify/verify.json and build/NAME/checks.json of a finished
+# `adcurra lib` and `adcurra verify` and prints, for every arc of a stack
+# cell, the worst AC share of its tables, the worst gated delay and slew of
+# the unseen cases (playback and solver alike), the 5 ps case, the worst
+# driven case, the inner node's range and rest state, first for the
+# two-state model and then for the one-state model on the same cases. Each
+# error is given with its share of the bound. Run from the top of the checkout
+# after `make lib`:
+#     PYTHONPATH=. .venv/bin/python doc/probes/stack_figures.py [release]
+
+import json
+import sys
+
+GATED = ("ramp", "rc", "tail", "plateau", "pulse")
+
+
+def worst(records):
+    found = [(name, r) for name, r in records if r]
+    if not found:
+        return "none"
+    name, record = max(found, key=lambda item: item[1]["share_of_bound"])
+    return f"{record['error_ps']:+.2f} ps ({record['pct']:.2f} %) {name}, {record['share_of_bound']:.2f} of bound"
+
+
+def figures(worst_table, families):
+    rows = {}
+    for what in ("delay", "slew"):
+        rows[what] = worst([(family, worst_table.get(f"{family}/{source}/{what}"))
+                            for family in families for source in ("playback", "solver")])
+    return rows
+
+
+def main(name="release"):
+    verify = json.load(open(f"build/{name}/verify/verify.json"))
+    checks = json.load(open(f"build/{name}/checks.json"))
+    print(f"run: {verify['run']}")
+    for arc in verify["arcs"]:
+        if "one_state" not in arc:
+            continue
+        cell = arc["cell"]
+        built = checks["corners"]["tt"][cell]["checks"][arc["arc"]]
+        ac = max(built["ac"].items(), key=lambda item: item[1]["share_pct"])
+        single = max(built["one_state_ac"].items(), key=lambda item: item[1]["share_pct"])
+        two = figures(arc["worst"], GATED)
+        one = figures(arc["one_state"]["worst"], GATED)
+        fast_two = figures(arc["worst"], ("fast",))
+        fast_one = figures(arc["one_state"]["worst"], ("fast",))
+        driven_two = worst([(f"driven {what}", r[f"{what}_error"]) for r in arc["driven"] for what in ("delay", "slew")])
+        driven_one = worst([(f"driven {what}", arc["one_state"]["driven"][what]) for what in ("delay", "slew")])
+        untimed = sum(arc["one_state"]["not_timed"].values())
+        print(f"\n{arc['arc']} ({arc['stack']}), gated {arc['gated']}, failures {len(arc['failures'])}")
+        for text in arc["failures"]:
+            print(f"  FAIL {text}")
+        print(f"  AC worst     two-state {ac[0]} {ac[1]['share_pct']:.2f} %   one-state {single[0]} "
+              f"{single[1]['share_pct']:.2f} %")
+        print(f"  delay        two-state {two['delay']}   one-state {one['delay']}")
+        print(f"  slew         two-state {two['slew']}   one-state {one['slew']}")
+        print(f"  5 ps delay   two-state {fast_two['delay']}   one-state {fast_one['delay']}")
+        print(f"  5 ps slew    two-state {fast_two['slew']}   one-state {fast_one['slew']}")
+        print(f"  driven       two-state {driven_two}   one-state {driven_one}")
+        print(f"  one-state cases not timed: {untimed}, driven {arc['one_state']['driven_not_timed']}")
+        print(f"  DC {arc['dc']['worst_pct_of_peak']:.3f} % of peak at {arc['dc']['at']}")
+        print(f"  inner node {arc.get('inner_node_V')}")
+        for rest in arc.get("rest_state_V", []):
+            print(f"  rest at {rest['vin']:.2f} V: model {rest['model_vout']:.4f}, {rest['model_vn']:.4f} V; "
+                  f"kit {rest['kit_vout']:.4f}, {rest['kit_vn']:.4f} V")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
