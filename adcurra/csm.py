@@ -423,6 +423,9 @@ class ArcModel:
         largest = max(self.terms(e)["Cout"].values.max() for e in self.charges)
         return (largest + load) * self.vdd / max(drive, 1e-12)
 
+    def largest_input_capacitance(self):
+        return max(float(self.terms(edge)["Cin"].values.max()) for edge in self.charges)
+
     def input_charge(self, vin, states, weight):
         """Charge drawn by the input over each case's samples, [case]."""
         vout = states[0]

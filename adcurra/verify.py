@@ -13,8 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import netlist, solver, waveforms, xspice
-from .kinds import stack
+from . import csm, netlist, solver, waveforms, xspice
 from .files import file_digest, write_atomic
 from .csm import CONVERGENCE, _common, grid, node, ports
 from .liberty import LibertyError, read_tables
@@ -607,9 +606,7 @@ class DrivenResult:
 
 def pin_capacitance(model):
     """Largest input capacitance of the tables, which bounds the pin's time constant."""
-    if getattr(model, "kind", "one-state") != "one-state":
-        return model.largest_input_capacitance()
-    return max(float(model.table(edge, "Cin").values.max()) for edge in model.charges)
+    return model.largest_input_capacitance()
 
 
 def driven_cases(model, cases, thresholds):
@@ -684,7 +681,7 @@ def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST, model=None):
     """Points off every grid line, some inside the last interval of each axis."""
     rng = np.random.default_rng([seed, zlib.crc32(f"{label}/dc".encode())])
     if _stack(model):
-        return stack.dc_points(vdd, rng, random, last)
+        return _kind(model).dc_points(vdd, rng, random, last)
     axis = grid(vdd)
     step = axis[1] - axis[0]
 
@@ -704,8 +701,19 @@ def dc_points(vdd, seed, label, random=DC_RANDOM, last=DC_LAST, model=None):
     return points
 
 
+def _kind(model):
+    """The kinds module of a model; one-state for a model that names none."""
+    from .kinds import KINDS
+    name = getattr(model, "kind", "one-state")
+    for module in KINDS:
+        if module.NAME == name:
+            return module
+    raise VerifyError(f"no model kind is named {name!r}")
+
+
 def _stack(model):
-    return getattr(model, "kind", "one-state") == stack.NAME
+    """Whether a model's kind brings its own DC points, rest state and sessions."""
+    return hasattr(_kind(model), "dc_point_run")
 
 
 def dc_point_run(setup, arc, points):
@@ -753,8 +761,8 @@ class DcCheck:
 def dc_check(model, points, result):
     if _stack(model):
         try:
-            found, names, table, direct, peak = stack.dc_compare(model, points, result)
-        except stack.ModelError as error:
+            found, names, table, direct, peak = _kind(model).dc_compare(model, points, result)
+        except csm.ModelError as error:
             raise VerifyError(str(error)) from None
         return DcCheck(found, table, direct, peak, names, ("Vin", "Vout", "Vn"))
     data = result["dcpoints.txt"]
@@ -954,10 +962,10 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                                                                                 one_dir)
 
                 points = dc_points(cell.setup.vdd, config.seeds[0], arc.label, model=model)
-                jobs[(arc.label, "dc", 0)] = (stack.dc_point_run(cell.setup, arc, points) if _stack(model)
+                jobs[(arc.label, "dc", 0)] = (_kind(model).dc_point_run(cell.setup, arc, points) if _stack(model)
                                               else dc_point_run(cell.setup, arc, points))
                 if _stack(model):
-                    jobs[(arc.label, "rest", 0)] = stack.rest_run(cell.setup, arc)
+                    jobs[(arc.label, "rest", 0)] = _kind(model).rest_run(cell.setup, arc)
                 plans.append((cell, arc, model, item, parts, driven, points))
                 checks.append(item)
 
@@ -1009,7 +1017,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
             item.dc = dc_check(model, points, outputs[(arc.label, "dc", 0)])
             if _stack(model):
                 try:
-                    item.rest = stack.rest_states(model, cell.setup, outputs[(arc.label, "rest", 0)])
+                    item.rest = _kind(model).rest_states(model, cell.setup, outputs[(arc.label, "rest", 0)])
                 except solver.SolverError as error:
                     item.failures.append(f"no rest state of the model: {error}")
             # a pin with one arc has one timing group, written without when

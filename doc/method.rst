@@ -1002,157 +1002,201 @@ agree within 1 nA plus 1e-5 of the current (``tests/test_csm.py``).
 
 NAND2xp5 and NOR2x1 have a series stack: two nMOS devices between Y and VSS
 in NAND2xp5, two pMOS devices between VDD and Y in NOR2x1. The node between
-them is not a state of the model. The kit's schematic netlist (the ``.cdl``
-beside the extracted one) places the device of A next to the rail and that of
-B next to the output in both cells, and ``adcurra verify`` names the place of
-each arc's input in ``verify.md``.
+them (the inner node, N) is a state of both arcs of each cell, beside the
+output. The kit's schematic netlist places the device of A next to the rail
+and that of B next to the output in both cells, and ``adcurra verify`` names
+the place of each arc's input in ``verify.md``.
 
-The charge tables see the inner node only through the two terminal currents
-of the charge runs, and the rate difference of those currents is a charge
-only if the inner node is at its DC value for the present Vin and Vout. In
-the arc of the input next to the rail it is not. Each charge run ramps its
-terminal over the whole span, so wherever the inner node follows that
-terminal through a device that barely conducts, it falls behind, and the lag
-built up over the ramp is read as charge at the point where the device
-starts to conduct. ``doc/probes/stack_inner_node.py`` at commit 280cf797fed7
-builds the tables of NAND2xp5_R and NOR2x1_R with the ramps of the charge runs
-at three pairs of durations:
+16.1 Model
+----------
 
-====================== ============ ======= ================ ================== ======== ======== ========
-arc                    ramps, ns    table   worst share of   at Vin, Vout       rise     fall     AC
-                                            largest value                       table    table
-====================== ============ ======= ================ ================== ======== ======== ========
-NAND2xp5_R A to Y      1 and 0.25   Cm      66.74 %          0.350, 0.840 V     1.378 fF 0.273 fF 0.275 fF
-NAND2xp5_R A to Y      4 and 1      Cm      66.30 %          0.301, 0.840 V     1.243 fF 0.262 fF 0.254 fF
-NAND2xp5_R A to Y      10 and 2.5   Cm      62.80 %          0.252, 0.742 V     1.049 fF 0.236 fF 0.239 fF
-NAND2xp5_R B to Y      1 and 0.25   Cm      0.30 %           0.179, -0.140 V    0.179 fF 0.168 fF 0.174 fF
-NOR2x1_R A to Y        1 and 0.25   Cmi     57.71 %          0.816, 0.350 V     0.247 fF 0.997 fF 0.263 fF
-NOR2x1_R A to Y        4 and 1      Cmi     64.38 %          0.816, 0.301 V     0.255 fF 1.260 fF 0.270 fF
-NOR2x1_R A to Y        10 and 2.5   Cmi     64.81 %          0.816, 0.277 V     0.261 fF 1.298 fF 0.274 fF
-NOR2x1_R B to Y        1 and 0.25   Cmi     0.21 %           0.546, 0.791 V     0.285 fF 0.283 fF 0.283 fF
-====================== ============ ======= ================ ================== ======== ======== ========
+With K_ij the charge current into the cell at terminal i per dV_j/dt
+(terminals A, Y and N), the load CL and the DC currents I_Y and I_N from the
+cell into the output and the inner node, the states obey
 
-Only the arc of the input next to the rail misses. The arc of the input next
-to the output agrees with AC within 0.30 %, as INVx2 does. Only one edge's
-table leaves AC, by 0.73 to 1.10 fF, while the other edge's table stays
-within 0.016 fF of AC there. In NAND2xp5 that is the rise table of the
-input-ramped run, where A turns its device on while the inner node is still
-high. In NOR2x1 it is the fall table's Cmi, from the output-ramped run with A
-held above VDD and its device off, where the inner node follows Y up through
-B. The worst point moves with the ramp rate, from Vin 0.350 V to 0.301 V and
-0.252 V in NAND2xp5 as the ramps slow, as a lag behind a time constant that
-grows as the device turns off would, and not as a capacitance would. An AC run
-at NAND2xp5_R's worst point (made while this section was written, not kept as
-a probe) gave the same Cin and Cm to 0.3 % from 100 kHz to 10 GHz, so the AC
-side is quasi-static there. Slower ramps do not close the miss, and they take
-the arcs next to the output from 0.30 % to 2.81 % of AC, because the
-capacitive current falls against the DC current.
+   (K_YY + CL) dVout/dt + K_YN dVn/dt = I_Y - K_YA dVin/dt
 
-A ramp that starts from the DC operating point shortly before the worst point
-carries no such lag. The same probe runs one short two-rate ramp at each worst
-point, started from DC 50, 100 and 150 mV before it:
+   K_NY dVout/dt + K_NN dVn/dt = I_N - K_NA dVin/dt
 
-========================= ======= ================= ================= ============ ========
-arc                       table   point, Vin, Vout  ramp starts       quotient     AC
-========================= ======= ================= ================= ============ ========
-NAND2xp5_R A to Y         Cm      0.350, 0.840 V    50 mV before      0.2890 fF    0.2746 fF
-NAND2xp5_R A to Y         Cm      0.350, 0.840 V    100 mV before     0.2838 fF    0.2746 fF
-NAND2xp5_R A to Y         Cm      0.350, 0.840 V    150 mV before     0.2899 fF    0.2746 fF
-NOR2x1_R A to Y           Cmi     0.816, 0.350 V    50 mV before      0.2829 fF    0.2630 fF
-NOR2x1_R A to Y           Cmi     0.816, 0.350 V    100 mV before     0.3264 fF    0.2630 fF
-NOR2x1_R A to Y           Cmi     0.816, 0.350 V    150 mV before     0.3917 fF    0.2630 fF
-========================= ======= ================= ================= ============ ========
+and the input draws K_AA dVin/dt + K_AY dVout/dt + K_AN dVn/dt. In the
+one-state names Cout = K_YY, Cm = -K_YA, Cin = K_AA and Cmi = -K_AY. The
+initial state is the DC solution I_Y = I_N = 0 at the first input value,
+found as the output level where I_Y, with N at the level where I_N is zero
+for that output, falls through zero. The tables are listed below; every
+voltage axis is in shares of VDD.
 
-Against 1.378 fF and 0.997 fF from the whole-span tables, the short ramps
-of NAND2xp5_R come within 0.015 fF of AC at every lead, and that of NOR2x1_R
-within 0.020 fF from 50 mV, while its lag grows again with a longer lead.
-These differences lie within the 5 % of a table's largest value that the AC
-check allows. The miss is therefore made by the way
-the charges are extracted, through the inner node's lag, and not by the AC
-reference. Charge runs in segments, each started from DC a few grid steps
-before its first point, were tried while this section was written and are
-not built, for two reasons seen in those runs (not kept as a probe):
+========== ======================= ========================= =====================================
+table      Vin and Vout            Vn                        from
+========== ======================= ========================= =====================================
+I_Y, I_N   50 points, -0.2 to 1.2  57 points, -0.3 to 1.3    one DC session a block of 19 Vn
+                                                             levels, both sweep orders
+K_ij       21 points, -0.2 to 1.2  23 points, -0.3 to 1.3    two-rate ramps of each terminal with
+                                                             the other two held
+========== ======================= ========================= =====================================
 
-* Not every segment's operating point converges. The output-ramped run of
-  NAND2xp5_R needed the transient search at a start of Y at 0.87 V with A at
-  -0.1155 V. ``gmin=1e-11`` cleared that point but moved the failure to one
-  point of the arc's AC run. Starts kept on the grid, with a fresh
-  ``reset`` before each segment, converged for segments of ten points but
-  not for segments of five (Y at 0.77 V, A at -0.091 V).
-* Segments of ten points with a lead of five steps, all of whose operating
-  points converged, still missed AC in NAND2xp5_R's arc A (Cm 35.96 % at
-  Vin 0.13 V, Vout 0.84 V, and Cmi 30.26 %) and NOR2x1_R's (Cm 40.36 %),
-  while INVx2_R stayed within 0.37 %. Where the rail device is off, the
-  inner node's time constant is longer than a segment, so even 100 mV of
-  ramp leaves it behind its DC value.
+The inner node's span is wider than the output's because it overshoots
+further: a 5 ps RC edge took NAND2xp5_R's inner node to 1.186 VDD in the
+plan's direct runs. A solved or played-back case whose inner node leaves the
+span is a named miss.
 
-The unseen and driven checks of ``adcurra verify`` (seeds 1 and 2, 27 cases
-an arc, input edge and seed, one 5 ps ramp into the lightest load of the grid
-an arc and input edge,
-both played back and solved, and 28 driven cases an arc) give, for every arc
-of the two cells, the worst error of the gated families by its share of the
-bound, the fast case and the worst driven case (run at commit 280cf797fed7,
-``build/release/verify/verify.json``). Each error is the model less the direct
-run of the kit netlist; the bound is 5 % or 2 ps.
+16.2 Adapter
+------------
 
-===================== ================== =========== ========================= ========================= ======================================= =======================
-arc                   input              AC worst    worst delay               worst slew                5 ps into lightest load, delay and slew worst driven
-===================== ================== =========== ========================= ========================= ======================================= =======================
-NAND2xp5_R/A to Y/B1  next to the rail   Cm 66.74 %  +1.09 ps (4.20 %) plateau -2.06 ps (6.66 %) plateau +0.19 ps (2.59 %), +0.01 ps (0.12 %)    -4.56 ps (10.59 %) slew
-NAND2xp5_R/B to Y/A1  next to the output Cm 0.30 %   -0.04 ps (0.14 %) tail    +0.15 ps (0.71 %) tail    -0.01 ps (0.14 %), +0.01 ps (0.14 %)    +0.13 ps (0.27 %) slew
-NAND2xp5_L/A to Y/B1  next to the rail   Cm 63.54 %  +0.24 ps (1.10 %) pulse   -0.45 ps (1.05 %) pulse   +0.05 ps (0.76 %), -0.04 ps (0.50 %)    -0.87 ps (1.83 %) slew
-NAND2xp5_L/B to Y/A1  next to the output Cout 0.25 % +0.04 ps (0.20 %) plateau +0.18 ps (0.39 %) tail    -0.01 ps (0.13 %), +0.01 ps (0.14 %)    +0.15 ps (0.31 %) slew
-NAND2xp5_SL/A to Y/B1 next to the rail   Cm 63.53 %  +0.16 ps (0.56 %) rc      +0.15 ps (0.83 %) ramp    +0.04 ps (0.68 %), -0.07 ps (1.08 %)    +0.15 ps (0.40 %) slew
-NAND2xp5_SL/B to Y/A1 next to the output Cout 0.24 % -0.05 ps (0.22 %) plateau +0.09 ps (0.27 %) tail    +0.01 ps (0.13 %), +0.01 ps (0.14 %)    +0.14 ps (0.21 %) slew
-NOR2x1_R/A to Y/B0    next to the rail   Cmi 57.71 % -6.46 ps (9.76 %) plateau +4.45 ps (9.85 %) plateau +0.33 ps (3.63 %), +0.02 ps (0.23 %)    +1.75 ps (4.49 %) delay
-NOR2x1_R/B to Y/A0    next to the output Cmi 0.21 %  +0.16 ps (0.24 %) rc      +0.16 ps (0.26 %) plateau -0.02 ps (0.24 %), +0.02 ps (0.20 %)    +0.14 ps (0.29 %) slew
-NOR2x1_L/A to Y/B0    next to the rail   Cmi 59.16 % -2.14 ps (5.89 %) plateau +2.42 ps (6.00 %) plateau +0.25 ps (3.37 %), -0.04 ps (0.43 %)    -1.30 ps (2.43 %) slew
-NOR2x1_L/B to Y/A0    next to the output Cmi 0.21 %  -0.12 ps (0.19 %) plateau +0.89 ps (0.85 %) plateau +0.01 ps (0.15 %), +0.01 ps (0.21 %)    +0.16 ps (0.30 %) slew
-NOR2x1_SL/A to Y/B0   next to the rail   Cmi 52.34 % -0.78 ps (2.22 %) plateau +0.62 ps (3.23 %) rc      -0.26 ps (4.20 %), -0.09 ps (1.11 %)    -0.34 ps (2.49 %) delay
-NOR2x1_SL/B to Y/A0   next to the output Cout 0.22 % -0.07 ps (0.26 %) plateau +0.17 ps (0.45 %) plateau +0.02 ps (0.28 %), -0.01 ps (0.14 %)    +0.09 ps (0.30 %) slew
-===================== ================== =========== ========================= ========================= ======================================= =======================
+The inner net is found by connectivity. In the schematic netlist it is the
+net that is no port, touches no gate and joins the channels of two or more
+devices. In the extracted netlist it is matched to the net, a PM_ subcircuit
+or a bare node, whose devices have the same types and gate pins, and one
+sub-node of it, the first drain or source of its first PM_ call, is added to
+the cell's ``.subckt`` line as a port. The runs of the stack model include
+this netlist (``build/netlists/CELL.inner.sp``) and drive the port by a
+source, so no node of the model's runs floats. The direct runs of ``adcurra
+verify`` include the kit netlist as it is.
 
-Every arc of an input next to the output is within 0.9 ps and 0.9 % on every
-gated and driven case, as INVx2's arcs are. The arcs of an input next to the
-rail miss the AC check in every cell, and in NAND2xp5_R, NOR2x1_R and NOR2x1_L
-they also miss the timing bound, on plateau inputs and behind 5 kOhm, where
-the input parks the rail device partly on while the inner node drifts.
-NOR2x1_SL's solver could not time two of its plateau cases in that run,
-whose outputs cross a slew threshold three times. Since crossings are paired
-(section 5), the release at commit 1aa731544c15 judges one of them, which
-passes on every crossing, and cannot judge the other, a plateau fall of
-86.89 ps into 1.923 fF held at 0.4154 V, because the model crosses 0.07 V
-three times and the direct run once. NOR2x1_R's solver cannot time the 5 ps falling input
-into the lightest load, whose output leaves the table's span at 5.5 ps, so
-that case has no direct run to compare with. The other fast cases
-stay within 4.2 % and 0.33 ps. ``verify.md`` gives each family's worst case
-of every arc, and counts the cases that could not be timed.
+========= =========== =========================== ==============================
+cell      inner net   sub-node brought out        devices on it
+========= =========== =========================== ==============================
+NAND2xp5  net16       N_M0_d (PM_ net of 0.2 Ohm) nMOS of A and B
+NOR2x1    net16       N_M2_s (PM_ net, 65 Ohm     pMOS of A and B, four fingers
+                      strap)
+========= =========== =========================== ==============================
 
-The six cells are left out of the library with their measured errors in
-``signoff/pending``, and the arcs next to the output, which pass, are not
-written without their cells. What would close the miss is not known from
-these runs alone. A review run on a scratch copy of the project, whose charge
-tables were replaced by the AC tables (not kept, and not a method, because AC
-is the check of those tables), passed every gated check of NAND2xp5_R's arc
-A, while NOR2x1_R's arc A still missed, with an RC-input slew error of
-+3.29 ps (12.4 %), a plateau delay error of -7.85 ps (11.9 %) and the fill at
-5 ps into 0.72 fF. So quasi-static charge tables are likely to be enough for
-NAND2xp5, and NOR2x1_R's arc A needs more than the one-state model, such as
-the inner node as a second state, as planned for BUFx4's node X. Neither is
-built.
+The same holds in all three flavours (``tests/test_inner.py``, which also
+finds AOI21xp5's two and OAI22xp5's three inner nets as bare nodes).
 
-The pin capacitance of a stacked input was compared with a direct run once:
-NAND2xp5_R pin A (next to the rail, B at 1) at slew 40 ps and 11.52 fF,
-0.4966 fF rising and 0.4760 fF falling from the model against 0.4888 and
-0.4792 fF from the input charge of the direct run over its swing
-(``tests/test_pincap.py``). The same pin driven with B at 0, where the output
-stays high, takes 0.3914 and 0.3810 fF, outside the 5 % bound, so a swapped
-side input is caught; driving pin B instead takes 0.5148 fF rising, 3.7 % from
-the model and inside the bound, so a swapped pin is not caught on the rise
-edge, a listed miss (``doc/design_review.rst``, DR9-6).
+16.3 Charge runs and their checks
+---------------------------------
 
-The kit median of signoff's reference check covers only the cells in the
-library, so NAND2xp5 and NOR2x1 have none. For the INVx2 cells, ``adcurra
-report`` gives the median of the written tables against the kit's: delay
-+1.68 %, +1.26 % and +0.44 %, slew -1.46 %, -1.38 % and -1.46 %, for R, L
-and SL.
+Each terminal is ramped over its span and back at 1 ns and 0.25 ns, with the
+other two held, in one session for each level of the first held terminal (21
+sessions of 21 or 23 transients a terminal). The ramps have a corner at every
+sample time, so that ngspice solves at each of them. Read between its own
+time points instead, the DC current of a held terminal, which bends within
+one 49 mV step of the fast ramp, swamped the charge current: with linear
+reading between time points, the rising and falling K_NY of NAND2xp5_R's arc
+A differed by 236 % of its largest value and K_NY missed AC by 13.9 %; with
+the corners, by 1.1 % and 0.7 % (runs made while the deck was written, at a
+29-point grid). The rising and falling tables are one table, their average,
+where they differ by no more than the AC bound of 5 % of the table's largest
+value; they differ by at most 1.8 % in every stack arc of the release, and an
+arc over the bound would be a named miss, because the stack kind keeps one
+set of tables.
+
+Every K is compared with a small-signal AC run with all three nodes driven
+(three instances, each with the AC source on one terminal) at a lattice of
+512 points in the middle of charge-table cells, the last interval of every
+axis among them. Both kinds of run are also held to a linear network of known
+K with a one-way coupling (``tests/test_stack_reference.py``), where every K
+of both ramp directions and of AC lies within 0.01 fF of the hand values.
+
+16.4 Playback
+-------------
+
+Each stack arc is one subcircuit with the cell's ports and N as an inner
+node. I_Y, I_N and the nine K are table3D sources read at (Vin, Vout, Vn),
+and the charge currents go through slope copies of A, Y and N as in section
+12.1. The files carry a frame of 12 points beyond each end of each axis, at
+steps growing fourfold from two grid steps, to about 220 kV. In the frame the
+K are held, and I_Y along Vout and I_N along Vn go on straight from their
+faces with the slope of the last interval, made at least 1 nS restoring and
+steep enough that the first frame point already pulls back in. table3D stops
+a run with "Not enough data" on a file cut short
+(``test_file_cut_at_a_row_end_stops_the_run``), so the files carry no guard.
+Every playback case of a stack arc runs in one ngspice session.
+
+16.5 Results
+------------
+
+``adcurra verify`` of the release (seeds 1 and 2, run at commit b5cd9867130a,
+code 87912c964c8b, ``build/release/verify/verify.json``) holds every stack
+arc to the bound on 27 unseen cases an input edge and seed, one 5 ps ramp
+into the lightest load an input edge, and 18 driven cases a seed, each
+played back and solved. On the same cases and direct runs it also runs the
+one-state model of the same arc, built from today's runs and checked against
+AC as in section 4, but not written. The table gives, for every stack arc,
+the worst AC share of its tables (two-state and one-state), and the worst
+error of the gated and 5 ps cases and of the driven cases as its share of the
+bound, with the error; the last column counts the cases that the one-state
+model could not time (``doc/probes/stack_figures.py release table``).
+
+====================== =============== =================== =================== =================== =================== ========
+arc                    AC worst, %     unseen, two-state   unseen, one-state   driven, two-state   driven, one-state   one-state
+                       two / one                                                                                       not timed
+====================== =============== =================== =================== =================== =================== ========
+NAND2xp5_R/A to Y/B1   2.01 / 66.74    0.12 (+0.24 ps)     1.03 (-2.05 ps)     0.12 (+0.26 ps)     2.12 (-4.56 ps)     0
+NAND2xp5_R/B to Y/A1   1.83 / 0.30     0.31 (+2.13 ps)     0.13 (+0.27 ps)     0.15 (-0.29 ps)     0.06 (+0.13 ps)     0
+NAND2xp5_L/A to Y/B1   1.79 / 63.54    0.18 (+0.93 ps)     0.20 (-0.50 ps)     0.13 (+0.32 ps)     0.36 (-0.87 ps)     0
+NAND2xp5_L/B to Y/A1   2.00 / 0.25     0.24 (-0.57 ps)     0.10 (+0.19 ps)     0.14 (+0.36 ps)     0.06 (+0.15 ps)     0
+NAND2xp5_SL/A to Y/B1  1.63 / 63.53    0.28 (+2.41 ps)     0.16 (+0.32 ps)     0.12 (+0.41 ps)     0.07 (+0.15 ps)     0
+NAND2xp5_SL/B to Y/A1  1.85 / 0.24     0.17 (+1.68 ps)     0.11 (+0.22 ps)     0.13 (+0.43 ps)     0.04 (+0.14 ps)     0
+NOR2x1_R/A to Y/B0     1.55 / 57.71    0.12 (+0.24 ps)     1.85 (+3.71 ps)     0.09 (+0.25 ps)     0.88 (+1.75 ps)     1
+NOR2x1_R/B to Y/A0     2.86 / 0.21     0.16 (+0.51 ps)     0.10 (+0.26 ps)     0.11 (-0.22 ps)     0.06 (+0.15 ps)     0
+NOR2x1_L/A to Y/B0     1.59 / 59.16    0.13 (+1.16 ps)     1.02 (-2.59 ps)     0.10 (+0.27 ps)     0.49 (-1.30 ps)     0
+NOR2x1_L/B to Y/A0     2.65 / 0.21     0.69 (+3.60 ps)     0.14 (+0.77 ps)     0.16 (+0.43 ps)     0.06 (+0.16 ps)     0
+NOR2x1_SL/A to Y/B0    1.61 / 52.34    0.79 (+2.48 ps)     0.39 (-0.78 ps)     0.10 (+0.34 ps)     0.17 (-0.34 ps)     1
+NOR2x1_SL/B to Y/A0    2.44 / 0.22     0.39 (+0.77 ps)     0.11 (+0.23 ps)     0.11 (+0.37 ps)     0.05 (+0.09 ps)     0
+====================== =============== =================== =================== =================== =================== ========
+
+Every table of every stack arc meets the AC check, at 2.86 % of its largest
+value at worst, and every gated, fast and driven case of eleven of the twelve
+arcs is within the bound, at 0.79 of it at worst. The one-state model misses
+where the inner node lags: in the arcs of the input next to the rail its
+tables miss AC by 52 to 67 %, and NAND2xp5_R, NOR2x1_R and NOR2x1_L miss the
+timing bound on plateau inputs and behind 5 kOhm, by up to 2.12 times the
+bound; NOR2x1_R's one-state model cannot time the 5 ps falling input. Where
+the input's device is next to the output, the one-state model is within the
+bound too, and there its errors are smaller than the two-state model's (0.14
+of the bound at worst against 0.69), because its 2-D tables are finer than
+the 3-D ones. That is the figure that the users asked for: how much of the
+response is lost when a node is not a state.
+
+One case of NOR2x1_SL's arc A cannot be judged: a plateau fall of 6.804 ps
+into 9.005 fF held at 0.4159 V for 194.5 ps (seed 2), whose direct output
+crosses 0.07 V (10 % of VDD) three times in its edge, parking at the level
+during the hold, while the playback and the solver cross it once; their delay
+is 0.03 ps from the direct run's. This is the grazing plateau of
+``doc/design_review.rst`` (R25-3), so NOR2x1_SL is left out of the release
+library by its row in ``signoff/pending``. Its arcs pass every case at the CI
+seed.
+
+Over every played-back and solved case, the inner node stays between -0.109 V
+and 0.828 V (-0.16 and 1.18 VDD, NOR2x1_R and NAND2xp5_R), inside its span of
+-0.21 to 0.91 V. At both input rails the rest state of the model lies within
+4.5 mV of the kit cell's own operating point (output free, the sub-node read
+inside the cell) on both nodes, except NOR2x1_R's arc A at an input of 0.7 V,
+where the weakly held inner node sits at 16.9 mV in the model and 29.1 mV in
+the kit cell. The rest state is reported, not gated. The DC check of I_Y and
+I_N at 132 points off the grid in every axis stays within 0.11 % of the
+peak output current.
+
+Before this model, the one-state model's charge runs read the inner node's
+lag as charge: each charge run ramps its terminal over the whole span, and
+where the inner node follows that terminal through a device that barely
+conducts it falls behind, by a time constant longer than any segment of the
+ramp (``doc/probes/stack_inner_node.py`` at commit 280cf797fed7). One-state
+tables taken from AC instead passed NAND2xp5_R's arc A but not NOR2x1_R's,
+so the inner node is a state rather than a better table.
+
+The pin capacitance of NAND2xp5_L's pin A (B at 1) from the two-state model,
+at 40 ps and 11.52 fF, is 0.5093 fF rising and 0.5043 fF falling, against
+0.5090 and 0.5035 fF from the input charge of a direct run over its swing
+(``tests/test_pincap.py``). Driving A with B at 0 gives 0.4108 and 0.4045 fF
+and a copy of the model with K_AA doubled 0.9025 and 0.8986 fF, both outside
+the 5 % bound. Driving pin B instead gives 0.5345 fF rising, 4.7 % from the
+model and inside the bound, so a swapped pin is not caught on the rise edge,
+a listed miss (``doc/design_review.rst``, DR9-6).
+
+``signoff run signoff/adcurra.toml`` on the same libraries (commit
+b5cd9867130a) ends in SIGNOFF OPEN with only the cells not built yet and
+NOR2x1_SL open, its arcs check passes 117 of 117 items, and its reference
+check gives a kit median of 2.42 % over 6388 entries (bound 10 %), NAND2xp5_R
+furthest at 3.13 %. The median of each cell, taken from signoff's
+``models/reference.tt.csv`` of that run, is given below.
+
+============= ======== ======= =======
+cell          R        L       SL
+============= ======== ======= =======
+INVx2         2.97 %   2.05 %  2.14 %
+NAND2xp5      3.13 %   2.53 %  2.42 %
+NOR2x1        2.66 %   1.79 %  left out
+============= ======== ======= =======
+

@@ -10,7 +10,7 @@
 # two-state model and then for the one-state model on the same cases. Each
 # error is given with its share of the bound. Run from the top of the checkout
 # after `make lib`:
-#     PYTHONPATH=. .venv/bin/python doc/probes/stack_figures.py [release]
+#     PYTHONPATH=. .venv/bin/python doc/probes/stack_figures.py [release [table]]
 
 import json
 import sys
@@ -34,10 +34,44 @@ def figures(worst_table, families):
     return rows
 
 
-def main(name="release"):
+def share(records):
+    """The worst record by its share of the bound, as 'share (error)'."""
+    found = [r for r in records if r]
+    if not found:
+        return "none"
+    record = max(found, key=lambda r: r["share_of_bound"])
+    return f"{record['share_of_bound']:.2f} ({record['error_ps']:+.2f} ps)"
+
+
+def table(verify, checks):
+    """Rows of the table of doc/method.rst section 16.5."""
+    for arc in verify["arcs"]:
+        if "one_state" not in arc:
+            continue
+        built = checks["corners"]["tt"][arc["cell"]]["checks"][arc["arc"]]
+        ac_two = max(v["share_pct"] for v in built["ac"].values())
+        ac_one = max(v["share_pct"] for v in built["one_state_ac"].values())
+        families = GATED + ("fast",)
+        two = share([arc["worst"].get(f"{f}/{s}/{w}") for f in families for s in ("playback", "solver")
+                     for w in ("delay", "slew")])
+        one = share([arc["one_state"]["worst"].get(f"{f}/{s}/{w}") for f in families
+                     for s in ("playback", "solver") for w in ("delay", "slew")])
+        driven_two = share([r[f"{w}_error"] for r in arc["driven"] for w in ("delay", "slew")])
+        driven_one = share([arc["one_state"]["driven"][w] for w in ("delay", "slew")])
+        counts = arc["one_state"]["not_timed"]
+        untimed = sum(max(counts[f"{f}/playback"], counts[f"{f}/solver"]) for f in families)
+        label = arc["arc"].replace("_ASAP7_75t", "").replace("->", " to ")
+        print(f"{label:22s} {ac_two:4.2f} / {ac_one:5.2f} {two:17s} {one:17s} {driven_two:17s} {driven_one:17s} "
+              f"{untimed}")
+
+
+def main(name="release", mode="text"):
     verify = json.load(open(f"build/{name}/verify/verify.json"))
     checks = json.load(open(f"build/{name}/checks.json"))
     print(f"run: {verify['run']}")
+    if mode == "table":
+        table(verify, checks)
+        return
     for arc in verify["arcs"]:
         if "one_state" not in arc:
             continue

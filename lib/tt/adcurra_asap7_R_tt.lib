@@ -83,72 +83,72 @@ library (adcurra_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 280, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "6.32083, 7.8495, 9.35205, 12.3321, 15.2832, 21.1652, 27.0292, 38.722, 50.4406, 73.8129, 97.19, 190.696", \
-            "7.84483, 9.3709, 10.8836, 13.8716, 16.8344, 22.7359, 28.605, 40.3378, 52.0273, 75.4407, 98.8185, 192.399", \
-            "10.7631, 12.5226, 14.0276, 17.018, 19.9916, 25.9001, 31.7916, 43.5344, 55.2537, 78.6555, 102.067, 195.625", \
-            "14.9104, 17.4537, 19.6177, 23.2748, 26.3739, 32.2964, 38.1958, 49.954, 61.6889, 85.1189, 108.532, 202.101", \
-            "18.0179, 21.2081, 23.9139, 28.4551, 32.2827, 38.7172, 44.6269, 56.4, 68.1434, 91.5862, 115.005, 208.594", \
-            "20.5656, 24.3122, 27.492, 32.8183, 37.2878, 44.759, 51.0594, 62.8523, 74.6044, 98.0591, 121.483, 215.091", \
-            "22.7562, 26.9925, 30.5953, 36.632, 41.6889, 50.1075, 57.1738, 69.3021, 81.0675, 104.534, 127.967, 221.581", \
-            "24.697, 29.3715, 33.3573, 40.0443, 45.6448, 54.948, 62.7265, 75.7411, 87.5264, 111.011, 134.449, 228.08", \
-            "28.0624, 33.4994, 38.1587, 46.0055, 52.5887, 63.5103, 72.6053, 87.7181, 100.422, 123.956, 147.417, 241.07", \
-            "33.5237, 40.1897, 45.9452, 55.7129, 63.9561, 77.6688, 89.0747, 107.917, 123.604, 149.778, 173.321, 267.061", \
-            "35.851, 43.0354, 49.2549, 59.8427, 68.8044, 83.7452, 96.184, 116.716, 133.77, 162.106, 186.244, 280.052", \
-            "37.9913, 45.6502, 52.2939, 63.6332, 73.2566, 89.338, 102.745, 124.873, 143.227, 173.63, 199.133, 293.037" \
+            "6.32099, 7.84954, 9.35459, 12.3297, 15.2828, 21.1616, 27.0249, 38.7343, 50.4344, 73.8248, 97.2123, 190.758", \
+            "7.84479, 9.37133, 10.8821, 13.8719, 16.8374, 22.7338, 28.6081, 40.3297, 52.0382, 75.4369, 98.8285, 192.372", \
+            "10.7631, 12.5231, 14.027, 17.0178, 19.9908, 25.9029, 31.7902, 43.5308, 55.2495, 78.6626, 102.06, 195.614", \
+            "14.9104, 17.4538, 19.6177, 23.2748, 26.375, 32.2977, 38.1962, 49.956, 61.6893, 85.1204, 108.53, 202.101", \
+            "18.018, 21.2083, 23.914, 28.4552, 32.2829, 38.7179, 44.6279, 56.4004, 68.143, 91.587, 115.006, 208.595", \
+            "20.5658, 24.3124, 27.4921, 32.8184, 37.288, 44.7592, 51.0595, 62.8523, 74.6042, 98.0595, 121.485, 215.089", \
+            "22.7565, 26.9927, 30.5956, 36.6322, 41.6891, 50.1077, 57.174, 69.3018, 81.0671, 104.535, 127.967, 221.582", \
+            "24.6974, 29.3718, 33.3575, 40.0446, 45.6451, 54.9482, 62.7268, 75.741, 87.527, 111.011, 134.45, 228.08", \
+            "28.0631, 33.4999, 38.1591, 46.0059, 52.589, 63.5106, 72.6056, 87.7185, 100.421, 123.958, 147.417, 241.074", \
+            "33.525, 40.1907, 45.946, 55.7136, 63.9566, 77.6693, 89.0752, 107.917, 123.605, 149.779, 173.322, 267.062", \
+            "35.8527, 43.0367, 49.256, 59.8435, 68.8051, 83.7457, 96.1845, 116.717, 133.771, 162.106, 186.245, 280.053", \
+            "37.9934, 45.6518, 52.2953, 63.6343, 73.2575, 89.3387, 102.745, 124.874, 143.227, 173.631, 199.133, 293.04" \
           );
         }
         rise_transition (delay_template_12x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 280, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "8.06829, 11.2803, 14.4923, 20.9162, 27.3402, 40.1882, 53.0361, 78.7321, 104.428, 155.82, 207.212, 412.779", \
-            "8.60965, 11.5917, 14.6609, 20.9302, 27.3402, 40.1881, 53.0362, 78.7321, 104.428, 155.82, 207.212, 412.779", \
-            "10.6911, 13.334, 16.1268, 21.9654, 28.0064, 40.4109, 53.0655, 78.7321, 104.428, 155.82, 207.212, 412.778", \
-            "15.5587, 18.1506, 20.5519, 25.7416, 31.2386, 42.7749, 54.7473, 79.3998, 104.598, 155.82, 207.212, 412.779", \
-            "19.4649, 22.6991, 25.5239, 30.4171, 35.5252, 46.3725, 57.7662, 81.501, 105.978, 156.133, 207.212, 412.779", \
-            "22.8746, 26.6136, 29.8392, 35.4167, 40.2788, 50.5998, 61.5116, 84.4363, 108.259, 157.394, 207.671, 412.779", \
-            "25.939, 30.1497, 33.7572, 39.9309, 45.2833, 55.1914, 65.7069, 87.9208, 111.148, 159.332, 208.866, 412.779", \
-            "28.748, 33.3998, 37.37, 44.1176, 49.9181, 60.0008, 70.2006, 91.795, 114.478, 161.779, 210.605, 412.785", \
-            "33.8141, 39.2678, 43.9095, 51.7399, 58.3945, 69.7624, 79.7174, 100.336, 122.081, 167.775, 215.301, 413.821", \
-            "42.5382, 49.3452, 55.1509, 64.9115, 73.1315, 86.9472, 98.7184, 119.148, 139.56, 182.655, 227.92, 419.868", \
-            "46.4423, 53.8345, 60.1501, 70.7769, 79.7141, 94.6752, 107.343, 128.975, 148.948, 191.027, 235.317, 424.283", \
-            "50.1325, 58.0626, 64.8512, 76.2888, 85.9051, 101.963, 115.498, 138.467, 158.577, 199.817, 243.231, 429.388" \
+            "8.06852, 11.2806, 14.4926, 20.9167, 27.3408, 40.1889, 53.037, 78.7334, 104.43, 155.822, 207.215, 412.786", \
+            "8.60987, 11.5926, 14.6602, 20.9309, 27.3408, 40.1889, 53.0371, 78.7335, 104.43, 155.822, 207.215, 412.785", \
+            "10.6919, 13.335, 16.1267, 21.9659, 28.0067, 40.4137, 53.0664, 78.7336, 104.43, 155.823, 207.215, 412.785", \
+            "15.5595, 18.1533, 20.5522, 25.7434, 31.2406, 42.7774, 54.7489, 79.4031, 104.601, 155.823, 207.215, 412.786", \
+            "19.4659, 22.7003, 25.5252, 30.418, 35.5263, 46.3746, 57.769, 81.5036, 105.981, 156.138, 207.216, 412.786", \
+            "22.8758, 26.6149, 29.8407, 35.4184, 40.2812, 50.6022, 61.5136, 84.4383, 108.262, 157.397, 207.677, 412.787", \
+            "25.9403, 30.1512, 33.7588, 39.9328, 45.2835, 55.1939, 65.7099, 87.923, 111.151, 159.336, 208.87, 412.787", \
+            "28.7494, 33.4015, 37.3718, 44.1196, 49.9204, 60.003, 70.2033, 91.7977, 114.482, 161.782, 210.61, 412.793", \
+            "33.8156, 39.2697, 43.9115, 51.7423, 58.3971, 69.7656, 79.721, 100.339, 122.084, 167.781, 215.305, 413.833", \
+            "42.5395, 49.3471, 55.1532, 64.9143, 73.1347, 86.9509, 98.7228, 119.154, 139.566, 182.661, 227.926, 419.878", \
+            "46.4432, 53.8363, 60.1523, 70.7798, 79.7176, 94.6793, 107.347, 128.98, 148.956, 191.033, 235.325, 424.294", \
+            "50.1331, 58.0644, 64.8536, 76.2919, 85.9088, 101.968, 115.503, 138.474, 158.584, 199.824, 243.239, 429.401" \
           );
         }
         cell_fall (delay_template_12x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 280, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "5.66898, 6.95049, 8.21003, 10.7069, 13.1806, 18.1213, 23.0531, 32.8951, 42.7306, 62.3798, 82.072, 160.714", \
-            "7.15851, 8.44717, 9.71713, 12.2283, 14.7166, 19.6668, 24.6062, 34.456, 44.2993, 63.984, 83.6416, 162.305", \
-            "9.77572, 11.4043, 12.7897, 15.3129, 17.8118, 22.7802, 27.7258, 37.5967, 47.4459, 67.1303, 86.799, 165.483", \
-            "13.411, 15.7535, 17.7517, 21.1296, 24.0003, 29.0397, 33.9983, 43.8836, 53.7433, 73.4431, 93.1258, 171.8", \
-            "16.1294, 19.0435, 21.5272, 25.7117, 29.2453, 35.1919, 40.2862, 50.186, 60.0561, 79.7626, 99.448, 178.14", \
-            "18.3599, 21.7625, 24.6646, 29.551, 33.668, 40.563, 46.383, 56.4933, 66.3719, 86.0872, 105.779, 184.478", \
-            "20.2771, 24.1112, 27.3852, 32.9, 37.5434, 45.3019, 51.8236, 62.7894, 72.6901, 92.4144, 112.111, 190.815", \
-            "21.9721, 26.1956, 29.8067, 35.8945, 41.0206, 49.5764, 56.7511, 68.7646, 79.0002, 98.745, 118.446, 197.159", \
-            "24.8945, 29.8059, 34.0147, 41.1244, 47.1178, 57.1166, 65.4826, 79.4222, 91.1458, 111.397, 131.118, 209.846", \
-            "29.5586, 35.6107, 40.8143, 49.6353, 57.0936, 69.5574, 79.9819, 97.2926, 111.755, 135.907, 156.427, 235.227", \
-            "31.5063, 38.0506, 43.6847, 53.2484, 61.3456, 74.8925, 86.2299, 105.049, 120.75, 146.893, 168.91, 247.918", \
-            "33.2722, 40.2723, 46.3045, 56.5562, 65.2466, 79.8022, 91.9931, 112.231, 129.101, 157.135, 180.669, 260.609" \
+            "5.66861, 6.9495, 8.2104, 10.7051, 13.1836, 18.1212, 23.0487, 32.8926, 42.7302, 62.4003, 82.0678, 160.714", \
+            "7.15818, 8.44693, 9.71722, 12.228, 14.7174, 19.6694, 24.6051, 34.4578, 44.3008, 63.9751, 83.6442, 162.304", \
+            "9.77574, 11.4042, 12.7904, 15.3122, 17.8125, 22.7807, 27.7273, 37.5938, 47.4446, 67.1285, 86.803, 165.474", \
+            "13.411, 15.7535, 17.7518, 21.1297, 24.0003, 29.0398, 33.9994, 43.8828, 53.7444, 73.4415, 93.1232, 171.806", \
+            "16.1294, 19.0436, 21.5273, 25.7118, 29.2453, 35.1919, 40.2862, 50.1859, 60.0554, 79.7615, 99.4486, 178.141", \
+            "18.36, 21.7626, 24.6647, 29.551, 33.6681, 40.563, 46.3831, 56.4926, 66.3724, 86.087, 105.778, 184.479", \
+            "20.2773, 24.1113, 27.3853, 32.9001, 37.5434, 45.3019, 51.8237, 62.7895, 72.6897, 92.4158, 112.111, 190.819", \
+            "21.9724, 26.1958, 29.8068, 35.8946, 41.0207, 49.5765, 56.7512, 68.7647, 79.0002, 98.7454, 118.446, 197.16", \
+            "24.8949, 29.8062, 34.015, 41.1246, 47.1179, 57.1167, 65.4827, 79.4224, 91.1459, 111.398, 131.118, 209.845", \
+            "29.5596, 35.6114, 40.8149, 49.6357, 57.0939, 69.5576, 79.9821, 97.2928, 111.755, 135.908, 156.427, 235.228", \
+            "31.5076, 38.0515, 43.6855, 53.2489, 61.346, 74.8929, 86.2301, 105.05, 120.75, 146.894, 168.91, 247.92", \
+            "33.2738, 40.2736, 46.3055, 56.5569, 65.2472, 79.8027, 91.9935, 112.231, 129.101, 157.136, 180.669, 260.609" \
           );
         }
         fall_transition (delay_template_12x12) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 240, 280, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "6.30052, 8.81195, 11.3234, 16.3462, 21.3691, 31.4147, 41.4604, 61.5518, 81.6432, 121.826, 162.009, 322.74", \
-            "6.92633, 9.21621, 11.5795, 16.4262, 21.3691, 31.4148, 41.4604, 61.5518, 81.6432, 121.826, 162.009, 322.74", \
-            "9.00004, 11.0024, 13.1279, 17.5972, 22.2364, 31.805, 41.5915, 61.5518, 81.6432, 121.826, 162.009, 322.739", \
-            "13.0831, 15.4316, 17.4922, 21.4402, 25.6226, 34.4294, 43.6066, 62.5921, 82.0641, 121.826, 162.009, 322.74", \
-            "16.4365, 19.189, 21.632, 25.9866, 29.8844, 38.1417, 46.8241, 64.9933, 83.8147, 122.54, 162.112, 322.739", \
-            "19.4332, 22.5567, 25.3003, 30.1276, 34.4308, 42.3666, 50.6685, 68.1425, 86.3823, 124.182, 163.016, 322.74", \
-            "22.1829, 25.6499, 28.6748, 33.9502, 38.6056, 46.834, 54.8734, 71.7708, 89.495, 126.445, 164.599, 322.74", \
-            "24.7498, 28.5376, 31.8266, 37.5276, 42.5206, 51.3301, 59.2771, 75.7285, 92.9948, 129.167, 166.684, 323.011", \
-            "29.483, 33.8595, 37.6367, 44.1288, 49.7569, 59.5619, 68.2352, 84.2428, 100.792, 135.592, 171.953, 324.923", \
-            "37.886, 43.2934, 47.9299, 55.8281, 62.5988, 74.2202, 84.3242, 102.052, 118.069, 150.923, 185.356, 332.436", \
-            "41.7268, 47.5971, 52.6204, 61.1559, 68.4487, 80.9076, 91.6786, 110.446, 127.063, 159.326, 192.996, 337.458", \
-            "45.3909, 51.6963, 57.0883, 66.228, 74.0157, 87.2734, 98.6848, 118.454, 135.872, 168.009, 201.055, 343.105" \
+            "6.30071, 8.81218, 11.3236, 16.3465, 21.3695, 31.4153, 41.4611, 61.5528, 81.6445, 121.828, 162.011, 322.745", \
+            "6.92652, 9.21607, 11.5798, 16.4261, 21.3695, 31.4154, 41.4612, 61.5528, 81.6446, 121.828, 162.011, 322.745", \
+            "9.00084, 11.0031, 13.1291, 17.5971, 22.2383, 31.8055, 41.594, 61.553, 81.6447, 121.828, 162.011, 322.744", \
+            "13.084, 15.4325, 17.4938, 21.4405, 25.6234, 34.4304, 43.6091, 62.5926, 82.0662, 121.828, 162.012, 322.745", \
+            "16.4375, 19.1901, 21.6332, 25.9878, 29.8861, 38.144, 46.8258, 64.9953, 83.8163, 122.542, 162.115, 322.745", \
+            "19.4343, 22.558, 25.3017, 30.1292, 34.4325, 42.3689, 50.6709, 68.1438, 86.3854, 124.185, 163.019, 322.746", \
+            "22.1842, 25.6514, 28.6763, 33.9519, 38.6075, 46.8361, 54.8752, 71.7735, 89.4973, 126.45, 164.603, 322.746", \
+            "24.7512, 28.5392, 31.8284, 37.5295, 42.5228, 51.3326, 59.2802, 75.7317, 92.9979, 129.17, 166.689, 323.017", \
+            "29.4846, 33.8614, 37.6389, 44.131, 49.7595, 59.5648, 68.2385, 84.2472, 100.796, 135.597, 171.957, 324.932", \
+            "37.8872, 43.2954, 47.9324, 55.831, 62.602, 74.2239, 84.3283, 102.057, 118.075, 150.929, 185.362, 332.446", \
+            "41.7279, 47.599, 52.623, 61.1589, 68.4521, 80.9115, 91.6831, 110.451, 127.069, 159.333, 193.003, 337.468", \
+            "45.3917, 51.698, 57.0907, 66.2312, 74.0193, 87.2778, 98.6895, 118.46, 135.878, 168.016, 201.063, 343.114" \
           );
         }
       }
