@@ -284,10 +284,17 @@ def subcircuit(model, view, prefix=""):
             "* edit only at its own point; xspice.check_header, against the SHA-256 below, and adcurra's",
             "* own runs, against the SHA-256 that the build recorded, find it",
             "* the files, with their rows and SHA-256:"]
-    for file, text in files.items():
-        rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 4
-        head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
+    head += file_list(files, 4)
     return "\n".join(head + guards + [""] + body) + "\n", files
+
+
+def file_list(files, header_rows):
+    """Header lines naming each table file with its rows of values and its SHA-256."""
+    lines = []
+    for file, text in files.items():
+        rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - header_rows
+        lines.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
+    return lines
 
 
 def model_subcircuit(model, view, prefix=""):

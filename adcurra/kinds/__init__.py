@@ -9,7 +9,10 @@ from ..netlist import inner_nets, read_subckts
 from . import onestate, stack
 
 # A kind module holds NAME, claims(structure), runs(cell, arc) and
-# build(cell, arc, results, log). The first kind that claims a cell builds
+# build(cell, arc, results, log), and its models the solver's interface and
+# subcircuit(view, prefix). A kind whose checks differ from the one-state
+# model's adds dc_points, dc_point_run, dc_compare, rest_run and rest_states,
+# which adcurra verify then calls. The first kind that claims a cell builds
 # every arc of it.
 KINDS = (stack, onestate)
 

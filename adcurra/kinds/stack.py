@@ -2,7 +2,6 @@
 # kinds/stack.py    Two-state arc model, output and stack inner node
 # -----------------------------------------------------------------------------
 
-import hashlib
 import os
 from dataclasses import dataclass, field
 
@@ -352,14 +351,19 @@ class StackModel:
     def __post_init__(self):
         self._sets()
 
+    def terms(self):
+        """Current and charge tables of the model equations, read by the solver and the writer."""
+        return {"I_Y": self.current_y, "I_N": self.current_n, **self.charges}
+
     def _sets(self):
         self._levels = {}
-        self._currents = TableSet3D([self.current_y, self.current_n])
-        self._charges = TableSet3D([self.charges[name] for name in K_NAMES])
+        self._terms = self.terms()
+        self._currents = TableSet3D([self._terms["I_Y"], self._terms["I_N"]])
+        self._charges = TableSet3D([self._terms[name] for name in K_NAMES])
 
     def __getstate__(self):
         state = dict(self.__dict__)
-        for name in ("_currents", "_charges", "_levels"):
+        for name in ("_currents", "_charges", "_levels", "_terms"):
             state.pop(name, None)
         return state
 
@@ -369,18 +373,18 @@ class StackModel:
 
     # solver interface
     def spans(self):
-        y, z = self.current_y.y, self.current_y.z
+        y, z = self._terms["I_Y"].y, self._terms["I_Y"].z
         return [(y[0], y[-1]), (z[0], z[-1])]
 
     def input_span(self):
-        return self.current_y.x[0], self.current_y.x[-1]
+        return self._terms["I_Y"].x[0], self._terms["I_Y"].x[-1]
 
     def inner_level(self, vin, vout):
         """Inner node voltage where I_N is zero at each (vin, vout), NaN where there is none or more."""
         vin, vout = np.broadcast_arrays(np.atleast_1d(vin), np.atleast_1d(vout))
-        axis = self.current_n.z
+        axis = self._terms["I_N"].z
         count = len(vin)
-        current = self.current_n.lookup(np.repeat(vin, len(axis)), np.repeat(vout, len(axis)),
+        current = self._terms["I_N"].lookup(np.repeat(vin, len(axis)), np.repeat(vout, len(axis)),
                                         np.tile(axis, count)).reshape(count, len(axis))
         falling = (current[:, :-1] > 0) & (current[:, 1:] <= 0)
         rising = (current[:, :-1] < 0) & (current[:, 1:] >= 0)
@@ -395,7 +399,7 @@ class StackModel:
     def _output_current(self, vin, vout):
         """I_Y with the inner node at its DC level, NaN where that level is not single."""
         level = self.inner_level(vin, vout)
-        current = self.current_y.lookup(np.broadcast_to(vin, level.shape), vout, np.nan_to_num(level))
+        current = self._terms["I_Y"].lookup(np.broadcast_to(vin, level.shape), vout, np.nan_to_num(level))
         return np.where(np.isnan(level), np.nan, current), level
 
     def equilibrium(self, vin):
@@ -406,7 +410,7 @@ class StackModel:
         return self._levels[vin].copy()
 
     def _equilibrium(self, vin):
-        axis = self.current_y.y
+        axis = self._terms["I_Y"].y
         current, level = self._output_current(np.full_like(axis, vin), axis)
         if np.isnan(level).any():
             k = int(np.argmax(np.isnan(level)))
@@ -463,9 +467,9 @@ class StackModel:
 
     def time_constant(self, load):
         """Shortest output time constant, to bound the step."""
-        table = self.current_y
+        table = self._terms["I_Y"]
         conductance = np.abs(np.diff(table.values, axis=1) / np.diff(table.y)[None, :, None]).max()
-        capacitance = self.charges["YY"].values.min() + load
+        capacitance = self._terms["YY"].values.min() + load
         if capacitance <= 0:
             raise SolverError(f"{self.arc.label}: output capacitance {capacitance:.3g} F is not positive")
         return capacitance / max(conductance, 1e-15)
@@ -474,7 +478,7 @@ class StackModel:
         drive = abs(float(self._output_current(np.array([vin]), np.array([0.5 * self.vdd]))[0][0]))
         if not np.isfinite(drive):
             drive = 0.0
-        largest = self.charges["YY"].values.max()
+        largest = self._terms["YY"].values.max()
         return (largest + load) * self.vdd / max(drive, 1e-12)
 
     def input_charge(self, vin, states, weight):
@@ -486,22 +490,19 @@ class StackModel:
         flat = [m.ravel() for m in mid]
         total = np.zeros(shape)
         for name, step in zip(("AA", "AY", "AN"), steps):
-            total += self.charges[name].lookup(*flat).reshape(shape) * step
+            total += self._terms[name].lookup(*flat).reshape(shape) * step
         return total.sum(axis=1)
 
     # writers and checks
     def largest_input_capacitance(self):
-        return float(self.charges["AA"].values.max())
-
-    def dc_current(self, edge="rise"):
-        return self.current_y
+        return float(self._terms["AA"].values.max())
 
     def subcircuit(self, view, prefix=""):
         return subcircuit(self, view, prefix)
 
     def playback_bounds(self):
         """Trace names of the playback's own states, with their measured spans."""
-        z = self.current_y.z
+        z = self._terms["I_Y"].z
         return [(f"v(xcsm.{PLAYBACK_INNER})", z[0], z[-1], "the measured span of the inner node")]
 
 
@@ -562,13 +563,14 @@ SLOPE_CAP      = 1e-15
 
 def subcircuit(model, view, prefix=""):
     """Subcircuit text and its table3D files {file name: text} for one stack arc."""
-    from ..xspice import subckt_name
+    from ..xspice import file_list, subckt_name
 
     arc = model.arc
     name = subckt_name(arc)
     pin, out, ground, inner = arc.pin, arc.out, view.ground, PLAYBACK_INNER
     sense = f"%vd({pin} {ground}) %vd({out} {ground}) %vd({inner} {ground})"
     files = {}
+    terms = model.terms()
 
     def table_file(table, label, **frame):
         file = f"{name}_{label}.t3d"
@@ -579,13 +581,13 @@ def subcircuit(model, view, prefix=""):
             "",
             "* output and inner node currents",
             f"Acurrent_y {sense} %id({ground} {out}) {name}_I_Y",
-            model_line3d(f"{name}_I_Y", table_file(model.current_y, "I_Y", extend_axis=1, least_slope=FRAME_SLOPE)),
+            model_line3d(f"{name}_I_Y", table_file(terms["I_Y"], "I_Y", extend_axis=1, least_slope=FRAME_SLOPE)),
             f"Acurrent_n {sense} %id({ground} {inner}) {name}_I_N",
-            model_line3d(f"{name}_I_N", table_file(model.current_n, "I_N", extend_axis=2, least_slope=FRAME_SLOPE)),
+            model_line3d(f"{name}_I_N", table_file(terms["I_N"], "I_N", extend_axis=2, least_slope=FRAME_SLOPE)),
             "", "* charge tables K in fF, current into terminal i per dV_j/dt"]
     for key in K_NAMES:
         body += [f"Ak_{key.lower()} {sense} %vd(k_{key.lower()} {ground}) {name}_K_{key}",
-                 model_line3d(f"{name}_K_{key}", table_file(model.charges[key], f"K_{key}"), CAP_SCALE)]
+                 model_line3d(f"{name}_K_{key}", table_file(terms[key], f"K_{key}"), CAP_SCALE)]
 
     nodes = {"A": pin, "Y": out, "N": inner}
     body += ["", f"* slopes: each branch current is -{SLOPE_CAP * CAP_SCALE:g} fF times the slope of its node"]
@@ -602,7 +604,7 @@ def subcircuit(model, view, prefix=""):
              f"Binput {pin} {ground} I = -({charge('A')})",
              f".ends {name}"]
 
-    y, z = model.current_y.y, model.current_y.z
+    y, z = terms["I_Y"].y, terms["I_Y"].z
     head = [f"* {name}: current-source model of {arc.label}, with the inner node of its stack",
             "* written by adcurra kinds/stack.py from the cell's DC, charge and AC runs",
             f"* measured span {y[0]:.6g} to {y[-1]:.6g} V on Vin and Vout, {z[0]:.6g} to {z[-1]:.6g} V on the",
@@ -613,10 +615,7 @@ def subcircuit(model, view, prefix=""):
             "* no guard; its AC gains of y and z are wrong in ngspice 45, so an .ac through this",
             "* subcircuit is not its small-signal response",
             "* the files, with their rows and SHA-256:"]
-    for file, text in files.items():
-        rows = len([line for line in text.splitlines() if line and not line.startswith("*")]) - 6
-        head.append(f"*   {file}  {rows} rows  sha256 {hashlib.sha256(text.encode()).hexdigest()}")
-    return "\n".join(head + [""] + body) + "\n", files
+    return "\n".join(head + file_list(files, 6) + [""] + body) + "\n", files
 
 
 # =============================================================================
