@@ -1312,18 +1312,22 @@ with each, are listed below.
      - high
      - table3D reads its file again at every analysis of every instance,
        0.22 s for a 70^3 file, so the tables of a session do not load once.
-     - Measured and counted in the cost: a stack playback transient takes
-       about 2 s, most of it in reading 11 files (``doc/method.rst``
-       section 11). The charge tables are 21 by 21 by 23 points, and the
-       frame adds 12 points to an axis instead of the 44 of the 2-D files.
+     - Measured and counted in the cost: a stack playback case takes 1.3 s
+       on one core against 0.4 s for the direct run of the transistor cell,
+       most of it in reading the 11 files (29 MB) again at each analysis
+       (``doc/method.rst`` section 11). The charge tables are 21 by 21 by 23
+       points, and the frame adds 12 points to an axis instead of the 44 of
+       the 2-D files.
    * - R26-2
      - high
      - Charge runs held at 29 levels an axis cost 19 to 22 CPU-minutes an
        arc, and the wrong-flavour fault copy rebuilds the stack cells.
      - The charge grid is 21 by 21 by 23 with a breakpoint at every sample
-       time, about 3.6 CPU-minutes an arc. The CI time with both stack cells
-       and every fault copy is measured in ``doc/method.rst`` section 11.
-       Tables of two axes are not built.
+       time: 167 s of one core for the charge runs of NAND2xp5_L's arc A and
+       about 6.5 CPU-minutes for the whole arc with its checks. ``.ci/run``
+       with both stack cells and every fault copy took 24 min 42 s on the
+       8-core machine (``doc/method.rst`` section 11). Tables of two axes are
+       not built.
    * - R26-3
      - high
      - "exceeds table limits" fires on Newton iterates of an operating
@@ -1364,8 +1368,13 @@ with each, are listed below.
        kind.
      - Open. The specification's faults stay as they are, and which item
        catches each with the stack cells in the CI sample is recorded in
-       ``doc/method.rst`` section 8. A fault of the stack kind's own module
-       is not planted; named in the closing note.
+       ``doc/method.rst`` section 8. The stack model's tables are read
+       through one ``terms()`` method, as the one-state model's are, so a
+       patch there reaches the solver, the fill and the writer. A sign flip
+       of K_YN there moved the delays of NAND2xp5_R and NOR2x1_R on 32 kit
+       ramps by at most 0.37 of the bound (a probe, not kept), so no item
+       that would catch it is known, and none is planted; named in the
+       closing note.
    * - R26-9
      - low
      - table3D's AC gains are wrong in ngspice 45, and its slopes are off

@@ -287,7 +287,9 @@ truth table against the function        outputs within 10 % of a build fails
                                         rail
 charge signal over current tolerance    at least 100             cell left out, present row needed
 charge tables against AC, hold grid     5 % of the table's       cell left out, present row needed
-                                        largest value
+(one state), 512-point lattice (stack)  largest value
+rising and falling K of a stack arc     5 % of the table's       cell left out, present row needed
+apart                                   largest value
 table against model between grid lines  1.5 % or 0.5 ps          point inserted, up to 12 an axis,
                                                                  then cell left out
 signoff liberty, logic, arcs            5 % or 2 ps (arcs)       cell left out, present row needed
@@ -298,7 +300,11 @@ runs, unseen cases of five families                              out and listed 
 written tables at unseen ramp points    worst 5 % or 2 ps        as above
 playback against direct runs under the  worst 5 % or 2 ps        as above
 same source resistance or wire
-DC current off the grid                 2 % of the arc's peak    as above
+DC current off the grid, I_Y and I_N    2 % of the arc's peak    as above
+of a stack arc off the grid in every    output current
+axis
+output and inner node inside their      none outside             as above
+measured spans, played back and solved
 ======================================= ======================== =================================
 
 A cell is written whole or not at all. A cell whose arc misses a check of the
@@ -319,7 +325,7 @@ and playback folders of its configuration, and ``build/NAME/checks.json``
 records ``passed`` with the failures, so no library that looks fresh is left
 by a failed build.
 
-The last four rows are made by ``adcurra verify`` (sections 13 and 14) after
+The last five rows are made by ``adcurra verify`` (sections 13 and 14) after
 the build. A run is named by its commit, a code digest (every file of the
 package and ``signoff/pending``) and a configuration digest, and runs are
 matched on the two digests. Verify starts only when ``checks.json`` records a
@@ -382,79 +388,87 @@ drawn case of INVx2_R that failed was a 113 ps rise behind 5 kOhm into
 2.93 fF, -5.21 ps (14.5 %). Behind 150 um of wire only two fixed cases failed,
 at 5.3 % and 6.6 %, because the wire's 26 fF outweighs the pin.
 
+With NAND2xp5_L and NOR2x1_SL written into the CI sample's libraries as
+two-state models, the same four faults are caught by the same items in the
+clean-clone run of ``.ci/run`` at commit 503b82f0dfa8: the wrong-flavour copy
+by ``arcs:INVx2_ASAP7_75t_SL/tt/delay/A-Y/fall`` (16.34 ps against 14.28 ps in
+ngspice, +14.4 %), the Miller copy by ``make ci-verify`` printing ``unseen
+slew``, the transposition copy by ``make ci-lib`` printing ``no DC level`` and
+the Cmi sign copy by ``make ci-verify`` printing ``delay playback driven``.
+The Miller, transposition and Cmi patches change the one-state model only, so
+they do not reach the stack cells. No fault is planted in the stack kind's own
+module: a sign flip of its K_YN, the term that couples the inner node into
+the output, moved the solver's delays of NAND2xp5_R and NOR2x1_R on 32 kit-like
+ramps by at most 0.37 of the bound (a probe made while this section was
+written, not kept), so signoff's arcs check would not catch it, and no item
+that would is known.
+
 9 Results
 =========
 
-The figures below come from the steps of ``make lib`` (``adcurra lib``,
-``adcurra verify``, ``signoff run signoff/adcurra.toml`` and ``adcurra
-report``) run on a clean clone at commit 280cf797fed7 on 2026-12-20 (code
-eee42954d5bd, configuration 11034f43604f, the embedded release of INVx2,
-NAND2xp5 and NOR2x1 in three flavours), with signoff 1.6c judging
-``build/lib/tt``. The build, verify and report passed. The fault row comes
-from ``signoff run signoff/adcurra_ci.toml`` in ``.ci/run`` at commit
-e2a39c7, whose CI sample holds NAND2xp5_L and NOR2x1_SL as well, both left
-out.
+The figures below come from ``adcurra lib`` and ``adcurra verify`` of the
+embedded release (INVx2, NAND2xp5 and NOR2x1 in three flavours) at commit
+b5cd9867130a on 2026-12-20 (code 87912c964c8b, configuration 11034f43604f),
+and from ``signoff run signoff/adcurra.toml`` with signoff 1.6c judging
+``build/lib/tt`` at the same commit. The build and verify passed. The INVx2
+arcs take the one-state model of section 4 and the NAND2xp5 and NOR2x1 arcs
+the two-state model of section 16.
 
 ``make lib`` ends in SIGNOFF OPEN, not SIGNOFF PASS, and so does not sign the
-release off. Signoff's liberty check lists 15 cells that are missing from the
+release off. Signoff's liberty check lists 10 cells that are missing from the
 libraries, and each of them stands open on its present row in
 ``signoff/pending``: AOI21xp5, OAI22xp5 and BUFx4 in three flavours, which are
-not built yet, and NAND2xp5 and NOR2x1 in three flavours, which are built and
-left out because the arc of their input next to the rail misses (section
-16). The lock, logic, arcs and reference checks passed on the three INVx2
-cells, and signoff ran no fault on the release configuration, which lists
-none.
+not built yet, and NOR2x1_SL, which is built and left out because one of its
+plateau cases cannot be judged (section 16.5). The lock, logic, arcs and
+reference checks passed on the eight cells in the libraries, and signoff ran
+no fault on the release configuration, which lists none.
 
-The project's own checks of each arc are listed first. The pin capacitance is
-written, and so given, only for a cell in the library.
+The project's own checks of each arc are listed first
+(``doc/probes/stack_figures.py release results``). The pin capacitance is
+written, and so given, only for a cell in the library, at the middle slew and
+load of the kit's grid.
 
-========================= ============== ======== ======== ======== ======== ============ ==================
-arc                       charge signal  AC Cin   AC Cm    AC Cout  AC Cmi   NLDM axes    pin capacitance,
-                          over tolerance                                                  rise / fall
-========================= ============== ======== ======== ======== ======== ============ ==================
-INVx2_R A to Y            3192           0.22 %   0.50 %   0.41 %   0.26 %   12 by 12     1.1740 / 1.1740 fF
-INVx2_L A to Y            2982           0.21 %   0.34 %   0.43 %   0.28 %   10 by 12     1.2200 / 1.2200 fF
-INVx2_SL A to Y           2855           0.20 %   0.36 %   0.43 %   0.29 %   11 by 12     1.2661 / 1.2661 fF
-NAND2xp5_R A to Y, B 1    2087           37.77 %  66.74 %  17.52 %  27.26 %  12 by 10     left out
-NAND2xp5_R B to Y, A 1    4227           0.20 %   0.30 %   0.25 %   0.20 %   12 by 11     left out
-NAND2xp5_L A to Y, B 1    1969           34.33 %  63.54 %  17.33 %  26.41 %  10 by 11     left out
-NAND2xp5_L B to Y, A 1    3990           0.19 %   0.22 %   0.25 %   0.22 %   12 by 11     left out
-NAND2xp5_SL A to Y, B 1   1897           36.06 %  63.53 %  17.41 %  24.68 %  9 by 10      left out
-NAND2xp5_SL B to Y, A 1   3847           0.18 %   0.22 %   0.24 %   0.23 %   11 by 11     left out
-NOR2x1_R A to Y, B 0      3936           22.19 %  47.80 %  51.24 %  57.71 %  7 by 7,      left out
-                                                                             misses
-NOR2x1_R B to Y, A 0      6682           0.14 %   0.17 %   0.20 %   0.21 %   12 by 11     left out
-NOR2x1_L A to Y, B 0      3673           20.81 %  43.95 %  52.30 %  59.16 %  11 by 11     left out
-NOR2x1_L B to Y, A 0      6224           0.12 %   0.20 %   0.20 %   0.21 %   12 by 12     left out
-NOR2x1_SL A to Y, B 0     3522           17.69 %  37.79 %  46.76 %  52.34 %  9 by 9       left out
-NOR2x1_SL B to Y, A 0     5948           0.13 %   0.20 %   0.22 %   0.19 %   12 by 10     left out
-========================= ============== ======== ======== ======== ======== ============ ==================
+========================= ============== ============== ============ ==================
+arc                       charge signal  AC worst       NLDM axes    pin capacitance,
+                          over tolerance                             rise / fall, fF
+========================= ============== ============== ============ ==================
+INVx2_R A to Y            3192           Cm 0.50 %      12 by 12     1.1740 / 1.1740
+INVx2_L A to Y            2982           Cout 0.43 %    10 by 12     1.2200 / 1.2200
+INVx2_SL A to Y           2855           Cout 0.43 %    11 by 12     1.2661 / 1.2661
+NAND2xp5_R A to Y, B 1    2143           K_NY 2.01 %    12 by 10     0.4892 / 0.4782
+NAND2xp5_R B to Y, A 1    2163           K_YN 1.83 %    12 by 11     0.5153 / 0.5154
+NAND2xp5_L A to Y, B 1    2087           K_AN 1.79 %    10 by 11     0.5093 / 0.5020
+NAND2xp5_L B to Y, A 1    2100           K_YN 2.00 %    12 by 11     0.5347 / 0.5348
+NAND2xp5_SL A to Y, B 1   2066           K_NY 1.63 %    9 by 10      0.5283 / 0.5251
+NAND2xp5_SL B to Y, A 1   2070           K_NA 1.85 %    11 by 11     0.5539 / 0.5538
+NOR2x1_R A to Y, B 0      2802           K_AN 1.55 %    11 by 9      0.9513 / 0.9879
+NOR2x1_R B to Y, A 0      3053           K_YN 2.86 %    12 by 11     0.9980 / 0.9980
+NOR2x1_L A to Y, B 0      2580           K_AN 1.59 %    11 by 11     0.9960 / 1.0191
+NOR2x1_L B to Y, A 0      2793           K_YN 2.65 %    12 by 12     1.0321 / 1.0320
+NOR2x1_SL A to Y, B 0     2462           K_YN 1.61 %    9 by 9       left out
+NOR2x1_SL B to Y, A 0     2642           K_YN 2.44 %    12 by 10     left out
+========================= ============== ============== ============ ==================
 
-The fill of NOR2x1_R's arc A to Y also misses: at a 5 ps falling input into
-0.72 fF its output leaves the table's span at 5.5 ps. The fall edge's Miller
-table of that arc reaches 2.28 fF (section 16), but a review run with the AC
-tables in its place left the span too, at 5.7 ps, so that table is not the
-whole cause.
-
-The AC columns give the worst difference over the hold grid as a share of each
-table's largest value (bound 5 %).
+The AC column gives the worst table: over the hold grid for the one-state
+model, and over the lattice of 512 points of section 16.3 for the two-state
+model, as a share of that table's largest value (bound 5 %). The one-state
+figures of the NAND2xp5 and NOR2x1 arcs are in section 16.5.
 
 Signoff's own figures are given in the next table.
 
 ========================================= ==================================================================
 signoff item                              figure
 ========================================= ==================================================================
-reference, kit median                     2.40 % of 1584 entries (bound 10 %); INVx2_R furthest at 2.97 %
-arcs, 27 items                            all pass; worst share INVx2_L delay A-Y rise between grid points,
-                                          15.07 ps against 15.36 ps in ngspice (-1.9 %, -0.29 ps); worst
-                                          time INVx2_L slew A-Y rise at 120 ps and 92.16 fF, 351.7 ps
-                                          against 353.5 ps (-0.5 %)
-arcs, capacitance                         1.174, 1.220 and 1.266 fF against 1.172 to 1.173, 1.219 to 1.220
-                                          and 1.265 fF by charge over swing in ngspice
+reference, kit median                     2.42 % of 6388 entries (bound 10 %); NAND2xp5_R furthest at 3.13 %
+arcs, 104 timing items                    all pass; worst share NAND2xp5_R slew B-Y rise between grid points,
+                                          53.17 ps against 53.91 ps in ngspice (-0.74 ps, 0.27 of the bound)
+arcs, 13 capacitance items                all pass; the pin capacitance lies at or above the top of signoff's
+                                          range of charge over swing (NAND2xp5_R A 0.4892 fF against 0.3789
+                                          to 0.4878 fF), which signoff compares only roughly
 liberty                                   OpenSTA reads the three libraries with no complaint; Yosys reads them
-faults, wrong_flavour                     caught by ``arcs:INVx2_ASAP7_75t_SL/tt/delay/A-Y/fall``, 16.34 ps
-                                          against 14.28 ps (+14.4 %)
 ========================================= ==================================================================
+
+The wrong-flavour fault of the CI sample is caught as given in section 8.
 
 The pin capacitance of INVx2_R was also compared with a direct transistor run
 that integrates the input source current (``tests/test_pincap.py``, slew 40 ps,
@@ -497,25 +511,42 @@ nine-cell release at commit 280cf797fed7, over a cache that held its runs,
 logged ``ngspice: 9 runs, 0 started, 9 from cache`` and ``ngspice: 60 runs, 0
 started, 60 from cache``.
 
-``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), took 30 min 59 s at commit 1cc8b5fecf95 and ended in
-SIGNOFF OPEN, with 4 of 4 faults caught and liberty open on the rows of
-NAND2xp5_L and NOR2x1_SL, which are left out (section 16). The CI sample holds
-seven arcs (INVx2 in three flavours, NAND2xp5_L and NOR2x1_SL). The tests took
-308 s, the CI sample build 186 s, ``adcurra verify`` of the sample (one seed, 27
-unseen cases an arc and input edge, one fast case an arc and input edge, 18
-driven cases an arc, each run directly and played back, and 7 DC point runs)
-425 s, signoff 860 s, of which its four fault copies took 854 s, and the report
-14 s; the rest is the virtual environment. At commit 280cf797fed7 the same run
-took 25 min 12 s, with tests of 181 s and fault copies of 783 s; the tests of
-the repair of ``doc/design_review.rst`` section 12 (users' decks behind kit
-drivers, guards in ``.op`` and ``.dc``, the plateau cases of ``tests/cases``)
-add most of the difference. CI must end within 60 minutes on the machine that
-runs it with half of that in hand, so within 30 minutes. That machine has 8
-cores, on which the same run at commit 1aa731544c15 took 19 min 38 s while a
-review's runs used three of them; a shared machine under load was seen to take
-twice its quiet time. A CI sample
-of one of each cell kind (23 arc models) is not built yet.
+The one-core cost of each run kind of one stack arc was measured on NAND2xp5_L's
+arc A (``doc/probes/stack_cost.py``, pinned to one core, no cache, commit
+3ffd0d315fb9, while two other cores ran CI). The whole arc, with its one-state
+model and one seed of ``adcurra verify``, comes to about 6.5 CPU-minutes,
+against about 1 for an INVx2 arc.
+
+====================================================== ============ ==========
+step                                                   sessions     time
+====================================================== ============ ==========
+DC tables I_Y and I_N, 50 by 50 by 57, both orders     6            29.1 s
+charge runs, three terminals, 21 by 21 by 23           63           167.1 s
+AC check, 512 points                                   8            2.8 s
+one-state model of the same arc, runs of section 4     4            29.9 s
+model build from the results                                        0.3 s
+NLDM fill of the arc                                                14.9 s
+playback files (11 table3D files, 28.9 MB)                          2.7 s
+verify: cases drawn and solved                                      6.1 s
+verify: direct runs of 56 unseen cases                 1            23.9 s
+verify: playback of the same 56 cases                  1            71.2 s
+====================================================== ============ ==========
+
+The playback's 1.3 s a case is mostly table3D reading its 11 files again at
+each analysis, about 29 MB of text; the direct run of the transistor cell
+takes 0.4 s a case.
+
+``.ci/run`` on a clean clone with an empty HOME on the 8-core machine that
+runs CI took 24 min 42 s at commit 503b82f0dfa8 and ended in SIGNOFF PASS on
+the CI sample, with 4 of 4 faults caught. The CI sample holds seven arcs
+(INVx2 in three flavours, and NAND2xp5_L and NOR2x1_SL as two-state models).
+The tests took 307 s, the CI sample build 4 min 34 s, ``adcurra verify`` of
+the sample 5 min 4 s, signoff 8 min 44 s, of which its four fault copies took
+518 s, and the report 14 s; the rest is the virtual environment. CI must end
+within 60 minutes on the machine that runs it with half of that in hand, so
+within 30 minutes, because a shared machine under load was seen to take twice
+its quiet time. TWOCORE A CI sample of one of each cell kind (23 arc models)
+is not built yet.
 
 12 Playback subcircuits
 =======================

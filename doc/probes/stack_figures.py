@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# stack_figures.py    Two-state and one-state figures of every stack arc
+# stack_figures.py    Release figures of every arc for doc/method.rst
 # -----------------------------------------------------------------------------
 #
 # Reads build/NAME/verify/verify.json and build/NAME/checks.json of a finished
@@ -10,9 +10,12 @@
 # two-state model and then for the one-state model on the same cases. Each
 # error is given with its share of the bound. Run from the top of the checkout
 # after `make lib`:
-#     PYTHONPATH=. .venv/bin/python doc/probes/stack_figures.py [release [table]]
+#     PYTHONPATH=. .venv/bin/python doc/probes/stack_figures.py [release [table | results]]
+# The mode results prints the table of section 9: every arc's charge signal,
+# worst AC share, NLDM axes and the pin capacitance that build.log gives.
 
 import json
+import re
 import sys
 
 GATED = ("ramp", "rc", "tail", "plateau", "pulse")
@@ -65,12 +68,32 @@ def table(verify, checks):
               f"{untimed}")
 
 
+def results(name, checks):
+    """Rows of the table of doc/method.rst section 9."""
+    log = open(f"build/{name}/build.log").read()
+    caps = dict(((cell, pin), (rise, fall)) for cell, pin, rise, fall in re.findall(
+        r"(\S+)/(\w+): rise_capacitance ([\d.]+) fF, fall_capacitance ([\d.]+) fF", log))
+    for cell, entry in checks["corners"]["tt"].items():
+        for label, figures in entry["checks"].items():
+            ac = max(figures["ac"].items(), key=lambda item: item[1]["share_pct"])
+            nldm = figures.get("nldm", {})
+            axes = f"{len(nldm.get('slews_ps', []))} by {len(nldm.get('loads_fF', []))}"
+            pin = label.split("/")[1].split("->")[0]
+            rise, fall = caps.get((cell, pin), ("left", "out"))
+            text = label.replace("_ASAP7_75t", "").replace("->", " to ")
+            print(f"{text:24s} {figures['signal_ratio']:6.0f} {ac[0]:5s} {ac[1]['share_pct']:5.2f} % {axes:9s} "
+                  f"{rise} / {fall}")
+
+
 def main(name="release", mode="text"):
     verify = json.load(open(f"build/{name}/verify/verify.json"))
     checks = json.load(open(f"build/{name}/checks.json"))
     print(f"run: {verify['run']}")
     if mode == "table":
         table(verify, checks)
+        return
+    if mode == "results":
+        results(name, checks)
         return
     for arc in verify["arcs"]:
         if "one_state" not in arc:
