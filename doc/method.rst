@@ -545,8 +545,13 @@ the sample 5 min 4 s, signoff 8 min 44 s, of which its four fault copies took
 518 s, and the report 14 s; the rest is the virtual environment. CI must end
 within 60 minutes on the machine that runs it with half of that in hand, so
 within 30 minutes, because a shared machine under load was seen to take twice
-its quiet time. TWOCORE A CI sample of one of each cell kind (23 arc models)
-is not built yet.
+its quiet time. Pinned to two cores (``taskset -c 0,1``), the same run at
+commit 3ffd0d315fb9, which differs from 503b82f0dfa8 only in a refactoring of
+how the stack model reads its tables and how the writers list their files,
+took 58 min 28 s and also ended
+in SIGNOFF PASS: tests 395 s, build 11 min 11 s, verify 11 min 8 s and
+signoff 28 min 22 s, of which the fault copies took 1694 s. A CI sample of one
+of each cell kind (23 arc models) is not built yet.
 
 12 Playback subcircuits
 =======================
@@ -835,38 +840,41 @@ INVx2_SL    0.024 % of 363.1 uA              delay -0.18 ps (0.58 %), slew +0.37
 
 ``config/ci_seeds.toml`` is the CI sample drawn with seeds 27183 and 61803,
 which no configuration of the project uses otherwise (110 unseen and 28 driven
-cases an arc). Its runs at commit 414fcc972c62 (code b9fc381a493a, the tree
-differing from the commit only in ``doc/``) and at commit 1f24c558155e (code
-6ac87411943d, the tree differing only in ``tests/``), both of configuration
-6e0c6bbc00bf on 2026-12-20, passed and gave the figures below to the last
-digit shown. The table gives, for each arc, the cases whose output
-crosses a level more than once in both runs, the worst error of their paired
-crossings, and the worst error of any gated family as a share of the bound.
+cases an arc). Its run at commit aac3344c3e26 (code c74d4df3faf7, the tree
+differing from the commit only in ``tests/``, configuration 6e0c6bbc00bf, on
+2026-12-20), with NAND2xp5_L and NOR2x1_SL as two-state models, passed with
+every arc gated. The table gives, for each arc, the cases whose output
+crosses a level more than once in the direct run, the worst error of their
+paired crossings, and the worst error of any gated family as a share of the
+bound.
 
 ====================== ======== =============== ================== ===================
 arc                    gated    repeated        worst crossing     worst share, family
 ====================== ======== =============== ================== ===================
-INVx2_R A to Y         yes      0               none               0.10, tail slew
+INVx2_R A to Y         yes      0               none               0.14, tail slew
 INVx2_L A to Y         yes      0               none               0.09, plateau slew
-INVx2_SL A to Y        yes      1               +0.150 ps (0.36 %) 0.09, plateau slew
-NAND2xp5_L A to Y, B 1 left out 0               none               0.19, pulse slew
-NAND2xp5_L B to Y, A 1 left out 0               none               0.09, tail slew
-NOR2x1_SL A to Y, B 0  left out 0               none               0.47, plateau delay
-NOR2x1_SL B to Y, A 0  left out 2, 1 not judged -1.042 ps (0.57 %) 0.10, plateau slew
+INVx2_SL A to Y        yes      1               +0.145 ps (0.46 %) 0.12, tail delay
+NAND2xp5_L A to Y, B 1 yes      0               none               0.20, plateau slew
+NAND2xp5_L B to Y, A 1 yes      0               none               0.61, plateau slew
+NOR2x1_SL A to Y, B 0  yes      0               none               0.67, plateau slew
+NOR2x1_SL B to Y, A 0  yes      2               +1.126 ps (0.81 %) 0.47, plateau slew
 ====================== ======== =============== ================== ===================
 
 The INVx2_SL case is the plateau rise of ``tests/cases/plateau_three_crossings.toml``,
 whose output falls through 0.07 V, parks 4.4 mV under it, is kicked over it
-when the input resumes and falls again. The direct run crosses at 31.77,
-40.08 and 41.10 ps after the input's 50 % crossing, the playback at 31.91,
-39.99 and 41.24 ps and the solver at 31.91, 39.98 and 41.25 ps. The case of
-NOR2x1_SL's arc B that is not judged is a plateau rise of 20.58 ps into 1 fF,
-held 83.94 ps at 0.2947 V, where the DC output lies within a few millivolts of
-the upper slew threshold (0.63 V). The model parks under it and crosses it
-three times, the direct run stays over it and crosses it once, so the counts
-differ and the case misses. This is the ill-conditioning that the band of
-section 13 keeps away from the delay threshold, here at a slew threshold,
-which no band covers. Its pending rows name the case.
+when the input resumes and falls again. Runs of the same configuration at
+commits 414fcc972c62 and 1f24c558155e, with the one-state models and the
+earlier solver, crossed it at 31.77, 40.08 and 41.10 ps after the input's
+50 % crossing in the direct run and at 31.91, 39.99 and 41.24 ps in the
+playback. In those runs one plateau rise of NOR2x1_SL's arc B (20.58 ps into
+1 fF, held 83.94 ps at 0.2947 V, where the DC output lies within a few
+millivolts of the upper slew threshold) could not be judged, because the
+one-state model crossed 0.63 V three times and the direct run once. The same
+case is drawn again in the run above, and the two-state model crosses 0.63 V
+once, as the direct run does, so it is judged and passes. That arc's two
+cases with repeated crossings are plateau falls, judged crossing by crossing. The same ill-conditioning at
+a slew threshold still leaves one case of NOR2x1_SL's arc A at the release's
+seed 2 unjudged (section 16.5).
 
 The simulator step is bounded by the shortest edge of a case because long
 windows at window / 2000 integrate a slow tail too coarsely. Without the bound,

@@ -252,3 +252,19 @@ def test_kit_cells_no_kind_claims_are_refused(kit, cell, names):
     name = f"{cell}_ASAP7_75t_R"
     with pytest.raises(KitError, match=f"{name}: no model kind claims a cell with .*{names}"):
         claim(structure(kit.schematic("R"), name))
+
+
+# =============================================================================
+# Inner node range of verify
+# =============================================================================
+
+@pytest.mark.parametrize("first, second", [((0.1, 0.9), (-0.2, 0.5)), ((-0.2, 0.5), (0.1, 0.9))])
+def test_inner_range_takes_the_least_and_the_greatest(first, second):
+    from adcurra.verify import ArcChecks
+
+    item = ArcChecks("CELL", "CELL/A->Y", True, "", [])
+    item.widen(np.array([]))
+    assert item.inner is None
+    item.widen(np.linspace(*first, 5))
+    item.widen(np.linspace(*second, 7))
+    assert item.inner == [-0.2, 0.9]
