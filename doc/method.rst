@@ -1195,7 +1195,7 @@ during the hold, while the playback and the solver cross it once; their delay
 is 0.03 ps from the direct run's. This is the grazing plateau of
 ``doc/design_review.rst`` (R25-3), so NOR2x1_SL is left out of the release
 library by its row in ``signoff/pending``. Its arcs pass every case at the CI
-seed.
+seed and at the seeds 27183 and 61803 (section 13.1).
 
 Over every played-back and solved case, the inner node stays between -0.109 V
 and 0.828 V (-0.16 and 1.18 VDD, NOR2x1_R and NAND2xp5_R), inside its span of
