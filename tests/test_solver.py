@@ -347,3 +347,11 @@ def test_very_weak_tail_misses_after_default_doublings():
     assert outcome.miss == "not settled within 1 % after 12 doublings"
     assert outcome.doublings == 12
     assert outcome.window == pytest.approx(4096 * 65.76 * PS, rel=0.002, abs=0)
+
+
+def test_equilibrium_on_every_grid_node():
+    # I = 100 uS (V0 - Vout) is exactly zero on the node V0, which ends one
+    # interval and starts the next; the level is found once, at the node
+    for node in AXIS[1:-1]:
+        model = arc_model(lambda vin, vout, node=node: 100 * US * (node - vout), cout=1 * FF)
+        assert equilibrium(model, 0.3) == pytest.approx(node, rel=0, abs=1e-12)

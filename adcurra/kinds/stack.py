@@ -420,7 +420,9 @@ class StackModel:
         falling = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
         rising = np.nonzero((current[:-1] < 0) & (current[1:] >= 0))[0]
         if len(falling) != 1 or len(rising):
-            raise SolverError(f"{self.arc.label}: {len(falling)} stable DC levels at input {vin:.3f} V")
+            # a rising crossing leaves a second stable level beyond an end of the span
+            raise SolverError(f"{self.arc.label}: {len(falling)} stable DC levels at input {vin:.3f} V, and "
+                              f"{len(rising)} unstable")
         low, high = axis[falling[0]], axis[falling[0] + 1]
         # three rounds of sixteen points narrow a 20 mV bracket to 5 uV, read linearly at the end
         for _ in range(3):
