@@ -46,3 +46,28 @@ def inverter_playback(kit, tmp_path_factory):
 
 def case(name):
     return os.path.join(CASES, name)
+
+
+def judge_plateau(cell, arc, model, settings, table_dir, name):
+    """Solver, direct and playback figures of the plateau case of tests/cases/name, judged."""
+    import tomllib
+    from adcurra import ngspice, verify, waveforms
+
+    with open(case(name), "rb") as handle:
+        drawn = tomllib.load(handle)
+    assert drawn["cell"] == cell.name and drawn.get("pin", arc.pin) == arc.pin
+    thresholds, vdd = cell.header.thresholds, cell.setup.vdd
+    rising = drawn["edge"] == "rise"
+    wave = waveforms.plateau(drawn["slew"], drawn["level"], drawn["hold"], vdd, rising,
+                             thresholds[f"slew_lower_threshold_pct_{drawn['edge']}"],
+                             thresholds[f"slew_upper_threshold_pct_{drawn['edge']}"])
+    unseen = verify.Unseen("plateau", drawn["edge"], drawn.get("seed"), drawn["slew"], drawn["load"], wave,
+                           {"level": drawn["level"], "hold": drawn["hold"]})
+    result, = verify.solver_cases(model, [unseen], thresholds)
+    direct = [verify.DirectCase(wave, drawn["load"], result.window, result.fastest)]
+    for kind, run in (("direct", verify.direct_run(cell.setup, arc, direct)),
+                      ("playback", verify.playback_run(cell.setup, model, direct, table_dir))):
+        trace = ngspice.run(run, settings)[0]["tran0.txt"]
+        setattr(result, kind, verify.transient_figures(trace, arc, vdd, thresholds, result))
+    verify.judge(result)
+    return result

@@ -19,7 +19,7 @@ from adcurra.verify import (BAND, COUNTS, DC_LAST, DC_RANDOM, HOLD_RANGE, PLATEA
                             ArcChecks, CaseResult, DcCheck, Error, Unseen, VerifyError, _judge_arc, allowed,
                             compare, dc_points, draw, draw_point, liberty_errors, off_grid, passes,
                             switching_threshold, verdict, worst)
-from conftest import case
+from conftest import case, judge_plateau
 from shared import THRESHOLDS
 
 PS   = 1e-12
@@ -206,27 +206,8 @@ def inverter_sl(kit, tmp_path_factory):
 
 
 def _judged(inverter_sl, name):
-    """Solver, direct and playback figures of the plateau case of tests/cases/name, judged."""
-    import tomllib
-    from adcurra import ngspice
-
     cell, arc, model, settings, table_dir = inverter_sl
-    with open(case(name), "rb") as handle:
-        drawn = tomllib.load(handle)
-    assert drawn["cell"] == cell.name
-    thresholds, vdd = cell.header.thresholds, cell.setup.vdd
-    wave = waveforms.plateau(drawn["slew"], drawn["level"], drawn["hold"], vdd, True,
-                             thresholds["slew_lower_threshold_pct_rise"], thresholds["slew_upper_threshold_pct_rise"])
-    unseen = Unseen("plateau", drawn["edge"], drawn["seed"], drawn["slew"], drawn["load"], wave,
-                    {"level": drawn["level"], "hold": drawn["hold"]})
-    result, = verify.solver_cases(model, [unseen], thresholds)
-    direct = [verify.DirectCase(wave, drawn["load"], result.window, result.fastest)]
-    for kind, run in (("direct", verify.direct_run(cell.setup, arc, direct)),
-                      ("playback", verify.playback_run(cell.setup, model, direct, table_dir))):
-        trace = ngspice.run(run, settings)[0]["tran0.txt"]
-        setattr(result, kind, verify.transient_figures(trace, arc, vdd, thresholds, result))
-    verify.judge(result)
-    return result
+    return judge_plateau(cell, arc, model, settings, table_dir, name)
 
 
 @pytest.mark.ngspice
