@@ -37,8 +37,6 @@ def stack_arc(kit, tmp_path_factory):
 # The input parks at 0.55 VDD, where the kit cell's DC output lies 2.36 mV over
 # the lower slew threshold, so the 0.07 V crossing follows the model's DC level.
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss: the stack model's DC output at 0.385 V is 73.61 mV against the kit cell's "
-                          "72.36 mV, and the playback slew is 9.1 ps long", strict=True)
 @pytest.mark.parametrize("name", ["plateau_level_20ps.toml", "plateau_level_60ps.toml"])
 def test_plateau_over_a_slew_level_holds(stack_arc, name):
     cell, arc, model, settings, table_dir = stack_arc

@@ -28,12 +28,12 @@ AC    = 1e-18               # attocoulomb
 US    = 1e-6                # siemens
 STEP  = 0.1 * PS            # 10-90 slew of a near-step input
 ARC   = Arc("NAND2xp33_ASAP7_75t_R", "A", "Y", (("B", 1),))
-HIGH  = 0.695               # DC output at Vin = 0, between output grid nodes
-LOW   = 0.005               # DC output at Vin = VDD
+HIGH  = 0.6975              # DC output at Vin = 0, between output grid nodes
+LOW   = 0.0025              # DC output at Vin = VDD, between output grid nodes
 
 DC_AXES     = stack.axes(VDD)
 CHARGE_AXES = stack.charge_axes(VDD)
-OUTPUTS     = DC_AXES[1]    # -0.14 V to 0.84 V in 20 mV steps
+OUTPUTS     = DC_AXES[1]    # -0.14 V to 0.84 V, 5 mV apart within 0.14 V of each rail
 
 
 # =============================================================================
@@ -206,7 +206,7 @@ def test_equilibrium_with_two_stable_levels_fails():
 # and below Vout = 0.09 V with -0.3 V. Cubic in Vn, N has two stable levels.
 @pytest.mark.parametrize("current_n, output", [
     (lambda vin, vout, vn: 1e-6 + 0.0 * vn,                                           -0.14),
-    (lambda vin, vout, vn: 50 * US * (vout + 0.3 - vn),                               0.62),
+    (lambda vin, vout, vn: 50 * US * (vout + 0.3 - vn),                               0.615),
     (lambda vin, vout, vn: 50 * US * (vout - 0.3 - vn),                               -0.14),
     (lambda vin, vout, vn: -1e-3 * (vn - 0.1) * (vn - 0.3) * (vn - 0.5) + 0.0 * vout, -0.14),
 ])
@@ -226,7 +226,7 @@ def test_case_without_inner_level_is_a_miss_of_that_case_only():
     small = Case(Wave([0.0, 2 * PS, 10 * PS], [0.0, 0.0, 0.1]), 1 * FF)
     missed, kept = solve(model, [full, small], steps=100)
     assert missed.miss == (f"{ARC.label}: the inner node has no single DC level at input 0.700 V, "
-                           f"output 0.640 V")
+                           f"output 0.635 V")
     assert kept.miss == ""
 
 
@@ -263,7 +263,7 @@ def signs():
 
 @pytest.mark.parametrize("name", list(VARIANTS))
 def test_stack_delay_matches_closed_form(signs, name):
-    # closed form: 26.82 ps as built, 23.16 ps with K_NN dropped, 18.29 ps with K_YN flipped
+    # closed form: 26.81 ps as built, 23.14 ps with K_NN dropped, 18.28 ps with K_YN flipped
     outcome, (delay, slew) = signs[name]
     assert outcome.miss == ""
     assert delay_and_slew(outcome, True) == pytest.approx((delay, slew), rel=0, abs=CLOSED_ABS)
@@ -271,7 +271,7 @@ def test_stack_delay_matches_closed_form(signs, name):
 
 @pytest.mark.parametrize("name", ["K_NN dropped", "K_YN flipped"])
 def test_inner_terms_move_the_delay_past_the_bound(signs, name):
-    # bound at 26.82 ps: max(5 % = 1.34 ps, 2 ps) = 2 ps; moves of 3.67 ps and 8.53 ps
+    # bound at 26.81 ps: max(5 % = 1.34 ps, 2 ps) = 2 ps; moves of 3.67 ps and 8.53 ps
     built = delay_and_slew(signs["as built"][0], True)[0]
     changed = delay_and_slew(signs[name][0], True)[0]
     assert abs(changed - built) > allowed(built)
@@ -373,7 +373,7 @@ def test_inner_node_out_of_span_is_a_miss_of_that_case_only():
 # above it; K_YY = 0.3 fF + c Vout over Vout from -0.14 V to 0.84 V:
 #   c = +0.1 fF/V: least 0.286 fF, greatest 0.384 fF
 #   c = -0.1 fF/V: least 0.216 fF, greatest 0.314 fF
-KNEE = OUTPUTS[24]
+KNEE = OUTPUTS[int(np.argmin(np.abs(OUTPUTS - 0.34)))]
 
 
 def knee_current(low, high):

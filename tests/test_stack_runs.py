@@ -28,29 +28,30 @@ def synthetic_currents(vin, vout, vn):
 def dc_results(shift=None):
     """Results of every DC session as the ngspice runs leave them; shift = (order, i, j, k, amperes)."""
     vin, vout, vn = stack.axes(VDD)
-    n = stack.DC_POINTS
+    pieces = {"in": stack.segments(stack.INPUT_AXIS, VDD), "out": stack.segments(stack.OUTPUT_AXIS, VDD)}
     results = {}
-    for order in ("in", "out"):
+    for order, other in (("in", "out"), ("out", "in")):
         for block in range(0, len(vn), stack.DC_LEVELS):
-            levels = vn[block:block + stack.DC_LEVELS]
-            # ngspice sweeps the first source fastest: [level, slow, fast]
-            if order == "in":
-                level, slow, fast = np.meshgrid(levels, vout, vin, indexing="ij")
-                a, y = fast, slow
-            else:
-                level, slow, fast = np.meshgrid(levels, vin, vout, indexing="ij")
-                a, y = slow, fast
-            current_y, current_n = synthetic_currents(a, y, level)
-            if shift and shift[0] == order:
-                _, i, j, k, amount = shift
-                # the grids are 20 mV apart, so 1 uV picks one point
-                mask = (np.isclose(a, vin[i], rtol=0, atol=1e-6) & np.isclose(y, vout[j], rtol=0, atol=1e-6)
-                        & np.isclose(level, vn[k], rtol=0, atol=1e-6))
-                current_y = current_y + amount * mask
+            columns = {name: [] for name in ("v-sweep", "slow", "v(n_inner)", "i(vout)", "i(vinner)")}
+            for level in vn[block:block + stack.DC_LEVELS]:
+                # one nested sweep a pair of segments, the first source fastest
+                for fast in pieces[order]:
+                    for rest in pieces[other]:
+                        slow, quick = np.meshgrid(rest, fast, indexing="ij")
+                        a, y = (quick, slow) if order == "in" else (slow, quick)
+                        current_y, current_n = synthetic_currents(a, y, level)
+                        if shift and shift[0] == order:
+                            _, i, j, k, amount = shift
+                            mask = (np.isclose(a, vin[i], rtol=0, atol=1e-6) & np.isclose(y, vout[j], rtol=0, atol=1e-6)
+                                    & np.isclose(level, vn[k], rtol=0, atol=1e-6))
+                            current_y = current_y + amount * mask
+                        for name, values in (("v-sweep", quick), ("slow", slow), ("v(n_inner)", np.full_like(a, level)),
+                                             ("i(vout)", current_y), ("i(vinner)", current_n)):
+                            columns[name].append(values.ravel())
             slow_name = "v(n_y)" if order == "in" else "v(n_a)"
-            results[f"dc-{order}-{block // stack.DC_LEVELS}"] = {"dc.txt": {
-                "v-sweep": fast.ravel(), slow_name: slow.ravel(), "v(n_inner)": level.ravel(),
-                "i(vout)": current_y.ravel(), "i(vinner)": current_n.ravel()}}
+            data = {name: np.concatenate(values) for name, values in columns.items()}
+            data[slow_name] = data.pop("slow")
+            results[f"dc-{order}-{block // stack.DC_LEVELS}"] = {"dc.txt": data}
     return results
 
 
@@ -95,11 +96,42 @@ def test_missing_sweep_order_fails():
         stack.current_tables(setup(), results)
 
 
+def test_repeated_block_fails():
+    results = dc_results()
+    results["dc-in-99"] = results["dc-in-1"]
+    with pytest.raises(ModelError, match=r"with Vin fastest miss 0 grid points and repeat \d+"):
+        stack.current_tables(setup(), results)
+
+
 def test_missing_block_fails():
     results = dc_results()
     del results["dc-in-1"]
     with pytest.raises(ModelError):
         stack.current_tables(setup(), results)
+
+
+def test_dc_axes_span_the_table_in_their_segments():
+    vin, vout, vn = stack.axes(VDD)
+    assert (vin[0], vin[-1]) == pytest.approx((-0.14, 0.84), rel=0, abs=1e-12)
+    assert (vout[0], vout[-1]) == pytest.approx((-0.14, 0.84), rel=0, abs=1e-12)
+    assert (vn[0], vn[-1]) == pytest.approx((-0.21, 0.91), rel=0, abs=1e-12)
+    # 5 mV between the input's rails and near the output's, 20 mV elsewhere
+    assert np.diff(vin[(vin > 0.001) & (vin < 0.699)]) == pytest.approx(0.005, rel=0, abs=1e-12)
+    assert np.diff(vout[(vout > 0.001) & (vout < 0.14)]) == pytest.approx(0.005, rel=0, abs=1e-12)
+    assert np.diff(vout[(vout > 0.141) & (vout < 0.559)]) == pytest.approx(0.02, rel=0, abs=1e-12)
+    assert np.diff(vn) == pytest.approx(0.02, rel=0, abs=1e-12)
+    assert (len(vin), len(vout), len(vn)) == (155, 92, 57)
+
+
+@pytest.mark.parametrize("layout, message", [
+    (((-0.2, 0.0, 7), (0.05, 1.2, 20)), "meet at 0 and 0.05 VDD"),
+    (((-0.2, 0.0, 7), (0.0, 1.2, 0)), "in 0 intervals is not a segment"),
+    (((-0.2, 0.0, 7), (0.0, 1.2, 2.5)), "in 2.5 intervals is not a segment"),
+    (((0.2, 0.0, 7),), "0.2 to 0 VDD in 7 intervals is not a segment"),
+])
+def test_garbled_axis_layout_fails(layout, message):
+    with pytest.raises(ModelError, match=message):
+        stack.segments(layout, VDD)
 
 
 # =============================================================================
@@ -169,8 +201,10 @@ def test_dc_points_off_the_grid_and_in_every_last_interval():
     assert points.shape == (20 + 4 * 3, 3)
     grid = stack.axes(VDD)
     for axis, values in zip(grid, points.T):
-        step = axis[1] - axis[0]
-        assert np.abs(values[:, None] - axis[None, :]).min() > 0.05 * step
+        # a twentieth of the interval that holds the point
+        k = np.clip(np.searchsorted(axis, values), 1, len(axis) - 1)
+        step = axis[k] - axis[k - 1]
+        assert np.all(np.minimum(values - axis[k - 1], axis[k] - values) > 0.05 * step)
     tops = points[20:]
     for k in range(3):
         assert np.all(tops[3 * k:3 * k + 3, k] > grid[k][-2])

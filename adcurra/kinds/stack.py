@@ -21,17 +21,22 @@ NAME = "stack"
 # Grids
 # =============================================================================
 
-# shares of VDD; the inner node overshoots further than the output
+# Segments of the DC axes, each (from, to, intervals) in shares of VDD. Vin is
+# 5 mV apart between the rails and Vout within 0.2 VDD of each rail (at
+# 0.7 V), where a device in weak inversion or at a small drain voltage bends
+# its current most. An output parked near a slew threshold crosses it at a
+# time set by the tables' DC level there, which 20 mV points put 1.25 mV high.
 SPAN         = csm.SPAN
 INNER_SPAN   = (-0.3, 1.3)
-DC_POINTS    = 50           # Vin and Vout, 20 mV at 0.7 V
-DC_INNER     = 57           # Vn, 20 mV at 0.7 V
+INPUT_AXIS   = ((-0.2, 0.0, 7), (0.0, 1.0, 140), (1.0, 1.2, 7))
+OUTPUT_AXIS  = ((-0.2, 0.0, 7), (0.0, 0.2, 28), (0.2, 0.8, 21), (0.8, 1.0, 28), (1.0, 1.2, 7))
+INNER_AXIS   = ((-0.3, 1.3, 56),)
 K_POINTS     = 21           # Vin and Vout of the charge tables, 49 mV at 0.7 V
 K_INNER      = 23           # Vn, 51 mV at 0.7 V
 AC_POINTS    = 8            # a lattice of AC points a side, in the middle of charge-table cells
 
 # sessions
-DC_LEVELS    = 19           # Vn levels a DC session
+DC_LEVELS    = 6            # Vn levels a DC session
 AC_SESSION   = 64           # AC points a session
 
 # Rise and fall charge tables are one table when they differ by at most this
@@ -52,11 +57,22 @@ def claims(structure):
     return len(structure.inner) == 1 and not structure.others
 
 
+def segments(layout, vdd):
+    """Evenly spaced pieces of an axis in volts, each starting one step after the last ended."""
+    pieces = []
+    for k, (low, high, intervals) in enumerate(layout):
+        if not (isinstance(intervals, int) and intervals > 0 and high > low):
+            raise ModelError(f"axis segment {low:g} to {high:g} VDD in {intervals} intervals is not a segment")
+        if k and low != layout[k - 1][1]:
+            raise ModelError(f"axis segments meet at {layout[k - 1][1]:g} and {low:g} VDD")
+        values = np.linspace(low * vdd, high * vdd, intervals + 1)
+        pieces.append(values if k == 0 else values[1:])
+    return pieces
+
+
 def axes(vdd):
     """DC axes (Vin, Vout, Vn) in volts."""
-    return (np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, DC_POINTS),
-            np.linspace(SPAN[0] * vdd, SPAN[1] * vdd, DC_POINTS),
-            np.linspace(INNER_SPAN[0] * vdd, INNER_SPAN[1] * vdd, DC_INNER))
+    return tuple(np.concatenate(segments(layout, vdd)) for layout in (INPUT_AXIS, OUTPUT_AXIS, INNER_AXIS))
 
 
 def charge_axes(vdd):
@@ -81,58 +97,77 @@ def _common3(setup):
 # DC currents
 # =============================================================================
 
+def _sweep(source, values):
+    step = values[1] - values[0] if len(values) > 1 else 1.0
+    return f"{source} {_volts(values[0])} {_volts(values[-1] + step / 2)} {_volts(step)}"
+
+
 def dc_runs(setup, arc):
-    """I_Y and I_N over the DC grid in both sweep orders, a session for each block of Vn levels."""
-    vin, vout, vn = axes(setup.vdd)
-    step = vin[1] - vin[0]
+    """I_Y and I_N over the DC grid in both sweep orders, a session for each block of Vn levels.
+
+    Each pair of an input and an output segment is one nested sweep, because
+    ngspice steps a source evenly.
+    """
+    vdd = setup.vdd
+    vin, vout, vn = axes(vdd)
+    pieces = {"in": segments(INPUT_AXIS, vdd), "out": segments(OUTPUT_AXIS, vdd)}
     pin, out = node(arc.pin), node(arc.out)
     instance = stack_ports(setup, arc, {arc.pin: pin, arc.out: out}, INNER)
-    sweeps = {"in": (f"dc Vin {_volts(vin[0])} {_volts(vin[-1] + step / 2)} {_volts(step)} "
-                     f"Vout {_volts(vout[0])} {_volts(vout[-1] + step / 2)} {_volts(step)}", out),
-              "out": (f"dc Vout {_volts(vout[0])} {_volts(vout[-1] + step / 2)} {_volts(step)} "
-                      f"Vin {_volts(vin[0])} {_volts(vin[-1] + step / 2)} {_volts(step)}", pin)}
+    sweeps = {}
+    for order, other, slow in (("in", "out", out), ("out", "in", pin)):
+        source, second = f"V{order}", f"V{other}"
+        sweeps[order] = ([f"dc {_sweep(source, fast)} {_sweep(second, rest)}"
+                          for fast in pieces[order] for rest in pieces[other]], slow)
+    points = len(vin) * len(vout)
     runs = {}
-    for order, (sweep, slow) in sweeps.items():
+    for order, (commands, slow) in sweeps.items():
+        names = ["v-sweep", f"v({slow})", f"v({INNER})", "i(vout)", "i(vinner)"]
         for block in range(0, len(vn), DC_LEVELS):
             levels = vn[block:block + DC_LEVELS]
             body = []
             for level in levels:
-                body += [f"alter Vinner dc={_volts(level)}", sweep,
-                         f"wrdata dc.txt v({slow}) v({INNER}) i(vout) i(vinner)", "destroy all"]
+                body.append(f"alter Vinner dc={_volts(level)}")
+                for command in commands:
+                    body += [command, f"wrdata dc.txt v({slow}) v({INNER}) i(vout) i(vinner)", "destroy all"]
             deck = render("dc3.sp", **_common3(setup), pin=arc.pin, out=arc.out, ports=instance,
                           body="\n".join(body))
-            names = ["v-sweep", f"v({slow})", f"v({INNER})", "i(vout)", "i(vinner)"]
-            runs[f"dc-{order}-{block // DC_LEVELS}"] = Run("dc3", deck, {"dc.txt": (names, len(levels) * DC_POINTS ** 2)})
+            runs[f"dc-{order}-{block // DC_LEVELS}"] = Run("dc3", deck, {"dc.txt": (names, len(levels) * points)})
     return runs
 
 
+def _grid_index(values, axis, what):
+    """Index of each value on the axis; a value off every grid point fails."""
+    index = np.clip(np.searchsorted(axis, values), 1, len(axis) - 1)
+    index = np.where(np.abs(values - axis[index - 1]) < np.abs(values - axis[index]), index - 1, index)
+    off = np.abs(values - axis[index])
+    tolerance = 1e-6 * (axis[-1] - axis[0])
+    if off.size and off.max() > tolerance:
+        raise ModelError(f"DC sweep points of {what} are off the table grid, by {off.max() * 1e3:.3g} mV")
+    return index
+
+
 def _dc_order(results, order, vdd):
-    """I_Y and I_N [Vin, Vout, Vn] of one sweep order."""
+    """I_Y and I_N [Vin, Vout, Vn] of one sweep order; every grid point must come exactly once."""
     vin, vout, vn = axes(vdd)
-    n = DC_POINTS
-    blocks = sorted((k for k in results if k.startswith(f"dc-{order}-")), key=lambda k: int(k.rsplit("-", 1)[1]))
-    parts = {"i(vout)": [], "i(vinner)": []}
-    tolerance = 1e-6 * vdd
-    for key in blocks:
-        data = results[key]["dc.txt"]
-        levels = len(data["v-sweep"]) // (n * n)
-        fast = data["v-sweep"].reshape(levels, n, n)
-        slow = data[[name for name in data if name.startswith("v(") and name != f"v({INNER})"][0]].reshape(levels, n, n)
-        inner = data[f"v({INNER})"].reshape(levels, n, n)
-        first, second = (vin, vout) if order == "in" else (vout, vin)
-        start = sum(len(results[k]["dc.txt"]["v-sweep"]) // (n * n) for k in blocks[:blocks.index(key)])
-        if (np.abs(fast - first[None, None, :]).max() > tolerance or np.abs(slow - second[None, :, None]).max() > tolerance
-                or np.abs(inner - vn[start:start + levels, None, None]).max() > tolerance):
-            raise ModelError(f"DC sweep points with V{order} fastest are off the table grid")
-        for name in parts:
-            # [level, slow, fast]
-            values = data[name].reshape(levels, n, n)
-            parts[name].append(values.transpose(2, 1, 0) if order == "in" else values.transpose(1, 2, 0))
+    shape = (len(vin), len(vout), len(vn))
+    blocks = [k for k in results if k.startswith(f"dc-{order}-")]
     if not blocks:
         raise ModelError(f"DC results hold no sweep with V{order} fastest")
-    current_y, current_n = (np.concatenate(parts[name], axis=2) for name in ("i(vout)", "i(vinner)"))
-    if current_y.shape != (n, n, len(vn)):
-        raise ModelError(f"DC sweeps hold {current_y.shape[2]} Vn levels, the table {len(vn)}")
+    current_y, current_n = np.zeros(shape), np.zeros(shape)
+    count = np.zeros(shape, dtype=int)
+    for key in blocks:
+        data = results[key]["dc.txt"]
+        slow = data[[name for name in data if name.startswith("v(") and name != f"v({INNER})"][0]]
+        fast = data["v-sweep"]
+        first, second = (fast, slow) if order == "in" else (slow, fast)
+        index = (_grid_index(first, vin, "Vin"), _grid_index(second, vout, "Vout"),
+                 _grid_index(data[f"v({INNER})"], vn, "Vn"))
+        np.add.at(count, index, 1)
+        current_y[index] = data["i(vout)"]
+        current_n[index] = data["i(vinner)"]
+    if not np.all(count == 1):
+        raise ModelError(f"DC sweeps with V{order} fastest miss {int((count == 0).sum())} grid points and "
+                         f"repeat {int((count > 1).sum())}")
     return current_y, current_n
 
 
@@ -424,7 +459,7 @@ class StackModel:
             raise SolverError(f"{self.arc.label}: {len(falling)} stable DC levels at input {vin:.3f} V, and "
                               f"{len(rising)} unstable")
         low, high = axis[falling[0]], axis[falling[0] + 1]
-        # three rounds of sixteen points narrow a 20 mV bracket to 5 uV, read linearly at the end
+        # three rounds of sixteen points narrow a bracket of 20 mV at most to 5 uV, read linearly at the end
         for _ in range(3):
             points = np.linspace(low, high, 17)
             values = self._output_current(np.full_like(points, vin), points)[0]
@@ -629,10 +664,11 @@ def dc_points(vdd, rng, random, last):
     grid = axes(vdd)
 
     def value(axis, low, high):
-        step = axis[1] - axis[0]
         for _ in range(1000):
             v = float(rng.uniform(low, high))
-            if np.min(np.abs(axis - v)) > 0.05 * step:
+            # off by a twentieth of the interval that holds it
+            k = min(max(int(np.searchsorted(axis, v)), 1), len(axis) - 1)
+            if min(v - axis[k - 1], axis[k] - v) > 0.05 * (axis[k] - axis[k - 1]):
                 return v
         raise ModelError("no value off the grid in 1000 draws")
 
