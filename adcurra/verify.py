@@ -929,14 +929,13 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     cases = []
                 item.cases = solver_cases(model, cases, thresholds)
                 runnable = [r for r in item.cases if not r.miss]
-                size = session_size(model, len(runnable))
                 single = getattr(model, "one_state", None)
                 if single is not None:
                     item.one_state = OneState(single)
                     one_dir = os.path.join(folder, "xspice", corner, cell.name, "one-state")
                     xspice.write(single, cell.view, one_dir)
                     one_dir = os.path.relpath(one_dir, os.path.join(settings.runs, "run"))
-                parts = _chunks(runnable, size)
+                parts = _chunks(runnable)
                 for k, part in enumerate(parts):
                     direct = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in part]
                     jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
@@ -950,7 +949,7 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     item.failures.append(f"driven cases cannot be drawn: {error}")
                     drawn = []
                 item.driven = driven_cases(model, drawn, thresholds)
-                driven = _driven_chunks([r for r in item.driven if not r.miss], size)
+                driven = _driven_chunks([r for r in item.driven if not r.miss])
                 for k, part in enumerate(driven):
                     cases_of_part = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest, r.case.network)
                                      for r in part]
@@ -1039,11 +1038,6 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                 item.liberty.append((result, errors))
             _judge_arc(item)
     return checks
-
-
-def session_size(model, count):
-    """Cases a transient session: every case of a stack arc in one, so that its tables load once."""
-    return max(1, count) if _stack(model) else CHUNK
 
 
 @dataclass

@@ -1411,3 +1411,24 @@ with each, are listed below.
      - Cases not timed are counted apart in ``verify.md``. The new solver's
        one-state delays are within 0.12 ps of the old explicit step's on the
        CI cells (``doc/method.rst`` section 5).
+
+16 Repair: DC level of the stack model
+======================================
+
+One case of real use was repaired. The table gives it with what was done and
+the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 35 48
+
+   * - no.
+     - severity
+     - finding and failing case
+     - what was done, and what covers it
+   * - R33-1
+     - high
+     - NOR2x1_L arc A parked 1.25 mV high at an input of 0.385 V, so a
+       plateau there played back 9.07 ps long on slew.
+     - DC axes 5 mV apart between the input's rails and near the output's
+       (``tests/test_plateau_level.py``).

@@ -1064,14 +1064,30 @@ found as the output level where I_Y, with N at the level where I_N is zero
 for that output, falls through zero. The tables are listed below; every
 voltage axis is in shares of VDD.
 
-========== ======================= ========================= =====================================
-table      Vin and Vout            Vn                        from
-========== ======================= ========================= =====================================
-I_Y, I_N   50 points, -0.2 to 1.2  57 points, -0.3 to 1.3    one DC session a block of 19 Vn
-                                                             levels, both sweep orders
-K_ij       21 points, -0.2 to 1.2  23 points, -0.3 to 1.3    two-rate ramps of each terminal with
-                                                             the other two held
-========== ======================= ========================= =====================================
+============ ============================= =================== =================================
+table        Vin and Vout                  Vn                  from
+============ ============================= =================== =================================
+I_Y, I_N     -0.2 to 1.2; Vin 155 points,  57 points, -0.3 to  one DC session a block of 6 Vn
+             Vout 92 points                1.3                 levels, both sweep orders
+K_ij         21 points, -0.2 to 1.2        23 points, -0.3 to  two-rate ramps of each terminal
+                                           1.3                 with the other two held
+============ ============================= =================== =================================
+
+The current tables are finer where the currents bend most. Vin is 5 mV apart
+(at 0.7 V) between 0 and VDD, where a device of the cell can be in weak
+inversion, and 20 mV apart beyond the rails. Vout is 5 mV apart within 0.2
+VDD of each rail, where a conducting device has a small drain voltage, and
+20 mV apart elsewhere. Vn is 20 mV apart. Because ngspice steps a swept
+source evenly, each pair of an input and an output segment is a nested
+``dc`` sweep of its own, and the sweeps are read back by grid index, every
+point exactly once.
+
+An output that creeps toward a DC level close to a slew threshold crosses
+the threshold at a time set by that level. With 20 mV on every axis, the DC
+output of NOR2x1_L's arc A at an input of 0.385 V was 73.61 mV against the
+kit cell's 72.36 mV, and on a plateau at that input the output crossed
+0.07 V about 9 ps early (``tests/test_plateau_level.py``). On the grid above
+it is 72.43 mV.
 
 The inner node's span is wider than the output's because it overshoots
 further: a 5 ps RC edge took NAND2xp5_R's inner node to 1.186 VDD in the

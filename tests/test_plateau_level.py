@@ -34,6 +34,18 @@ def stack_arc(kit, tmp_path_factory):
     return cell, arc, model, settings, os.path.relpath(root / "xspice", root / "runs" / "run")
 
 
+# At an input of 0.385 V the kit cell's output rests 2.36 mV over 0.07 V. A
+# model 0.28 mV above it took 0.96 of the bound on the plateau cases below and
+# one 1.25 mV above it missed them, so the level must come within 0.2 mV.
+@pytest.mark.ngspice
+def test_dc_level_near_the_lower_slew_threshold(stack_arc):
+    cell, arc, model, settings, _ = stack_arc
+    run = stack.rest_run(cell.setup, arc, (0.385,))
+    (_, vout, _, kit_vout, _), = stack.rest_states(model, cell.setup, ngspice.run(run, settings)[0])
+    assert kit_vout == pytest.approx(72.36e-3, rel=0, abs=0.01e-3)
+    assert vout == pytest.approx(kit_vout, rel=0, abs=0.2e-3)
+
+
 # The input parks at 0.55 VDD, where the kit cell's DC output lies 2.36 mV over
 # the lower slew threshold, so the 0.07 V crossing follows the model's DC level.
 @pytest.mark.ngspice

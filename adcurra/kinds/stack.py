@@ -715,20 +715,22 @@ def dc_compare(model, points, result):
 # Rest state
 # =============================================================================
 
-def rest_run(setup, arc):
-    """The kit cell's own DC state at each rail of the input, output free and the inner node read inside it."""
+def rest_run(setup, arc, levels=None):
+    """The kit cell's own DC state at each input level (both rails unless given), output free and the inner
+    node read inside it."""
     pin, out = node(arc.pin), node(arc.out)
     inner = f"v(xdut.{setup.inner[0].lower()})"
+    levels = (0.0, setup.vdd) if levels is None else levels
     body = []
-    for level in (0.0, setup.vdd):
+    for level in levels:
         body += [f"dc Vin {_volts(level)} {_volts(level)} 1", f"wrdata rest.txt v({out}) {inner}", "destroy all"]
     deck = render("rest.sp", **_common(setup), pin=arc.pin, out=arc.out, ports=ports(setup, arc, {arc.pin: pin, arc.out: out}),
                   body="\n".join(body))
-    return Run("rest", deck, {"rest.txt": (["v-sweep", f"v({out})", inner], 2)})
+    return Run("rest", deck, {"rest.txt": (["v-sweep", f"v({out})", inner], len(levels))})
 
 
 def rest_states(model, setup, result):
-    """(Vin, model Vout, model Vn, kit Vout, kit Vn) at each rail of the input."""
+    """(Vin, model Vout, model Vn, kit Vout, kit Vn) at each input level of the rest run."""
     data = result["rest.txt"]
     inner = f"v(xdut.{setup.inner[0].lower()})"
     rows = []

@@ -181,7 +181,7 @@ library (adcurra_asap7_L_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.534806;
-      rise_capacitance : 0.534732;
+      rise_capacitance : 0.534733;
       fall_capacitance : 0.534806;
     }
     pin (Y) {
@@ -198,64 +198,64 @@ library (adcurra_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "6.4837, 8.36168, 10.2104, 12.0453, 15.6945, 19.3304, 26.5848, 33.8283, 48.3052, 62.7748, 120.63", \
-            "7.77972, 9.65117, 11.5024, 13.3416, 16.9994, 20.642, 27.9052, 35.1548, 49.6372, 64.1105, 121.977", \
-            "10.2336, 12.3547, 14.2032, 16.032, 19.6807, 23.3204, 30.584, 37.8356, 52.3221, 66.7985, 124.671", \
-            "13.7685, 16.5612, 19.0128, 21.2303, 25.1853, 28.8075, 36.0455, 43.2831, 57.7556, 72.2248, 130.089", \
-            "19.0698, 22.7027, 25.925, 28.8603, 34.1211, 38.8032, 47.0374, 54.3576, 68.7761, 83.2093, 141.004", \
-            "23.4669, 27.6902, 31.4406, 34.8686, 41.0469, 46.5752, 56.3227, 64.8888, 79.9051, 94.3025, 152.002", \
-            "27.4112, 32.1205, 36.2965, 40.113, 47.0068, 53.1993, 64.1654, 73.8264, 90.6651, 105.452, 163.061", \
-            "31.0755, 36.2045, 40.746, 44.8966, 52.3908, 59.1343, 71.1178, 81.7111, 100.2, 116.338, 174.166", \
-            "34.5331, 40.0434, 44.9161, 49.3586, 57.3826, 64.6055, 77.466, 88.8686, 108.817, 126.235, 185.304", \
-            "41.0298, 47.2137, 52.6604, 57.6244, 66.5662, 74.6114, 88.9508, 101.713, 124.149, 143.799, 207.634" \
+            "6.48423, 8.36224, 10.211, 12.0458, 15.6951, 19.3309, 26.5852, 33.8287, 48.3053, 62.7748, 120.63", \
+            "7.78034, 9.65195, 11.5033, 13.3425, 17.0004, 20.6429, 27.9062, 35.1557, 49.6379, 64.1111, 121.977", \
+            "10.2344, 12.3555, 14.2042, 16.0333, 19.6822, 23.3221, 30.5858, 37.8374, 52.3239, 66.8003, 124.672", \
+            "13.7683, 16.5621, 19.0141, 21.2318, 25.1869, 28.8096, 36.0483, 43.2863, 57.7591, 72.2285, 130.092", \
+            "19.0647, 22.6996, 25.9237, 28.8605, 34.123, 38.806, 47.0406, 54.3614, 68.7815, 83.2155, 141.012", \
+            "23.4565, 27.6816, 31.4342, 34.8644, 41.0461, 46.5768, 56.3265, 64.8934, 79.9106, 94.3098, 152.012", \
+            "27.3985, 32.1077, 36.2847, 40.1038, 47.0013, 53.1973, 64.1681, 73.8314, 90.6715, 105.459, 163.073", \
+            "31.056, 36.1875, 40.7308, 44.8816, 52.3799, 59.1277, 71.1178, 81.7149, 100.207, 116.346, 174.18", \
+            "34.512, 40.0235, 44.895, 49.3409, 57.3675, 64.5938, 77.4621, 88.8699, 108.825, 126.245, 185.318", \
+            "41.0019, 47.1834, 52.6329, 57.5967, 66.5424, 74.5891, 88.9376, 101.707, 124.153, 143.809, 207.648" \
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "8.67343, 12.7042, 16.7639, 20.8276, 28.955, 37.0842, 53.3392, 69.5919, 102.094, 134.59, 264.56", \
-            "9.39482, 13.1719, 17.0496, 20.989, 28.9767, 37.0854, 53.3392, 69.5919, 102.094, 134.59, 264.56", \
-            "11.537, 15.0035, 18.6208, 22.334, 29.9436, 37.7163, 53.5488, 69.6168, 102.094, 134.59, 264.56", \
-            "15.9729, 19.6442, 22.9494, 26.3705, 33.4546, 40.7644, 55.8087, 71.2218, 102.708, 134.728, 264.56", \
-            "22.6546, 27.4224, 31.6288, 35.469, 42.3688, 49.1467, 63.1737, 77.6683, 107.566, 138.248, 264.932", \
-            "28.3226, 33.8378, 38.711, 43.1563, 51.1738, 58.4012, 71.9171, 85.8122, 114.578, 144.244, 267.728", \
-            "33.4981, 39.6193, 45.0148, 49.9487, 58.8459, 66.8496, 81.1347, 94.6802, 122.617, 151.483, 272.29", \
-            "38.3622, 45.0081, 50.8575, 56.1929, 65.8377, 74.5164, 90.0087, 103.865, 131.237, 159.464, 277.989", \
-            "43.004, 50.1289, 56.3809, 62.0706, 72.3611, 81.6323, 98.1788, 112.957, 140.198, 167.926, 284.484", \
-            "51.8666, 59.8177, 66.7618, 73.0844, 84.4692, 94.7363, 113.102, 129.486, 158.578, 185.706, 299.096" \
+            "8.67128, 12.7014, 16.7602, 20.823, 28.9486, 37.076, 53.3275, 69.5765, 102.071, 134.56, 264.502", \
+            "9.39158, 13.1681, 17.0452, 20.9839, 28.9702, 37.0773, 53.3275, 69.5766, 102.072, 134.56, 264.502", \
+            "11.5308, 14.9973, 18.6142, 22.3268, 29.9353, 37.7066, 53.5363, 69.6013, 102.072, 134.56, 264.502", \
+            "15.9571, 19.6301, 22.9362, 26.3578, 33.4416, 40.7506, 55.7925, 71.203, 102.684, 134.697, 264.502", \
+            "22.616, 27.3869, 31.5958, 35.4382, 42.3408, 49.1198, 63.1475, 77.6409, 107.534, 138.21, 264.871", \
+            "28.2565, 33.7793, 38.6553, 43.1038, 51.1259, 58.3561, 71.8761, 85.7726, 114.536, 144.199, 267.661", \
+            "33.4076, 39.532, 44.9363, 49.8736, 58.7764, 66.7847, 81.0759, 94.6254, 122.564, 151.428, 272.216", \
+            "38.2499, 44.8944, 50.7491, 56.0936, 65.7447, 74.4296, 89.9305, 103.792, 131.17, 159.397, 277.908", \
+            "42.8733, 49.9932, 56.2455, 61.9421, 72.2456, 81.5224, 98.0795, 112.865, 140.115, 167.846, 284.394", \
+            "51.6785, 59.6421, 66.5813, 72.9019, 84.2986, 94.5809, 112.958, 129.354, 158.458, 185.595, 298.985" \
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "5.73976, 7.52355, 9.28217, 11.0292, 14.5072, 17.9758, 24.9018, 31.8216, 45.6524, 59.4807, 114.789", \
-            "6.47786, 8.27501, 10.0419, 11.7965, 15.2864, 18.7631, 25.6992, 32.6248, 46.4639, 60.2966, 115.608", \
-            "7.3808, 9.51778, 11.4736, 13.302, 16.7989, 20.2821, 27.2279, 34.1599, 48.0073, 61.8446, 117.167", \
-            "8.48672, 11.143, 13.4716, 15.6162, 19.5862, 23.3039, 30.3154, 37.2493, 51.0988, 64.9377, 120.262", \
-            "9.34039, 12.8811, 15.9046, 18.6139, 23.4613, 27.8485, 35.8705, 43.3238, 57.3666, 71.1975, 126.495", \
-            "9.44528, 13.6479, 17.2352, 20.4324, 26.0846, 31.1094, 40.0988, 48.2773, 63.3649, 77.5138, 132.783", \
-            "9.18479, 13.92, 17.9726, 21.5832, 27.9457, 33.5598, 43.4736, 52.3569, 68.4884, 83.4133, 139.111", \
-            "8.68618, 13.881, 18.3323, 22.3042, 29.2955, 35.4465, 46.2328, 55.7955, 72.9468, 88.6306, 145.461", \
-            "8.0094, 13.6165, 18.4274, 22.7182, 30.2755, 36.9182, 48.5197, 58.7378, 76.884, 93.31, 151.815", \
-            "6.26879, 12.607, 18.0452, 22.9019, 31.4534, 38.9658, 52.0466, 63.4864, 83.5435, 101.418, 163.631" \
+            "5.74054, 7.5243, 9.2829, 11.0299, 14.5079, 17.9764, 24.9024, 31.8222, 45.6529, 59.481, 114.789", \
+            "6.47938, 8.27652, 10.0434, 11.798, 15.2879, 18.7646, 25.7007, 32.6262, 46.4653, 60.2977, 115.608", \
+            "7.38479, 9.52131, 11.4769, 13.305, 16.8021, 20.2853, 27.2312, 34.1633, 48.0106, 61.8478, 117.169", \
+            "8.49639, 11.1515, 13.4794, 15.6236, 19.5931, 23.3106, 30.322, 37.2562, 51.1061, 64.9449, 120.269", \
+            "9.36081, 12.9007, 15.923, 18.6312, 23.4771, 27.8636, 35.8847, 43.3376, 57.3806, 71.2123, 126.511", \
+            "9.4749, 13.6774, 17.2641, 20.4607, 26.1106, 31.1339, 40.1216, 48.2992, 63.3861, 77.5346, 132.807", \
+            "9.22408, 13.9595, 18.0113, 21.6218, 27.9825, 33.595, 43.5059, 52.3875, 68.5177, 83.4419, 139.142", \
+            "8.73341, 13.9295, 18.3817, 22.3524, 29.3425, 35.492, 46.2749, 55.8358, 72.9843, 88.6671, 145.498", \
+            "8.06527, 13.6751, 18.4854, 22.7772, 30.3333, 36.9736, 48.5728, 58.788, 76.9306, 93.355, 151.857", \
+            "6.34454, 12.6822, 18.1234, 22.9793, 31.5316, 39.042, 52.1207, 63.5572, 83.6083, 101.481, 163.689" \
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04");
           values ( \
-            "7.21298, 10.9517, 14.7129, 18.479, 26.0143, 33.5505, 48.6235, 63.6966, 93.8433, 123.99, 244.577", \
-            "7.77481, 11.359, 15.0049, 18.6827, 26.0935, 33.5604, 48.6237, 63.6967, 93.8433, 123.99, 244.577", \
-            "9.51225, 12.7175, 16.1592, 19.6909, 26.888, 34.1871, 48.9512, 63.8409, 93.8442, 123.99, 244.577", \
-            "12.6171, 16.173, 19.6301, 22.8483, 29.5361, 36.4699, 50.6994, 65.1996, 94.6268, 124.364, 244.578", \
-            "18.8007, 22.5592, 26.1628, 29.6729, 36.5247, 43.2034, 56.397, 70.1153, 98.3669, 127.242, 245.383", \
-            "24.5895, 28.6581, 32.4629, 36.1219, 43.1973, 50.0736, 63.4922, 76.5811, 103.778, 131.817, 247.804", \
-            "29.9261, 34.3759, 38.4517, 42.305, 49.6418, 56.709, 70.3999, 83.7537, 110.147, 137.444, 251.336", \
-            "34.8873, 39.7654, 44.1303, 48.2132, 55.8649, 63.1421, 77.1298, 90.6972, 117.1, 143.761, 255.697", \
-            "39.5676, 44.8766, 49.5519, 53.8694, 61.8803, 69.3891, 83.7002, 97.4876, 124.277, 150.544, 260.695", \
-            "48.4272, 54.4855, 59.7804, 64.5846, 73.3223, 81.3844, 96.3903, 110.665, 138.117, 164.796, 272.107" \
+            "7.21111, 10.9492, 14.7095, 18.4748, 26.0085, 33.5431, 48.6129, 63.6828, 93.823, 123.963, 244.524", \
+            "7.77165, 11.3554, 15.0008, 18.678, 26.0874, 33.5529, 48.6131, 63.6829, 93.823, 123.963, 244.524", \
+            "9.50376, 12.7098, 16.1517, 19.6834, 26.8797, 34.1779, 48.9396, 63.8265, 93.8239, 123.963, 244.525", \
+            "12.5946, 16.1527, 19.6109, 22.8299, 29.519, 36.4532, 50.6821, 65.1809, 94.6037, 124.336, 244.525", \
+            "18.744, 22.5067, 26.1143, 29.6268, 36.4821, 43.1625, 56.3595, 70.0793, 98.3311, 127.204, 245.327", \
+            "24.5046, 28.5719, 32.3823, 36.0439, 43.1256, 50.0048, 63.4288, 76.5218, 103.723, 131.763, 247.74", \
+            "29.807, 34.2642, 38.3371, 42.1948, 49.5378, 56.6106, 70.3083, 83.6679, 110.068, 137.369, 251.259", \
+            "34.7347, 39.6201, 43.9899, 48.0709, 55.7308, 63.012, 77.0107, 90.5834, 116.996, 143.662, 255.604", \
+            "39.3968, 44.6981, 49.3838, 53.7008, 61.7105, 69.2297, 83.547, 97.3451, 124.146, 150.421, 260.584", \
+            "48.21, 54.2503, 59.5421, 64.3539, 73.0978, 81.1547, 96.1784, 110.459, 137.929, 164.619, 271.952" \
           );
         }
       }
@@ -267,72 +267,72 @@ library (adcurra_asap7_L_tt) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "5.81111, 7.76851, 11.54, 15.2312, 18.892, 26.1722, 33.4295, 47.921, 62.3985, 91.3388, 120.266", \
-            "7.06695, 8.98931, 12.7626, 16.4725, 20.1478, 27.4506, 34.7238, 49.2334, 63.7218, 92.6746, 121.612", \
-            "9.19003, 11.5545, 15.3707, 19.0686, 22.7473, 30.0655, 37.3526, 51.882, 66.3832, 95.3499, 124.298", \
-            "12.169, 15.2861, 20.3106, 24.4672, 28.1448, 35.4391, 42.7194, 57.2498, 71.7562, 100.734, 129.69", \
-            "14.5421, 18.1996, 24.1309, 29.0512, 33.3685, 40.9184, 48.1795, 62.689, 77.1854, 106.156, 135.109", \
-            "16.6065, 20.707, 27.3667, 32.9138, 37.787, 46.2642, 53.6914, 68.1768, 82.6574, 111.61, 140.554", \
-            "18.4761, 22.9604, 30.2421, 36.3219, 41.6743, 50.9894, 59.1045, 73.6967, 88.1609, 117.091, 146.022", \
-            "20.205, 25.034, 32.8687, 39.4158, 45.1898, 55.253, 64.0167, 79.2363, 93.6871, 122.593, 151.508", \
-            "23.3702, 28.8104, 37.6082, 44.9597, 51.4557, 62.8107, 72.716, 89.8496, 104.781, 133.648, 162.529", \
-            "26.2516, 32.2315, 41.8726, 49.9157, 57.0251, 69.4756, 80.3619, 99.2046, 115.552, 144.747, 173.598", \
-            "28.9419, 35.4022, 45.8051, 54.4637, 62.1157, 75.5263, 87.2736, 107.639, 125.304, 155.868, 184.699", \
-            "33.9017, 41.2052, 52.9544, 62.7075, 71.3061, 86.3722, 99.5921, 122.582, 142.561, 177.015, 206.956" \
+            "5.81155, 7.76901, 11.5406, 15.2317, 18.8925, 26.1726, 33.4298, 47.9211, 62.3985, 91.3385, 120.266", \
+            "7.06749, 8.99003, 12.7635, 16.4734, 20.1487, 27.4515, 34.7247, 49.2341, 63.7224, 92.6749, 121.612", \
+            "9.19214, 11.5564, 15.3727, 19.0707, 22.7496, 30.0677, 37.3548, 51.8841, 66.3851, 95.3514, 124.299", \
+            "12.1729, 15.2912, 20.3159, 24.4722, 28.1501, 35.4451, 42.7258, 57.2564, 71.7627, 100.74, 129.696", \
+            "14.5466, 18.2059, 24.1392, 29.06, 33.3772, 40.9271, 48.1891, 62.6997, 77.1967, 106.167, 135.12", \
+            "16.6114, 20.7136, 27.3769, 32.9255, 37.7992, 46.276, 53.7035, 68.1908, 82.6725, 111.626, 140.57", \
+            "18.4803, 22.9672, 30.2532, 36.3356, 41.6894, 51.005, 59.1197, 73.7134, 88.1794, 117.111, 146.043", \
+            "20.2107, 25.0417, 32.8805, 39.4307, 45.207, 55.2719, 64.0357, 79.2552, 93.7084, 122.618, 151.534", \
+            "23.3743, 28.8178, 37.6206, 44.9763, 51.4756, 62.8348, 72.7418, 89.8754, 104.806, 133.678, 162.562", \
+            "26.2581, 32.2395, 41.8859, 49.9328, 57.0464, 69.5032, 80.3927, 99.2377, 115.584, 144.782, 173.637", \
+            "28.9441, 35.4087, 45.8169, 54.4804, 62.137, 75.5561, 87.3082, 107.678, 125.344, 155.908, 184.744", \
+            "33.9032, 41.2149, 52.9699, 62.7256, 71.3278, 86.404, 99.6316, 122.631, 142.614, 177.069, 207.009" \
           );
         }
         rise_transition (delay_template_12x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "7.18899, 11.2494, 19.3702, 27.4911, 35.612, 51.8537, 68.0954, 100.579, 133.062, 198.029, 262.996", \
-            "7.96779, 11.678, 19.4679, 27.4912, 35.612, 51.8538, 68.0955, 100.579, 133.062, 198.029, 262.996", \
-            "10.2943, 13.6136, 20.8353, 28.4106, 36.1729, 52.0102, 68.0957, 100.579, 133.063, 198.029, 262.996", \
-            "14.564, 18.4812, 24.9937, 31.9848, 39.2419, 54.2403, 69.6417, 101.133, 133.168, 198.03, 262.997", \
-            "17.8777, 22.4012, 29.7968, 36.3875, 43.2981, 57.675, 72.5365, 103.13, 134.435, 198.249, 262.997", \
-            "20.879, 25.8867, 34.19, 41.1288, 47.783, 61.6878, 76.1156, 105.955, 136.623, 199.403, 263.332", \
-            "23.686, 29.0996, 38.0971, 45.7508, 52.4895, 66.0301, 80.1046, 109.301, 139.411, 201.256, 264.424", \
-            "26.3507, 32.1273, 41.7308, 49.9019, 57.2207, 70.5728, 84.3616, 113.006, 142.62, 203.617, 266.08", \
-            "31.3724, 37.7907, 48.4328, 57.5028, 65.6148, 80.0009, 93.3609, 121.127, 149.9, 209.417, 270.614", \
-            "36.0907, 43.0884, 54.6208, 64.4487, 73.2487, 88.871, 102.721, 129.853, 157.952, 216.214, 276.307", \
-            "40.6107, 48.1267, 60.4559, 70.9455, 80.3476, 97.04, 111.888, 138.935, 166.506, 223.694, 282.813", \
-            "49.1442, 57.6243, 71.3864, 83.025, 93.4482, 111.989, 128.466, 157.618, 184.507, 240.022, 297.491" \
+            "7.18737, 11.2469, 19.3659, 27.485, 35.604, 51.8421, 68.0802, 100.556, 133.033, 197.985, 262.938", \
+            "7.96501, 11.6746, 19.4631, 27.485, 35.6041, 51.8422, 68.0803, 100.557, 133.033, 197.985, 262.938", \
+            "10.2867, 13.6068, 20.828, 28.4023, 36.1634, 51.9979, 68.0805, 100.557, 133.033, 197.985, 262.938", \
+            "14.5399, 18.4599, 24.9759, 31.9681, 39.2252, 54.2221, 69.6215, 101.108, 133.137, 197.986, 262.938", \
+            "17.8346, 22.363, 29.7642, 36.3582, 43.2705, 57.648, 72.5088, 103.099, 134.4, 198.203, 262.938", \
+            "20.8163, 25.8294, 34.1404, 41.0842, 47.7416, 61.65, 76.0787, 105.916, 136.581, 199.352, 263.271", \
+            "23.6012, 29.024, 38.0299, 45.689, 52.4328, 65.9794, 80.0563, 109.254, 139.361, 201.199, 264.357", \
+            "26.2453, 32.0306, 41.6453, 49.824, 57.1468, 70.507, 84.3004, 112.948, 142.562, 203.553, 266.007", \
+            "31.2288, 37.6537, 48.3103, 57.3883, 65.5078, 79.9026, 93.2705, 121.045, 149.821, 209.337, 270.528", \
+            "35.9133, 42.9142, 54.4557, 64.2988, 73.1057, 88.7404, 102.599, 129.744, 157.849, 216.114, 276.205", \
+            "40.3778, 47.9103, 60.2489, 70.7569, 80.1685, 96.875, 111.733, 138.796, 166.377, 223.573, 282.692", \
+            "48.831, 57.3277, 71.1044, 82.7522, 93.1925, 111.752, 128.243, 157.414, 184.32, 239.851, 297.327" \
           );
         }
         cell_fall (delay_template_12x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "5.55978, 7.38388, 10.927, 14.4237, 17.9024, 24.8396, 31.765, 45.6031, 59.4331, 87.0819, 114.724", \
-            "6.64429, 8.46103, 12.0182, 15.5275, 19.0167, 25.9677, 32.9019, 46.7506, 60.5876, 88.2476, 115.898", \
-            "8.07491, 10.4856, 14.3067, 17.8155, 21.3076, 28.2658, 35.2061, 49.0636, 62.9069, 90.5753, 118.235", \
-            "9.77917, 12.9526, 18.0665, 22.3013, 26.0097, 32.9634, 39.8968, 53.7474, 67.5881, 95.2565, 122.918", \
-            "10.8726, 14.6017, 20.6354, 25.6416, 30.0367, 37.7108, 44.6532, 58.4878, 72.3161, 99.9704, 127.623", \
-            "11.6489, 15.8359, 22.6151, 28.2562, 33.2136, 41.8452, 49.396, 63.264, 77.0788, 104.712, 132.352", \
-            "12.2227, 16.8082, 24.2301, 30.4117, 35.8546, 45.3332, 53.599, 68.0509, 81.8657, 109.477, 137.101", \
-            "12.654, 17.5946, 25.5895, 32.2502, 38.1197, 48.3542, 57.2749, 72.7589, 86.6641, 114.261, 141.868", \
-            "13.2177, 18.7792, 27.7766, 35.2696, 41.877, 53.4191, 63.4929, 80.9365, 96.1231, 123.866, 151.444", \
-            "13.502, 19.6024, 29.4676, 37.6814, 44.9232, 57.5809, 68.6476, 87.8194, 104.467, 133.471, 161.058", \
-            "13.5888, 20.1722, 30.8104, 39.6675, 47.474, 61.1216, 73.0593, 93.768, 111.75, 142.853, 170.684", \
-            "13.3471, 20.7794, 32.7714, 42.7491, 51.5443, 66.9123, 80.3616, 103.726, 124.042, 159.118, 189.584" \
+            "5.56069, 7.38488, 10.9281, 14.4248, 17.9034, 24.8406, 31.7659, 45.604, 59.4338, 87.0821, 114.724", \
+            "6.64587, 8.46288, 12.0202, 15.5296, 19.0188, 25.9699, 32.904, 46.7526, 60.5895, 88.2498, 115.9", \
+            "8.0794, 10.4899, 14.3107, 17.82, 21.3122, 28.2706, 35.211, 49.0685, 62.9118, 90.5799, 118.239", \
+            "9.789, 12.9625, 18.0762, 22.3105, 26.0183, 32.973, 39.9069, 53.7579, 67.5988, 95.2673, 122.928", \
+            "10.8877, 14.617, 20.6508, 25.6567, 30.0513, 37.7241, 44.6676, 58.5034, 72.3323, 99.9871, 127.64", \
+            "11.6689, 15.8564, 22.636, 28.2771, 33.2343, 41.865, 49.4145, 63.2841, 77.1, 104.734, 132.375", \
+            "12.2475, 16.8339, 24.2564, 30.4381, 35.8811, 45.3591, 53.6237, 68.0749, 81.8915, 109.505, 137.13", \
+            "12.6836, 17.6251, 25.621, 32.282, 38.1518, 48.386, 57.3057, 72.7874, 86.6939, 114.294, 141.902", \
+            "13.2563, 18.8193, 27.8184, 35.312, 41.9198, 53.4624, 63.5359, 80.9775, 96.1619, 123.908, 151.487", \
+            "13.5491, 19.652, 29.5191, 37.734, 44.9764, 57.6351, 68.7022, 87.8727, 104.519, 133.52, 161.111", \
+            "13.6443, 20.2305, 30.8718, 39.7305, 47.5377, 61.1864, 73.1249, 93.8334, 111.813, 142.913, 170.745", \
+            "13.419, 20.8549, 32.8517, 42.832, 51.6283, 66.9982, 80.4483, 103.814, 124.13, 159.203, 189.664" \
           );
         }
         fall_transition (delay_template_12x11) {
           index_1 ("5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04");
           values ( \
-            "7.19727, 10.9437, 18.478, 26.0139, 33.5503, 48.6233, 63.6964, 93.8429, 123.99, 184.283, 244.577", \
-            "8.15585, 11.5505, 18.694, 26.0438, 33.5505, 48.6233, 63.6965, 93.8431, 123.99, 184.283, 244.577", \
-            "10.7048, 13.7074, 20.3202, 27.2596, 34.3815, 48.9428, 63.7605, 93.8432, 123.99, 184.283, 244.577", \
-            "14.3776, 18.3749, 24.8178, 31.2589, 37.9088, 51.6466, 65.7784, 94.7399, 124.268, 184.284, 244.577", \
-            "17.5695, 21.8856, 29.499, 35.9019, 42.3056, 55.5092, 69.1191, 97.1822, 125.965, 184.774, 244.582", \
-            "20.6076, 25.2393, 33.3032, 40.5698, 46.9676, 59.8689, 73.112, 100.445, 128.588, 186.338, 245.279", \
-            "23.5142, 28.4462, 36.9341, 44.5334, 51.6222, 64.425, 77.4519, 104.219, 131.809, 188.615, 246.771", \
-            "26.3006, 31.5292, 40.4257, 48.332, 55.6858, 69.0696, 81.9518, 108.32, 135.447, 191.402, 248.84", \
-            "31.5847, 37.4059, 47.0734, 55.5495, 63.3818, 77.8863, 91.153, 117.079, 143.53, 198.058, 254.218", \
-            "36.5915, 42.9549, 53.3723, 62.3822, 70.6501, 85.8866, 100.024, 126.146, 152.245, 205.694, 260.761", \
-            "41.4131, 48.2593, 59.4102, 68.9132, 77.5987, 93.5013, 108.212, 135.297, 161.222, 213.952, 268.114", \
-            "50.5586, 58.3414, 70.8255, 81.3244, 90.7551, 107.908, 123.632, 152.635, 179.426, 231.493, 284.374" \
+            "7.19522, 10.9412, 18.4739, 26.0082, 33.5429, 48.6126, 63.6825, 93.8226, 123.963, 184.243, 244.524", \
+            "8.15229, 11.5466, 18.6891, 26.0376, 33.5431, 48.6127, 63.6827, 93.8228, 123.963, 184.243, 244.524", \
+            "10.695, 13.6989, 20.3119, 27.2507, 34.3718, 48.9308, 63.746, 93.8229, 123.963, 184.244, 244.524", \
+            "14.3517, 18.3517, 24.7978, 31.2404, 37.8909, 51.6282, 65.7587, 94.7161, 124.24, 184.244, 244.525", \
+            "17.5256, 21.8456, 29.464, 35.8703, 42.2758, 55.481, 69.0912, 97.1525, 125.931, 184.731, 244.529", \
+            "20.5492, 25.1819, 33.2529, 40.5228, 46.9234, 59.8289, 73.0738, 100.407, 128.548, 186.29, 245.222", \
+            "23.4355, 28.3723, 36.8662, 44.4711, 51.5632, 64.3714, 77.4014, 104.171, 131.761, 188.561, 246.709", \
+            "26.2047, 31.4406, 40.3415, 48.252, 55.6115, 69.0015, 81.8882, 108.261, 135.389, 191.342, 248.773", \
+            "31.4648, 37.2793, 46.9542, 55.4372, 63.2733, 77.7874, 91.0608, 116.995, 143.45, 197.98, 254.137", \
+            "36.4436, 42.8022, 53.2214, 62.2336, 70.5099, 85.7545, 99.8996, 126.034, 152.14, 205.596, 260.663", \
+            "41.2131, 48.0797, 59.2173, 68.7358, 77.42, 93.3377, 108.058, 135.156, 161.091, 213.83, 267.996", \
+            "50.2872, 58.0906, 70.578, 81.0689, 90.5178, 107.672, 123.413, 152.433, 179.237, 231.32, 284.211" \
           );
         }
       }

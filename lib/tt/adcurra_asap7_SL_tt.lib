@@ -177,7 +177,7 @@ library (adcurra_asap7_SL_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 1.05347;
-      rise_capacitance : 1.04185;
+      rise_capacitance : 1.04186;
       fall_capacitance : 1.05347;
     }
     pin (B) {
@@ -202,60 +202,60 @@ library (adcurra_asap7_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.31601, 8.32128, 10.2919, 12.2452, 16.1284, 19.9969, 35.4245, 66.2288, 127.815", \
-            "6.96036, 8.95369, 10.9227, 12.8798, 16.772, 20.6481, 36.0926, 66.9093, 128.499", \
-            "7.61499, 9.94639, 12.1039, 14.0858, 17.9535, 21.8189, 37.2522, 68.0674, 129.658", \
-            "8.47977, 11.1985, 13.6413, 15.9298, 20.2327, 24.3005, 39.6476, 70.3748, 131.909", \
-            "9.47163, 12.8429, 15.8103, 18.526, 23.4928, 28.0845, 44.7437, 75.338, 136.618", \
-            "9.94349, 13.8251, 17.2239, 20.3159, 25.9086, 30.9949, 48.9674, 80.6312, 141.594", \
-            "10.0782, 14.3995, 18.1739, 21.594, 27.7493, 33.3032, 52.548, 85.7529, 146.768", \
-            "9.73282, 14.7861, 19.1957, 23.1794, 30.3108, 36.6983, 58.3763, 94.3486, 157.517", \
-            "8.88483, 14.5422, 19.4773, 23.9386, 31.9017, 39.0103, 62.905, 101.569, 167.855" \
+            "6.31659, 8.32184, 10.2924, 12.2457, 16.1288, 19.9973, 35.4248, 66.2287, 127.814", \
+            "6.96155, 8.95494, 10.924, 12.8811, 16.7733, 20.6493, 36.0937, 66.9102, 128.499", \
+            "7.61761, 9.94905, 12.1066, 14.0885, 17.9566, 21.8222, 37.2558, 68.0711, 129.661", \
+            "8.4858, 11.2038, 13.6461, 15.9346, 20.2379, 24.3061, 39.6547, 70.3831, 131.917", \
+            "9.4834, 12.8549, 15.8218, 18.5367, 23.5023, 28.0939, 44.755, 75.3528, 136.636", \
+            "9.96081, 13.8429, 17.2418, 20.3339, 25.9249, 31.0098, 48.982, 80.65, 141.619", \
+            "10.1015, 14.4239, 18.1978, 21.6187, 27.773, 33.3258, 52.5666, 85.7755, 146.799", \
+            "9.76517, 14.8219, 19.2314, 23.2169, 30.3478, 36.7335, 58.4082, 94.3778, 157.555", \
+            "8.92715, 14.5875, 19.5258, 23.9866, 31.9518, 39.059, 62.9503, 101.607, 167.9" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.38235, 12.8712, 17.3864, 21.9104, 30.9675, 40.0283, 76.2774, 148.779, 293.785", \
-            "9.02981, 13.3225, 17.6998, 22.1184, 31.025, 40.0401, 76.2775, 148.78, 293.786", \
-            "11.0524, 14.919, 19.0672, 23.3242, 31.9954, 40.782, 76.4404, 148.78, 293.786", \
-            "15.3849, 19.4395, 23.3227, 27.1014, 35.1524, 43.5063, 78.1075, 149.255, 293.786", \
-            "24.4242, 28.3086, 32.2034, 36.1335, 44.0287, 51.6396, 84.0064, 152.783, 294.843", \
-            "32.9481, 37.1052, 41.0827, 44.9939, 52.8193, 60.6729, 91.7886, 158.292, 297.851", \
-            "41.0508, 45.4772, 49.6934, 53.7416, 61.627, 69.4666, 100.592, 165.04, 302.147", \
-            "56.9472, 61.5594, 66.1424, 70.5626, 78.9383, 86.9558, 118.392, 180.773, 313.422", \
-            "73.0258, 77.3675, 82.0754, 86.7424, 95.6549, 104.084, 135.916, 198.302, 327.09" \
+            "8.38077, 12.8689, 17.3834, 21.9067, 30.9623, 40.0217, 76.2651, 148.756, 293.739", \
+            "9.02706, 13.3194, 17.6962, 22.1143, 31.0196, 40.0334, 76.2651, 148.756, 293.739", \
+            "11.0435, 14.911, 19.0596, 23.3167, 31.9876, 40.7736, 76.4274, 148.756, 293.739", \
+            "15.3579, 19.4159, 23.3013, 27.0814, 35.1339, 43.4886, 78.0895, 149.229, 293.739", \
+            "24.3611, 28.2473, 32.1464, 36.08, 43.9808, 51.5952, 83.9678, 152.745, 294.792", \
+            "32.8575, 37.0109, 40.9908, 44.9048, 52.7369, 60.5957, 91.7239, 158.234, 297.789", \
+            "40.9265, 45.3559, 49.569, 53.6188, 61.5091, 69.3542, 100.498, 164.959, 302.069", \
+            "56.7318, 61.372, 65.9629, 70.3784, 78.753, 86.7767, 118.234, 180.64, 313.303", \
+            "72.7345, 77.082, 81.8237, 86.495, 95.4101, 103.833, 135.684, 198.111, 326.924" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.56892, 8.50155, 10.3874, 12.2507, 15.9447, 19.6174, 34.2389, 63.4045, 121.689", \
-            "7.52571, 9.44033, 11.3196, 13.1806, 16.8741, 20.5477, 35.1729, 64.3421, 122.628", \
-            "9.26583, 11.454, 13.3921, 15.2302, 18.8886, 22.5406, 37.128, 66.2742, 124.547", \
-            "11.7696, 14.4203, 16.8105, 19.0263, 23.095, 26.8031, 41.246, 70.2747, 128.47", \
-            "15.5206, 18.8087, 21.7553, 24.4756, 29.4601, 34.0276, 49.9112, 78.6395, 136.559", \
-            "18.5491, 22.316, 25.6823, 28.7812, 34.4375, 39.5995, 57.5226, 87.3046, 144.893", \
-            "21.21, 25.3717, 29.0846, 32.4976, 38.7124, 44.3683, 63.9172, 96.0413, 153.413", \
-            "25.9203, 30.7189, 34.997, 38.9242, 46.0585, 52.5287, 74.7402, 111.029, 170.822", \
-            "30.1471, 35.4645, 40.2018, 44.5457, 52.434, 59.5778, 84.0018, 123.621, 188.269" \
+            "6.56919, 8.50187, 10.3877, 12.2511, 15.9451, 19.6177, 34.239, 63.4043, 121.688", \
+            "7.52574, 9.44059, 11.32, 13.1811, 16.8746, 20.5482, 35.1735, 64.3425, 122.627", \
+            "9.26503, 11.4535, 13.3919, 15.2303, 18.8891, 22.5414, 37.1291, 66.2754, 124.548", \
+            "11.7678, 14.4185, 16.8088, 19.0249, 23.0941, 26.8028, 41.2473, 70.2769, 128.472", \
+            "15.5176, 18.8054, 21.7517, 24.4719, 29.4564, 34.0245, 49.91, 78.6419, 136.563", \
+            "18.5449, 22.3116, 25.6779, 28.7764, 34.4321, 39.5937, 57.5189, 87.3051, 144.899", \
+            "21.2058, 25.3658, 29.079, 32.4918, 38.7061, 44.3613, 63.9104, 96.039, 153.417", \
+            "25.9134, 30.7117, 34.9891, 38.9157, 46.0485, 52.5188, 74.7293, 111.022, 170.823", \
+            "30.1391, 35.4539, 40.1909, 44.5367, 52.4232, 59.5648, 83.9863, 123.608, 188.264" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.97866, 12.8522, 16.7737, 20.6991, 28.5517, 36.4067, 67.8147, 130.597, 256.109", \
-            "9.91229, 13.5131, 17.2212, 20.9937, 28.6493, 36.4227, 67.815, 130.597, 256.109", \
-            "12.5021, 15.7415, 19.1527, 22.6766, 29.9337, 37.3701, 67.9558, 130.597, 256.109", \
-            "17.7008, 21.1798, 24.3398, 27.5198, 34.1589, 41.0669, 70.1229, 131.013, 256.11", \
-            "27.0729, 30.9682, 34.5864, 38.0572, 44.7357, 51.0603, 77.8573, 135.605, 257.07", \
-            "35.9146, 40.2681, 44.1903, 47.8852, 54.9208, 61.6727, 87.5483, 142.792, 260.908", \
-            "44.4266, 49.2118, 53.4563, 57.3923, 64.763, 71.7727, 98.0433, 151.41, 266.523", \
-            "60.8539, 66.4019, 71.2607, 75.6819, 83.7762, 91.2872, 119.022, 170.927, 281.094", \
-            "76.932, 83.0101, 88.3907, 93.2913, 102.105, 110.155, 139.139, 191.896, 298.465" \
+            "8.97638, 12.8493, 16.7701, 20.6947, 28.5456, 36.399, 67.8004, 130.569, 256.054", \
+            "9.90871, 13.5092, 17.2168, 20.9887, 28.643, 36.415, 67.8007, 130.569, 256.054", \
+            "12.4943, 15.7339, 19.1451, 22.6687, 29.9252, 37.3606, 67.9411, 130.569, 256.054", \
+            "17.6811, 21.1615, 24.3231, 27.5034, 34.1429, 41.0507, 70.1043, 130.984, 256.054", \
+            "27.0299, 30.9266, 34.5449, 38.0179, 44.699, 51.0258, 77.8241, 135.567, 257.012", \
+            "35.8514, 40.2035, 44.1254, 47.8223, 54.8596, 61.6147, 87.4972, 142.741, 260.843", \
+            "44.3367, 49.1262, 53.3698, 57.3045, 64.6787, 71.6896, 97.9716, 151.342, 266.447", \
+            "60.7195, 66.2663, 71.1265, 75.5513, 83.6445, 91.1558, 118.903, 170.823, 280.99", \
+            "76.7404, 82.8265, 88.2108, 93.1051, 101.931, 109.978, 138.97, 191.751, 298.328" \
           );
         }
       }
@@ -267,72 +267,72 @@ library (adcurra_asap7_SL_tt) {
           index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "5.45333, 7.48504, 9.47475, 11.4422, 15.343, 19.2221, 26.953, 34.6681, 65.48, 127.045", \
-            "6.44327, 8.4155, 10.3816, 12.3392, 16.2351, 20.1149, 27.8503, 35.5693, 66.3929, 127.978", \
-            "7.63953, 10.1772, 12.4234, 14.3543, 18.2015, 22.0524, 29.7576, 37.4618, 68.265, 129.848", \
-            "8.64032, 11.4491, 13.9373, 16.2188, 20.2881, 24.1072, 31.7644, 39.4382, 70.1874, 131.74", \
-            "9.50506, 12.5586, 15.2459, 17.711, 22.1947, 26.2192, 33.8362, 41.4757, 72.1519, 133.655", \
-            "10.9484, 14.445, 17.4809, 20.2457, 25.2702, 29.8412, 38.076, 45.6658, 76.1824, 137.555", \
-            "12.1356, 16.0249, 19.3723, 22.4005, 27.8691, 32.8351, 41.8117, 49.9271, 80.3179, 141.53", \
-            "14.0543, 18.6083, 22.5014, 25.9941, 32.2367, 37.8522, 47.9697, 57.1264, 88.7747, 149.668", \
-            "15.5992, 20.7101, 25.0666, 28.9631, 35.8877, 42.071, 53.129, 63.1063, 97.2832, 157.999", \
-            "16.9074, 22.505, 27.2668, 31.5195, 39.0554, 45.7539, 57.6609, 68.3452, 104.911, 166.455", \
-            "18.0477, 24.081, 29.2087, 33.7812, 41.8704, 49.0426, 61.7358, 73.0677, 111.715, 174.987", \
-            "19.9842, 26.777, 32.5452, 37.6838, 46.7534, 54.7695, 68.8861, 81.3988, 123.658, 192.013" \
+            "5.45384, 7.48567, 9.47543, 11.4429, 15.3437, 19.2229, 26.9537, 34.6687, 65.4805, 127.044", \
+            "6.44435, 8.41702, 10.3833, 12.3411, 16.2372, 20.117, 27.8524, 35.5713, 66.3945, 127.979", \
+            "7.64225, 10.1803, 12.4268, 14.3578, 18.2056, 22.0571, 29.7626, 37.4671, 68.2706, 129.853", \
+            "8.64457, 11.4536, 13.9423, 16.224, 20.2936, 24.1135, 31.7717, 39.4461, 70.1962, 131.749", \
+            "9.51137, 12.5647, 15.2522, 17.7177, 22.2021, 26.2267, 33.8453, 41.4857, 72.1636, 133.667", \
+            "10.9582, 14.4549, 17.4903, 20.2552, 25.2806, 29.8524, 38.0875, 45.6791, 76.1992, 137.573", \
+            "12.1488, 16.0386, 19.3857, 22.4136, 27.8823, 32.8491, 41.8272, 49.9431, 80.3389, 141.554", \
+            "14.0739, 18.6287, 22.5218, 26.0145, 32.2567, 37.8722, 47.9907, 57.1492, 88.8021, 149.703", \
+            "15.6248, 20.7377, 25.0943, 28.9908, 35.9147, 42.0975, 53.1556, 63.1347, 97.316, 158.042", \
+            "16.9381, 22.5381, 27.3016, 31.5544, 39.0903, 45.7881, 57.6943, 68.3794, 104.951, 166.505", \
+            "18.0829, 24.1203, 29.2493, 33.8232, 41.9132, 49.0855, 61.7761, 73.1083, 111.761, 175.043", \
+            "20.0284, 26.8264, 32.5979, 37.7377, 46.8092, 54.8271, 68.942, 81.4532, 123.716, 192.079" \
           );
         }
         rise_transition (delay_template_12x10) {
           index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "8.44094, 12.8396, 17.3726, 21.904, 30.9659, 40.0278, 58.1522, 76.2773, 148.779, 293.785", \
-            "9.56043, 13.6492, 17.8984, 22.2336, 31.0531, 40.0238, 58.152, 76.2773, 148.779, 293.785", \
-            "12.3721, 15.9954, 19.943, 24.0279, 32.4393, 41.0449, 58.5881, 76.4009, 148.78, 293.785", \
-            "14.9472, 18.7583, 22.4289, 26.3211, 34.4088, 42.7432, 59.8455, 77.2957, 148.777, 293.786", \
-            "16.8165, 21.4854, 25.148, 28.8527, 36.6828, 44.7923, 61.5095, 78.6445, 149.175, 293.786", \
-            "20.8002, 25.5622, 30.0688, 34.3727, 41.681, 49.4563, 65.5613, 82.1523, 151.061, 293.826", \
-            "24.7936, 29.7122, 34.324, 38.7549, 47.0466, 54.4947, 70.1634, 86.331, 153.838, 294.703", \
-            "32.5228, 37.9003, 42.7729, 47.3865, 56.2226, 64.6687, 80.0979, 95.7009, 160.977, 298.585", \
-            "39.9724, 45.7937, 51.0068, 55.8591, 64.9953, 73.7334, 90.3785, 105.686, 169.413, 304.224", \
-            "47.2206, 53.4514, 58.994, 64.1124, 73.6072, 82.579, 99.7001, 116.013, 178.584, 311.013", \
-            "54.3723, 60.9176, 66.7812, 72.1602, 82.0505, 91.2775, 108.794, 125.507, 188.168, 318.631", \
-            "68.564, 75.4371, 81.8631, 87.7516, 98.4418, 108.254, 126.514, 143.874, 207.991, 335.581" \
+            "8.4391, 12.8374, 17.3696, 21.9003, 30.9607, 40.0212, 58.1427, 76.2649, 148.756, 293.739", \
+            "9.55633, 13.6453, 17.8942, 22.229, 31.0475, 40.0172, 58.1425, 76.265, 148.755, 293.739", \
+            "12.3603, 15.9849, 19.9332, 24.0185, 32.4302, 41.0354, 58.5769, 76.3877, 148.756, 293.739", \
+            "14.9247, 18.7397, 22.4118, 26.3048, 34.3938, 42.7287, 59.8309, 77.2798, 148.753, 293.739", \
+            "16.784, 21.4571, 25.1224, 28.8289, 36.6607, 44.7715, 61.4899, 78.6248, 149.148, 293.739", \
+            "20.7483, 25.5137, 30.0255, 34.3321, 41.6441, 49.4213, 65.529, 82.1215, 151.029, 293.779", \
+            "24.7227, 29.6464, 34.2598, 38.6966, 46.9931, 54.444, 70.1172, 86.2873, 153.798, 294.651", \
+            "32.418, 37.7962, 42.6685, 47.2904, 56.1317, 64.584, 80.0208, 95.6283, 160.914, 298.52", \
+            "39.8154, 45.6615, 50.8694, 55.719, 64.8676, 73.6099, 90.2666, 105.583, 169.323, 304.142", \
+            "47.0246, 53.272, 58.827, 63.9418, 73.438, 82.4201, 99.555, 115.874, 178.466, 310.908", \
+            "54.1255, 60.687, 66.5696, 71.9576, 81.8442, 91.0781, 108.608, 125.337, 188.021, 318.503", \
+            "68.2324, 75.1323, 81.5594, 87.463, 98.1709, 107.979, 126.257, 143.625, 207.783, 335.398" \
           );
         }
         cell_fall (delay_template_12x10) {
           index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "5.45154, 7.41287, 9.31738, 11.1912, 14.8962, 18.5727, 25.8883, 33.1844, 62.3115, 120.509", \
-            "6.41762, 8.32742, 10.2176, 12.09, 15.8002, 19.4831, 26.8115, 34.1159, 63.2591, 121.466", \
-            "7.67967, 10.1073, 12.2261, 14.087, 17.7614, 21.4277, 28.7425, 36.0421, 65.1818, 123.388", \
-            "8.64305, 11.3923, 13.7872, 15.9625, 19.846, 23.4845, 30.7628, 38.0413, 67.1455, 125.332", \
-            "9.44594, 12.4699, 15.0921, 17.4711, 21.7577, 25.6042, 32.8454, 40.0964, 69.146, 127.297", \
-            "10.7522, 14.2435, 17.2535, 19.9688, 24.8432, 29.2345, 37.1079, 44.3212, 73.2383, 131.286", \
-            "11.8005, 15.6912, 19.0293, 22.0329, 27.4015, 32.2187, 40.845, 48.5956, 77.4263, 135.343", \
-            "13.4461, 18.0014, 21.8956, 25.3825, 31.5884, 37.1223, 46.9717, 55.7951, 85.9898, 143.626", \
-            "14.7256, 19.8303, 24.1891, 28.0856, 34.9969, 41.1408, 52.0242, 61.7259, 94.5537, 152.082", \
-            "15.7811, 21.357, 26.1155, 30.3717, 37.9054, 44.5835, 56.3822, 66.8621, 102.158, 160.661", \
-            "16.6741, 22.6693, 27.7899, 32.3598, 40.4515, 47.6162, 60.2422, 71.4285, 108.927, 169.323", \
-            "18.1351, 24.8607, 30.5968, 35.727, 44.7924, 52.8103, 66.9023, 79.3418, 120.746, 186.476" \
+            "5.45164, 7.41306, 9.3176, 11.1914, 14.8964, 18.5729, 25.8885, 33.1845, 62.3113, 120.508", \
+            "6.41774, 8.32784, 10.2181, 12.0907, 15.801, 19.4839, 26.8123, 34.1166, 63.2595, 121.466", \
+            "7.68008, 10.1079, 12.227, 14.0881, 17.7631, 21.4298, 28.7449, 36.0447, 65.1845, 123.39", \
+            "8.64387, 11.3933, 13.7884, 15.964, 19.8479, 23.487, 30.7662, 38.0452, 67.1501, 125.336", \
+            "9.44748, 12.4714, 15.0936, 17.4728, 21.7599, 25.6068, 32.8493, 40.1011, 69.1522, 127.304", \
+            "10.7544, 14.2462, 17.2558, 19.9711, 24.846, 29.2379, 37.112, 44.3267, 73.2469, 131.296", \
+            "11.8031, 15.6946, 19.0331, 22.0366, 27.4052, 32.2225, 40.8499, 48.6014, 77.4366, 135.357", \
+            "13.4491, 18.0056, 21.9004, 25.388, 31.5936, 37.1283, 46.978, 55.8025, 86.0013, 143.645", \
+            "14.7305, 19.8359, 24.1949, 28.093, 35.004, 41.148, 52.0319, 61.7347, 94.566, 152.103", \
+            "15.7835, 21.363, 26.1242, 30.3791, 37.9137, 44.5924, 56.3924, 66.8717, 102.172, 160.684", \
+            "16.6774, 22.6774, 27.7969, 32.3703, 40.4634, 47.6281, 60.2539, 71.4399, 108.943, 169.347", \
+            "18.1392, 24.865, 30.6078, 35.7365, 44.8059, 52.8261, 66.9186, 79.3582, 120.764, 186.501" \
           );
         }
         fall_transition (delay_template_12x10) {
           index_1 ("5, 10, 20, 30, 40, 60, 80, 120, 160, 200, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "6.38703, 10.2675, 14.1658, 18.0637, 25.8592, 33.6546, 49.2453, 64.8361, 127.199, 251.925", \
-            "7.36225, 10.8805, 14.5449, 18.2845, 25.8896, 33.6543, 49.2454, 64.8361, 127.199, 251.925", \
-            "10.0904, 13.1094, 16.4538, 19.935, 27.1341, 34.5215, 49.6039, 64.9272, 127.199, 251.925", \
-            "12.3632, 15.8753, 18.9217, 22.192, 29.0391, 36.1391, 50.7737, 65.7469, 127.199, 251.926", \
-            "14.5995, 18.2793, 21.682, 24.7492, 31.3099, 38.1612, 52.3849, 67.0333, 127.566, 251.925", \
-            "18.9625, 22.908, 26.5378, 30.0111, 36.4143, 42.8848, 56.4268, 70.4923, 129.374, 251.974", \
-            "23.1467, 27.4071, 31.2204, 34.8259, 41.7025, 48.0808, 61.1153, 74.704, 132.096, 252.838", \
-            "31.1023, 35.9955, 40.2409, 44.1434, 51.4345, 58.3612, 71.4101, 84.3286, 139.256, 256.643", \
-            "38.6876, 44.1562, 48.8381, 53.0808, 60.8247, 68.0585, 81.7783, 94.7357, 147.846, 262.249", \
-            "46.0402, 52.0088, 57.1013, 61.6787, 69.9251, 77.485, 91.6637, 105.153, 157.285, 269.085", \
-            "53.2417, 59.6315, 65.1146, 70.0048, 78.7582, 86.6822, 101.32, 115.158, 167.244, 276.818", \
-            "67.4447, 74.4135, 80.5628, 86.0534, 95.7623, 104.433, 120.089, 134.589, 188.023, 294.161" \
+            "6.38549, 10.2652, 14.1625, 18.0595, 25.8532, 33.6468, 49.234, 64.8211, 127.17, 251.867", \
+            "7.35927, 10.8772, 14.541, 18.2799, 25.8834, 33.6465, 49.2341, 64.8212, 127.17, 251.867", \
+            "10.0815, 13.1013, 16.4457, 19.9269, 27.1254, 34.5118, 49.5914, 64.9117, 127.17, 251.867", \
+            "12.3462, 15.8608, 18.9081, 22.1787, 29.0258, 36.1254, 50.7586, 65.7294, 127.17, 251.868", \
+            "14.5749, 18.2569, 21.6618, 24.7299, 31.2912, 38.1425, 52.3656, 67.0126, 127.535, 251.868", \
+            "18.9225, 22.8695, 26.5017, 29.9773, 36.3835, 42.8548, 56.3976, 70.4626, 129.338, 251.916", \
+            "23.0907, 27.3534, 31.1683, 34.7766, 41.6571, 48.0382, 61.0747, 74.6639, 132.053, 252.775", \
+            "31.0171, 35.9115, 40.1592, 44.0634, 51.3576, 58.2888, 71.344, 84.2651, 139.195, 256.57", \
+            "38.5681, 44.0399, 48.7264, 52.9691, 60.7171, 67.9538, 81.6822, 94.6463, 147.763, 262.161", \
+            "45.8838, 51.8613, 56.9599, 61.54, 69.7859, 77.3515, 91.5373, 105.034, 157.178, 268.977", \
+            "53.0543, 59.4518, 64.9407, 69.8383, 78.5901, 86.5158, 101.162, 115.01, 167.112, 276.691", \
+            "67.1847, 74.1688, 80.3245, 85.8236, 95.5396, 104.212, 119.869, 134.377, 187.839, 293.99" \
           );
         }
       }

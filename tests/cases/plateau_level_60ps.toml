@@ -6,8 +6,7 @@
 # 0.55 VDD, held 100 ps, then on to 0 V. The kit cell's DC output at that input
 # is 72.36 mV, 2.36 mV over the lower slew threshold, so the output creeps
 # toward it during the hold and the time of its 0.07 V crossing follows the
-# model's DC level. Built at 9622c45, the model's level was 1.25 mV high and
-# its playback slew 72.30 ps against 62.31 ps direct.
+# model's DC level.
 cell  = "NOR2x1_ASAP7_75t_L"
 pin   = "A"
 edge  = "fall"
