@@ -218,12 +218,17 @@ def input_charge(result, arc):
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t)))
 
 
-def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS, options=PLAYBACK_OPTIONS):
-    """One session of transients of the playback subcircuit; table_dir as the run folder sees it."""
+def playback_run(setup, model, cases, table_dir, steps=DIRECT_STEPS, options=PLAYBACK_OPTIONS, text=None):
+    """One session of transients of the playback subcircuit; table_dir as the run folder sees it.
+
+    text is the subcircuit as model_subcircuit gives it for table_dir, made
+    once for the sessions of one arc, because it hashes every table text.
+    """
     arc = model.arc
     network = _network(cases)
     name = xspice.subckt_name(arc)
-    text, _ = xspice.model_subcircuit(model, setup.cell, prefix=table_dir)
+    if text is None:
+        text, _ = xspice.model_subcircuit(model, setup.cell, prefix=table_dir)
     names = trace_names(arc, network, states=[bound[0] for bound in playback_bounds(model)])
     body, outputs = [], {}
     for k, case in enumerate(cases):
@@ -935,13 +940,17 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                     one_dir = os.path.join(folder, "xspice", corner, cell.name, "one-state")
                     xspice.write(single, cell.view, one_dir)
                     one_dir = os.path.relpath(one_dir, os.path.join(settings.runs, "run"))
+                    one_text, _ = xspice.model_subcircuit(single, cell.view, prefix=one_dir)
+                text, _ = xspice.model_subcircuit(model, cell.view, prefix=table_dir)
                 parts = _chunks(runnable)
                 for k, part in enumerate(parts):
                     direct = [DirectCase(r.case.wave, r.case.load, r.window, r.fastest) for r in part]
                     jobs[(arc.label, "direct", k)] = direct_run(cell.setup, arc, direct)
-                    jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir)
+                    jobs[(arc.label, "playback", k)] = playback_run(cell.setup, model, direct, table_dir,
+                                                                    text=text)
                     if single is not None:
-                        jobs[(arc.label, "one-state-playback", k)] = playback_run(cell.setup, single, direct, one_dir)
+                        jobs[(arc.label, "one-state-playback", k)] = playback_run(cell.setup, single, direct, one_dir,
+                                                                                  text=one_text)
 
                 try:
                     drawn = draw_driven(model, slews, loads, thresholds, config.seeds, kit.wire_rc(cell.view.flavour))
@@ -955,10 +964,10 @@ def check(config, backend="loky", settings=None, log=print, folder=None, publish
                                      for r in part]
                     jobs[(arc.label, "driven-direct", k)] = direct_run(cell.setup, arc, cases_of_part)
                     jobs[(arc.label, "driven-playback", k)] = playback_run(cell.setup, model, cases_of_part,
-                                                                           table_dir)
+                                                                           table_dir, text=text)
                     if single is not None:
                         jobs[(arc.label, "one-state-driven", k)] = playback_run(cell.setup, single, cases_of_part,
-                                                                                one_dir)
+                                                                                one_dir, text=one_text)
 
                 points = dc_points(cell.setup.vdd, config.seeds[0], arc.label, model=model)
                 jobs[(arc.label, "dc", 0)] = (_kind(model).dc_point_run(cell.setup, arc, points) if _stack(model)

@@ -1156,7 +1156,10 @@ faces with the slope of the last interval, made at least 1 nS restoring and
 steep enough that the first frame point already pulls back in. table3D stops
 a run with "Not enough data" on a file cut short
 (``test_file_cut_at_a_row_end_stops_the_run``), so the files carry no guard.
-Every playback case of a stack arc runs in one ngspice session.
+table3D reads its files again at every analysis, so a session of many cases
+saves no reading. The playback cases of a stack arc run eight a session, as
+those of a one-state arc do, and most of a case's time is the reading of its
+files (section 11).
 
 16.5 Results
 ------------

@@ -33,7 +33,7 @@ LOW   = 0.0025              # DC output at Vin = VDD, between output grid nodes
 
 DC_AXES     = stack.axes(VDD)
 CHARGE_AXES = stack.charge_axes(VDD)
-OUTPUTS     = DC_AXES[1]    # -0.14 V to 0.84 V, 5 mV apart within 0.14 V of each rail
+OUTPUTS     = DC_AXES[1]    # -0.14 V to 0.84 V, 5 mV apart around each slew threshold
 
 
 # =============================================================================
@@ -184,9 +184,9 @@ def test_equilibrium_off_the_grid():
 
 
 def test_equilibrium_on_a_grid_node():
-    # I_Y = 100 uS (V0 - Vout) with V0 the 0.30 V node of the output axis, so
-    # the table holds an exact zero there and the single level is V0.
-    node = OUTPUTS[22]
+    # I_Y = 100 uS (V0 - Vout) with V0 the node of the output axis nearest
+    # 0.30 V, so the table holds an exact zero there and the single level is V0.
+    node = OUTPUTS[int(np.argmin(np.abs(OUTPUTS - 0.3)))]
     model = stack_model(lambda vin, vout, vn: 100 * US * (node - vout), divider(50 * US), {"YY": 1 * FF})
     assert model.equilibrium(0.3)[0] == pytest.approx(node, rel=0, abs=1e-9)
 
@@ -369,7 +369,7 @@ def test_inner_node_out_of_span_is_a_miss_of_that_case_only():
 # Worst, least and greatest picks
 # =============================================================================
 
-# I_Y falls with g_low below the 0.34 V node of the output axis and g_high
+# I_Y falls with g_low below the output axis node nearest 0.34 V and g_high
 # above it; K_YY = 0.3 fF + c Vout over Vout from -0.14 V to 0.84 V:
 #   c = +0.1 fF/V: least 0.286 fF, greatest 0.384 fF
 #   c = -0.1 fF/V: least 0.216 fF, greatest 0.314 fF
@@ -385,10 +385,10 @@ def knee_current(low, high):
                                                     (-0.1 * FF, 0.216 * FF, 0.314 * FF)])
 def test_time_constant_and_charge_time(low, high, slope, least, greatest):
     # time constant (least K_YY + 1 fF) / 300 uS; drive at VDD/2 is
-    # 100 uS x 0.34 V + 300 uS x 10 mV = 37 uA, or 300 x 0.34 + 100 x 0.01 = 103 uA
+    # 100 uS x KNEE + 300 uS x (0.35 V - KNEE), or the same with the conductances swapped
     model = stack_model(knee_current(low, high), divider(50 * US),
                         {"YY": lambda vin, vout, vn: 0.3 * FF + slope * vout})
-    drive = low * 0.34 + high * 0.01
+    drive = low * KNEE + high * (VDD / 2 - KNEE)
     assert model.time_constant(1 * FF) == pytest.approx((least + 1 * FF) / (300 * US), rel=1e-9, abs=0)
     assert model.charge_time(VDD, 1 * FF) == pytest.approx((greatest + 1 * FF) * VDD / drive, rel=1e-9, abs=0)
 

@@ -115,12 +115,13 @@ def test_dc_axes_span_the_table_in_their_segments():
     assert (vin[0], vin[-1]) == pytest.approx((-0.14, 0.84), rel=0, abs=1e-12)
     assert (vout[0], vout[-1]) == pytest.approx((-0.14, 0.84), rel=0, abs=1e-12)
     assert (vn[0], vn[-1]) == pytest.approx((-0.21, 0.91), rel=0, abs=1e-12)
-    # 5 mV between the input's rails and near the output's, 20 mV elsewhere
-    assert np.diff(vin[(vin > 0.001) & (vin < 0.699)]) == pytest.approx(0.005, rel=0, abs=1e-12)
-    assert np.diff(vout[(vout > 0.001) & (vout < 0.14)]) == pytest.approx(0.005, rel=0, abs=1e-12)
-    assert np.diff(vout[(vout > 0.141) & (vout < 0.559)]) == pytest.approx(0.02, rel=0, abs=1e-12)
+    # 5 mV from 0.175 V to 0.525 V on the input and around 0.07 V and 0.63 V on the output
+    assert np.diff(vin[(vin > 0.174) & (vin < 0.526)]) == pytest.approx(0.005, rel=0, abs=1e-12)
+    for low in (0.035, 0.595):
+        assert np.diff(vout[(vout > low - 1e-3) & (vout < low + 0.071)]) == pytest.approx(0.005, rel=0, abs=1e-12)
+    assert np.diff(vout[(vout > 0.104) & (vout < 0.596)]) == pytest.approx(0.0196, rel=0, abs=1e-12)
     assert np.diff(vn) == pytest.approx(0.02, rel=0, abs=1e-12)
-    assert (len(vin), len(vout), len(vn)) == (155, 92, 57)
+    assert (len(vin), len(vout), len(vn)) == (103, 72, 57)
 
 
 @pytest.mark.parametrize("layout, message", [

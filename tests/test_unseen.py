@@ -970,11 +970,13 @@ def run_check(monkeypatch, tmp_path, written, pending=None, model=True, misses=N
     monkeypatch.setattr(verify, "library_cells", lambda lib_dir, corner: written)
     monkeypatch.setattr(verify, "stack_sides", lambda kit, view: {"A": "in no stack"})
     monkeypatch.setattr(verify.xspice, "write", lambda model, view, folder: seen.setdefault("written", []).append(folder))
+    monkeypatch.setattr(verify.xspice, "model_subcircuit", lambda model, view, prefix="": (f"* {prefix}", {}))
     monkeypatch.setattr(verify, "draw", lambda model, slews, loads, thresholds, seeds: (cases, 0.35))
     monkeypatch.setattr(verify, "solver_cases", solver_cases)
     monkeypatch.setattr(verify, "draw_driven", lambda model, slews, loads, thresholds, seeds, wire: [])
     monkeypatch.setattr(verify, "direct_run", lambda setup, arc, listed: len(listed))
-    def playback_run(setup, model, listed, table_dir):
+    def playback_run(setup, model, listed, table_dir, text):
+        assert text == f"* {table_dir}"
         seen.setdefault("played", set()).add(os.path.normpath(os.path.join(settings.runs, "run", table_dir)))
         return len(listed)
 

@@ -22,14 +22,16 @@ NAME = "stack"
 # =============================================================================
 
 # Segments of the DC axes, each (from, to, intervals) in shares of VDD. Vin is
-# 5 mV apart between the rails and Vout within 0.2 VDD of each rail (at
-# 0.7 V), where a device in weak inversion or at a small drain voltage bends
-# its current most. An output parked near a slew threshold crosses it at a
-# time set by the tables' DC level there, which 20 mV points put 1.25 mV high.
+# 5 mV apart (at 0.7 V) from 0.25 to 0.75 VDD, over which the DC output of
+# every built arc passes both slew thresholds, and Vout within 0.05 VDD of
+# each slew threshold; elsewhere both are about 20 mV apart. An output parked
+# near a slew threshold crosses it at a time set by the tables' DC level
+# there, which 20 mV points put 1.25 mV high.
 SPAN         = csm.SPAN
 INNER_SPAN   = (-0.3, 1.3)
-INPUT_AXIS   = ((-0.2, 0.0, 7), (0.0, 1.0, 140), (1.0, 1.2, 7))
-OUTPUT_AXIS  = ((-0.2, 0.0, 7), (0.0, 0.2, 28), (0.2, 0.8, 21), (0.8, 1.0, 28), (1.0, 1.2, 7))
+INPUT_AXIS   = ((-0.2, 0.0, 7), (0.0, 0.25, 9), (0.25, 0.75, 70), (0.75, 1.0, 9), (1.0, 1.2, 7))
+OUTPUT_AXIS  = ((-0.2, 0.0, 7), (0.0, 0.05, 2), (0.05, 0.15, 14), (0.15, 0.85, 25), (0.85, 0.95, 14),
+                (0.95, 1.0, 2), (1.0, 1.2, 7))
 INNER_AXIS   = ((-0.3, 1.3, 56),)
 K_POINTS     = 21           # Vin and Vout of the charge tables, 49 mV at 0.7 V
 K_INNER      = 23           # Vn, 51 mV at 0.7 V
