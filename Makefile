@@ -8,7 +8,7 @@ PY      = $(VENV)/bin/python
 # the working tree's package comes first, also in signoff's fault copies
 RUN     = PYTHONPATH=$(CURDIR) $(PY) -m adcurra
 
-.PHONY: lib ci-lib ci-verify report bench test check
+.PHONY: lib ci-lib ci-verify fault-lib fault-verify report bench test check
 
 $(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -32,6 +32,12 @@ ci-lib: $(VENV)/.done
 
 ci-verify: $(VENV)/.done
 	$(RUN) verify --config config/ci.toml
+
+fault-lib: $(VENV)/.done
+	$(RUN) lib --config config/faults.toml
+
+fault-verify: $(VENV)/.done
+	$(RUN) verify --config config/faults.toml
 
 test: $(VENV)/.done
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q

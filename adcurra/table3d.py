@@ -2,6 +2,8 @@
 # table3d.py    XSPICE table3D files and their frames
 # -----------------------------------------------------------------------------
 
+import io
+
 import numpy as np
 
 from .tables import Table3D, TableError
@@ -34,12 +36,19 @@ def table3d_text(table, title):
              "* z values", _row(table.z)]
     for k, z in enumerate(table.z):
         lines.append(f"* z = {z:.9e}, a row for each y")
-        lines += [_row(table.values[:, j, k]) for j in range(len(table.y))]
+        lines.append(_rows(table.values[:, :, k].T))
     return "\n".join(lines) + "\n"
 
 
 def _row(values):
     return " ".join(f"{v:.9e}" for v in values)
+
+
+def _rows(values):
+    """Rows of a 2-D array as _row writes them, formatted in one pass."""
+    text = io.StringIO()
+    np.savetxt(text, values, fmt="%.9e", delimiter=" ")
+    return text.getvalue().rstrip("\n")
 
 
 def read_table3d_text(text, name="table"):

@@ -354,13 +354,19 @@ writer, and leave the measured tables and their AC check alone.
 fault                             patch                                          caught by
 ================================= ============================================== ================================
 L devices written for an SL cell  ``tests/faults/wrong_flavour.patch``           signoff arcs
-Miller table Cm set to zero       ``tests/faults/drop_miller.patch``             ``make ci-verify``, which prints
-                                                                                 ``unseen slew``
-Vin and Vout axes of the model    ``tests/faults/transpose_axes.patch``          ``make ci-lib``, which prints
+Miller table Cm set to zero       ``tests/faults/drop_miller.patch``             ``make fault-verify``, which
+                                                                                 prints ``unseen slew``
+Vin and Vout axes of the model    ``tests/faults/transpose_axes.patch``          ``make fault-lib``, which prints
 arrays swapped                                                                   ``no DC level``
-Cmi term of the playback's input  ``tests/faults/cmi_sign.patch``                ``make ci-verify``, which prints
-current of the wrong sign                                                        ``delay playback driven``
+Cmi term of the playback's input  ``tests/faults/cmi_sign.patch``                ``make fault-verify``, which
+current of the wrong sign                                                        prints ``delay playback driven``
 ================================= ============================================== ================================
+
+The Miller, transposition and Cmi patches change the one-state model only, so
+their copies build and verify the three INVx2 cells of the CI sample
+(``config/faults.toml``) with the CI seed, the same cases that ``make
+ci-verify`` draws for them. The wrong-flavour copy rebuilds the whole CI
+sample, because signoff's arcs check reads its libraries.
 
 The Miller and transposition faults are not caught on a delay item, so both
 keep their rows in ``signoff/pending`` with the reason. Dropping the Miller
@@ -1067,20 +1073,22 @@ voltage axis is in shares of VDD.
 ============ ============================= =================== =================================
 table        Vin and Vout                  Vn                  from
 ============ ============================= =================== =================================
-I_Y, I_N     -0.2 to 1.2; Vin 155 points,  57 points, -0.3 to  one DC session a block of 6 Vn
-             Vout 92 points                1.3                 levels, both sweep orders
+I_Y, I_N     -0.2 to 1.2; Vin 103 points,  57 points, -0.3 to  one DC session a block of 6 Vn
+             Vout 72 points                1.3                 levels, both sweep orders
 K_ij         21 points, -0.2 to 1.2        23 points, -0.3 to  two-rate ramps of each terminal
                                            1.3                 with the other two held
 ============ ============================= =================== =================================
 
-The current tables are finer where the currents bend most. Vin is 5 mV apart
-(at 0.7 V) between 0 and VDD, where a device of the cell can be in weak
-inversion, and 20 mV apart beyond the rails. Vout is 5 mV apart within 0.2
-VDD of each rail, where a conducting device has a small drain voltage, and
-20 mV apart elsewhere. Vn is 20 mV apart. Because ngspice steps a swept
-source evenly, each pair of an input and an output segment is a nested
-``dc`` sweep of its own, and the sweeps are read back by grid index, every
-point exactly once.
+The current tables are finer where the DC output meets a slew threshold. Vin
+is 5 mV apart (at 0.7 V) from 0.25 to 0.75 VDD, and Vout within 0.05 VDD of
+0.1 and 0.9 VDD; elsewhere both are about 20 mV apart, and Vn is 20 mV
+apart. The DC transfer of every stack arc's kit cell, output free, meets the
+slew thresholds at inputs from 0.367 to 0.594 VDD (``doc/probes/slew_inputs.py``
+at commit e977750, 701 input levels). Three single levels of NAND2xp5_L and
+NAND2xp5_SL, where ngspice's operating point of the kit netlist came out at
+up to 1.2e17 V and is no solution, are not counted. Because ngspice steps a swept source evenly, each pair of an
+input and an output segment is a nested ``dc`` sweep of its own, and the
+sweeps are read back by grid index, every point exactly once.
 
 An output that creeps toward a DC level close to a slew threshold crosses
 the threshold at a time set by that level. With 20 mV on every axis, the DC
