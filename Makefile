@@ -46,6 +46,7 @@ check: $(VENV)/.done
 	@status=0; \
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q || status=1; \
 	$(RUN) lib --config config/ci.toml || status=1; \
+	$(RUN) lib --config config/faults.toml || status=1; \
 	$(RUN) verify --config config/ci.toml || status=1; \
 	signoff run signoff/adcurra_ci.toml || status=1; \
 	$(RUN) report --config config/ci.toml || status=1; \

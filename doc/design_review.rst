@@ -1430,5 +1430,6 @@ the test that covers it.
      - high
      - NOR2x1_L arc A parked 1.25 mV high at an input of 0.385 V, so a
        plateau there played back 9.07 ps long on slew.
-     - DC axes 5 mV apart between the input's rails and near the output's
-       (``tests/test_plateau_level.py``).
+     - DC axes 5 mV apart where the DC output meets a slew threshold
+       (``tests/test_plateau_level.py``). NOR2x1_SL's grazing case of R25-3
+       is now judged and passes.

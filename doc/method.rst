@@ -365,8 +365,10 @@ current of the wrong sign                                                       
 The Miller, transposition and Cmi patches change the one-state model only, so
 their copies build and verify the three INVx2 cells of the CI sample
 (``config/faults.toml``) with the CI seed, the same cases that ``make
-ci-verify`` draws for them. The wrong-flavour copy rebuilds the whole CI
-sample, because signoff's arcs check reads its libraries.
+ci-verify`` draws for them. Signoff runs each command on a clean copy of the
+built project first, so ``make check`` builds ``config/faults.toml`` beside
+the CI sample. The wrong-flavour copy rebuilds the whole CI sample, because
+signoff's arcs check reads its libraries.
 
 The Miller and transposition faults are not caught on a delay item, so both
 keep their rows in ``signoff/pending`` with the reason. Dropping the Miller

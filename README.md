@@ -20,7 +20,8 @@ Two commands, each of which makes its own virtual environment in .venv:
 subcircuits under build/xspice/tt, the unseen-point checks under
 build/release/verify and the report build/release/report/report.md, and the libraries
 are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It
-builds the CI sample of config/ci.toml afresh, runs its unseen-point checks,
+builds the CI sample of config/ci.toml afresh, and the INVx2 cells of
+config/faults.toml on which signoff's one-state fault copies run, runs its unseen-point checks,
 judges the sample by signoff/adcurra_ci.toml, writes the report for the R
 devices and prints signoff/pending, the list of every cell, corner, part and
 fault of this release and the next that is not built yet or not met.
