@@ -42,12 +42,16 @@ fault-verify: $(VENV)/.done
 test: $(VENV)/.done
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q
 
+# The tests run serially while the CI sample is built and verified beside them
+# in its own process; the sample's log is printed once both have ended.
 check: $(VENV)/.done
-	@status=0; \
+	@mkdir -p build; status=0; \
+	{ $(RUN) lib --config config/ci.toml && \
+	  $(RUN) lib --config config/faults.toml && \
+	  $(RUN) verify --config config/ci.toml; } > build/check-sample.log 2>&1 & sample=$$!; \
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q || status=1; \
-	$(RUN) lib --config config/ci.toml || status=1; \
-	$(RUN) lib --config config/faults.toml || status=1; \
-	$(RUN) verify --config config/ci.toml || status=1; \
+	wait $$sample || status=1; \
+	cat build/check-sample.log; \
 	signoff run signoff/adcurra_ci.toml || status=1; \
 	$(RUN) report --config config/ci.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

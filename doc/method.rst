@@ -416,18 +416,17 @@ that would is known.
 
 The figures below come from ``adcurra lib`` and ``adcurra verify`` of the
 embedded release (INVx2, NAND2xp5 and NOR2x1 in three flavours) at commit
-b5cd9867130a on 2026-12-20 (code 87912c964c8b, configuration 11034f43604f),
+5f0e4d520d28 on 2026-12-21 (code 29f854b0624a, configuration 11034f43604f),
 and from ``signoff run signoff/adcurra.toml`` with signoff 1.6c judging
 ``build/lib/tt`` at the same commit. The build and verify passed. The INVx2
 arcs take the one-state model of section 4 and the NAND2xp5 and NOR2x1 arcs
 the two-state model of section 16.
 
 ``make lib`` ends in SIGNOFF OPEN, not SIGNOFF PASS, and so does not sign the
-release off. Signoff's liberty check lists 10 cells that are missing from the
+release off. Signoff's liberty check lists 9 cells that are missing from the
 libraries, and each of them stands open on its present row in
 ``signoff/pending``: AOI21xp5, OAI22xp5 and BUFx4 in three flavours, which are
-not built yet, and NOR2x1_SL, which is built and left out because one of its
-plateau cases cannot be judged (section 16.5). The lock, logic, arcs and
+not built yet. The lock, logic, arcs and
 reference checks passed on the eight cells in the libraries, and signoff ran
 no fault on the release configuration, which lists none.
 
@@ -449,12 +448,12 @@ NAND2xp5_L A to Y, B 1    2087           K_AN 1.79 %    10 by 11     0.5093 / 0.
 NAND2xp5_L B to Y, A 1    2100           K_YN 2.00 %    12 by 11     0.5347 / 0.5348
 NAND2xp5_SL A to Y, B 1   2066           K_NY 1.63 %    9 by 10      0.5283 / 0.5251
 NAND2xp5_SL B to Y, A 1   2070           K_NA 1.85 %    11 by 11     0.5539 / 0.5538
-NOR2x1_R A to Y, B 0      2802           K_AN 1.55 %    11 by 9      0.9513 / 0.9879
-NOR2x1_R B to Y, A 0      3053           K_YN 2.86 %    12 by 11     0.9980 / 0.9980
+NOR2x1_R A to Y, B 0      2802           K_AN 1.55 %    11 by 9      0.9513 / 0.9877
+NOR2x1_R B to Y, A 0      3053           K_YN 2.86 %    12 by 11     0.9980 / 0.9981
 NOR2x1_L A to Y, B 0      2580           K_AN 1.59 %    11 by 11     0.9960 / 1.0191
 NOR2x1_L B to Y, A 0      2793           K_YN 2.65 %    12 by 12     1.0321 / 1.0320
-NOR2x1_SL A to Y, B 0     2462           K_YN 1.61 %    9 by 9       left out
-NOR2x1_SL B to Y, A 0     2642           K_YN 2.44 %    12 by 10     left out
+NOR2x1_SL A to Y, B 0     2462           K_YN 1.61 %    9 by 9       1.0419 / 1.0535
+NOR2x1_SL B to Y, A 0     2642           K_YN 2.44 %    12 by 10     1.0664 / 1.0663
 ========================= ============== ============== ============ ==================
 
 The AC column gives the worst table: over the hold grid for the one-state
@@ -467,10 +466,10 @@ Signoff's own figures are given in the next table.
 ========================================= ==================================================================
 signoff item                              figure
 ========================================= ==================================================================
-reference, kit median                     2.42 % of 6388 entries (bound 10 %); NAND2xp5_R furthest at 3.13 %
-arcs, 104 timing items                    all pass; worst share NAND2xp5_R slew B-Y rise between grid points,
-                                          53.17 ps against 53.91 ps in ngspice (-0.74 ps, 0.27 of the bound)
-arcs, 13 capacitance items                all pass; the pin capacitance lies at or above the top of signoff's
+reference, kit median                     2.35 % of 7192 entries (bound 10 %); NAND2xp5_R furthest at 3.14 %
+arcs, 120 timing items                    all pass; worst share NAND2xp5_R slew B-Y rise between grid points,
+                                          53.10 ps against 53.91 ps in ngspice (-0.81 ps, 0.30 of the bound)
+arcs, 15 capacitance items                all pass; the pin capacitance lies at or above the top of signoff's
                                           range of charge over swing (NAND2xp5_R A 0.4892 fF against 0.3789
                                           to 0.4878 fF), which signoff compares only roughly
 liberty                                   OpenSTA reads the three libraries with no complaint; Yosys reads them
@@ -880,9 +879,10 @@ millivolts of the upper slew threshold) could not be judged, because the
 one-state model crossed 0.63 V three times and the direct run once. The same
 case is drawn again in the run above, and the two-state model crosses 0.63 V
 once, as the direct run does, so it is judged and passes. That arc's two
-cases with repeated crossings are plateau falls, judged crossing by crossing. The same ill-conditioning at
-a slew threshold still leaves one case of NOR2x1_SL's arc A at the release's
-seed 2 unjudged (section 16.5).
+cases with repeated crossings are plateau falls, judged crossing by crossing.
+The same ill-conditioning at a slew threshold left one case of NOR2x1_SL's
+arc A at the release's seed 2 unjudged until the current tables were made
+finer near the slew thresholds (section 16.5).
 
 The simulator step is bounded by the shortest edge of a case because long
 windows at window / 2000 integrate a slow tail too coarsely. Without the bound,
@@ -1174,8 +1174,8 @@ files (section 11).
 16.5 Results
 ------------
 
-``adcurra verify`` of the release (seeds 1 and 2, run at commit b5cd9867130a,
-code 87912c964c8b, ``build/release/verify/verify.json``) holds every stack
+``adcurra verify`` of the release (seeds 1 and 2, run at commit 5f0e4d520d28,
+code 29f854b0624a, ``build/release/verify/verify.json``) holds every stack
 arc to the bound on 27 unseen cases an input edge and seed, one 5 ps ramp
 into the lightest load an input edge, and 18 driven cases a seed, each
 played back and solved. On the same cases and direct runs it also runs the
@@ -1190,48 +1190,47 @@ model could not time (``doc/probes/stack_figures.py release table``).
 arc                    AC worst, %     unseen, two-state   unseen, one-state   driven, two-state   driven, one-state   one-state
                        two / one                                                                                       not timed
 ====================== =============== =================== =================== =================== =================== ========
-NAND2xp5_R/A to Y/B1   2.01 / 66.74    0.12 (+0.24 ps)     1.03 (-2.05 ps)     0.12 (+0.26 ps)     2.12 (-4.56 ps)     0
-NAND2xp5_R/B to Y/A1   1.83 / 0.30     0.31 (+2.13 ps)     0.13 (+0.27 ps)     0.15 (-0.29 ps)     0.06 (+0.13 ps)     0
-NAND2xp5_L/A to Y/B1   1.79 / 63.54    0.18 (+0.93 ps)     0.20 (-0.50 ps)     0.13 (+0.32 ps)     0.36 (-0.87 ps)     0
-NAND2xp5_L/B to Y/A1   2.00 / 0.25     0.24 (-0.57 ps)     0.10 (+0.19 ps)     0.14 (+0.36 ps)     0.06 (+0.15 ps)     0
-NAND2xp5_SL/A to Y/B1  1.63 / 63.53    0.28 (+2.41 ps)     0.16 (+0.32 ps)     0.12 (+0.41 ps)     0.07 (+0.15 ps)     0
-NAND2xp5_SL/B to Y/A1  1.85 / 0.24     0.17 (+1.68 ps)     0.11 (+0.22 ps)     0.13 (+0.43 ps)     0.04 (+0.14 ps)     0
-NOR2x1_R/A to Y/B0     1.55 / 57.71    0.12 (+0.24 ps)     1.85 (+3.71 ps)     0.09 (+0.25 ps)     0.88 (+1.75 ps)     1
-NOR2x1_R/B to Y/A0     2.86 / 0.21     0.16 (+0.51 ps)     0.10 (+0.26 ps)     0.11 (-0.22 ps)     0.06 (+0.15 ps)     0
-NOR2x1_L/A to Y/B0     1.59 / 59.16    0.13 (+1.16 ps)     1.02 (-2.59 ps)     0.10 (+0.27 ps)     0.49 (-1.30 ps)     0
-NOR2x1_L/B to Y/A0     2.65 / 0.21     0.69 (+3.60 ps)     0.14 (+0.77 ps)     0.16 (+0.43 ps)     0.06 (+0.16 ps)     0
-NOR2x1_SL/A to Y/B0    1.61 / 52.34    0.79 (+2.48 ps)     0.39 (-0.78 ps)     0.10 (+0.34 ps)     0.17 (-0.34 ps)     1
-NOR2x1_SL/B to Y/A0    2.44 / 0.22     0.39 (+0.77 ps)     0.11 (+0.23 ps)     0.11 (+0.37 ps)     0.05 (+0.09 ps)     0
+NAND2xp5_R/A to Y/B1   2.01 / 66.74    0.06 (+0.11 ps)     1.03 (-2.05 ps)     0.05 (+0.14 ps)     2.12 (-4.56 ps)     0
+NAND2xp5_R/B to Y/A1   1.83 / 0.30     0.15 (+1.00 ps)     0.13 (+0.27 ps)     0.08 (+0.19 ps)     0.06 (+0.13 ps)     0
+NAND2xp5_L/A to Y/B1   1.79 / 63.54    0.09 (+0.48 ps)     0.20 (-0.50 ps)     0.06 (+0.15 ps)     0.36 (-0.87 ps)     0
+NAND2xp5_L/B to Y/A1   2.00 / 0.25     0.14 (-0.33 ps)     0.10 (+0.19 ps)     0.05 (+0.12 ps)     0.06 (+0.15 ps)     0
+NAND2xp5_SL/A to Y/B1  1.63 / 63.53    0.16 (+1.35 ps)     0.17 (+0.33 ps)     0.06 (+0.20 ps)     0.07 (+0.15 ps)     0
+NAND2xp5_SL/B to Y/A1  1.85 / 0.24     0.07 (+0.73 ps)     0.11 (+0.22 ps)     0.05 (+0.17 ps)     0.04 (+0.14 ps)     0
+NOR2x1_R/A to Y/B0     1.55 / 57.71    0.06 (+0.13 ps)     1.85 (+3.71 ps)     0.06 (+0.11 ps)     0.88 (+1.75 ps)     1
+NOR2x1_R/B to Y/A0     2.86 / 0.21     0.12 (+0.37 ps)     0.09 (+0.23 ps)     0.07 (-0.14 ps)     0.06 (+0.15 ps)     0
+NOR2x1_L/A to Y/B0     1.59 / 59.16    0.06 (+0.18 ps)     1.02 (-2.59 ps)     0.04 (+0.13 ps)     0.49 (-1.30 ps)     0
+NOR2x1_L/B to Y/A0     2.65 / 0.21     0.27 (+1.42 ps)     0.14 (+0.77 ps)     0.06 (+0.16 ps)     0.06 (+0.16 ps)     0
+NOR2x1_SL/A to Y/B0    1.61 / 52.34    0.48 (+1.50 ps)     0.39 (-0.78 ps)     0.03 (+0.10 ps)     0.17 (-0.34 ps)     0
+NOR2x1_SL/B to Y/A0    2.44 / 0.22     0.17 (+0.35 ps)     0.18 (+0.37 ps)     0.02 (-0.05 ps)     0.05 (+0.09 ps)     0
 ====================== =============== =================== =================== =================== =================== ========
 
 Every table of every stack arc meets the AC check, at 2.86 % of its largest
-value at worst, and every gated, fast and driven case of eleven of the twelve
-arcs is within the bound, at 0.79 of it at worst. The one-state model misses
+value at worst, and every gated, fast and driven case of the twelve arcs is
+within the bound, at 0.48 of it at worst. The one-state model misses
 where the inner node lags: in the arcs of the input next to the rail its
 tables miss AC by 52 to 67 %, and NAND2xp5_R, NOR2x1_R and NOR2x1_L miss the
 timing bound on plateau inputs and behind 5 kOhm, by up to 2.12 times the
 bound; NOR2x1_R's one-state model cannot time the 5 ps falling input. Where
 the input's device is next to the output, the one-state model is within the
-bound too, and there its errors are smaller than the two-state model's (0.14
-of the bound at worst against 0.69), because its 2-D tables are finer than
-the 3-D ones. That is the figure that the users asked for: how much of the
+bound too, at 0.18 of the bound at worst against the two-state model's 0.27,
+because its 2-D tables are finer than the 3-D ones. That is the figure that the users asked for: how much of the
 response is lost when a node is not a state.
 
-One case of NOR2x1_SL's arc A cannot be judged: a plateau fall of 6.804 ps
-into 9.005 fF held at 0.4159 V for 194.5 ps (seed 2), whose direct output
-crosses 0.07 V (10 % of VDD) three times in its edge, parking at the level
-during the hold, while the playback and the solver cross it once; their delay
-is 0.03 ps from the direct run's. This is the grazing plateau of
-``doc/design_review.rst`` (R25-3), so NOR2x1_SL is left out of the release
-library by its row in ``signoff/pending``. Its arcs pass every case at the CI
-seed and at the seeds 27183 and 61803 (section 13.1).
+The seed-2 plateau fall of NOR2x1_SL's arc A (6.804 ps into 9.005 fF, held
+at 0.4159 V for 194.5 ps), whose direct output crosses 0.07 V three times in
+its edge, could not be judged with 20 mV current tables, because the model
+crossed once; the grazing plateau of ``doc/design_review.rst`` (R25-3) left
+NOR2x1_SL out of the release. With the tables of section 16.1 the model
+crosses three times too, each crossing within the bound, and NOR2x1_SL is in
+the release library. The two NOR2x1_L plateau cases of
+``tests/test_plateau_level.py`` take 0.25 and 0.19 of the bound on slew.
 
-Over every played-back and solved case, the inner node stays between -0.109 V
-and 0.828 V (-0.16 and 1.18 VDD, NOR2x1_R and NAND2xp5_R), inside its span of
+Over every played-back and solved case, the inner node stays between -0.108 V
+and 0.829 V (-0.15 and 1.18 VDD, NOR2x1_R and NAND2xp5_R), inside its span of
 -0.21 to 0.91 V. At both input rails the rest state of the model lies within
 4.5 mV of the kit cell's own operating point (output free, the sub-node read
 inside the cell) on both nodes, except NOR2x1_R's arc A at an input of 0.7 V,
-where the weakly held inner node sits at 16.9 mV in the model and 29.1 mV in
+where the weakly held inner node sits at 17.7 mV in the model and 29.1 mV in
 the kit cell. The rest state is reported, not gated. The DC check of I_Y and
 I_N at 132 points off the grid in every axis stays within 0.11 % of the
 peak output current.
@@ -1254,17 +1253,17 @@ model and inside the bound, so a swapped pin is not caught on the rise edge,
 a listed miss (``doc/design_review.rst``, DR9-6).
 
 ``signoff run signoff/adcurra.toml`` on the same libraries (commit
-b5cd9867130a) ends in SIGNOFF OPEN with only the cells not built yet and
-NOR2x1_SL open, its arcs check passes 117 of 117 items, and its reference
-check gives a kit median of 2.42 % over 6388 entries (bound 10 %), NAND2xp5_R
-furthest at 3.13 %. The median of each cell, taken from signoff's
+5f0e4d520d28) ends in SIGNOFF OPEN with only the cells not built yet open,
+its arcs check passes 135 of 135 items, and its reference check gives a kit
+median of 2.35 % over 7192 entries (bound 10 %), NAND2xp5_R furthest at
+3.14 %. The median of each cell, taken from signoff's
 ``models/reference.tt.csv`` of that run, is given below.
 
 ============= ======== ======= =======
 cell          R        L       SL
 ============= ======== ======= =======
 INVx2         2.97 %   2.05 %  2.14 %
-NAND2xp5      3.13 %   2.53 %  2.42 %
-NOR2x1        2.66 %   1.79 %  left out
+NAND2xp5      3.14 %   2.50 %  2.40 %
+NOR2x1        2.66 %   1.81 %  1.92 %
 ============= ======== ======= =======
 

@@ -19,12 +19,13 @@ Two commands, each of which makes its own virtual environment in .venv:
 `make lib` writes build/lib/tt/adcurra_asap7_{R,L,SL}_tt.lib, the playback
 subcircuits under build/xspice/tt, the unseen-point checks under
 build/release/verify and the report build/release/report/report.md, and the libraries
-are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. It
-builds the CI sample of config/ci.toml afresh, and the INVx2 cells of
-config/faults.toml on which signoff's one-state fault copies run, runs its unseen-point checks,
-judges the sample by signoff/adcurra_ci.toml, writes the report for the R
-devices and prints signoff/pending, the list of every cell, corner, part and
-fault of this release and the next that is not built yet or not met.
+are judged by signoff/adcurra.toml. `make check` is what .ci/run calls. While
+the tests run, it builds the CI sample of config/ci.toml afresh, with the INVx2
+cells of config/faults.toml on which signoff's one-state fault copies run, and
+runs the sample's unseen-point checks. Then it judges the sample by
+signoff/adcurra_ci.toml, writes the report for the R devices and prints
+signoff/pending, the list of every cell, corner, part and fault of this
+release and the next that is not built yet or not met.
 
 ## Tools
 
