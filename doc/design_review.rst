@@ -1175,8 +1175,8 @@ listed below.
        delay and slew agree within 0.05 and 0.14 ps.
      - Kept as the plan states it, and listed: ``tests/cases/plateau_grazing.toml``
        and ``test_plateau_grazing_a_slew_level_is_judged_and_holds``, a
-       strict expected failure. The same cause misses the NOR2x1_SL cases of
-       its pending rows. A band around the input levels at which the DC
+       strict expected failure. The same cause left a NOR2x1_SL case unjudged
+       until the finer current tables of R33-1. A band around the input levels at which the DC
        output meets each slew threshold, as section 5 of the plan keeps one
        around the delay threshold, would keep gated plateaus out of it; that
        is a change of the plan and is left to its owner.

@@ -518,30 +518,35 @@ nine-cell release at commit 280cf797fed7, over a cache that held its runs,
 logged ``ngspice: 9 runs, 0 started, 9 from cache`` and ``ngspice: 60 runs, 0
 started, 60 from cache``.
 
-The one-core cost of each run kind of one stack arc was measured on NAND2xp5_L's
-arc A (``doc/probes/stack_cost.py``, pinned to one core, no cache, commit
-3ffd0d315fb9, while two other cores ran CI). The whole arc, with its one-state
-model and one seed of ``adcurra verify``, comes to about 6.5 CPU-minutes,
-against about 1 for an INVx2 arc.
+The cost of each run kind of one stack arc was measured on NAND2xp5_L's arc A
+(``doc/probes/stack_cost.py``, pinned to one core, no cache, commit
+d9ca4a0, with the DC tables of section 16.1, on 2026-12-21). The other
+seven cores were running a CI check and a verify at the time, so the times
+are high; the charge runs, which did not change, took 236 s against 167 s at
+commit 3ffd0d315fb9 on a machine with two cores busy. The whole arc, with
+its one-state model and one seed of ``adcurra verify``, came to about 14
+CPU-minutes in that run.
 
 ====================================================== ============ ==========
 step                                                   sessions     time
 ====================================================== ============ ==========
-DC tables I_Y and I_N, 50 by 50 by 57, both orders     6            29.1 s
-charge runs, three terminals, 21 by 21 by 23           63           167.1 s
-AC check, 512 points                                   8            2.8 s
-one-state model of the same arc, runs of section 4     4            29.9 s
-model build from the results                                        0.3 s
-NLDM fill of the arc                                                14.9 s
-playback files (11 table3D files, 28.9 MB)                          2.7 s
-verify: cases drawn and solved                                      6.1 s
-verify: direct runs of 56 unseen cases                 1            23.9 s
-verify: playback of the same 56 cases                  1            71.2 s
+DC tables I_Y and I_N, 103 by 72 by 57, both orders    20           160.3 s
+charge runs, three terminals, 21 by 21 by 23           63           235.9 s
+AC check, 512 points                                   8            3.4 s
+one-state model of the same arc, runs of section 4     4            42.6 s
+model build from the results                                        0.5 s
+NLDM fill of the arc                                                34.6 s
+playback files (11 table3D files, 46.9 MB)                          8.6 s
+verify: cases drawn and solved                                      12.6 s
+verify: direct runs of 56 unseen cases                 1            56.5 s
+verify: playback of the same 56 cases                  1            309.7 s
 ====================================================== ============ ==========
 
-The playback's 1.3 s a case is mostly table3D reading its 11 files again at
-each analysis, about 29 MB of text; the direct run of the transistor cell
-takes 0.4 s a case.
+The playback's time is mostly table3D reading its 11 files again at each
+analysis. One operating point of a deck that holds only the 27.8 MB I_Y file
+of the finer grid at 155 by 92 points took 1.91 s on a quiet machine, and
+three in one session 6.01 s. Verify therefore runs a stack arc's cases
+eight a session, so that the sessions of one arc share the cores.
 
 ``.ci/run`` on a clean clone with an empty HOME on the 8-core machine that
 runs CI took 24 min 42 s at commit 503b82f0dfa8 and ended in SIGNOFF PASS on
@@ -850,7 +855,8 @@ which no configuration of the project uses otherwise (110 unseen and 28 driven
 cases an arc). Its run at commit aac3344c3e26 (code c74d4df3faf7, the tree
 differing from the commit only in ``tests/``, configuration 6e0c6bbc00bf, on
 2026-12-20), with NAND2xp5_L and NOR2x1_SL as two-state models, passed with
-every arc gated. The table gives, for each arc, the cases whose output
+every arc gated. That run predates the finer current tables of section 16.1,
+and the configuration has not been run again since. The table gives, for each arc, the cases whose output
 crosses a level more than once in the direct run, the worst error of their
 paired crossings, and the worst error of any gated family as a share of the
 bound.
