@@ -549,21 +549,20 @@ three in one session 6.01 s. Verify therefore runs a stack arc's cases
 eight a session, so that the sessions of one arc share the cores.
 
 ``.ci/run`` on a clean clone with an empty HOME on the 8-core machine that
-runs CI took 24 min 42 s at commit 503b82f0dfa8 and ended in SIGNOFF PASS on
-the CI sample, with 4 of 4 faults caught. The CI sample holds seven arcs
-(INVx2 in three flavours, and NAND2xp5_L and NOR2x1_SL as two-state models).
-The tests took 307 s, the CI sample build 4 min 34 s, ``adcurra verify`` of
-the sample 5 min 4 s, signoff 8 min 44 s, of which its four fault copies took
-518 s, and the report 14 s; the rest is the virtual environment. CI must end
-within 60 minutes on the machine that runs it with half of that in hand, so
-within 30 minutes, because a shared machine under load was seen to take twice
-its quiet time. Pinned to two cores (``taskset -c 0,1``), the same run at
-commit 3ffd0d315fb9, which differs from 503b82f0dfa8 only in a refactoring of
-how the stack model reads its tables and how the writers list their files,
-took 58 min 28 s and also ended
-in SIGNOFF PASS: tests 395 s, build 11 min 11 s, verify 11 min 8 s and
-signoff 28 min 22 s, of which the fault copies took 1694 s. A CI sample of one
-of each cell kind (23 arc models) is not built yet.
+runs CI took 30 min 20 s at commit df6112a on 2026-12-21, alone on the
+machine, and ended in SIGNOFF PASS on the CI sample with 4 of 4 faults
+caught. It used 10774 CPU-seconds. pytest took 13 min 10 s while the CI
+sample's build and verify ran beside it (until 20 min 10 s from the start),
+and signoff took 11 min, of which its four fault copies took 572 s. The
+wrong-flavour copy, which rebuilds NOR2x1_SL's stack arcs, was the longest.
+CI must end within 60 minutes on the machine that runs it with half of that
+in hand, so within 30 minutes, because a shared machine under load was seen
+to take twice its quiet time. The run misses that by 20 s, and the miss
+stands in ``signoff/pending`` as ``part:ci-time``. The same run pinned to two
+cores was not made. From its CPU time it would take at least 90 minutes; the
+last measured two-core run, at commit 3ffd0d315fb9 with the 20 mV tables,
+took 58 min 28 s. A CI sample of one of each cell kind (23 arc models) is not
+built yet.
 
 12 Playback subcircuits
 =======================
