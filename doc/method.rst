@@ -574,8 +574,10 @@ folder (``build/xspice/tt`` for the release). The table files use the table2D
 format of the ngspice manual, with Vin on the x axis and Vout on the y axis,
 and the model lines name them as bare file names, which ngspice opens from its
 working folder or from ``NGSPICE_INPUT_DIR``. The subcircuit needs no
-``reset`` and no ``.nodeset`` in the user's deck. Its elements are listed
-below.
+``reset`` and no ``.nodeset`` in the user's deck with ngspice's default
+matrix solver. Under ``.options klu``, a deck that holds kit netlists beside
+playback subcircuits was seen to fail its operating point inside a playback.
+Its elements are listed below.
 
 ==================== =====================================================================
 element              content

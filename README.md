@@ -74,9 +74,12 @@ passed before its first run and records the verdict at the end.
 
 A playback subcircuit is used by including its `.sub` file and instancing it
 with the cell's ports. ngspice opens its table files from the working folder
-or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset`, and
-`.options xtrtol=7` gives it ngspice's default truncation-error test, which
-ngspice otherwise tightens for any deck that holds an XSPICE device.
+or from NGSPICE_INPUT_DIR. It needs no `reset` and no `.nodeset` with
+ngspice's default matrix solver. Under `.options klu`, a deck that holds kit
+netlists beside playback subcircuits was seen to fail its operating point
+inside a playback. `.options xtrtol=7` gives a deck with a playback
+ngspice's default truncation-error test, which ngspice otherwise tightens for
+any deck that holds an XSPICE device.
 The tables of a one-state arc are table2D files (`.tbl`) and those of a
 stack arc table3D files (`.t3d`), whose inner node is a node of the
 subcircuit, not a port. ngspice's table3D stops a run with "Not enough data"
